@@ -1,0 +1,53 @@
+# -----------------------------------------------------------------------------
+# Makefile   Views from source, and the whole check
+# -----------------------------------------------------------------------------
+
+PYTHON     ?= python3
+BUILD      ?= build
+SIGNOFF    ?= signoff
+PRIMITIVES := guard_ring translinear_quad
+SOURCES    := $(wildcard ensemble_loops/*.py)
+VIEWS      := $(foreach cell,$(PRIMITIVES),$(BUILD)/gds/$(cell).gds $(BUILD)/spice/$(cell).spice)
+
+.PHONY: all views docs test unit signoff pending clean
+
+all: views docs
+
+# -----------------------------------------------------------------------------
+# Layout and netlist of each primitive
+# -----------------------------------------------------------------------------
+
+views: $(VIEWS)
+
+$(BUILD)/gds/%.gds $(BUILD)/spice/%.spice: params/%.toml $(SOURCES)
+	$(PYTHON) -m ensemble_loops $* params/$*.toml --out $(BUILD)
+
+# -----------------------------------------------------------------------------
+# Datasheet pictures
+# -----------------------------------------------------------------------------
+
+docs: docs/translinear_quad.png
+
+docs/%.png: $(BUILD)/gds/%.gds ensemble_loops/render.py
+	$(PYTHON) -m ensemble_loops.render $< $@
+
+# -----------------------------------------------------------------------------
+# Whole check: unit tests, build, sign-off, pending list
+# -----------------------------------------------------------------------------
+
+test: unit views signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# The pending list is printed whatever the verdict, and the verdict's exit
+# status is kept.
+signoff: views
+	$(SIGNOFF) run signoff/muldiv.toml; status=$$?; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,119 @@
+# -----------------------------------------------------------------------------
+# guard_ring.py   Deep n-well guard ring
+# -----------------------------------------------------------------------------
+
+from pathlib import Path
+
+from . import device as dev
+from . import kit
+from . import layout as lay
+from . import netlist
+from .params import Field, load
+
+SCHEMA = {
+    "type":   Field(str, choices=("deep_nwell",)),
+    "width":  Field(float, low=2.0, high=400.0),
+    "height": Field(float, low=2.0, high=400.0),
+}
+
+# -----------------------------------------------------------------------------
+# Ring stack, as offsets outward from the clear inner box (um)
+# -----------------------------------------------------------------------------
+
+TAP_WIDTH   = 0.41
+INNER_GAP   = 0.60                                  # device to p+ tap
+PTAP_IN     = INNER_GAP
+PTAP_OUT    = PTAP_IN + TAP_WIDTH
+NWELL_IN    = PTAP_OUT + 0.40                       # p+ tap to n-well
+DNWELL_EDGE = NWELL_IN + kit.NWELL_INTO_DNWELL
+NWELL_OUT   = DNWELL_EDGE + kit.NWELL_OVER_DNWELL
+NTAP_IN     = (NWELL_IN + NWELL_OUT - TAP_WIDTH) / 2
+NTAP_OUT    = NTAP_IN + TAP_WIDTH
+OUTER       = NWELL_OUT                             # the ring's extent
+
+CUT_PITCH = 0.40
+
+# LVS fails a cell without devices, so the ring's own view encloses one small
+# loop device whose body is the isolated p-well. It is 1.45 um by 1.65 um,
+# which sets the lower limit of width and height.
+OCCUPANT = {"w": 1.0, "l": 0.5, "fingers": 1}
+
+
+class GuardRing:
+    """Deep n-well, n-well ring with n+ tap, and p+ tap of the isolated p-well."""
+
+    ports = ("D", "G", "S", "B", "VDD")
+
+    def __init__(self, params):
+        self.params = dict(params)
+
+    @classmethod
+    def from_file(cls, path):
+        return cls(load(path, "guard_ring", SCHEMA))
+
+    # -------------------------------------------------------------------------
+    # Drawing
+    # -------------------------------------------------------------------------
+
+    @staticmethod
+    def draw(cell, x1, y1, x2, y2):
+        """Draw the ring around the clear box; return the tap rings' outer boxes."""
+        def grown(offset):
+            return (x1 - offset, y1 - offset, x2 + offset, y2 + offset)
+
+        lay.rect(cell, kit.DNWELL, *grown(DNWELL_EDGE))
+        lay.ring(cell, kit.NWELL, *grown(NWELL_OUT), NWELL_OUT - NWELL_IN)
+        lay.rect(cell, kit.HVI, *grown(OUTER))
+
+        taps = {}
+        for name, outer, implant in (("B", PTAP_OUT, kit.PSDM), ("VDD", NTAP_OUT, kit.NSDM)):
+            box = grown(outer)
+            lay.ring(cell, kit.TAP, *box, TAP_WIDTH)
+            lay.ring(cell, implant, *grown(outer + kit.IMPLANT_OVER_TAP),
+                     TAP_WIDTH + 2 * kit.IMPLANT_OVER_TAP)
+            lay.ring(cell, kit.LI, *box, TAP_WIDTH)
+            lay.ring(cell, kit.MET1, *box, TAP_WIDTH)
+            lay.cut_ring(cell, kit.LICON, *box, TAP_WIDTH, kit.CONTACT, CUT_PITCH)
+            lay.cut_ring(cell, kit.MCON, *box, TAP_WIDTH, kit.CONTACT, CUT_PITCH)
+            taps[name] = box
+        return taps
+
+    # -------------------------------------------------------------------------
+    # Views
+    # -------------------------------------------------------------------------
+
+    def subckt(self, name="guard_ring"):
+        occupant = netlist.mosfet("occupant", "D", "G", "S", "B", kit.NFET_5V,
+                                  OCCUPANT["w"] * OCCUPANT["fingers"], OCCUPANT["l"],
+                                  OCCUPANT["fingers"])
+        return netlist.subckt(name, self.ports, [occupant])
+
+    def build(self, out_dir, name="guard_ring"):
+        out_dir = Path(out_dir)
+        layout = lay.new_layout()
+        occupant = dev.generate(layout, OCCUPANT["w"], OCCUPANT["l"], OCCUPANT["fingers"], out_dir)
+        width, height = self.params["width"], self.params["height"]
+        size_x = occupant.bbox[2] - occupant.bbox[0]
+        size_y = occupant.bbox[3] - occupant.bbox[1]
+        for key, room, need in (("width", width, size_x), ("height", height, size_y)):
+            if room < need:
+                raise lay.LayoutError(f"guard_ring.{key}: {room} um cannot hold the {need:.2f} um device")
+
+        cell = layout.create_cell(name)
+        dx, dy = dev.place(cell, occupant, lay.snap((width - size_x) / 2), lay.snap((height - size_y) / 2))
+        taps = self.draw(cell, 0.0, 0.0, width, height)
+
+        for port, box in taps.items():
+            x1, y1, x2, y2 = box
+            lay.pin(cell, kit.MET1, port, x1, y1, x2, y1 + TAP_WIDTH)
+        terminals = {"S": occupant.sources[0], "D": occupant.drains[0], "G": occupant.gates[0]}
+        for port, (x1, y1, x2, y2) in terminals.items():
+            lay.pin(cell, kit.MET1, port, x1 + dx, y1 + dy, x2 + dx, y2 + dy)
+
+        gds = out_dir / "gds" / f"{name}.gds"
+        spice = out_dir / "spice" / f"{name}.spice"
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        spice.parent.mkdir(parents=True, exist_ok=True)
+        layout.write(str(gds))
+        spice.write_text(self.subckt(name))
+        return gds, spice

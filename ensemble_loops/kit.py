@@ -1,0 +1,89 @@
+# -----------------------------------------------------------------------------
+# kit.py   SKY130 layers, device ranges and rule values
+# -----------------------------------------------------------------------------
+
+import os
+from pathlib import Path
+
+# -----------------------------------------------------------------------------
+# Paths
+# -----------------------------------------------------------------------------
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def pdk_name():
+    return os.environ.get("PDK", "sky130A")
+
+
+def magicrc():
+    return pdk_root() / pdk_name() / "libs.tech" / "magic" / f"{pdk_name()}.magicrc"
+
+
+def combined_models():
+    return pdk_root() / pdk_name() / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+# -----------------------------------------------------------------------------
+# GDS layers (layer, datatype)
+# -----------------------------------------------------------------------------
+
+DNWELL = (64, 18)
+NWELL  = (64, 20)
+DIFF   = (65, 20)
+TAP    = (65, 44)
+NSDM   = (93, 44)
+PSDM   = (94, 20)
+HVI    = (75, 20)
+POLY   = (66, 20)
+LICON  = (66, 44)
+LI     = (67, 20)
+MCON   = (67, 44)
+MET1   = (68, 20)
+VIA1   = (68, 44)
+MET2   = (69, 20)
+VIA2   = (69, 44)
+MET3   = (70, 20)
+
+# label and pin purposes of each routing layer
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
+PIN   = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
+
+# -----------------------------------------------------------------------------
+# Loop device
+# -----------------------------------------------------------------------------
+
+NFET_5V = "sky130_fd_pr__nfet_g5v0d10v5"
+
+# Magic's generator floors (lmin, wmin), and the last L bin of the
+# combined models (20.2 um, rounded down) as the top of the length range.
+# Finger widths above 100 um lie in one model bin, but the generator
+# then draws a single strip longer than the block is tall.
+NFET_5V_RANGE = {
+    "w":       (0.42, 100.0),
+    "l":       (0.50, 20.0),
+    "fingers": (1, 64),
+}
+
+# mismatch coefficient of the combined models (models_global, sw_mm_vth0)
+NFET_5V_AVT_MV_UM = 8.2
+
+# -----------------------------------------------------------------------------
+# Rule values used by the drawing code (um)
+# -----------------------------------------------------------------------------
+
+GRID = 0.005
+
+DNWELL_SPACE       = 6.3    # dnwell.2
+NWELL_OVER_DNWELL  = 0.4    # nwell.5a, outside the deep n-well edge
+NWELL_INTO_DNWELL  = 1.03   # nwell.6, inside the deep n-well edge
+NWELL_OVER_NTAP_MV = 0.33   # diff/tap.19
+PTAP_TO_NWELL_MV   = 0.13
+NDIFF_TO_NWELL_MV  = 0.34
+IMPLANT_OVER_TAP   = 0.125
+HVI_OVER_NWELL     = 0.6
+
+CONTACT   = 0.17     # licon and mcon
+VIA1_SIZE = 0.15
+VIA2_SIZE = 0.20

@@ -1,0 +1,67 @@
+# -----------------------------------------------------------------------------
+# params.py   TOML parameter sets and their checks
+# -----------------------------------------------------------------------------
+
+import tomllib
+from pathlib import Path
+
+
+class ParameterError(ValueError):
+    def __init__(self, key, message):
+        super().__init__(f"{key}: {message}")
+        self.key = key
+
+
+class Field:
+    def __init__(self, kind, low=None, high=None, choices=None, about=""):
+        self.kind = kind
+        self.low = low
+        self.high = high
+        self.choices = choices
+        self.about = about
+
+    def check(self, key, value):
+        # TOML booleans are ints in Python, and neither belongs in a size
+        if isinstance(value, bool) or not isinstance(value, self.kind):
+            if not (self.kind is float and isinstance(value, int) and not isinstance(value, bool)):
+                raise ParameterError(key, f"expected {self.kind.__name__}, got {type(value).__name__}")
+            value = float(value)
+        if self.choices is not None and value not in self.choices:
+            raise ParameterError(key, f"'{value}' is not one of {', '.join(self.choices)}")
+        if self.low is not None and value < self.low:
+            raise ParameterError(key, f"{value} is below the lower limit {self.low}")
+        if self.high is not None and value > self.high:
+            raise ParameterError(key, f"{value} is above the upper limit {self.high}")
+        return value
+
+
+def check(table, schema, section):
+    """Return a checked copy of one section; every key of the schema is required."""
+    if not isinstance(table, dict):
+        raise ParameterError(section, "expected a table")
+    checked = {}
+    for key in table:
+        if key not in schema:
+            raise ParameterError(f"{section}.{key}", "unknown key")
+    for key, field in schema.items():
+        if key not in table:
+            raise ParameterError(f"{section}.{key}", "missing")
+        checked[key] = field.check(f"{section}.{key}", table[key])
+    return checked
+
+
+def load(path, section, schema):
+    """Read one section of a TOML parameter file and check it."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise ParameterError(section, f"parameter file {path} not found")
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ParameterError(section, f"{path} is not valid TOML ({error})")
+    if section not in data:
+        raise ParameterError(section, f"section missing from {path}")
+    extra = sorted(set(data) - {section})
+    if extra:
+        raise ParameterError(extra[0], f"unknown section in {path}")
+    return check(data[section], schema, section)

@@ -1,0 +1,89 @@
+# -----------------------------------------------------------------------------
+# test_magic.py   Magic driver: device GDS and its failures
+# -----------------------------------------------------------------------------
+
+import os
+import stat
+
+import pytest
+
+from ensemble_loops import device, kit
+from ensemble_loops import layout as lay
+from ensemble_loops.magic import MagicError, draw_device, gds_has_shapes, tcl_script
+
+PARAMS = {"w": 2.0, "l": 0.5, "nf": 2, "guard": 0, "topc": 1, "botc": 0}
+
+
+def fake_magic(folder, body):
+    """A stand-in 'magic' on PATH that runs the given shell lines."""
+    path = folder / "magic"
+    path.write_text("#!/bin/sh\n" + body + "\n")
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    return folder
+
+
+def test_script_lists_every_key():
+    script = tcl_script(kit.NFET_5V, "dev", PARAMS, "dev.gds")
+    assert "sky130::sky130_fd_pr__nfet_g5v0d10v5_defaults" in script
+    assert "w 2.0 l 0.5 nf 2 guard 0 topc 1 botc 0" in script
+    with pytest.raises(MagicError, match="not known: width"):
+        tcl_script(kit.NFET_5V, "dev", {"width": 2.0}, "dev.gds")
+
+
+def test_magic_missing(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(MagicError, match="Magic not found"):
+        draw_device(kit.NFET_5V, "dev", PARAMS, tmp_path / "run")
+
+
+def test_empty_gds(tmp_path, monkeypatch):
+    fake_magic(tmp_path, ": > dev.gds")
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(MagicError, match="empty GDS"):
+        draw_device(kit.NFET_5V, "dev", PARAMS, tmp_path / "run")
+
+
+def test_gds_without_shapes(tmp_path, monkeypatch):
+    empty = lay.new_layout()
+    empty.create_cell("dev")
+    empty.write(str(tmp_path / "blank.gds"))
+    assert not gds_has_shapes(tmp_path / "blank.gds")
+    fake_magic(tmp_path, f"cp {tmp_path / 'blank.gds'} dev.gds")
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(MagicError, match="without shapes"):
+        draw_device(kit.NFET_5V, "dev", PARAMS, tmp_path / "run")
+
+
+def test_garbled_gds(tmp_path):
+    (tmp_path / "bad.gds").write_bytes(b"not a stream file")
+    assert not gds_has_shapes(tmp_path / "bad.gds")
+
+
+def test_magic_crash(tmp_path, monkeypatch):
+    fake_magic(tmp_path, "echo segmentation fault >&2; exit 139")
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(MagicError, match="segmentation fault"):
+        draw_device(kit.NFET_5V, "dev", PARAMS, tmp_path / "run")
+
+
+@pytest.mark.magic
+def test_generator_error(tmp_path):
+    with pytest.raises(MagicError, match="generator error"):
+        draw_device("sky130_fd_pr__nfet_nokit", "dev", PARAMS, tmp_path)
+
+
+@pytest.mark.magic
+def test_generator_clamp_is_an_error(tmp_path):
+    with pytest.raises(MagicError, match="must be"):
+        draw_device(kit.NFET_5V, "dev", dict(PARAMS, w=0.2), tmp_path)
+
+
+@pytest.mark.magic
+def test_device_terminals(tmp_path):
+    layout = lay.new_layout()
+    nfet = device.generate(layout, 2.0, 0.5, 4, tmp_path)
+    assert len(nfet.strips) == 5
+    assert len(nfet.sources) == 3 and len(nfet.drains) == 2
+    assert len(nfet.gates) == 4
+    assert abs((nfet.diff[3] - nfet.diff[1]) - 2.0) < 1e-6
+    assert (tmp_path / "devices" / "nfet5_w2_l0p5_nf4.gds").exists()

@@ -1,0 +1,52 @@
+# ensemble-loops
+
+ensemble-loops is a Python library of SKY130 layout primitives for current-mode translinear circuits on the 3.3 V/5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5 and cap_mim_m3_1), and the trimmed blocks that are built from them. The first block is a trimmed multiplier/divider with I_OUT = I_A I_B / I_C. Its loop of four subthreshold nfets obeys I_A I_B = I_C I_OUT whatever the slope factor is, because every loop device sits in its own deep n-well with its body tied to its source. An 8-bit single-slope ADC and further cells follow.
+
+Two primitives are drawn and signed off so far.
+
+| cell | contents | datasheet |
+| --- | --- | --- |
+| translinear_quad | four nfet_g5v0d10v5 loop devices (A, B, C, OUT), each split into units placed common-centroid, dummy devices at every row end, every unit in its own deep n-well ring with body tied to source | docs/translinear_quad.md |
+| guard_ring | deep n-well, n-well ring with n+ tap, and the p+ tap of the isolated p-well | docs/translinear_quad.md, Section 5 |
+
+Each primitive is a Python class that reads a TOML parameter set (params/), checks it, draws its devices with Magic's sky130 generator, and places, wires and labels them with klayout.db. The same parameter set writes the SPICE subcircuit that is the cell's LVS reference.
+
+## 1. Tools
+
+The flow runs on the tools of the machine and installs nothing else but the Python package and pytest.
+
+| tool | used for |
+| --- | --- |
+| signoff | the project's sign-off: DRC, LVS, extraction, benches, faults and the lock (`signoff help`) |
+| Magic 8.3 with sky130A.magicrc | device generation |
+| KLayout Python module (klayout.db, klayout.lay) | placement, rings, wiring, pictures |
+| ngspice 45 with the kit's combined models | device sweeps of the sizing |
+| Netgen | used by signoff for LVS |
+| Python 3.11, pytest | unit tests |
+
+Every package that the design names is served on this machine, so none is replaced.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, which is printed at the end of every check.
+
+## 2. Commands
+
+| command | does |
+| --- | --- |
+| `make` | builds every view from source: GDS and SPICE of each primitive into build/, and the datasheet pictures |
+| `make test` | the whole check: unit tests, the build, `signoff run signoff/muldiv.toml`, then a print of signoff/pending |
+
+`python3 -m ensemble_loops.sizing` prints the device sweeps at tt, ss_cold and ff_hot and the picked quad size. `.ci/run` installs the package with pip and runs `make test`.
+
+## 3. Repository
+
+The folders are listed in the table below.
+
+| folder | contents |
+| --- | --- |
+| ensemble_loops/ | the library: one module per primitive, the Magic driver, layout helpers, SPICE writer, parameter checks, sizing |
+| params/ | parameter sets of the cells used by the block |
+| signoff/ | muldiv.toml, the locked limits files and the pending list |
+| tests/ | pytest tests; tests/cases/ for inputs written here, tests/fixtures/ for files taken from elsewhere, tests/faults/ for planted faults |
+| docs/ | datasheets and the review table |
+
+GDS, waveforms and extraction output are never committed. The specification is locked: signoff/*.limits.toml are copies of the locked files and must not be edited.
