@@ -2,8 +2,6 @@
 # guard_ring.py   Deep n-well guard ring
 # -----------------------------------------------------------------------------
 
-from pathlib import Path
-
 from . import device as dev
 from . import kit
 from . import layout as lay
@@ -20,7 +18,7 @@ SCHEMA = {
 # Ring stack, as offsets outward from the clear inner box (um)
 # -----------------------------------------------------------------------------
 
-TAP_WIDTH   = 0.41
+TAP_WIDTH   = lay.TAP_WIDTH
 INNER_GAP   = 0.60                                  # device to p+ tap
 PTAP_IN     = INNER_GAP
 PTAP_OUT    = PTAP_IN + TAP_WIDTH
@@ -30,8 +28,6 @@ NWELL_OUT   = DNWELL_EDGE + kit.NWELL_OVER_DNWELL
 NTAP_IN     = (NWELL_IN + NWELL_OUT - TAP_WIDTH) / 2
 NTAP_OUT    = NTAP_IN + TAP_WIDTH
 OUTER       = NWELL_OUT                             # the ring's extent
-
-CUT_PITCH = 0.40
 
 # LVS fails a cell without devices, so the ring's own view encloses one small
 # loop device whose body is the isolated p-well. It is 1.45 um by 1.65 um,
@@ -65,17 +61,9 @@ class GuardRing:
         lay.ring(cell, kit.NWELL, *grown(NWELL_OUT), NWELL_OUT - NWELL_IN)
         lay.rect(cell, kit.HVI, *grown(OUTER))
 
-        taps = {}
-        for name, outer, implant in (("B", PTAP_OUT, kit.PSDM), ("VDD", NTAP_OUT, kit.NSDM)):
-            box = grown(outer)
-            lay.ring(cell, kit.TAP, *box, TAP_WIDTH)
-            lay.ring(cell, implant, *grown(outer + kit.IMPLANT_OVER_TAP),
-                     TAP_WIDTH + 2 * kit.IMPLANT_OVER_TAP)
-            lay.ring(cell, kit.LI, *box, TAP_WIDTH)
-            lay.ring(cell, kit.MET1, *box, TAP_WIDTH)
-            lay.cut_ring(cell, kit.LICON, *box, TAP_WIDTH, kit.CONTACT, CUT_PITCH)
-            lay.cut_ring(cell, kit.MCON, *box, TAP_WIDTH, kit.CONTACT, CUT_PITCH)
-            taps[name] = box
+        taps = {"B": grown(PTAP_OUT), "VDD": grown(NTAP_OUT)}
+        lay.tap_ring(cell, kit.PSDM, *taps["B"])
+        lay.tap_ring(cell, kit.NSDM, *taps["VDD"])
         return taps
 
     # -------------------------------------------------------------------------
@@ -89,7 +77,6 @@ class GuardRing:
         return netlist.subckt(name, self.ports, [occupant])
 
     def build(self, out_dir, name="guard_ring"):
-        out_dir = Path(out_dir)
         layout = lay.new_layout()
         occupant = dev.generate(layout, OCCUPANT["w"], OCCUPANT["l"], OCCUPANT["fingers"], out_dir)
         width, height = self.params["width"], self.params["height"]
@@ -110,10 +97,4 @@ class GuardRing:
         for port, (x1, y1, x2, y2) in terminals.items():
             lay.pin(cell, kit.MET1, port, x1 + dx, y1 + dy, x2 + dx, y2 + dy)
 
-        gds = out_dir / "gds" / f"{name}.gds"
-        spice = out_dir / "spice" / f"{name}.spice"
-        gds.parent.mkdir(parents=True, exist_ok=True)
-        spice.parent.mkdir(parents=True, exist_ok=True)
-        layout.write(str(gds))
-        spice.write_text(self.subckt(name))
-        return gds, spice
+        return lay.write_views(layout, self.subckt(name), out_dir, name)

@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import klayout.db as db
 
@@ -81,22 +82,34 @@ def cut_ring(cell, pair, x1, y1, x2, y2, width, size, pitch):
     return count
 
 
-def via1(cell, x, y, pad=0.4):
-    """One via1 centred at (x, y) with metal 1 and metal 2 pads."""
+def via(cell, x, y, cut, size, lower, upper, pad=0.4):
+    """One cut centred at (x, y) with square pads on the two metals it joins."""
     half = pad / 2
-    cut = kit.VIA1_SIZE / 2
-    rect(cell, kit.MET1, x - half, y - half, x + half, y + half)
-    rect(cell, kit.MET2, x - half, y - half, x + half, y + half)
-    rect(cell, kit.VIA1, x - cut, y - cut, x + cut, y + cut)
+    for metal in (lower, upper):
+        rect(cell, metal, x - half, y - half, x + half, y + half)
+    rect(cell, cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def via1(cell, x, y, pad=0.4):
+    via(cell, x, y, kit.VIA1, kit.VIA1_SIZE, kit.MET1, kit.MET2, pad)
 
 
 def via2(cell, x, y, pad=0.4):
-    """One via2 centred at (x, y) with metal 2 and metal 3 pads."""
-    half = pad / 2
-    cut = kit.VIA2_SIZE / 2
-    rect(cell, kit.MET2, x - half, y - half, x + half, y + half)
-    rect(cell, kit.MET3, x - half, y - half, x + half, y + half)
-    rect(cell, kit.VIA2, x - cut, y - cut, x + cut, y + cut)
+    via(cell, x, y, kit.VIA2, kit.VIA2_SIZE, kit.MET2, kit.MET3, pad)
+
+
+TAP_WIDTH = 0.41
+CUT_PITCH = 0.40
+
+
+def tap_ring(cell, implant, x1, y1, x2, y2):
+    """Tap ring with its implant, local interconnect, metal 1 and contacts."""
+    grow = kit.IMPLANT_OVER_TAP
+    ring(cell, kit.TAP, x1, y1, x2, y2, TAP_WIDTH)
+    ring(cell, implant, x1 - grow, y1 - grow, x2 + grow, y2 + grow, TAP_WIDTH + 2 * grow)
+    for metal, cut in ((kit.LI, kit.LICON), (kit.MET1, kit.MCON)):
+        ring(cell, metal, x1, y1, x2, y2, TAP_WIDTH)
+        cut_ring(cell, cut, x1, y1, x2, y2, TAP_WIDTH, kit.CONTACT, CUT_PITCH)
 
 
 def pin(cell, pair, name, x1, y1, x2, y2):
@@ -119,6 +132,17 @@ def import_gds(layout, path, name):
     cell = layout.create_cell(name)
     cell.copy_shapes(top)
     return cell
+
+
+def write_views(layout, text, out_dir, name):
+    """Write build/gds/NAME.gds and build/spice/NAME.spice; return both paths."""
+    gds = Path(out_dir) / "gds" / f"{name}.gds"
+    spice = Path(out_dir) / "spice" / f"{name}.spice"
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    spice.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(gds))
+    spice.write_text(text)
+    return gds, spice
 
 
 def region(cell, pair):

@@ -3,7 +3,6 @@
 # -----------------------------------------------------------------------------
 
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
@@ -175,7 +174,6 @@ class TranslinearQuad:
     # -------------------------------------------------------------------------
 
     def build(self, out_dir, name="translinear_quad"):
-        out_dir = Path(out_dir)
         p = self.params
         layout = lay.new_layout()
         top = layout.create_cell(name)
@@ -257,22 +255,10 @@ class TranslinearQuad:
         # substrate tap and the high-voltage marker over all
         self._substrate_ring(top, sub_x1, sub_y1, sub_x2, sub_y2)
 
-        gds = out_dir / "gds" / f"{name}.gds"
-        spice = out_dir / "spice" / f"{name}.spice"
-        gds.parent.mkdir(parents=True, exist_ok=True)
-        spice.parent.mkdir(parents=True, exist_ok=True)
-        layout.write(str(gds))
-        spice.write_text(self.subckt(name))
-        return gds, spice
+        return lay.write_views(layout, self.subckt(name), out_dir, name)
 
     @staticmethod
     def _substrate_ring(cell, x1, y1, x2, y2):
-        lay.ring(cell, kit.TAP, x1, y1, x2, y2, TAP_WIDTH)
-        grow = kit.IMPLANT_OVER_TAP
-        lay.ring(cell, kit.PSDM, x1 - grow, y1 - grow, x2 + grow, y2 + grow, TAP_WIDTH + 2 * grow)
-        lay.ring(cell, kit.LI, x1, y1, x2, y2, TAP_WIDTH)
-        lay.ring(cell, kit.MET1, x1, y1, x2, y2, TAP_WIDTH)
-        lay.cut_ring(cell, kit.LICON, x1, y1, x2, y2, TAP_WIDTH, kit.CONTACT, 0.40)
-        lay.cut_ring(cell, kit.MCON, x1, y1, x2, y2, TAP_WIDTH, kit.CONTACT, 0.40)
+        lay.tap_ring(cell, kit.PSDM, x1, y1, x2, y2)
         margin = 0.3
         lay.rect(cell, kit.HVI, x1 - margin, y1 - margin, x2 + margin, y2 + margin)
