@@ -184,10 +184,8 @@ class TranslinearQuad:
         dummy, _ = self._unit(layout, dummy_device, f"{name}_dummy")
 
         nets = net_names()
-        rows = []
-        for row in self.grid:
-            present = [net for net in nets if net.split("_")[-1] in row or net in ("VDD", "VSS")]
-            rows.append(present)
+        rows = [[net for net in nets if net in ("VDD", "VSS") or net.split("_")[-1] in row]
+                for row in self.grid]
         most_tracks = max(len(present) for present in rows)
 
         # row pitch: deep n-well spacing, or room for the tracks above a row
@@ -245,7 +243,7 @@ class TranslinearQuad:
         sub_y2 = array_top + SUB_GAP + TAP_WIDTH
         for net in nets:
             x = column_x[net]
-            y_low = min(y for (row_index, name_), y in tracks.items() if name_ == net)
+            y_low = min(y for (_, track_net), y in tracks.items() if track_net == net)
             if net == "VSS":
                 y_low = sub_y1 + TAP_WIDTH / 2
                 lay.via1(top, x, y_low)
