@@ -2,6 +2,7 @@
 # magic.py   Device GDS from Magic's sky130 generators
 # -----------------------------------------------------------------------------
 
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -19,6 +20,10 @@ GENERATOR_KEYS = ("w", "l", "nf", "m", "guard", "topc", "botc", "full_metal",
                   "viasrc", "viadrn", "viagate", "diffcov", "polycov")
 
 SCRIPT = """\
+if {{[tech name] ne "{tech}"}} {{
+    puts stderr "generator error: technology '[tech name]' loaded, {tech} expected"
+    exit 3
+}}
 if {{[catch {{
     set params [dict merge [sky130::{device}_defaults] {{{params}}}]
     load {cell} -silent
@@ -39,7 +44,7 @@ def tcl_script(device, cell, params, gds):
     if unknown:
         raise MagicError(f"generator key not known: {', '.join(unknown)}")
     text = " ".join(f"{key} {params[key]}" for key in GENERATOR_KEYS if key in params)
-    return SCRIPT.format(device=device, cell=cell, params=text, gds=gds)
+    return SCRIPT.format(tech=kit.pdk_name(), device=device, cell=cell, params=text, gds=gds)
 
 
 def draw_device(device, cell, params, run_dir, magic="magic", timeout=300):
@@ -47,6 +52,10 @@ def draw_device(device, cell, params, run_dir, magic="magic", timeout=300):
     executable = shutil.which(magic)
     if executable is None:
         raise MagicError(f"Magic not found: '{magic}' is not on PATH")
+
+    startup = kit.magicrc()
+    if not startup.is_file():
+        raise MagicError(f"Magic start-up file not found: {startup}")
 
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -56,10 +65,12 @@ def draw_device(device, cell, params, run_dir, magic="magic", timeout=300):
     script = run_dir / f"{cell}.tcl"
     script.write_text(tcl_script(device, cell, params, gds.name))
 
-    command = [executable, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), script.name]
+    # sky130A.magicrc falls back to a folder under HOME without PDK_ROOT
+    environment = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK=kit.pdk_name())
+    command = [executable, "-dnull", "-noconsole", "-rcfile", str(startup), script.name]
     try:
         done = subprocess.run(command, cwd=run_dir, capture_output=True, text=True,
-                              timeout=timeout)
+                              timeout=timeout, env=environment)
     except subprocess.TimeoutExpired:
         raise MagicError(f"Magic timed out after {timeout} s on {script}")
     (run_dir / f"{cell}.magic.log").write_text(done.stdout + done.stderr)

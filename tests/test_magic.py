@@ -87,3 +87,26 @@ def test_device_terminals(tmp_path):
     assert len(nfet.gates) == 4
     assert abs((nfet.diff[3] - nfet.diff[1]) - 2.0) < 1e-6
     assert (tmp_path / "devices" / "nfet5_w2_l0p5_nf4.gds").exists()
+
+
+def test_missing_startup_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "nokit")
+    with pytest.raises(MagicError, match="start-up file not found"):
+        draw_device(kit.NFET_5V, "dev", PARAMS, tmp_path)
+
+
+@pytest.mark.magic
+def test_wrong_technology_is_an_error(tmp_path, monkeypatch):
+    startup = tmp_path / "blank.magicrc"
+    startup.write_text("# loads no technology\n")
+    monkeypatch.setattr(kit, "magicrc", lambda: startup)
+    with pytest.raises(MagicError, match="technology"):
+        draw_device(kit.NFET_5V, "dev", PARAMS, tmp_path / "run")
+
+
+@pytest.mark.magic
+def test_runs_without_pdk_root(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    monkeypatch.setenv("HOME", str(tmp_path))
+    gds = draw_device(kit.NFET_5V, "dev", PARAMS, tmp_path / "run")
+    assert gds_has_shapes(gds)
