@@ -15,7 +15,7 @@ Each finding of the design review of the architecture is listed below with what 
 | R7, wildcard pending rows | handled | signoff/pending names single rows. Run: lock check of the whole run |
 | R8, low trim bits caught by some seeds only | open | unbuilt:muldiv:fault_dac_bits |
 | R9, start-up and 3.0 V headroom | open | unbuilt:muldiv:benches and unbuilt:muldiv:crossings |
-| R10, CI over 60 minutes | handled so far | `.ci/run` on a clean clone with an empty HOME took 24 s on 2026-12-22, 20 s of it in `make test`. The budget grows with the benches (Section 2, case 3) |
+| R10, CI over 60 minutes | handled so far | `.ci/run` on a clean clone with an empty HOME took 28 s on 2026-12-22, 23 s of it in `make test`. The budget grows with the benches (Section 2, case 3) |
 | R11, DAC residual against settling | open | unbuilt:muldiv:sizing and unbuilt:library:trim_dac |
 | R12, trim span from the quad alone | open | unbuilt:muldiv:sizing |
 | R13, loop drains that follow VDD | open | unbuilt:muldiv:sizing and muldiv:spec:line_change* |
