@@ -18,7 +18,7 @@ SCHEMA = {
 # Ring stack, as offsets outward from the clear inner box (um)
 # -----------------------------------------------------------------------------
 
-TAP_WIDTH   = lay.TAP_WIDTH
+TAP_WIDTH   = kit.TAP_WIDTH
 INNER_GAP   = 0.60                                  # device to p+ tap
 PTAP_IN     = INNER_GAP
 PTAP_OUT    = PTAP_IN + TAP_WIDTH

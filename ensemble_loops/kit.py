@@ -66,9 +66,6 @@ NFET_5V_RANGE = {
     "fingers": (1, 64),
 }
 
-# mismatch coefficient of the combined models (models_global, sw_mm_vth0)
-NFET_5V_AVT_MV_UM = 8.2
-
 # -----------------------------------------------------------------------------
 # Rule values used by the drawing code (um)
 # -----------------------------------------------------------------------------
@@ -78,12 +75,10 @@ GRID = 0.005
 DNWELL_SPACE       = 6.3    # dnwell.2
 NWELL_OVER_DNWELL  = 0.4    # nwell.5a, outside the deep n-well edge
 NWELL_INTO_DNWELL  = 1.03   # nwell.6, inside the deep n-well edge
-NWELL_OVER_NTAP_MV = 0.33   # diff/tap.19
-PTAP_TO_NWELL_MV   = 0.13
-NDIFF_TO_NWELL_MV  = 0.34
 IMPLANT_OVER_TAP   = 0.125
-HVI_OVER_NWELL     = 0.6
 
+TAP_WIDTH = 0.41     # every tap ring
 CONTACT   = 0.17     # licon and mcon
+CUT_PITCH = 0.40     # contacts along a tap ring
 VIA1_SIZE = 0.15
 VIA2_SIZE = 0.20

@@ -98,18 +98,14 @@ def via2(cell, x, y, pad=0.4):
     via(cell, x, y, kit.VIA2, kit.VIA2_SIZE, kit.MET2, kit.MET3, pad)
 
 
-TAP_WIDTH = 0.41
-CUT_PITCH = 0.40
-
-
 def tap_ring(cell, implant, x1, y1, x2, y2):
     """Tap ring with its implant, local interconnect, metal 1 and contacts."""
-    grow = kit.IMPLANT_OVER_TAP
-    ring(cell, kit.TAP, x1, y1, x2, y2, TAP_WIDTH)
-    ring(cell, implant, x1 - grow, y1 - grow, x2 + grow, y2 + grow, TAP_WIDTH + 2 * grow)
+    width, grow = kit.TAP_WIDTH, kit.IMPLANT_OVER_TAP
+    ring(cell, kit.TAP, x1, y1, x2, y2, width)
+    ring(cell, implant, x1 - grow, y1 - grow, x2 + grow, y2 + grow, width + 2 * grow)
     for metal, cut in ((kit.LI, kit.LICON), (kit.MET1, kit.MCON)):
-        ring(cell, metal, x1, y1, x2, y2, TAP_WIDTH)
-        cut_ring(cell, cut, x1, y1, x2, y2, TAP_WIDTH, kit.CONTACT, CUT_PITCH)
+        ring(cell, metal, x1, y1, x2, y2, width)
+        cut_ring(cell, cut, x1, y1, x2, y2, width, kit.CONTACT, kit.CUT_PITCH)
 
 
 def pin(cell, pair, name, x1, y1, x2, y2):
