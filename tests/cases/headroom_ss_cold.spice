@@ -1,5 +1,7 @@
 * Input pin of a stacked loop against a pfet output at VDD = 3.0 V, ss, -40 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+* Template: ngspice reads no environment variable in .lib, so the test fills
+* in the kit's model library before the run.
+.lib ${models} ss
 .temp -40
 
 * pfet_g5v0d10v5 diode at 500 nA, as in an output mirror
@@ -14,7 +16,12 @@ xtop top top mid mid sky130_fd_pr__nfet_g5v0d10v5 L=2 W=200 nf=20
 
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
+option numdgt=10
 op
-print v(vdd)-v(pgate) v(mid) v(top)
+let vsg = v(vdd) - v(pgate)
+wrdata headroom.dat vsg v(mid) v(top)
+quit
 .endc
 .end
