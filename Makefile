@@ -9,9 +9,9 @@ PRIMITIVES := guard_ring translinear_quad
 SOURCES    := $(wildcard ensemble_loops/*.py)
 VIEWS      := $(foreach cell,$(PRIMITIVES),$(BUILD)/gds/$(cell).gds $(BUILD)/spice/$(cell).spice)
 
-.PHONY: all views docs test unit signoff pending clean
+.PHONY: all views pictures test unit signoff pending clean
 
-all: views docs
+all: views pictures
 
 # -----------------------------------------------------------------------------
 # Layout and netlist of each primitive
@@ -26,9 +26,9 @@ $(BUILD)/gds/%.gds $(BUILD)/spice/%.spice: params/%.toml $(SOURCES)
 # Datasheet pictures
 # -----------------------------------------------------------------------------
 
-docs: docs/translinear_quad.png
+pictures: doc/translinear_quad.png
 
-docs/%.png: $(BUILD)/gds/%.gds ensemble_loops/render.py
+doc/%.png: $(BUILD)/gds/%.gds ensemble_loops/render.py
 	$(PYTHON) -m ensemble_loops.render $< $@
 
 # -----------------------------------------------------------------------------

@@ -6,8 +6,8 @@ Two primitives are drawn and signed off so far.
 
 | cell | contents | datasheet |
 | --- | --- | --- |
-| translinear_quad | four nfet_g5v0d10v5 loop devices (A, B, C, OUT), each split into units placed common-centroid, dummy devices at every row end, every unit in its own deep n-well ring with body tied to source | docs/translinear_quad.md |
-| guard_ring | deep n-well, n-well ring with n+ tap, and the p+ tap of the isolated p-well | docs/translinear_quad.md, Section 5 |
+| translinear_quad | four nfet_g5v0d10v5 loop devices (A, B, C, OUT), each split into units placed common-centroid, dummy devices at every row end, every unit in its own deep n-well ring with body tied to source | doc/translinear_quad.md |
+| guard_ring | deep n-well, n-well ring with n+ tap, and the p+ tap of the isolated p-well | doc/translinear_quad.md, Section 5 |
 
 Each primitive is a Python class that reads a TOML parameter set (params/), checks it, draws its devices with Magic's sky130 generator, and places, wires and labels them with klayout.db. The same parameter set writes the SPICE subcircuit that is the cell's LVS reference.
 
@@ -32,7 +32,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 | command | does |
 | --- | --- |
-| `make` | builds every view from source: GDS and SPICE of each primitive into build/, and the datasheet pictures |
+| `make` | builds every view from source: GDS and SPICE of each primitive into build/, and the datasheet pictures (`make pictures` alone) |
 | `make test` | the whole check: unit tests, the build, `signoff run signoff/muldiv.toml`, then a print of signoff/pending |
 
 `python3 -m ensemble_loops.sizing` prints the device sweeps at tt, ss_cold and ff_hot and the picked quad size. `.ci/run` installs the package with pip and runs `make test`.
@@ -47,6 +47,6 @@ The folders are listed in the table below.
 | params/ | parameter sets of the cells used by the block |
 | signoff/ | muldiv.toml, the locked limits files and the pending list |
 | tests/ | pytest tests; tests/cases/ for inputs written here, tests/fixtures/ for files taken from elsewhere, tests/faults/ for planted faults |
-| docs/ | datasheets and the review table |
+| doc/ | datasheets, pictures, short reports and the design review table (doc/design_review.rst) |
 
 GDS, waveforms and extraction output are never committed. The specification is locked: signoff/*.limits.toml are copies of the locked files and must not be edited.

@@ -53,7 +53,7 @@ The kit's A_VT of 8.2 mV um gives sigma(V_T) = 0.41 mV for W L = 400 um2.
 
 ## 5. Layout
 
-The layout is 184.52 um by 57.27 um, an area of 10567 um2 (signoff figure translinear_quad.area_um2 of the run in Section 6). It is shown below with implant and high-voltage marker layers hidden (picture made by `make docs`).
+The layout is 184.52 um by 57.27 um, an area of 10567 um2 (signoff figure translinear_quad.area_um2 of the run in Section 6). It is shown below with implant and high-voltage marker layers hidden (picture made by `make pictures`).
 
 ![translinear_quad layout](translinear_quad.png)
 
