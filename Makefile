@@ -6,8 +6,9 @@ PYTHON     ?= python3
 BUILD      ?= build
 SIGNOFF    ?= signoff
 PRIMITIVES := guard_ring translinear_quad
+EXTRA      := guard_ring_wide
 SOURCES    := $(wildcard ensemble_loops/*.py)
-VIEWS      := $(foreach cell,$(PRIMITIVES),$(BUILD)/gds/$(cell).gds $(BUILD)/spice/$(cell).spice)
+VIEWS      := $(foreach cell,$(PRIMITIVES) $(EXTRA),$(BUILD)/gds/$(cell).gds $(BUILD)/spice/$(cell).spice)
 
 .PHONY: all views pictures test unit signoff pending clean
 
@@ -21,6 +22,10 @@ views: $(VIEWS)
 
 $(BUILD)/gds/%.gds $(BUILD)/spice/%.spice: params/%.toml $(SOURCES)
 	$(PYTHON) -m ensemble_loops $* params/$*.toml --out $(BUILD)
+
+# A ring of another size than the block's, signed off beside it
+$(BUILD)/gds/guard_ring_wide.gds $(BUILD)/spice/guard_ring_wide.spice &: tests/cases/ring_wide.toml $(SOURCES)
+	$(PYTHON) -m ensemble_loops guard_ring $< --name guard_ring_wide --out $(BUILD)
 
 # -----------------------------------------------------------------------------
 # Datasheet pictures

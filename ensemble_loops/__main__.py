@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import argparse
+import re
 import sys
 
 from .guard_ring import GuardRing
@@ -17,24 +18,32 @@ PRIMITIVES = {
 }
 
 
+def cell_name(text):
+    if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", text):
+        raise argparse.ArgumentTypeError(f"'{text}' is not a cell name (letters, digits, underscores)")
+    return text
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ensemble_loops",
                                      description="Write a primitive's GDS and SPICE views.")
     parser.add_argument("primitive", choices=sorted(PRIMITIVES))
     parser.add_argument("params", help="TOML parameter set")
     parser.add_argument("--out", default="build", help="build folder (default: build)")
+    parser.add_argument("--name", type=cell_name, help="cell name (default: the primitive's)")
     args = parser.parse_args(argv)
+    name = args.name or args.primitive
 
     try:
         primitive = PRIMITIVES[args.primitive].from_file(args.params)
-        gds, spice = primitive.build(args.out, name=args.primitive)
+        gds, spice = primitive.build(args.out, name=name)
     except ParameterError as error:
-        print(f"{args.primitive}: bad parameter {error}", file=sys.stderr)
+        print(f"{name}: bad parameter {error}", file=sys.stderr)
         return 2
     except (MagicError, LayoutError) as error:
-        print(f"{args.primitive}: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
-    print(f"{args.primitive}: wrote {gds} and {spice}")
+    print(f"{name}: wrote {gds} and {spice}")
     return 0
 
 

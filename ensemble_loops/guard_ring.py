@@ -10,8 +10,8 @@ from .params import Field, load
 
 SCHEMA = {
     "type":   Field(str, choices=("deep_nwell",)),
-    "width":  Field(float, low=2.0, high=400.0),
-    "height": Field(float, low=2.0, high=400.0),
+    "width":  Field(float, low=2.0, high=400.0, grid=kit.GRID),
+    "height": Field(float, low=2.0, high=400.0, grid=kit.GRID),
 }
 
 # -----------------------------------------------------------------------------

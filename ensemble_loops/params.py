@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import tomllib
+from fractions import Fraction
 from pathlib import Path
 
 
@@ -13,11 +14,12 @@ class ParameterError(ValueError):
 
 
 class Field:
-    def __init__(self, kind, low=None, high=None, choices=None, about=""):
+    def __init__(self, kind, low=None, high=None, choices=None, grid=None, about=""):
         self.kind = kind
         self.low = low
         self.high = high
         self.choices = choices
+        self.grid = grid
         self.about = about
 
     def check(self, key, value):
@@ -32,7 +34,14 @@ class Field:
             raise ParameterError(key, f"{value} is below the lower limit {self.low}")
         if self.high is not None and value > self.high:
             raise ParameterError(key, f"{value} is above the upper limit {self.high}")
+        if self.grid is not None and not on_grid(value, self.grid):
+            raise ParameterError(key, f"{value} is off the {self.grid} um drawing grid")
         return value
+
+
+def on_grid(value, grid):
+    # Decimal text of both, so 4.595 on a 0.005 grid is not lost to binary rounding
+    return Fraction(str(value)) % Fraction(str(grid)) == 0
 
 
 def check(table, schema, section):

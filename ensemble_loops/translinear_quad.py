@@ -22,8 +22,9 @@ DEVICES = ("A", "B", "C", "OUT")
 MIN_FINGER_W = 1.5
 
 SCHEMA = {
-    "w":             Field(float, low=kit.NFET_5V_RANGE["w"][0], high=4000.0),
-    "l":             Field(float, low=kit.NFET_5V_RANGE["l"][0], high=kit.NFET_5V_RANGE["l"][1]),
+    "w":             Field(float, low=kit.NFET_5V_RANGE["w"][0], high=4000.0, grid=kit.GRID),
+    "l":             Field(float, low=kit.NFET_5V_RANGE["l"][0], high=kit.NFET_5V_RANGE["l"][1],
+                           grid=kit.GRID),
     "fingers":       Field(int, low=kit.NFET_5V_RANGE["fingers"][0], high=kit.NFET_5V_RANGE["fingers"][1]),
     "units":         Field(int, low=2, high=16),
     "rows":          Field(int, low=1, high=16),

@@ -2,6 +2,7 @@
 # test_params.py   Parameter set checks of the primitives
 # -----------------------------------------------------------------------------
 
+import klayout.db as db
 import pytest
 
 from ensemble_loops import guard_ring, kit, translinear_quad
@@ -80,6 +81,50 @@ def test_ring_value_past_limit(key, value):
 
 
 # -----------------------------------------------------------------------------
+# Drawing grid
+# -----------------------------------------------------------------------------
+
+# each grid point is taken, and 1 nm to either side of it is refused
+GRID_POINTS = {
+    ("guard_ring", "width"):      4.595,
+    ("guard_ring", "height"):     8.290,
+    ("translinear_quad", "l"):    1.005,
+    ("translinear_quad", "w"):    40.0,
+}
+
+
+def grid_params(primitive, quad_params):
+    if primitive == "guard_ring":
+        return guard_ring.SCHEMA, {"type": "deep_nwell", "width": 4.0, "height": 4.0}
+    return translinear_quad.SCHEMA, dict(quad_params, w=40.0, fingers=2, dummy_fingers=1)
+
+
+@pytest.mark.parametrize("primitive, key", sorted(GRID_POINTS))
+def test_value_on_the_grid(quad_params, primitive, key):
+    schema, params = grid_params(primitive, quad_params)
+    params[key] = GRID_POINTS[(primitive, key)]
+    checked = check(params, schema, primitive)
+    if primitive == "translinear_quad":
+        TranslinearQuad(checked)
+
+
+@pytest.mark.parametrize("offset", [-0.001, 0.001, 0.002, 0.004])
+@pytest.mark.parametrize("primitive, key", sorted(GRID_POINTS))
+def test_value_off_the_grid(quad_params, primitive, key, offset):
+    schema, params = grid_params(primitive, quad_params)
+    params[key] = round(GRID_POINTS[(primitive, key)] + offset, 6)
+    with pytest.raises(ParameterError, match="grid") as error:
+        check(params, schema, primitive)
+    assert error.value.key == f"{primitive}.{key}"
+
+
+def test_grid_sees_no_binary_rounding():
+    # 4.595 / 0.005 is 918.9999999999999 in binary floating point
+    ring = {"type": "deep_nwell", "width": 4.595, "height": 37.205}
+    assert check(ring, guard_ring.SCHEMA, "guard_ring") == ring
+
+
+# -----------------------------------------------------------------------------
 # Files
 # -----------------------------------------------------------------------------
 
@@ -88,6 +133,7 @@ def test_ring_value_past_limit(key, value):
     ("quad_unknown_key.toml", "translinear_quad.finger_pitch"),
     ("quad_wrong_type.toml", "translinear_quad.fingers"),
     ("quad_missing_key.toml", "translinear_quad.rows"),
+    ("quad_off_grid_length.toml", "translinear_quad.l"),
     ("no_such_file.toml", "translinear_quad"),
 ])
 def test_quad_bad_file(cases, case, key):
@@ -98,6 +144,8 @@ def test_quad_bad_file(cases, case, key):
 
 @pytest.mark.parametrize("case, key", [
     ("ring_short_length.toml", "guard_ring.width"),
+    ("ring_off_grid.toml", "guard_ring.width"),
+    ("ring_off_grid_height.toml", "guard_ring.height"),
     ("ring_wrong_type.toml", "guard_ring.type"),
     ("quad_unknown_key.toml", "guard_ring"),
 ])
@@ -112,11 +160,39 @@ def test_bool_is_not_a_count(quad_params):
         check(dict(quad_params, rows=True), translinear_quad.SCHEMA, "translinear_quad")
 
 
-@pytest.mark.parametrize("case", ["quad_garbled.toml", "quad_unknown_key.toml",
-                                  "quad_wrong_type.toml", "quad_missing_key.toml"])
-def test_bad_set_writes_nothing(cases, tmp_path, capsys, case):
+@pytest.mark.parametrize("primitive, case, key", [
+    ("translinear_quad", "quad_garbled.toml", "translinear_quad"),
+    ("translinear_quad", "quad_unknown_key.toml", "translinear_quad.finger_pitch"),
+    ("translinear_quad", "quad_wrong_type.toml", "translinear_quad.fingers"),
+    ("translinear_quad", "quad_missing_key.toml", "translinear_quad.rows"),
+    ("translinear_quad", "quad_off_grid_length.toml", "translinear_quad.l"),
+    ("guard_ring", "ring_off_grid.toml", "guard_ring.width"),
+    ("guard_ring", "ring_off_grid_height.toml", "guard_ring.height"),
+])
+def test_bad_set_writes_nothing(cases, tmp_path, capsys, primitive, case, key):
     out = tmp_path / "build"
-    status = main(["translinear_quad", str(cases / case), "--out", str(out)])
+    status = main([primitive, str(cases / case), "--out", str(out)])
     assert status == 2
     assert not out.exists()
-    assert "translinear_quad" in capsys.readouterr().err
+    assert f"bad parameter {key}" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name", ["", "1ring", "ring wide", "ring/wide"])
+def test_cell_name_refused(cases, tmp_path, name):
+    out = tmp_path / "build"
+    with pytest.raises(SystemExit) as stop:
+        main(["guard_ring", str(cases / "ring_wide.toml"), "--name", name, "--out", str(out)])
+    assert stop.value.code == 2
+    assert not out.exists()
+
+
+@pytest.mark.magic
+def test_cell_name_given(cases, tmp_path):
+    out = tmp_path / "build"
+    status = main(["guard_ring", str(cases / "ring_wide.toml"), "--name", "guard_ring_wide",
+                   "--out", str(out)])
+    assert status == 0
+    layout = db.Layout()
+    layout.read(str(out / "gds" / "guard_ring_wide.gds"))
+    assert [cell.name for cell in layout.top_cells()] == ["guard_ring_wide"]
+    assert ".subckt guard_ring_wide " in (out / "spice" / "guard_ring_wide.spice").read_text()

@@ -30,14 +30,14 @@ A parameter set is one TOML table, [translinear_quad]. Every key is required, an
 
 | key | type | range | block value | meaning |
 | --- | --- | --- | --- | --- |
-| w | float | finger width w / (units fingers) from 1.5 um to 100 um, on the 5 nm grid | 200.0 | total width of each loop device (um) |
-| l | float | 0.5 um to 20 um | 2.0 | gate length (um) |
+| w | float | on the 5 nm grid, with the finger width w / (units fingers) from 1.5 um to 100 um and on the grid | 200.0 | total width of each loop device (um) |
+| l | float | 0.5 um to 20 um, on the 5 nm grid | 2.0 | gate length (um) |
 | fingers | int | 1 to 64 | 10 | fingers of each unit |
 | units | int | even, 2 to 16 | 2 | units of each loop device |
 | rows | int | 1 to 16, a divisor of 4 × units | 2 | rows of the array |
 | dummy_fingers | int | 1 to 64 | 2 | fingers of each dummy device |
 
-The lower limit of the finger width is set by the wiring, which runs a source bar and a drain bar in metal 2 across every finger. The length limits are those of Magic's generator and of the combined models.
+The lower limit of the finger width is set by the wiring, which runs a source bar and a drain bar in metal 2 across every finger. The length limits are those of Magic's generator and of the combined models. Every length must lie on the 5 nm drawing grid. Magic's generator draws an off-grid gate on the grid, so an off-grid L would give a netlist that differs from the layout (L = 1.003 um netlisted, 1.000 um drawn by Magic 8.3.629).
 
 ## 4. Sizing
 
@@ -69,7 +69,15 @@ Each unit is a ring cell around one generated device. The ring is drawn outward 
 
 The n-well overlaps the deep n-well by 1.03 um inside and 0.40 um outside, and encloses the n+ tap by 0.51 um. Deep n-wells of neighbouring units are 6.3 um apart. Sources, drains and gates of each unit rise on metal 2 to horizontal metal 3 tracks above the row, one per net, and the tracks meet the vertical metal 2 column lines that carry the ports. A p+ substrate tap ring on VSS encloses the array.
 
-The guard_ring cell is the same ring signed off on its own. Because LVS needs a device to compare, its view encloses one nfet_g5v0d10v5 (W = 1 um, L = 0.5 um) whose body is the isolated p-well, with ports D, G, S, B (p-well tap) and VDD (n-well tap). Its area is 93.70 um2.
+The guard_ring cell is the same ring signed off on its own. Because LVS needs a device to compare, its view encloses one nfet_g5v0d10v5 (W = 1 um, L = 0.5 um) whose body is the isolated p-well, with ports D, G, S, B (p-well tap) and VDD (n-well tap). Its parameter set is one TOML table, [guard_ring], with the keys below. A set that breaks a limit is rejected with an error that names the key, before anything is written.
+
+| key | type | range | block value | meaning |
+| --- | --- | --- | --- | --- |
+| type | string | deep_nwell | deep_nwell | ring type |
+| width | float | 2 um to 400 um, on the 5 nm grid | 4.0 | clear box inside the p+ tap (um) |
+| height | float | 2 um to 400 um, on the 5 nm grid | 4.0 | clear box inside the p+ tap (um) |
+
+The lower limit of 2 um holds the enclosed device (1.45 um by 1.65 um). Besides the block's set (4 um by 4 um, 93.70 um2), a ring of 37.205 um by 21.125 um (tests/cases/ring_wide.toml, cell guard_ring_wide) is signed off in every run. Both of its sides are odd multiples of the grid, so the centred device lies between grid points and is snapped.
 
 ## 6. Verification
 
