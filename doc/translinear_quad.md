@@ -81,13 +81,17 @@ The lower limit of 2 um holds the enclosed device (1.45 um by 1.65 um). Besides 
 
 ## 6. Verification
 
-The figures below come from the whole run `signoff run signoff/muldiv.toml` (signoff 1.6c) made by `make test` on 2026-12-22. The verdict of that run was SIGNOFF OPEN, with only the block's locked rows open.
+The figures below come from the whole run `signoff run signoff/muldiv.toml` (signoff 1.6c) made by `.ci/run` on a clean clone of commit c0d7427 on 2026-12-22. The verdict of that run was SIGNOFF OPEN, with only the block's locked rows open.
 
-| check | translinear_quad | guard_ring |
-| --- | --- | --- |
-| drc (KLayout deck and Magic's full rules) | no violation | no violation |
-| lvs | 12 devices and 14 ports match | 1 device and 5 ports match |
-| pex, wiring capacitance | 1937 fF | 22.3 fF |
-| area | 10567 um2 | 93.70 um2 |
+| check | translinear_quad | guard_ring | guard_ring_wide |
+| --- | --- | --- | --- |
+| drc (KLayout deck and Magic's full rules) | no violation | no violation | no violation |
+| lvs | 12 devices and 14 ports match | 1 device and 5 ports match | 1 device and 5 ports match |
+| pex, wiring capacitance | 1937 fF | 22.3 fF | 276.7 fF |
+| area | 10567 um2 | 93.70 um2 | 1149.53 um2 |
+
+The ring areas follow from the clear box grown by the 2.84 um of Section 5 on every side, for example (37.205 + 5.68) um × (21.125 + 5.68) um = 1149.53 um2.
 
 The extracted netlist ties the body of every loop device to its source net, and the four dummy devices have every terminal on VSS. The unit tests check the written netlist for the same ties, and the common-centroid placement of the built layout at three array shapes.
+
+The same run planted two corrupted parameter sets as faults, and the generator stopped on each with exit status 2 and an error that names the key: a finger count given as a string (translinear_quad.fingers) and a ring width of 4.598 um, off the grid (guard_ring.width).
