@@ -2,13 +2,13 @@
 # Makefile   Views from source, and the whole check
 # -----------------------------------------------------------------------------
 
-PYTHON     ?= python3
-BUILD      ?= build
-SIGNOFF    ?= signoff
-PRIMITIVES := guard_ring translinear_quad
-EXTRA      := guard_ring_wide
-SOURCES    := $(wildcard ensemble_loops/*.py)
-VIEWS      := $(foreach cell,$(PRIMITIVES) $(EXTRA),$(BUILD)/gds/$(cell).gds $(BUILD)/spice/$(cell).spice)
+PYTHON      ?= python3
+BUILD       ?= build
+SIGNOFF     ?= signoff
+PRIMITIVES  := guard_ring translinear_quad
+EXTRA_CELLS := guard_ring_wide
+SOURCES     := $(wildcard ensemble_loops/*.py)
+VIEWS       := $(foreach cell,$(PRIMITIVES) $(EXTRA_CELLS),$(BUILD)/gds/$(cell).gds $(BUILD)/spice/$(cell).spice)
 
 .PHONY: all views pictures test unit signoff pending clean
 

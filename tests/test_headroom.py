@@ -26,8 +26,8 @@ def headroom_deck(cases):
     return Template((cases / TEMPLATE).read_text()).substitute(models=kit.combined_models())
 
 
-def test_template_names_the_kit(cases):
-    deck = headroom_deck(cases)
+def test_template_names_the_kit():
+    deck = headroom_deck(CASES)
     assert f".lib {kit.combined_models()} ss" in deck
     assert "${" not in deck
 
@@ -57,4 +57,3 @@ def test_lower_device_against_the_sweep(headroom, tmp_path):
     quad = sizing.quad_device(sizing.pick_size())
     found = sizing.sweep(SS_COLD, [quad], tmp_path)["quad"]
     assert headroom["v(mid)"] == pytest.approx(found.vgs_high, abs=BAND)
-

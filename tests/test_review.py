@@ -34,7 +34,7 @@ def findings(text):
     for row in tables[0].next_node(nodes.tbody).findall(nodes.row):
         cells = [entry.astext().replace("\n", " ") for entry in row.findall(nodes.entry)]
         if len(cells) != COLUMNS:
-            raise ValueError(f"row '{cells[0][:20]}' has {len(cells)} columns, {COLUMNS} expected")
+            raise ValueError(f"row {len(rows) + 1} has {len(cells)} columns, {COLUMNS} expected")
         rows.append(cells)
     return rows
 
