@@ -31,6 +31,13 @@ class Device:
         return self.strips[1::2]
 
 
+def outline(w, l, fingers):
+    """Width and height of the generated device (um), before it is drawn."""
+    diffusion = fingers * l + (fingers + 1) * kit.NFET_5V_SD
+    return (lay.snap(diffusion + 2 * kit.NFET_5V_EDGE),
+            lay.snap(w + kit.NFET_5V_EDGE + kit.NFET_5V_TOP))
+
+
 def variant_name(w, l, fingers):
     def text(value):
         return f"{value:g}".replace(".", "p")

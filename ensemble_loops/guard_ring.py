@@ -6,7 +6,7 @@ from . import device as dev
 from . import kit
 from . import layout as lay
 from . import netlist
-from .params import Field, load
+from .params import Field, ParameterError, load
 
 SCHEMA = {
     "type":   Field(str, choices=("deep_nwell",)),
@@ -28,11 +28,24 @@ NWELL_OUT   = DNWELL_EDGE + kit.NWELL_OVER_DNWELL
 NTAP_IN     = (NWELL_IN + NWELL_OUT - TAP_WIDTH) / 2
 NTAP_OUT    = NTAP_IN + TAP_WIDTH
 OUTER       = NWELL_OUT                             # the ring's extent
+CUT_IN      = PTAP_IN + (TAP_WIDTH - kit.CONTACT) / 2  # p+ tap contacts
+
+# The centre of the clear box is the point farthest from the p+ tap, and a
+# centred device covers it, so the shorter side sets the latch-up reach.
+MAX_SHORT_SIDE = round(2 * (kit.LATCHUP_REACH - CUT_IN), 6)
 
 # LVS fails a cell without devices, so the ring's own view encloses one small
 # loop device whose body is the isolated p-well. It is 1.45 um by 1.65 um,
 # which sets the lower limit of width and height.
 OCCUPANT = {"w": 1.0, "l": 0.5, "fingers": 1}
+
+
+def check_reach(key, width, height, what="clear box"):
+    """Refuse a clear box whose centre lies beyond the p+ tap's latch-up reach."""
+    if min(width, height) > MAX_SHORT_SIDE + 1e-9:
+        raise ParameterError(key, f"{what} of {width:g} um by {height:g} um has its centre "
+                                  f"beyond {kit.LATCHUP_REACH:g} um of the p+ tap (LU.2.1), "
+                                  f"so its shorter side must be at most {MAX_SHORT_SIDE:g} um")
 
 
 class GuardRing:
@@ -42,6 +55,8 @@ class GuardRing:
 
     def __init__(self, params):
         self.params = dict(params)
+        width, height = self.params["width"], self.params["height"]
+        check_reach("guard_ring.width" if width <= height else "guard_ring.height", width, height)
 
     @classmethod
     def from_file(cls, path):

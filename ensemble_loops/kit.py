@@ -66,6 +66,12 @@ NFET_5V_RANGE = {
     "fingers": (1, 64),
 }
 
+# outline of Magic's generated device around its diffusion, read off the
+# generator's output
+NFET_5V_SD   = 0.29     # source or drain strip, along L
+NFET_5V_EDGE = 0.185    # outline beyond the diffusion, sides and bottom
+NFET_5V_TOP  = 0.46     # outline above the diffusion, gate contacts
+
 # -----------------------------------------------------------------------------
 # Rule values used by the drawing code (um)
 # -----------------------------------------------------------------------------
@@ -76,6 +82,10 @@ DNWELL_SPACE       = 6.3    # dnwell.2
 NWELL_OVER_DNWELL  = 0.4    # nwell.5a, outside the deep n-well edge
 NWELL_INTO_DNWELL  = 1.03   # nwell.6, inside the deep n-well edge
 IMPLANT_OVER_TAP   = 0.125
+
+# LU.2.1 asks for less than 15 um from n-diffusion in deep n-well to a p+ tap.
+# Magic's deck grows the tap contacts by 14.915 um, so the reach is kept below.
+LATCHUP_REACH = 14.9
 
 TAP_WIDTH = 0.41     # every tap ring
 CONTACT   = 0.17     # licon and mcon

@@ -10,7 +10,7 @@ from . import device as dev
 from . import kit
 from . import layout as lay
 from . import netlist
-from .guard_ring import GuardRing, NTAP_IN, OUTER, PTAP_IN, TAP_WIDTH
+from .guard_ring import GuardRing, NTAP_IN, OUTER, PTAP_IN, TAP_WIDTH, check_reach
 from .guard_ring import DNWELL_EDGE as RING_DNWELL
 from .params import Field, ParameterError, load
 from .placement import PlacementError, common_centroid
@@ -68,6 +68,10 @@ class TranslinearQuad:
     def __init__(self, params):
         self.params = dict(params)
         self.finger_w = self._finger_width()
+        for key in ("fingers", "dummy_fingers"):
+            width, height = dev.outline(self.finger_w, self.params["l"], self.params[key])
+            check_reach(f"translinear_quad.{key}", lay.snap(width + LEFT_ROOM),
+                        lay.snap(height + TOP_ROOM), what="unit clear box")
         try:
             self.grid = common_centroid(DEVICES, self.params["units"], self.params["rows"])
         except PlacementError as error:

@@ -89,6 +89,16 @@ def test_device_terminals(tmp_path):
     assert (tmp_path / "devices" / "nfet5_w2_l0p5_nf4.gds").exists()
 
 
+@pytest.mark.magic
+@pytest.mark.parametrize("w, l, fingers", [(1.0, 0.5, 1), (10.0, 2.0, 10), (27.5, 2.0, 12),
+                                           (50.0, 13.4, 2), (1.5, 20.0, 2)])
+def test_outline_before_drawing(tmp_path, w, l, fingers):
+    layout = lay.new_layout()
+    nfet = device.generate(layout, w, l, fingers, tmp_path)
+    x1, y1, x2, y2 = nfet.bbox
+    assert device.outline(w, l, fingers) == pytest.approx((x2 - x1, y2 - y1), abs=1e-6)
+
+
 def test_missing_startup_file(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(MagicError, match="start-up file not found"):

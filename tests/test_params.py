@@ -125,6 +125,51 @@ def test_grid_sees_no_binary_rounding():
 
 
 # -----------------------------------------------------------------------------
+# Latch-up reach of the p+ tap
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("width, height, key", [
+    (28.365, 60.0, "width"),
+    (60.0, 28.365, "height"),
+    (28.37, 28.365, "height"),
+    (28.365, 28.37, "width"),
+])
+def test_ring_short_side_past_reach(width, height, key):
+    params = {"type": "deep_nwell", "width": width, "height": height}
+    with pytest.raises(ParameterError, match="LU.2.1") as error:
+        GuardRing(check(params, guard_ring.SCHEMA, "guard_ring"))
+    assert error.value.key == f"guard_ring.{key}"
+
+
+@pytest.mark.parametrize("width, height", [(28.36, 400.0), (400.0, 28.36)])
+def test_ring_short_side_at_reach(width, height):
+    GuardRing({"type": "deep_nwell", "width": width, "height": height})
+
+
+# unit clear box: 12 fingers at L = 2 um are 28.64 um wide, so the finger
+# width alone (plus 0.945 um) sets the short side
+QUAD_REACH = [
+    ({"w": 27.415 * 24, "fingers": 12}, None),                          # 28.36 um
+    ({"w": 27.42 * 24, "fingers": 12}, "fingers"),                      # 28.365 um
+    ({"w": 200.0, "fingers": 2, "l": 13.31}, None),                     # 28.36 um wide
+    ({"w": 200.0, "fingers": 2, "l": 13.315}, "fingers"),               # 28.37 um wide
+    ({"w": 200.0, "fingers": 1, "dummy_fingers": 11}, None),            # dummy 26.35 um
+    ({"w": 200.0, "fingers": 1, "dummy_fingers": 12}, "dummy_fingers"), # dummy 28.64 um
+]
+
+
+@pytest.mark.parametrize("change, key", QUAD_REACH)
+def test_quad_unit_reach(quad_params, change, key):
+    params = dict(quad_params, **change)
+    if key is None:
+        TranslinearQuad(params)
+        return
+    with pytest.raises(ParameterError, match="LU.2.1") as error:
+        TranslinearQuad(params)
+    assert error.value.key == f"translinear_quad.{key}"
+
+
+# -----------------------------------------------------------------------------
 # Files
 # -----------------------------------------------------------------------------
 
@@ -134,6 +179,7 @@ def test_grid_sees_no_binary_rounding():
     ("quad_wrong_type.toml", "translinear_quad.fingers"),
     ("quad_missing_key.toml", "translinear_quad.rows"),
     ("quad_off_grid_length.toml", "translinear_quad.l"),
+    ("quad_latchup.toml", "translinear_quad.fingers"),
     ("no_such_file.toml", "translinear_quad"),
 ])
 def test_quad_bad_file(cases, case, key):
@@ -146,6 +192,7 @@ def test_quad_bad_file(cases, case, key):
     ("ring_short_length.toml", "guard_ring.width"),
     ("ring_off_grid.toml", "guard_ring.width"),
     ("ring_off_grid_height.toml", "guard_ring.height"),
+    ("ring_latchup.toml", "guard_ring.height"),
     ("ring_wrong_type.toml", "guard_ring.type"),
     ("quad_unknown_key.toml", "guard_ring"),
 ])
@@ -168,6 +215,8 @@ def test_bool_is_not_a_count(quad_params):
     ("translinear_quad", "quad_off_grid_length.toml", "translinear_quad.l"),
     ("guard_ring", "ring_off_grid.toml", "guard_ring.width"),
     ("guard_ring", "ring_off_grid_height.toml", "guard_ring.height"),
+    ("guard_ring", "ring_latchup.toml", "guard_ring.height"),
+    ("translinear_quad", "quad_latchup.toml", "translinear_quad.fingers"),
 ])
 def test_bad_set_writes_nothing(cases, tmp_path, capsys, primitive, case, key):
     out = tmp_path / "build"

@@ -32,12 +32,14 @@ A parameter set is one TOML table, [translinear_quad]. Every key is required, an
 | --- | --- | --- | --- | --- |
 | w | float | on the 5 nm grid, with the finger width w / (units fingers) from 1.5 um to 100 um and on the grid | 200.0 | total width of each loop device (um) |
 | l | float | 0.5 um to 20 um, on the 5 nm grid | 2.0 | gate length (um) |
-| fingers | int | 1 to 64 | 10 | fingers of each unit |
+| fingers | int | 1 to 64, with the unit inside the latch-up reach | 10 | fingers of each unit |
 | units | int | even, 2 to 16 | 2 | units of each loop device |
 | rows | int | 1 to 16, a divisor of 4 × units | 2 | rows of the array |
-| dummy_fingers | int | 1 to 64 | 2 | fingers of each dummy device |
+| dummy_fingers | int | 1 to 64, with the dummy unit inside the latch-up reach | 2 | fingers of each dummy device |
 
 The lower limit of the finger width is set by the wiring, which runs a source bar and a drain bar in metal 2 across every finger. The length limits are those of Magic's generator and of the combined models. Every length must lie on the 5 nm drawing grid. Magic's generator draws an off-grid gate on the grid, so an off-grid L would give a netlist that differs from the layout (L = 1.003 um netlisted, 1.000 um drawn by Magic 8.3.629).
+
+Every n-diffusion point in a deep n-well must lie less than 15 um from a p+ tap (rule LU.2.1), and Magic's deck grows the tap contacts by 14.915 um to check it. The point of a unit farthest from its ring is the centre of the clear box, which the diffusion covers, so the shorter side of every unit's clear box (Section 5) must be at most 2 × (14.9 um - 0.72 um) = 28.36 um, where 0.72 um lies between the clear box and the tap contacts. The clear box is predicted from the parameters before anything is drawn: fingers × l + (fingers + 1) × 0.29 um + 0.87 um wide and w / (units × fingers) + 0.945 um high, the outline of Magic's device plus the room for the gate via. The rule treats the channel as diffusion too, so it refuses a few sets that the deck passes, where the centre of a unit falls on a gate (for example l = 13.4 um with 2 fingers of 50 um, which passed DRC in `signoff run --only drc,lvs` on a scratch copy on 2026-12-22).
 
 ## 4. Sizing
 
@@ -76,6 +78,8 @@ The guard_ring cell is the same ring signed off on its own. Because LVS needs a 
 | type | string | deep_nwell | deep_nwell | ring type |
 | width | float | 2 um to 400 um, on the 5 nm grid | 4.0 | clear box inside the p+ tap (um) |
 | height | float | 2 um to 400 um, on the 5 nm grid | 4.0 | clear box inside the p+ tap (um) |
+
+The shorter of width and height must be at most 28.36 um, the latch-up limit of Section 3, because the enclosed device sits at the centre.
 
 The lower limit of 2 um holds the enclosed device (1.45 um by 1.65 um). Besides the block's set (4 um by 4 um, 93.70 um2), a ring of 37.205 um by 21.125 um (tests/cases/ring_wide.toml, cell guard_ring_wide) is signed off in every run. Both of its sides are odd multiples of the grid, so the centred device lies between grid points and is snapped.
 
