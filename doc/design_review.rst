@@ -200,8 +200,8 @@ A pfet output with a low-voltage cascode therefore reaches about
 exceeds. The 1.6 V limit holds one loop V_GS (0.76 V) plus an nfet cascode.
 
 The CI time of R10 and S3 is that of ``.ci/run`` on a clean clone of commit
-c0d7427 beside a copy of the specification, with an empty HOME, on
-2026-12-22: 38 s in all, 33 s of it in ``make test`` and 23 s in the 167 unit
+8f6348e beside a copy of the specification, with an empty HOME, on
+2026-12-22: 37 s in all, 32 s of it in ``make test`` and 23 s in the 188 unit
 tests. Only the muldiv configuration exists so far, so the second core is idle.
 
 The budget sum of S3 was taken from the table of per-run budgets in ensemble-loops

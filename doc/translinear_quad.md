@@ -85,7 +85,7 @@ The lower limit of 2 um holds the enclosed device (1.45 um by 1.65 um). Besides 
 
 ## 6. Verification
 
-The figures below come from the whole run `signoff run signoff/muldiv.toml` (signoff 1.6c) made by `.ci/run` on a clean clone of commit c0d7427 on 2026-12-22. The verdict of that run was SIGNOFF OPEN, with only the block's locked rows open.
+The figures below come from the whole run `signoff run signoff/muldiv.toml` (signoff 1.6c) made by `.ci/run` on a clean clone of commit 8f6348e on 2026-12-22. The verdict of that run was SIGNOFF OPEN, with only the block's locked rows open.
 
 | check | translinear_quad | guard_ring | guard_ring_wide |
 | --- | --- | --- | --- |
@@ -98,4 +98,4 @@ The ring areas follow from the clear box grown by the 2.84 um of Section 5 on ev
 
 The extracted netlist ties the body of every loop device to its source net, and the four dummy devices have every terminal on VSS. The unit tests check the written netlist for the same ties, and the common-centroid placement of the built layout at three array shapes.
 
-The same run planted two corrupted parameter sets as faults, and the generator stopped on each with exit status 2 and an error that names the key: a finger count given as a string (translinear_quad.fingers) and a ring width of 4.598 um, off the grid (guard_ring.width).
+The same run planted three corrupted parameter sets as faults, and the generator stopped on each with exit status 2 and an error that names the key: a finger count given as a string (translinear_quad.fingers), a ring width of 4.598 um, off the grid (guard_ring.width), and a ring of 40 um by 30 um, whose centre lies beyond the latch-up reach (guard_ring.height).
