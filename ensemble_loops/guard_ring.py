@@ -31,7 +31,7 @@ OUTER       = NWELL_OUT                             # the ring's extent
 CUT_IN      = PTAP_IN + (TAP_WIDTH - kit.CONTACT) / 2  # p+ tap contacts
 
 # The centre of the clear box is the point farthest from the p+ tap, and a
-# centred device covers it, so the shorter side sets the latch-up reach.
+# device inside covers it, so the shorter side sets the latch-up reach.
 MAX_SHORT_SIDE = round(2 * (kit.LATCHUP_REACH - CUT_IN), 6)
 
 # LVS fails a cell without devices, so the ring's own view encloses one small
