@@ -45,6 +45,11 @@ EDGE_GAP    = 1.00     # last ring to the first column line
 SUB_GAP     = 1.00     # outermost metal or well to the substrate tap
 
 
+def clear_box(device_width, device_height):
+    """A unit's clear box around its device, with room for the gate via."""
+    return lay.snap(device_width + LEFT_ROOM), lay.snap(device_height + TOP_ROOM)
+
+
 def net_names():
     names = []
     for name in DEVICES:
@@ -69,9 +74,8 @@ class TranslinearQuad:
         self.params = dict(params)
         self.finger_w = self._finger_width()
         for key in ("fingers", "dummy_fingers"):
-            width, height = dev.outline(self.finger_w, self.params["l"], self.params[key])
-            check_reach(f"translinear_quad.{key}", lay.snap(width + LEFT_ROOM),
-                        lay.snap(height + TOP_ROOM), what="unit clear box")
+            outline = dev.outline(self.finger_w, self.params["l"], self.params[key])
+            check_reach(f"translinear_quad.{key}", *clear_box(*outline), what="unit clear box")
         try:
             self.grid = common_centroid(DEVICES, self.params["units"], self.params["rows"])
         except PlacementError as error:
@@ -128,8 +132,7 @@ class TranslinearQuad:
     def _unit(self, layout, device, name):
         cell = layout.create_cell(name)
         bx1, by1, bx2, by2 = device.bbox
-        width = lay.snap(bx2 - bx1 + LEFT_ROOM)
-        height = lay.snap(by2 - by1 + TOP_ROOM)
+        width, height = clear_box(bx2 - bx1, by2 - by1)
         dx, dy = dev.place(cell, device, LEFT_ROOM, 0.0)
 
         def shifted(box):
