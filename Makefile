@@ -10,9 +10,9 @@ EXTRA_CELLS := guard_ring_wide
 SOURCES     := $(wildcard ensemble_loops/*.py)
 VIEWS       := $(foreach cell,$(PRIMITIVES) $(EXTRA_CELLS),$(BUILD)/gds/$(cell).gds $(BUILD)/spice/$(cell).spice)
 
-.PHONY: all views pictures test unit signoff pending clean
+.PHONY: all views pictures sizing test unit signoff pending clean
 
-all: views pictures
+all: views pictures sizing
 
 # -----------------------------------------------------------------------------
 # Layout and netlist of each primitive
@@ -35,6 +35,15 @@ pictures: doc/translinear_quad.png
 
 doc/%.png: $(BUILD)/gds/%.gds ensemble_loops/render.py
 	$(PYTHON) -m ensemble_loops.render $< $@
+
+# -----------------------------------------------------------------------------
+# Hand sizing datasheet, from the kit's curves
+# -----------------------------------------------------------------------------
+
+sizing: doc/sizing.md
+
+doc/sizing.md: $(SOURCES) signoff/muldiv.limits.toml
+	$(PYTHON) -m ensemble_loops.sizing --doc $@
 
 # -----------------------------------------------------------------------------
 # Whole check: unit tests, build, sign-off, pending list

@@ -78,10 +78,12 @@ the entry says otherwise.
        I_OUT = 500 nA (I_A = I_B = 100 nA, I_C = 20 nA)
      - medium
      - quad W/L of 100 or more. W = 200 um and L = 2 um are picked by
-       ensemble_loops/sizing.py
+       ensemble_loops/sizing.py, and the transfer budget of the hand sizing
+       gives at most 2.0 % (ff_hot) after the trim
      - tests/test_sizing.py requires params/translinear_quad.toml to equal the
-       pick. Open: the transfer budget per corner (unbuilt:muldiv:sizing) and
-       the transfer bench (unbuilt:muldiv:benches)
+       pick, and tests/test_budgets.py compares the loop from the curves with
+       an ngspice loop closed by ideal sources. Open: the transfer bench
+       (unbuilt:muldiv:benches)
    * - R7. A wildcard pending row lets a met row break again while another
        row under it still fails
      - high
@@ -119,27 +121,38 @@ the entry says otherwise.
        line, which a 100 nA diode settles in 4.6 us at tt and 5.5 us at
        ff_hot before any loop pole
      - medium
-     - only the segment units take the large area, the base and input legs
-       may be small, and a gate buffer is allowed with its bias counted in the
-       supply row
-     - open: unbuilt:muldiv:sizing and unbuilt:library:trim_dac
+     - every leg of the mirror and the DAC uses one 2.5 um by 2.5 um unit,
+       because a 5 um by 5 um segment beside legs of that unit moves the gain
+       by up to 1.9 % from 27 C to a cold corner. The gate line then settles
+       without a buffer, 4.3 us in all at ss_hot in the hand sizing
+     - tests/test_budgets.py checks the settling of the load node against an
+       ngspice transient. Open: unbuilt:muldiv:benches and
+       unbuilt:library:trim_dac
    * - R12. A trim span set from the quad alone clamps a sample in one of six
        Monte Carlo sets or worse, because each pfet mirror in the path adds
        about 3.8 % of sigma at ss_cold
      - medium
-     - sigma(ln G) is summed over every device in the path, the span is
-       centred in log with its shorter side at least 4.5 sigma plus the
-       corner shift, and k stays inside 0.68 to 1.47
-     - open: unbuilt:muldiv:sizing
+     - sigma(ln G) is summed over the quad and every mirror leg (2.0 % at
+       27 C), the span is centred in log with its shorter side at least
+       4.5 sigma plus the corner shift, and k stays inside 0.68 to 1.47. The
+       hand sizing still finds the trimmed gain error above 1.5 % at every
+       corner but tt (2.1 % at ff_cold), which no quad, unit or base leg
+       that keeps settling and area reaches
+     - Hand sizing of the multiplier/divider, Sections 5 and 7. Open:
+       muldiv:spec:gain_error*
    * - R13. A loop drain that follows VDD moves a quad-size nfet by 0.7 % to
        0.9 % over the 0.6 V supply step, most of the 1 % line row. The block
        layout with extraction and two faults was also too large for one
        issue
      - medium
-     - nfet cascodes on such drains. The layout work is split into layout
-       with DRC and LVS, then extraction with every row and the faults
-     - open: unbuilt:muldiv:sizing and muldiv:spec:line_change*. The split
-       stands in the separate rows unbuilt:muldiv:layout,
+     - an nfet cascode on the drain of MO, the one loop drain that would
+       follow VDD, with its gate on three stacked diodes. The hand sizing gives
+       0.13 % at most with it and up to 1.09 % without it. The layout work is
+       split into layout with DRC and LVS, then extraction with every row and
+       the faults
+     - Hand sizing of the multiplier/divider, Section 9. Open:
+       muldiv:spec:line_change*. The
+       split stands in the separate rows unbuilt:muldiv:layout,
        unbuilt:muldiv:ring_check and unbuilt:muldiv:fault_ring
    * - S1. A bias stuck in a low state holds I_OUT at 5 nA, the output never
        moves, and the settling time to its own final value reads 0 us
@@ -157,8 +170,9 @@ the entry says otherwise.
        that fails its bench, and the 500 nA transfer and line points repeat
        with I_OUT held at 1.6 V
      - tests/test_headroom.py runs the operating-point deck at ss, -40 C and
-       3.0 V (Section 3). Open: unbuilt:muldiv:sizing and
-       unbuilt:muldiv:benches
+       3.0 V (Section 3), and Hand sizing of the multiplier/divider, Section 10,
+       puts the highest pin at 1.553 V (I_A at ss_cold) with every device saturated.
+       Open: unbuilt:muldiv:benches
    * - S3. The CI budget summed to 55.25 min for one simulation at a time,
        against a stated 45 min, before the library and the ADC were added
      - medium
@@ -198,6 +212,11 @@ Its figures from the unit tests of 2026-12-22 are given below.
 A pfet output with a low-voltage cascode therefore reaches about
 3.0 V - 1.166 V - 0.2 V = 1.63 V, which a stacked loop input with a cascode
 exceeds. The 1.6 V limit holds one loop V_GS (0.76 V) plus an nfet cascode.
+
+The hand-sizing figures of R6, R11, R12, R13 and S2 are those of Hand sizing
+of the multiplier/divider, which ``python3 -m ensemble_loops.sizing --doc
+doc/sizing.md`` wrote on 2026-12-22 from ngspice 45 runs of the kit's models,
+and which a unit test regenerates and compares on every CI run.
 
 The CI time of R10 and S3 is that of ``.ci/run`` on a clean clone of commit
 8f6348e beside a copy of the specification, with an empty HOME, on

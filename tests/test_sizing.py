@@ -313,31 +313,8 @@ def test_local_slope_against_hand_calculation(tt_sweep, tmp_path):
 
 
 # -----------------------------------------------------------------------------
-# Command line
+# Parameter set
 # -----------------------------------------------------------------------------
-
-def test_command_prints_table_and_pick(monkeypatch, capsys):
-    def fake_sweep(corner, devices, run_dir=None, ngspice="ngspice", timeout=sizing.TIMEOUT):
-        return {device.name: sizing.Figures(0.5, 0.68, 0.0565, 0.0574) for device in devices}
-
-    monkeypatch.setattr(sizing, "sweep", fake_sweep)
-    assert sizing.main([]) == 0
-    printed = capsys.readouterr().out
-    rows = [line for line in printed.splitlines()
-            if line.split() and line.split()[0] in {"tt", "ss_cold", "ff_hot"}]
-    assert len(rows) == 6
-    assert "56.5 mV" in rows[0] and "57.4 mV" in rows[0]
-    assert "quad pick: W = 200 um, L = 2 um" in printed
-
-
-def test_command_fails_on_a_sweep_error(monkeypatch, capsys):
-    def broken_sweep(corner, devices, run_dir=None, ngspice="ngspice", timeout=sizing.TIMEOUT):
-        raise SizingError("sweep file missing: sweep.dat")
-
-    monkeypatch.setattr(sizing, "sweep", broken_sweep)
-    assert sizing.main([]) == 1
-    assert "sweep file missing" in capsys.readouterr().err
-
 
 def test_quad_parameter_set_follows_the_pick():
     from pathlib import Path

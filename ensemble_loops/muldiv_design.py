@@ -1,0 +1,312 @@
+# -----------------------------------------------------------------------------
+# muldiv_design.py   Sizes and hand operating point of muldiv
+# -----------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass, field
+
+from .curves import Geometry
+from .spice_run import SizingError
+
+# -----------------------------------------------------------------------------
+# Sizes
+# -----------------------------------------------------------------------------
+
+BITS = (1, 2, 4, 8, 16)         # segment units of TRIM[0] to TRIM[4]
+MID_CODE = 16                   # code of the untrimmed gain
+CODES = range(32)
+
+UNIT_POINT = (100e-9, 100e-9, 100e-9)       # I_A, I_B, I_C
+FULL_POINT = (500e-9, 500e-9, 500e-9)
+
+
+@dataclass(frozen=True)
+class Design:
+    # loop and the devices that close it
+    quad:      Geometry = Geometry("quad",     "nfet", 200.0, 2.0, 20, 150e-9)
+    follower:  Geometry = Geometry("follower", "nfet", 100.0, 1.0, 10, 800e-9)
+    sink:      Geometry = Geometry("sink",     "nfet",   4.0, 4.0,  1, 100e-9)
+    ncascode:  Geometry = Geometry("ncascode", "nfet",  20.0, 2.0,  2, 200e-9)
+    stack:     Geometry = Geometry("stack",    "nfet",  20.0, 2.0,  2, 100e-9)
+
+    # output mirror and trim DAC
+    unit:      Geometry = Geometry("unit",     "pfet",   2.5, 2.5,  1, 1e-9)
+    pcascode:  Geometry = Geometry("pcascode", "pfet",  40.0, 2.0,  4, 200e-9)
+
+    # bias
+    pbias:     Geometry = Geometry("pbias",    "pfet",   4.0, 4.0,  1, 100e-9)
+    pstack:    Geometry = Geometry("pstack",   "pfet",   0.5, 5.0,  1, 10e-9)
+    pdiode:    Geometry = Geometry("pdiode",   "pfet",   0.5, 12.0, 1, 100e-9)
+    pstart:    Geometry = Geometry("pstart",   "pfet",   0.42, 20.0, 1, 1e-9)
+
+    base:        int   = 100      # base leg, units
+    inputs:      int   = 116      # input leg, units; centred by the sizing
+    stack_count: int   = 3        # diodes under the nfet cascode gate
+    ratio:       int   = 8        # reference, NR2 over NR1
+    squares:     float = 440.0    # xhigh_po resistor of the reference, 0.35 um wide
+    res_width:   float = 0.35     # um
+    tail_units:  int   = 14       # sink units under each follower
+    start_stack: int   = 8        # long pfets in series pulling the start-up node up
+    start_units: int   = 16       # sink units of NS2, which holds it down
+    cascode:     bool  = True     # nfet cascode on the drain of OUT
+
+    def geometries(self):
+        return [self.quad, self.follower, self.sink, self.ncascode, self.stack,
+                self.unit, self.pcascode, self.pbias, self.pstack, self.pdiode,
+                self.pstart]
+
+    def k(self, code):
+        """Output scale of a code against code 16."""
+        return (self.base + code) / (self.base + MID_CODE)
+
+    def units_on(self, code):
+        if code not in CODES:
+            raise SizingError(f"code {code} lies outside 0 to 31")
+        return sum(bit for index, bit in enumerate(BITS) if code >> index & 1)
+
+
+def code_for(gain, design):
+    """Nearest code for ln k(code) = -ln G, clamped to 0 to 31."""
+    if not (gain > 0 and math.isfinite(gain)):
+        raise SizingError(f"gain {gain!r} is not a positive number")
+    return min(CODES, key=lambda code: (abs(math.log(design.k(code)) + math.log(gain)), code))
+
+
+# -----------------------------------------------------------------------------
+# Operating point
+# -----------------------------------------------------------------------------
+
+@dataclass
+class Part:
+    name: str
+    geometry: str
+    current: float       # A, through one device of the part
+    vds: float           # V, drain-source, or source-drain for a pfet
+    vdsat: float = 0.0
+    path: bool = False   # sets the gain
+
+    @property
+    def margin(self):
+        return self.vds - self.vdsat
+
+
+@dataclass
+class Point:
+    vdd: float
+    inputs: tuple
+    code: int
+    v_out: float
+    nodes: dict = field(default_factory=dict)
+    parts: list = field(default_factory=list)
+    i_ref: float = 0.0
+    i_stack: float = 0.0
+    i_loop: float = 0.0        # current of OUT
+    i_out: float = 0.0         # current out of the pin I_OUT
+    supply: float = 0.0
+
+    @property
+    def ideal(self):
+        i_a, i_b, i_c = self.inputs
+        return i_a * i_b / i_c
+
+    @property
+    def gain(self):
+        return self.i_out / self.ideal
+
+
+class CornerCurves:
+    """The curves of one process at one temperature, with the resistor."""
+
+    def __init__(self, name, curves, sheet):
+        self.name = name
+        self.curves = curves      # geometry name -> Curve
+        self.sheet = sheet        # ohm per square
+
+    def __getitem__(self, name):
+        try:
+            return self.curves[name]
+        except KeyError:
+            raise SizingError(f"{self.name}: no curve of {name}")
+
+
+def reference(design, corner, vdd):
+    """Current of the self-biased reference: V_GS1(I) = V_GS2(I / K) + I R."""
+    unit, pbias = corner[design.sink.name], corner[design.pbias.name]
+    resistance = corner.sheet * design.squares
+
+    def excess(current):
+        n2 = vdd - pbias.vgs_at(current)
+        source = current * resistance
+        if n2 - source < 0.05:
+            return -1.0
+        return (unit.vgs_at(current) - unit.vgs_at(current / design.ratio, n2 - source)
+                - source)
+
+    low, high = 1e-9, 10e-6
+    if not (excess(low) > 0 > excess(high)):
+        raise SizingError(f"{corner.name}: reference has no operating point between "
+                          f"{low:g} A and {high:g} A")
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def bias(design, corner, vdd, point):
+    """Reference, cascode gates and start-up; fills point and returns the node voltages."""
+    unit, pbias = corner[design.sink.name], corner[design.pbias.name]
+    stack, pdiode = corner[design.stack.name], corner[design.pdiode.name]
+    pstack = corner[design.pstack.name]
+    i_ref = reference(design, corner, vdd)
+    n1 = unit.vgs_at(i_ref)
+    n2 = vdd - pbias.vgs_at(i_ref)
+    r = i_ref * corner.sheet * design.squares
+
+    # the stack runs at the quad's current density, so the drain of MO follows V_GS
+    i_stack = pstack.current(vdd - n2, 1.0)
+    k1 = stack.vgs_at(i_stack)
+    vk = design.stack_count * k1
+    i_stack = pstack.current(vdd - n2, vdd - vk)
+    k1 = stack.vgs_at(i_stack)
+    vk = design.stack_count * k1
+    vcp = vdd - pdiode.vgs_at(i_ref)
+
+    point.i_ref = i_ref
+    point.i_stack = i_stack
+    point.nodes.update(n1=n1, n2=n2, r=r, vk=vk, vcp=vcp)
+    point.parts += [
+        Part("NR1", design.sink.name, i_ref, n1),
+        Part("NR2", design.sink.name, i_ref / design.ratio, n2 - r),
+        Part("PR1", design.pbias.name, i_ref, vdd - n1),
+        Part("PR2", design.pbias.name, i_ref, vdd - n2),
+        Part("PK", design.pstack.name, i_stack, vdd - vk),
+        *[Part(f"NK{index}", design.stack.name, i_stack, k1)
+          for index in range(1, design.stack_count + 1)],
+        Part("NP", design.sink.name, i_ref, vcp),
+        Part("PD", design.pdiode.name, i_ref, vdd - vcp),
+    ]
+    return i_ref, n1, vk, vcp
+
+
+def solve(design, corner, vdd, inputs, code, v_out=1.0, passes=6, saturation=False):
+    """Hand operating point of the block from the swept curves."""
+    i_a, i_b, i_c = inputs
+    quad, follower = corner[design.quad.name], corner[design.follower.name]
+    unit, ncascode = corner[design.sink.name], corner[design.ncascode.name]
+    unit_p, pcascode = corner[design.unit.name], corner[design.pcascode.name]
+
+    point = Point(vdd, tuple(inputs), code, v_out)
+    i_ref, n1, vk, vcp = bias(design, corner, vdd, point)
+    on = design.units_on(code)
+
+    pin_a = pin_c = 1.2
+    vds_out = 0.6
+    m = vdd - 0.6
+    p_i = q = vdd - 0.3
+    for _ in range(passes):
+        vgs_a = quad.vgs_at(i_a, pin_a)
+        vgs_b = quad.vgs_at(i_b)
+        vgs_c = quad.vgs_at(i_c, pin_c)
+        a, c = vgs_a, vgs_c
+        b = a + vgs_b
+        i_loop = quad.current(b - c, max(vds_out, 0.05))
+
+        tail_a = design.tail_units * unit.current(n1, a)
+        tail_c = design.tail_units * unit.current(n1, c)
+        if tail_a <= i_b or tail_c <= i_loop:
+            raise SizingError(f"{corner.name}: a follower is cut off, its sink carries "
+                              f"{min(tail_a, tail_c) * 1e9:.0f} nA")
+        pin_a = a + follower.vgs_at(tail_a - i_b, vdd - a)
+        pin_c = c + follower.vgs_at(tail_c - i_loop, vdd - c)
+
+        # input leg of the mirror, a low-voltage cascode with its gate on m
+        vsg = unit_p.vgs_at(i_loop / design.inputs, vdd - p_i)
+        m = vdd - vsg
+        p_i = vcp + pcascode.vgs_at(i_loop, max(p_i - m, 0.05))
+
+        if design.cascode:
+            d_o = vk - ncascode.vgs_at(i_loop, max(m - vk + 0.3, 0.05))
+            d_o = vk - ncascode.vgs_at(i_loop, max(m - d_o, 0.05))
+        else:
+            d_o = m
+        vds_out = d_o - c
+        if vds_out < 0.05:
+            raise SizingError(f"{corner.name}: OUT has {vds_out:.3f} V across it")
+
+        # output legs and their cascode
+        for _ in range(3):
+            sd = max(vdd - q, 0.05)
+            i_total = (design.base + on) * unit_p.current(vsg, sd)
+            q = vcp + pcascode.vgs_at(i_total, max(q - v_out, 0.05))
+
+    point.i_loop, point.i_out = i_loop, i_total
+    point.nodes.update(a=a, b=b, c=c, pin_a=pin_a, pin_b=b, pin_c=pin_c, d_o=d_o, m=m,
+                       p_i=p_i, q=q, out=v_out)
+    per_input = i_loop / design.inputs
+    per_output = i_total / (design.base + on)
+    point.parts += [
+        Part("MA", design.quad.name, i_a, pin_a, path=True),
+        Part("MB", design.quad.name, i_b, vgs_b, path=True),
+        Part("MC", design.quad.name, i_c, pin_c, path=True),
+        Part("MO", design.quad.name, i_loop, vds_out, path=True),
+        Part("FA", design.follower.name, tail_a - i_b, vdd - a),
+        Part("FC", design.follower.name, tail_c - i_loop, vdd - c),
+        Part("NA", design.sink.name, tail_a / design.tail_units, a),
+        Part("NC", design.sink.name, tail_c / design.tail_units, c),
+        Part("PI", design.unit.name, per_input, vdd - p_i, path=True),
+        Part("PIC", design.pcascode.name, i_loop, p_i - m),
+        Part("PB", design.unit.name, per_output, vdd - q, path=True),
+        Part("POC", design.pcascode.name, i_total, q - v_out),
+    ]
+    if on:
+        point.parts.append(Part("PS", design.unit.name, per_output, vdd - q, path=True))
+    if design.cascode:
+        point.parts.append(Part("NK", design.ncascode.name, i_loop, m - d_o))
+
+    if saturation:
+        for part in point.parts:
+            curve = corner[part.geometry]
+            part.vdsat = curve.vdsat(part.current) if part.vds >= 0.05 else float("inf")
+
+    # every branch that runs from VDD
+    point.supply = ((tail_a - i_b) + (tail_c - i_loop) + i_loop + i_total
+                    + 3 * i_ref + point.i_stack
+                    + startup_current(design, corner, vdd, n1))
+    return point
+
+
+def startup_node(design, corner, vdd, n1):
+    """Start-up node once the reference runs, and the current through it.
+
+    A series stack of long pfets carries about the current of one of them
+    over the stack's count.
+    """
+    pstart, unit = corner[design.pstart.name], corner[design.sink.name]
+    low, high = 0.06, vdd - 0.06
+    for _ in range(60):
+        st = 0.5 * (low + high)
+        pull = pstart.current(vdd, max((vdd - st) / design.start_stack, 0.05)) / design.start_stack
+        if pull > design.start_units * unit.current(n1, st):
+            low = st
+        else:
+            high = st
+    return st, pull
+
+
+def startup_current(design, corner, vdd, n1):
+    return startup_node(design, corner, vdd, n1)[1]
+
+
+def startup(design, corner, vdd):
+    """Start-up figures: NS3's leakage once running, and its pull when dead."""
+    unit = corner[design.sink.name]
+    point = Point(vdd, UNIT_POINT, MID_CODE, 1.0)
+    i_ref, n1, _, _ = bias(design, corner, vdd, point)
+    st, _ = startup_node(design, corner, vdd, n1)
+    leak = unit.current(st, point.nodes["n2"])
+    # dead: n1 at 0 V, so NS2 is off and the stack takes st to VDD
+    pull = unit.current(vdd, 1.0)
+    return {"i_ref": i_ref, "st": st, "leak": leak, "pull": pull}

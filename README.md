@@ -20,7 +20,7 @@ The flow runs on the tools of the machine and installs nothing else but the Pyth
 | signoff | the project's sign-off: DRC, LVS, extraction, benches, faults and the lock (`signoff help`) |
 | Magic 8.3 with sky130A.magicrc | device generation |
 | KLayout Python module (klayout.db, klayout.lay) | placement, rings, wiring, pictures |
-| ngspice 45 with the kit's combined models | device sweeps of the sizing |
+| ngspice 45 with the kit's combined models | device sweeps of the hand sizing |
 | Netgen | used by signoff for LVS |
 | Python 3.11, pytest | unit tests |
 
@@ -32,10 +32,10 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 | command | does |
 | --- | --- |
-| `make` | builds every view from source: GDS and SPICE of each primitive into build/, and the datasheet pictures (`make pictures` alone) |
+| `make` | builds every view from source: GDS and SPICE of each primitive into build/, the datasheet pictures (`make pictures` alone) and the sizing datasheet doc/sizing.md (`make sizing` alone) |
 | `make test` | the whole check: unit tests, the build, `signoff run signoff/muldiv.toml`, then a print of signoff/pending |
 
-`python3 -m ensemble_loops.sizing` prints the device sweeps at tt, ss_cold and ff_hot and the picked quad size. `.ci/run` installs the package with pip and runs `make test`.
+`python3 -m ensemble_loops.sizing --doc doc/sizing.md` sweeps every device of the multiplier/divider with the kit's models at the five corners, computes each sizing budget from the curves and writes the sizing datasheet (about a minute). `make` runs it whenever a source changes, and a unit test regenerates the datasheet and requires it to equal the committed one. `.ci/run` installs the package with pip and runs `make test`.
 
 ## 3. Repository
 
@@ -43,10 +43,10 @@ The folders are listed in the table below.
 
 | folder | contents |
 | --- | --- |
-| ensemble_loops/ | the library: one module per primitive, the Magic driver, layout helpers, SPICE writer, parameter checks, sizing |
+| ensemble_loops/ | the library: one module per primitive, the Magic driver, layout helpers, SPICE writer, parameter checks, device curves and the hand sizing of the multiplier/divider |
 | params/ | parameter sets of the cells used by the block |
 | signoff/ | muldiv.toml, the locked limits files and the pending list |
 | tests/ | pytest tests; tests/cases/ for inputs written here, tests/fixtures/ for files taken from elsewhere, tests/faults/ for planted faults |
-| doc/ | datasheets, pictures, short reports and the design review table (doc/design_review.rst) |
+| doc/ | datasheets, pictures, the sizing datasheet (doc/sizing.md, generated), short reports and the design review table (doc/design_review.rst) |
 
 GDS, waveforms and extraction output are never committed. The specification is locked: signoff/*.limits.toml are copies of the locked files and must not be edited.

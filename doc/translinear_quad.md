@@ -43,13 +43,7 @@ Every n-diffusion point in a deep n-well must lie less than 15 um from a p+ tap 
 
 ## 4. Sizing
 
-The size follows the targets W/L of 100 or more and W L of 400 um2 or more per device. At L = 1 um and L = 2 um both need 400 um2, and the longer length is kept for its output resistance. The table below gives the figures of one quad device (W = 200 um, L = 2 um, nf = 20) at V_DS = 1 V, from `python3 -m ensemble_loops.sizing` run on 2026-12-22.
-
-| corner | V_GS at 20 nA | V_GS at 500 nA | n U_T, 20 nA to 500 nA | n U_T at 20 nA |
-| --- | --- | --- | --- | --- |
-| tt, 27 C | 0.420 V | 0.604 V | 57.3 mV | 57.5 mV |
-| ss, -40 C | 0.616 V | 0.759 V | 44.5 mV | 44.7 mV |
-| ff, 85 C | 0.246 V | 0.466 V | 68.2 mV | 68.0 mV |
+The size follows the targets W/L of 100 or more and W L of 400 um2 or more per device. At L = 1 um and L = 2 um both need 400 um2, and the longer length is kept for its output resistance. The figures of one quad device at every corner, and the budgets of the whole block that set this size, are given in Hand sizing of the multiplier/divider (Sections 2 and 14). A larger quad lowers the mismatch but loads the gate of OUT and the quad-size load of the step bench, so settling sets the upper bound.
 
 The kit's A_VT of 8.2 mV um gives sigma(V_T) = 0.41 mV for W L = 400 um2.
 
