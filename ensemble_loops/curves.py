@@ -140,8 +140,12 @@ def temp_tag(temp):
 
 
 def check_geometry(geometry):
+    """Refuse a device outside the generator's ranges, which the pfet shares."""
     if geometry.kind not in MODELS:
         raise SizingError(f"{geometry.name}: kind '{geometry.kind}' is neither nfet nor pfet")
+    low, high = kit.NFET_5V_RANGE["fingers"]
+    if not (isinstance(geometry.nf, int) and low <= geometry.nf <= high):
+        raise SizingError(f"{geometry.name}: nf = {geometry.nf} lies outside {low} to {high}")
     low, high = kit.NFET_5V_RANGE["l"]
     if not low <= geometry.l <= high:
         raise SizingError(f"{geometry.name}: L = {geometry.l:g} um lies outside {low} to {high} um")

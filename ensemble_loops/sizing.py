@@ -118,17 +118,7 @@ def sweep_deck(corner, devices, output=SWEEP_FILE):
 
     lines = []
     for index, device in enumerate(devices, start=1):
-        low, high = kit.NFET_5V_RANGE["fingers"]
-        if not (isinstance(device.nf, int) and low <= device.nf <= high):
-            raise SizingError(f"{device.name}: nf = {device.nf} lies outside {low} to {high}")
-        finger = device.w / device.nf
-        low, high = kit.NFET_5V_RANGE["w"]
-        if not low <= finger <= high:
-            raise SizingError(f"{device.name}: finger width {finger:g} um lies outside "
-                              f"{low} to {high} um")
-        low, high = kit.NFET_5V_RANGE["l"]
-        if not low <= device.l <= high:
-            raise SizingError(f"{device.name}: L = {device.l:g} um lies outside {low} to {high} um")
+        curves.check_geometry(Geometry(device.name, "nfet", device.w, device.l, device.nf))
         lines.append(f"{drain_source(index)} drain{index} 0 {VDS:g}")
         lines.append(netlist.mosfet(f"M{index}", f"drain{index}", "gate", "0", "0",
                                     kit.NFET_5V, device.w, device.l, device.nf))
