@@ -72,8 +72,12 @@ the entry says otherwise.
        simulated
      - high
      - every bench calibrates at 27 C with its own process and mismatch
-       sample, then measures at the corner's temperature with that code
-     - open: unbuilt:muldiv:calibration and unbuilt:muldiv:corners
+       sample, then measures at the corner's temperature with that code.
+       ``reset`` reloads the deck's own temperature, so the calibration
+       script sets ``option temp=27`` after it
+     - tests/test_calibration.py runs the script at -40 C, 27 C and 85 C and
+       finds the trim's operating point at 27 C each time. Open:
+       unbuilt:muldiv:calibration and unbuilt:muldiv:corners
    * - R6. At W/L = 25 the ideal loop reads 3.5 % to 4.2 % high at
        I_OUT = 500 nA (I_A = I_B = 100 nA, I_C = 20 nA)
      - medium

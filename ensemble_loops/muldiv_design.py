@@ -5,16 +5,14 @@
 import math
 from dataclasses import dataclass, field
 
+from . import calibration
+from .calibration import BITS, CODES, MID_CODE
 from .curves import Geometry
 from .spice_run import SizingError
 
 # -----------------------------------------------------------------------------
 # Sizes
 # -----------------------------------------------------------------------------
-
-BITS = (1, 2, 4, 8, 16)         # segment units of TRIM[0] to TRIM[4]
-MID_CODE = 16                   # code of the untrimmed gain
-CODES = range(32)
 
 UNIT_POINT = (100e-9, 100e-9, 100e-9)       # I_A, I_B, I_C
 FULL_POINT = (500e-9, 500e-9, 500e-9)
@@ -39,7 +37,7 @@ class Design:
     pdiode:    Geometry = Geometry("pdiode",   "pfet",   0.5, 12.0, 1, 100e-9)
     pstart:    Geometry = Geometry("pstart",   "pfet",   0.42, 20.0, 1, 1e-9)
 
-    base:        int   = 100      # base leg, units
+    base:        int   = calibration.BASE   # base leg, units
     inputs:      int   = 116      # input leg, units; centred by the sizing
     stack_count: int   = 3        # diodes under the nfet cascode gate
     ratio:       int   = 8        # reference, NR2 over NR1
@@ -56,8 +54,7 @@ class Design:
                 self.pstart]
 
     def k(self, code):
-        """Output scale of a code against code 16."""
-        return (self.base + code) / (self.base + MID_CODE)
+        return calibration.k(code, self.base)
 
     def units_on(self, code):
         if code not in CODES:
@@ -66,10 +63,7 @@ class Design:
 
 
 def code_for(gain, design):
-    """Nearest code for ln k(code) = -ln G, clamped to 0 to 31."""
-    if not (gain > 0 and math.isfinite(gain)):
-        raise SizingError(f"gain {gain!r} is not a positive number")
-    return min(CODES, key=lambda code: (abs(math.log(design.k(code)) + math.log(gain)), code))
+    return calibration.code_for(gain, design.base)
 
 
 # -----------------------------------------------------------------------------

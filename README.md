@@ -45,6 +45,7 @@ The folders are listed in the table below.
 | --- | --- |
 | ensemble_loops/ | the library: one module per primitive, the Magic driver, layout helpers, SPICE writer, parameter checks, device curves and the hand sizing of the multiplier/divider |
 | params/ | parameter sets of the cells used by the block |
+| benches/ | the calibration script that every bench of the block includes |
 | signoff/ | muldiv.toml, the locked limits files and the pending list |
 | tests/ | pytest tests; tests/cases/ for inputs written here, tests/fixtures/ for files taken from elsewhere, tests/faults/ for planted faults |
 | doc/ | datasheets, pictures, the sizing datasheet (doc/sizing.md, generated), short reports and the design review table (doc/design_review.rst) |
