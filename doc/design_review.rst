@@ -100,8 +100,12 @@ the entry says otherwise.
      - high
      - the dac_bits fault swaps TRIM[4] and TRIM[0], so code 16 drives code 1
        and the search clamps at every corner
-     - open: unbuilt:muldiv:fault_dac_bits, and the model test of the pair
-       under unbuilt:muldiv:model
+     - tests/test_model.py: with TRIM[4] and TRIM[0] swapped the nominal part
+       clamps at code 31 and misses by more than 10 %, and more than 90 % of
+       400 mismatch samples miss the gain row, while with TRIM[1] and TRIM[0]
+       swapped only some samples miss. A sample whose loop reads several sigma
+       high can still pass with the MSB pair swapped, so the fault is judged
+       on the nominal transfer row. Open: unbuilt:muldiv:fault_dac_bits
    * - R9. No bench ramped the supply or ran the line change at 3.0 V with all
        inputs at 500 nA, so a bias that never starts or a device out of
        saturation could pass

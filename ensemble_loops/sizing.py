@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import curves, kit, netlist
+from . import curves, kit, model, netlist
 from . import device as dev
 from . import guard_ring as ring
 from . import translinear_quad as quad_cell
@@ -520,6 +520,40 @@ def mismatch_budget(library, design):
     return figures, rows
 
 
+def model_setting(library, design, block_corner):
+    """What the mismatch model needs of one corner, from the hand sizing's curves."""
+    trim, there = library.trimmed(block_corner), library.of(block_corner)
+    cold = solve(design, trim, VDD, UNIT_POINT, MID_CODE)
+    warm = solve(design, there, VDD, UNIT_POINT, MID_CODE)
+
+    def slopes(point, corner):
+        found = {name: slope for name, _, slope, _ in path_sigmas(design, corner, point)}
+        return found["MA"], found["PI"]
+
+    quad_trim, unit_trim = slopes(cold, trim)
+    quad, unit = slopes(warm, there)
+    return model.Setting(block_corner.name, design.quad.area, design.unit.area, design.inputs,
+                         design.base, A_VT["nfet"], A_VT["pfet"], quad_trim, quad, unit_trim,
+                         unit, cold.gain, warm.gain)
+
+
+MODEL_SAMPLES = 4000
+MODEL_SEED    = 1
+
+
+def model_rows(library, design, gain_rows):
+    """The mismatch model's trimmed gain error beside the hand figure, at each corner."""
+    hand = {row[0]: row[-1] for row in gain_rows}
+    rows = []
+    for block_corner in CORNERS:
+        found = model.predict(model_setting(library, design, block_corner), MODEL_SAMPLES,
+                              MODEL_SEED)
+        level = float(np.quantile(np.abs(found.residual), 1 - TAIL)) * 100
+        rows.append((block_corner.name, found.sigma_trim * 100, int(found.codes.min()),
+                     int(found.codes.max()), level, hand[block_corner.name]))
+    return rows
+
+
 def unit_sigma(design, corner):
     """sigma(ln I) of one DAC unit at its current at the unit point."""
     point = solve(design, corner, VDD, UNIT_POINT, MID_CODE)
@@ -903,13 +937,14 @@ def run_budgets(library, design, limits):
     start = startup_budget(library, design)
     area, area_rows, subtotal = area_budget(design, limits["area"])
     options = trades(library, design, limits)
+    predicted = model_rows(library, design, gain_rows)
     figures = {"transfer": transfer, "mismatch": mismatch, "gain": gain, "trim": trim,
                "dac": dac, "settling": settling, "line": line, "headroom": headroom,
                "supply": supply, "start-up": start, "area": area}
     details = {"shape": shape, "mismatch": mismatch_rows, "gain": gain_rows,
                "trim": trim_rows, "span": span, "dac": dac_rows, "settling": settling_rows,
                "line": line_rows, "headroom": headroom_rows, "area": (area_rows, subtotal),
-               "trades": options}
+               "trades": options, "model": predicted}
     return Budgets(figures, details)
 
 
@@ -1119,6 +1154,17 @@ def report_text(library, design, budgets):
         "of code 15 is taken for every sample, so the figure errs high.\n")
     add(table("The figures at each corner are listed below. The row binds at tt, ss_cold and "
               "ff_hot.", FIGURE_HEADER, figure_rows(figures["gain"])))
+
+    add(table(f"The mismatch model of ensemble_loops/model.py draws {MODEL_SAMPLES} samples "
+              f"(seed {MODEL_SEED}) from the same A_VT, areas and n U_T, trims each at 27 C "
+              "with the calibration's code relation and reads it at the corner, with the "
+              "drift of the nominal gain. The level that one sample in 80 exceeds is compared "
+              "below with the hand figure of the table above, which adds the drift in full.",
+              ("corner", "model sigma(ln G) at 27 C", "codes", "model level",
+               "hand figure"),
+              [(name, fixed(sigma) + " %", f"{low} to {high}", fixed(level) + " %",
+                fixed(hand) + " %") for name, sigma, low, high, level, hand
+               in details["model"]]))
 
     add("## 8. Settling\n")
     add("Each node is a first-order section with its gate capacitance from the curves and "

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from ensemble_loops import sizing
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
@@ -18,3 +20,13 @@ def cases():
 @pytest.fixture
 def quad_params():
     return {"w": 200.0, "l": 2.0, "fingers": 10, "units": 2, "rows": 2, "dummy_fingers": 2}
+
+
+@pytest.fixture(scope="session")
+def block(tmp_path_factory):
+    """The sized block and the kit's curves at every corner, swept once."""
+    design = sizing.block_design()
+    library = sizing.load(design, tmp_path_factory.mktemp("curves"))
+    design = sizing.centred(library, design)
+    library.design = design
+    return library, design

@@ -195,15 +195,6 @@ def test_sweep_with_a_short_curve_fails():
 # Budgets on the kit's curves
 # -----------------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def block(tmp_path_factory):
-    design = sizing.block_design()
-    library = sizing.load(design, tmp_path_factory.mktemp("curves"))
-    design = sizing.centred(library, design)
-    library.design = design
-    return library, design
-
-
 def just_past(run, figures_of):
     """Run a budget at a loose limit, then just under its worst figure."""
     loose = figures_of(run(1e9))

@@ -1,0 +1,140 @@
+# -----------------------------------------------------------------------------
+# test_model.py   Mismatch model of the multiplier/divider
+# -----------------------------------------------------------------------------
+
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from ensemble_loops import calibration, model, sizing
+from ensemble_loops.spice_run import SizingError
+
+# a tt-like setting, without the kit's curves
+TT = model.Setting("tt", quad_area=400.0, unit_area=6.25, inputs=116, base=100,
+                   a_vt_n=8.2e-3, a_vt_p=12e-3, slope_quad_trim=0.0574, slope_quad=0.0574,
+                   slope_unit_trim=0.047, slope_unit=0.047)
+COLD = dataclasses.replace(TT, name="cold", slope_quad=0.0443, slope_unit=0.040)
+
+ROW = 1.5           # %, the gain row
+
+SWAP_MSB = (4, 1, 2, 3, 0)      # TRIM[4] and TRIM[0] swapped
+SWAP_LOW = (1, 0, 2, 3, 4)      # TRIM[1] and TRIM[0] swapped
+
+# -----------------------------------------------------------------------------
+# Setting and draw
+# -----------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("change", [{"quad_area": 0.0}, {"slope_unit": -0.05},
+                                    {"gain": float("nan")}, {"inputs": 0}, {"base": 1.5}])
+def test_garbled_setting_fails(change):
+    with pytest.raises(SizingError):
+        dataclasses.replace(TT, **change)
+
+
+@pytest.mark.parametrize("count", [0, -3, 2.5])
+def test_bad_sample_count_fails(count):
+    with pytest.raises(SizingError):
+        model.draw(TT, count, 1)
+
+
+def test_same_seed_same_prediction():
+    first = model.predict(TT, count=200, seed=7)
+    second = model.predict(TT, count=200, seed=7)
+    assert np.array_equal(first.residual, second.residual)
+
+
+def test_wiring_must_name_every_bit():
+    samples = model.draw(TT, 4, 1)
+    with pytest.raises(SizingError, match="order"):
+        model.log_gain(samples, TT, 16, wiring=(0, 0, 2, 3, 4))
+
+
+# -----------------------------------------------------------------------------
+# Hand figures
+# -----------------------------------------------------------------------------
+
+def test_spread_against_sum_of_squares():
+    # four loop devices, then the input leg and the output legs at code 16
+    loop = 8.2e-3 / 20 / 0.0574
+    unit = 12e-3 / 2.5 / 0.047
+    by_hand = math.sqrt(4 * loop ** 2 + unit ** 2 / 116 + unit ** 2 / 116)
+    assert model.predict(TT, count=4000, seed=1).sigma_trim == pytest.approx(by_hand, rel=0.05)
+
+
+def test_trim_without_mismatch_leaves_at_most_half_a_step():
+    # a gain halfway between codes 10 and 11 in log
+    halfway = 1 / math.sqrt(calibration.k(10) * calibration.k(11)) * (1 + 1e-6)
+    exact = dataclasses.replace(TT, a_vt_n=1e-12, a_vt_p=1e-12,
+                                gain_trim=halfway, gain=halfway)
+    found = model.predict(exact, count=50, seed=2)
+    largest_step = max(math.log(calibration.k(code + 1) / calibration.k(code))
+                       for code in range(31))
+    assert found.worst <= largest_step / 2
+    assert found.worst > largest_step / 4
+
+
+def test_cold_corner_returns_part_of_the_error():
+    warm = model.predict(TT, count=2000, seed=3)
+    cold = model.predict(COLD, count=2000, seed=3)
+    assert np.std(cold.residual) > np.std(warm.residual)
+
+
+def test_worst_residual_in_both_orders():
+    found = model.Prediction("x", 0.01, np.array([16, 16]), np.array([0.004, -0.009]))
+    assert found.worst == pytest.approx(0.009)
+    found.residual = found.residual[::-1]
+    assert found.worst == pytest.approx(0.009)
+
+
+# -----------------------------------------------------------------------------
+# Swapped trim lines
+# -----------------------------------------------------------------------------
+
+def test_swapped_msb_pair_fails_the_nominal_part():
+    # code 16 drives the 1-unit segment, k = 101 / 116, and the search clamps at 31
+    nominal = dataclasses.replace(TT, a_vt_n=1e-12, a_vt_p=1e-12)
+    found = model.predict(nominal, count=10, seed=4, wiring=SWAP_MSB)
+    assert set(found.codes) == {31}
+    assert np.min(np.abs(found.residual)) * 100 > 10
+
+
+def test_swapped_msb_pair_fails_nearly_every_sample():
+    # a sample whose loop reads several sigma high can land near the right gain
+    found = model.predict(TT, count=400, seed=4, wiring=SWAP_MSB)
+    failing = np.abs(found.residual) * 100 > ROW
+    assert failing.mean() > 0.9
+
+
+def test_swapped_low_pair_fails_only_some_samples():
+    found = model.predict(COLD, count=400, seed=5, wiring=SWAP_LOW)
+    failing = np.abs(found.residual) * 100 > ROW
+    assert 0 < failing.sum() < len(failing)
+
+
+# -----------------------------------------------------------------------------
+# Against the hand sizing
+# -----------------------------------------------------------------------------
+
+@pytest.mark.ngspice
+def test_predicted_spread_against_the_sizing(block):
+    library, design = block
+    corner = next(corner for corner in sizing.CORNERS if corner.name == "tt")
+    setting = sizing.model_setting(library, design, corner)
+    _, rows = sizing.mismatch_budget(library, design)
+    hand = next(total for name, total, _, _ in rows if name == "tt")
+    assert model.predict(setting, count=4000, seed=1).sigma_trim * 100 == pytest.approx(
+        hand, rel=0.05)
+
+
+@pytest.mark.ngspice
+def test_gain_budget_against_the_model(block):
+    # the hand figure adds the drift in full, so it lies above the model's
+    # level, but not by a factor of 2
+    library, design = block
+    _, mismatch_rows = sizing.mismatch_budget(library, design)
+    _, gain_rows = sizing.gain_budget(library, design, 1.5, mismatch_rows)
+    for name, _, _, _, level, hand in sizing.model_rows(library, design, gain_rows):
+        assert level * 0.95 <= hand <= 2 * level, name

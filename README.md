@@ -43,7 +43,7 @@ The folders are listed in the table below.
 
 | folder | contents |
 | --- | --- |
-| ensemble_loops/ | the library: one module per primitive, the Magic driver, layout helpers, SPICE writer, parameter checks, device curves and the hand sizing of the multiplier/divider |
+| ensemble_loops/ | the library: one module per primitive, the Magic driver, layout helpers, SPICE writer, parameter checks, device curves, the hand sizing, the trim code relation and the mismatch model of the multiplier/divider |
 | params/ | parameter sets of the cells used by the block |
 | benches/ | the calibration script that every bench of the block includes |
 | signoff/ | muldiv.toml, the locked limits files and the pending list |

@@ -155,6 +155,16 @@ The figures at each corner are listed below. The row binds at tt, ss_cold and ff
 | ff_cold | 2.06 % | at most 1.50 % | -0.56 % | **missed** | half step 0.50 %, sigma 0.74 %, drift 0.09 % |
 | ff_hot | 2.05 % | at most 1.50 % | -0.55 % | **missed** | half step 0.50 %, sigma 0.59 %, drift 0.41 % |
 
+The mismatch model of ensemble_loops/model.py draws 4000 samples (seed 1) from the same A_VT, areas and n U_T, trims each at 27 C with the calibration's code relation and reads it at the corner, with the drift of the nominal gain. The level that one sample in 80 exceeds is compared below with the hand figure of the table above, which adds the drift in full.
+
+| corner | model sigma(ln G) at 27 C | codes | model level | hand figure |
+| --- | --- | --- | --- | --- |
+| tt | 1.99 % | 6 to 24 | 1.24 % | 1.43 % |
+| ss_cold | 1.99 % | 6 to 24 | 1.89 % | 2.03 % |
+| ss_hot | 1.99 % | 6 to 24 | 1.30 % | 1.82 % |
+| ff_cold | 2.00 % | 6 to 24 | 1.86 % | 2.06 % |
+| ff_hot | 2.00 % | 6 to 24 | 1.48 % | 2.05 % |
+
 ## 8. Settling
 
 Each node is a first-order section with its gate capacitance from the curves and the transconductance of the device that drives it, after I_A steps to 200 nA with I_B = I_C = 100 nA. The sections are taken in cascade, and the 1 % settling time of the chain is found by convolving their responses. The cascade errs long, because in the block several of these nodes move together.
