@@ -10,9 +10,14 @@ EXTRA_CELLS := guard_ring_wide
 SOURCES     := $(wildcard ensemble_loops/*.py)
 VIEWS       := $(foreach cell,$(PRIMITIVES) $(EXTRA_CELLS),$(BUILD)/gds/$(cell).gds $(BUILD)/spice/$(cell).spice)
 
-.PHONY: all views pictures sizing test unit signoff pending clean
+XSCHEMRC    ?= $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+PDK_ROOT    ?= /opt/pdk
+PDK         ?= sky130A
+CELLS_SCH   := translinear_quad cascode_mirror trim_dac muldiv
 
-all: views pictures sizing
+.PHONY: all views pictures sizing schematics netlists test unit signoff pending clean
+
+all: views pictures sizing schematics netlists
 
 # -----------------------------------------------------------------------------
 # Layout and netlist of each primitive
@@ -44,6 +49,25 @@ sizing: doc/sizing.md
 
 doc/sizing.md: $(SOURCES) signoff/muldiv.limits.toml
 	$(PYTHON) -m ensemble_loops.sizing --doc $@
+
+# -----------------------------------------------------------------------------
+# Schematics from the sizing, and the block's netlist from xschem
+# -----------------------------------------------------------------------------
+
+schematics: $(foreach cell,$(CELLS_SCH),schematics/$(cell).sch)
+
+$(foreach cell,$(CELLS_SCH),schematics/$(cell).sch) &: $(SOURCES)
+	$(PYTHON) -m ensemble_loops.schematic --out schematics
+
+netlists: $(BUILD)/spice/muldiv.spice
+
+# The LVS netlist makes the top cell a subcircuit, which the benches include.
+$(BUILD)/spice/muldiv.spice: $(foreach cell,$(CELLS_SCH),schematics/$(cell).sch)
+	mkdir -p $(BUILD)/spice
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --preinit "set lvs_netlist 1" \
+	    --tcl "append XSCHEM_LIBRARY_PATH :$(CURDIR)/schematics" \
+	    -o $(CURDIR)/$(BUILD)/spice schematics/muldiv.sch
+	test -s $@ && grep -q "^.subckt muldiv " $@
 
 # -----------------------------------------------------------------------------
 # Whole check: unit tests, build, sign-off, pending list

@@ -5,9 +5,11 @@
 import math
 from dataclasses import dataclass, field
 
+import numpy as np
+
 from . import calibration
 from .calibration import BITS, CODES, MID_CODE
-from .curves import Geometry
+from .curves import VDS_GRID, Geometry
 from .spice_run import SizingError
 
 # -----------------------------------------------------------------------------
@@ -15,6 +17,8 @@ from .spice_run import SizingError
 # -----------------------------------------------------------------------------
 
 UNIT_POINT = (100e-9, 100e-9, 100e-9)       # I_A, I_B, I_C
+
+VDS_FLOOR = VDS_GRID[0]
 FULL_POINT = (500e-9, 500e-9, 500e-9)
 
 
@@ -26,6 +30,8 @@ class Design:
     sink:      Geometry = Geometry("sink",     "nfet",   4.0, 4.0,  1, 100e-9)
     ncascode:  Geometry = Geometry("ncascode", "nfet",  20.0, 2.0,  2, 200e-9)
     stack:     Geometry = Geometry("stack",    "nfet",  20.0, 2.0,  2, 100e-9)
+    hold:      Geometry = Geometry("hold",     "nfet",  16.0, 1.0,  2, 100e-9)
+    switch:    Geometry = Geometry("switch",   "nfet",   2.0, 1.0,  1, 100e-9)
 
     # output mirror and trim DAC
     unit:      Geometry = Geometry("unit",     "pfet",   2.5, 2.5,  1, 1e-9)
@@ -38,18 +44,18 @@ class Design:
     pstart:    Geometry = Geometry("pstart",   "pfet",   0.42, 20.0, 1, 1e-9)
 
     base:        int   = calibration.BASE   # base leg, units
-    inputs:      int   = 116      # input leg, units; centred by the sizing
+    inputs:      int   = 115      # input leg, units; centred by the sizing
     stack_count: int   = 3        # diodes under the nfet cascode gate
     ratio:       int   = 8        # reference, NR2 over NR1
     squares:     float = 440.0    # xhigh_po resistor of the reference, 0.35 um wide
     res_width:   float = 0.35     # um
     tail_units:  int   = 14       # sink units under each follower
     start_stack: int   = 8        # long pfets in series pulling the start-up node up
-    start_units: int   = 16       # sink units of NS2, which holds it down
     cascode:     bool  = True     # nfet cascode on the drain of OUT
 
     def geometries(self):
-        return [self.quad, self.follower, self.sink, self.ncascode, self.stack,
+        return [self.quad, self.follower, self.sink, self.ncascode, self.stack, self.hold,
+                self.switch,
                 self.unit, self.pcascode, self.pbias, self.pstack, self.pdiode,
                 self.pstart]
 
@@ -94,6 +100,7 @@ class Point:
     parts: list = field(default_factory=list)
     i_ref: float = 0.0
     i_stack: float = 0.0
+    i_bias: float = 0.0        # every branch of the bias from VDD, start-up aside
     i_loop: float = 0.0        # current of OUT
     i_out: float = 0.0         # current out of the pin I_OUT
     supply: float = 0.0
@@ -123,30 +130,49 @@ class CornerCurves:
             raise SizingError(f"{self.name}: no curve of {name}")
 
 
+def diode_current(curve, vgs):
+    return float(math.exp(np.interp(vgs, curve.vgs, curve.diode_log)))
+
+
 def reference(design, corner, vdd):
-    """Current of the self-biased reference: V_GS1(I) = V_GS2(I / K) + I R."""
+    """Branch currents and nodes of the self-biased reference.
+
+    PR2 is the diode and PR1 copies it into NR1 at a larger V_SD, so the two
+    branches differ by the pfet's drain sensitivity. NR2 runs at
+    V_GS1 - I2 R with the resistor on its source.
+    """
     unit, pbias = corner[design.sink.name], corner[design.pbias.name]
     resistance = corner.sheet * design.squares
 
-    def excess(current):
-        n2 = vdd - pbias.vgs_at(current)
-        source = current * resistance
-        if n2 - source < 0.05:
-            return -1.0
-        return (unit.vgs_at(current) - unit.vgs_at(current / design.ratio, n2 - source)
-                - source)
+    def branches(vsg):
+        second = diode_current(pbias, vsg)
+        first = second
+        for _ in range(4):
+            n1 = unit.vgs_at(first)
+            first = pbias.current(vsg, max(vdd - n1, 0.05))
+        return first, second, unit.vgs_at(first)
 
-    low, high = 1e-9, 10e-6
+    def excess(vsg):
+        first, second, n1 = branches(vsg)
+        r = second * resistance
+        n2 = vdd - vsg
+        if n2 - r < 0.05:
+            return -1.0
+        return n1 - r - unit.vgs_at(second / design.ratio, n2 - r)
+
+    low, high = pbias.vgs_at(1e-9), min(pbias.vgs_at(10e-6), vdd - 0.1)
     if not (excess(low) > 0 > excess(high)):
         raise SizingError(f"{corner.name}: reference has no operating point between "
-                          f"{low:g} A and {high:g} A")
+                          "1 nA and 10 uA")
     for _ in range(60):
-        middle = math.sqrt(low * high)
+        middle = 0.5 * (low + high)
         if excess(middle) > 0:
             low = middle
         else:
             high = middle
-    return math.sqrt(low * high)
+    vsg = 0.5 * (low + high)
+    first, second, n1 = branches(vsg)
+    return first, second, n1, vdd - vsg
 
 
 def bias(design, corner, vdd, point):
@@ -154,33 +180,36 @@ def bias(design, corner, vdd, point):
     unit, pbias = corner[design.sink.name], corner[design.pbias.name]
     stack, pdiode = corner[design.stack.name], corner[design.pdiode.name]
     pstack = corner[design.pstack.name]
-    i_ref = reference(design, corner, vdd)
-    n1 = unit.vgs_at(i_ref)
-    n2 = vdd - pbias.vgs_at(i_ref)
-    r = i_ref * corner.sheet * design.squares
+    i_ref, i_second, n1, n2 = reference(design, corner, vdd)
+    r = i_second * corner.sheet * design.squares
 
     # the stack runs at the quad's current density, so the drain of MO follows V_GS
-    i_stack = pstack.current(vdd - n2, 1.0)
-    k1 = stack.vgs_at(i_stack)
-    vk = design.stack_count * k1
-    i_stack = pstack.current(vdd - n2, vdd - vk)
-    k1 = stack.vgs_at(i_stack)
-    vk = design.stack_count * k1
-    vcp = vdd - pdiode.vgs_at(i_ref)
+    vk = vdd / 2
+    for _ in range(4):
+        i_stack = pstack.current(vdd - n2, max(vdd - vk, 0.05))
+        k1 = stack.vgs_at(i_stack)
+        vk = design.stack_count * k1
+
+    # NP copies NR1 into the diode PD
+    vcp = vdd / 2
+    for _ in range(4):
+        i_vcp = unit.current(n1, max(vcp, 0.05))
+        vcp = vdd - pdiode.vgs_at(i_vcp)
 
     point.i_ref = i_ref
     point.i_stack = i_stack
+    point.i_bias = i_ref + i_second + i_vcp + i_stack
     point.nodes.update(n1=n1, n2=n2, r=r, vk=vk, vcp=vcp)
     point.parts += [
         Part("NR1", design.sink.name, i_ref, n1),
-        Part("NR2", design.sink.name, i_ref / design.ratio, n2 - r),
+        Part("NR2", design.sink.name, i_second / design.ratio, n2 - r),
         Part("PR1", design.pbias.name, i_ref, vdd - n1),
-        Part("PR2", design.pbias.name, i_ref, vdd - n2),
+        Part("PR2", design.pbias.name, i_second, vdd - n2),
         Part("PK", design.pstack.name, i_stack, vdd - vk),
         *[Part(f"NK{index}", design.stack.name, i_stack, k1)
           for index in range(1, design.stack_count + 1)],
-        Part("NP", design.sink.name, i_ref, vcp),
-        Part("PD", design.pdiode.name, i_ref, vdd - vcp),
+        Part("NP", design.sink.name, i_vcp, vcp),
+        Part("PD", design.pdiode.name, i_vcp, vdd - vcp),
     ]
     return i_ref, n1, vk, vcp
 
@@ -266,27 +295,72 @@ def solve(design, corner, vdd, inputs, code, v_out=1.0, passes=6, saturation=Fal
             part.vdsat = curve.vdsat(part.current) if part.vds >= 0.05 else float("inf")
 
     # every branch that runs from VDD
-    point.supply = ((tail_a - i_b) + (tail_c - i_loop) + i_loop + i_total
-                    + 3 * i_ref + point.i_stack
+    point.supply = ((tail_a - i_b) + (tail_c - i_loop) + i_loop + i_total + point.i_bias
                     + startup_current(design, corner, vdd, n1))
     return point
+
+
+def low_current(curve, vgs, vds):
+    """Current of a curve below its lowest V_DS, where it is taken as linear in V_DS."""
+    floor = VDS_FLOOR
+    if vds >= floor:
+        return curve.current(vgs, vds)
+    return curve.current(vgs, floor) * max(vds, 0.0) / floor
+
+
+def stack_current(curve, vdd, count):
+    """Current of count pfets in series from VDD to about 0 V, every gate at 0 V."""
+    key = ("stack", vdd, count)
+    cache = curve.__dict__.setdefault("cache", {})
+    if key in cache:
+        return cache[key]
+
+    def drop(current):
+        # walk down from VDD, each device at the V_SD that passes current
+        source, total = vdd, 0.0
+        for _ in range(count):
+            if low_current(curve, source, source) < current:
+                return float("inf")
+            low, high = 0.0, source
+            for _ in range(40):
+                middle = 0.5 * (low + high)
+                if low_current(curve, source, middle) < current:
+                    low = middle
+                else:
+                    high = middle
+            source -= high
+            total += high
+        return total
+
+    low, high = 1e-12, 1e-5
+    for _ in range(50):
+        middle = math.sqrt(low * high)
+        if drop(middle) < vdd:
+            low = middle
+        else:
+            high = middle
+    cache[key] = low
+    return low
 
 
 def startup_node(design, corner, vdd, n1):
     """Start-up node once the reference runs, and the current through it.
 
-    A series stack of long pfets carries about the current of one of them
-    over the stack's count.
+    The node sits within millivolts of VSS, so the stack is solved down to
+    0 V and NS2 is taken in its linear region.
     """
-    pstart, unit = corner[design.pstart.name], corner[design.sink.name]
-    low, high = 0.06, vdd - 0.06
-    for _ in range(60):
-        st = 0.5 * (low + high)
-        pull = pstart.current(vdd, max((vdd - st) / design.start_stack, 0.05)) / design.start_stack
-        if pull > design.start_units * unit.current(n1, st):
-            low = st
-        else:
-            high = st
+    pstart, hold = corner[design.pstart.name], corner[design.hold.name]
+    pull = stack_current(pstart, vdd, design.start_stack)
+    conductance = hold.current(n1, VDS_FLOOR) / VDS_FLOOR
+    st = pull / conductance
+    if st > VDS_FLOOR:
+        low, high = VDS_FLOOR, vdd
+        for _ in range(60):
+            st = 0.5 * (low + high)
+            if hold.current(n1, st) < pull:
+                low = st
+            else:
+                high = st
     return st, pull
 
 
@@ -296,11 +370,11 @@ def startup_current(design, corner, vdd, n1):
 
 def startup(design, corner, vdd):
     """Start-up figures: NS3's leakage once running, and its pull when dead."""
-    unit = corner[design.sink.name]
+    switch = corner[design.switch.name]
     point = Point(vdd, UNIT_POINT, MID_CODE, 1.0)
     i_ref, n1, _, _ = bias(design, corner, vdd, point)
     st, _ = startup_node(design, corner, vdd, n1)
-    leak = unit.current(st, point.nodes["n2"])
+    leak = switch.current(st, point.nodes["n2"]) if st > 0 else 0.0
     # dead: n1 at 0 V, so NS2 is off and the stack takes st to VDD
-    pull = unit.current(vdd, 1.0)
+    pull = switch.current(vdd, 1.0)
     return {"i_ref": i_ref, "st": st, "leak": leak, "pull": pull}

@@ -900,13 +900,15 @@ def area_budget(design, limit):
         ("cascode NK and the stack under its gate, each in its own deep n-well",
          island(design.ncascode) + design.stack_count * island(design.stack)),
         ("reference NR2 in its own deep n-well", island(reference)),
-        ("sinks NA and NC, NR1, NP, start-up and switch nfets",
-         plain(sink_group, 2) + plain(design.sink, 4) + plain(design.sink, len(BITS))),
+        ("sinks NA and NC, NR1, NP, start-up and inverter nfets",
+         plain(sink_group, 2) + plain(design.sink, 2) + plain(design.hold)
+         + plain(design.switch, 1 + len(BITS))),
         (f"mirror and DAC array, {units} units", units * math.prod(device_box(design.unit))
          * ARRAY_PACK),
-        ("cascodes, bias pfets, start-up and pull-up pfets",
+        ("cascodes, bias pfets, start-up stack, and the pass, pull-up and inverter pfets",
          plain(design.pcascode, 2) + plain(design.pbias, 2) + plain(design.pdiode)
-         + plain(design.pstack) + plain(design.pstart) + plain(design.unit, len(BITS))),
+         + plain(design.pstack) + plain(design.pstart, design.start_stack)
+         + plain(design.unit, 3 * len(BITS))),
         ("reference resistor", design.squares * design.res_width * RES_PITCH),
     ]
     subtotal = sum(area for _, area in groups)
@@ -1012,15 +1014,17 @@ def device_rows(design):
     roles = [
         (design.quad, "MA, MB, MC, MO", "loop devices, each in its own deep n-well, body on source"),
         (design.follower, "FA, FC", "followers that close the loop at a and c, own deep n-wells"),
-        (design.sink, "NA, NC, NR1, NR2, NP, NS2, NS3, NT0 to NT4",
-         f"nfet unit; NA and NC hold {design.tail_units} units, NR2 {design.ratio}, NS2 "
-         f"{design.start_units}; NT0 to NT4 pass the gate line to the segments"),
+        (design.sink, "NA, NC, NR1, NR2, NP",
+         f"nfet unit; NA and NC hold {design.tail_units} units, NR2 {design.ratio}"),
+        (design.hold, "NS2", "holds the start-up node low once the reference runs"),
+        (design.switch, "NS3, NI0 to NI4", "start-up pull-down and the trim inverters"),
         (design.ncascode, "NK", "nfet cascode on the drain of MO, own deep n-well"),
         (design.stack, "NK1 to NK3", "diodes that set the gate of NK at the quad's current "
                                      "density, own deep n-wells"),
-        (design.unit, "PI, PB, PS, PT0 to PT4",
+        (design.unit, "PI, PB, PS, PP, PT, PN",
          f"mirror and DAC unit; input leg {design.inputs}, base leg {design.base}, segments 1, "
-         "2, 4, 8 and 16 units; PT0 to PT4 tie off the segments"),
+         "2, 4, 8 and 16 units; PP0 to PP4 pass the gate line to the segments, PT0 to PT4 "
+         "tie them off, PN0 to PN4 in the trim inverters"),
         (design.pcascode, "PIC, POC", "low-voltage cascodes of the input leg and the output"),
         (design.pbias, "PR1, PR2", "reference mirror"),
         (design.pstack, "PK", "copy of the reference into the stack, about a tenth"),
@@ -1060,7 +1064,9 @@ def report_text(library, design, budgets):
         "low-voltage cascodes turns it round to the I_OUT pin. The input leg and the base leg "
         "are made of the same unit as the five binary DAC segments (Section 6 gives the "
         "reason), and each bit of TRIM[4:0] connects its segment's gates to the mirror gate "
-        "line through an nfet pass device or ties them to VDD through a pfet. The bias is a "
+        "line through a pfet pass device, driven by an inverter, or ties them to VDD through "
+        "a pfet. An nfet pass device would not conduct there, because the gate line sits "
+        "within a threshold of VDD. The bias is a "
         f"self-biased reference of two nfets (ratio {design.ratio}) and a high-resistance "
         f"poly resistor of {number(design.squares)} squares. Its start-up device NS3 pulls "
         "the pfet gate of the reference down while the start-up node is high; NS2, a copy of "
@@ -1212,7 +1218,8 @@ def report_text(library, design, budgets):
 
     add("## 12. Supply current\n")
     add(table("The supply current counts both followers, the mirror input and output legs, "
-              "the four reference and bias branches and the start-up. It is the largest over "
+              "both branches of the reference, the copies into the stack and the pfet cascode "
+              "gate, and the start-up stack. It is the largest over "
               "the transfer grid with code 31 at VDD = 3.3 V.", FIGURE_HEADER,
               figure_rows(figures["supply"])))
 

@@ -1,0 +1,128 @@
+# -----------------------------------------------------------------------------
+# test_schematic.py   Schematics of the multiplier/divider and their netlist
+# -----------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+from string import Template
+
+import pytest
+
+from ensemble_loops import kit, schematic, sizing
+from ensemble_loops.calibration import MID_CODE, bits
+from ensemble_loops.muldiv_design import UNIT_POINT, Design, solve
+from ensemble_loops.spice_run import SizingError, read_table, run_ngspice
+
+ROOT       = Path(__file__).resolve().parent.parent
+COMMITTED  = ROOT / "schematics"
+CASES      = ROOT / "tests" / "cases"
+XSCHEMRC   = kit.pdk_root() / kit.pdk_name() / "libs.tech" / "xschem" / "xschemrc"
+
+NODES = ["v(in_a)", "v(in_b)", "v(in_c)", "v(x1.n1)", "v(x1.n2)", "v(x1.vk)", "v(x1.vcp)",
+         "v(x1.m)", "v(x1.q)", "v(x1.d_o)"]
+HAND  = ["pin_a", "pin_b", "pin_c", "n1", "n2", "vk", "vcp", "m", "q", "d_o"]
+
+# -----------------------------------------------------------------------------
+# Writer
+# -----------------------------------------------------------------------------
+
+
+def test_every_pin_has_a_label():
+    cells = schematic.cells(Design())
+    library = {cell.name: cell for cell in cells}
+    for cell in cells:
+        text = schematic.schematic_text(cell, library)
+        labels = text.count("{lab_pin.sym}")
+        pins = sum(len(element.nets) for element in cell.elements)
+        assert labels == pins, cell.name
+
+
+def test_a_missing_pin_fails():
+    cells = schematic.cells(Design())
+    library = {cell.name: cell for cell in cells}
+    quad = cells[0]
+    del quad.elements[0].nets["B"]
+    with pytest.raises(SizingError, match="pins"):
+        schematic.schematic_text(quad, library)
+
+
+def test_sizes_follow_the_design():
+    text = schematic.schematic_text(*[(cell, {c.name: c for c in schematic.cells(Design())})
+                                      for cell in schematic.cells(Design())
+                                      if cell.name == "cascode_mirror"][0])
+    design = Design()
+    assert f"name=MPI L={design.unit.l:g} W={design.unit.w:g}" in text
+    assert f"mult={design.inputs}" in text
+
+
+def test_committed_schematics_are_current(tmp_path):
+    written = schematic.write(tmp_path, sizing.block_design())
+    assert len(written) == 7
+    for path in written:
+        assert path.read_text() == (COMMITTED / path.name).read_text(), path.name
+
+
+def test_the_sized_input_leg_is_the_design_default(block):
+    # the schematics take the default input leg; the sizing centres it
+    library, design = block
+    assert design.inputs == Design().inputs
+
+
+# -----------------------------------------------------------------------------
+# Netlist and one operating point
+# -----------------------------------------------------------------------------
+
+def netlist(folder, out):
+    executable = shutil.which("xschem")
+    if executable is None:
+        raise SizingError("xschem not found on PATH")
+    home = out / "home"
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+    done = subprocess.run([executable, "-n", "-s", "-q", "-x", "--rcfile", str(XSCHEMRC),
+                           "--preinit", "set lvs_netlist 1",
+                           "--tcl", f"append XSCHEM_LIBRARY_PATH :{folder}",
+                           "-o", str(out), str(folder / "muldiv.sch")],
+                          capture_output=True, text=True, timeout=120,
+                          env={**os.environ, "HOME": str(home)}, stdin=subprocess.DEVNULL)
+    path = out / "muldiv.spice"
+    if done.returncode != 0 or not path.is_file():
+        raise SizingError(f"xschem failed: {done.stderr[-400:]}")
+    return path
+
+
+@pytest.fixture(scope="module")
+def muldiv_netlist(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("schematics")
+    schematic.write(folder, sizing.block_design())
+    return netlist(folder, tmp_path_factory.mktemp("netlist"))
+
+
+@pytest.mark.xschem
+def test_netlist_has_the_block_ports(muldiv_netlist):
+    text = muldiv_netlist.read_text()
+    assert re.search(r"^\.subckt muldiv I_A I_B I_C I_OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 "
+                     r"VDD VSS$", text, re.MULTILINE)
+    assert "IS MISSING" not in text
+
+
+@pytest.mark.xschem
+@pytest.mark.ngspice
+def test_operating_point_against_the_hand_sizing(block, muldiv_netlist, tmp_path):
+    library, design = block
+    trims = dict(zip([f"trim{index}" for index in range(5)],
+                     [3.3 * bit for bit in bits(MID_CODE)]))
+    deck = Template((CASES / "muldiv_op.spice").read_text()).substitute(
+        models=kit.combined_models(), netlist=muldiv_netlist, **trims)
+    path = run_ngspice(deck, tmp_path, "op.dat")
+    # the op plot's scale is the first node of the deck
+    names = ["vdd", "iout", "idd"] + NODES
+    row = dict(zip(names, read_table(path, names, 1)[0]))
+
+    hand = solve(design, library.corner("tt", 27.0), 3.3, UNIT_POINT, MID_CODE)
+    assert row["iout"] / 100e-9 == pytest.approx(hand.gain, rel=2e-3)
+    assert row["idd"] == pytest.approx(hand.supply, rel=0.03)
+    for node, name in zip(NODES, HAND):
+        assert row[node] == pytest.approx(hand.nodes[name], abs=0.01), node

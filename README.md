@@ -13,14 +13,15 @@ Each primitive is a Python class that reads a TOML parameter set (params/), chec
 
 ## 1. Tools
 
-The flow runs on the tools of the machine and installs nothing else but the Python package and pytest.
+The flow runs on the tools of the machine and installs nothing else but the Python package, pytest and docutils.
 
 | tool | used for |
 | --- | --- |
 | signoff | the project's sign-off: DRC, LVS, extraction, benches, faults and the lock (`signoff help`) |
 | Magic 8.3 with sky130A.magicrc | device generation |
 | KLayout Python module (klayout.db, klayout.lay) | placement, rings, wiring, pictures |
-| ngspice 45 with the kit's combined models | device sweeps of the hand sizing |
+| ngspice 45 with the kit's combined models | device sweeps of the hand sizing, the calibration script, the operating point of the block |
+| xschem 3.4 with the kit's xschemrc | netlist of the block's schematic |
 | Netgen | used by signoff for LVS |
 | Python 3.11, pytest | unit tests |
 
@@ -32,7 +33,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 | command | does |
 | --- | --- |
-| `make` | builds every view from source: GDS and SPICE of each primitive into build/, the datasheet pictures (`make pictures` alone) and the sizing datasheet doc/sizing.md (`make sizing` alone) |
+| `make` | builds every view from source: GDS and SPICE of each primitive into build/, the datasheet pictures (`make pictures` alone), the sizing datasheet doc/sizing.md (`make sizing` alone), the xschem schematics of the block (`make schematics`) and its netlist build/spice/muldiv.spice from xschem (`make netlists`) |
 | `make test` | the whole check: unit tests, the build, `signoff run signoff/muldiv.toml`, then a print of signoff/pending |
 
 `python3 -m ensemble_loops.sizing --doc doc/sizing.md` sweeps every device of the multiplier/divider with the kit's models at the five corners, computes each sizing budget from the curves and writes the sizing datasheet (about a minute). `make` runs it whenever a source changes, and a unit test regenerates the datasheet and requires it to equal the committed one. `.ci/run` installs the package with pip and runs `make test`.
@@ -45,6 +46,7 @@ The folders are listed in the table below.
 | --- | --- |
 | ensemble_loops/ | the library: one module per primitive, the Magic driver, layout helpers, SPICE writer, parameter checks, device curves, the hand sizing, the trim code relation and the mismatch model of the multiplier/divider |
 | params/ | parameter sets of the cells used by the block |
+| schematics/ | xschem schematics of translinear_quad, cascode_mirror, trim_dac and muldiv, and the symbols of the first three, written by `python3 -m ensemble_loops.schematic` from the hand sizing |
 | benches/ | the calibration script that every bench of the block includes |
 | signoff/ | muldiv.toml, the locked limits files and the pending list |
 | tests/ | pytest tests; tests/cases/ for inputs written here, tests/fixtures/ for files taken from elsewhere, tests/faults/ for planted faults |
