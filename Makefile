@@ -73,14 +73,14 @@ $(BUILD)/spice/muldiv.spice: $(foreach cell,$(CELLS_SCH),schematics/$(cell).sch)
 # Whole check: unit tests, build, sign-off, pending list
 # -----------------------------------------------------------------------------
 
-test: unit views signoff
+test: unit views netlists signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # The pending list is printed whatever the verdict, and the verdict's exit
 # status is kept.
-signoff: views
+signoff: views netlists
 	$(SIGNOFF) run signoff/muldiv.toml; status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -6,7 +6,7 @@
 * the deck sets its own stimulus after this file.
 
 .control
-let corner_temp = $temp
+set corner_temp = $temp
 
 * unit-point gain at 27 C with code 16; reset reloads the deck's own
 * temperature, so the option follows it
@@ -52,7 +52,7 @@ alterparam trim3=$&trim_3
 alterparam trim4=$&trim_4
 
 * back to the corner
-option temp=$&corner_temp
+option temp=$corner_temp
 reset
 echo gain_untrimmed = $&gain_untrimmed
 echo code = $&code

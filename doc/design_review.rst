@@ -76,18 +76,22 @@ the entry says otherwise.
        ``reset`` reloads the deck's own temperature, so the calibration
        script sets ``option temp=27`` after it
      - tests/test_calibration.py runs the script at -40 C, 27 C and 85 C and
-       finds the trim's operating point at 27 C each time. Open:
-       unbuilt:muldiv:calibration and unbuilt:muldiv:corners
+       finds the trim's operating point at 27 C each time, and every bench
+       includes it. The whole ``signoff run`` of 2026-12-23 on the schematic
+       trims each Monte Carlo sample at 27 C and misses 1.5 % in 11 of 120
+       samples (muldiv:spec:gain_error*)
    * - R6. At W/L = 25 the ideal loop reads 3.5 % to 4.2 % high at
        I_OUT = 500 nA (I_A = I_B = 100 nA, I_C = 20 nA)
      - medium
      - quad W/L of 100 or more. W = 200 um and L = 2 um are picked by
        ensemble_loops/sizing.py, and the transfer budget of the hand sizing
-       gives at most 2.0 % (ff_hot) after the trim
+       gives at most 2.0 % (ss_hot) after the trim
      - tests/test_sizing.py requires params/translinear_quad.toml to equal the
        pick, and tests/test_budgets.py compares the loop from the curves with
-       an ngspice loop closed by ideal sources. Open: the transfer bench
-       (unbuilt:muldiv:benches)
+       an ngspice loop closed by ideal sources. The transfer bench on the
+       schematic reads at most 4.68 % (ff_hot, at I_OUT = 20 nA, where the
+       hand sizing gives 2.0 %) in the ``signoff run`` of 2026-12-23.
+       Open: muldiv:spec:transfer_error* until the layout
    * - R7. A wildcard pending row lets a met row break again while another
        row under it still fails
      - high
@@ -113,7 +117,9 @@ the entry says otherwise.
      - the step bench ramps VDD from 0 V with uic, line_pct covers the unit
        point and all inputs at 500 nA, and the crossings add ss at -40 C,
        3.0 V and 500 nA
-     - open: unbuilt:muldiv:benches and unbuilt:muldiv:crossings
+     - the step bench starts every corner from a VDD ramp with uic, and the
+       supply bench reads line_pct at 3.0 V and 3.6 V, in the ``signoff run``
+       of 2026-12-23 on the schematic. Open: unbuilt:muldiv:crossings
    * - R10. About 500 ngspice runs with builds on top did not fit in 60 min
      - high
      - quad_wide and dac_bits fail transfer_error (5 runs each). trim_sign is
@@ -129,22 +135,23 @@ the entry says otherwise.
        line, which a 100 nA diode settles in 4.6 us at tt and 5.5 us at
        ff_hot before any loop pole
      - medium
-     - every leg of the mirror and the DAC uses one 2.5 um by 2.5 um unit,
-       because a 5 um by 5 um segment beside legs of that unit moves the gain
-       by up to 1.9 % from 27 C to a cold corner. The gate line then settles
-       without a buffer, 4.3 us in all at ss_hot in the hand sizing
+     - every leg of the mirror and the DAC uses one 2 um by 2 um unit,
+       because a 5 um by 5 um segment beside smaller legs moves the gain by
+       up to 1.9 % from 27 C to a cold corner. No gate buffer is placed. The
+       step bench on the schematic still reads 5.17 us at ss_hot and 5.16 us
+       at ff_hot, so the fix is not enough
      - tests/test_budgets.py checks the settling of the load node against an
-       ngspice transient. Open: unbuilt:muldiv:benches and
-       unbuilt:library:trim_dac
+       ngspice transient, and the step bench runs at every corner. Open:
+       muldiv:spec:settling* and unbuilt:library:trim_dac
    * - R12. A trim span set from the quad alone clamps a sample in one of six
        Monte Carlo sets or worse, because each pfet mirror in the path adds
        about 3.8 % of sigma at ss_cold
      - medium
-     - sigma(ln G) is summed over the quad and every mirror leg (2.0 % at
+     - sigma(ln G) is summed over the quad and every mirror leg (2.3 % at
        27 C), the span is centred in log with its shorter side at least
        4.5 sigma plus the corner shift, and k stays inside 0.68 to 1.47. The
        hand sizing still finds the trimmed gain error above 1.5 % at every
-       corner but tt (2.1 % at ff_cold), which no quad, unit or base leg
+       corner but tt (2.4 % at ff_cold), which no quad, unit or base leg
        that keeps settling and area reaches
      - Hand sizing of the multiplier/divider, Sections 5 and 7. Open:
        muldiv:spec:gain_error*
@@ -155,7 +162,8 @@ the entry says otherwise.
      - medium
      - an nfet cascode on the drain of MO, the one loop drain that would
        follow VDD, with its gate on three stacked diodes. The hand sizing gives
-       0.13 % at most with it and up to 1.09 % without it. The layout work is
+       0.15 % at most with it and up to 1.10 % without it. The supply bench
+       on the schematic reads 0.17 % at most. The layout work is
        split into layout with DRC and LVS, then extraction with every row and
        the faults
      - Hand sizing of the multiplier/divider, Section 9. Open:
@@ -168,8 +176,9 @@ the entry says otherwise.
      - settle_us is printed only when the load current lies within 5 % of
        100 nA before the step and of 200 nA after it, and the bench fails
        otherwise
-     - open: unbuilt:muldiv:benches, which also holds a bench case with a
-       dead output that must fail
+     - tests/test_benches.py runs the step bench on a stand-in block whose
+       output sits near 5 nA, which must fail, and on outputs just inside and
+       just past the 5 % window
    * - S2. No bench applied a pin voltage. A stacked loop input with a
        cascode sits near 2.5 V at ss_cold and 500 nA, above what a pfet output
        with a low-voltage cascode reaches at VDD = 3.0 V
@@ -179,8 +188,10 @@ the entry says otherwise.
        with I_OUT held at 1.6 V
      - tests/test_headroom.py runs the operating-point deck at ss, -40 C and
        3.0 V (Section 3), and Hand sizing of the multiplier/divider, Section 10,
-       puts the highest pin at 1.553 V (I_A at ss_cold) with every device saturated.
-       Open: unbuilt:muldiv:benches
+       puts the highest pin at 1.578 V (I_A at ss_cold) with every device
+       saturated. tests/test_benches.py fails the transfer bench on a pin at
+       1.601 V and passes it at 1.599 V. The wide bench at ss_cold reaches
+       1.61 V at 1 uA and gives no figure, which only the stretch row sees
    * - S3. The CI budget summed to 55.25 min for one simulation at a time,
        against a stated 45 min, before the library and the ADC were added
      - medium

@@ -23,7 +23,7 @@ RES_XHIGH = "sky130_fd_pr__res_xhigh_po"
 
 MODELS = {"nfet": kit.NFET_5V, "pfet": PFET_5V}
 
-# resistor corner that goes with each process in the locked corners
+# resistor and capacitor corner that goes with each process in the locked corners
 RES_CORNER = {"tt": "nom", "ss": "high", "ff": "low"}
 
 VGS_STEP = 0.002          # V
@@ -37,6 +37,11 @@ VDS_GRID = (0.05, 0.1, 0.15, 0.2, 0.3, 0.45, 0.7, 1.0, 1.6, 2.4)
 RES_PROBE_W = 0.35        # um
 RES_PROBE_L = 100.0       # um
 RES_PROBE_V = 1.0         # V
+
+# MIM capacitor probe, read by a one-point AC run
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+MIM_PROBE_SIDE = 10.0     # um
+MIM_PROBE_FREQ = 1e6      # Hz
 
 FLOOR = 1e-15             # A, below this a point carries no slope
 
@@ -85,6 +90,7 @@ def deck(process, temps, geometries, res="nom"):
     lines = [f"* device curves, process {process}, resistors {res}",
              f".lib {models} {process}",
              f".include {models.parent / 'continuous' / f'parameters_res_{res}.spice'}",
+             f".include {models.parent / 'continuous' / f'parameters_cap_{res}.spice'}",
              "vgn gn 0 0", "vgp gp 0 0"]
     for geometry in geometries:
         check_geometry(geometry)
@@ -108,6 +114,8 @@ def deck(process, temps, geometries, res="nom"):
             lines.append(f"i_{probe} {probe} 0 {current}")
         lines.append(netlist.mosfet(f"{probe}", probe, probe, "0", "0", geometry.model,
                                     geometry.w, geometry.l, geometry.nf))
+    lines.append("vcap capn 0 dc 0 ac 1")
+    lines.append(f"XCprobe capn 0 {MIM} w={MIM_PROBE_SIDE:g} l={MIM_PROBE_SIDE:g}")
     lines.append(f"vres res 0 {RES_PROBE_V:g}")
     lines.append(f"XRprobe res 0 0 {RES_XHIGH} w={RES_PROBE_W:g} l={RES_PROBE_L:g}")
 
@@ -131,6 +139,9 @@ def deck(process, temps, geometries, res="nom"):
             f"v(c_{geometry.name}) "
             f"@m.xc_{geometry.name}.m{geometry.model}[cgg] "
             f"@m.xc_{geometry.name}.m{geometry.model}[gm]" for geometry in geometries))
+        control.append(f"ac lin 1 {MIM_PROBE_FREQ:g} {MIM_PROBE_FREQ:g}")
+        control.append(f"let cprobe = abs(imag(i(vcap))) / (2 * pi * {MIM_PROBE_FREQ:g})")
+        control.append(f"wrdata ac_{tag}.dat cprobe")
     control += ["quit", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -261,6 +272,7 @@ class ProcessCurves:
     res: str
     curves: dict              # (temp, geometry name) -> Curve
     sheet: dict               # temp -> ohm per square of the xhigh_po resistor
+    mim: dict                 # temp -> F per um2 of the MIM capacitor, edges included
 
     def at(self, temp, name):
         try:
@@ -279,7 +291,7 @@ def run(process, temps, geometries, run_dir=None, ngspice="ngspice", timeout=180
         folder = contextlib.nullcontext(run_dir)
     with folder as path:
         path = Path(path)
-        last = f"op_{temp_tag(temps[-1])}.dat"
+        last = f"ac_{temp_tag(temps[-1])}.dat"
         run_ngspice(text, path, last, ngspice=ngspice, timeout=timeout)
         return read_run(path, process, temps, geometries)
 
@@ -289,6 +301,7 @@ def read_run(path, process, temps, geometries):
     res = RES_CORNER[process]
     curves = {}
     sheet = {}
+    mim = {}
     for temp in temps:
         tag = temp_tag(temp)
         tables = {}
@@ -319,9 +332,13 @@ def read_run(path, process, temps, geometries):
         if not op[1] != 0:
             raise SizingError(f"{path / f'op_{tag}.dat'}: no current in the resistor probe")
         sheet[temp] = RES_PROBE_W / RES_PROBE_L * RES_PROBE_V / abs(op[1])
+        capacitance = read_table(path / f"ac_{tag}.dat", ["frequency", "cprobe"], 1)[0][1]
+        if not capacitance > 0:
+            raise SizingError(f"{path / f'ac_{tag}.dat'}: no capacitance in the MIM probe")
+        mim[temp] = capacitance / MIM_PROBE_SIDE ** 2
         for position, geometry in enumerate(geometries):
             vgs, table = tables[geometry.name]
             cgg = op[3 + 3 * position]
             curves[(temp, geometry.name)] = Curve(geometry, vgs, table, cgg,
                                                   f"{process} {temp:g} C {geometry.name}")
-    return ProcessCurves(process, res, curves, sheet)
+    return ProcessCurves(process, res, curves, sheet, mim)

@@ -26,7 +26,7 @@ FULL_POINT = (500e-9, 500e-9, 500e-9)
 class Design:
     # loop and the devices that close it
     quad:      Geometry = Geometry("quad",     "nfet", 200.0, 2.0, 20, 150e-9)
-    follower:  Geometry = Geometry("follower", "nfet", 100.0, 1.0, 10, 800e-9)
+    follower:  Geometry = Geometry("follower", "nfet",  60.0, 1.0,  6, 800e-9)
     sink:      Geometry = Geometry("sink",     "nfet",   4.0, 4.0,  1, 100e-9)
     ncascode:  Geometry = Geometry("ncascode", "nfet",  20.0, 2.0,  2, 200e-9)
     stack:     Geometry = Geometry("stack",    "nfet",  20.0, 2.0,  2, 100e-9)
@@ -34,13 +34,13 @@ class Design:
     switch:    Geometry = Geometry("switch",   "nfet",   2.0, 1.0,  1, 100e-9)
 
     # output mirror and trim DAC
-    unit:      Geometry = Geometry("unit",     "pfet",   2.5, 2.5,  1, 1e-9)
+    unit:      Geometry = Geometry("unit",     "pfet",   2.0, 2.0,  1, 1e-9)
     pcascode:  Geometry = Geometry("pcascode", "pfet",  40.0, 2.0,  4, 200e-9)
 
     # bias
     pbias:     Geometry = Geometry("pbias",    "pfet",   4.0, 4.0,  1, 100e-9)
     pstack:    Geometry = Geometry("pstack",   "pfet",   0.5, 5.0,  1, 10e-9)
-    pdiode:    Geometry = Geometry("pdiode",   "pfet",   0.5, 12.0, 1, 100e-9)
+    pdiode:    Geometry = Geometry("pdiode",   "pfet",   0.5, 14.0, 1, 100e-9)
     pstart:    Geometry = Geometry("pstart",   "pfet",   0.42, 20.0, 1, 1e-9)
 
     base:        int   = calibration.BASE   # base leg, units
@@ -52,6 +52,7 @@ class Design:
     tail_units:  int   = 14       # sink units under each follower
     start_stack: int   = 8        # long pfets in series pulling the start-up node up
     cascode:     bool  = True     # nfet cascode on the drain of OUT
+    pin_cap:     float = 16.0     # um, side of the MIM capacitor on the I_A and I_C pins
 
     def geometries(self):
         return [self.quad, self.follower, self.sink, self.ncascode, self.stack, self.hold,
@@ -118,10 +119,11 @@ class Point:
 class CornerCurves:
     """The curves of one process at one temperature, with the resistor."""
 
-    def __init__(self, name, curves, sheet):
+    def __init__(self, name, curves, sheet, mim=2e-15):
         self.name = name
         self.curves = curves      # geometry name -> Curve
         self.sheet = sheet        # ohm per square
+        self.mim = mim            # F per um2
 
     def __getitem__(self, name):
         try:

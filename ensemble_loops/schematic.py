@@ -21,9 +21,10 @@ PINS = {
     "nfet": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
     "pfet": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)},
     "res":  {"P": (0, -30), "M": (0, 30), "B": (-20, 0)},
+    "cap":  {"c0": (0, -30), "c1": (0, 30)},
 }
 SYMBOLS = {"nfet": "sky130_fd_pr/nfet_g5v0d10v5.sym", "pfet": "sky130_fd_pr/pfet_g5v0d10v5.sym",
-           "res": "sky130_fd_pr/res_xhigh_po_0p35.sym"}
+           "res": "sky130_fd_pr/res_xhigh_po_0p35.sym", "cap": "sky130_fd_pr/cap_mim_m3_1.sym"}
 PIN_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
 
 COLUMN = 240      # grid of the drawing
@@ -52,9 +53,22 @@ class Cell:
 
 
 def mos(name, geometry, d, g, s, b, count=1):
-    attrs = {"L": f"{geometry.l:g}", "W": f"{geometry.w:g}", "nf": geometry.nf, "mult": count,
+    """A device, or an array of count devices on the same nets.
+
+    An array is an instance vector, so every unit is its own device in the
+    netlist and draws its own mismatch; m = count would share one draw.
+    """
+    attrs = {"L": f"{geometry.l:g}", "W": f"{geometry.w:g}", "nf": geometry.nf, "mult": 1,
              "model": geometry.model.replace("sky130_fd_pr__", ""), "spiceprefix": "X"}
+    if count > 1:
+        name = f"{name}[{count - 1}:0]"
     return Element(name, geometry.kind, {"D": d, "G": g, "S": s, "B": b}, attrs)
+
+
+def mim(name, design, pin):
+    side = f"{design.pin_cap:g}"
+    return Element(name, "cap", {"c0": pin, "c1": "VSS"},
+                   {"model": "cap_mim_m3_1", "W": side, "L": side, "MF": 1, "spiceprefix": "X"})
 
 
 def cells(design):
@@ -106,6 +120,8 @@ def cells(design):
                 {"D_A": "I_A", "G_A": "a", "S_A": "VSS", "D_B": "I_B", "G_B": "I_B", "S_B": "a",
                  "D_C": "I_C", "G_C": "c", "S_C": "VSS", "D_OUT": "d_o", "G_OUT": "I_B",
                  "S_OUT": "c", "VDD": "VDD", "VSS": "VSS"}),
+        mim("C1", design, "I_A"),
+        mim("C2", design, "I_C"),
         mos("MFA", design.follower, "VDD", "I_A", "a", "a"),
         mos("MFC", design.follower, "VDD", "I_C", "c", "c"),
         mos("MNA", sink, "a", "n1", "VSS", "VSS", design.tail_units),
@@ -170,7 +186,9 @@ def symbol_text(cell):
              f"L 4 -80 -20 80 -20 {{}}", f"L 4 -80 {height} 80 {height} {{}}",
              f"L 4 -80 -20 -80 {height} {{}}", f"L 4 80 -20 80 {height} {{}}"]
     directions = dict(cell.ports)
-    for name, (x, y) in pins.items():
+    # xschem orders the subcircuit's ports as the pins stand in the symbol
+    for name, _ in cell.ports:
+        x, y = pins[name]
         inner = -80 if x < 0 else 80
         lines.append(f"L 7 {x} {y} {inner} {y} {{}}")
         lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} "
@@ -226,10 +244,9 @@ def write(out_dir, design=None):
         path = out_dir / f"{cell.name}.sch"
         path.write_text(schematic_text(cell, library))
         written.append(path)
-        if cell.name != "muldiv":
-            path = out_dir / f"{cell.name}.sym"
-            path.write_text(symbol_text(cell))
-            written.append(path)
+        path = out_dir / f"{cell.name}.sym"
+        path.write_text(symbol_text(cell))
+        written.append(path)
     return written
 
 

@@ -381,7 +381,7 @@ class Library:
             found.at(temp, name)
         if temp not in found.sheet:
             raise SizingError(f"no resistor probe at {temp:g} C, process {process}")
-        return CornerCurves(f"{process} {temp:g} C", table, found.sheet[temp])
+        return CornerCurves(f"{process} {temp:g} C", table, found.sheet[temp], found.mim[temp])
 
     def of(self, block_corner):
         return self.corner(block_corner.process, block_corner.temp)
@@ -733,14 +733,17 @@ def node_taus(design, corner, point, code):
         return part.current / slope_at(curve, part)
 
     units = design.inputs + design.base + design.units_on(code)
+    pin = corner.mim * design.pin_cap ** 2
     i_out = point.i_out
     load_gm = i_out / quad.slope(i_out, 0.7)
     nodes = [
-        ("I_A pin", follower.cgg, gm(quad, parts["MA"]), "gate of FA, driven by MA"),
+        ("I_A pin", follower.cgg + pin, gm(quad, parts["MA"]),
+         "gate of FA and the pin capacitor, driven by MA"),
         ("a", quad.cgg, gm(follower, parts["FA"]), "gate of MA, driven by FA"),
         ("I_B pin, b", quad.cgg, gm(quad, parts["MB"]),
          "gate of MO, driven by MB, whose own gate moves with its source"),
-        ("I_C pin", follower.cgg, gm(quad, parts["MC"]), "gate of FC, driven by MC"),
+        ("I_C pin", follower.cgg + pin, gm(quad, parts["MC"]),
+         "gate of FC and the pin capacitor, driven by MC"),
         ("c", quad.cgg, gm(follower, parts["FC"]), "gate of MC, driven by FC"),
         ("d_o", ncascode.cgg, gm(ncascode, parts["NK"]), "source of NK"),
         ("m, DAC gate line", units * unit.cgg, point.i_loop / slope_at(unit, parts["PI"]),
@@ -851,6 +854,7 @@ def startup_budget(library, design):
 PACKING     = 3.0         # plain devices: outline times this, for spacing and wiring
 ARRAY_PACK  = 2.0         # mirror array units, with dummies at the row ends
 RES_PITCH   = 2.0         # um, one strip of the serpentine resistor
+MIM_SPACE   = 2.0         # um, around each MIM capacitor
 ROUTING     = 1.25        # whole block, for the wiring between groups
 QUAD_NETS   = 14          # column lines beside the quad
 
@@ -910,6 +914,7 @@ def area_budget(design, limit):
          + plain(design.pstack) + plain(design.pstart, design.start_stack)
          + plain(design.unit, 3 * len(BITS))),
         ("reference resistor", design.squares * design.res_width * RES_PITCH),
+        ("MIM capacitors on the I_A and I_C pins", 2 * (design.pin_cap + MIM_SPACE) ** 2),
     ]
     subtotal = sum(area for _, area in groups)
     value = subtotal * ROUTING
@@ -1073,6 +1078,13 @@ def report_text(library, design, budgets):
         "the reference diode, holds that node low once current flows, against a stack of "
         f"{design.start_stack} long pfets. No gate buffer is placed, because the gate line "
         "settles inside its budget without one (Section 8).\n")
+    add(f"A MIM capacitor of {number(design.pin_cap)} um by {number(design.pin_cap)} um "
+        "sits on each of the I_A and I_C pins. Without it the loop of each follower grew "
+        "away from its operating point within 3 us in a transient of the schematic at tt, "
+        "because the pin carries little more than the gate of the follower and the drain "
+        "of its loop device. 0.2 pF held the operating point, but after the supply ramp of "
+        "the step bench at ff_cold the output then wandered for more than 200 us, so about "
+        "0.5 pF is placed (signoff sim of the step bench on the schematic, 2026-12-23).\n")
     add(table("The devices are listed in the table below (W in um over all fingers).",
               ("devices", "type", "W", "L", "nf", "role"), device_rows(design)))
 
@@ -1176,8 +1188,9 @@ def report_text(library, design, budgets):
     add("Each node is a first-order section with its gate capacitance from the curves and "
         "the transconductance of the device that drives it, after I_A steps to 200 nA with "
         "I_B = I_C = 100 nA. The sections are taken in cascade, and the 1 % settling time of "
-        "the chain is found by convolving their responses. The cascade errs long, because "
-        "in the block several of these nodes move together.\n")
+        "the chain is found by convolving their responses. It leaves out slewing and the "
+        "coupling between the loops, so the step bench on the schematic, not this figure, "
+        "decides the settling row.\n")
     add(table("The settling time at each corner is listed below.", FIGURE_HEADER,
               figure_rows(figures["settling"])))
     tt_nodes = next(row for row in details["settling"] if row[0] == "tt")[1]

@@ -11,6 +11,18 @@ L 4 -80 -20 80 -20 {}
 L 4 -80 180 80 180 {}
 L 4 -80 -20 -80 180 {}
 L 4 80 -20 80 180 {}
+L 7 100 0 80 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=VDD dir=inout}
+T {VDD} 75 -6 0 1 0.2 0.2 {}
+L 7 100 20 80 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=VSS dir=inout}
+T {VSS} 75 14 0 1 0.2 0.2 {}
+L 7 100 40 80 40 {}
+B 5 97.5 37.5 102.5 42.5 {name=G dir=inout}
+T {G} 75 34 0 1 0.2 0.2 {}
+L 7 100 60 80 60 {}
+B 5 97.5 57.5 102.5 62.5 {name=Q dir=inout}
+T {Q} 75 54 0 1 0.2 0.2 {}
 L 7 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=TRIM0 dir=in}
 T {TRIM0} -75 -6 0 0 0.2 0.2 {}
@@ -26,17 +38,5 @@ T {TRIM3} -75 54 0 0 0.2 0.2 {}
 L 7 -100 80 -80 80 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=TRIM4 dir=in}
 T {TRIM4} -75 74 0 0 0.2 0.2 {}
-L 7 100 0 80 0 {}
-B 5 97.5 -2.5 102.5 2.5 {name=VDD dir=inout}
-T {VDD} 75 -6 0 1 0.2 0.2 {}
-L 7 100 20 80 20 {}
-B 5 97.5 17.5 102.5 22.5 {name=VSS dir=inout}
-T {VSS} 75 14 0 1 0.2 0.2 {}
-L 7 100 40 80 40 {}
-B 5 97.5 37.5 102.5 42.5 {name=G dir=inout}
-T {G} 75 34 0 1 0.2 0.2 {}
-L 7 100 60 80 60 {}
-B 5 97.5 57.5 102.5 62.5 {name=Q dir=inout}
-T {Q} 75 54 0 1 0.2 0.2 {}
 T {@symname} -70 -40 0 0 0.3 0.3 {}
 T {@name} -70 -60 0 0 0.2 0.2 {}

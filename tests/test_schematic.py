@@ -9,6 +9,7 @@ import subprocess
 from pathlib import Path
 from string import Template
 
+import numpy as np
 import pytest
 
 from ensemble_loops import kit, schematic, sizing
@@ -54,13 +55,13 @@ def test_sizes_follow_the_design():
                                       for cell in schematic.cells(Design())
                                       if cell.name == "cascode_mirror"][0])
     design = Design()
-    assert f"name=MPI L={design.unit.l:g} W={design.unit.w:g}" in text
-    assert f"mult={design.inputs}" in text
+    assert (f"name=MPI[{design.inputs - 1}:0] L={design.unit.l:g} W={design.unit.w:g}"
+            in text)
 
 
 def test_committed_schematics_are_current(tmp_path):
     written = schematic.write(tmp_path, sizing.block_design())
-    assert len(written) == 7
+    assert len(written) == 8
     for path in written:
         assert path.read_text() == (COMMITTED / path.name).read_text(), path.name
 
@@ -126,3 +127,20 @@ def test_operating_point_against_the_hand_sizing(block, muldiv_netlist, tmp_path
     assert row["idd"] == pytest.approx(hand.supply, rel=0.03)
     for node, name in zip(NODES, HAND):
         assert row[node] == pytest.approx(hand.nodes[name], abs=0.01), node
+
+
+@pytest.mark.xschem
+@pytest.mark.ngspice
+@pytest.mark.parametrize("process, temp, current", [("tt", 27, "100n"), ("ff", 85, "500n"),
+                                                    ("ss", -40, "500n"), ("ff", -40, "20n")])
+def test_block_holds_its_operating_point(muldiv_netlist, tmp_path, process, temp, current):
+    # without the pin capacitors the followers' loops grew away within 3 us at tt
+    deck = Template((CASES / "muldiv_hold.spice").read_text()).substitute(
+        models=kit.combined_models(), process=process, temp=temp, netlist=muldiv_netlist,
+        current=current)
+    path = run_ngspice(deck, tmp_path, "hold.dat")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    assert lines[0] == ["time", "i(vout)"]
+    current = np.array([float(fields[1]) for fields in lines[1:]])
+    assert len(current) > 500
+    assert np.max(np.abs(current / current[0] - 1)) * 100 < 0.1

@@ -8,22 +8,24 @@ The loop is stacked: V_GS,A + V_GS,B = V_GS,C + V_GS,OUT. MA and MC sit on VSS, 
 
 The current of MO runs through the nfet cascode NK, whose gate is held by three stacked diodes, so the drain of MO does not follow VDD. A pfet mirror with low-voltage cascodes turns it round to the I_OUT pin. The input leg and the base leg are made of the same unit as the five binary DAC segments (Section 6 gives the reason), and each bit of TRIM[4:0] connects its segment's gates to the mirror gate line through a pfet pass device, driven by an inverter, or ties them to VDD through a pfet. An nfet pass device would not conduct there, because the gate line sits within a threshold of VDD. The bias is a self-biased reference of two nfets (ratio 8) and a high-resistance poly resistor of 440 squares. Its start-up device NS3 pulls the pfet gate of the reference down while the start-up node is high; NS2, a copy of the reference diode, holds that node low once current flows, against a stack of 8 long pfets. No gate buffer is placed, because the gate line settles inside its budget without one (Section 8).
 
+A MIM capacitor of 16 um by 16 um sits on each of the I_A and I_C pins. Without it the loop of each follower grew away from its operating point within 3 us in a transient of the schematic at tt, because the pin carries little more than the gate of the follower and the drain of its loop device. 0.2 pF held the operating point, but after the supply ramp of the step bench at ff_cold the output then wandered for more than 200 us, so about 0.5 pF is placed (signoff sim of the step bench on the schematic, 2026-12-23).
+
 The devices are listed in the table below (W in um over all fingers).
 
 | devices | type | W | L | nf | role |
 | --- | --- | --- | --- | --- | --- |
 | MA, MB, MC, MO | nfet | 200 | 2 | 20 | loop devices, each in its own deep n-well, body on source |
-| FA, FC | nfet | 100 | 1 | 10 | followers that close the loop at a and c, own deep n-wells |
+| FA, FC | nfet | 60 | 1 | 6 | followers that close the loop at a and c, own deep n-wells |
 | NA, NC, NR1, NR2, NP | nfet | 4 | 4 | 1 | nfet unit; NA and NC hold 14 units, NR2 8 |
 | NS2 | nfet | 16 | 1 | 2 | holds the start-up node low once the reference runs |
 | NS3, NI0 to NI4 | nfet | 2 | 1 | 1 | start-up pull-down and the trim inverters |
 | NK | nfet | 20 | 2 | 2 | nfet cascode on the drain of MO, own deep n-well |
 | NK1 to NK3 | nfet | 20 | 2 | 2 | diodes that set the gate of NK at the quad's current density, own deep n-wells |
-| PI, PB, PS, PP, PT, PN | pfet | 2.5 | 2.5 | 1 | mirror and DAC unit; input leg 115, base leg 100, segments 1, 2, 4, 8 and 16 units; PP0 to PP4 pass the gate line to the segments, PT0 to PT4 tie them off, PN0 to PN4 in the trim inverters |
+| PI, PB, PS, PP, PT, PN | pfet | 2 | 2 | 1 | mirror and DAC unit; input leg 115, base leg 100, segments 1, 2, 4, 8 and 16 units; PP0 to PP4 pass the gate line to the segments, PT0 to PT4 tie them off, PN0 to PN4 in the trim inverters |
 | PIC, POC | pfet | 40 | 2 | 4 | low-voltage cascodes of the input leg and the output |
 | PR1, PR2 | pfet | 4 | 4 | 1 | reference mirror |
 | PK | pfet | 0.5 | 5 | 1 | copy of the reference into the stack, about a tenth |
-| PD | pfet | 0.5 | 12 | 1 | diode that sets the pfet cascode gate |
+| PD | pfet | 0.5 | 14 | 1 | diode that sets the pfet cascode gate |
 | PS1 | pfet | 0.42 | 20 | 1 | start-up pull-up, 8 in series |
 
 ## 2. Loop device
@@ -33,9 +35,9 @@ One quad device (W = 200 um, L = 2 um, nf = 20) at V_DS = 1 V gives the figures 
 | corner | V_GS at 20 nA | V_GS at 500 nA | n U_T at 100 nA | C_gg |
 | --- | --- | --- | --- | --- |
 | tt | 0.420 V | 0.604 V | 57.4 mV | 0.72 pF |
-| ss_cold | 0.616 V | 0.759 V | 44.3 mV | 0.788 pF |
+| ss_cold | 0.616 V | 0.759 V | 44.6 mV | 0.788 pF |
 | ss_hot | 0.298 V | 0.517 V | 68.4 mV | 0.665 pF |
-| ff_cold | 0.565 V | 0.709 V | 44.6 mV | 0.787 pF |
+| ff_cold | 0.565 V | 0.709 V | 44.3 mV | 0.787 pF |
 | ff_hot | 0.246 V | 0.466 V | 68.4 mV | 0.664 pF |
 
 ## 3. Transfer error
@@ -46,11 +48,11 @@ The largest error of reading at each corner is listed below.
 
 | corner | figure | limit | margin | verdict | where |
 | --- | --- | --- | --- | --- | --- |
-| tt | 1.68 % | at most 5.00 % | 3.32 % | met | I_A, I_B, I_C = 100, 100, 500 nA, I_OUT pin at 1 V, code 15 |
-| ss_cold | 1.78 % | at most 5.00 % | 3.22 % | met | I_A, I_B, I_C = 100, 100, 500 nA, I_OUT pin at 1 V, code 15 |
-| ss_hot | 1.97 % | at most 5.00 % | 3.03 % | met | I_A, I_B, I_C = 20, 20, 20 nA, I_OUT pin at 1 V, code 15 |
-| ff_cold | 1.84 % | at most 5.00 % | 3.16 % | met | I_A, I_B, I_C = 20, 500, 100 nA, I_OUT pin at 1.6 V, code 14 |
-| ff_hot | 1.96 % | at most 5.00 % | 3.04 % | met | I_A, I_B, I_C = 500, 500, 500 nA, I_OUT pin at 1.6 V, code 14 |
+| tt | 1.72 % | at most 5.00 % | 3.28 % | met | I_A, I_B, I_C = 100, 100, 500 nA, I_OUT pin at 1 V, code 15 |
+| ss_cold | 1.82 % | at most 5.00 % | 3.18 % | met | I_A, I_B, I_C = 100, 100, 500 nA, I_OUT pin at 1 V, code 15 |
+| ss_hot | 2.02 % | at most 5.00 % | 2.98 % | met | I_A, I_B, I_C = 20, 20, 20 nA, I_OUT pin at 1 V, code 15 |
+| ff_cold | 1.81 % | at most 5.00 % | 3.19 % | met | I_A, I_B, I_C = 20, 500, 100 nA, I_OUT pin at 1.6 V, code 14 |
+| ff_hot | 1.93 % | at most 5.00 % | 3.07 % | met | I_A, I_B, I_C = 500, 500, 500 nA, I_OUT pin at 1.6 V, code 14 |
 
 The four loop devices alone, all at V_DS = 1 V and without trim, give the errors below. This part is compared with an ngspice loop in the unit tests.
 
@@ -70,32 +72,32 @@ The sum at 27 C on the corner's process, and the part that returns, are listed b
 
 | corner | sigma(ln G) at 27 C | returned at the corner |
 | --- | --- | --- |
-| tt | 1.99 % | 0.00 % |
-| ss_cold | 1.99 % | 0.54 % |
-| ss_hot | 1.99 % | 0.31 % |
-| ff_cold | 1.99 % | 0.54 % |
-| ff_hot | 1.99 % | 0.31 % |
+| tt | 2.28 % | 0.00 % |
+| ss_cold | 2.28 % | 0.59 % |
+| ss_hot | 2.28 % | 0.35 % |
+| ff_cold | 2.29 % | 0.60 % |
+| ff_hot | 2.29 % | 0.35 % |
 
 Against the target of the plan they give the figures below.
 
 | corner | figure | limit | margin | verdict | where |
 | --- | --- | --- | --- | --- | --- |
-| tt | 1.99 % | at most 1.40 % | -0.59 % | **missed** |  |
-| ss_cold | 1.99 % | at most 1.40 % | -0.59 % | **missed** |  |
-| ss_hot | 1.99 % | at most 1.40 % | -0.59 % | **missed** |  |
-| ff_cold | 1.99 % | at most 1.40 % | -0.59 % | **missed** |  |
-| ff_hot | 1.99 % | at most 1.40 % | -0.59 % | **missed** |  |
+| tt | 2.28 % | at most 1.40 % | -0.88 % | **missed** |  |
+| ss_cold | 2.28 % | at most 1.40 % | -0.88 % | **missed** |  |
+| ss_hot | 2.28 % | at most 1.40 % | -0.88 % | **missed** |  |
+| ff_cold | 2.29 % | at most 1.40 % | -0.89 % | **missed** |  |
+| ff_hot | 2.29 % | at most 1.40 % | -0.89 % | **missed** |  |
 
 At ss_cold each entry contributes as below (PI and PB stand for the whole input leg and the output legs at code 16).
 
 | entry | sigma at 27 C | returned at -40 C |
 | --- | --- | --- |
-| MA | 0.714 % | 0.210 % |
-| MB | 0.716 % | 0.210 % |
-| MC | 0.714 % | 0.210 % |
-| MO | 0.714 % | 0.210 % |
-| PI | 0.978 % | 0.245 % |
-| PB | 0.973 % | 0.244 % |
+| MA | 0.714 % | 0.205 % |
+| MB | 0.716 % | 0.205 % |
+| MC | 0.714 % | 0.205 % |
+| MO | 0.714 % | 0.205 % |
+| PI | 1.259 % | 0.303 % |
+| PB | 1.253 % | 0.301 % |
 
 ## 5. Trim span and LSB
 
@@ -108,16 +110,16 @@ The figures of the trim are listed below. The span figure is the shorter side le
 | every code | 0.995 % | at most 1.000 % | 0.005 % | met |  |
 | every code | 0.862 | at least 0.680 | 0.182 | met |  |
 | every code | 1.129 | at most 1.470 | 0.341 | met |  |
-| tt | 13.397 % | at least 8.950 % | 4.447 % | met | untrimmed gain 1.0124, code 15 |
-| tt | 26.941 % | at least 0.000 % | 26.941 % | met | ln 1.5 beyond the longer side |
-| ss_cold | 13.329 % | at least 8.939 % | 4.390 % | met | untrimmed gain 1.0118, code 15 |
-| ss_cold | 26.873 % | at least 0.000 % | 26.873 % | met | ln 1.5 beyond the longer side |
-| ss_hot | 13.329 % | at least 8.939 % | 4.390 % | met | untrimmed gain 1.0118, code 15 |
-| ss_hot | 26.873 % | at least 0.000 % | 26.873 % | met | ln 1.5 beyond the longer side |
-| ff_cold | 13.498 % | at least 8.961 % | 4.537 % | met | untrimmed gain 1.0135, code 14 |
-| ff_cold | 27.042 % | at least 0.000 % | 27.042 % | met | ln 1.5 beyond the longer side |
-| ff_hot | 13.498 % | at least 8.961 % | 4.537 % | met | untrimmed gain 1.0135, code 14 |
-| ff_hot | 27.042 % | at least 0.000 % | 27.042 % | met | ln 1.5 beyond the longer side |
+| tt | 13.417 % | at least 10.279 % | 3.138 % | met | untrimmed gain 1.0126, code 15 |
+| tt | 26.960 % | at least 0.000 % | 26.960 % | met | ln 1.5 beyond the longer side |
+| ss_cold | 13.348 % | at least 10.261 % | 3.087 % | met | untrimmed gain 1.0119, code 15 |
+| ss_cold | 26.892 % | at least 0.000 % | 26.892 % | met | ln 1.5 beyond the longer side |
+| ss_hot | 13.348 % | at least 10.261 % | 3.087 % | met | untrimmed gain 1.0119, code 15 |
+| ss_hot | 26.892 % | at least 0.000 % | 26.892 % | met | ln 1.5 beyond the longer side |
+| ff_cold | 13.463 % | at least 10.296 % | 3.167 % | met | untrimmed gain 1.0139, code 14 |
+| ff_cold | 27.007 % | at least 0.000 % | 27.007 % | met | ln 1.5 beyond the longer side |
+| ff_hot | 13.463 % | at least 10.296 % | 3.167 % | met | untrimmed gain 1.0139, code 14 |
+| ff_hot | 27.007 % | at least 0.000 % | 27.007 % | met | ln 1.5 beyond the longer side |
 
 ## 6. DAC unit
 
@@ -127,21 +129,21 @@ Against the most that the gain row allows at each corner it gives the figures be
 
 | corner | figure | limit | margin | verdict | where |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0.504 % | at most 0.534 % | 0.029 % | met | unit of 6.25 um2, at least 5.6 um2 needed |
-| ss_cold | 0.503 % | at most 0.000 % | -0.503 % | **missed** | no unit area meets the row |
-| ss_hot | 0.503 % | at most 0.325 % | -0.178 % | **missed** | unit of 6.25 um2, at least 15.0 um2 needed |
-| ff_cold | 0.506 % | at most 0.000 % | -0.506 % | **missed** | no unit area meets the row |
-| ff_hot | 0.506 % | at most 0.153 % | -0.352 % | **missed** | unit of 6.25 um2, at least 68.0 um2 needed |
+| tt | 0.650 % | at most 0.534 % | -0.116 % | **missed** | unit of 4 um2, at least 5.9 um2 needed |
+| ss_cold | 0.648 % | at most 0.000 % | -0.648 % | **missed** | no unit area meets the row |
+| ss_hot | 0.648 % | at most 0.260 % | -0.388 % | **missed** | unit of 4 um2, at least 24.9 um2 needed |
+| ff_cold | 0.652 % | at most 0.000 % | -0.652 % | **missed** | no unit area meets the row |
+| ff_hot | 0.652 % | at most 0.000 % | -0.652 % | **missed** | no unit area meets the row |
 
-A segment unit of 5 um by 5 um beside base and input legs of 2.5 um by 2.5 um units was also swept. Its current over the leg unit's, at the same V_SG and V_SD, moves with temperature as below, and the last column gives the gain drift that the 16-unit segment would add at code 16. Every leg therefore uses the one unit.
+A segment unit of 5 um by 5 um beside base and input legs of 2 um by 2 um units was also swept. Its current over the leg unit's, at the same V_SG and V_SD, moves with temperature as below, and the last column gives the gain drift that the 16-unit segment would add at code 16. Every leg therefore uses the one unit.
 
 | corner | ratio at 27 C | ratio at the corner | drift at code 16 |
 | --- | --- | --- | --- |
-| tt | 0.568 | 0.568 | 0.00 % |
-| ss_cold | 0.580 | 0.506 | 1.77 % |
-| ss_hot | 0.580 | 0.633 | 1.25 % |
-| ff_cold | 0.556 | 0.480 | 1.89 % |
-| ff_hot | 0.556 | 0.610 | 1.34 % |
+| tt | 0.471 | 0.471 | 0.00 % |
+| ss_cold | 0.487 | 0.420 | 1.90 % |
+| ss_hot | 0.487 | 0.536 | 1.41 % |
+| ff_cold | 0.455 | 0.386 | 2.10 % |
+| ff_hot | 0.455 | 0.507 | 1.55 % |
 
 ## 7. Gain error after trim
 
@@ -151,49 +153,49 @@ The figures at each corner are listed below. The row binds at tt, ss_cold and ff
 
 | corner | figure | limit | margin | verdict | where |
 | --- | --- | --- | --- | --- | --- |
-| tt | 1.43 % | at most 1.50 % | 0.07 % | met | half step 0.50 %, sigma 0.50 %, drift 0.00 % |
-| ss_cold | 2.05 % | at most 1.50 % | -0.55 % | **missed** | half step 0.50 %, sigma 0.74 %, drift 0.07 % |
-| ss_hot | 1.82 % | at most 1.50 % | -0.32 % | **missed** | half step 0.50 %, sigma 0.59 %, drift 0.19 % |
-| ff_cold | 2.06 % | at most 1.50 % | -0.56 % | **missed** | half step 0.50 %, sigma 0.74 %, drift 0.09 % |
-| ff_hot | 2.05 % | at most 1.50 % | -0.55 % | **missed** | half step 0.50 %, sigma 0.59 %, drift 0.41 % |
+| tt | 1.77 % | at most 1.50 % | -0.27 % | **missed** | half step 0.50 %, sigma 0.65 %, drift 0.00 % |
+| ss_cold | 2.36 % | at most 1.50 % | -0.86 % | **missed** | half step 0.50 %, sigma 0.88 %, drift 0.05 % |
+| ss_hot | 2.19 % | at most 1.50 % | -0.69 % | **missed** | half step 0.50 %, sigma 0.74 %, drift 0.22 % |
+| ff_cold | 2.41 % | at most 1.50 % | -0.91 % | **missed** | half step 0.50 %, sigma 0.89 %, drift 0.08 % |
+| ff_hot | 2.40 % | at most 1.50 % | -0.90 % | **missed** | half step 0.50 %, sigma 0.74 %, drift 0.42 % |
 
 The mismatch model of ensemble_loops/model.py draws 4000 samples (seed 1) from the same A_VT, areas and n U_T, trims each at 27 C with the calibration's code relation and reads it at the corner, with the drift of the nominal gain. The level that one sample in 80 exceeds is compared below with the hand figure of the table above, which adds the drift in full.
 
 | corner | model sigma(ln G) at 27 C | codes | model level | hand figure |
 | --- | --- | --- | --- | --- |
-| tt | 1.99 % | 6 to 24 | 1.25 % | 1.43 % |
-| ss_cold | 1.99 % | 6 to 24 | 1.87 % | 2.05 % |
-| ss_hot | 1.99 % | 6 to 24 | 1.30 % | 1.82 % |
-| ff_cold | 2.00 % | 6 to 24 | 1.85 % | 2.06 % |
-| ff_hot | 2.00 % | 6 to 24 | 1.47 % | 2.05 % |
+| tt | 2.30 % | 6 to 26 | 1.57 % | 1.77 % |
+| ss_cold | 2.30 % | 6 to 26 | 2.14 % | 2.36 % |
+| ss_hot | 2.30 % | 6 to 26 | 1.55 % | 2.19 % |
+| ff_cold | 2.31 % | 5 to 26 | 2.15 % | 2.41 % |
+| ff_hot | 2.31 % | 5 to 26 | 1.64 % | 2.40 % |
 
 ## 8. Settling
 
-Each node is a first-order section with its gate capacitance from the curves and the transconductance of the device that drives it, after I_A steps to 200 nA with I_B = I_C = 100 nA. The sections are taken in cascade, and the 1 % settling time of the chain is found by convolving their responses. The cascade errs long, because in the block several of these nodes move together.
+Each node is a first-order section with its gate capacitance from the curves and the transconductance of the device that drives it, after I_A steps to 200 nA with I_B = I_C = 100 nA. The sections are taken in cascade, and the 1 % settling time of the chain is found by convolving their responses. It leaves out slewing and the coupling between the loops, so the step bench on the schematic, not this figure, decides the settling row.
 
 The settling time at each corner is listed below.
 
 | corner | figure | limit | margin | verdict | where |
 | --- | --- | --- | --- | --- | --- |
-| tt | 3.74 us | at most 5.00 us | 1.26 us | met | slowest node load, tau 0.49 us |
-| ss_cold | 3.08 us | at most 5.00 us | 1.92 us | met | slowest node load, tau 0.40 us |
-| ss_hot | 4.29 us | at most 5.00 us | 0.71 us | met | slowest node load, tau 0.57 us |
-| ff_cold | 3.07 us | at most 5.00 us | 1.93 us | met | slowest node load, tau 0.40 us |
-| ff_hot | 4.27 us | at most 5.00 us | 0.73 us | met | slowest node load, tau 0.57 us |
+| tt | 4.13 us | at most 5.00 us | 0.87 us | met | slowest node load, tau 0.49 us |
+| ss_cold | 3.48 us | at most 5.00 us | 1.52 us | met | slowest node load, tau 0.40 us |
+| ss_hot | 4.91 us | at most 5.00 us | 0.09 us | met | slowest node load, tau 0.57 us |
+| ff_cold | 3.27 us | at most 5.00 us | 1.73 us | met | slowest node load, tau 0.40 us |
+| ff_hot | 4.60 us | at most 5.00 us | 0.40 us | met | slowest node load, tau 0.57 us |
 
 At tt the nodes are as below.
 
 | node | capacitance | transconductance | tau | what |
 | --- | --- | --- | --- | --- |
-| I_A pin | 0.174 pF | 3.5 uS | 0.050 us | gate of FA, driven by MA |
-| a | 0.72 pF | 25.6 uS | 0.028 us | gate of MA, driven by FA |
+| I_A pin | 0.634 pF | 3.5 uS | 0.181 us | gate of FA and the pin capacitor, driven by MA |
+| a | 0.72 pF | 25.9 uS | 0.028 us | gate of MA, driven by FA |
 | I_B pin, b | 0.72 pF | 1.75 uS | 0.412 us | gate of MO, driven by MB, whose own gate moves with its source |
-| I_C pin | 0.174 pF | 1.74 uS | 0.100 us | gate of FC, driven by MC |
-| c | 0.72 pF | 23.7 uS | 0.030 us | gate of MC, driven by FC |
+| I_C pin | 0.634 pF | 1.74 uS | 0.364 us | gate of FC and the pin capacitor, driven by MC |
+| c | 0.72 pF | 23.9 uS | 0.030 us | gate of MC, driven by FC |
 | d_o | 0.0794 pF | 3.65 uS | 0.022 us | source of NK |
-| m, DAC gate line | 1.38 pF | 4.29 uS | 0.321 us | gates of 230 units, driven by the input leg |
+| m, DAC gate line | 0.86 pF | 4.41 uS | 0.195 us | gates of 230 units, driven by the input leg |
 | q | 0.0844 pF | 4.04 uS | 0.021 us | source of POC |
-| load | 1.72 pF | 3.5 uS | 0.491 us | 1 pF and a quad-size diode |
+| load | 1.72 pF | 3.51 uS | 0.491 us | 1 pF and a quad-size diode |
 
 ## 9. Line change
 
@@ -201,21 +203,21 @@ The output change for VDD from 3.0 V to 3.6 V, at the unit point and with all in
 
 | corner | figure | limit | margin | verdict | where |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0.077 % | at most 1.000 % | 0.923 % | met | I_A, I_B, I_C = 500, 500, 500 nA, I_OUT pin at 1.6 V |
-| ss_cold | 0.082 % | at most 1.000 % | 0.918 % | met | I_A, I_B, I_C = 500, 500, 500 nA, I_OUT pin at 1.6 V |
-| ss_hot | 0.117 % | at most 1.000 % | 0.883 % | met | I_A, I_B, I_C = 500, 500, 500 nA, I_OUT pin at 1.6 V |
-| ff_cold | 0.120 % | at most 1.000 % | 0.880 % | met | I_A, I_B, I_C = 500, 500, 500 nA, I_OUT pin at 1 V |
-| ff_hot | 0.133 % | at most 1.000 % | 0.867 % | met | I_A, I_B, I_C = 500, 500, 500 nA, I_OUT pin at 1 V |
+| tt | 0.090 % | at most 1.000 % | 0.910 % | met | I_A, I_B, I_C = 500, 500, 500 nA, I_OUT pin at 1.6 V |
+| ss_cold | 0.098 % | at most 1.000 % | 0.902 % | met | I_A, I_B, I_C = 500, 500, 500 nA, I_OUT pin at 1.6 V |
+| ss_hot | 0.122 % | at most 1.000 % | 0.878 % | met | I_A, I_B, I_C = 500, 500, 500 nA, I_OUT pin at 1.6 V |
+| ff_cold | 0.125 % | at most 1.000 % | 0.875 % | met | I_A, I_B, I_C = 100, 100, 100 nA, I_OUT pin at 1 V |
+| ff_hot | 0.149 % | at most 1.000 % | 0.851 % | met | I_A, I_B, I_C = 500, 500, 500 nA, I_OUT pin at 1 V |
 
 Without the nfet cascode the drain of MO follows VDD, and the same points give the changes below.
 
 | corner | with the cascode | without it |
 | --- | --- | --- |
-| tt | 0.077 % | 0.823 % |
-| ss_cold | 0.082 % | 1.086 % |
-| ss_hot | 0.117 % | 0.715 % |
-| ff_cold | 0.120 % | 1.089 % |
-| ff_hot | 0.133 % | 0.690 % |
+| tt | 0.090 % | 0.830 % |
+| ss_cold | 0.098 % | 1.100 % |
+| ss_hot | 0.122 % | 0.721 % |
+| ff_cold | 0.125 % | 1.083 % |
+| ff_hot | 0.149 % | 0.692 % |
 
 ## 10. Headroom
 
@@ -224,15 +226,15 @@ Every device is checked at VDD = 3.0 V with all inputs at 500 nA, codes 0 and 31
 | corner | figure | limit | margin | verdict | where |
 | --- | --- | --- | --- | --- | --- |
 | tt | 0.194 V | at least 0.000 V | 0.194 V | met | MO, code 0, I_OUT pin at 1 V |
-| tt | 1.267 V | at most 1.600 V | 0.333 V | met | I_A at I_A, I_B, I_C = 500, 20, 20 nA |
-| ss_cold | 0.059 V | at least 0.000 V | 0.059 V | met | PB, code 31, I_OUT pin at 1.6 V |
-| ss_cold | 1.556 V | at most 1.600 V | 0.044 V | met | I_A at I_A, I_B, I_C = 500, 20, 20 nA |
+| tt | 1.295 V | at most 1.600 V | 0.305 V | met | I_A at I_A, I_B, I_C = 500, 20, 20 nA |
+| ss_cold | 0.024 V | at least 0.000 V | 0.024 V | met | PB, code 31, I_OUT pin at 1.6 V |
+| ss_cold | 1.578 V | at most 1.600 V | 0.022 V | met | I_A at I_A, I_B, I_C = 500, 20, 20 nA |
 | ss_hot | 0.064 V | at least 0.000 V | 0.064 V | met | MO, code 0, I_OUT pin at 1 V |
-| ss_hot | 1.114 V | at most 1.600 V | 0.486 V | met | I_A at I_A, I_B, I_C = 500, 20, 20 nA |
-| ff_cold | 0.095 V | at least 0.000 V | 0.095 V | met | PB, code 31, I_OUT pin at 1.6 V |
-| ff_cold | 1.452 V | at most 1.600 V | 0.148 V | met | I_A at I_A, I_B, I_C = 500, 20, 20 nA |
-| ff_hot | 0.054 V | at least 0.000 V | 0.054 V | met | MO, code 0, I_OUT pin at 1 V |
-| ff_hot | 1.014 V | at most 1.600 V | 0.586 V | met | I_A at I_A, I_B, I_C = 500, 20, 20 nA |
+| ss_hot | 1.148 V | at most 1.600 V | 0.452 V | met | I_A at I_A, I_B, I_C = 500, 20, 20 nA |
+| ff_cold | 0.079 V | at least 0.000 V | 0.079 V | met | PB, code 31, I_OUT pin at 1.6 V |
+| ff_cold | 1.473 V | at most 1.600 V | 0.127 V | met | I_A at I_A, I_B, I_C = 500, 20, 20 nA |
+| ff_hot | 0.025 V | at least 0.000 V | 0.025 V | met | PIC, code 0, I_OUT pin at 1 V |
+| ff_hot | 1.048 V | at most 1.600 V | 0.552 V | met | I_A at I_A, I_B, I_C = 500, 20, 20 nA |
 
 At ss_cold, VDD = 3.0 V, code 31 and the I_OUT pin at 1.6 V, every device is as below (V_SD for a pfet).
 
@@ -246,22 +248,22 @@ At ss_cold, VDD = 3.0 V, code 31 and the I_OUT pin at 1.6 V, every device is as 
 | NK1 | 27.9 nA | 0.734 V | 0.219 V | 0.515 V |
 | NK2 | 27.9 nA | 0.734 V | 0.219 V | 0.515 V |
 | NK3 | 27.9 nA | 0.734 V | 0.219 V | 0.515 V |
-| NP | 74.2 nA | 1.635 V | 0.233 V | 1.401 V |
-| PD | 74.2 nA | 1.365 V | 0.290 V | 1.075 V |
-| MA | 500 nA | 1.527 V | 0.219 V | 1.308 V |
+| NP | 74.2 nA | 1.610 V | 0.233 V | 1.377 V |
+| PD | 74.2 nA | 1.390 V | 0.298 V | 1.092 V |
+| MA | 500 nA | 1.550 V | 0.219 V | 1.331 V |
 | MB | 500 nA | 0.760 V | 0.219 V | 0.540 V |
-| MC | 500 nA | 1.528 V | 0.219 V | 1.309 V |
+| MC | 500 nA | 1.550 V | 0.219 V | 1.331 V |
 | MO | 497 nA | 0.586 V | 0.219 V | 0.367 V |
-| FA | 522 nA | 2.241 V | 0.317 V | 1.924 V |
-| FC | 525 nA | 2.241 V | 0.317 V | 1.924 V |
-| NA | 73 nA | 0.759 V | 0.233 V | 0.526 V |
-| NC | 73 nA | 0.759 V | 0.233 V | 0.526 V |
-| PI | 4.32 nA | 0.229 V | 0.167 V | 0.063 V |
-| PIC | 497 nA | 0.809 V | 0.205 V | 0.604 V |
-| PB | 4.32 nA | 0.226 V | 0.167 V | 0.059 V |
-| POC | 566 nA | 1.174 V | 0.202 V | 0.972 V |
-| PS | 4.32 nA | 0.226 V | 0.167 V | 0.059 V |
-| NK | 497 nA | 0.617 V | 0.226 V | 0.391 V |
+| FA | 522 nA | 2.241 V | 0.317 V | 1.925 V |
+| FC | 525 nA | 2.241 V | 0.317 V | 1.925 V |
+| NA | 73 nA | 0.759 V | 0.233 V | 0.525 V |
+| NC | 73 nA | 0.759 V | 0.233 V | 0.525 V |
+| PI | 4.32 nA | 0.254 V | 0.226 V | 0.028 V |
+| PIC | 497 nA | 0.776 V | 0.205 V | 0.572 V |
+| PB | 4.32 nA | 0.250 V | 0.226 V | 0.024 V |
+| POC | 566 nA | 1.150 V | 0.202 V | 0.947 V |
+| PS | 4.32 nA | 0.250 V | 0.226 V | 0.024 V |
+| NK | 497 nA | 0.625 V | 0.226 V | 0.399 V |
 
 ## 11. Bias and start-up
 
@@ -300,7 +302,7 @@ The supply current counts both followers, the mirror input and output legs, both
 | --- | --- | --- | --- | --- | --- |
 | tt | 4.18 uA | at most 10.00 uA | 5.82 uA | met | code 31, I_A, I_B, I_C = 500, 20, 20 nA |
 | ss_cold | 3.14 uA | at most 10.00 uA | 6.86 uA | met | code 31, I_A, I_B, I_C = 500, 20, 20 nA |
-| ss_hot | 4.21 uA | at most 10.00 uA | 5.79 uA | met | code 31, I_A, I_B, I_C = 500, 20, 20 nA |
+| ss_hot | 4.22 uA | at most 10.00 uA | 5.78 uA | met | code 31, I_A, I_B, I_C = 500, 20, 20 nA |
 | ff_cold | 4.02 uA | at most 10.00 uA | 5.98 uA | met | code 31, I_A, I_B, I_C = 500, 20, 20 nA |
 | ff_hot | 5.46 uA | at most 10.00 uA | 4.54 uA | met | code 31, I_A, I_B, I_C = 500, 20, 20 nA |
 
@@ -311,35 +313,36 @@ The area is estimated from the device outlines of Magic's generator, with the de
 | group | area |
 | --- | --- |
 | quad, four devices in two units each, with dummies | 10444 um2 |
-| followers FA and FC, each in its own deep n-well | 1117 um2 |
+| followers FA and FC, each in its own deep n-well | 889 um2 |
 | cascode NK and the stack under its gate, each in its own deep n-well | 1497 um2 |
 | reference NR2 in its own deep n-well | 752 um2 |
 | sinks NA and NC, NR1, NP, start-up and inverter nfets | 2007 um2 |
-| mirror and DAC array, 246 units | 5338 um2 |
-| cascodes, bias pfets, start-up stack, and the pass, pull-up and inverter pfets | 1854 um2 |
+| mirror and DAC array, 246 units | 3839 um2 |
+| cascodes, bias pfets, start-up stack, and the pass, pull-up and inverter pfets | 1724 um2 |
 | reference resistor | 308 um2 |
-| sum | 23318 um2 |
+| MIM capacitors on the I_A and I_C pins | 648 um2 |
+| sum | 22108 um2 |
 
 Against the area row it gives the figure below.
 
 | corner | figure | limit | margin | verdict | where |
 | --- | --- | --- | --- | --- | --- |
-| layout | 29148 um2 | at most 30000 um2 | 852 um2 | met |  |
+| layout | 27636 um2 | at most 30000 um2 | 2364 um2 | met |  |
 
 ## 14. Trade-offs
 
-A larger base leg or unit lowers the LSB or the exchange error of Section 6 but loads the DAC gate line and adds area, and a larger quad lowers the mismatch but loads node b and the quad-size diode of the load. The gain error cannot be brought inside its row by either without missing settling or area, so the sizing keeps the base leg at 100 units, the smallest whose largest step stays at or below 1 %, the unit at 2.5 um by 2.5 um, and the quad at 400 um2.
+A larger base leg or unit lowers the LSB or the exchange error of Section 6 but loads the DAC gate line and adds area, and a larger quad lowers the mismatch but loads node b and the quad-size diode of the load. The gain error cannot be brought inside its row by either without missing settling or area, so the sizing keeps the base leg at 100 units, the smallest whose largest step stays at or below 1 %, the unit at 2 um by 2 um, and the quad at 400 um2.
 
 The other choices give the worst figures below (W / L in um).
 
 | quad W / L | unit W / L | base leg | largest step | gain error | settling | area |
 | --- | --- | --- | --- | --- | --- | --- |
-| 200 / 2 | 2.5 / 2.5 | 80 | 1.24 % | 2.33 % (ff_hot) | 4.15 us (ss_hot) | 28063 um2 |
-| 200 / 2 | 2.5 / 2.5 | 100 | 1.00 % | 2.06 % (ff_cold) | 4.29 us (ss_hot) | 29148 um2 |
-| 200 / 2 | 2.5 / 2.5 | 120 | 0.83 % | 1.89 % (ff_cold) | 4.45 us (ss_hot) | 30233 um2 |
-| 200 / 2 | 2.5 / 2.5 | 160 | 0.62 % | 1.67 % (ff_cold) | 4.82 us (ss_hot) | 32403 um2 |
-| 200 / 2 | 3 / 3 | 100 | 1.00 % | 1.86 % (ff_cold) | 4.82 us (ss_hot) | 31529 um2 |
-| 300 / 3 | 2.5 / 2.5 | 100 | 1.00 % | 2.01 % (ff_hot) | 7.01 us (ss_hot) | 35119 um2 |
+| 200 / 2 | 2 / 2 | 80 | 1.24 % | 2.76 % (ff_hot) | 4.85 us (ss_hot) | 26855 um2 |
+| 200 / 2 | 2 / 2 | 100 | 1.00 % | 2.41 % (ff_cold) | 4.91 us (ss_hot) | 27636 um2 |
+| 200 / 2 | 2 / 2 | 120 | 0.83 % | 2.18 % (ff_cold) | 4.97 us (ss_hot) | 28416 um2 |
+| 200 / 2 | 2 / 2 | 160 | 0.62 % | 1.90 % (ff_cold) | 5.12 us (ss_hot) | 29996 um2 |
+| 200 / 2 | 3 / 3 | 100 | 1.00 % | 1.87 % (ff_cold) | 5.66 us (ss_hot) | 32062 um2 |
+| 300 / 3 | 2 / 2 | 100 | 1.00 % | 2.38 % (ff_hot) | 7.50 us (ss_hot) | 33606 um2 |
 
 ## 15. Summary
 
@@ -347,38 +350,40 @@ Each budget's worst corner and margin are listed below.
 
 | budget | worst corner | figure | limit | margin | verdict |
 | --- | --- | --- | --- | --- | --- |
-| transfer | ss_hot | 1.970 % | 5.000 % | 3.030 % | met |
-| mismatch | ff_cold | 1.991 % | 1.400 % | -0.591 % | **missed** |
-| gain | ff_cold | 2.062 % | 1.500 % | -0.562 % | **missed** |
+| transfer | ss_hot | 2.022 % | 5.000 % | 2.978 % | met |
+| mismatch | ff_cold | 2.288 % | 1.400 % | -0.888 % | **missed** |
+| gain | ff_cold | 2.407 % | 1.500 % | -0.907 % | **missed** |
 | LSB | every code | 0.995 % | 1.000 % | 0.005 % | met |
 | k(0) | every code | 0.862 | 0.680 | 0.182 | met |
 | k(31) | every code | 1.129 | 1.470 | 0.341 | met |
-| span | ss_cold | 13.329 % | 8.939 % | 4.390 % | met |
-| quad_wide | ss_cold | 26.873 % | 0.000 % | 26.873 % | met |
-| DAC exchange | ff_cold | 0.506 % | 0.000 % | -0.506 % | **missed** |
-| settling | ss_hot | 4.290 us | 5.000 us | 0.710 us | met |
-| line | ff_hot | 0.133 % | 1.000 % | 0.867 % | met |
-| saturation | ff_hot | 0.054 V | 0.000 V | 0.054 V | met |
-| pin voltage | ss_cold | 1.556 V | 1.600 V | 0.044 V | met |
+| span | ss_cold | 13.348 % | 10.261 % | 3.087 % | met |
+| quad_wide | ss_cold | 26.892 % | 0.000 % | 26.892 % | met |
+| DAC exchange | ff_cold | 0.652 % | 0.000 % | -0.652 % | **missed** |
+| settling | ss_hot | 4.911 us | 5.000 us | 0.089 us | met |
+| line | ff_hot | 0.149 % | 1.000 % | 0.851 % | met |
+| saturation | ss_cold | 0.024 V | 0.000 V | 0.024 V | met |
+| pin voltage | ss_cold | 1.578 V | 1.600 V | 0.022 V | met |
 | supply | ff_hot | 5.464 uA | 10.000 uA | 4.536 uA | met |
 | start-up leakage | ff_hot, 3.6 V | 0.014 % | 1.000 % | 0.986 % | met |
 | start-up pull | ss_hot, 3 V | 219461.471 nA | 100.000 nA | 219361.471 nA | met |
-| area | layout | 29148.018 um2 | 30000.000 um2 | 851.982 um2 | met |
+| area | layout | 27635.559 um2 | 30000.000 um2 | 2364.441 um2 | met |
 
 The figures that the sizing misses are listed below. The gain error stays open in signoff/pending under its row.
 
 | budget | corner | figure | limit |
 | --- | --- | --- | --- |
-| mismatch | tt | 1.989 % | 1.400 % |
-| mismatch | ss_cold | 1.987 % | 1.400 % |
-| mismatch | ss_hot | 1.987 % | 1.400 % |
-| mismatch | ff_cold | 1.991 % | 1.400 % |
-| mismatch | ff_hot | 1.991 % | 1.400 % |
-| gain | ss_cold | 2.050 % | 1.500 % |
-| gain | ss_hot | 1.819 % | 1.500 % |
-| gain | ff_cold | 2.062 % | 1.500 % |
-| gain | ff_hot | 2.046 % | 1.500 % |
-| DAC exchange | ss_cold | 0.503 % | 0.000 % |
-| DAC exchange | ss_hot | 0.503 % | 0.325 % |
-| DAC exchange | ff_cold | 0.506 % | 0.000 % |
-| DAC exchange | ff_hot | 0.506 % | 0.153 % |
+| mismatch | tt | 2.284 % | 1.400 % |
+| mismatch | ss_cold | 2.280 % | 1.400 % |
+| mismatch | ss_hot | 2.280 % | 1.400 % |
+| mismatch | ff_cold | 2.288 % | 1.400 % |
+| mismatch | ff_hot | 2.288 % | 1.400 % |
+| gain | tt | 1.766 % | 1.500 % |
+| gain | ss_cold | 2.358 % | 1.500 % |
+| gain | ss_hot | 2.185 % | 1.500 % |
+| gain | ff_cold | 2.407 % | 1.500 % |
+| gain | ff_hot | 2.403 % | 1.500 % |
+| DAC exchange | tt | 0.650 % | 0.534 % |
+| DAC exchange | ss_cold | 0.648 % | 0.000 % |
+| DAC exchange | ss_hot | 0.648 % | 0.260 % |
+| DAC exchange | ff_cold | 0.652 % | 0.000 % |
+| DAC exchange | ff_hot | 0.652 % | 0.000 % |
