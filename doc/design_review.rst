@@ -234,13 +234,17 @@ exceeds. The 1.6 V limit holds one loop V_GS (0.76 V) plus an nfet cascode.
 
 The hand-sizing figures of R6, R11, R12, R13 and S2 are those of Hand sizing
 of the multiplier/divider, which ``python3 -m ensemble_loops.sizing --doc
-doc/sizing.md`` wrote on 2026-12-22 from ngspice 45 runs of the kit's models,
-and which a unit test regenerates and compares on every CI run.
+doc/sizing.md`` wrote on 2026-12-23 from ngspice 45 runs of the kit's models,
+and which a unit test regenerates and compares on every CI run. The bench
+figures are those of the whole ``signoff run`` of ``.ci/run`` below, on the
+schematic netlist of the block.
 
 The CI time of R10 and S3 is that of ``.ci/run`` on a clean clone of commit
-8f6348e beside a copy of the specification, with an empty HOME, on
-2026-12-22: 37 s in all, 32 s of it in ``make test`` and 23 s in the 188 unit
-tests. Only the muldiv configuration exists so far, so the second core is idle.
+8339f04 beside a copy of the specification, with an empty HOME, on
+2026-12-23: 6 min 45 s in all, 400 s of it in ``make test``, 254 s in the 304
+unit tests and 139 s in the benches of the spec check, which ran 120 Monte
+Carlo samples and the other benches at five corners. Only the muldiv
+configuration exists so far, so the second core is idle.
 
 The budget sum of S3 was taken from the table of per-run budgets in ensemble-loops
 architecture, Section 10 (Build and CI): 16 min of Monte Carlo, 8.75 min of benches, 16 min

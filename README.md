@@ -9,6 +9,8 @@ Two primitives are drawn and signed off so far.
 | translinear_quad | four nfet_g5v0d10v5 loop devices (A, B, C, OUT), each split into units placed common-centroid, dummy devices at every row end, every unit in its own deep n-well ring with body tied to source | doc/translinear_quad.md |
 | guard_ring | deep n-well, n-well ring with n+ tap, and the p+ tap of the isolated p-well | doc/translinear_quad.md, Section 5 |
 
+The block muldiv is drawn as an xschem schematic from its hand sizing (doc/sizing.md) and measured by five benches on that schematic at every corner; its layout is not drawn yet.
+
 Each primitive is a Python class that reads a TOML parameter set (params/), checks every key against its range, every length against the 5 nm grid and every device against the latch-up reach of its p+ tap, draws its devices with Magic's sky130 generator, and places, wires and labels them with klayout.db. The same parameter set writes the SPICE subcircuit that is the cell's LVS reference.
 
 ## 1. Tools
