@@ -15,49 +15,11 @@ xdut in_a in_b in_c out t0 t1 t2 t3 t4 vdd 0 muldiv
 
 .include $ROOT/benches/calibration.spice
 
-
 .control
-* Each op opens a new plot, so the running figures are kept as variables.
-set worst = 0
-set pin_max = 0
-foreach a 1n 3n 10n 30n 100n 300n 1u
-  foreach b 1n 3n 10n 30n 100n 300n 1u
-    foreach c 1n 3n 10n 30n 100n 300n 1u
-      let ideal = $a * $b / $c
-      if ideal >= 1n * 0.999
-        if ideal <= 1u * 1.001
-          alter ia dc = $a
-          alter ib dc = $b
-          alter ic dc = $c
-          set holds = ( 1.0 )
-          let edge = max($a, max($b, $c))
-          if edge >= 1u * 0.999
-            set holds = ( 1.0 1.6 )
-          end
-          foreach hold $holds
-            alter vout dc = $hold
-            op
-            let miss = abs(i(vout) / ($a * $b / $c) - 1) * 100
-            if miss > $worst
-              set worst = "$&miss"
-            end
-            let pin = max(v(in_a), max(v(in_b), v(in_c)))
-            if pin > $pin_max
-              set pin_max = "$&pin"
-            end
-          end
-        end
-      end
-    end
-  end
-end
-
-* an input pin above 1.6 V fails the bench
-echo pin_max = $pin_max
-if $pin_max > 1.6
-  echo an input pin rose above 1.6 V
-  quit 1
-end
-echo error_pct = $worst
+set grid = ( 1n 3n 10n 30n 100n 300n 1u )
+set out_low = 1n
+set out_high = 1u
 .endc
+
+.include $ROOT/benches/grid.spice
 .end

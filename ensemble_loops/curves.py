@@ -232,7 +232,10 @@ class Curve:
         return float(np.interp(target, segment, self.vgs[first:last + 1]))
 
     def slope(self, current, vds=1.0):
-        """n U_T at current: V_GS per e-fold of I_D, over +-10 % of current."""
+        """n U_T at current: V_GS per e-fold of I_D, over +-10 % of current.
+
+        vds None means diode-connected, as in vgs_at.
+        """
         return ((self.vgs_at(current * 1.1, vds) - self.vgs_at(current / 1.1, vds))
                 / (2 * math.log(1.1)))
 

@@ -84,7 +84,7 @@ class Part:
     current: float       # A, through one device of the part
     vds: float           # V, drain-source, or source-drain for a pfet
     vdsat: float = 0.0
-    path: bool = False   # sets the gain
+    diode: bool = False  # V_DS is V_GS
 
     @property
     def margin(self):
@@ -230,6 +230,7 @@ def solve(design, corner, vdd, inputs, code, v_out=1.0, passes=6, saturation=Fal
     pin_a = pin_c = 1.2
     vds_out = 0.6
     m = vdd - 0.6
+    d_o = vk - 0.7
     p_i = q = vdd - 0.3
     for _ in range(passes):
         vgs_a = quad.vgs_at(i_a, pin_a)
@@ -253,7 +254,6 @@ def solve(design, corner, vdd, inputs, code, v_out=1.0, passes=6, saturation=Fal
         p_i = vcp + pcascode.vgs_at(i_loop, max(p_i - m, 0.05))
 
         if design.cascode:
-            d_o = vk - ncascode.vgs_at(i_loop, max(m - vk + 0.3, 0.05))
             d_o = vk - ncascode.vgs_at(i_loop, max(m - d_o, 0.05))
         else:
             d_o = m
@@ -273,21 +273,21 @@ def solve(design, corner, vdd, inputs, code, v_out=1.0, passes=6, saturation=Fal
     per_input = i_loop / design.inputs
     per_output = i_total / (design.base + on)
     point.parts += [
-        Part("MA", design.quad.name, i_a, pin_a, path=True),
-        Part("MB", design.quad.name, i_b, vgs_b, path=True),
-        Part("MC", design.quad.name, i_c, pin_c, path=True),
-        Part("MO", design.quad.name, i_loop, vds_out, path=True),
+        Part("MA", design.quad.name, i_a, pin_a),
+        Part("MB", design.quad.name, i_b, vgs_b, diode=True),
+        Part("MC", design.quad.name, i_c, pin_c),
+        Part("MO", design.quad.name, i_loop, vds_out),
         Part("FA", design.follower.name, tail_a - i_b, vdd - a),
         Part("FC", design.follower.name, tail_c - i_loop, vdd - c),
         Part("NA", design.sink.name, tail_a / design.tail_units, a),
         Part("NC", design.sink.name, tail_c / design.tail_units, c),
-        Part("PI", design.unit.name, per_input, vdd - p_i, path=True),
+        Part("PI", design.unit.name, per_input, vdd - p_i),
         Part("PIC", design.pcascode.name, i_loop, p_i - m),
-        Part("PB", design.unit.name, per_output, vdd - q, path=True),
+        Part("PB", design.unit.name, per_output, vdd - q),
         Part("POC", design.pcascode.name, i_total, q - v_out),
     ]
     if on:
-        point.parts.append(Part("PS", design.unit.name, per_output, vdd - q, path=True))
+        point.parts.append(Part("PS", design.unit.name, per_output, vdd - q))
     if design.cascode:
         point.parts.append(Part("NK", design.ncascode.name, i_loop, m - d_o))
 
@@ -298,7 +298,7 @@ def solve(design, corner, vdd, inputs, code, v_out=1.0, passes=6, saturation=Fal
 
     # every branch that runs from VDD
     point.supply = ((tail_a - i_b) + (tail_c - i_loop) + i_loop + i_total + point.i_bias
-                    + startup_current(design, corner, vdd, n1))
+                    + startup_node(design, corner, vdd, n1)[1])
     return point
 
 
@@ -364,10 +364,6 @@ def startup_node(design, corner, vdd, n1):
             else:
                 high = st
     return st, pull
-
-
-def startup_current(design, corner, vdd, n1):
-    return startup_node(design, corner, vdd, n1)[1]
 
 
 def startup(design, corner, vdd):

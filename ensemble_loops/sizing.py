@@ -492,10 +492,7 @@ def path_sigmas(design, corner, point):
 
 
 def slope_at(curve, part):
-    vds = None if part.name == "MB" else max(part.vds, 0.05)
-    if vds is None:
-        return (curve.vgs_at(part.current * 1.1) - curve.vgs_at(part.current / 1.1)) / (2 * math.log(1.1))
-    return curve.slope(part.current, vds)
+    return curve.slope(part.current, None if part.diode else max(part.vds, 0.05))
 
 
 def sigma_vt(geometry):

@@ -51,10 +51,9 @@ def test_a_missing_pin_fails():
 
 
 def test_sizes_follow_the_design():
-    text = schematic.schematic_text(*[(cell, {c.name: c for c in schematic.cells(Design())})
-                                      for cell in schematic.cells(Design())
-                                      if cell.name == "cascode_mirror"][0])
     design = Design()
+    cells = {cell.name: cell for cell in schematic.cells(design)}
+    text = schematic.schematic_text(cells["cascode_mirror"], cells)
     assert (f"name=MPI[{design.inputs - 1}:0] L={design.unit.l:g} W={design.unit.w:g}"
             in text)
 

@@ -49,7 +49,7 @@ The folders are listed in the table below.
 | ensemble_loops/ | the library: one module per primitive, the Magic driver, layout helpers, SPICE writer, parameter checks, device curves, the hand sizing, the trim code relation and the mismatch model of the multiplier/divider |
 | params/ | parameter sets of the cells used by the block |
 | schematics/ | xschem schematics and symbols of translinear_quad, cascode_mirror, trim_dac and muldiv, written by `python3 -m ensemble_loops.schematic` from the hand sizing |
-| benches/ | the ngspice decks of the calibration, transfer, supply, step and wide benches, and the calibration script that each of them includes |
+| benches/ | the ngspice decks of the calibration, transfer, supply, step and wide benches, the calibration script that each of them includes, and the grid loop that transfer and wide share |
 | signoff/ | muldiv.toml, the locked limits files and the pending list |
 | tests/ | pytest tests; tests/cases/ for inputs written here, tests/fixtures/ for files taken from elsewhere, tests/faults/ for planted faults |
 | doc/ | datasheets, pictures, the sizing datasheet (doc/sizing.md, generated), short reports and the design review table (doc/design_review.rst) |
