@@ -14,10 +14,11 @@ XSCHEMRC    ?= $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PDK_ROOT    ?= /opt/pdk
 PDK         ?= sky130A
 CELLS_SCH   := translinear_quad cascode_mirror trim_dac muldiv
+BENCHES     := calibration transfer supply step wide
 
-.PHONY: all views pictures sizing schematics netlists test unit signoff pending clean
+.PHONY: all views pictures sizing schematics netlists benches test unit signoff agreement pending clean
 
-all: views pictures sizing schematics netlists
+all: views pictures sizing schematics netlists benches
 
 # -----------------------------------------------------------------------------
 # Layout and netlist of each primitive
@@ -70,19 +71,48 @@ $(BUILD)/spice/muldiv.spice: $(foreach cell,$(CELLS_SCH),schematics/$(cell).sch)
 	test -s $@ && grep -q "^.subckt muldiv " $@
 
 # -----------------------------------------------------------------------------
-# Whole check: unit tests, build, sign-off, pending list
+# Testbench decks
 # -----------------------------------------------------------------------------
 
-test: unit views netlists signoff
+benches: $(foreach bench,$(BENCHES),$(BUILD)/benches/$(bench).spice)
+
+# split_files keeps every cell out of the deck, so the block that signoff
+# supplies, schematic or extracted, is the only one.
+$(BUILD)/benches/%.spice: benches/%.sch schematics/muldiv.sym
+	rm -rf $(BUILD)/benches/$*.d
+	mkdir -p $(BUILD)/benches/$*.d
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl "append XSCHEM_LIBRARY_PATH :$(CURDIR)/schematics; set split_files 1" \
+	    -o $(CURDIR)/$(BUILD)/benches/$*.d $<
+	grep -q "^xdut .* muldiv$$" $(BUILD)/benches/$*.d/$*.spice
+	mv $(BUILD)/benches/$*.d/$*.spice $@
+	rm -rf $(BUILD)/benches/$*.d
+
+# -----------------------------------------------------------------------------
+# Whole check: unit tests, build, sign-off, tests of its output, pending list
+# -----------------------------------------------------------------------------
+
+# Each step waits for the one before, so the tests after the sign-off read
+# this run and never an older one.
+test:
+	$(MAKE) unit
+	$(MAKE) views netlists benches
+	$(MAKE) signoff
+	$(MAKE) agreement
+	@echo; echo "signoff/pending:"; cat signoff/pending
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -m "not after_signoff" tests
 
 # The pending list is printed whatever the verdict, and the verdict's exit
 # status is kept.
-signoff: views netlists
-	$(SIGNOFF) run signoff/muldiv.toml; status=$$?; \
-	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+signoff: views netlists benches
+	$(SIGNOFF) run signoff/muldiv.toml || { status=$$?; \
+	    echo; echo "signoff/pending:"; cat signoff/pending; exit $$status; }
+
+# The calibration's Monte Carlo against the mismatch model, from the run above
+agreement:
+	$(PYTHON) -m pytest -q -s -rxX -m after_signoff tests
 
 pending:
 	@cat signoff/pending

@@ -54,7 +54,9 @@ the entry says otherwise.
      - the agreement test reads spec/values.csv and the log of each Monte
        Carlo run, matched by corner and seed, and fails when a sample is
        missing
-     - open: unbuilt:muldiv:model
+     - tests/test_agreement.py reads the whole run after ``signoff run``
+       and fails on a copy with one sample deleted. Codes and spread agree,
+       the residual misses (open: unbuilt:muldiv:model)
    * - R3. A locked pending row under which nothing fails turns CI red
      - high
      - signoff/pending keeps a locked row only while something fails under

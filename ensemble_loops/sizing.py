@@ -1298,11 +1298,8 @@ def main(argv=None):
     parser.add_argument("--ngspice", default="ngspice", help="ngspice executable")
     args = parser.parse_args(argv)
 
-    design = block_design()
     try:
-        library = load(design, args.run_dir, args.ngspice)
-        design = centred(library, design)
-        library.design = design
+        library, design = sized(args.run_dir, args.ngspice)
         budgets = run_budgets(library, design, spec_limits())
     except SizingError as error:
         print(f"sizing failed: {error}", file=sys.stderr)
@@ -1321,6 +1318,15 @@ def main(argv=None):
               f"limit {found.limit:8.3f}  margin {found.margin:8.3f}  "
               f"{'met' if found.met else 'MISSED'}")
     return 0
+
+
+def sized(run_dir=None, ngspice="ngspice"):
+    """The block's curves at every corner and its design with the input leg centred."""
+    design = block_design()
+    library = load(design, run_dir, ngspice)
+    design = centred(library, design)
+    library.design = design
+    return library, design
 
 
 def block_design():

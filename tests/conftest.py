@@ -25,8 +25,4 @@ def quad_params():
 @pytest.fixture(scope="session")
 def block(tmp_path_factory):
     """The sized block and the kit's curves at every corner, swept once."""
-    design = sizing.block_design()
-    library = sizing.load(design, tmp_path_factory.mktemp("curves"))
-    design = sizing.centred(library, design)
-    library.design = design
-    return library, design
+    return sizing.sized(tmp_path_factory.mktemp("curves"))

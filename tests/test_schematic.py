@@ -2,17 +2,14 @@
 # test_schematic.py   Schematics of the multiplier/divider and their netlist
 # -----------------------------------------------------------------------------
 
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 from string import Template
 
 import numpy as np
 import pytest
 
-from ensemble_loops import kit, schematic, sizing
+from ensemble_loops import kit, schematic, sizing, xschem
 from ensemble_loops.calibration import MID_CODE, bits
 from ensemble_loops.muldiv_design import UNIT_POINT, Design, solve
 from ensemble_loops.spice_run import SizingError, read_table, run_ngspice
@@ -20,7 +17,6 @@ from ensemble_loops.spice_run import SizingError, read_table, run_ngspice
 ROOT       = Path(__file__).resolve().parent.parent
 COMMITTED  = ROOT / "schematics"
 CASES      = ROOT / "tests" / "cases"
-XSCHEMRC   = kit.pdk_root() / kit.pdk_name() / "libs.tech" / "xschem" / "xschemrc"
 
 NODES = ["v(in_a)", "v(in_b)", "v(in_c)", "v(x1.n1)", "v(x1.n2)", "v(x1.vk)", "v(x1.vcp)",
          "v(x1.m)", "v(x1.q)", "v(x1.d_o)"]
@@ -75,29 +71,12 @@ def test_the_sized_input_leg_is_the_design_default(block):
 # Netlist and one operating point
 # -----------------------------------------------------------------------------
 
-def netlist(folder, out):
-    executable = shutil.which("xschem")
-    if executable is None:
-        raise SizingError("xschem not found on PATH")
-    home = out / "home"
-    (home / ".xschem").mkdir(parents=True, exist_ok=True)
-    done = subprocess.run([executable, "-n", "-s", "-q", "-x", "--rcfile", str(XSCHEMRC),
-                           "--preinit", "set lvs_netlist 1",
-                           "--tcl", f"append XSCHEM_LIBRARY_PATH :{folder}",
-                           "-o", str(out), str(folder / "muldiv.sch")],
-                          capture_output=True, text=True, timeout=120,
-                          env={**os.environ, "HOME": str(home)}, stdin=subprocess.DEVNULL)
-    path = out / "muldiv.spice"
-    if done.returncode != 0 or not path.is_file():
-        raise SizingError(f"xschem failed: {done.stderr[-400:]}")
-    return path
-
-
 @pytest.fixture(scope="module")
 def muldiv_netlist(tmp_path_factory):
     folder = tmp_path_factory.mktemp("schematics")
     schematic.write(folder, sizing.block_design())
-    return netlist(folder, tmp_path_factory.mktemp("netlist"))
+    return xschem.netlist(folder / "muldiv.sch", tmp_path_factory.mktemp("netlist"),
+                          [folder], lvs=True)
 
 
 @pytest.mark.xschem

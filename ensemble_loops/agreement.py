@@ -1,0 +1,220 @@
+# -----------------------------------------------------------------------------
+# agreement.py   Monte Carlo of the calibration against the mismatch model
+# -----------------------------------------------------------------------------
+
+import argparse
+import csv
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import calibration, model
+from .spice_run import SizingError
+
+CORNERS       = ("tt", "ss_cold", "ff_hot")
+SAMPLES       = 40
+SPREAD_FACTOR = 1.3       # measured sigma(ln G) over the model's, either way
+RESIDUAL_PCT  = 0.3       # per sample, measured error against the predicted one
+MODEL_SAMPLES = 4000
+MODEL_SEED    = 1
+
+FIGURES = ("gain_untrimmed", "code", "gain_error_pct")
+
+
+class AgreementError(SizingError):
+    """A run folder that cannot be read as a whole Monte Carlo."""
+
+
+@dataclass(frozen=True)
+class Sample:
+    corner: str
+    seed: int
+    gain_untrimmed: float     # unit-point gain at 27 C, code 16
+    code: int
+    error_pct: float          # trimmed gain error at the corner, a magnitude
+
+
+# -----------------------------------------------------------------------------
+# Reading what the sign-off run left
+# -----------------------------------------------------------------------------
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise AgreementError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise AgreementError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def table_values(spec_dir):
+    """gain_error of every sample in values.csv, by (corner, seed)."""
+    path = Path(spec_dir) / "values.csv"
+    if not path.is_file():
+        raise AgreementError(f"{path} is missing")
+    found = {}
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise AgreementError(f"{path}: no row, where and value columns")
+        for line in reader:
+            if line["row"] != "gain_error":
+                continue
+            match = re.fullmatch(r"(\w+) sample (\d+)", line["where"] or "")
+            if match is None:
+                raise AgreementError(f"{path}: gain_error at {line['where']!r} names no sample")
+            key = (match.group(1), int(match.group(2)))
+            if key in found:
+                raise AgreementError(f"{path}: {key[0]} sample {key[1]} appears twice")
+            found[key] = number(line["value"], f"{path}, {key[0]} sample {key[1]}")
+    return found
+
+
+def run_figures(folder):
+    """Seed of one run and the three figures that its log prints, each exactly once."""
+    deck, log = folder / "run.sp", folder / "run.log"
+    for path in (deck, log):
+        if not path.is_file():
+            raise AgreementError(f"{path} is missing")
+    seeds = re.findall(r"^\.option seed=(\d+)\s*$", deck.read_text(), re.MULTILINE)
+    if len(seeds) != 1:
+        raise AgreementError(f"{deck}: {len(seeds)} seed lines, not one")
+    text = log.read_text(errors="replace")
+    figures = {}
+    for name in FIGURES:
+        values = re.findall(rf"^{name} = (.*)$", text, re.MULTILINE)
+        if len(values) != 1:
+            raise AgreementError(f"{log}: {name} printed {len(values)} times, not once")
+        figures[name] = number(values[0].strip(), f"{log}, {name}")
+    return int(seeds[0]), figures
+
+
+def read_run(spec_dir, corners=CORNERS, count=SAMPLES):
+    """Every Monte Carlo sample of the calibration bench, matched by corner and seed."""
+    spec_dir = Path(spec_dir)
+    table = table_values(spec_dir)
+    samples = {}
+    for corner in corners:
+        samples[corner] = []
+        for seed in range(1, count + 1):
+            if (corner, seed) not in table:
+                raise AgreementError(f"values.csv holds no gain_error for {corner} sample {seed}")
+            folder = spec_dir / "calibration" / f"{corner}_sample_{seed}"
+            found_seed, figures = run_figures(folder)
+            if found_seed != seed:
+                raise AgreementError(f"{folder} ran with seed {found_seed}, not {seed}")
+            if not math.isclose(figures["gain_error_pct"], table[(corner, seed)],
+                                rel_tol=1e-4, abs_tol=1e-6):
+                raise AgreementError(f"{folder}: gain_error_pct {figures['gain_error_pct']} "
+                                     f"differs from values.csv ({table[(corner, seed)]})")
+            code = figures["code"]
+            if code != int(code) or int(code) not in calibration.CODES:
+                raise AgreementError(f"{folder}: code {code} is not a code of 0 to 31")
+            if figures["gain_untrimmed"] <= 0:
+                raise AgreementError(f"{folder}: gain_untrimmed {figures['gain_untrimmed']} "
+                                     "is not positive")
+            samples[corner].append(Sample(corner, seed, figures["gain_untrimmed"], int(code),
+                                          figures["gain_error_pct"]))
+    extra = sorted(key for key in table if key[0] not in corners or key[1] > count)
+    if extra:
+        raise AgreementError(f"values.csv holds samples outside the run: {extra[:3]}")
+    return samples
+
+
+# -----------------------------------------------------------------------------
+# The three agreements
+# -----------------------------------------------------------------------------
+
+def predicted_error_pct(setting, gain_untrimmed, code):
+    """Error at the corner from the gain at 27 C, the code and the n U_T ratio."""
+    ratio = setting.slope_quad_trim / setting.slope_quad
+    log_gain = (math.log(setting.gain)
+                + ratio * (math.log(gain_untrimmed) - math.log(setting.gain_trim))
+                + math.log(calibration.k(code, setting.base)))
+    return abs(math.expm1(log_gain)) * 100
+
+
+@dataclass
+class Agreement:
+    corner: str
+    code_misses: list         # (seed, code in ngspice, code of the relation)
+    sigma: float              # sigma(ln G) of the samples at 27 C, %
+    model_sigma: float        # the model's, %
+    residual: float           # largest |measured - predicted| error, %
+    residual_seed: int
+
+    @property
+    def ratio(self):
+        return self.sigma / self.model_sigma
+
+    @property
+    def codes_hold(self):
+        return not self.code_misses
+
+    @property
+    def spread_holds(self):
+        return 1 / SPREAD_FACTOR <= self.ratio <= SPREAD_FACTOR
+
+    @property
+    def residual_holds(self):
+        return self.residual <= RESIDUAL_PCT
+
+
+def agree(samples, setting, model_sigma):
+    """The three agreements of one corner; model_sigma is sigma(ln G) in %."""
+    if len(samples) < 2:
+        raise AgreementError(f"{setting.name}: {len(samples)} samples give no spread")
+    if not (model_sigma > 0 and math.isfinite(model_sigma)):
+        raise AgreementError(f"{setting.name}: model sigma {model_sigma!r} is not positive")
+    misses = [(sample.seed, sample.code, calibration.code_for(sample.gain_untrimmed,
+                                                               setting.base))
+              for sample in samples
+              if calibration.code_for(sample.gain_untrimmed, setting.base) != sample.code]
+    logs = np.log([sample.gain_untrimmed for sample in samples])
+    differences = [abs(sample.error_pct
+                       - predicted_error_pct(setting, sample.gain_untrimmed, sample.code))
+                   for sample in samples]
+    worst = int(np.argmax(differences))
+    return Agreement(setting.name, misses, float(np.std(logs, ddof=1)) * 100, model_sigma,
+                     differences[worst], samples[worst].seed)
+
+
+def model_sigma(setting):
+    return model.predict(setting, MODEL_SAMPLES, MODEL_SEED).sigma_trim * 100
+
+
+def report(agreements):
+    lines = ["| corner | code misses | sigma(ln G) | model | ratio | worst residual | seed |",
+             "| --- | --- | --- | --- | --- | --- | --- |"]
+    for found in agreements:
+        lines.append(f"| {found.corner} | {len(found.code_misses)} | {found.sigma:.3f} % | "
+                     f"{found.model_sigma:.3f} % | {found.ratio:.3f} | {found.residual:.3f} % | "
+                     f"{found.residual_seed} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ensemble_loops.agreement",
+                                     description="Compare the calibration's Monte Carlo "
+                                                 "with the mismatch model.")
+    parser.add_argument("spec", nargs="?", default="build/signoff/muldiv/spec",
+                        help="spec folder of a sign-off run")
+    args = parser.parse_args(argv)
+    from . import sizing
+    samples = read_run(args.spec)
+    library, design = sizing.sized()
+    settings = {corner.name: sizing.model_setting(library, design, corner)
+                for corner in sizing.CORNERS if corner.name in CORNERS}
+    agreements = [agree(samples[corner], settings[corner], model_sigma(settings[corner]))
+                  for corner in CORNERS]
+    print(report(agreements), end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

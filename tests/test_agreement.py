@@ -1,0 +1,247 @@
+# -----------------------------------------------------------------------------
+# test_agreement.py   Calibration Monte Carlo against the mismatch model
+# -----------------------------------------------------------------------------
+
+import dataclasses
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from ensemble_loops import agreement, calibration, model, sizing
+from ensemble_loops.agreement import AgreementError, Sample
+
+ROOT = Path(__file__).resolve().parent.parent
+RUN  = ROOT / "build" / "signoff" / "muldiv" / "spec"
+
+FLAT = model.Setting("flat", quad_area=400.0, unit_area=4.0, inputs=116, base=100,
+                     a_vt_n=8.2e-3, a_vt_p=12e-3, slope_quad_trim=0.057, slope_quad=0.057,
+                     slope_unit_trim=0.047, slope_unit=0.047)
+
+
+# -----------------------------------------------------------------------------
+# A run folder written here
+# -----------------------------------------------------------------------------
+
+def fake_gain(corner, seed):
+    return 0.97 + 0.0015 * seed + 0.001 * len(corner)
+
+
+def write_run(folder, corners=("tt", "ss_cold"), count=3):
+    lines = ["row,where,value,unit,netlist"]
+    for corner in corners:
+        for seed in range(1, count + 1):
+            gain = fake_gain(corner, seed)
+            code = calibration.code_for(gain)
+            error = abs(gain * calibration.k(code) - 1) * 100
+            run = folder / "calibration" / f"{corner}_sample_{seed}"
+            run.mkdir(parents=True)
+            (run / "run.sp").write_text(f"* calibration\n.option seed={seed} \n.temp 27\n")
+            (run / "run.log").write_text(f"gain_untrimmed = {gain:.6g}\ncode = {code}\n"
+                                         f"gain_error_pct = {error:.6g}\n")
+            lines.append(f"gain_error,{corner} sample {seed},{error:.6g},%,schematic")
+    lines.append("supply_current,tt,5.0,uA,schematic")
+    (folder / "values.csv").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def read(folder, corners=("tt", "ss_cold"), count=3):
+    return agreement.read_run(folder, corners, count)
+
+
+def test_reads_every_sample(tmp_path):
+    found = read(write_run(tmp_path))
+    assert [sample.seed for sample in found["ss_cold"]] == [1, 2, 3]
+    assert found["tt"][1].gain_untrimmed == pytest.approx(fake_gain("tt", 2), rel=1e-5)
+    assert found["tt"][1].code == calibration.code_for(fake_gain("tt", 2))
+
+
+def test_missing_table_fails(tmp_path):
+    (write_run(tmp_path) / "values.csv").unlink()
+    with pytest.raises(AgreementError, match="missing"):
+        read(tmp_path)
+
+
+def test_sample_missing_from_the_table_fails(tmp_path):
+    table = write_run(tmp_path) / "values.csv"
+    table.write_text(table.read_text().replace("gain_error,ss_cold sample 2,", "x,y,"))
+    with pytest.raises(AgreementError, match="ss_cold sample 2"):
+        read(tmp_path)
+
+
+def test_deleted_run_fails(tmp_path):
+    shutil.rmtree(write_run(tmp_path) / "calibration" / "tt_sample_3")
+    with pytest.raises(AgreementError, match="missing"):
+        read(tmp_path)
+
+
+def test_garbled_figure_fails(tmp_path):
+    log = write_run(tmp_path) / "calibration" / "ss_cold_sample_1" / "run.log"
+    log.write_text(log.read_text().replace("code = ", "code = x"))
+    with pytest.raises(AgreementError, match="not a number"):
+        read(tmp_path)
+
+
+def test_figure_printed_twice_fails(tmp_path):
+    log = write_run(tmp_path) / "calibration" / "tt_sample_1" / "run.log"
+    log.write_text(log.read_text() + "code = 3\n")
+    with pytest.raises(AgreementError, match="2 times"):
+        read(tmp_path)
+
+
+def test_wrong_seed_fails(tmp_path):
+    deck = write_run(tmp_path) / "calibration" / "tt_sample_2" / "run.sp"
+    deck.write_text(deck.read_text().replace("seed=2", "seed=7"))
+    with pytest.raises(AgreementError, match="seed 7"):
+        read(tmp_path)
+
+
+def test_log_against_table_fails(tmp_path):
+    log = write_run(tmp_path) / "calibration" / "tt_sample_1" / "run.log"
+    log.write_text(log.read_text().replace("gain_error_pct = ", "gain_error_pct = 1"))
+    with pytest.raises(AgreementError, match="differs"):
+        read(tmp_path)
+
+
+def test_code_outside_the_range_fails(tmp_path):
+    log = write_run(tmp_path) / "calibration" / "tt_sample_1" / "run.log"
+    text = log.read_text()
+    code = calibration.code_for(fake_gain("tt", 1))
+    log.write_text(text.replace(f"code = {code}\n", "code = 32\n"))
+    with pytest.raises(AgreementError, match="code 32"):
+        read(tmp_path)
+
+
+def test_sample_outside_the_run_fails(tmp_path):
+    write_run(tmp_path, count=4)
+    with pytest.raises(AgreementError, match="outside"):
+        read(tmp_path, count=3)
+
+
+# -----------------------------------------------------------------------------
+# The three agreements
+# -----------------------------------------------------------------------------
+
+def sample(seed, gain, code=None, error=None, setting=FLAT):
+    code = calibration.code_for(gain) if code is None else code
+    if error is None:
+        error = agreement.predicted_error_pct(setting, gain, code)
+    return Sample("tt", seed, gain, code, error)
+
+
+def test_prediction_against_hand():
+    # 2 % high at 27 C returns as 1.02 ** 1.3 at a corner with 1.3 times less n U_T
+    cold = dataclasses.replace(FLAT, slope_quad=0.057 / 1.3)
+    assert agreement.predicted_error_pct(cold, 1.02, 16) == pytest.approx(2.608, abs=1e-3)
+    # code 14 takes the gain down by 114 / 116
+    assert agreement.predicted_error_pct(FLAT, 1.0, 14) == pytest.approx(200 / 116, rel=1e-9)
+
+
+def test_a_wrong_code_is_a_miss():
+    samples = [sample(1, 1.02), sample(2, 0.98), sample(3, 1.0, code=17)]
+    found = agreement.agree(samples, FLAT, 1.0)
+    assert found.code_misses == [(3, 17, 16)]
+    assert not found.codes_hold
+
+
+def spread_of(ratio):
+    samples = [sample(1, 0.98), sample(2, 1.02)]
+    sigma = agreement.agree(samples, FLAT, 1.0).sigma
+    return agreement.agree(samples, FLAT, sigma / ratio)
+
+
+@pytest.mark.parametrize("ratio, holds", [(1.29, True), (1.31, False),
+                                          (1 / 1.29, True), (1 / 1.31, False)])
+def test_spread_just_inside_and_past_the_factor(ratio, holds):
+    found = spread_of(ratio)
+    assert found.ratio == pytest.approx(ratio)
+    assert found.spread_holds is holds
+
+
+@pytest.mark.parametrize("offset, holds", [(0.29, True), (0.31, False)])
+def test_residual_just_inside_and_past(offset, holds):
+    predicted = agreement.predicted_error_pct(FLAT, 1.02, 14)
+    samples = [sample(1, 0.99), sample(2, 1.02, code=14, error=predicted + offset)]
+    found = agreement.agree(samples, FLAT, 1.0)
+    assert found.residual == pytest.approx(offset)
+    assert found.residual_holds is holds
+
+
+def test_worst_residual_in_both_orders():
+    small = sample(1, 1.01, error=agreement.predicted_error_pct(FLAT, 1.01, 15) + 0.1)
+    large = sample(2, 0.99, error=agreement.predicted_error_pct(FLAT, 0.99, 17) + 0.2)
+    for samples in ([small, large], [large, small]):
+        found = agreement.agree(samples, FLAT, 1.0)
+        assert found.residual == pytest.approx(0.2)
+        assert found.residual_seed == 2
+
+
+def test_one_sample_gives_no_spread():
+    with pytest.raises(AgreementError, match="spread"):
+        agreement.agree([sample(1, 1.0)], FLAT, 1.0)
+
+
+@pytest.mark.parametrize("sigma", [0.0, -1.0, float("nan")])
+def test_garbled_model_sigma_fails(sigma):
+    with pytest.raises(AgreementError, match="model sigma"):
+        agreement.agree([sample(1, 1.0), sample(2, 1.01)], FLAT, sigma)
+
+
+# -----------------------------------------------------------------------------
+# After the sign-off run
+# -----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def agreements(block):
+    library, design = block
+    samples = agreement.read_run(RUN)
+    found = {}
+    for corner in sizing.CORNERS:
+        if corner.name in agreement.CORNERS:
+            setting = sizing.model_setting(library, design, corner)
+            found[corner.name] = agreement.agree(samples[corner.name], setting,
+                                                 agreement.model_sigma(setting))
+    print("\n" + agreement.report(found.values()))
+    return found
+
+
+@pytest.mark.after_signoff
+@pytest.mark.ngspice
+def test_codes_follow_the_relation(agreements):
+    for name, found in agreements.items():
+        assert found.codes_hold, (name, found.code_misses)
+
+
+@pytest.mark.after_signoff
+@pytest.mark.ngspice
+def test_spread_within_the_factor(agreements):
+    for name, found in agreements.items():
+        assert found.spread_holds, (name, found.ratio)
+
+
+# Listed miss: the prediction knows each sample's gain at 27 C and its code,
+# not the mismatch of the segments that the code exchanges against code 16,
+# which reaches about 0.65 % sigma with the 2 um by 2 um DAC unit.
+@pytest.mark.after_signoff
+@pytest.mark.ngspice
+@pytest.mark.xfail(reason="listed miss: DAC segment mismatch is outside the prediction",
+                   strict=False)
+def test_residual_within_limit(agreements):
+    for name, found in agreements.items():
+        assert found.residual_holds, (name, found.residual, found.residual_seed)
+
+
+@pytest.mark.after_signoff
+def test_a_sample_deleted_from_a_copy_fails(tmp_path):
+    copy = tmp_path / "spec"
+    copy.mkdir()
+    shutil.copy(RUN / "values.csv", copy)
+    for run in (RUN / "calibration").iterdir():
+        for name in ("run.sp", "run.log"):
+            (copy / "calibration" / run.name).mkdir(parents=True, exist_ok=True)
+            shutil.copy(run / name, copy / "calibration" / run.name)
+    agreement.read_run(copy)
+    shutil.rmtree(copy / "calibration" / "ss_cold_sample_17")
+    with pytest.raises(AgreementError, match="ss_cold_sample_17"):
+        agreement.read_run(copy)

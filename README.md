@@ -23,7 +23,7 @@ The flow runs on the tools of the machine and installs nothing else but the Pyth
 | Magic 8.3 with sky130A.magicrc | device generation |
 | KLayout Python module (klayout.db, klayout.lay) | placement, rings, wiring, pictures |
 | ngspice 45 with the kit's combined models | device sweeps of the hand sizing, the calibration script, the operating point of the block |
-| xschem 3.4 with the kit's xschemrc | netlist of the block's schematic |
+| xschem 3.4 with the kit's xschemrc | netlists of the block's schematic and of its testbenches |
 | Netgen | used by signoff for LVS |
 | Python 3.11, pytest | unit tests |
 
@@ -35,8 +35,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 | command | does |
 | --- | --- |
-| `make` | builds every view from source: GDS and SPICE of each primitive into build/, the datasheet pictures (`make pictures` alone), the sizing datasheet doc/sizing.md (`make sizing` alone), the xschem schematics of the block (`make schematics`) and its netlist build/spice/muldiv.spice from xschem (`make netlists`) |
-| `make test` | the whole check: unit tests, the build, `signoff run signoff/muldiv.toml`, then a print of signoff/pending |
+| `make` | builds every view from source: GDS and SPICE of each primitive into build/, the datasheet pictures (`make pictures` alone), the sizing datasheet doc/sizing.md (`make sizing` alone), the xschem schematics of the block (`make schematics`), its netlist build/spice/muldiv.spice (`make netlists`) and the testbench decks build/benches/*.spice (`make benches`), all netlisted by xschem |
+| `make test` | the whole check: unit tests, the build, `signoff run signoff/muldiv.toml`, the tests that compare that run's Monte Carlo with the mismatch model (`make agreement`), then a print of signoff/pending |
 
 `python3 -m ensemble_loops.sizing --doc doc/sizing.md` sweeps every device of the multiplier/divider with the kit's models at the five corners, computes each sizing budget from the curves and writes the sizing datasheet (about a minute). `make` runs it whenever a source changes, and a unit test regenerates the datasheet and requires it to equal the committed one. `.ci/run` installs the package with pip and runs `make test`.
 
@@ -46,10 +46,10 @@ The folders are listed in the table below.
 
 | folder | contents |
 | --- | --- |
-| ensemble_loops/ | the library: one module per primitive, the Magic driver, layout helpers, SPICE writer, parameter checks, device curves, the hand sizing, the trim code relation and the mismatch model of the multiplier/divider |
+| ensemble_loops/ | the library: one module per primitive, the Magic driver, layout helpers, SPICE writer, parameter checks, device curves, the hand sizing, the trim code relation, the mismatch model of the multiplier/divider and its agreement with the calibration's Monte Carlo |
 | params/ | parameter sets of the cells used by the block |
 | schematics/ | xschem schematics and symbols of translinear_quad, cascode_mirror, trim_dac and muldiv, written by `python3 -m ensemble_loops.schematic` from the hand sizing |
-| benches/ | the ngspice decks of the calibration, transfer, supply, step and wide benches, the calibration script that each of them includes, and the grid loop that transfer and wide share |
+| benches/ | xschem testbenches of the calibration, transfer, supply, step and wide benches, the calibration control script that each of them includes, and the grid loop that transfer and wide share |
 | signoff/ | muldiv.toml, the locked limits files and the pending list |
 | tests/ | pytest tests; tests/cases/ for inputs written here, tests/fixtures/ for files taken from elsewhere, tests/faults/ for planted faults |
 | doc/ | datasheets, pictures, the sizing datasheet (doc/sizing.md, generated), short reports and the design review table (doc/design_review.rst) |
