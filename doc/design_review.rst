@@ -140,7 +140,7 @@ the entry says otherwise.
      - every leg of the mirror and the DAC uses one 2 um by 2 um unit,
        because a 5 um by 5 um segment beside smaller legs moves the gain by
        up to 1.9 % from 27 C to a cold corner. No gate buffer is placed. The
-       step bench on the schematic still reads 5.17 us at ss_hot and 5.16 us
+       step bench on the schematic still reads 5.18 us at ss_hot and 5.16 us
        at ff_hot, so the fix is not enough
      - tests/test_budgets.py checks the settling of the load node against an
        ngspice transient, and the step bench runs at every corner. Open:
@@ -242,11 +242,12 @@ figures are those of the whole ``signoff run`` of ``.ci/run`` below, on the
 schematic netlist of the block.
 
 The CI time of R10 and S3 is that of ``.ci/run`` on a clean clone of commit
-8339f04 beside a copy of the specification, with an empty HOME, on
-2026-12-23: 6 min 45 s in all, 400 s of it in ``make test``, 254 s in the 304
-unit tests and 139 s in the benches of the spec check, which ran 120 Monte
-Carlo samples and the other benches at five corners. Only the muldiv
-configuration exists so far, so the second core is idle.
+08bd3ce beside a copy of the specification, with an empty HOME, on
+2026-12-23: 430 s in ``make test``, 227 s of it in the 328 unit tests, 158 s
+in the benches of the spec check, which ran 120 Monte Carlo samples and the
+other benches at five corners, and 36 s in the tests that compare the Monte
+Carlo with the mismatch model. Only the muldiv configuration exists so far,
+so the second core is idle.
 
 The budget sum of S3 was taken from the table of per-run budgets in ensemble-loops
 architecture, Section 10 (Build and CI): 16 min of Monte Carlo, 8.75 min of benches, 16 min

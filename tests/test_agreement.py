@@ -76,40 +76,29 @@ def test_deleted_run_fails(tmp_path):
         read(tmp_path)
 
 
-def test_garbled_figure_fails(tmp_path):
-    log = write_run(tmp_path) / "calibration" / "ss_cold_sample_1" / "run.log"
-    log.write_text(log.read_text().replace("code = ", "code = x"))
-    with pytest.raises(AgreementError, match="not a number"):
-        read(tmp_path)
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
 
 
-def test_figure_printed_twice_fails(tmp_path):
-    log = write_run(tmp_path) / "calibration" / "tt_sample_1" / "run.log"
-    log.write_text(log.read_text() + "code = 3\n")
-    with pytest.raises(AgreementError, match="2 times"):
-        read(tmp_path)
+TT_CODE = calibration.code_for(fake_gain("tt", 1))
+
+# run, file, text, its replacement, what the error says
+GARBLED = [
+    ("ss_cold_sample_1", "run.log", "code = ", "code = x", "not a number"),
+    ("tt_sample_1", "run.log", "gain_error_pct", "code = 3\ngain_error_pct", "2 times"),
+    ("tt_sample_2", "run.sp", "seed=2", "seed=7", "seed 7"),
+    ("tt_sample_1", "run.log", "gain_error_pct = ", "gain_error_pct = 1", "differs"),
+    ("tt_sample_1", "run.log", f"code = {TT_CODE}\n", "code = 32\n", "code 32"),
+    ("tt_sample_3", "run.log", "gain_untrimmed = ", "gain_untrimmed = -", "not positive"),
+]
 
 
-def test_wrong_seed_fails(tmp_path):
-    deck = write_run(tmp_path) / "calibration" / "tt_sample_2" / "run.sp"
-    deck.write_text(deck.read_text().replace("seed=2", "seed=7"))
-    with pytest.raises(AgreementError, match="seed 7"):
-        read(tmp_path)
-
-
-def test_log_against_table_fails(tmp_path):
-    log = write_run(tmp_path) / "calibration" / "tt_sample_1" / "run.log"
-    log.write_text(log.read_text().replace("gain_error_pct = ", "gain_error_pct = 1"))
-    with pytest.raises(AgreementError, match="differs"):
-        read(tmp_path)
-
-
-def test_code_outside_the_range_fails(tmp_path):
-    log = write_run(tmp_path) / "calibration" / "tt_sample_1" / "run.log"
-    text = log.read_text()
-    code = calibration.code_for(fake_gain("tt", 1))
-    log.write_text(text.replace(f"code = {code}\n", "code = 32\n"))
-    with pytest.raises(AgreementError, match="code 32"):
+@pytest.mark.parametrize("run, name, old, new, says", GARBLED)
+def test_garbled_run_fails(tmp_path, run, name, old, new, says):
+    edit(write_run(tmp_path) / "calibration" / run / name, old, new)
+    with pytest.raises(AgreementError, match=says):
         read(tmp_path)
 
 
