@@ -104,8 +104,8 @@ test:
 unit:
 	$(PYTHON) -m pytest -q -m "not after_signoff" tests
 
-# The pending list is printed whatever the verdict, and the verdict's exit
-# status is kept.
+# A failing verdict prints the pending list before make stops, and keeps its
+# exit status.
 signoff: views netlists benches
 	$(SIGNOFF) run signoff/muldiv.toml || { status=$$?; \
 	    echo; echo "signoff/pending:"; cat signoff/pending; exit $$status; }

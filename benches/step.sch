@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Step testbench, I_OUT into 1 pF and a quad-size diode, vout reads the diode current} -400 -120 0 0 0.4 0.4 {}
+T {Step testbench, VDD ramped from 0 V so a bias that fails to start fails here, I_OUT into 1 pF and a quad-size diode, vout reads the diode current} -400 -120 0 0 0.4 0.4 {}
 C {muldiv.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -100 0 0 0 {name=l1 lab=in_a}
 C {lab_pin.sym} -100 20 0 0 {name=l2 lab=in_b}
