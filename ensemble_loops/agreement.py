@@ -19,8 +19,6 @@ CORNERS       = ("tt", "ss_cold", "ff_hot")
 SAMPLES       = 40
 SPREAD_FACTOR = 1.3       # measured sigma(ln G) over the model's, either way
 RESIDUAL_PCT  = 0.3       # per sample, measured error against the predicted one
-MODEL_SAMPLES = 4000
-MODEL_SEED    = 1
 
 FIGURES = ("gain_untrimmed", "code", "gain_error_pct")
 
@@ -185,7 +183,7 @@ def agree(samples, setting, model_sigma):
 
 
 def model_sigma(setting):
-    return model.predict(setting, MODEL_SAMPLES, MODEL_SEED).sigma_trim * 100
+    return model.predict(setting).sigma_trim * 100
 
 
 def report(agreements):

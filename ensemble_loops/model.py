@@ -16,6 +16,9 @@ LOOP = ("A", "B", "C", "OUT")
 # ln G gains a device's ln alpha with these signs (Eq. 27)
 SIGNS = {"A": -1, "B": -1, "C": +1, "OUT": +1}
 
+SAMPLES = 4000      # draw of a prediction
+SEED    = 1
+
 
 # -----------------------------------------------------------------------------
 # Inputs from the hand sizing
@@ -123,7 +126,7 @@ class Prediction:
         return float(np.max(np.abs(self.residual)))
 
 
-def predict(setting, count=4000, seed=1, wiring=None):
+def predict(setting, count=SAMPLES, seed=SEED, wiring=None):
     """Trim every sample at 27 C with the calibration's relation, then read it at the corner."""
     samples = draw(setting, count, seed)
     untrimmed = log_gain(samples, setting, MID_CODE, wiring, trim=True)

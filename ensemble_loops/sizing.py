@@ -534,17 +534,12 @@ def model_setting(library, design, block_corner):
                          unit, cold.gain, warm.gain)
 
 
-MODEL_SAMPLES = 4000
-MODEL_SEED    = 1
-
-
 def model_rows(library, design, gain_rows):
     """The mismatch model's trimmed gain error beside the hand figure, at each corner."""
     hand = {row[0]: row[-1] for row in gain_rows}
     rows = []
     for block_corner in CORNERS:
-        found = model.predict(model_setting(library, design, block_corner), MODEL_SAMPLES,
-                              MODEL_SEED)
+        found = model.predict(model_setting(library, design, block_corner))
         level = float(np.quantile(np.abs(found.residual), 1 - TAIL)) * 100
         rows.append((block_corner.name, found.sigma_trim * 100, int(found.codes.min()),
                      int(found.codes.max()), level, hand[block_corner.name]))
@@ -1170,8 +1165,8 @@ def report_text(library, design, budgets):
     add(table("The figures at each corner are listed below. The row binds at tt, ss_cold and "
               "ff_hot.", FIGURE_HEADER, figure_rows(figures["gain"])))
 
-    add(table(f"The mismatch model of ensemble_loops/model.py draws {MODEL_SAMPLES} samples "
-              f"(seed {MODEL_SEED}) from the same A_VT, areas and n U_T, trims each at 27 C "
+    add(table(f"The mismatch model of ensemble_loops/model.py draws {model.SAMPLES} samples "
+              f"(seed {model.SEED}) from the same A_VT, areas and n U_T, trims each at 27 C "
               "with the calibration's code relation and reads it at the corner, with the "
               "drift of the nominal gain. The level that one sample in 80 exceeds is compared "
               "below with the hand figure of the table above, which adds the drift in full.",
