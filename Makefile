@@ -7,7 +7,7 @@ BUILD       ?= build
 SIGNOFF     ?= signoff
 PRIMITIVES  := guard_ring translinear_quad
 EXTRA_CELLS := guard_ring_wide
-SOURCES     := $(wildcard ensemble_loops/*.py)
+SOURCES     := $(wildcard ensemble_loops/*.py ensemble_loops/*/*.py ensemble_loops/*/*/*.py)
 VIEWS       := $(foreach cell,$(PRIMITIVES) $(EXTRA_CELLS),$(BUILD)/gds/$(cell).gds $(BUILD)/spice/$(cell).spice)
 
 XSCHEMRC    ?= $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -39,8 +39,8 @@ $(BUILD)/gds/guard_ring_wide.gds $(BUILD)/spice/guard_ring_wide.spice &: tests/c
 
 pictures: doc/translinear_quad.png
 
-doc/%.png: $(BUILD)/gds/%.gds ensemble_loops/render.py
-	$(PYTHON) -m ensemble_loops.render $< $@
+doc/%.png: $(BUILD)/gds/%.gds ensemble_loops/flow/render.py
+	$(PYTHON) -m ensemble_loops.flow.render $< $@
 
 # -----------------------------------------------------------------------------
 # Hand sizing datasheet, from the kit's curves
@@ -49,7 +49,7 @@ doc/%.png: $(BUILD)/gds/%.gds ensemble_loops/render.py
 sizing: doc/sizing.md
 
 doc/sizing.md: $(SOURCES) signoff/muldiv.limits.toml
-	$(PYTHON) -m ensemble_loops.sizing --doc $@
+	$(PYTHON) -m ensemble_loops.muldiv.sizing --doc $@
 
 # -----------------------------------------------------------------------------
 # Schematics from the sizing, and the block's netlist from xschem
@@ -58,7 +58,7 @@ doc/sizing.md: $(SOURCES) signoff/muldiv.limits.toml
 schematics: $(foreach cell,$(CELLS_SCH),schematics/$(cell).sch)
 
 $(foreach cell,$(CELLS_SCH),schematics/$(cell).sch) &: $(SOURCES)
-	$(PYTHON) -m ensemble_loops.schematic --out schematics
+	$(PYTHON) -m ensemble_loops.muldiv.schematic --out schematics
 
 netlists: $(BUILD)/spice/muldiv.spice
 

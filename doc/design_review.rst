@@ -56,7 +56,7 @@ the entry says otherwise.
        missing
      - tests/test_agreement.py reads the whole run after ``signoff run``
        and fails on a copy with one sample deleted. Codes and spread agree,
-       the residual misses (open: unbuilt:muldiv:model)
+       the residual misses (open: muldiv:model:residual)
    * - R3. A locked pending row under which nothing fails turns CI red
      - high
      - signoff/pending keeps a locked row only while something fails under
@@ -86,7 +86,7 @@ the entry says otherwise.
        I_OUT = 500 nA (I_A = I_B = 100 nA, I_C = 20 nA)
      - medium
      - quad W/L of 100 or more. W = 200 um and L = 2 um are picked by
-       ensemble_loops/sizing.py, and the transfer budget of the hand sizing
+       the hand sizing (ensemble_loops/muldiv/design.py), and the transfer budget of the hand sizing
        gives at most 2.0 % (ss_hot) after the trim
      - tests/test_sizing.py requires params/translinear_quad.toml to equal the
        pick, and tests/test_budgets.py compares the loop from the curves with
@@ -235,7 +235,7 @@ A pfet output with a low-voltage cascode therefore reaches about
 exceeds. The 1.6 V limit holds one loop V_GS (0.76 V) plus an nfet cascode.
 
 The hand-sizing figures of R6, R11, R12, R13 and S2 are those of Hand sizing
-of the multiplier/divider, which ``python3 -m ensemble_loops.sizing --doc
+of the multiplier/divider, which ``python3 -m ensemble_loops.muldiv.sizing --doc
 doc/sizing.md`` wrote on 2026-12-23 from ngspice 45 runs of the kit's models,
 and which a unit test regenerates and compares on every CI run. The bench
 figures are those of the whole ``signoff run`` of ``.ci/run`` below, on the

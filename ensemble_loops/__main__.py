@@ -6,11 +6,11 @@ import argparse
 import re
 import sys
 
-from .guard_ring import GuardRing
-from .layout import LayoutError
-from .magic import MagicError
-from .params import ParameterError
-from .translinear_quad import TranslinearQuad
+from .flow.layout import LayoutError
+from .flow.magic import MagicError
+from .flow.params import ParameterError
+from .primitives.guard_ring import GuardRing
+from .primitives.translinear_quad import TranslinearQuad
 
 PRIMITIVES = {
     "guard_ring":       GuardRing,

@@ -3,14 +3,14 @@
 # -----------------------------------------------------------------------------
 
 import dataclasses
-import math
 import shutil
 from pathlib import Path
 
 import pytest
 
-from ensemble_loops import agreement, calibration, model, sizing
-from ensemble_loops.agreement import AgreementError, Sample
+from ensemble_loops.muldiv import agreement, calibration, model
+from ensemble_loops.muldiv.agreement import AgreementError, Sample
+from ensemble_loops.muldiv.sizing.corners import CORNERS
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN  = ROOT / "build" / "signoff" / "muldiv" / "spec"
@@ -186,9 +186,9 @@ def agreements(block):
     library, design = block
     samples = agreement.read_run(RUN)
     found = {}
-    for corner in sizing.CORNERS:
+    for corner in CORNERS:
         if corner.name in agreement.CORNERS:
-            setting = sizing.model_setting(library, design, corner)
+            setting = model.corner_setting(library, design, corner)
             found[corner.name] = agreement.agree(samples[corner.name], setting,
                                                  agreement.model_sigma(setting))
     print("\n" + agreement.report(found.values()))

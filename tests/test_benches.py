@@ -8,8 +8,8 @@ from string import Template
 
 import pytest
 
-from ensemble_loops import kit, xschem
-from ensemble_loops.spice_run import SizingError, run_ngspice
+from ensemble_loops.flow import kit, xschem
+from ensemble_loops.flow.spice_run import SizingError, run_ngspice
 
 ROOT    = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"

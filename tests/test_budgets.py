@@ -9,15 +9,32 @@ from string import Template
 import numpy as np
 import pytest
 
-from ensemble_loops import curves, kit, sizing
-from ensemble_loops.muldiv_design import MID_CODE, Design, code_for
-from ensemble_loops.sizing import Figure, SizingError
+from ensemble_loops.flow import curves, kit
+from ensemble_loops.flow.spice_run import SizingError, read_table, run_ngspice
+from ensemble_loops.muldiv.calibration import MID_CODE
+from ensemble_loops.muldiv.design import (FULL_POINT, UNIT_POINT, VDD, VDD_LOW, Design,
+                                          block_design, code_for)
+from ensemble_loops.muldiv.operating_point import solve
+from ensemble_loops.muldiv.sizing.area import area_budget, quad_area
+from ensemble_loops.muldiv.sizing.budgets import run_budgets
+from ensemble_loops.muldiv.sizing.corners import Library
+from ensemble_loops.muldiv.sizing.figure import Figure, spec_limits, worst
+from ensemble_loops.muldiv.sizing.line import headroom_budget, line_budget
+from ensemble_loops.muldiv.sizing.mismatch import (SPAN_SIGMAS, gain_budget, mismatch_budget,
+                                                   steps, tail, trim_budget)
+from ensemble_loops.muldiv.sizing.report import report_text
+from ensemble_loops.muldiv.sizing.settling import (SETTLE_TO, STEP, node_taus, settle_time,
+                                                   settling_budget)
+from ensemble_loops.muldiv.sizing.supply import startup_budget, supply_budget
+from ensemble_loops.muldiv.sizing.transfer import loop_output, transfer_budget
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 DOC   = ROOT / "doc" / "sizing.md"
 
 EPSILON = 1e-6
+
+SIZING = "ensemble_loops.muldiv.sizing"
 
 # -----------------------------------------------------------------------------
 # Figures and their judgement
@@ -48,17 +65,17 @@ def test_figure_unknown_sense_fails():
 def test_worst_in_both_orders():
     small = Figure("x", "tt", 4.0, 5.0, "%")
     large = Figure("x", "ss_cold", 4.5, 5.0, "%")
-    assert sizing.worst([small, large]) is large
-    assert sizing.worst([large, small]) is large
+    assert worst([small, large]) is large
+    assert worst([large, small]) is large
     low = Figure("y", "tt", 0.2, 0.0, "V", sense="min")
     lower = Figure("y", "ff_hot", 0.1, 0.0, "V", sense="min")
-    assert sizing.worst([low, lower]) is lower
-    assert sizing.worst([lower, low]) is lower
+    assert worst([low, lower]) is lower
+    assert worst([lower, low]) is lower
 
 
 def test_worst_of_nothing_fails():
     with pytest.raises(SizingError, match="no figure"):
-        sizing.worst([])
+        worst([])
 
 
 # -----------------------------------------------------------------------------
@@ -67,28 +84,28 @@ def test_worst_of_nothing_fails():
 
 def test_tail_of_a_normal_is_two_and_a_half_sigma():
     # P(|N| > 2.4977 sigma) = 1/80
-    assert sizing.tail(0.0, 1.0) == pytest.approx(2.4977, abs=1e-3)
+    assert tail(0.0, 1.0) == pytest.approx(2.4977, abs=1e-3)
 
 
 def test_tail_of_a_uniform():
-    assert sizing.tail(0.5, 0.0) == pytest.approx(0.5 * (1 - 1 / 80))
+    assert tail(0.5, 0.0) == pytest.approx(0.5 * (1 - 1 / 80))
 
 
 def test_tail_grows_with_either_part():
-    base = sizing.tail(0.5, 0.3)
+    base = tail(0.5, 0.3)
     assert 0.5 < base < 0.5 + 2.5 * 0.3
-    assert sizing.tail(0.6, 0.3) > base
-    assert sizing.tail(0.5, 0.4) > base
+    assert tail(0.6, 0.3) > base
+    assert tail(0.5, 0.4) > base
 
 
 @pytest.mark.parametrize("half, sigma", [(0.0, 0.0), (-0.1, 0.2), (0.1, -0.2)])
 def test_tail_rejects_bad_widths(half, sigma):
     with pytest.raises(SizingError):
-        sizing.tail(half, sigma)
+        tail(half, sigma)
 
 
 def test_settling_of_one_pole():
-    assert sizing.settle_time([1e-6]) == pytest.approx(1e-6 * math.log(100), rel=2e-3)
+    assert settle_time([1e-6]) == pytest.approx(1e-6 * math.log(100), rel=2e-3)
 
 
 def test_settling_of_two_poles_in_both_orders():
@@ -102,14 +119,14 @@ def test_settling_of_two_poles_in_both_orders():
         else:
             high = middle
     exact = 0.5 * (low + high)
-    assert sizing.settle_time([a, b]) == pytest.approx(exact, rel=5e-3)
-    assert sizing.settle_time([b, a]) == pytest.approx(sizing.settle_time([a, b]), rel=1e-9)
+    assert settle_time([a, b]) == pytest.approx(exact, rel=5e-3)
+    assert settle_time([b, a]) == pytest.approx(settle_time([a, b]), rel=1e-9)
 
 
 @pytest.mark.parametrize("taus", [[], [0.0], [1e-6, float("nan")], [-1e-6]])
 def test_settling_rejects_bad_time_constants(taus):
     with pytest.raises(SizingError):
-        sizing.settle_time(taus)
+        settle_time(taus)
 
 
 def test_code_of_unit_gain_is_sixteen():
@@ -137,28 +154,28 @@ def test_code_rejects_bad_gains(gain):
 # -----------------------------------------------------------------------------
 
 def test_limits_of_the_specification():
-    limits = sizing.spec_limits()
+    limits = spec_limits()
     assert limits["transfer_error"] == 5
     assert limits["area"] == 30000
 
 
 def test_limits_file_missing(tmp_path):
     with pytest.raises(SizingError, match="not found"):
-        sizing.spec_limits(tmp_path / "absent.toml")
+        spec_limits(tmp_path / "absent.toml")
 
 
 def test_limits_file_garbled(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text("[[spec]\nname = ")
     with pytest.raises(SizingError):
-        sizing.spec_limits(path)
+        spec_limits(path)
 
 
 def test_limits_file_without_a_row(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text('[[spec]]\nname = "area"\nmax = 30000\n')
     with pytest.raises(SizingError, match="transfer_error"):
-        sizing.spec_limits(path)
+        spec_limits(path)
 
 
 # -----------------------------------------------------------------------------
@@ -198,111 +215,110 @@ def test_sweep_with_a_short_curve_fails():
 def just_past(run, figures_of):
     """Run a budget at a loose limit, then just under its worst figure."""
     loose = figures_of(run(1e9))
-    found = sizing.worst(loose)
+    found = worst(loose)
     assert found.met
     tight = figures_of(run(found.value - EPSILON))
-    assert not sizing.worst(tight).met
+    assert not worst(tight).met
     return found
 
 
 @pytest.mark.ngspice
 def test_transfer_just_past(block):
     library, design = block
-    just_past(lambda limit: sizing.transfer_budget(library, design, limit), lambda out: out[0])
+    just_past(lambda limit: transfer_budget(library, design, limit), lambda out: out[0])
 
 
 @pytest.mark.ngspice
 def test_settling_just_past(block):
     library, design = block
-    just_past(lambda limit: sizing.settling_budget(library, design, limit), lambda out: out[0])
+    just_past(lambda limit: settling_budget(library, design, limit), lambda out: out[0])
 
 
 @pytest.mark.ngspice
 def test_line_just_past(block):
     library, design = block
-    just_past(lambda limit: sizing.line_budget(library, design, limit), lambda out: out[0])
+    just_past(lambda limit: line_budget(library, design, limit), lambda out: out[0])
 
 
 @pytest.mark.ngspice
 def test_supply_just_past(block):
     library, design = block
-    just_past(lambda limit: sizing.supply_budget(library, design, limit), lambda out: out)
+    just_past(lambda limit: supply_budget(library, design, limit), lambda out: out)
 
 
 def test_area_just_past():
     design = Design()
-    just_past(lambda limit: sizing.area_budget(design, limit), lambda out: out[0])
+    just_past(lambda limit: area_budget(design, limit), lambda out: out[0])
 
 
 @pytest.mark.ngspice
 def test_gain_just_past(block):
     library, design = block
-    _, rows = sizing.mismatch_budget(library, design)
-    just_past(lambda limit: sizing.gain_budget(library, design, limit, rows), lambda out: out[0])
+    _, rows = mismatch_budget(library, design)
+    just_past(lambda limit: gain_budget(library, design, limit, rows), lambda out: out[0])
 
 
 @pytest.mark.ngspice
 def test_pin_limit_just_past(block, monkeypatch):
     library, design = block
-    figures, _ = sizing.headroom_budget(library, design)
+    figures, _ = headroom_budget(library, design)
     pins = [figure for figure in figures if figure.budget == "pin voltage"]
-    highest = sizing.worst(pins)
-    monkeypatch.setattr(sizing, "PIN_MAX", highest.value - EPSILON)
-    figures, _ = sizing.headroom_budget(library, design)
-    assert not sizing.worst([figure for figure in figures
-                             if figure.budget == "pin voltage"]).met
+    highest = worst(pins)
+    monkeypatch.setattr(f"{SIZING}.line.PIN_MAX", highest.value - EPSILON)
+    figures, _ = headroom_budget(library, design)
+    assert not worst([figure for figure in figures if figure.budget == "pin voltage"]).met
 
 
 @pytest.mark.ngspice
 def test_lsb_just_past(block, monkeypatch):
     library, design = block
-    _, rows = sizing.mismatch_budget(library, design)
-    monkeypatch.setattr(sizing, "LSB_MAX", max(sizing.steps(design)) - EPSILON)
-    figures, _, _ = sizing.trim_budget(library, design, rows)
+    _, rows = mismatch_budget(library, design)
+    monkeypatch.setattr(f"{SIZING}.mismatch.LSB_MAX", max(steps(design)) - EPSILON)
+    figures, _, _ = trim_budget(library, design, rows)
     assert not next(figure for figure in figures if figure.budget == "LSB").met
 
 
 @pytest.mark.ngspice
 def test_span_just_past(block, monkeypatch):
     library, design = block
-    _, rows = sizing.mismatch_budget(library, design)
-    figures, _, _ = sizing.trim_budget(library, design, rows)
+    _, rows = mismatch_budget(library, design)
+    figures, _, _ = trim_budget(library, design, rows)
     spans = [figure for figure in figures if figure.budget == "span"]
-    tightest = sizing.worst(spans)
-    monkeypatch.setattr(sizing, "SPAN_SIGMAS",
-                        sizing.SPAN_SIGMAS * (tightest.value + EPSILON) / tightest.limit)
-    figures, _, _ = sizing.trim_budget(library, design, rows)
-    assert not sizing.worst([figure for figure in figures if figure.budget == "span"]).met
+    tightest = worst(spans)
+    monkeypatch.setattr(f"{SIZING}.mismatch.SPAN_SIGMAS",
+                        SPAN_SIGMAS * (tightest.value + EPSILON) / tightest.limit)
+    figures, _, _ = trim_budget(library, design, rows)
+    assert not worst([figure for figure in figures if figure.budget == "span"]).met
 
 
 @pytest.mark.ngspice
 def test_mismatch_target_just_past(block, monkeypatch):
     library, design = block
-    figures, _ = sizing.mismatch_budget(library, design)
-    found = sizing.worst(figures)
-    monkeypatch.setattr(sizing, "SIGMA_TARGET", found.value + EPSILON)
-    assert sizing.worst(sizing.mismatch_budget(library, design)[0]).met
-    monkeypatch.setattr(sizing, "SIGMA_TARGET", found.value - EPSILON)
-    assert not sizing.worst(sizing.mismatch_budget(library, design)[0]).met
+    figures, _ = mismatch_budget(library, design)
+    found = worst(figures)
+    monkeypatch.setattr(f"{SIZING}.mismatch.SIGMA_TARGET", found.value + EPSILON)
+    assert worst(mismatch_budget(library, design)[0]).met
+    monkeypatch.setattr(f"{SIZING}.mismatch.SIGMA_TARGET", found.value - EPSILON)
+    assert not worst(mismatch_budget(library, design)[0]).met
 
 
 @pytest.mark.ngspice
 def test_startup_leak_just_past(block, monkeypatch):
     library, design = block
-    leaks = [figure for figure in sizing.startup_budget(library, design)
+    leaks = [figure for figure in startup_budget(library, design)
              if figure.budget == "start-up leakage"]
-    monkeypatch.setattr(sizing, "STARTUP_LEAK", sizing.worst(leaks).value - 1e-9)
-    leaks = [figure for figure in sizing.startup_budget(library, design)
+    monkeypatch.setattr(f"{SIZING}.supply.STARTUP_LEAK", worst(leaks).value - 1e-9)
+    leaks = [figure for figure in startup_budget(library, design)
              if figure.budget == "start-up leakage"]
-    assert not sizing.worst(leaks).met
+    assert not worst(leaks).met
 
 
 @pytest.mark.ngspice
 def test_budgets_fail_on_a_missing_curve(block):
     library, design = block
-    broken = sizing.Library({"tt": library.processes["tt"]}, design)
+    broken = Library({"tt": library.processes["tt"]}, design)
     with pytest.raises(SizingError, match="process ss"):
-        sizing.transfer_budget(broken, design, 5.0)
+        transfer_budget(broken, design, 5.0)
 
 
 # -----------------------------------------------------------------------------
@@ -320,13 +336,13 @@ def test_loop_against_an_ideal_loop_in_ngspice(block, tmp_path):
     inputs = (100e-9, 100e-9, 20e-9)
     deck = fill("loop_ideal.spice", i_a=f"{inputs[0]:g}", i_b=f"{inputs[1]:g}",
                 i_c=f"{inputs[2]:g}", w=f"{quad.w:g}", l=f"{quad.l:g}", nf=quad.nf)
-    path = sizing.run_ngspice(deck, tmp_path, "loop.dat")
+    path = run_ngspice(deck, tmp_path, "loop.dat")
     # the op plot's scale is the first node of the deck
-    row = sizing.read_table(path, ["ref", "iout", "v(da)", "v(db)", "v(dc)"], 1)[0][1:]
+    row = read_table(path, ["ref", "iout", "v(da)", "v(db)", "v(dc)"], 1)[0][1:]
     assert row[1:] == pytest.approx([1.0, 1.0, 1.0], abs=2e-3)
 
     curve = library.corner("tt", 27.0)[quad.name]
-    by_hand = sizing.loop_output(curve, *inputs)
+    by_hand = loop_output(curve, *inputs)
     ideal = inputs[0] * inputs[1] / inputs[2]
     # the error of reading from the curves against the one from ngspice
     assert (by_hand / ideal - 1) * 100 == pytest.approx((row[0] / ideal - 1) * 100, abs=0.1)
@@ -338,23 +354,23 @@ def test_load_settling_against_a_transient(block, tmp_path):
     library, design = block
     quad = design.quad
     deck = fill("load_step.spice", w=f"{quad.w:g}", l=f"{quad.l:g}", nf=quad.nf)
-    path = sizing.run_ngspice(deck, tmp_path, "step.dat")
+    path = run_ngspice(deck, tmp_path, "step.dat")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     assert lines[0] == ["time", "idiode"]
     table = np.array([[float(field) for field in line] for line in lines[1:]])
     time, current = table[:, 0], table[:, 1]
     assert current[time < 0.9e-6] == pytest.approx(100e-9, rel=1e-3)
     assert current[-1] == pytest.approx(200e-9, rel=1e-3)
-    outside = np.flatnonzero(np.abs(current / 200e-9 - 1) > sizing.SETTLE_TO)
+    outside = np.flatnonzero(np.abs(current / 200e-9 - 1) > SETTLE_TO)
     simulated = time[outside[-1] + 1] - 1.0005e-6
 
     corner = library.corner("tt", 27.0)
-    point = sizing.solve(design, corner, sizing.VDD, sizing.STEP[1], MID_CODE)
-    nodes = sizing.node_taus(design, corner, point, MID_CODE)
+    point = solve(design, corner, VDD, STEP[1], MID_CODE)
+    nodes = node_taus(design, corner, point, MID_CODE)
     _, _, _, tau, _ = next(node for node in nodes if node[0] == "load")
     # the sizing's load node carries the block's output, 200 nA times k(16)
     tau *= point.i_out / 200e-9
-    assert sizing.settle_time([tau]) == pytest.approx(simulated, rel=0.15)
+    assert settle_time([tau]) == pytest.approx(simulated, rel=0.15)
 
 
 @pytest.mark.ngspice
@@ -362,7 +378,7 @@ def test_pin_b_against_the_headroom_deck(block):
     # two stacked quad diodes at 500 nA, ss, -40 C: 1.519 V in the evidence deck
     library, design = block
     corner = library.corner("ss", -40.0)
-    point = sizing.solve(design, corner, sizing.VDD_LOW, sizing.FULL_POINT, 31, 1.6)
+    point = solve(design, corner, VDD_LOW, FULL_POINT, 31, 1.6)
     assert point.nodes["pin_b"] == pytest.approx(1.519, abs=0.005)
 
 
@@ -370,7 +386,7 @@ def test_pin_b_against_the_headroom_deck(block):
 def test_one_quad_device_mismatch_by_hand(block):
     # sigma(V_T) = 8.2 mV um / 20 um over n U_T of 57.4 mV at tt
     library, design = block
-    _, rows = sizing.mismatch_budget(library, design)
+    _, rows = mismatch_budget(library, design)
     entries = {name: total for name, total, _ in next(row for row in rows if row[0] == "tt")[3]}
     assert entries["MA"] == pytest.approx(8.2e-3 / 20 / 0.0574 * 100, rel=0.03)
 
@@ -380,7 +396,7 @@ def test_reference_current_by_hand(block):
     # weak inversion: I = n U_T ln K / R, with n U_T of the unit at that current
     library, design = block
     corner = library.corner("tt", 27.0)
-    current = sizing.solve(design, corner, sizing.VDD, sizing.UNIT_POINT, MID_CODE).i_ref
+    current = solve(design, corner, VDD, UNIT_POINT, MID_CODE).i_ref
     slope = corner[design.sink.name].slope(current, 1.0)
     by_hand = slope * math.log(design.ratio) / (corner.sheet * design.squares)
     assert current == pytest.approx(by_hand, rel=0.15)
@@ -390,7 +406,7 @@ def test_reference_current_by_hand(block):
 def test_line_without_cascode_against_the_plan(block):
     # the plan's sweep: a quad-size nfet moves 0.7 % to 0.9 % for 0.6 V of drain
     library, design = block
-    _, rows = sizing.line_budget(library, design, 1.0)
+    _, rows = line_budget(library, design, 1.0)
     bare = next(row for row in rows if row[0] == "tt")[2]
     assert 0.5 < bare < 1.2
 
@@ -402,14 +418,14 @@ def test_line_without_cascode_against_the_plan(block):
 @pytest.mark.ngspice
 def test_datasheet_is_current(block):
     library, design = block
-    budgets = sizing.run_budgets(library, design, sizing.spec_limits())
-    assert sizing.report_text(library, design, budgets) == DOC.read_text()
+    budgets = run_budgets(library, design, spec_limits())
+    assert report_text(library, design, budgets) == DOC.read_text()
 
 
 @pytest.mark.magic
 def test_quad_area_against_the_drawn_quad(tmp_path):
     import klayout.db as db
-    from ensemble_loops.translinear_quad import TranslinearQuad
+    from ensemble_loops.primitives.translinear_quad import TranslinearQuad
 
     quad = TranslinearQuad.from_file(ROOT / "params" / "translinear_quad.toml")
     gds, _ = quad.build(tmp_path)
@@ -417,4 +433,4 @@ def test_quad_area_against_the_drawn_quad(tmp_path):
     layout.read(str(gds))
     box = layout.top_cell().dbbox()
     drawn = box.width() * box.height()
-    assert sizing.quad_area(sizing.block_design()) == pytest.approx(drawn, rel=0.03)
+    assert quad_area(block_design()) == pytest.approx(drawn, rel=0.03)

@@ -9,9 +9,9 @@ from string import Template
 
 import pytest
 
-from ensemble_loops import calibration
-from ensemble_loops.calibration import code_for, k
-from ensemble_loops.spice_run import SizingError, run_ngspice
+from ensemble_loops.flow.spice_run import SizingError, run_ngspice
+from ensemble_loops.muldiv import calibration
+from ensemble_loops.muldiv.calibration import code_for, k
 
 ROOT     = Path(__file__).resolve().parent.parent
 SCRIPT   = ROOT / "benches" / "calibration.spice"

@@ -7,14 +7,18 @@ from string import Template
 
 import pytest
 
-from ensemble_loops import kit, sizing
+from ensemble_loops.flow import kit
+from ensemble_loops.flow.spice_run import read_table, run_ngspice
+from ensemble_loops.muldiv.design import pick_size
+from ensemble_loops.muldiv.sizing.corners import CORNERS
+from ensemble_loops.muldiv.sizing.sweep import quad_device, sweep
 
 CASES    = Path(__file__).resolve().parent / "cases"
 TEMPLATE = "headroom_ss_cold.spice"
 OUTPUT   = "headroom.dat"
 COLUMNS  = ["vdd", "vsg", "v(mid)", "v(top)"]
 
-SS_COLD = next(corner for corner in sizing.CORNERS if corner.name == "ss_cold")
+SS_COLD = next(corner for corner in CORNERS if corner.name == "ss_cold")
 
 # figures of the pin limit's evidence (1.6 V at VDD = 3.0 V)
 PFET_VSG     = 1.166     # V, pfet_g5v0d10v5 diode at 500 nA
@@ -40,8 +44,8 @@ def test_template_without_its_marker_fails(tmp_path):
 
 @pytest.fixture(scope="module")
 def headroom(tmp_path_factory):
-    path = sizing.run_ngspice(headroom_deck(CASES), tmp_path_factory.mktemp("headroom"), OUTPUT)
-    row = sizing.read_table(path, COLUMNS, 1)[0]
+    path = run_ngspice(headroom_deck(CASES), tmp_path_factory.mktemp("headroom"), OUTPUT)
+    row = read_table(path, COLUMNS, 1)[0]
     return dict(zip(COLUMNS, row))
 
 
@@ -54,6 +58,6 @@ def test_pfet_diode_and_stacked_pair(headroom):
 @pytest.mark.ngspice
 def test_lower_device_against_the_sweep(headroom, tmp_path):
     # the sweep holds V_DS at 1 V, the diode at its own V_GS near 0.76 V
-    quad = sizing.quad_device(sizing.pick_size())
-    found = sizing.sweep(SS_COLD, [quad], tmp_path)["quad"]
+    quad = quad_device(pick_size())
+    found = sweep(SS_COLD, [quad], tmp_path)["quad"]
     assert headroom["v(mid)"] == pytest.approx(found.vgs_high, abs=BAND)

@@ -7,9 +7,9 @@ import stat
 
 import pytest
 
-from ensemble_loops import device, kit
-from ensemble_loops import layout as lay
-from ensemble_loops.magic import MagicError, draw_device, gds_has_shapes, tcl_script
+from ensemble_loops.flow import device, kit
+from ensemble_loops.flow import layout as lay
+from ensemble_loops.flow.magic import MagicError, draw_device, gds_has_shapes, tcl_script
 
 PARAMS = {"w": 2.0, "l": 0.5, "nf": 2, "guard": 0, "topc": 1, "botc": 0}
 

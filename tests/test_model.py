@@ -8,8 +8,10 @@ import math
 import numpy as np
 import pytest
 
-from ensemble_loops import calibration, model, sizing
-from ensemble_loops.spice_run import SizingError
+from ensemble_loops.flow.spice_run import SizingError
+from ensemble_loops.muldiv import calibration, model
+from ensemble_loops.muldiv.sizing.corners import CORNERS
+from ensemble_loops.muldiv.sizing.mismatch import gain_budget, mismatch_budget, model_rows
 
 # a tt-like setting, without the kit's curves
 TT = model.Setting("tt", quad_area=400.0, unit_area=6.25, inputs=116, base=100,
@@ -121,9 +123,9 @@ def test_swapped_low_pair_fails_only_some_samples():
 @pytest.mark.ngspice
 def test_predicted_spread_against_the_sizing(block):
     library, design = block
-    corner = next(corner for corner in sizing.CORNERS if corner.name == "tt")
-    setting = sizing.model_setting(library, design, corner)
-    _, rows = sizing.mismatch_budget(library, design)
+    corner = next(corner for corner in CORNERS if corner.name == "tt")
+    setting = model.corner_setting(library, design, corner)
+    _, rows = mismatch_budget(library, design)
     hand = next(total for name, total, _, _ in rows if name == "tt")
     assert model.predict(setting, count=4000, seed=1).sigma_trim * 100 == pytest.approx(
         hand, rel=0.05)
@@ -134,7 +136,7 @@ def test_gain_budget_against_the_model(block):
     # the hand figure adds the drift in full, so it lies above the model's
     # level, but not by a factor of 2
     library, design = block
-    _, mismatch_rows = sizing.mismatch_budget(library, design)
-    _, gain_rows = sizing.gain_budget(library, design, 1.5, mismatch_rows)
-    for name, _, _, _, level, hand in sizing.model_rows(library, design, gain_rows):
+    _, mismatch_rows = mismatch_budget(library, design)
+    _, gain_rows = gain_budget(library, design, 1.5, mismatch_rows)
+    for name, _, _, _, level, hand in model_rows(library, design, gain_rows):
         assert level * 0.95 <= hand <= 2 * level, name

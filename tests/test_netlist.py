@@ -4,9 +4,9 @@
 
 import pytest
 
-from ensemble_loops import kit
-from ensemble_loops.guard_ring import GuardRing
-from ensemble_loops.translinear_quad import DEVICES, TranslinearQuad
+from ensemble_loops.flow import kit
+from ensemble_loops.primitives.guard_ring import GuardRing
+from ensemble_loops.primitives.translinear_quad import DEVICES, TranslinearQuad
 
 
 def devices(text):

@@ -5,11 +5,12 @@
 import klayout.db as db
 import pytest
 
-from ensemble_loops import guard_ring, kit, translinear_quad
 from ensemble_loops.__main__ import main
-from ensemble_loops.guard_ring import GuardRing
-from ensemble_loops.params import ParameterError, check
-from ensemble_loops.translinear_quad import TranslinearQuad
+from ensemble_loops.flow import kit
+from ensemble_loops.flow.params import ParameterError, check
+from ensemble_loops.primitives import guard_ring, translinear_quad
+from ensemble_loops.primitives.guard_ring import GuardRing
+from ensemble_loops.primitives.translinear_quad import TranslinearQuad
 
 # -----------------------------------------------------------------------------
 # Values just past each limit

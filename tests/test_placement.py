@@ -4,8 +4,8 @@
 
 import pytest
 
-from ensemble_loops.placement import PlacementError, centre, centroids, common_centroid
-from ensemble_loops.translinear_quad import DEVICES, TranslinearQuad
+from ensemble_loops.flow.placement import PlacementError, centre, centroids, common_centroid
+from ensemble_loops.primitives.translinear_quad import DEVICES, TranslinearQuad
 
 SHAPES = [(2, 1), (2, 2), (2, 4), (2, 8), (4, 2), (4, 4), (4, 8), (6, 2), (6, 3), (6, 4)]
 PITCHES = [(3.0, 5.0), (5.0, 3.0)]

@@ -9,10 +9,12 @@ from string import Template
 import numpy as np
 import pytest
 
-from ensemble_loops import kit, schematic, sizing, xschem
-from ensemble_loops.calibration import MID_CODE, bits
-from ensemble_loops.muldiv_design import UNIT_POINT, Design, solve
-from ensemble_loops.spice_run import SizingError, read_table, run_ngspice
+from ensemble_loops.flow import kit, xschem
+from ensemble_loops.flow.spice_run import SizingError, read_table, run_ngspice
+from ensemble_loops.muldiv import schematic
+from ensemble_loops.muldiv.calibration import MID_CODE, bits
+from ensemble_loops.muldiv.design import UNIT_POINT, Design, block_design
+from ensemble_loops.muldiv.operating_point import solve
 
 ROOT       = Path(__file__).resolve().parent.parent
 COMMITTED  = ROOT / "schematics"
@@ -55,7 +57,7 @@ def test_sizes_follow_the_design():
 
 
 def test_committed_schematics_are_current(tmp_path):
-    written = schematic.write(tmp_path, sizing.block_design())
+    written = schematic.write(tmp_path, block_design())
     assert len(written) == 8
     for path in written:
         assert path.read_text() == (COMMITTED / path.name).read_text(), path.name
@@ -74,7 +76,7 @@ def test_the_sized_input_leg_is_the_design_default(block):
 @pytest.fixture(scope="module")
 def muldiv_netlist(tmp_path_factory):
     folder = tmp_path_factory.mktemp("schematics")
-    schematic.write(folder, sizing.block_design())
+    schematic.write(folder, block_design())
     return xschem.netlist(folder / "muldiv.sch", tmp_path_factory.mktemp("netlist"),
                           [folder], lvs=True)
 

@@ -8,10 +8,14 @@ import math
 import numpy as np
 import pytest
 
-from ensemble_loops import kit, sizing
-from ensemble_loops.sizing import Corner, SizingError, figures, meets_targets, pick_size
+from ensemble_loops.flow import kit
+from ensemble_loops.flow.spice_run import SizingError, read_table, run_ngspice
+from ensemble_loops.muldiv.design import QUAD_FINGERS, meets_targets, pick_size
+from ensemble_loops.muldiv.sizing.corners import CORNERS, Corner
+from ensemble_loops.muldiv.sizing.sweep import (I_LOW, POINTS, REFERENCE, Device, figures,
+                                                quad_device, sweep, sweep_deck)
 
-TT = next(corner for corner in sizing.CORNERS if corner.name == "tt")
+TT = next(corner for corner in CORNERS if corner.name == "tt")
 
 # plan figures for the reference device at tt
 PLAN_VGS_LOW  = 0.499     # V
@@ -24,7 +28,7 @@ SLOPE_BAND = 0.15         # relative
 
 def exponential_curve(slope=0.05, vgs_low=0.5, stop=1.2):
     vgs = np.arange(0.0, stop + 1e-9, 0.002)
-    return vgs, sizing.I_LOW * np.exp((vgs - vgs_low) / slope)
+    return vgs, I_LOW * np.exp((vgs - vgs_low) / slope)
 
 
 def write_table(path, rows, names=("v-sweep", "i(vdrain1)")):
@@ -146,7 +150,7 @@ def test_figures_fail_on_a_dip():
 
 def test_table_reads_back(tmp_path):
     rows = [[0.0, -1e-12], [0.002, -2e-12], [0.004, -3e-12]]
-    table = sizing.read_table(write_table(tmp_path / "sweep.dat", rows),
+    table = read_table(write_table(tmp_path / "sweep.dat", rows),
                               ["v-sweep", "i(vdrain1)"], 3)
     assert table.shape == (3, 2)
     assert table[2, 1] == -3e-12
@@ -154,45 +158,45 @@ def test_table_reads_back(tmp_path):
 
 def test_table_missing(tmp_path):
     with pytest.raises(SizingError, match="missing"):
-        sizing.read_table(tmp_path / "sweep.dat", ["v-sweep", "i(vdrain1)"], 3)
+        read_table(tmp_path / "sweep.dat", ["v-sweep", "i(vdrain1)"], 3)
 
 
 def test_table_empty(tmp_path):
     (tmp_path / "sweep.dat").write_text("")
     with pytest.raises(SizingError, match="empty"):
-        sizing.read_table(tmp_path / "sweep.dat", ["v-sweep", "i(vdrain1)"], 3)
+        read_table(tmp_path / "sweep.dat", ["v-sweep", "i(vdrain1)"], 3)
 
 
 def test_table_not_a_number(tmp_path):
     path = write_table(tmp_path / "sweep.dat", [[0.0, -1e-12], [0.002, -2e-12]])
     path.write_text(path.read_text() + " 4.0e-03 -nan(ind)x\n")
     with pytest.raises(SizingError, match="not a number"):
-        sizing.read_table(path, ["v-sweep", "i(vdrain1)"], 3)
+        read_table(path, ["v-sweep", "i(vdrain1)"], 3)
 
 
 def test_table_nan(tmp_path):
     path = write_table(tmp_path / "sweep.dat", [[0.0, -1e-12], [0.002, float("nan")]])
     with pytest.raises(SizingError, match="NaN"):
-        sizing.read_table(path, ["v-sweep", "i(vdrain1)"], 2)
+        read_table(path, ["v-sweep", "i(vdrain1)"], 2)
 
 
 def test_table_too_few_columns(tmp_path):
     path = write_table(tmp_path / "sweep.dat", [[0.0, -1e-12], [0.002, -2e-12]])
     path.write_text(path.read_text() + " 4.0e-03\n")
     with pytest.raises(SizingError, match="1 columns, expected 2"):
-        sizing.read_table(path, ["v-sweep", "i(vdrain1)"], 3)
+        read_table(path, ["v-sweep", "i(vdrain1)"], 3)
 
 
 def test_table_wrong_header(tmp_path):
     path = write_table(tmp_path / "sweep.dat", [[0.0, -1e-12]], names=("v-sweep", "i(vdrain2)"))
     with pytest.raises(SizingError, match="header"):
-        sizing.read_table(path, ["v-sweep", "i(vdrain1)"], 1)
+        read_table(path, ["v-sweep", "i(vdrain1)"], 1)
 
 
 def test_table_short(tmp_path):
     path = write_table(tmp_path / "sweep.dat", [[0.0, -1e-12], [0.002, -2e-12]])
     with pytest.raises(SizingError, match="2 points, expected 601"):
-        sizing.read_table(path, ["v-sweep", "i(vdrain1)"], sizing.POINTS)
+        read_table(path, ["v-sweep", "i(vdrain1)"], POINTS)
 
 
 # -----------------------------------------------------------------------------
@@ -200,7 +204,7 @@ def test_table_short(tmp_path):
 # -----------------------------------------------------------------------------
 
 def test_deck_runs_one_thread():
-    deck = sizing.sweep_deck(TT, [sizing.REFERENCE])
+    deck = sweep_deck(TT, [REFERENCE])
     assert "set num_threads=1" in deck
     assert f".lib {kit.combined_models()} tt" in deck
     assert f"{kit.NFET_5V} L=2 W=50 nf=10" in deck
@@ -208,18 +212,18 @@ def test_deck_runs_one_thread():
 
 def test_deck_rejects_a_wide_finger():
     with pytest.raises(SizingError, match="finger width"):
-        sizing.sweep_deck(TT, [sizing.Device("wide", 1010.0, 2.0, 10)])
+        sweep_deck(TT, [Device("wide", 1010.0, 2.0, 10)])
 
 
 def test_ngspice_missing_from_path(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(SizingError, match="ngspice not found"):
-        sizing.sweep(TT, [sizing.REFERENCE], tmp_path / "run")
+        sweep(TT, [REFERENCE], tmp_path / "run")
 
 
 def test_ngspice_name_unknown(tmp_path):
     with pytest.raises(SizingError, match="not on PATH"):
-        sizing.run_ngspice("* empty\n.end\n", tmp_path, "out.dat", ngspice="ngspice-absent")
+        run_ngspice("* empty\n.end\n", tmp_path, "out.dat", ngspice="ngspice-absent")
 
 
 @pytest.mark.ngspice
@@ -228,19 +232,19 @@ def test_ngspice_error_with_exit_zero(tmp_path):
     deck = ("* unknown vector\nr1 a 0 1k\nv1 a 0 1\n.control\nset num_threads=1\nop\n"
             "wrdata out.dat i(v2)\nquit\n.endc\n.end\n")
     with pytest.raises(SizingError, match="no such vector"):
-        sizing.run_ngspice(deck, tmp_path, "out.dat")
+        run_ngspice(deck, tmp_path, "out.dat")
 
 
 @pytest.mark.ngspice
 def test_ngspice_error_on_unknown_corner(tmp_path):
     with pytest.raises(SizingError, match="ngspice failed"):
-        sizing.sweep(Corner("bogus", "xx", 27.0), [sizing.REFERENCE], tmp_path)
+        sweep(Corner("bogus", "xx", 27.0), [REFERENCE], tmp_path)
 
 
 @pytest.mark.ngspice
 def test_ngspice_time_out_raises(tmp_path):
     with pytest.raises(SizingError, match="timed out"):
-        sizing.sweep(TT, [sizing.REFERENCE], tmp_path, timeout=0.05)
+        sweep(TT, [REFERENCE], tmp_path, timeout=0.05)
 
 
 # -----------------------------------------------------------------------------
@@ -249,8 +253,8 @@ def test_ngspice_time_out_raises(tmp_path):
 
 @pytest.fixture(scope="module")
 def tt_sweep(tmp_path_factory):
-    quad = sizing.quad_device(pick_size())
-    return sizing.sweep(TT, [sizing.REFERENCE, quad], tmp_path_factory.mktemp("tt"))
+    quad = quad_device(pick_size())
+    return sweep(TT, [REFERENCE, quad], tmp_path_factory.mktemp("tt"))
 
 
 @pytest.mark.ngspice
@@ -297,7 +301,7 @@ def test_local_slope_against_hand_calculation(tt_sweep, tmp_path):
     vgs1, vgs2 = 0.49, 0.51
     deck = HAND_DECK.format(models=kit.combined_models(), model=kit.NFET_5V,
                             vgs1=vgs1, vgs2=vgs2)
-    output = sizing.run_ngspice(deck, tmp_path, "op.dat")
+    output = run_ngspice(deck, tmp_path, "op.dat")
 
     lines = output.read_text().split("\n")
     header = lines[0].split()
@@ -305,7 +309,7 @@ def test_local_slope_against_hand_calculation(tt_sweep, tmp_path):
     assert len(values) == len(header) == 3
     current1 = -values[header.index("i(vdrain1)")]
     current2 = -values[header.index("i(vdrain2)")]
-    assert current1 < sizing.I_LOW < current2
+    assert current1 < I_LOW < current2
 
     # n U_T = delta V_GS / ln(I2 / I1)
     by_hand = (vgs2 - vgs1) / math.log(current2 / current1)
@@ -318,8 +322,8 @@ def test_local_slope_against_hand_calculation(tt_sweep, tmp_path):
 
 def test_quad_parameter_set_follows_the_pick():
     from pathlib import Path
-    from ensemble_loops.translinear_quad import TranslinearQuad
+    from ensemble_loops.primitives.translinear_quad import TranslinearQuad
     path = Path(__file__).resolve().parent.parent / "params" / "translinear_quad.toml"
     params = TranslinearQuad.from_file(path).params
     assert (params["w"], params["l"]) == pick_size()
-    assert params["units"] * params["fingers"] == sizing.QUAD_FINGERS
+    assert params["units"] * params["fingers"] == QUAD_FINGERS

@@ -6,14 +6,14 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from . import device as dev
-from . import kit
-from . import layout as lay
-from . import netlist
+from ..flow import device as dev
+from ..flow import kit
+from ..flow import layout as lay
+from ..flow import netlist
+from ..flow.params import Field, ParameterError, load
+from ..flow.placement import PlacementError, common_centroid
 from .guard_ring import GuardRing, NTAP_IN, OUTER, PTAP_IN, TAP_WIDTH, check_reach
 from .guard_ring import DNWELL_EDGE as RING_DNWELL
-from .params import Field, ParameterError, load
-from .placement import PlacementError, common_centroid
 
 DEVICES = ("A", "B", "C", "OUT")
 

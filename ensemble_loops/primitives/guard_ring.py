@@ -2,11 +2,11 @@
 # guard_ring.py   Deep n-well guard ring
 # -----------------------------------------------------------------------------
 
-from . import device as dev
-from . import kit
-from . import layout as lay
-from . import netlist
-from .params import Field, ParameterError, load
+from ..flow import device as dev
+from ..flow import kit
+from ..flow import layout as lay
+from ..flow import netlist
+from ..flow.params import Field, ParameterError, load
 
 SCHEMA = {
     "type":   Field(str, choices=("deep_nwell",)),

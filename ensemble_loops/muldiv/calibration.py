@@ -4,7 +4,7 @@
 
 import math
 
-from .spice_run import SizingError
+from ..flow.spice_run import SizingError
 
 BITS     = (1, 2, 4, 8, 16)     # segment units of TRIM[0] to TRIM[4]
 MID_CODE = 16                   # code of the untrimmed gain

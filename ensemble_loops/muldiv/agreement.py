@@ -12,8 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
+from ..flow.spice_run import SizingError
 from . import calibration, model
-from .spice_run import SizingError
+from .sizing import corners
 
 CORNERS       = ("tt", "ss_cold", "ff_hot")
 SAMPLES       = 40
@@ -197,17 +198,16 @@ def report(agreements):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m ensemble_loops.agreement",
+    parser = argparse.ArgumentParser(prog="python3 -m ensemble_loops.muldiv.agreement",
                                      description="Compare the calibration's Monte Carlo "
                                                  "with the mismatch model.")
     parser.add_argument("spec", nargs="?", default="build/signoff/muldiv/spec",
                         help="spec folder of a sign-off run")
     args = parser.parse_args(argv)
-    from . import sizing
     samples = read_run(args.spec)
-    library, design = sizing.sized()
-    settings = {corner.name: sizing.model_setting(library, design, corner)
-                for corner in sizing.CORNERS if corner.name in CORNERS}
+    library, design = corners.sized()
+    settings = {corner.name: model.corner_setting(library, design, corner)
+                for corner in corners.CORNERS if corner.name in CORNERS}
     agreements = [agree(samples[corner], settings[corner], model_sigma(settings[corner]))
                   for corner in CORNERS]
     print(report(agreements), end="")

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# muldiv_design.py   Sizes and hand operating point of muldiv
+# operating_point.py   Hand operating point of muldiv from the swept curves
 # -----------------------------------------------------------------------------
 
 import math
@@ -7,75 +7,13 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import calibration
-from .calibration import BITS, CODES, MID_CODE
-from .curves import VDS_GRID, Geometry
-from .spice_run import SizingError
-
-# -----------------------------------------------------------------------------
-# Sizes
-# -----------------------------------------------------------------------------
-
-UNIT_POINT = (100e-9, 100e-9, 100e-9)       # I_A, I_B, I_C
+from ..flow.curves import VDS_GRID
+from ..flow.spice_run import SizingError
+from .calibration import MID_CODE
+from .design import UNIT_POINT
 
 VDS_FLOOR = VDS_GRID[0]
-FULL_POINT = (500e-9, 500e-9, 500e-9)
 
-
-@dataclass(frozen=True)
-class Design:
-    # loop and the devices that close it
-    quad:      Geometry = Geometry("quad",     "nfet", 200.0, 2.0, 20, 150e-9)
-    follower:  Geometry = Geometry("follower", "nfet",  60.0, 1.0,  6, 800e-9)
-    sink:      Geometry = Geometry("sink",     "nfet",   4.0, 4.0,  1, 100e-9)
-    ncascode:  Geometry = Geometry("ncascode", "nfet",  20.0, 2.0,  2, 200e-9)
-    stack:     Geometry = Geometry("stack",    "nfet",  20.0, 2.0,  2, 100e-9)
-    hold:      Geometry = Geometry("hold",     "nfet",  16.0, 1.0,  2, 100e-9)
-    switch:    Geometry = Geometry("switch",   "nfet",   2.0, 1.0,  1, 100e-9)
-
-    # output mirror and trim DAC
-    unit:      Geometry = Geometry("unit",     "pfet",   2.0, 2.0,  1, 1e-9)
-    pcascode:  Geometry = Geometry("pcascode", "pfet",  40.0, 2.0,  4, 200e-9)
-
-    # bias
-    pbias:     Geometry = Geometry("pbias",    "pfet",   4.0, 4.0,  1, 100e-9)
-    pstack:    Geometry = Geometry("pstack",   "pfet",   0.5, 5.0,  1, 10e-9)
-    pdiode:    Geometry = Geometry("pdiode",   "pfet",   0.5, 14.0, 1, 100e-9)
-    pstart:    Geometry = Geometry("pstart",   "pfet",   0.42, 20.0, 1, 1e-9)
-
-    base:        int   = calibration.BASE   # base leg, units
-    inputs:      int   = 115      # input leg, units; centred by the sizing
-    stack_count: int   = 3        # diodes under the nfet cascode gate
-    ratio:       int   = 8        # reference, NR2 over NR1
-    squares:     float = 440.0    # xhigh_po resistor of the reference, 0.35 um wide
-    res_width:   float = 0.35     # um
-    tail_units:  int   = 14       # sink units under each follower
-    start_stack: int   = 8        # long pfets in series pulling the start-up node up
-    cascode:     bool  = True     # nfet cascode on the drain of OUT
-    pin_cap:     float = 16.0     # um, side of the MIM capacitor on the I_A and I_C pins
-
-    def geometries(self):
-        return [self.quad, self.follower, self.sink, self.ncascode, self.stack, self.hold,
-                self.switch,
-                self.unit, self.pcascode, self.pbias, self.pstack, self.pdiode,
-                self.pstart]
-
-    def k(self, code):
-        return calibration.k(code, self.base)
-
-    def units_on(self, code):
-        if code not in CODES:
-            raise SizingError(f"code {code} lies outside 0 to 31")
-        return sum(bit for index, bit in enumerate(BITS) if code >> index & 1)
-
-
-def code_for(gain, design):
-    return calibration.code_for(gain, design.base)
-
-
-# -----------------------------------------------------------------------------
-# Operating point
-# -----------------------------------------------------------------------------
 
 @dataclass
 class Part:
@@ -376,3 +314,8 @@ def startup(design, corner, vdd):
     # dead: n1 at 0 V, so NS2 is off and the stack takes st to VDD
     pull = switch.current(vdd, 1.0)
     return {"i_ref": i_ref, "st": st, "leak": leak, "pull": pull}
+
+
+def slope_at(curve, part):
+    return curve.slope(part.current, None if part.diode else max(part.vds, 0.05))
+

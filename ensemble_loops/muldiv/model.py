@@ -7,9 +7,12 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from ..flow.kit import A_VT
+from ..flow.spice_run import SizingError
 from . import calibration
 from .calibration import BITS, MID_CODE
-from .spice_run import SizingError
+from .design import UNIT_POINT, VDD
+from .operating_point import slope_at, solve
 
 LOOP = ("A", "B", "C", "OUT")
 
@@ -51,6 +54,23 @@ class Setting:
         for name in ("inputs", "base"):
             if not (isinstance(getattr(self, name), int) and getattr(self, name) > 0):
                 raise SizingError(f"model setting {self.name}: {name} must be a positive count")
+
+
+def corner_setting(library, design, block_corner):
+    """What the model needs of one corner, from the hand sizing's curves."""
+    trim, there = library.trimmed(block_corner), library.of(block_corner)
+    cold = solve(design, trim, VDD, UNIT_POINT, MID_CODE)
+    warm = solve(design, there, VDD, UNIT_POINT, MID_CODE)
+
+    def slopes(point, corner):
+        parts = {part.name: part for part in point.parts}
+        return tuple(slope_at(corner[parts[name].geometry], parts[name]) for name in ("MA", "PI"))
+
+    quad_trim, unit_trim = slopes(cold, trim)
+    quad, unit = slopes(warm, there)
+    return Setting(block_corner.name, design.quad.area, design.unit.area, design.inputs,
+                   design.base, A_VT["nfet"], A_VT["pfet"], quad_trim, quad, unit_trim,
+                   unit, cold.gain, warm.gain)
 
 
 # -----------------------------------------------------------------------------

@@ -72,6 +72,9 @@ NFET_5V_SD   = 0.29     # source or drain strip, along L
 NFET_5V_EDGE = 0.185    # outline beyond the diffusion, sides and bottom
 NFET_5V_TOP  = 0.46     # outline above the diffusion, gate contacts
 
+# threshold mismatch of the 5 V devices
+A_VT = {"nfet": 8.2e-3, "pfet": 12e-3}     # V um
+
 # -----------------------------------------------------------------------------
 # Rule values used by the drawing code (um)
 # -----------------------------------------------------------------------------

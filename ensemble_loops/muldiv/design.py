@@ -1,0 +1,142 @@
+# -----------------------------------------------------------------------------
+# design.py   Sizes and operating conditions of muldiv
+# -----------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass
+from fractions import Fraction
+
+from ..flow import kit
+from ..flow.kit import A_VT
+from ..flow.curves import Geometry
+from ..flow.spice_run import SizingError
+from . import calibration
+from .calibration import BITS, CODES
+
+# -----------------------------------------------------------------------------
+# Conditions
+# -----------------------------------------------------------------------------
+
+UNIT_POINT = (100e-9, 100e-9, 100e-9)       # I_A, I_B, I_C
+FULL_POINT = (500e-9, 500e-9, 500e-9)
+
+TRIM_TEMP = 27.0
+VDD       = 3.3
+VDD_LOW   = 3.0
+VDD_HIGH  = 3.6
+OUT_HOLD  = (1.0, 1.6)    # V, I_OUT held by the bench
+
+# -----------------------------------------------------------------------------
+# Sizes
+# -----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Design:
+    # loop and the devices that close it
+    quad:      Geometry = Geometry("quad",     "nfet", 200.0, 2.0, 20, 150e-9)
+    follower:  Geometry = Geometry("follower", "nfet",  60.0, 1.0,  6, 800e-9)
+    sink:      Geometry = Geometry("sink",     "nfet",   4.0, 4.0,  1, 100e-9)
+    ncascode:  Geometry = Geometry("ncascode", "nfet",  20.0, 2.0,  2, 200e-9)
+    stack:     Geometry = Geometry("stack",    "nfet",  20.0, 2.0,  2, 100e-9)
+    hold:      Geometry = Geometry("hold",     "nfet",  16.0, 1.0,  2, 100e-9)
+    switch:    Geometry = Geometry("switch",   "nfet",   2.0, 1.0,  1, 100e-9)
+
+    # output mirror and trim DAC
+    unit:      Geometry = Geometry("unit",     "pfet",   2.0, 2.0,  1, 1e-9)
+    pcascode:  Geometry = Geometry("pcascode", "pfet",  40.0, 2.0,  4, 200e-9)
+
+    # bias
+    pbias:     Geometry = Geometry("pbias",    "pfet",   4.0, 4.0,  1, 100e-9)
+    pstack:    Geometry = Geometry("pstack",   "pfet",   0.5, 5.0,  1, 10e-9)
+    pdiode:    Geometry = Geometry("pdiode",   "pfet",   0.5, 14.0, 1, 100e-9)
+    pstart:    Geometry = Geometry("pstart",   "pfet",   0.42, 20.0, 1, 1e-9)
+
+    base:        int   = calibration.BASE   # base leg, units
+    inputs:      int   = 115      # input leg, units; centred by the sizing
+    stack_count: int   = 3        # diodes under the nfet cascode gate
+    ratio:       int   = 8        # reference, NR2 over NR1
+    squares:     float = 440.0    # xhigh_po resistor of the reference, 0.35 um wide
+    res_width:   float = 0.35     # um
+    tail_units:  int   = 14       # sink units under each follower
+    start_stack: int   = 8        # long pfets in series pulling the start-up node up
+    cascode:     bool  = True     # nfet cascode on the drain of OUT
+    pin_cap:     float = 16.0     # um, side of the MIM capacitor on the I_A and I_C pins
+
+    def geometries(self):
+        return [self.quad, self.follower, self.sink, self.ncascode, self.stack, self.hold,
+                self.switch,
+                self.unit, self.pcascode, self.pbias, self.pstack, self.pdiode,
+                self.pstart]
+
+    def k(self, code):
+        return calibration.k(code, self.base)
+
+    def units_on(self, code):
+        if code not in CODES:
+            raise SizingError(f"code {code} lies outside 0 to 31")
+        return sum(bit for index, bit in enumerate(BITS) if code >> index & 1)
+
+
+def code_for(gain, design):
+    return calibration.code_for(gain, design.base)
+
+
+# -----------------------------------------------------------------------------
+# Quad size
+# -----------------------------------------------------------------------------
+
+# The quad draws each device as two units of ten fingers.
+QUAD_FINGERS = 20
+
+MIN_RATIO   = 100      # W/L
+MIN_AREA    = 400      # um2, W L
+WIDTH_GRID  = 10       # um
+LENGTHS     = (1.0, 2.0, 4.0)
+
+
+def exact(value):
+    # Decimal text avoids binary rounding (0.07 * 100 evaluates above 7).
+    return Fraction(str(value))
+
+
+def meets_targets(w, l, ratio=MIN_RATIO, area=MIN_AREA):
+    w, l = exact(w), exact(l)
+    return w / l >= exact(ratio) and w * l >= exact(area)
+
+
+def smallest_width(l, ratio=MIN_RATIO, area=MIN_AREA, grid=WIDTH_GRID):
+    l, grid = exact(l), exact(grid)
+    need = max(exact(ratio) * l, exact(area) / l)
+    return math.ceil(need / grid) * grid
+
+
+def pick_size(lengths=LENGTHS, ratio=MIN_RATIO, area=MIN_AREA, grid=WIDTH_GRID):
+    """Return (W, L) in um with the smallest W L; a tie goes to the longer L."""
+    if not lengths:
+        raise ValueError("no candidate length")
+    for name, value in (("ratio", ratio), ("area", area), ("grid", grid)):
+        if not value > 0:
+            raise ValueError(f"{name} must be positive, got {value}")
+    low, high = kit.NFET_5V_RANGE["l"]
+    for l in lengths:
+        if not low <= l <= high:
+            raise ValueError(f"candidate L = {l} um lies outside {low} to {high} um")
+
+    candidates = []
+    for l in lengths:
+        w = smallest_width(l, ratio, area, grid)
+        if not meets_targets(w, l, ratio, area):
+            raise ValueError(f"W = {w} um on the grid misses the targets at L = {l} um")
+        candidates.append((w * exact(l), -exact(l), w))
+    _, negative_l, w = min(candidates)
+    return float(w), float(-negative_l)
+
+
+def block_design():
+    w, l = pick_size()
+    return Design(quad=Geometry("quad", "nfet", w, l, QUAD_FINGERS, 150e-9))
+
+
+def sigma_vt(geometry):
+    return A_VT[geometry.kind] / math.sqrt(geometry.area)
+
