@@ -56,7 +56,7 @@ the entry says otherwise.
        missing
      - tests/test_agreement.py reads the whole run after ``signoff run``
        and fails on a copy with one sample deleted. Codes and spread agree,
-       the residual misses (open: muldiv:model:residual)
+       the residual misses (open: unbuilt:muldiv:model)
    * - R3. A locked pending row under which nothing fails turns CI red
      - high
      - signoff/pending keeps a locked row only while something fails under
