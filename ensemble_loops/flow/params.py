@@ -11,18 +11,24 @@ class ParameterError(ValueError):
     def __init__(self, key, message):
         super().__init__(f"{key}: {message}")
         self.key = key
+        self.message = message
 
 
 class Field:
-    def __init__(self, kind, low=None, high=None, choices=None, grid=None, about=""):
+    """One key: its type and limits. For a list, low and high bound the item count."""
+
+    def __init__(self, kind, low=None, high=None, choices=None, grid=None, item=None, about=""):
         self.kind = kind
         self.low = low
         self.high = high
         self.choices = choices
         self.grid = grid
+        self.item = item
         self.about = about
 
     def check(self, key, value):
+        if self.kind is list:
+            return self.check_list(key, value)
         # TOML booleans are ints in Python, and neither belongs in a size
         if isinstance(value, bool) or not isinstance(value, self.kind):
             if not (self.kind is float and isinstance(value, int) and not isinstance(value, bool)):
@@ -37,6 +43,23 @@ class Field:
         if self.grid is not None and not on_grid(value, self.grid):
             raise ParameterError(key, f"{value} is off the {self.grid} um drawing grid")
         return value
+
+    def check_list(self, key, value):
+        if not isinstance(value, list):
+            raise ParameterError(key, f"expected list, got {type(value).__name__}")
+        if self.low is not None and len(value) < self.low:
+            raise ParameterError(key, f"{len(value)} items, below the lower limit {self.low}")
+        if self.high is not None and len(value) > self.high:
+            raise ParameterError(key, f"{len(value)} items, above the upper limit {self.high}")
+        if self.item is None:
+            return list(value)
+        checked = []
+        for index, entry in enumerate(value):
+            try:
+                checked.append(self.item.check(key, entry))
+            except ParameterError as error:
+                raise ParameterError(key, f"item {index + 1}: {error.message}") from None
+        return checked
 
 
 def on_grid(value, grid):
