@@ -2,11 +2,32 @@
 # test_netlist.py   Written subcircuits of the primitives
 # -----------------------------------------------------------------------------
 
+from collections import Counter
+from pathlib import Path
+
 import pytest
 
 from ensemble_loops.flow import kit
+from ensemble_loops.flow.params import load
+from ensemble_loops.primitives import translinear_quad
 from ensemble_loops.primitives.guard_ring import GuardRing
 from ensemble_loops.primitives.translinear_quad import DEVICES, TranslinearQuad
+
+ROOT      = Path(__file__).resolve().parent.parent
+EXTRACTED = ROOT / "build" / "signoff" / "muldiv" / "netlists" / "translinear_quad.spice"
+WRITTEN   = ROOT / "build" / "spice" / "translinear_quad.spice"
+
+UNEQUAL = {"fingers_a": 12, "fingers_b": 12, "fingers_c": 16, "fingers_out": 9}
+ORDERS = [
+    ["A C C A", "OUT B B OUT"],
+    ["A C", "OUT B", "B OUT", "C A"],
+    ["A C OUT B B OUT C A"],
+]
+
+
+@pytest.fixture
+def quad_params(cases):
+    return load(cases / "quad_base.toml", "translinear_quad", translinear_quad.SCHEMA)
 
 
 def devices(text):
@@ -19,37 +40,65 @@ def devices(text):
     return found
 
 
-@pytest.mark.parametrize("units, rows", [(2, 2), (4, 2), (2, 4)])
-def test_body_tied_to_source(quad_params, units, rows):
-    params = dict(quad_params, units=units, rows=rows, w=10.0 * units * 10)
+def widths_by_terminals(text):
+    """Total W for each set of drain, gate, source and body nets, drain and source unordered."""
+    totals = Counter()
+    for _, drain, gate, source, body, _, sizes in devices(text):
+        width = float(sizes.get("W", sizes.get("w")))
+        totals[(frozenset((drain, source)), gate, body)] += round(width, 3)
+    return totals
+
+
+# -----------------------------------------------------------------------------
+# Loop devices
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("fingers", [{}, UNEQUAL])
+def test_body_tied_to_source(quad_params, order, fingers):
+    params = dict(quad_params, order=order, **fingers)
     text = TranslinearQuad(params).subckt()
     loop = [entry for entry in devices(text) if not entry[0].startswith("XDUMMY")]
-    assert len(loop) == 4 * units
+    assert len(loop) == 8
     for name, drain, gate, source, body, model, sizes in loop:
         device = name[1:].rstrip("0123456789")
         assert device in DEVICES
         assert (drain, gate, source) == (f"D_{device}", f"G_{device}", f"S_{device}")
         assert body == source
         assert model == kit.NFET_5V
-        assert float(sizes["W"]) == 10.0 * 10
+        fingers_here = params[f"fingers_{device.lower()}"]
+        assert int(sizes["nf"]) == fingers_here
+        assert float(sizes["W"]) == pytest.approx(fingers_here * params["finger_w"])
         assert float(sizes["L"]) == params["l"]
 
 
-def test_total_width_per_device(quad_params):
-    text = TranslinearQuad(quad_params).subckt()
-    for device in DEVICES:
-        total = sum(float(sizes["W"]) for name, _, _, source, _, _, sizes in devices(text)
-                    if source == f"S_{device}")
-        assert total == quad_params["w"]
+@pytest.mark.parametrize("fingers, widths", [
+    ({}, [200.0, 200.0, 200.0, 200.0]),
+    (UNEQUAL, [240.0, 240.0, 320.0, 180.0]),
+])
+def test_width_per_device(quad_params, fingers, widths):
+    text = TranslinearQuad(dict(quad_params, **fingers)).subckt()
+    for device, expected in zip(DEVICES, widths):
+        total = sum(float(sizes["W"]) for name, _, gate, _, _, _, sizes in devices(text)
+                    if gate == f"G_{device}")
+        assert total == pytest.approx(expected)
+        assert f"* W_{device} = {expected:g} um, 2 units of " in text
 
 
-def test_dummies_tied_to_ground(quad_params):
-    text = TranslinearQuad(quad_params).subckt()
+# -----------------------------------------------------------------------------
+# Dummies
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_dummies_on_the_neighbour_source(quad_params, order):
+    text = TranslinearQuad(dict(quad_params, order=order)).subckt()
     dummies = [entry for entry in devices(text) if entry[0].startswith("XDUMMY")]
-    assert len(dummies) == 2 * quad_params["rows"]
-    for _, drain, gate, source, body, _, sizes in dummies:
-        assert {drain, gate, source, body} == {"VSS"}
+    ends = [name for row in order for name in (row.split()[0], row.split()[-1])]
+    assert len(dummies) == 2 * len(order)
+    for (_, drain, gate, source, body, _, sizes), device in zip(dummies, ends):
+        assert {drain, gate, source, body} == {f"S_{device}"}
         assert int(sizes["nf"]) == quad_params["dummy_fingers"]
+        assert float(sizes["W"]) == quad_params["dummy_fingers"] * quad_params["finger_w"]
 
 
 def test_ports(quad_params):
@@ -64,3 +113,26 @@ def test_ring_occupant_body_is_the_well_tap():
     text = GuardRing({"type": "deep_nwell", "width": 4.0, "height": 4.0}).subckt()
     (entry,) = devices(text)
     assert entry[1:5] == ("D", "G", "S", "B")
+
+
+# -----------------------------------------------------------------------------
+# Extracted netlist of the sign-off run
+# -----------------------------------------------------------------------------
+
+def test_terminal_totals_see_a_moved_dummy(quad_params):
+    text = TranslinearQuad(quad_params).subckt()
+    moved = text.replace("XDUMMY1 S_A S_A S_A S_A", "XDUMMY1 VSS VSS VSS VSS")
+    assert moved != text
+    assert widths_by_terminals(moved) != widths_by_terminals(text)
+    swapped = text.replace("XA1 D_A G_A S_A S_A", "XA1 S_A G_A D_A S_A")
+    assert widths_by_terminals(swapped) == widths_by_terminals(text)
+
+
+# The sign-off's LVS leaves out a device whose terminals share one net, so it
+# passes whatever net the dummies are on. Their nets are compared here instead.
+@pytest.mark.after_signoff
+def test_extracted_devices_match_the_written_netlist():
+    assert EXTRACTED.exists(), f"{EXTRACTED} missing: run signoff first"
+    extracted = widths_by_terminals(EXTRACTED.read_text())
+    assert extracted, f"{EXTRACTED} holds no device"
+    assert extracted == widths_by_terminals(WRITTEN.read_text())

@@ -1,9 +1,10 @@
-# Fingers of 27.5 um, twelve to a unit: the unit's centre lies beyond the
-# p+ tap's reach; once written, it failed DRC LU.2.1
+# Fingers of 27.42 um: the middle of every ring lies beyond the p+ tap's reach
 [translinear_quad]
-w             = 660.0
 l             = 2.0
-fingers       = 12
-units         = 2
-rows          = 2
-dummy_fingers = 1
+finger_w      = 27.42
+fingers_a     = 10
+fingers_b     = 10
+fingers_c     = 10
+fingers_out   = 10
+order         = ["A C C A", "OUT B B OUT"]
+dummy_fingers = 2

@@ -1,6 +1,8 @@
 [translinear_quad]
-w             = 200.0
 l             = 2.0
-fingers       = 10
-units         = 2
+finger_w      = 10.0
+fingers_a     = 10
+fingers_b     = 10
+fingers_c     = 10
+fingers_out   = 10
 dummy_fingers = 2

@@ -1,9 +1,11 @@
-# Gate length off the 5 nm grid; the generator draws it on the grid, so the
-# netlist and the layout disagree
+# Gate length off the 10 nm grid of Magic's generator, which draws 1.01 um,
+# so the netlist and the layout would disagree
 [translinear_quad]
-w             = 40.0
-l             = 1.003
-fingers       = 2
-units         = 2
-rows          = 2
+l             = 1.005
+finger_w      = 10.0
+fingers_a     = 2
+fingers_b     = 2
+fingers_c     = 2
+fingers_out   = 2
+order         = ["A C C A", "OUT B B OUT"]
 dummy_fingers = 1

@@ -1,7 +1,9 @@
 [translinear_quad]
-w             = 200.0
 l             = 2.0
-fingers       = "10"
-units         = 2
-rows          = 2
+finger_w      = 10.0
+fingers_a     = "10"
+fingers_b     = 10
+fingers_c     = 10
+fingers_out   = 10
+order         = ["A C C A", "OUT B B OUT"]
 dummy_fingers = 2
