@@ -44,9 +44,8 @@ def widths_by_terminals(text):
     """Total W for each set of drain, gate, source and body nets, drain and source unordered."""
     totals = Counter()
     for _, drain, gate, source, body, _, sizes in devices(text):
-        width = float(sizes.get("W", sizes.get("w")))
-        totals[(frozenset((drain, source)), gate, body)] += round(width, 3)
-    return totals
+        totals[(frozenset((drain, source)), gate, body)] += float(sizes.get("W", sizes.get("w")))
+    return {terminals: round(total, 3) for terminals, total in totals.items()}
 
 
 # -----------------------------------------------------------------------------

@@ -121,7 +121,7 @@ class TranslinearQuad:
         if max(abs(dx), abs(dy)) > 1e-6:
             raise ParameterError("translinear_quad.order",
                                  f"the centroid sum of A and B differs from that of C and OUT by "
-                                 f"{dx:.4g} um in x and {dy:.4g} um in y, so a linear gradient "
+                                 f"{dx:.3f} um in x and {dy:.3f} um in y, so a linear gradient "
                                  f"does not cancel in the loop")
 
     @classmethod
