@@ -2,14 +2,16 @@
 
 ## 1. Description
 
-translinear_quad holds the four loop devices of the multiplier/divider (A, B, C and OUT), each an nfet_g5v0d10v5 of W = 200 um and L = 2 um. Each device is split into units that are placed common-centroid, so that a linear gradient across the array moves every device by the same amount and cancels in I_A I_B / (I_C I_OUT). Every unit sits in its own deep n-well ring, and its body (the isolated p-well) is tied to its source in the layout, so the loop obeys I_A I_B = I_C I_OUT for any slope factor and no device sees body effect. A dummy device closes every row at both ends.
+translinear_quad holds the four loop devices of the multiplier/divider (A, B, C and OUT). Each is an nfet_g5v0d10v5 split into units, and every finger of every device has the same width and length, so a device's width is W_X = units of X × fingers per unit of X × finger width. The block's set gives each device W = 200 um and L = 2 um, in two units of 10 fingers of 10 um. The devices may differ in width, because the loop obeys I_A I_B = I_C I_OUT whenever W_A W_B = W_C W_OUT at one length (Eq. 17 of the loop). The generator does not enforce that product but writes each W into the header of the netlist.
 
-With the parameter set in params/translinear_quad.toml the array has two rows:
+The units are drawn in rows, in the order that the parameter set gives. Units of one device that sit side by side in a row share one deep n-well ring, and a dummy device at each row end shares the ring of the unit beside it. The body of every unit (the isolated p-well) is tied to its source in the layout, so no device sees body effect. Each dummy has drain, gate, source and body on the source net of its neighbour, so it is off.
 
-| row | slots |
-| --- | --- |
-| 1 (top) | dummy, OUT, C, B, A, dummy |
-| 0 (bottom) | dummy, A, B, C, OUT, dummy |
+A and B enter ln(I_A I_B / (I_C I_OUT)) with one sign and C and OUT with the other. A linear gradient of the threshold shifts each device by its centroid, so it cancels when the centroids of A and B add up to those of C and OUT in both x and y. The generator computes this from the drawn clear-box centres of the units, so units of unequal width count correctly. Every row starts at the same left edge, so the width of a row enters the x centroids of the devices in it. With the block's order the rings of each row are placed as listed below.
+
+| row | rings, left to right | dummies on |
+| --- | --- | --- |
+| 1 (top) | dummy and A, C and C, A and dummy | S_A |
+| 2 (bottom) | dummy and OUT, B and B, OUT and dummy | S_OUT |
 
 ## 2. Ports
 
@@ -22,38 +24,41 @@ The ports are labelled on metal 2 at the top of the column lines on the right of
 | D_C, G_C, S_C | drain, gate and source of device C (body on S_C) |
 | D_OUT, G_OUT, S_OUT | drain, gate and source of device OUT (body on S_OUT) |
 | VDD | n-well rings and deep n-wells; must be the highest potential |
-| VSS | substrate tap ring and every dummy terminal |
+| VSS | substrate tap ring |
 
 ## 3. Parameters
 
-A parameter set is one TOML table, [translinear_quad]. Every key is required, and a set with an unknown key, a wrong type or a value outside its range is rejected with an error that names the key, before anything is written.
+A parameter set is one TOML table, [translinear_quad]. Every key is required, and a set with an unknown key, a wrong type or a value outside its range is rejected with an error that names the key, before anything is written. The keys are listed below.
 
 | key | type | range | block value | meaning |
 | --- | --- | --- | --- | --- |
-| w | float | on the 5 nm grid, with the finger width w / (units fingers) from 1.5 um to 100 um and on the grid | 200.0 | total width of each loop device (um) |
-| l | float | 0.5 um to 20 um, on the 5 nm grid | 2.0 | gate length (um) |
-| fingers | int | 1 to 64, with the unit inside the latch-up reach | 10 | fingers of each unit |
-| units | int | even, 2 to 16 | 2 | units of each loop device |
-| rows | int | 1 to 16, a divisor of 4 × units | 2 | rows of the array |
-| dummy_fingers | int | 1 to 64, with the dummy unit inside the latch-up reach | 2 | fingers of each dummy device |
+| l | float | 0.5 um to 20 um, on the 10 nm grid | 2.0 | gate length of every loop device and dummy (um) |
+| finger_w | float | 1.5 um to 100 um, on the 10 nm grid | 10.0 | width of every finger (um) |
+| fingers_a, fingers_b, fingers_c, fingers_out | int | 1 to 64 | 10 each | fingers of each unit of A, B, C and OUT |
+| order | list of strings | 1 to 16 rows, with the rules below | ["A C C A", "OUT B B OUT"] | device names of each row, from the top, separated by spaces |
+| dummy_fingers | int | 1 to 64 | 2 | fingers of each dummy |
 
-The lower limit of the finger width is set by the wiring, which runs a source bar and a drain bar in metal 2 across every finger. The length limits are those of Magic's generator and of the combined models. Every length must lie on the 5 nm drawing grid. Magic's generator draws an off-grid gate on the grid, so an off-grid L would give a netlist that differs from the layout (L = 1.003 um netlisted, 1.000 um drawn by Magic 8.3.629).
+An order is refused, with the key translinear_quad.order, if its rows hold different numbers of units, if it names anything but A, B, C and OUT, if a device has fewer than 2 or more than 16 units, or if the centroid sums of A and B and of C and OUT differ by more than 1e-6 um in x or y. The last condition depends on the finger counts. For example, ["A C OUT B", "OUT B A C"] cancels with equal devices but leaves 1.145 um in x once C has 11 fingers and the others 10.
 
-Every n-diffusion point in a deep n-well must lie less than 15 um from a p+ tap (rule LU.2.1), and Magic's deck grows the tap contacts by 14.915 um to check it. The point of a unit farthest from its ring is the centre of the clear box, which the diffusion covers, so the shorter side of every unit's clear box (Section 5) must be at most 2 × (14.9 um - 0.72 um) = 28.36 um, where 0.72 um lies between the clear box and the tap contacts. The clear box is predicted from the parameters before anything is drawn: fingers × l + (fingers + 1) × 0.29 um + 0.87 um wide and w / (units × fingers) + 0.945 um high, the outline of Magic's device plus the room for the gate via. The rule treats the channel as diffusion too, so it refuses a few sets that the deck passes, where the centre of a unit falls on a gate (for example l = 13.4 um with 2 fingers of 50 um, which passed DRC in `signoff run --only drc,lvs` on a scratch copy on 2026-12-22).
+The lower limit of the finger width is set by the wiring, which runs a source bar and a drain bar in metal 2 across every finger. The length limits are those of Magic's generator and of the combined models. Both l and finger_w must lie on a 10 nm grid, because Magic's generator draws W and L on that grid and rounds an odd multiple of 5 nm up. Magic 8.3.629 drew L = 1.005 um as 1.01 um and a finger of 4.595 um as 4.6 um, which would give a netlist that differs from the layout.
+
+Every n-diffusion point in a deep n-well must lie less than 15 um from a p+ tap (rule LU.2.1), and Magic's deck grows the tap contacts by 14.915 um to check it. The point of a ring farthest from its tap is the centre of its clear box, which the diffusion covers, so the shorter side of every ring's clear box must be at most 2 × (14.9 um - 0.72 um) = 28.36 um, where 0.72 um lies between the clear box and the tap contacts. The clear box of a ring is predicted from the parameters before anything is drawn. Each unit or dummy takes fingers × l + (fingers + 1) × 0.29 um + 0.87 um, the outline of Magic's device plus the room for the gate via, and the slots of one ring are 0.2 um apart. The height is finger_w + 0.945 um. The error names finger_w when the height is the shorter side, and otherwise the finger count of the widest slot in the ring. The rule treats the channel as diffusion too, so it can refuse a set that the deck would pass where the centre of a ring falls on a gate.
 
 ## 4. Sizing
 
-The size follows the targets W/L of 100 or more and W L of 400 um2 or more per device. At L = 1 um and L = 2 um both need 400 um2, and the longer length is kept for its output resistance. The figures of one quad device at every corner, and the budgets of the whole block that set this size, are given in Hand sizing of the multiplier/divider (Sections 2 and 14). A larger quad lowers the mismatch but loads the gate of OUT and the quad-size load of the step bench, so settling sets the upper bound.
+The size follows the targets W/L of 100 or more and W L of 400 um2 or more per device. At L = 1 um and L = 2 um both need 400 um2, and the longer length is kept for its output resistance. The figures of one quad device at every corner, and the budgets of the whole block that set this size, are given in Hand sizing of the multiplier/divider (Sections 2 and 14). The final finger counts of each device come from that sizing. A larger quad lowers the mismatch but loads the gate of OUT and the quad-size load of the step bench, so settling sets the upper bound.
 
 The kit's A_VT of 8.2 mV um gives sigma(V_T) = 0.41 mV for W L = 400 um2.
 
 ## 5. Layout
 
-The layout is 184.52 um by 57.27 um, an area of 10567 um2 (signoff figure translinear_quad.area_um2 of the run in Section 6). It is shown below with implant and high-voltage marker layers hidden (picture made by `make pictures`).
+The layout is 151.58 um by 48.375 um, an area of 7333 um2 (signoff figure translinear_quad.area_um2 of the run in Section 6). With a ring around every unit and dummy the same devices took 184.52 um by 57.27 um, or 10567 um2. The layout is shown below with implant and high-voltage marker layers hidden (picture made by `make pictures`).
 
 ![translinear_quad layout](translinear_quad.png)
 
-Each unit is a ring cell around one generated device. The ring is drawn outward from the clear box around the device, with the offsets in the table below.
+The size is predicted from the parameters alone by TranslinearQuad.size(), without running Magic, from the clear boxes of Section 3, the ring stack, the row pitch and the column lines. The unit tests require the bounding box of the built GDS to equal it within 5 nm.
+
+Each ring is drawn outward from the clear box around its devices, with the offsets in the table below.
 
 | edge | offset from the clear box |
 | --- | --- |
@@ -63,7 +68,9 @@ Each unit is a ring cell around one generated device. The ring is drawn outward 
 | deep n-well edge | 2.44 um |
 | n-well outer edge | 2.84 um |
 
-The n-well overlaps the deep n-well by 1.03 um inside and 0.40 um outside, and encloses the n+ tap by 0.51 um. Deep n-wells of neighbouring units are 6.3 um apart. Sources, drains and gates of each unit rise on metal 2 to horizontal metal 3 tracks above the row, one per net, and the tracks meet the vertical metal 2 column lines that carry the ports. A p+ substrate tap ring on VSS encloses the array.
+The n-well overlaps the deep n-well by 1.03 um inside and 0.40 um outside, and encloses the n+ tap by 0.51 um. Deep n-wells of neighbouring rings are 6.3 um apart, which puts 11.18 um between their clear boxes. Inside a ring the clear boxes of the slots are 0.2 um apart, which keeps the high-voltage n-tip implants of neighbouring devices 0.7 um apart (hvntm.2).
+
+One source bar in metal 2 runs across all slots of a ring to the p+ tap on its right, which ties the body to the source. Each loop unit has its own drain bar and a gate via on its left, and every source, drain and gate strip of a dummy is joined to the source bar. Drains, gates, the source bar and the n+ tap rise on metal 2 to horizontal metal 3 tracks above the row, one for each net of the devices in that row and one for VDD, and the tracks meet the vertical metal 2 column lines that carry the ports. The row pitch is the larger of the deep n-well spacing and the room for the tracks. A p+ substrate tap ring on VSS encloses the array.
 
 The guard_ring cell is the same ring signed off on its own. Because LVS needs a device to compare, its view encloses one nfet_g5v0d10v5 (W = 1 um, L = 0.5 um) whose body is the isolated p-well, with ports D, G, S, B (p-well tap) and VDD (n-well tap). Its parameter set is one TOML table, [guard_ring], with the keys below. A set that breaks a limit is rejected with an error that names the key, before anything is written.
 
@@ -79,17 +86,27 @@ The lower limit of 2 um holds the enclosed device (1.45 um by 1.65 um). Besides 
 
 ## 6. Verification
 
-The figures below come from the whole run `signoff run signoff/muldiv.toml` (signoff 1.6c) made by `.ci/run` on a clean clone of commit 8f6348e on 2026-12-22. The verdict of that run was SIGNOFF OPEN, with only the block's locked rows open.
+The figures below come from `signoff run signoff/muldiv.toml --only drc,lvs,pex` (signoff 1.6c), run after `make views` in a clone at commit 77e6941. That run checked DRC, LVS and extraction only, so its verdict was SIGNOFF PARTIAL. The benches, the spec rows and the lock were not run with this layout.
 
 | check | translinear_quad | guard_ring | guard_ring_wide |
 | --- | --- | --- | --- |
 | drc (KLayout deck and Magic's full rules) | no violation | no violation | no violation |
 | lvs | 12 devices and 14 ports match | 1 device and 5 ports match | 1 device and 5 ports match |
-| pex, wiring capacitance | 1937 fF | 22.3 fF | 276.7 fF |
-| area | 10567 um2 | 93.70 um2 | 1149.53 um2 |
+| pex, wiring capacitance | 1473 fF | 22.3 fF | 276.7 fF |
+| area | 7333 um2 | 93.70 um2 | 1149.53 um2 |
 
 The ring areas follow from the clear box grown by the 2.84 um of Section 5 on every side, for example (37.205 + 5.68) um × (21.125 + 5.68) um = 1149.53 um2.
 
-The extracted netlist ties the body of every loop device to its source net, and the four dummy devices have every terminal on VSS. The unit tests check the written netlist for the same ties, and the common-centroid placement of the built layout at three array shapes.
+The sign-off's LVS leaves out a device whose terminals all share one net, so it does not see the nets of the dummies. The test test_extracted_devices_match_the_written_netlist, which `make agreement` runs after the sign-off, compares the total W on each set of terminal nets in the extracted netlist with the written one. After the run above it passed, with the body of every loop device on its source net and the dummies on S_A and S_OUT. It fails when one dummy of the written netlist is moved to VSS.
 
-The same run planted three corrupted parameter sets as faults, and the generator stopped on each with exit status 2 and an error that names the key: a finger count given as a string (translinear_quad.fingers), a ring width of 4.598 um, off the grid (guard_ring.width), and a ring of 40 um by 30 um, whose centre lies beyond the latch-up reach (guard_ring.height).
+The unit tests also build the block's set, the unequal set of tests/cases/quad_unequal.toml (fingers 12, 12, 16 and 9 of 10 um, so W_A W_B = 240 um × 240 um = W_C W_OUT = 320 um × 180 um) and two further orders, and check the drawn diffusions against the predicted positions, the gradient condition on the drawn centres, one deep n-well per ring and the latch-up reach of every diffusion.
+
+Further sets were signed off on scratch configurations in the same clone with `--only drc,lvs,pex`, and every check passed. Their extracted netlists also matched the written ones in W on every set of terminal nets. They are listed below.
+
+| set | drc | lvs | wiring capacitance | area |
+| --- | --- | --- | --- | --- |
+| tests/cases/quad_unequal.toml | no violation | 12 devices and 14 ports match | 1747 fF | 9105 um2 |
+| block set with finger_w = 27.41 um, rings 28.355 um high | no violation | 12 devices and 14 ports match | 2789 fF | 12611 um2 |
+| block order with l = 6.17 um, finger_w = 40 um, fingers 1, 2, 2 and 1, dummies of 1 finger, rings of C and of B 28.36 um wide | no violation | 12 devices and 14 ports match | 2030 fF | 11108 um2 |
+
+The fault bad_params of the sign-off plants a finger count of A given as a string, and the generator stopped with exit status 2 and the error translinear_quad.fingers_a (`signoff run signoff/muldiv.toml --only faults`, same clone, with the other two faults of the guard ring).
