@@ -2,7 +2,7 @@
 
 ## 1. Description
 
-translinear_quad holds the four loop devices of the multiplier/divider (A, B, C and OUT). Each is an nfet_g5v0d10v5 split into units, and every finger of every device has the same width and length, so a device's width is W_X = units of X × fingers per unit of X × finger width. The block's set gives each device W = 200 um and L = 2 um, in two units of 10 fingers of 10 um. The devices may differ in width, because the loop obeys I_A I_B = I_C I_OUT whenever W_A W_B = W_C W_OUT at one length (Eq. 17 of the loop). The generator does not enforce that product but writes each W into the header of the netlist.
+translinear_quad holds the four loop devices of the multiplier/divider (A, B, C and OUT). Each is an nfet_g5v0d10v5 split into units, and every finger of every device has the same width and length, so a device's width is W_X = units of X × fingers per unit of X × finger width. The block's set gives each device W = 200 um and L = 2 um, in two units of 10 fingers of 10 um. The devices may differ in width, because the loop obeys I_A I_B = I_C I_OUT whenever W_A W_B = W_C W_OUT at one length (Eq. 17 of The translinear principle: a general framework for implementing chaotic oscillators, Section 2.3). The generator does not enforce that product but writes each W into the header of the netlist.
 
 The units are drawn in rows, in the order that the parameter set gives. Units of one device that sit side by side in a row share one deep n-well ring, and a dummy device at each row end shares the ring of the unit beside it. The body of every unit (the isolated p-well) is tied to its source in the layout, so no device sees body effect. Each dummy has drain, gate, source and body on the source net of its neighbour, so it is off.
 
@@ -52,7 +52,7 @@ The kit's A_VT of 8.2 mV um gives sigma(V_T) = 0.41 mV for W L = 400 um2.
 
 ## 5. Layout
 
-The layout is 151.58 um by 48.375 um, an area of 7333 um2 (signoff figure translinear_quad.area_um2 of the run in Section 6). With a ring around every unit and dummy the same devices took 184.52 um by 57.27 um, or 10567 um2. The layout is shown below with implant and high-voltage marker layers hidden (picture made by `make pictures`).
+The layout is 151.58 um by 48.375 um, an area of 7333 um2 (signoff figure translinear_quad.area_um2 of the run in Section 6). With a ring around every unit and dummy the same devices took 184.52 um by 57.27 um, or 10567 um2, in the same run on commit a9335f7. The layout is shown below with implant and high-voltage marker layers hidden (picture made by `make pictures`).
 
 ![translinear_quad layout](translinear_quad.png)
 
