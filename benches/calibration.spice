@@ -8,6 +8,13 @@
 .control
 set corner_temp = $temp
 
+* base leg units and the passes of the search, as sized
+set base = 120
+set passes = 2
+
+* Each op opens a new plot and drops the vectors of the last one, so
+* whatever the search carries from pass to pass is kept as a variable.
+
 * unit-point gain at 27 C with code 16; reset reloads the deck's own
 * temperature, so the option follows it
 alterparam ia=100n
@@ -21,25 +28,70 @@ alterparam trim4=1
 reset
 option temp=27
 op
-let gain_untrimmed = i(vout) / 100n
-if gain_untrimmed <= 0
+let gain = i(vout) / 100n
+if gain <= 0
   echo calibration failed: the unit point gives no output current
   quit 1
 end
+set gain_untrimmed = "$&gain"
+set code_now = 16
+set gain_now = "$&gain"
+set kept_code = 16
+set kept_gain = "$&gain"
+set pass = 1
 
-* nearest code for ln k(code) = -ln G, with k(code) = (100 + code) / 116
-let code = 0
-let best = 1e9
-let candidate = 0
-while candidate < 32
-  let miss = abs(ln((100 + candidate) / 116) + ln(gain_untrimmed))
-  if miss < best
-    let code = candidate
-    let best = miss
+repeat $passes
+* nearest code for ln k(code) = ln k(code_now) - ln G, with
+* k(code) = (base + code) / (base + 16); a tie keeps the lower code
+  let target = ln(($base + $code_now) / ($base + 16)) - ln($gain_now)
+  let code = 0
+  let best = 1e9
+  let candidate = 0
+  while candidate < 32
+    let miss = abs(ln(($base + candidate) / ($base + 16)) - target)
+    if miss < best
+      let code = candidate
+      let best = miss
+    end
+    let candidate = candidate + 1
   end
-  let candidate = candidate + 1
+  set code_now = "$&code"
+
+  let trim_0 = code - 2 * floor(code / 2)
+  let trim_1 = floor(code / 2) - 2 * floor(code / 4)
+  let trim_2 = floor(code / 4) - 2 * floor(code / 8)
+  let trim_3 = floor(code / 8) - 2 * floor(code / 16)
+  let trim_4 = floor(code / 16)
+  alterparam trim0=$&trim_0
+  alterparam trim1=$&trim_1
+  alterparam trim2=$&trim_2
+  alterparam trim3=$&trim_3
+  alterparam trim4=$&trim_4
+  reset
+  option temp=27
+  op
+  let gain = i(vout) / 100n
+  if gain <= 0
+    echo calibration failed: code $code_now gives no output current
+    quit 1
+  end
+  set gain_now = "$&gain"
+  echo code_$pass = $code_now
+  echo gain_$pass = $gain_now
+
+* keep the measured code nearest unity; the first one wins a tie
+  let miss = abs(ln($gain_now))
+  let kept_miss = abs(ln($kept_gain))
+  if miss < kept_miss
+    set kept_code = $code_now
+    set kept_gain = $gain_now
+  end
+  let next = $pass + 1
+  set pass = "$&next"
 end
 
+* the kept code, back at the corner
+let code = $kept_code
 let trim_0 = code - 2 * floor(code / 2)
 let trim_1 = floor(code / 2) - 2 * floor(code / 4)
 let trim_2 = floor(code / 4) - 2 * floor(code / 8)
@@ -50,10 +102,9 @@ alterparam trim1=$&trim_1
 alterparam trim2=$&trim_2
 alterparam trim3=$&trim_3
 alterparam trim4=$&trim_4
-
-* back to the corner
 option temp=$corner_temp
 reset
-echo gain_untrimmed = $&gain_untrimmed
-echo code = $&code
+echo gain_untrimmed = $gain_untrimmed
+echo code = $kept_code
+echo gain_trimmed = $kept_gain
 .endc

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from ensemble_loops.muldiv.sizing import study
 from ensemble_loops.muldiv.sizing.corners import sized
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,4 +26,4 @@ def quad_params():
 @pytest.fixture(scope="session")
 def block(tmp_path_factory):
     """The sized block and the kit's curves at every corner, swept once."""
-    return sized(tmp_path_factory.mktemp("curves"))
+    return sized(tmp_path_factory.mktemp("curves"), extra=study.geometries())

@@ -15,9 +15,10 @@ from ensemble_loops.muldiv.sizing.corners import CORNERS
 ROOT = Path(__file__).resolve().parent.parent
 RUN  = ROOT / "build" / "signoff" / "muldiv" / "spec"
 
-FLAT = model.Setting("flat", quad_area=400.0, unit_area=4.0, inputs=116, base=100,
-                     a_vt_n=8.2e-3, a_vt_p=12e-3, slope_quad_trim=0.057, slope_quad=0.057,
-                     slope_unit_trim=0.047, slope_unit=0.047)
+FLAT = model.Setting("flat", quad_areas=(400.0,) * 4, unit_area=4.0, inputs=136,
+                     base=calibration.BASE, a_vt_n=8.2e-3, a_vt_p=12e-3,
+                     slope_quad_trim=0.057, slope_quad=0.057, slope_unit_trim=0.047,
+                     slope_unit=0.047)
 
 
 # -----------------------------------------------------------------------------
@@ -28,18 +29,37 @@ def fake_gain(corner, seed):
     return 0.97 + 0.0015 * seed + 0.001 * len(corner)
 
 
+def printed(value):
+    """A gain as the bench echoes it, six digits."""
+    return float(f"{value:.6g}")
+
+
+def searched(gain):
+    """Kept code and the passes of the search on a block of exact segments."""
+    return calibration.search(lambda code: printed(gain * calibration.k(code)))
+
+
+def log_text(gain, error):
+    code, steps = searched(gain)
+    lines = [f"gain_untrimmed = {printed(gain):.6g}"]
+    for index, (step_code, step_gain) in enumerate(steps[1:], start=1):
+        lines += [f"code_{index} = {step_code}", f"gain_{index} = {step_gain:.6g}"]
+    lines += [f"code = {code}", f"gain_trimmed = {dict(steps)[code]:.6g}",
+              f"gain_error_pct = {error:.6g}"]
+    return "\n".join(lines) + "\n"
+
+
 def write_run(folder, corners=("tt", "ss_cold"), count=3):
     lines = ["row,where,value,unit,netlist"]
     for corner in corners:
         for seed in range(1, count + 1):
             gain = fake_gain(corner, seed)
-            code = calibration.code_for(gain)
+            code, _ = searched(gain)
             error = abs(gain * calibration.k(code) - 1) * 100
             run = folder / "calibration" / f"{corner}_sample_{seed}"
             run.mkdir(parents=True)
             (run / "run.sp").write_text(f"* calibration\n.option seed={seed} \n.temp 27\n")
-            (run / "run.log").write_text(f"gain_untrimmed = {gain:.6g}\ncode = {code}\n"
-                                         f"gain_error_pct = {error:.6g}\n")
+            (run / "run.log").write_text(log_text(gain, error))
             lines.append(f"gain_error,{corner} sample {seed},{error:.6g},%,schematic")
     lines.append("supply_current,tt,5.0,uA,schematic")
     (folder / "values.csv").write_text("\n".join(lines) + "\n")
@@ -54,7 +74,8 @@ def test_reads_every_sample(tmp_path):
     found = read(write_run(tmp_path))
     assert [sample.seed for sample in found["ss_cold"]] == [1, 2, 3]
     assert found["tt"][1].gain_untrimmed == pytest.approx(fake_gain("tt", 2), rel=1e-5)
-    assert found["tt"][1].code == calibration.code_for(fake_gain("tt", 2))
+    assert found["tt"][1].code == searched(fake_gain("tt", 2))[0]
+    assert len(found["tt"][1].steps) == calibration.PASSES
 
 
 def test_missing_table_fails(tmp_path):
@@ -82,7 +103,7 @@ def edit(path, old, new):
     path.write_text(text.replace(old, new, 1))
 
 
-TT_CODE = calibration.code_for(fake_gain("tt", 1))
+TT_CODE = searched(fake_gain("tt", 1))[0]
 
 # run, file, text, its replacement, what the error says
 GARBLED = [
@@ -92,6 +113,10 @@ GARBLED = [
     ("tt_sample_1", "run.log", "gain_error_pct = ", "gain_error_pct = 1", "differs"),
     ("tt_sample_1", "run.log", f"code = {TT_CODE}\n", "code = 32\n", "code 32"),
     ("tt_sample_3", "run.log", "gain_untrimmed = ", "gain_untrimmed = -", "not positive"),
+    ("tt_sample_2", "run.log", "code_2 = ", "code_2 = 40", "code 40"),
+    ("tt_sample_2", "run.log", "gain_1 = ", "gain_1 = -", "gain_1"),
+    ("tt_sample_3", "run.log", "gain_trimmed = ", "gain_trimmed = x", "not a number"),
+    ("ss_cold_sample_2", "run.log", "code_1 = ", "kode_1 = ", "0 times"),
 ]
 
 
@@ -113,18 +138,20 @@ def test_sample_outside_the_run_fails(tmp_path):
 # -----------------------------------------------------------------------------
 
 def sample(seed, gain, code=None, error=None, setting=FLAT):
-    code = calibration.code_for(gain) if code is None else code
+    kept, steps = searched(gain)
+    code = kept if code is None else code
+    trimmed = printed(gain * calibration.k(code))
     if error is None:
-        error = agreement.predicted_error_pct(setting, gain, code)
-    return Sample("tt", seed, gain, code, error)
+        error = agreement.predicted_error_pct(setting, printed(gain), trimmed)
+    return Sample("tt", seed, printed(gain), code, error, tuple(steps[1:]), trimmed)
 
 
 def test_prediction_against_hand():
     # 2 % high at 27 C returns as 1.02 ** 1.3 at a corner with 1.3 times less n U_T
     cold = dataclasses.replace(FLAT, slope_quad=0.057 / 1.3)
-    assert agreement.predicted_error_pct(cold, 1.02, 16) == pytest.approx(2.608, abs=1e-3)
-    # code 14 takes the gain down by 114 / 116
-    assert agreement.predicted_error_pct(FLAT, 1.0, 14) == pytest.approx(200 / 116, rel=1e-9)
+    assert agreement.predicted_error_pct(cold, 1.02, 1.02) == pytest.approx(2.608, abs=1e-3)
+    # a code measured 2 % down takes the gain down by the same
+    assert agreement.predicted_error_pct(FLAT, 1.0, 0.98) == pytest.approx(2.0, rel=1e-9)
 
 
 def test_a_wrong_code_is_a_miss():
@@ -132,6 +159,26 @@ def test_a_wrong_code_is_a_miss():
     found = agreement.agree(samples, FLAT, 1.0)
     assert found.code_misses == [(3, 17, 16)]
     assert not found.codes_hold
+
+
+def test_a_pass_the_search_would_not_take_is_a_miss():
+    # the bench moved to a code that the relation does not give for its gain
+    honest = sample(1, 1.02)
+    moved = dataclasses.replace(honest, seed=2, steps=((honest.steps[0][0] + 1,
+                                                         honest.steps[0][1]),) + honest.steps[1:])
+    found = agreement.agree([honest, moved], FLAT, 1.0)
+    assert [miss[0] for miss in found.code_misses] == [2]
+
+
+def test_two_gains_for_one_code_are_a_miss():
+    # with exact segments the second pass stays on the first code, so a log
+    # that prints another gain for it cannot come from one block
+    honest = sample(1, 1.02)
+    code, gain = honest.steps[-1]
+    assert code == honest.steps[0][0]
+    doubled = dataclasses.replace(honest, seed=2, steps=honest.steps[:-1] + ((code, gain * 1.01),))
+    found = agreement.agree([honest, doubled], FLAT, 1.0)
+    assert [miss[0] for miss in found.code_misses] == [2]
 
 
 def spread_of(ratio):
@@ -150,7 +197,7 @@ def test_spread_just_inside_and_past_the_factor(ratio, holds):
 
 @pytest.mark.parametrize("offset, holds", [(0.29, True), (0.31, False)])
 def test_residual_just_inside_and_past(offset, holds):
-    predicted = agreement.predicted_error_pct(FLAT, 1.02, 14)
+    predicted = agreement.predicted_error_pct(FLAT, 1.02, printed(1.02 * calibration.k(14)))
     samples = [sample(1, 0.99), sample(2, 1.02, code=14, error=predicted + offset)]
     found = agreement.agree(samples, FLAT, 1.0)
     assert found.residual == pytest.approx(offset)
@@ -158,8 +205,8 @@ def test_residual_just_inside_and_past(offset, holds):
 
 
 def test_worst_residual_in_both_orders():
-    small = sample(1, 1.01, error=agreement.predicted_error_pct(FLAT, 1.01, 15) + 0.1)
-    large = sample(2, 0.99, error=agreement.predicted_error_pct(FLAT, 0.99, 17) + 0.2)
+    small = dataclasses.replace(sample(1, 1.01), error_pct=sample(1, 1.01).error_pct + 0.1)
+    large = dataclasses.replace(sample(2, 0.99), error_pct=sample(2, 0.99).error_pct + 0.2)
     for samples in ([small, large], [large, small]):
         found = agreement.agree(samples, FLAT, 1.0)
         assert found.residual == pytest.approx(0.2)
@@ -209,13 +256,8 @@ def test_spread_within_the_factor(agreements):
         assert found.spread_holds, (name, found.ratio)
 
 
-# Listed miss: the prediction knows each sample's gain at 27 C and its code,
-# not the mismatch of the segments that the code exchanges against code 16,
-# which reaches about 0.65 % sigma with the 2 um by 2 um DAC unit.
 @pytest.mark.after_signoff
 @pytest.mark.ngspice
-@pytest.mark.xfail(reason="listed miss: DAC segment mismatch is outside the prediction",
-                   strict=False)
 def test_residual_within_limit(agreements):
     for name, found in agreements.items():
         assert found.residual_holds, (name, found.residual, found.residual_seed)

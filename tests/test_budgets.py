@@ -14,19 +14,21 @@ from ensemble_loops.flow.spice_run import SizingError, read_table, run_ngspice
 from ensemble_loops.muldiv.calibration import MID_CODE
 from ensemble_loops.muldiv.design import (FULL_POINT, UNIT_POINT, VDD, VDD_LOW, Design,
                                           block_design, code_for)
-from ensemble_loops.muldiv.operating_point import solve
+from ensemble_loops.muldiv.operating_point import cascode_source, low_current, solve
 from ensemble_loops.muldiv.sizing.area import area_budget, quad_area
 from ensemble_loops.muldiv.sizing.budgets import run_budgets
-from ensemble_loops.muldiv.sizing.corners import Library
+from ensemble_loops.muldiv.sizing.corners import LOAD, Library, centred
 from ensemble_loops.muldiv.sizing.figure import Figure, spec_limits, worst
 from ensemble_loops.muldiv.sizing.line import headroom_budget, line_budget
 from ensemble_loops.muldiv.sizing.mismatch import (SPAN_SIGMAS, gain_budget, mismatch_budget,
                                                    steps, tail, trim_budget)
 from ensemble_loops.muldiv.sizing.report import report_text
-from ensemble_loops.muldiv.sizing.settling import (SETTLE_TO, STEP, node_taus, settle_time,
+from ensemble_loops.muldiv.sizing.settling import (SETTLE_TO, STEP, follower_loops,
+                                                   margin_budget, node_taus, settle_time,
                                                    settling_budget)
+from ensemble_loops.muldiv.sizing.study import LANDED, buffered_line
 from ensemble_loops.muldiv.sizing.supply import startup_budget, supply_budget
-from ensemble_loops.muldiv.sizing.transfer import loop_output, transfer_budget
+from ensemble_loops.muldiv.sizing.transfer import loop_output, transfer_budget, weak_inversion_budget
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -332,17 +334,20 @@ def fill(name, **values):
 @pytest.mark.ngspice
 def test_loop_against_an_ideal_loop_in_ngspice(block, tmp_path):
     library, design = block
-    quad = design.quad
+    loop = design.loop()
     inputs = (100e-9, 100e-9, 20e-9)
+    sizes = {}
+    for key, geometry in zip(("a", "b", "c", "out"), loop):
+        sizes.update({f"w_{key}": f"{geometry.w:g}", f"nf_{key}": geometry.nf})
     deck = fill("loop_ideal.spice", i_a=f"{inputs[0]:g}", i_b=f"{inputs[1]:g}",
-                i_c=f"{inputs[2]:g}", w=f"{quad.w:g}", l=f"{quad.l:g}", nf=quad.nf)
+                i_c=f"{inputs[2]:g}", l=f"{design.quad_l:g}", **sizes)
     path = run_ngspice(deck, tmp_path, "loop.dat")
     # the op plot's scale is the first node of the deck
     row = read_table(path, ["ref", "iout", "v(da)", "v(db)", "v(dc)"], 1)[0][1:]
     assert row[1:] == pytest.approx([1.0, 1.0, 1.0], abs=2e-3)
 
-    curve = library.corner("tt", 27.0)[quad.name]
-    by_hand = loop_output(curve, *inputs)
+    corner = library.corner("tt", 27.0)
+    by_hand = loop_output([corner[geometry.name] for geometry in loop], *inputs)
     ideal = inputs[0] * inputs[1] / inputs[2]
     # the error of reading from the curves against the one from ngspice
     assert (by_hand / ideal - 1) * 100 == pytest.approx((row[0] / ideal - 1) * 100, abs=0.1)
@@ -352,8 +357,7 @@ def test_loop_against_an_ideal_loop_in_ngspice(block, tmp_path):
 @pytest.mark.ngspice
 def test_load_settling_against_a_transient(block, tmp_path):
     library, design = block
-    quad = design.quad
-    deck = fill("load_step.spice", w=f"{quad.w:g}", l=f"{quad.l:g}", nf=quad.nf)
+    deck = fill("load_step.spice", w=f"{LOAD.w:g}", l=f"{LOAD.l:g}", nf=LOAD.nf)
     path = run_ngspice(deck, tmp_path, "step.dat")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     assert lines[0] == ["time", "idiode"]
@@ -384,11 +388,13 @@ def test_pin_b_against_the_headroom_deck(block):
 
 @pytest.mark.ngspice
 def test_one_quad_device_mismatch_by_hand(block):
-    # sigma(V_T) = 8.2 mV um / 20 um over n U_T of 57.4 mV at tt
+    # sigma(V_T) = 8.2 mV um / sqrt(W L) over n U_T of 57.4 mV at tt
     library, design = block
     _, rows = mismatch_budget(library, design)
     entries = {name: total for name, total, _ in next(row for row in rows if row[0] == "tt")[3]}
-    assert entries["MA"] == pytest.approx(8.2e-3 / 20 / 0.0574 * 100, rel=0.03)
+    for name, geometry in zip(("MA", "MB", "MC", "MO"), design.loop()):
+        by_hand = 8.2e-3 / math.sqrt(geometry.area) / 0.0574 * 100
+        assert entries[name] == pytest.approx(by_hand, rel=0.03)
 
 
 @pytest.mark.ngspice
@@ -434,3 +440,91 @@ def test_quad_area_against_the_drawn_quad(tmp_path):
     box = layout.top_cell().dbbox()
     drawn = box.width() * box.height()
     assert quad_area(block_design()) == pytest.approx(drawn, rel=0.03)
+
+
+# -----------------------------------------------------------------------------
+# Input cascode, follower loops and the study
+# -----------------------------------------------------------------------------
+
+@pytest.mark.ngspice
+def test_landed_transfer_error_against_its_schematic(block):
+    # the schematic of the landed design read 4.68 % at ff_hot and 3.02 % at
+    # ss_hot, both at 20 nA, where the input cascode runs in triode
+    library, _ = block
+    landed = centred(library, LANDED)
+    library.design = landed
+    try:
+        figures, _ = transfer_budget(library, landed, 5.0)
+    finally:
+        library.design = block[1]
+    found = {figure.corner: figure.value for figure in figures}
+    assert found["ff_hot"] == pytest.approx(4.68, abs=0.5)
+    assert found["ss_hot"] == pytest.approx(3.02, abs=0.5)
+
+
+def test_cascode_source_in_triode_sits_above_its_drain():
+    class Flat:
+        # saturated current exp(V_SG / 0.05) times a linear rise up to 0.1 V
+        def current(self, vgs, vds):
+            return 1e-12 * math.exp(vgs / 0.05) * min(vds / 0.1, 1.0)
+
+        def vgs_at(self, current, vds=None):
+            return 0.05 * math.log(current / 1e-12)
+
+    curve = Flat()
+    current = 1e-9
+    gate = 1.0
+    # saturated: the source sits V_SG above the gate
+    source = cascode_source(curve, current, gate, drain=0.5, vdd=3.3, guess=2.0)
+    assert source == pytest.approx(gate + curve.vgs_at(current))
+    # the drain above that point: triode, a few millivolts above the drain
+    drain = gate + curve.vgs_at(current) + 0.01
+    source = cascode_source(curve, current, gate, drain=drain, vdd=3.3, guess=2.0)
+    assert drain < source < drain + 0.1
+    assert low_current(curve, source - gate, source - drain) == pytest.approx(current, rel=1e-6)
+
+
+@pytest.mark.ngspice
+def test_follower_margin_just_past(block):
+    library, design = block
+    least = worst(margin_budget(library, design))
+    assert worst(margin_budget(library, design, least.value - EPSILON)).met
+    assert not worst(margin_budget(library, design, least.value + EPSILON)).met
+
+
+@pytest.mark.ngspice
+def test_follower_margin_by_hand(block):
+    # all inputs at 500 nA at tt: MA at 500 nA into the pin capacitance, FA at
+    # its sink less 500 nA into the gate of MA, both at about 57 mV and 60 mV
+    library, design = block
+    corner = library.corner("tt", 27.0)
+    point = solve(design, corner, VDD, (500e-9, 500e-9, 500e-9), MID_CODE)
+    parts = {part.name: part for part in point.parts}
+    pin = corner[design.follower.name].cgg + corner.mim * design.pin_cap ** 2
+    crossing = 500e-9 / 0.0574 / pin
+    pole = parts["FA"].current / 0.060 / corner[design.quad_a.name].cgg
+    by_hand = 90 - math.degrees(math.atan(crossing / pole))
+    assert follower_loops(design, corner, point)["A"] == pytest.approx(by_hand, abs=4)
+
+
+@pytest.mark.ngspice
+def test_buffer_capacitor_by_hand(block):
+    # the loop crosses at g_m of the input leg at 500 nA over the capacitor, and
+    # sits tan(30 degrees) below the follower's pole there
+    library, design = block
+    corner = library.corner("tt", 27.0)
+    point = solve(design, corner, VDD, STEP[1], MID_CODE)
+    compensation, line = buffered_line(design, corner, point)
+    unit = corner[design.unit.name]
+    gm_high = 500e-9 / unit.slope(500e-9 / design.inputs)
+    pole = line[2] / line[1]
+    assert compensation[1] == pytest.approx(gm_high / (pole * math.tan(math.radians(30))),
+                                            rel=0.05)
+    assert compensation[1] > line[1] * gm_high / line[2]
+
+
+def test_chosen_loop_is_smaller_than_the_plan_at_a_and_out():
+    # MA and MO are 180 um by 2 um, so the weak-inversion figures of both miss
+    figures = weak_inversion_budget(block_design())
+    missed = sorted({figure.corner for figure in figures if not figure.met})
+    assert missed == ["A", "OUT"]

@@ -11,7 +11,7 @@ import pytest
 
 from ensemble_loops.flow.spice_run import SizingError, run_ngspice
 from ensemble_loops.muldiv import calibration
-from ensemble_loops.muldiv.calibration import code_for, k
+from ensemble_loops.muldiv.calibration import BASE, BITS, PASSES, code_for, k, next_code, search
 
 ROOT     = Path(__file__).resolve().parent.parent
 SCRIPT   = ROOT / "benches" / "calibration.spice"
@@ -65,40 +65,122 @@ def test_codes_outside_the_range_fail(code):
         calibration.bits(code)
 
 
-@pytest.mark.parametrize("gain", [0.0, -1.0, float("nan"), float("inf"), "1.0", None])
+@pytest.mark.parametrize("gain", [0.0, -1.0, float("nan"), float("inf"), "1.0", None, True])
 def test_bad_gains_fail(gain):
     with pytest.raises(SizingError):
         code_for(gain)
+    with pytest.raises(SizingError):
+        search(lambda code: 1.05 if code == 16 else gain)
 
 
 # -----------------------------------------------------------------------------
-# Same relation in the bench script
+# Search of several passes
 # -----------------------------------------------------------------------------
 
-def script_run(tmp_path, gain, temp=-40):
-    deck = Template(TEMPLATE.read_text()).substitute(gain=f"{gain:.12g}", temp=temp,
-                                                     script=SCRIPT)
+def planted(gain, errors=(0, 0, 0, 0, 0), base=BASE):
+    """Gain at 27 C of a block whose segments carry relative errors."""
+    def measure(code):
+        units = base + sum(bit * (1 + error) for bit, error, on
+                           in zip(BITS, errors, calibration.bits(code)) if on)
+        return gain * units / (base + 16)
+    return measure
+
+
+def test_first_pass_is_the_relation_from_code_16():
+    for gain in GAINS:
+        assert next_code(16, gain) == code_for(gain)
+
+
+def test_exact_segments_keep_the_first_code():
+    code, steps = search(planted(1.03))
+    assert code == code_for(1.03)
+    assert [step[0] for step in steps] == [16, code, code]
+
+
+def test_second_pass_removes_the_exchanged_segments():
+    # a 16-unit segment 5 % strong makes code 16 read high, so the first pass
+    # lands a code low; the second measures there and moves back up
+    measure = planted(1.012, errors=(0, 0, 0, 0, 0.05), base=100)
+    code, steps = search(measure, base=100)
+    assert code_for(measure(16), base=100) == 14
+    assert [step[0] for step in steps] == [16, 14, 15]
+    assert code == 15
+    assert abs(math.log(measure(15))) < abs(math.log(measure(14)))
+
+
+def test_a_tie_keeps_the_first_code_measured():
+    gains = {16: 1.0 / 1.004, 20: 1.004}
+    code, steps = search(lambda code: gains.get(code, 1.004), base=100, passes=1)
+    assert steps[0] == (16, gains[16])
+    assert code == 16
+
+
+@pytest.mark.parametrize("passes", [0, -1, 1.5, None])
+def test_bad_pass_counts_fail(passes):
+    with pytest.raises(SizingError):
+        search(planted(1.0), passes=passes)
+
+
+# -----------------------------------------------------------------------------
+# Same search in the bench script
+# -----------------------------------------------------------------------------
+
+def script_setting(name):
+    match = re.search(rf"^set {name} = (\d+)$", SCRIPT.read_text(), re.MULTILINE)
+    assert match, f"the script sets no {name}"
+    return int(match.group(1))
+
+
+def test_script_uses_the_sized_base_and_passes():
+    assert script_setting("base") == BASE
+    assert script_setting("passes") == PASSES
+
+
+def script_run(tmp_path, gain, errors=(0, 0, 0, 0, 0), temp=-40, base=BASE):
+    deck = Template(TEMPLATE.read_text()).substitute(
+        gain=f"{gain:.12g}", temp=temp, script=SCRIPT, base=base,
+        **{f"error{index}": f"{error:.12g}" for index, error in enumerate(errors)})
     log = run_ngspice(deck, tmp_path, "ngspice.log")
     text = log.read_text()
+    names = ["gain_untrimmed", "code", "gain_trimmed", "temp_after", "diode"]
+    names += [f"{kind}_{index}" for index in range(1, PASSES + 1) for kind in ("code", "gain")]
     found = {}
-    for name in ("gain_untrimmed", "code", "temp_after", "diode"):
-        match = re.search(rf"^{name} = (\S+)$", text, re.MULTILINE)
-        assert match, f"{name} missing from the log"
-        found[name] = float(match.group(1))
+    for name in names:
+        match = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
+        assert len(match) == 1, f"{name} printed {len(match)} times"
+        found[name] = float(match[0])
     match = re.search(r"^bits = (\d) (\d) (\d) (\d) (\d)$", text, re.MULTILINE)
     assert match, "bits missing from the log"
     found["bits"] = tuple(int(bit) for bit in reversed(match.groups()))
     return found
 
 
+CASES = [(gain, (0, 0, 0, 0, 0)) for gain in GAINS] + [
+    (halfway(15) * 1.0001, (0, 0, 0, 0, -0.0696)),
+    (halfway(15) / 1.0001, (0.02, -0.01, 0.015, 0.03, 0.05)),
+    (1.02, (0.3, -0.2, 0.1, 0.05, -0.04)),
+    (0.97, (-0.3, 0.2, -0.1, -0.05, 0.04)),
+]
+
+
 @pytest.mark.ngspice
-@pytest.mark.parametrize("gain", GAINS)
-def test_script_and_python_agree(tmp_path, gain):
-    found = script_run(tmp_path, gain)
-    # echo prints six digits
-    assert found["gain_untrimmed"] == pytest.approx(gain, rel=1e-5)
-    assert found["code"] == code_for(gain)
-    assert found["bits"] == calibration.bits(code_for(gain))
+@pytest.mark.parametrize("gain, errors", CASES)
+def test_script_and_python_agree(tmp_path, gain, errors):
+    found = script_run(tmp_path, gain, errors)
+    measure = planted(gain, errors)
+
+    # echo prints six digits, and the script searches on what it prints
+    printed = {16: found["gain_untrimmed"]}
+    for index in range(1, PASSES + 1):
+        printed[int(found[f"code_{index}"])] = found[f"gain_{index}"]
+    for code, value in printed.items():
+        assert value == pytest.approx(measure(code), rel=1e-5)
+    code, steps = search(lambda code: printed[code])
+    assert [step[0] for step in steps[1:]] == [int(found[f"code_{index}"])
+                                                for index in range(1, PASSES + 1)]
+    assert found["code"] == code
+    assert found["gain_trimmed"] == printed[code]
+    assert found["bits"] == calibration.bits(code)
 
 
 @pytest.mark.ngspice
@@ -117,3 +199,11 @@ def test_script_trims_at_27_c_and_restores_the_corner(tmp_path):
 def test_script_fails_on_a_dead_output(tmp_path):
     with pytest.raises(SizingError):
         script_run(tmp_path, 0.0)
+
+
+@pytest.mark.ngspice
+def test_script_fails_when_a_later_code_is_dead(tmp_path):
+    # without a base leg the planted output is the segments alone, so code 16
+    # reads well and the clamped code 0 reads nothing
+    with pytest.raises(SizingError):
+        script_run(tmp_path, 2.0, base=0)

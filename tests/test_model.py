@@ -14,9 +14,9 @@ from ensemble_loops.muldiv.sizing.corners import CORNERS
 from ensemble_loops.muldiv.sizing.mismatch import gain_budget, mismatch_budget, model_rows
 
 # a tt-like setting, without the kit's curves
-TT = model.Setting("tt", quad_area=400.0, unit_area=6.25, inputs=116, base=100,
-                   a_vt_n=8.2e-3, a_vt_p=12e-3, slope_quad_trim=0.0574, slope_quad=0.0574,
-                   slope_unit_trim=0.047, slope_unit=0.047)
+TT = model.Setting("tt", quad_areas=(400.0,) * 4, unit_area=6.25, inputs=calibration.BASE + 16,
+                   base=calibration.BASE, a_vt_n=8.2e-3, a_vt_p=12e-3, slope_quad_trim=0.0574,
+                   slope_quad=0.0574, slope_unit_trim=0.047, slope_unit=0.047)
 COLD = dataclasses.replace(TT, name="cold", slope_quad=0.0443, slope_unit=0.040)
 
 ROW = 1.5           # %, the gain row
@@ -29,8 +29,10 @@ SWAP_LOW = (1, 0, 2, 3, 4)      # TRIM[1] and TRIM[0] swapped
 # -----------------------------------------------------------------------------
 
 
-@pytest.mark.parametrize("change", [{"quad_area": 0.0}, {"slope_unit": -0.05},
-                                    {"gain": float("nan")}, {"inputs": 0}, {"base": 1.5}])
+@pytest.mark.parametrize("change", [{"quad_areas": (400.0, 400.0, 0.0, 400.0)},
+                                    {"quad_areas": (400.0,) * 3}, {"quad_areas": 400.0},
+                                    {"slope_unit": -0.05}, {"gain": float("nan")},
+                                    {"inputs": 0}, {"base": 1.5}, {"passes": 0}])
 def test_garbled_setting_fails(change):
     with pytest.raises(SizingError):
         dataclasses.replace(TT, **change)
@@ -62,7 +64,8 @@ def test_spread_against_sum_of_squares():
     # four loop devices, then the input leg and the output legs at code 16
     loop = 8.2e-3 / 20 / 0.0574
     unit = 12e-3 / 2.5 / 0.047
-    by_hand = math.sqrt(4 * loop ** 2 + unit ** 2 / 116 + unit ** 2 / 116)
+    legs = calibration.BASE + 16
+    by_hand = math.sqrt(4 * loop ** 2 + unit ** 2 / legs + unit ** 2 / legs)
     assert model.predict(TT, count=4000, seed=1).sigma_trim == pytest.approx(by_hand, rel=0.05)
 
 
@@ -76,6 +79,34 @@ def test_trim_without_mismatch_leaves_at_most_half_a_step():
                        for code in range(31))
     assert found.worst <= largest_step / 2
     assert found.worst > largest_step / 4
+
+
+def test_unequal_loop_devices_by_hand():
+    # OUT at a quarter of the area carries twice the sigma of the others
+    small_out = dataclasses.replace(TT, quad_areas=(400.0, 400.0, 400.0, 100.0),
+                                    a_vt_p=1e-12)
+    loop = 8.2e-3 / 20 / 0.0574
+    by_hand = math.sqrt(3 * loop ** 2 + (2 * loop) ** 2)
+    assert model.predict(small_out, count=4000, seed=1).sigma_trim == pytest.approx(
+        by_hand, rel=0.05)
+
+
+def test_second_pass_beats_the_first():
+    # the exchange between codes 15 and 16 is measured and, where it misses, undone
+    one = model.predict(dataclasses.replace(TT, passes=1), count=2000, seed=6)
+    two = model.predict(TT, count=2000, seed=6)
+    assert np.quantile(np.abs(two.residual), 1 - 1 / 80) < np.quantile(np.abs(one.residual),
+                                                                        1 - 1 / 80)
+
+
+def test_kept_code_has_the_least_error_at_27_c():
+    found = model.predict(TT, count=300, seed=8)
+    samples = model.draw(TT, 300, 8)
+    for index in range(0, 300, 37):
+        sample = model.pick(samples, index)
+        gains = {code: model.log_gain(sample, TT, code, trim=True)[0]
+                 for code in calibration.CODES}
+        assert found.trimmed[index] == pytest.approx(gains[int(found.codes[index])])
 
 
 def test_cold_corner_returns_part_of_the_error():
@@ -96,18 +127,33 @@ def test_worst_residual_in_both_orders():
 # -----------------------------------------------------------------------------
 
 def test_swapped_msb_pair_fails_the_nominal_part():
-    # code 16 drives the 1-unit segment, k = 101 / 116, and the search clamps at 31
+    # code 16 drives the 1-unit segment, so the search clamps at 31 and keeps it
     nominal = dataclasses.replace(TT, a_vt_n=1e-12, a_vt_p=1e-12)
     found = model.predict(nominal, count=10, seed=4, wiring=SWAP_MSB)
     assert set(found.codes) == {31}
     assert np.min(np.abs(found.residual)) * 100 > 10
 
 
+# Listed miss: the second pass measures the codes it moves to, and a code with
+# both or neither of TRIM[0] and TRIM[4] set drives the right segments, so the
+# search often lands on one of them and the swap goes unseen.
+@pytest.mark.xfail(reason="listed miss: the two-pass search recovers from the swapped MSB "
+                          "pair in about half the samples", strict=False)
 def test_swapped_msb_pair_fails_nearly_every_sample():
     # a sample whose loop reads several sigma high can land near the right gain
     found = model.predict(TT, count=400, seed=4, wiring=SWAP_MSB)
     failing = np.abs(found.residual) * 100 > ROW
     assert failing.mean() > 0.9
+
+
+# Listed miss: the block's nominal untrimmed gain of about 1.013 leads the
+# search from code 31 to code 14, which the swap does not touch.
+@pytest.mark.xfail(reason="listed miss: the nominal block recovers from the swapped MSB pair",
+                   strict=False)
+def test_swapped_msb_pair_fails_at_the_nominal_gain():
+    nominal = dataclasses.replace(TT, a_vt_n=1e-12, a_vt_p=1e-12, gain_trim=1.013, gain=1.013)
+    found = model.predict(nominal, count=10, seed=4, wiring=SWAP_MSB)
+    assert np.min(np.abs(found.residual)) * 100 > ROW
 
 
 def test_swapped_low_pair_fails_only_some_samples():

@@ -10,7 +10,7 @@ import pytest
 
 from ensemble_loops.flow import kit
 from ensemble_loops.flow.spice_run import SizingError, read_table, run_ngspice
-from ensemble_loops.muldiv.design import QUAD_FINGERS, meets_targets, pick_size
+from ensemble_loops.muldiv.design import LOOP, block_design, meets_targets, pick_size, quad_params
 from ensemble_loops.muldiv.sizing.corners import CORNERS, Corner
 from ensemble_loops.muldiv.sizing.sweep import (I_LOW, POINTS, REFERENCE, Device, figures,
                                                 quad_device, sweep, sweep_deck)
@@ -320,10 +320,18 @@ def test_local_slope_against_hand_calculation(tt_sweep, tmp_path):
 # Parameter set
 # -----------------------------------------------------------------------------
 
-def test_quad_parameter_set_follows_the_pick():
+def test_quad_parameter_set_follows_the_sizing():
     from pathlib import Path
     from ensemble_loops.primitives.translinear_quad import TranslinearQuad
     path = Path(__file__).resolve().parent.parent / "params" / "translinear_quad.toml"
     params = TranslinearQuad.from_file(path).params
-    assert (params["w"], params["l"]) == pick_size()
-    assert params["units"] * params["fingers"] == QUAD_FINGERS
+    design = block_design()
+    assert params == quad_params(design)
+    quad = TranslinearQuad(params)
+    for name, geometry in zip(LOOP, design.loop()):
+        assert quad.total_w(name) == pytest.approx(geometry.w)
+
+
+def test_loop_keeps_the_product_of_widths():
+    a, b, c, out = (geometry.w for geometry in block_design().loop())
+    assert a * b == pytest.approx(c * out)

@@ -21,7 +21,9 @@ SAMPLES       = 40
 SPREAD_FACTOR = 1.3       # measured sigma(ln G) over the model's, either way
 RESIDUAL_PCT  = 0.3       # per sample, measured error against the predicted one
 
-FIGURES = ("gain_untrimmed", "code", "gain_error_pct")
+FIGURES = (("gain_untrimmed", "code", "gain_trimmed", "gain_error_pct")
+           + tuple(f"{kind}_{index}" for index in range(1, calibration.PASSES + 1)
+                   for kind in ("code", "gain")))
 
 
 class AgreementError(SizingError):
@@ -33,8 +35,34 @@ class Sample:
     corner: str
     seed: int
     gain_untrimmed: float     # unit-point gain at 27 C, code 16
-    code: int
+    code: int                 # code the search kept
     error_pct: float          # trimmed gain error at the corner, a magnitude
+    steps: tuple = ()         # (code, gain at 27 C) of every pass after code 16
+    gain_trimmed: float = 0.0     # measured gain at 27 C with the kept code
+
+    def searched(self, base):
+        """Code that the Python search keeps on this sample's measured gains, or None.
+
+        The search may ask only for codes that the bench measured, and each code
+        must read the gain that the bench printed for it.
+        """
+        measured = {calibration.MID_CODE: self.gain_untrimmed}
+        for code, gain in self.steps:
+            if measured.setdefault(code, gain) != gain:
+                return None
+        asked = []
+
+        def measure(code):
+            asked.append(code)
+            return measured.get(code, float("nan"))
+
+        try:
+            code, steps = calibration.search(measure, base, len(self.steps))
+        except SizingError:
+            return None
+        if [step[0] for step in steps[1:]] != [step[0] for step in self.steps]:
+            return None
+        return code
 
 
 # -----------------------------------------------------------------------------
@@ -111,14 +139,21 @@ def read_run(spec_dir, corners=CORNERS, count=SAMPLES):
                                 rel_tol=1e-4, abs_tol=1e-6):
                 raise AgreementError(f"{folder}: gain_error_pct {figures['gain_error_pct']} "
                                      f"differs from values.csv ({table[(corner, seed)]})")
-            code = figures["code"]
-            if code != int(code) or int(code) not in calibration.CODES:
-                raise AgreementError(f"{folder}: code {code} is not a code of 0 to 31")
-            if figures["gain_untrimmed"] <= 0:
-                raise AgreementError(f"{folder}: gain_untrimmed {figures['gain_untrimmed']} "
-                                     "is not positive")
-            samples[corner].append(Sample(corner, seed, figures["gain_untrimmed"], int(code),
-                                          figures["gain_error_pct"]))
+            codes = [figures["code"]] + [figures[f"code_{index}"]
+                                          for index in range(1, calibration.PASSES + 1)]
+            for code in codes:
+                if code != int(code) or int(code) not in calibration.CODES:
+                    raise AgreementError(f"{folder}: code {code} is not a code of 0 to 31")
+            gains = ["gain_untrimmed", "gain_trimmed"] + [f"gain_{index}" for index
+                                                          in range(1, calibration.PASSES + 1)]
+            for name in gains:
+                if figures[name] <= 0:
+                    raise AgreementError(f"{folder}: {name} {figures[name]} is not positive")
+            steps = tuple((int(figures[f"code_{index}"]), figures[f"gain_{index}"])
+                          for index in range(1, calibration.PASSES + 1))
+            samples[corner].append(Sample(corner, seed, figures["gain_untrimmed"],
+                                          int(figures["code"]), figures["gain_error_pct"],
+                                          steps, figures["gain_trimmed"]))
     extra = sorted(key for key in table if key[0] not in corners or key[1] > count)
     if extra:
         raise AgreementError(f"values.csv holds samples outside the run: {extra[:3]}")
@@ -129,12 +164,17 @@ def read_run(spec_dir, corners=CORNERS, count=SAMPLES):
 # The three agreements
 # -----------------------------------------------------------------------------
 
-def predicted_error_pct(setting, gain_untrimmed, code):
-    """Error at the corner from the gain at 27 C, the code and the n U_T ratio."""
+def predicted_error_pct(setting, gain_untrimmed, gain_trimmed):
+    """Error at the corner from the untrimmed and the trimmed gain at 27 C and the n U_T ratio.
+
+    The search leaves the bench the measured scale of its code, gain_trimmed over
+    gain_untrimmed, so the segments that the code exchanges need no model. The
+    sample's mismatch at 27 C returns at the corner by the ratio of n U_T.
+    """
     ratio = setting.slope_quad_trim / setting.slope_quad
     log_gain = (math.log(setting.gain)
                 + ratio * (math.log(gain_untrimmed) - math.log(setting.gain_trim))
-                + math.log(calibration.k(code, setting.base)))
+                + math.log(gain_trimmed) - math.log(gain_untrimmed))
     return abs(math.expm1(log_gain)) * 100
 
 
@@ -170,13 +210,11 @@ def agree(samples, setting, model_sigma):
         raise AgreementError(f"{setting.name}: {len(samples)} samples give no spread")
     if not (model_sigma > 0 and math.isfinite(model_sigma)):
         raise AgreementError(f"{setting.name}: model sigma {model_sigma!r} is not positive")
-    misses = [(sample.seed, sample.code, calibration.code_for(sample.gain_untrimmed,
-                                                               setting.base))
-              for sample in samples
-              if calibration.code_for(sample.gain_untrimmed, setting.base) != sample.code]
+    misses = [(sample.seed, sample.code, sample.searched(setting.base)) for sample in samples
+              if sample.searched(setting.base) != sample.code]
     logs = np.log([sample.gain_untrimmed for sample in samples])
-    differences = [abs(sample.error_pct
-                       - predicted_error_pct(setting, sample.gain_untrimmed, sample.code))
+    differences = [abs(sample.error_pct - predicted_error_pct(setting, sample.gain_untrimmed,
+                                                              sample.gain_trimmed))
                    for sample in samples]
     worst = int(np.argmax(differences))
     return Agreement(setting.name, misses, float(np.std(logs, ddof=1)) * 100, model_sigma,

@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# calibration.py   Trim code relation of the multiplier/divider
+# calibration.py   Trim code search of the multiplier/divider
 # -----------------------------------------------------------------------------
 
 import math
@@ -9,7 +9,8 @@ from ..flow.spice_run import SizingError
 BITS     = (1, 2, 4, 8, 16)     # segment units of TRIM[0] to TRIM[4]
 MID_CODE = 16                   # code of the untrimmed gain
 CODES    = range(32)
-BASE     = 100                  # base leg units, as sized
+BASE     = 120                  # base leg units, as sized
+PASSES   = 2                    # relation applied after the code-16 measurement
 
 
 def k(code, base=BASE):
@@ -19,11 +20,44 @@ def k(code, base=BASE):
     return (base + code) / (base + MID_CODE)
 
 
-def code_for(gain, base=BASE):
-    """Nearest code for ln k(code) = -ln G, clamped to 0 to 31; a tie takes the lower code."""
-    if not (isinstance(gain, (int, float)) and gain > 0 and math.isfinite(gain)):
+def checked_gain(gain):
+    if not (isinstance(gain, (int, float)) and not isinstance(gain, bool) and gain > 0
+            and math.isfinite(gain)):
         raise SizingError(f"gain {gain!r} is not a positive number")
-    return min(CODES, key=lambda code: (abs(math.log(k(code, base)) + math.log(gain)), code))
+    return gain
+
+
+def next_code(code, gain, base=BASE):
+    """Nearest code for ln k(next) = ln k(code) - ln G, clamped; a tie takes the lower code."""
+    target = math.log(k(code, base)) - math.log(checked_gain(gain))
+    return min(CODES, key=lambda candidate: (abs(math.log(k(candidate, base)) - target),
+                                             candidate))
+
+
+def code_for(gain, base=BASE):
+    """Nearest code for ln k(code) = -ln G, the first pass from code 16."""
+    return next_code(MID_CODE, gain, base)
+
+
+def search(measure, base=BASE, passes=PASSES):
+    """Code kept by the trim, and every (code, gain) that the search measured.
+
+    measure(code) returns the unit-point gain at 27 C with that code. The
+    search starts at code 16, applies the relation passes times, measuring
+    the gain at each code it moves to, and keeps the measured code whose gain
+    lies nearest 1 in log; the first one measured wins a tie.
+    """
+    if not (isinstance(passes, int) and passes >= 1):
+        raise SizingError(f"pass count {passes!r} must be a whole number of at least 1")
+    code = MID_CODE
+    gain = checked_gain(measure(code))
+    steps = [(code, gain)]
+    for _ in range(passes):
+        code = next_code(code, gain, base)
+        gain = checked_gain(measure(code))
+        steps.append((code, gain))
+    kept = min(steps, key=lambda step: abs(math.log(step[1])))
+    return kept[0], steps
 
 
 def bits(code):

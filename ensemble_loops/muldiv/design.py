@@ -3,7 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from fractions import Fraction
 
 from ..flow import kit
@@ -30,10 +30,22 @@ OUT_HOLD  = (1.0, 1.6)    # V, I_OUT held by the bench
 # Sizes
 # -----------------------------------------------------------------------------
 
+LOOP = ("A", "B", "C", "OUT")
+
+# every loop device is two units, each of its own count of fingers, in an
+# order that cancels a linear gradient and lets the two middle units share a ring
+QUAD_UNITS  = 2
+FINGER_W    = 10.0     # um
+QUAD_ORDER  = ("A C C A", "OUT B B OUT")
+QUAD_DUMMY  = 2        # fingers of each row-end dummy
+
+
 @dataclass(frozen=True)
 class Design:
-    # loop and the devices that close it
-    quad:      Geometry = Geometry("quad",     "nfet", 200.0, 2.0, 20, 150e-9)
+    # loop, as fingers of one width and length, and the devices that close it
+    fingers:   tuple    = (9, 10, 10, 9)       # per unit of A, B, C and OUT
+    finger_w:  float    = FINGER_W
+    quad_l:    float    = 2.0                  # um
     follower:  Geometry = Geometry("follower", "nfet",  60.0, 1.0,  6, 800e-9)
     sink:      Geometry = Geometry("sink",     "nfet",   4.0, 4.0,  1, 100e-9)
     ncascode:  Geometry = Geometry("ncascode", "nfet",  20.0, 2.0,  2, 200e-9)
@@ -41,29 +53,61 @@ class Design:
     hold:      Geometry = Geometry("hold",     "nfet",  16.0, 1.0,  2, 100e-9)
     switch:    Geometry = Geometry("switch",   "nfet",   2.0, 1.0,  1, 100e-9)
 
-    # output mirror and trim DAC
-    unit:      Geometry = Geometry("unit",     "pfet",   2.0, 2.0,  1, 1e-9)
+    # output mirror and trim DAC; a long unit keeps the input cascode saturated
+    unit:      Geometry = Geometry("unit",     "pfet",   0.5, 8.0,  1, 1e-9)
     pcascode:  Geometry = Geometry("pcascode", "pfet",  40.0, 2.0,  4, 200e-9)
 
     # bias
     pbias:     Geometry = Geometry("pbias",    "pfet",   4.0, 4.0,  1, 100e-9)
     pstack:    Geometry = Geometry("pstack",   "pfet",   0.5, 5.0,  1, 10e-9)
-    pdiode:    Geometry = Geometry("pdiode",   "pfet",   0.5, 14.0, 1, 100e-9)
+    pdiode:    Geometry = Geometry("pdiode",   "pfet",   0.5, 8.0,  1, 100e-9)
     pstart:    Geometry = Geometry("pstart",   "pfet",   0.42, 20.0, 1, 1e-9)
 
     base:        int   = calibration.BASE   # base leg, units
-    inputs:      int   = 115      # input leg, units; centred by the sizing
+    passes:      int   = calibration.PASSES  # of the trim search
+    inputs:      int   = 135      # input leg, units; centred by the sizing
     stack_count: int   = 3        # diodes under the nfet cascode gate
     ratio:       int   = 8        # reference, NR2 over NR1
     squares:     float = 440.0    # xhigh_po resistor of the reference, 0.35 um wide
     res_width:   float = 0.35     # um
-    tail_units:  int   = 14       # sink units under each follower
+    tail_units:  int   = 20       # sink units under each follower
     start_stack: int   = 8        # long pfets in series pulling the start-up node up
     cascode:     bool  = True     # nfet cascode on the drain of OUT
-    pin_cap:     float = 16.0     # um, side of the MIM capacitor on the I_A and I_C pins
+    pin_cap:     float = 12.0     # um, side of the MIM capacitor on the I_A and I_C pins
+
+    def __post_init__(self):
+        if len(self.fingers) != len(LOOP) or not all(isinstance(count, int) and count > 0
+                                                     for count in self.fingers):
+            raise SizingError(f"loop fingers {self.fingers!r} are not four positive counts")
+        a, b, c, out = self.fingers
+        if a * b != c * out:
+            raise SizingError(f"loop fingers {self.fingers} break W_A W_B = W_C W_OUT")
+
+    def loop(self):
+        """Geometries of A, B, C and OUT; devices of one size share a name and a curve."""
+        return tuple(Geometry(f"loop_{count}x{self.finger_w:g}x{self.quad_l:g}", "nfet",
+                              QUAD_UNITS * count * self.finger_w, self.quad_l,
+                              QUAD_UNITS * count, 150e-9)
+                     for count in self.fingers)
+
+    @property
+    def quad_a(self):
+        return self.loop()[0]
+
+    @property
+    def quad_b(self):
+        return self.loop()[1]
+
+    @property
+    def quad_c(self):
+        return self.loop()[2]
+
+    @property
+    def quad_out(self):
+        return self.loop()[3]
 
     def geometries(self):
-        return [self.quad, self.follower, self.sink, self.ncascode, self.stack, self.hold,
+        return [*dict.fromkeys(self.loop()), self.follower, self.sink, self.ncascode, self.stack, self.hold,
                 self.switch,
                 self.unit, self.pcascode, self.pbias, self.pstack, self.pdiode,
                 self.pstart]
@@ -84,9 +128,6 @@ def code_for(gain, design):
 # -----------------------------------------------------------------------------
 # Quad size
 # -----------------------------------------------------------------------------
-
-# The quad draws each device as two units of ten fingers.
-QUAD_FINGERS = 20
 
 MIN_RATIO   = 100      # W/L
 MIN_AREA    = 400      # um2, W L
@@ -132,9 +173,31 @@ def pick_size(lengths=LENGTHS, ratio=MIN_RATIO, area=MIN_AREA, grid=WIDTH_GRID):
     return float(w), float(-negative_l)
 
 
+def quad_params(design):
+    """Parameter set of the translinear_quad layout for the design's loop."""
+    params = {"l": design.quad_l, "finger_w": design.finger_w}
+    params.update({f"fingers_{name.lower()}": count for name, count in zip(LOOP, design.fingers)})
+    params.update(order=list(QUAD_ORDER), dummy_fingers=QUAD_DUMMY)
+    return params
+
+
+def equal_loop(design, w, l):
+    """The design with four equal loop devices of W and L, at its finger width."""
+    count = w / (QUAD_UNITS * design.finger_w)
+    if abs(count - round(count)) > 1e-9:
+        raise SizingError(f"W = {w:g} um is not {QUAD_UNITS} units of {design.finger_w:g} um "
+                          "fingers")
+    return replace(design, fingers=(round(count),) * len(LOOP), quad_l=l)
+
+
+def weak_inversion(design):
+    """W/L and W L of each loop device against the targets of the smallest equal quad."""
+    return [(name, geometry.w / geometry.l, geometry.area)
+            for name, geometry in zip(LOOP, design.loop())]
+
+
 def block_design():
-    w, l = pick_size()
-    return Design(quad=Geometry("quad", "nfet", w, l, QUAD_FINGERS, 150e-9))
+    return Design()
 
 
 def sigma_vt(geometry):

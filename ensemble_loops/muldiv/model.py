@@ -31,7 +31,7 @@ SEED    = 1
 class Setting:
     """What the model needs of one corner, and of 27 C on the same process."""
     name: str
-    quad_area: float          # um2, W L of one loop device
+    quad_areas: tuple         # um2, W L of A, B, C and OUT
     unit_area: float          # um2, W L of one mirror and DAC unit
     inputs: int               # input leg units
     base: int                 # base leg units
@@ -43,15 +43,21 @@ class Setting:
     slope_unit: float         # V, at the corner
     gain_trim: float = 1.0    # nominal untrimmed gain at 27 C
     gain: float = 1.0         # nominal gain at the corner, code 16
+    passes: int = calibration.PASSES
 
     def __post_init__(self):
-        for name in ("quad_area", "unit_area", "a_vt_n", "a_vt_p", "slope_quad_trim",
+        if not (isinstance(self.quad_areas, tuple) and len(self.quad_areas) == len(LOOP)
+                and all(isinstance(area, (int, float)) and area > 0 and math.isfinite(area)
+                        for area in self.quad_areas)):
+            raise SizingError(f"model setting {self.name}: quad_areas = {self.quad_areas!r} "
+                              "is not four positive areas")
+        for name in ("unit_area", "a_vt_n", "a_vt_p", "slope_quad_trim",
                      "slope_quad", "slope_unit_trim", "slope_unit", "gain_trim", "gain"):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and value > 0 and math.isfinite(value)):
                 raise SizingError(f"model setting {self.name}: {name} = {value!r} "
                                   "is not a positive number")
-        for name in ("inputs", "base"):
+        for name in ("inputs", "base", "passes"):
             if not (isinstance(getattr(self, name), int) and getattr(self, name) > 0):
                 raise SizingError(f"model setting {self.name}: {name} must be a positive count")
 
@@ -68,9 +74,10 @@ def corner_setting(library, design, block_corner):
 
     quad_trim, unit_trim = slopes(cold, trim)
     quad, unit = slopes(warm, there)
-    return Setting(block_corner.name, design.quad.area, design.unit.area, design.inputs,
+    return Setting(block_corner.name, tuple(geometry.area for geometry in design.loop()),
+                   design.unit.area, design.inputs,
                    design.base, A_VT["nfet"], A_VT["pfet"], quad_trim, quad, unit_trim,
-                   unit, cold.gain, warm.gain)
+                   unit, cold.gain, warm.gain, design.passes)
 
 
 # -----------------------------------------------------------------------------
@@ -90,9 +97,9 @@ def draw(setting, count, seed):
     if not (isinstance(count, int) and count > 0):
         raise SizingError(f"sample count {count!r} must be a positive whole number")
     rng = np.random.default_rng(seed)
-    sigma_quad = setting.a_vt_n / math.sqrt(setting.quad_area)
+    sigma_quad = setting.a_vt_n / np.sqrt(np.array(setting.quad_areas))
     sigma_unit = setting.a_vt_p / math.sqrt(setting.unit_area)
-    return Samples(quad=rng.normal(0.0, sigma_quad, (count, len(LOOP))),
+    return Samples(quad=rng.normal(0.0, 1.0, (count, len(LOOP))) * sigma_quad,
                    inputs=rng.normal(0.0, sigma_unit, (count, setting.inputs)),
                    base=rng.normal(0.0, sigma_unit, (count, setting.base)),
                    segments=[rng.normal(0.0, sigma_unit, (count, bit)) for bit in BITS])
@@ -140,6 +147,7 @@ class Prediction:
     sigma_trim: float         # sigma(ln G) at 27 C, code 16
     codes: np.ndarray         # code of every sample
     residual: np.ndarray      # ln of the trimmed gain at the corner, every sample
+    trimmed: np.ndarray = None    # ln of the trimmed gain at 27 C, every sample
 
     @property
     def worst(self):
@@ -147,14 +155,18 @@ class Prediction:
 
 
 def predict(setting, count=SAMPLES, seed=SEED, wiring=None):
-    """Trim every sample at 27 C with the calibration's relation, then read it at the corner."""
+    """Trim every sample at 27 C with the calibration's search, then read it at the corner."""
     samples = draw(setting, count, seed)
-    untrimmed = log_gain(samples, setting, MID_CODE, wiring, trim=True)
-    codes = np.array([calibration.code_for(math.exp(value), setting.base)
-                      for value in untrimmed])
-    residual = np.array([log_gain(pick(samples, index), setting, int(code), wiring)[0]
-                         for index, code in enumerate(codes)])
-    return Prediction(setting.name, float(np.std(untrimmed)), codes, residual)
+    at_trim = np.array([log_gain(samples, setting, code, wiring, trim=True)
+                        for code in calibration.CODES])
+    at_corner = np.array([log_gain(samples, setting, code, wiring)
+                          for code in calibration.CODES])
+    codes = np.array([calibration.search(lambda code: math.exp(at_trim[code, index]),
+                                         setting.base, setting.passes)[0]
+                      for index in range(count)])
+    every = np.arange(count)
+    return Prediction(setting.name, float(np.std(at_trim[MID_CODE])), codes,
+                      at_corner[codes, every], at_trim[codes, every])
 
 
 def pick(samples, index):

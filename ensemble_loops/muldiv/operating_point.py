@@ -84,6 +84,15 @@ def reference(design, corner, vdd):
     unit, pbias = corner[design.sink.name], corner[design.pbias.name]
     resistance = corner.sheet * design.squares
 
+    # every operating point of a corner shares the reference, so it is solved once
+    key = ("reference", vdd, resistance, design.ratio, id(unit))
+    cache = pbias.__dict__.setdefault("cache", {})
+    if key not in cache:
+        cache[key] = solve_reference(unit, pbias, resistance, design.ratio, vdd, corner.name)
+    return cache[key]
+
+
+def solve_reference(unit, pbias, resistance, ratio, vdd, name):
     def branches(vsg):
         second = diode_current(pbias, vsg)
         first = second
@@ -98,11 +107,11 @@ def reference(design, corner, vdd):
         n2 = vdd - vsg
         if n2 - r < 0.05:
             return -1.0
-        return n1 - r - unit.vgs_at(second / design.ratio, n2 - r)
+        return n1 - r - unit.vgs_at(second / ratio, n2 - r)
 
     low, high = pbias.vgs_at(1e-9), min(pbias.vgs_at(10e-6), vdd - 0.1)
     if not (excess(low) > 0 > excess(high)):
-        raise SizingError(f"{corner.name}: reference has no operating point between "
+        raise SizingError(f"{name}: reference has no operating point between "
                           "1 nA and 10 uA")
     for _ in range(60):
         middle = 0.5 * (low + high)
@@ -157,7 +166,8 @@ def bias(design, corner, vdd, point):
 def solve(design, corner, vdd, inputs, code, v_out=1.0, passes=6, saturation=False):
     """Hand operating point of the block from the swept curves."""
     i_a, i_b, i_c = inputs
-    quad, follower = corner[design.quad.name], corner[design.follower.name]
+    quad_a, quad_b, quad_c, quad_out = (corner[geometry.name] for geometry in design.loop())
+    follower = corner[design.follower.name]
     unit, ncascode = corner[design.sink.name], corner[design.ncascode.name]
     unit_p, pcascode = corner[design.unit.name], corner[design.pcascode.name]
 
@@ -171,12 +181,12 @@ def solve(design, corner, vdd, inputs, code, v_out=1.0, passes=6, saturation=Fal
     d_o = vk - 0.7
     p_i = q = vdd - 0.3
     for _ in range(passes):
-        vgs_a = quad.vgs_at(i_a, pin_a)
-        vgs_b = quad.vgs_at(i_b)
-        vgs_c = quad.vgs_at(i_c, pin_c)
+        vgs_a = quad_a.vgs_at(i_a, pin_a)
+        vgs_b = quad_b.vgs_at(i_b)
+        vgs_c = quad_c.vgs_at(i_c, pin_c)
         a, c = vgs_a, vgs_c
         b = a + vgs_b
-        i_loop = quad.current(b - c, max(vds_out, 0.05))
+        i_loop = quad_out.current(b - c, max(vds_out, 0.05))
 
         tail_a = design.tail_units * unit.current(n1, a)
         tail_c = design.tail_units * unit.current(n1, c)
@@ -189,7 +199,7 @@ def solve(design, corner, vdd, inputs, code, v_out=1.0, passes=6, saturation=Fal
         # input leg of the mirror, a low-voltage cascode with its gate on m
         vsg = unit_p.vgs_at(i_loop / design.inputs, vdd - p_i)
         m = vdd - vsg
-        p_i = vcp + pcascode.vgs_at(i_loop, max(p_i - m, 0.05))
+        p_i = cascode_source(pcascode, i_loop, vcp, m, vdd, p_i)
 
         if design.cascode:
             d_o = vk - ncascode.vgs_at(i_loop, max(m - d_o, 0.05))
@@ -211,10 +221,10 @@ def solve(design, corner, vdd, inputs, code, v_out=1.0, passes=6, saturation=Fal
     per_input = i_loop / design.inputs
     per_output = i_total / (design.base + on)
     point.parts += [
-        Part("MA", design.quad.name, i_a, pin_a),
-        Part("MB", design.quad.name, i_b, vgs_b, diode=True),
-        Part("MC", design.quad.name, i_c, pin_c),
-        Part("MO", design.quad.name, i_loop, vds_out),
+        Part("MA", design.quad_a.name, i_a, pin_a),
+        Part("MB", design.quad_b.name, i_b, vgs_b, diode=True),
+        Part("MC", design.quad_c.name, i_c, pin_c),
+        Part("MO", design.quad_out.name, i_loop, vds_out),
         Part("FA", design.follower.name, tail_a - i_b, vdd - a),
         Part("FC", design.follower.name, tail_c - i_loop, vdd - c),
         Part("NA", design.sink.name, tail_a / design.tail_units, a),
@@ -232,12 +242,32 @@ def solve(design, corner, vdd, inputs, code, v_out=1.0, passes=6, saturation=Fal
     if saturation:
         for part in point.parts:
             curve = corner[part.geometry]
-            part.vdsat = curve.vdsat(part.current) if part.vds >= 0.05 else float("inf")
+            part.vdsat = curve.vdsat(part.current)
 
     # every branch that runs from VDD
     point.supply = ((tail_a - i_b) + (tail_c - i_loop) + i_loop + i_total + point.i_bias
                     + startup_node(design, corner, vdd, n1)[1])
     return point
+
+
+def cascode_source(curve, current, gate, drain, vdd, guess):
+    """Source of the input leg's pfet cascode, in triode where its bias leaves it no room.
+
+    At low current on a hot corner the unit's V_SG and the cascode's own V_SG
+    fall below the cascode bias, so the source would sit under the drain; the
+    device then runs in triode a few millivolts above its drain instead.
+    """
+    source = gate + curve.vgs_at(current, max(guess - drain, VDS_FLOOR))
+    if source >= drain + VDS_FLOOR:
+        return source
+    low, high = drain, vdd
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        if low_current(curve, middle - gate, middle - drain) < current:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
 
 
 def low_current(curve, vgs, vds):

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from ..flow.spice_run import SizingError
 from .calibration import BITS
-from .design import Design
+from .design import LOOP, QUAD_DUMMY, QUAD_ORDER, QUAD_UNITS, Design
 
 HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
@@ -73,19 +73,22 @@ def mim(name, design, pin):
 
 def cells(design):
     """translinear_quad, cascode_mirror, trim_dac and muldiv from the sized design."""
-    quad, unit, sink = design.quad, design.unit, design.sink
-    half = replace(quad, w=quad.w / 2, nf=quad.nf // 2)
-    dummy = replace(quad, w=quad.w / 10, nf=2)
+    unit, sink = design.unit, design.sink
+    dummy = replace(design.loop()[0], w=QUAD_DUMMY * design.finger_w, nf=QUAD_DUMMY)
 
-    # four loop devices in two units each, and the dummies of the layout
+    # four loop devices in two units each, and a dummy at each row end that
+    # shares the ring of the unit beside it, every terminal on that unit's source
     elements = []
-    for index in (1, 2):
-        for device in ("A", "B", "C", "OUT"):
+    for index in range(1, QUAD_UNITS + 1):
+        for device, geometry in zip(LOOP, design.loop()):
+            half = replace(geometry, w=geometry.w / QUAD_UNITS, nf=geometry.nf // QUAD_UNITS)
             elements.append(mos(f"M{device}{index}", half, f"D_{device}", f"G_{device}",
                                 f"S_{device}", f"S_{device}"))
-    for index in range(1, 5):
-        elements.append(mos(f"MDUMMY{index}", dummy, "VSS", "VSS", "VSS", "VSS"))
-    quad_ports = [(f"{role}_{device}", "inout") for device in ("A", "B", "C", "OUT")
+    ends = [device for row in QUAD_ORDER for device in (row.split()[0], row.split()[-1])]
+    for index, device in enumerate(ends, start=1):
+        net = f"S_{device}"
+        elements.append(mos(f"MDUMMY{index}", dummy, net, net, net, net))
+    quad_ports = [(f"{role}_{device}", "inout") for device in LOOP
                   for role in ("D", "G", "S")] + [("VDD", "inout"), ("VSS", "inout")]
     translinear_quad = Cell("translinear_quad", quad_ports, elements)
 

@@ -1,4 +1,4 @@
-* Load of the step bench at tt: 1 pF beside a diode-connected quad device
+* Load of the step bench at tt: 1 pF beside its diode-connected nfet
 * Template: the test fills in the kit's model library.
 .lib ${models} tt
 .temp 27

@@ -11,6 +11,7 @@ from .budgets import by_budget, run_budgets
 from .corners import sized
 from .figure import spec_limits, worst
 from .report import report_text
+from . import study
 
 
 def main(argv=None):
@@ -22,7 +23,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        library, design = sized(args.run_dir, args.ngspice)
+        library, design = sized(args.run_dir, args.ngspice, study.geometries())
         budgets = run_budgets(library, design, spec_limits())
     except SizingError as error:
         print(f"sizing failed: {error}", file=sys.stderr)

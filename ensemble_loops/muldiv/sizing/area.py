@@ -10,7 +10,7 @@ from ...flow import kit
 from ...primitives import guard_ring as ring
 from ...primitives import translinear_quad as quad_cell
 from ..calibration import BITS
-from ..design import QUAD_FINGERS
+from ..design import quad_params
 from .figure import Figure
 
 PACKING     = 3.0         # plain devices: outline times this, for spacing and wiring
@@ -18,7 +18,6 @@ ARRAY_PACK  = 2.0         # mirror array units, with dummies at the row ends
 RES_PITCH   = 2.0         # um, one strip of the serpentine resistor
 MIM_SPACE   = 2.0         # um, around each MIM capacitor
 ROUTING     = 1.25        # whole block, for the wiring between groups
-QUAD_NETS   = 14          # column lines beside the quad
 
 
 def device_box(geometry):
@@ -32,26 +31,9 @@ def island(geometry):
     return (width + grow) * (height + grow)
 
 
-def quad_area(design, units=2, rows=2, dummy_fingers=2):
-    """Outline of the quad cell, by the placement rules of translinear_quad."""
-    fingers = QUAD_FINGERS // units
-    finger = design.quad.w / QUAD_FINGERS
-    unit = quad_cell.clear_box(*dev.outline(finger, design.quad.l, fingers))
-    dummy = quad_cell.clear_box(*dev.outline(finger, design.quad.l, dummy_fingers))
-    grow = 2 * ring.DNWELL_EDGE + kit.DNWELL_SPACE
-    tracks = QUAD_NETS if rows <= units else 2 + 3 * (4 * units // rows)
-    y_source = kit.NFET_5V_EDGE + quad_cell.BAR_INSET
-    track_base = unit[1] + ring.OUTER + 0.4
-    pitch = max(unit[1] + grow,
-                track_base + (tracks - 1) * quad_cell.TRACK_PITCH + quad_cell.WIRE / 2 + 0.3
-                + y_source - quad_cell.WIRE / 2)
-    per_row = 4 * units // rows
-    row_right = per_row * (unit[0] + grow) + 2 * (dummy[0] + grow) - grow + ring.OUTER
-    substrate = quad_cell.SUB_GAP + ring.TAP_WIDTH
-    width = (ring.OUTER + row_right + quad_cell.EDGE_GAP + QUAD_NETS * quad_cell.TRACK_PITCH
-             + substrate * 2)
-    top = (rows - 1) * pitch + track_base + (tracks - 1) * quad_cell.TRACK_PITCH + 1.0
-    height = ring.OUTER + top + substrate * 2
+def quad_area(design):
+    """Outline of the quad cell, as the translinear_quad generator places it."""
+    width, height = quad_cell.TranslinearQuad(quad_params(design)).size()
     return width * height
 
 
@@ -61,7 +43,8 @@ def area_budget(design, limit):
     reference = replace(design.sink, nf=design.ratio, w=design.sink.w * design.ratio)
     units = design.inputs + design.base + sum(BITS)
     groups = [
-        ("quad, four devices in two units each, with dummies", quad_area(design)),
+        ("quad, four devices in two units each, with dummies in shared rings",
+         quad_area(design)),
         ("followers FA and FC, each in its own deep n-well", 2 * island(design.follower)),
         ("cascode NK and the stack under its gate, each in its own deep n-well",
          island(design.ncascode) + design.stack_count * island(design.stack)),

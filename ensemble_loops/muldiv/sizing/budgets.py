@@ -2,17 +2,15 @@
 # budgets.py   Every budget of the hand sizing
 # -----------------------------------------------------------------------------
 
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
-from ..calibration import MID_CODE
 from .area import area_budget
-from .corners import LARGE_QUAD, LARGE_UNIT, centred
-from .figure import worst
 from .line import headroom_budget, line_budget
-from .mismatch import dac_budget, gain_budget, mismatch_budget, model_rows, steps, trim_budget
-from .settling import settling_budget
+from .mismatch import dac_budget, gain_budget, mismatch_budget, model_rows, trim_budget
+from .settling import margin_budget, settling_budget
+from .study import study
 from .supply import startup_budget, supply_budget
-from .transfer import transfer_budget
+from .transfer import transfer_budget, weak_inversion_budget
 
 
 @dataclass
@@ -23,6 +21,7 @@ class Budgets:
 
 def run_budgets(library, design, limits):
     transfer, shape = transfer_budget(library, design, limits["transfer_error"])
+    weak = weak_inversion_budget(design)
     mismatch, mismatch_rows = mismatch_budget(library, design)
     gain, gain_rows = gain_budget(library, design, limits["gain_error"], mismatch_rows)
     trim, trim_rows, span = trim_budget(library, design, mismatch_rows)
@@ -33,35 +32,17 @@ def run_budgets(library, design, limits):
     supply = supply_budget(library, design, limits["supply_current"])
     start = startup_budget(library, design)
     area, area_rows, subtotal = area_budget(design, limits["area"])
-    options = trades(library, design, limits)
+    margin = margin_budget(library, design)
+    options = study(library, design, limits)
     predicted = model_rows(library, design, gain_rows)
-    figures = {"transfer": transfer, "mismatch": mismatch, "gain": gain, "trim": trim,
+    figures = {"weak inversion": weak, "transfer": transfer, "mismatch": mismatch, "gain": gain, "trim": trim,
                "dac": dac, "settling": settling, "line": line, "headroom": headroom,
-               "supply": supply, "start-up": start, "area": area}
+               "margin": margin, "supply": supply, "start-up": start, "area": area}
     details = {"shape": shape, "mismatch": mismatch_rows, "gain": gain_rows,
                "trim": trim_rows, "span": span, "dac": dac_rows, "settling": settling_rows,
                "line": line_rows, "headroom": headroom_rows, "area": (area_rows, subtotal),
-               "trades": options, "model": predicted}
+               "study": options, "model": predicted}
     return Budgets(figures, details)
-
-
-TRADE_BASES = (80, 100, 120, 160)
-
-
-def trades(library, design, limits):
-    """Gain, settling and area of other base legs and of a 900 um2 quad."""
-    rows = []
-    options = ([(design.quad, design.unit, base) for base in TRADE_BASES]
-               + [(design.quad, LARGE_UNIT, design.base), (LARGE_QUAD, design.unit, design.base)])
-    for quad, unit, base in options:
-        option = replace(design, quad=quad, unit=unit, base=base, inputs=base + MID_CODE)
-        option = centred(library, option)
-        _, mismatch_rows = mismatch_budget(library, option)
-        gain, _ = gain_budget(library, option, limits["gain_error"], mismatch_rows)
-        settling, _ = settling_budget(library, option, limits["settling"])
-        area, _, _ = area_budget(option, limits["area"])
-        rows.append((option, max(steps(option)), worst(gain), worst(settling), area[0]))
-    return rows
 
 
 def by_budget(budgets):

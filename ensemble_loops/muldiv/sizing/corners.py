@@ -33,12 +33,11 @@ CORNERS = (
     Corner("ff_hot",  "ff",  85.0),
 )
 
-# a 5 um x 5 um pfet beside the 3 um x 3 um unit, for the shape budget, and a
-# quad device of 900 um2 for the size comparison
+# a 5 um x 5 um pfet beside the unit, for the shape budget, and the
+# step bench's load, which keeps its size whatever the quad becomes
 SHAPE_PROBE = Geometry("shape", "pfet", 5.0, 5.0, 1, 1e-9)
-LARGE_QUAD  = Geometry("quad_large", "nfet", 300.0, 3.0, 20, 150e-9)
-LARGE_UNIT  = Geometry("unit_large", "pfet", 3.0, 3.0, 1, 1e-9)
-PROBES      = (SHAPE_PROBE, LARGE_QUAD, LARGE_UNIT)
+LOAD        = Geometry("load", "nfet", 200.0, 2.0, 20, 200e-9)
+PROBES      = (SHAPE_PROBE, LOAD)
 
 # -----------------------------------------------------------------------------
 # Curves of the block
@@ -76,12 +75,16 @@ def temps_of(process):
     return sorted(set(temps), key=lambda temp: (temp != TRIM_TEMP, temp))
 
 
-def load(design, run_dir=None, ngspice="ngspice"):
+def load(design, run_dir=None, ngspice="ngspice", extra=()):
+    """Curves of the design's devices, the probes and any extra geometry, every process."""
+    geometries = {}
+    for geometry in design.geometries() + list(PROBES) + list(extra):
+        if geometries.setdefault(geometry.name, geometry) != geometry:
+            raise SizingError(f"two geometries are named {geometry.name}")
     processes = {}
     for process in ("tt", "ss", "ff"):
         folder = Path(run_dir) / process if run_dir is not None else None
-        processes[process] = curves.run(process, temps_of(process),
-                                        design.geometries() + list(PROBES),
+        processes[process] = curves.run(process, temps_of(process), list(geometries.values()),
                                         folder, ngspice=ngspice)
     return Library(processes, design)
 
@@ -96,10 +99,10 @@ def trim_code(library, design, block_corner):
     return point.gain, code_for(point.gain, design)
 
 
-def sized(run_dir=None, ngspice="ngspice"):
+def sized(run_dir=None, ngspice="ngspice", extra=()):
     """The block's curves at every corner and its design with the input leg centred."""
     design = block_design()
-    library = load(design, run_dir, ngspice)
+    library = load(design, run_dir, ngspice, extra)
     design = centred(library, design)
     library.design = design
     return library, design

@@ -4,7 +4,8 @@
 
 from dataclasses import replace
 
-from ..design import FULL_POINT, OUT_HOLD, UNIT_POINT, VDD_HIGH, VDD_LOW
+from ..calibration import MID_CODE
+from ..design import FULL_POINT, OUT_HOLD, UNIT_POINT, VDD, VDD_HIGH, VDD_LOW
 from ..operating_point import solve
 from .corners import CORNERS, trim_code
 from .figure import Figure
@@ -56,6 +57,12 @@ def headroom_budget(library, design):
         value, pin, inputs = max(pins, key=lambda item: item[0])
         figures.append(Figure("pin voltage", block_corner.name, value, PIN_MAX, "V",
                               where=f"{PIN_NAMES[pin]} at {describe(inputs)}"))
+
+        # the input cascode at the unit point, where the gain row is read
+        point = solve(design, corner, VDD, UNIT_POINT, MID_CODE, saturation=True)
+        cascode = next(part for part in point.parts if part.name == "PIC")
+        figures.append(Figure("input cascode", block_corner.name, cascode.margin, 0.0, "V",
+                              sense="min", where="PIC at the unit point, VDD = 3.3 V"))
         rows.append((block_corner.name, points[-1]))
     return figures, rows
 

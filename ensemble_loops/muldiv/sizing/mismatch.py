@@ -33,10 +33,10 @@ def path_sigmas(design, corner, point):
     """sigma(V_T) and n U_T of each signal-path entry, with its weight in ln G."""
     entries = []
     parts = {part.name: part for part in point.parts}
-    for name in ("MA", "MB", "MC", "MO"):
+    for name, geometry in zip(("MA", "MB", "MC", "MO"), design.loop()):
         part = parts[name]
         curve = corner[part.geometry]
-        entries.append((name, sigma_vt(design.quad), slope_at(curve, part), 1.0))
+        entries.append((name, sigma_vt(geometry), slope_at(curve, part), 1.0))
     unit = design.unit
     for name, count in (("PI", design.inputs), ("PB", design.base + MID_CODE)):
         part = parts[name]
@@ -130,6 +130,8 @@ def gain_budget(library, design, limit, mismatch_rows):
     After the trim a sample keeps its quantisation residual, uniform within
     half the largest step, the error of the segments that its code exchanges
     against code 16, and at the corner the returned mismatch and the drift.
+    A search of two passes or more measures the exchanged segments and keeps
+    the better of the two codes around them, so half of their error is left.
     """
     back = {name: value for name, _, value, _ in mismatch_rows}
     figures, rows = [], []
@@ -140,7 +142,8 @@ def gain_budget(library, design, limit, mismatch_rows):
         drift = abs(math.log(there.gain / gain_trim)) * 100
         half = max(steps(design)) / 2
         exchange = exchange_sigma(design, trim)
-        sigma = math.hypot(back[block_corner.name], exchange)
+        left = exchange / 2 if design.passes >= 2 else exchange
+        sigma = math.hypot(back[block_corner.name], left)
         value = tail(half, sigma) + drift
         figures.append(Figure("gain", block_corner.name, value, limit, "%",
                               where=f"half step {half:.2f} %, sigma {sigma:.2f} %, "

@@ -9,10 +9,21 @@ from ..calibration import MID_CODE
 from .area import ARRAY_PACK, PACKING, ROUTING
 from .budgets import by_budget, missed
 from .corners import CORNERS, SHAPE_PROBE
+from .study import BUFFER_I, BUFFER_PM, GAIN_CORNERS, LOOP_MAX
 from .figure import worst
 from .transfer import describe
 
 COMMAND = "python3 -m ensemble_loops.muldiv.sizing --doc doc/sizing.md"
+
+# signoff sim runs on the schematic, 2026-12-23, that chose the loop and base leg
+SCHEMATIC_RUNS = (
+    ("10, 10, 10, 10", 100, "5.09 us (ss_hot)", "1.39 % (ss_cold)", "settling missed"),
+    ("8, 10, 10, 8", 100, "4.65 us (ss_hot)", "1.56 % (ss_cold)", "gain missed"),
+    ("9, 10, 10, 9", 100, "4.87 us (ss_hot)", "1.50 % (ss_cold)", "gain missed"),
+    ("9, 10, 10, 9", 120, "4.96 us (ss_hot)", "1.45 % (ss_cold)", "both met"),
+    ("14, 14, 28, 7", 100, "no value at four corners", "not run",
+     "load current before the step off 100 nA by more than 5 %"),
+)
 
 
 def table(intro, header, rows):
@@ -45,9 +56,17 @@ def figure_rows(figures, places=2):
 FIGURE_HEADER = ("corner", "figure", "limit", "margin", "verdict", "where")
 
 
+def loop_roles(design):
+    """Loop devices grouped by size, with their names."""
+    groups = {}
+    for name, geometry in zip(("MA", "MB", "MC", "MO"), design.loop()):
+        groups.setdefault(geometry, []).append(name)
+    return [(geometry, ", ".join(names)) for geometry, names in groups.items()]
+
+
 def device_rows(design):
-    roles = [
-        (design.quad, "MA, MB, MC, MO", "loop devices, each in its own deep n-well, body on source"),
+    roles = [(geometry, names, "loop devices, each in a deep n-well ring, body on source")
+             for geometry, names in loop_roles(design)] + [
         (design.follower, "FA, FC", "followers that close the loop at a and c, own deep n-wells"),
         (design.sink, "NA, NC, NR1, NR2, NP",
          f"nfet unit; NA and NC hold {design.tail_units} units, NR2 {design.ratio}"),
@@ -86,7 +105,7 @@ def report_text(library, design, budgets):
     add("The loop is stacked: V_GS,A + V_GS,B = V_GS,C + V_GS,OUT. MA and MC sit on VSS, "
         "MB stands on node a, the gate of MA, and MO stands on node c, the gate of MC. MB is "
         "diode-connected, so the I_B pin is its gate b, which also drives MO. Each loop "
-        "device sits in its own deep n-well with its body on its source. The I_A and I_C "
+        "device sits in a deep n-well with its body on its source. The I_A and I_C "
         "pins are the drains of MA and MC. The nfet followers FA and FC close the loop: each "
         "has its gate on the drain of its loop device and its source on that device's gate, "
         "and a sink from the bias carries the follower's current together with the current "
@@ -94,6 +113,13 @@ def report_text(library, design, budgets):
         "above VSS. An alternating loop was rejected because its middle node falls below VSS "
         "whenever I_C exceeds I_A by more than about exp(0.2 V / n U_T), which the range of "
         "20 nA to 500 nA asks for.\n")
+    a_w, b_w = design.quad_a.w, design.quad_b.w
+    add(f"MA and MO are {number(a_w)} um wide and MB and MC {number(b_w)} um, all at "
+        f"L = {number(design.quad_l)} um, so W_A W_B = W_C W_OUT holds and the loop keeps "
+        "Eq. 17 of the translinear principle. Only the gate of MO loads node b, which MB "
+        "drives at the signal current, while the followers drive the gates of MA and MC and "
+        "the gate of MB moves with its source. A smaller MO therefore speeds the step, and "
+        "MA is made equally small to keep the product (Section 14).\n")
     add("The current of MO runs through the nfet cascode NK, whose gate is held by three "
         "stacked diodes, so the drain of MO does not follow VDD. A pfet mirror with "
         "low-voltage cascodes turns it round to the I_OUT pin. The input leg and the base leg "
@@ -101,35 +127,45 @@ def report_text(library, design, budgets):
         "reason), and each bit of TRIM[4:0] connects its segment's gates to the mirror gate "
         "line through a pfet pass device, driven by an inverter, or ties them to VDD through "
         "a pfet. An nfet pass device would not conduct there, because the gate line sits "
-        "within a threshold of VDD. The bias is a "
+        f"within a threshold of VDD. The unit is long and narrow ({number(design.unit.w)} um "
+        f"by {number(design.unit.l)} um), so its V_SG leaves the low-voltage cascodes room "
+        "at the hot corners. With a 2 um by 2 um unit and the landed cascode bias, the input "
+        "cascode PIC ran in triode at 100 nA at ff_hot, and the gain moved by 1.1 % between "
+        "27 C and that corner (Sections 10 and 14). The bias is a "
         f"self-biased reference of two nfets (ratio {design.ratio}) and a high-resistance "
         f"poly resistor of {number(design.squares)} squares. Its start-up device NS3 pulls "
-        "the pfet gate of the reference down while the start-up node is high; NS2, a copy of "
-        "the reference diode, holds that node low once current flows, against a stack of "
-        f"{design.start_stack} long pfets. No gate buffer is placed, because the gate line "
-        "settles inside its budget without one (Section 8).\n")
+        "the pfet gate of the reference down while the start-up node is high, and NS2, a "
+        "copy of the reference diode, holds that node low once current flows, against a "
+        f"stack of {design.start_stack} long pfets. No gate buffer is placed on the DAC "
+        "gate line (Section 14 gives the reason).\n")
     add(f"A MIM capacitor of {number(design.pin_cap)} um by {number(design.pin_cap)} um "
-        "sits on each of the I_A and I_C pins. Without it the loop of each follower grew "
+        "sits on each of the I_A and I_C pins, and the sink under each follower holds "
+        f"{design.tail_units} units. Without the capacitor the loop of each follower grew "
         "away from its operating point within 3 us in a transient of the schematic at tt, "
         "because the pin carries little more than the gate of the follower and the drain "
-        "of its loop device. 0.2 pF held the operating point, but after the supply ramp of "
-        "the step bench at ff_cold the output then wandered for more than 200 us, so about "
-        "0.5 pF is placed (signoff sim of the step bench on the schematic, 2026-12-23).\n")
+        "of its loop device. A 10 um capacitor left the step bench at ff_cold without a "
+        "valid start after its supply ramp (signoff sim of the step bench on the schematic, "
+        "2026-12-23), and Section 8 gives the phase margin of each follower loop.\n")
     add(table("The devices are listed in the table below (W in um over all fingers).",
               ("devices", "type", "W", "L", "nf", "role"), device_rows(design)))
 
-    add("## 2. Loop device\n")
+    add("## 2. Loop devices\n")
     rows = []
     for corner in CORNERS:
-        quad = library.of(corner)[design.quad.name]
-        rows.append((corner.name, fixed(quad.vgs_at(20e-9, 1.0), 3) + " V",
-                     fixed(quad.vgs_at(500e-9, 1.0), 3) + " V",
-                     fixed(quad.slope(100e-9, 1.0) * 1e3, 1) + " mV",
-                     number(quad.cgg * 1e12) + " pF"))
-    add(table(f"One quad device (W = {number(design.quad.w)} um, L = {number(design.quad.l)} um, "
-              f"nf = {design.quad.nf}) at V_DS = 1 V gives the figures below. The gate "
-              "capacitance is taken at 150 nA.",
-              ("corner", "V_GS at 20 nA", "V_GS at 500 nA", "n U_T at 100 nA", "C_gg"), rows))
+        for geometry, names in loop_roles(design):
+            quad = library.of(corner)[geometry.name]
+            rows.append((corner.name, names, fixed(quad.vgs_at(20e-9, 1.0), 3) + " V",
+                         fixed(quad.vgs_at(500e-9, 1.0), 3) + " V",
+                         fixed(quad.slope(100e-9, 1.0) * 1e3, 1) + " mV",
+                         number(quad.cgg * 1e12) + " pF"))
+    add(table("Each loop device at V_DS = 1 V gives the figures below. The gate capacitance "
+              "is taken at 150 nA.",
+              ("corner", "devices", "V_GS at 20 nA", "V_GS at 500 nA", "n U_T at 100 nA",
+               "C_gg"), rows))
+    add(table("Against the weak-inversion targets of the plan (W/L of 100 or more, W L of "
+              "400 um2 or more) the devices stand as below. MA and MO fall 10 % short of "
+              "both, which the transfer budget of Section 3 absorbs.",
+              FIGURE_HEADER, figure_rows(figures["weak inversion"], 1)))
 
     add("## 3. Transfer error\n")
     add("The transfer error is found from the curves at every point of the transfer grid "
@@ -177,10 +213,15 @@ def report_text(library, design, budgets):
               "span.", FIGURE_HEADER, figure_rows(figures["trim"], 3)))
 
     add("## 6. DAC unit\n")
-    add("The calibration chooses its code from the nominal k(code), so a sample keeps the "
-        "mismatch of the segments that its code exchanges against code 16. Code 15 exchanges "
-        "the 16-unit segment for the 15 units below it, 31 units in all, so its sigma is "
-        "sqrt(31) unit sigmas over the output's units, the most of any code.\n")
+    add("The first pass of the calibration chooses its code from the nominal k(code), so "
+        "a sample keeps the mismatch of the segments that its code exchanges against code "
+        "16. Code 15 exchanges the 16-unit segment for the 15 units below it, 31 units in "
+        "all, so its sigma is sqrt(31) unit sigmas over the output's units, the most of any "
+        f"code. The search takes {design.passes} passes: each measures the gain at the code "
+        "it moved to and moves again by what it found, and the measured code nearest unity "
+        "is kept. Where the exchanged segments open a gap wider than a step between two "
+        "codes, the better of the two is kept, so about half of the exchange error is "
+        "left.\n")
     add(table("Against the most that the gain row allows at each corner it gives the "
               "figures below.", FIGURE_HEADER, figure_rows(figures["dac"], 3)))
     add(table(f"A segment unit of {number(SHAPE_PROBE.w)} um by {number(SHAPE_PROBE.l)} um "
@@ -195,17 +236,18 @@ def report_text(library, design, budgets):
 
     add("## 7. Gain error after trim\n")
     add("A sample trimmed at 27 C keeps a quantisation residual, uniform within half the "
-        "largest code step, and the error of the segments exchanged by its code (Section 6). "
-        "At the corner the returned mismatch of Section 4 adds to it. The figure is the level "
-        "that one sample in 80 exceeds, the tail of a 40-sample run, plus the drift of the "
-        "nominal gain from 27 C to the corner. The drift is added in full and the exchange "
-        "of code 15 is taken for every sample, so the figure errs high.\n")
+        "largest code step, and what the search leaves of the error of the segments "
+        "exchanged by its code (Section 6). At the corner the returned mismatch of Section 4 "
+        "adds to it. The figure is the level that one sample in 80 exceeds, the tail of a "
+        "40-sample run, plus the drift of the nominal gain from 27 C to the corner. The "
+        "drift is added in full and the exchange of code 15 is taken for every sample, so "
+        "the figure errs high.\n")
     add(table("The figures at each corner are listed below. The row binds at tt, ss_cold and "
               "ff_hot.", FIGURE_HEADER, figure_rows(figures["gain"])))
 
     add(table(f"The mismatch model of ensemble_loops/muldiv/model.py draws {model.SAMPLES} samples "
               f"(seed {model.SEED}) from the same A_VT, areas and n U_T, trims each at 27 C "
-              "with the calibration's code relation and reads it at the corner, with the "
+              "with the calibration's search and reads it at the corner, with the "
               "drift of the nominal gain. The level that one sample in 80 exceeds is compared "
               "below with the hand figure of the table above, which adds the drift in full.",
               ("corner", "model sigma(ln G) at 27 C", "codes", "model level",
@@ -228,6 +270,13 @@ def report_text(library, design, budgets):
                                                 "tau", "what"),
               [(name, number(c * 1e12) + " pF", number(g * 1e6) + " uS",
                 fixed(tau * 1e6, 3) + " us", what) for name, c, g, tau, what in tt_nodes]))
+    add("Each follower loop integrates on its pin capacitance, with a unity-gain frequency "
+        "of g_m of the loop device over the pin's capacitance, and the follower adds a pole "
+        "at its own g_m over the loop device's gate capacitance. The phase margin is 90 "
+        "degrees less the angle of their ratio, and it is least where the loop device "
+        "carries 500 nA and its follower the smallest current.\n")
+    add(table("The least phase margin over the transfer grid at each corner is listed below.",
+              FIGURE_HEADER, figure_rows(figures["margin"], 1)))
 
     add("## 9. Line change\n")
     add(table("The output change for VDD from 3.0 V to 3.6 V, at the unit point and with all "
@@ -277,22 +326,54 @@ def report_text(library, design, budgets):
     add(table("Against the area row it gives the figure below.", FIGURE_HEADER,
               figure_rows(figures["area"], 0)))
 
-    add("## 14. Trade-offs\n")
-    add("A larger base leg or unit lowers the LSB or the exchange error of Section 6 but "
-        "loads the DAC gate line and adds area, and a larger quad lowers the mismatch but "
-        "loads node b and the quad-size diode of the load. The gain error cannot be brought inside its row by "
-        "either without missing settling or area, so the sizing keeps the base leg at "
-        f"{design.base} units, the smallest whose largest step stays at or below 1 %, the unit "
-        f"at {number(design.unit.w)} um by {number(design.unit.l)} um, and the quad at "
-        f"{number(design.quad.w * design.quad.l)} um2.\n")
-    add(table("The other choices give the worst figures below (W / L in um).",
-              ("quad W / L", "unit W / L", "base leg", "largest step", "gain error", "settling",
-               "area"),
-              [(f"{number(option.quad.w)} / {number(option.quad.l)}",
-                f"{number(option.unit.w)} / {number(option.unit.l)}", option.base,
-                fixed(step) + " %", f"{fixed(gain.value)} % ({gain.corner})",
-                f"{fixed(settling.value)} us ({settling.corner})", f"{area.value:.0f} um2")
-               for option, step, gain, settling, area in details["trades"]]))
+    add("## 14. Matching against speed\n")
+    add("The landed design (four equal loop devices of 200 um by 2 um, 2 um by 2 um units, "
+        "a base leg of 100 units and one pass of the trim search) missed both the gain and "
+        "the settling row on its schematic. Each lever below is applied alone to that design, "
+        "and the last line is the combination that the block uses. The gain figure is the "
+        f"mismatch model's level that one sample in 80 exceeds ({model.SAMPLES} samples, "
+        f"seed {model.SEED}), the rest are the hand figures of Sections 8, 10, 12 and 13.\n")
+    rows = []
+    for outcome in details["study"]:
+        slowest = max(range(len(CORNERS)), key=lambda index: outcome.settling[index])
+        rows.append((outcome.lever.name, outcome.lever.change,
+                     " / ".join(fixed(outcome.gain[name]) for name in GAIN_CORNERS) + " %",
+                     f"{fixed(outcome.settling[slowest])} us ({CORNERS[slowest].name})",
+                     fixed(outcome.supply) + " uA", fixed(outcome.pin, 3) + " V",
+                     fixed(outcome.margin, 1), f"{outcome.area:.0f} um2"))
+    add(table("The levers give the worst figures below (gain at tt, ss_cold and ff_hot, "
+              "phase margin in degrees).",
+              ("lever", "change", "gain", "settling", "supply", "pin", "margin", "area"), rows))
+    add("The second pass of the search measures the gain at the first code and moves by "
+        "what it finds, then keeps the measured code nearest unity, which removes most of "
+        "the error of the segments that code 15 exchanges against code 16. A longer base leg "
+        "shrinks the step but loads the gate line. Larger units or loop devices lower the "
+        "mismatch and slow the nodes that they load, and a larger MC also slows the pole of "
+        "its follower, so the margin of that loop falls. The cascode bias and the unit shape "
+        "together keep the input cascode in saturation at the hot corners, which takes away "
+        "the drift of the nominal gain at ff_hot. The pin capacitors and follower sinks trade "
+        "supply current and pin voltage for the speed of the pin nodes.\n")
+    add("The quad's units of one device now share a deep n-well ring, and each row-end dummy "
+        "sits in the ring of the unit beside it, so the quad of four equal 200 um devices "
+        "measures 7333 um2 where its separate rings took 10567 um2 (translinear_quad "
+        "datasheet, Section 5). Every area above counts the shared rings.\n")
+    add("The gate-line buffer is an nfet follower inside the input leg's loop, biased at "
+        f"{BUFFER_I * 1e6:g} uA. That loop integrates on the follower's gate, and for "
+        f"{BUFFER_PM:g} degrees of margin at a loop current of {LOOP_MAX * 1e9:g} nA the gate "
+        "needs a capacitor that the input leg must charge at the step's 200 nA. The buffer "
+        "wins back part of what the larger unit costs, for its bias in the supply row and a "
+        "MIM capacitor in the area, and it adds a follower voltage drop under the input leg, "
+        "so the block does not use it.\n")
+    add("The hand figures of settling lie below the step bench on the schematic, which puts "
+        "more weight on node b than the chain does. The choice was therefore made on the "
+        "schematic, with signoff sim of the step bench at every corner and of the "
+        "calibration bench with 40 samples, on 2026-12-23. Every run below uses the cascode "
+        "bias and the unit shape of the block, the search of two passes, pin capacitors of "
+        "12 um and 20 sink units under each follower.\n")
+    add(table("The schematic runs that set the loop devices and the base leg are listed "
+              "below (fingers of A, B, C and OUT per unit, each unit being half a device).",
+              ("fingers", "base leg", "settling, worst", "gain error, worst", "verdict"),
+              SCHEMATIC_RUNS))
 
     add("## 15. Summary\n")
     rows = []
@@ -305,8 +386,9 @@ def report_text(library, design, budgets):
               ("budget", "worst corner", "figure", "limit", "margin", "verdict"), rows))
     gone = missed(budgets)
     if gone:
-        add(table("The figures that the sizing misses are listed below. The gain error stays "
-                  "open in signoff/pending under its row.",
+        add(table("The figures that the sizing misses are listed below. The hand gain figure "
+                  "errs high (Section 7), and the gain and settling rows are decided by the "
+                  "benches on the schematic (Section 14).",
                   ("budget", "corner", "figure", "limit"),
                   [(figure.budget, figure.corner, f"{fixed(figure.value, 3)} {figure.unit}",
                     f"{fixed(figure.limit, 3)} {figure.unit}") for figure in gone]))

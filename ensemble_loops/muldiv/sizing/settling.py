@@ -9,12 +9,14 @@ import numpy as np
 from ...flow.spice_run import SizingError
 from ..design import VDD
 from ..operating_point import slope_at, solve
-from .corners import CORNERS, trim_code
+from .corners import CORNERS, LOAD, trim_code
 from .figure import Figure
+from .transfer import describe, grid_points
 
 STEP      = ((100e-9, 100e-9, 100e-9), (200e-9, 100e-9, 100e-9))
-LOAD_C    = 1e-12         # F, beside the diode-connected quad device of the load
+LOAD_C    = 1e-12         # F, beside the bench's diode-connected load
 SETTLE_TO = 0.01
+MARGIN    = 45.0          # degrees, phase margin of each follower loop
 
 
 def settle_time(taus, to=SETTLE_TO):
@@ -51,7 +53,8 @@ def settle_time(taus, to=SETTLE_TO):
 def node_taus(design, corner, point, code):
     """Capacitance, conductance and time constant of each node after the step."""
     parts = {part.name: part for part in point.parts}
-    quad, follower = corner[design.quad.name], corner[design.follower.name]
+    quad_a, quad_b, quad_c, quad_out = (corner[geometry.name] for geometry in design.loop())
+    load, follower = corner[LOAD.name], corner[design.follower.name]
     unit, pcascode = corner[design.unit.name], corner[design.pcascode.name]
     ncascode = corner[design.ncascode.name]
 
@@ -61,23 +64,59 @@ def node_taus(design, corner, point, code):
     units = design.inputs + design.base + design.units_on(code)
     pin = corner.mim * design.pin_cap ** 2
     i_out = point.i_out
-    load_gm = i_out / quad.slope(i_out, 0.7)
+    load_gm = i_out / load.slope(i_out, 0.7)
     nodes = [
-        ("I_A pin", follower.cgg + pin, gm(quad, parts["MA"]),
+        ("I_A pin", follower.cgg + pin, gm(quad_a, parts["MA"]),
          "gate of FA and the pin capacitor, driven by MA"),
-        ("a", quad.cgg, gm(follower, parts["FA"]), "gate of MA, driven by FA"),
-        ("I_B pin, b", quad.cgg, gm(quad, parts["MB"]),
+        ("a", quad_a.cgg, gm(follower, parts["FA"]), "gate of MA, driven by FA"),
+        ("I_B pin, b", quad_out.cgg, gm(quad_b, parts["MB"]),
          "gate of MO, driven by MB, whose own gate moves with its source"),
-        ("I_C pin", follower.cgg + pin, gm(quad, parts["MC"]),
+        ("I_C pin", follower.cgg + pin, gm(quad_c, parts["MC"]),
          "gate of FC and the pin capacitor, driven by MC"),
-        ("c", quad.cgg, gm(follower, parts["FC"]), "gate of MC, driven by FC"),
+        ("c", quad_c.cgg, gm(follower, parts["FC"]), "gate of MC, driven by FC"),
         ("d_o", ncascode.cgg, gm(ncascode, parts["NK"]), "source of NK"),
         ("m, DAC gate line", units * unit.cgg, point.i_loop / slope_at(unit, parts["PI"]),
          f"gates of {units} units, driven by the input leg"),
         ("q", pcascode.cgg, gm(pcascode, parts["POC"]), "source of POC"),
-        ("load", LOAD_C + quad.cgg, load_gm, "1 pF and a quad-size diode"),
+        ("load", LOAD_C + load.cgg, load_gm, "1 pF and the bench's diode"),
     ]
     return [(name, c, g, c / g, what) for name, c, g, what in nodes]
+
+
+def follower_loops(design, corner, point):
+    """Phase margin of the loops at the I_A and I_C pins, in degrees.
+
+    Each pin integrates the difference between its input and its loop
+    device's current on the pin capacitance, and its follower drives the loop
+    device's gate with one pole of its own.
+    """
+    parts = {part.name: part for part in point.parts}
+    quad_a, _, quad_c, _ = (corner[geometry.name] for geometry in design.loop())
+    follower = corner[design.follower.name]
+    pin = follower.cgg + corner.mim * design.pin_cap ** 2
+    margins = {}
+    for name, loop, quad, gate in (("A", "MA", quad_a, "FA"), ("C", "MC", quad_c, "FC")):
+        crossing = parts[loop].current / slope_at(quad, parts[loop]) / pin
+        pole = parts[gate].current / slope_at(follower, parts[gate]) / quad.cgg
+        margins[name] = 90.0 - math.degrees(math.atan(crossing / pole))
+    return margins
+
+
+def margin_budget(library, design, target=MARGIN):
+    """Least phase margin of the follower loops over the transfer grid, at each corner."""
+    figures = []
+    for block_corner in CORNERS:
+        corner = library.of(block_corner)
+        _, code = trim_code(library, design, block_corner)
+        found = []
+        for inputs in grid_points():
+            point = solve(design, corner, VDD, inputs, code)
+            for name, margin in follower_loops(design, corner, point).items():
+                found.append((margin, name, inputs))
+        margin, name, inputs = min(found, key=lambda item: item[0])
+        figures.append(Figure("follower margin", block_corner.name, margin, target, "deg",
+                              sense="min", where=f"loop at I_{name}, {describe(inputs)}"))
+    return figures
 
 
 def settling_budget(library, design, limit):

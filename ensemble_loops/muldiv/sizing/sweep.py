@@ -12,7 +12,7 @@ import numpy as np
 from ...flow import curves, kit, netlist
 from ...flow.curves import Geometry
 from ...flow.spice_run import TIMEOUT, SizingError, read_table, run_ngspice
-from ..design import QUAD_FINGERS
+from ..design import FINGER_W
 
 
 @dataclass(frozen=True)
@@ -186,4 +186,4 @@ def sweep(corner, devices, run_dir=None, ngspice="ngspice", timeout=TIMEOUT):
 
 def quad_device(size):
     w, l = size
-    return Device("quad", w, l, QUAD_FINGERS)
+    return Device("quad", w, l, round(w / FINGER_W))

@@ -2,7 +2,7 @@
 # transfer.py   Transfer error over the grid
 # -----------------------------------------------------------------------------
 
-from ..design import OUT_HOLD, VDD
+from ..design import MIN_AREA, MIN_RATIO, OUT_HOLD, VDD, weak_inversion
 from ..operating_point import solve
 from .corners import CORNERS, trim_code
 from .figure import Figure
@@ -16,10 +16,11 @@ OUT_HIGH  = 500e-9
 # Loop of four devices from one curve
 # -----------------------------------------------------------------------------
 
-def loop_output(curve, i_a, i_b, i_c, vds=1.0):
-    """I_OUT of four equal devices at one V_DS, V_GS,A + V_GS,B - V_GS,C."""
-    vgs = curve.vgs_at(i_a, vds) + curve.vgs_at(i_b, vds) - curve.vgs_at(i_c, vds)
-    return curve.current(vgs, vds)
+def loop_output(curves, i_a, i_b, i_c, vds=1.0):
+    """I_OUT of the four loop devices at one V_DS, V_GS,A + V_GS,B - V_GS,C."""
+    quad_a, quad_b, quad_c, quad_out = curves
+    vgs = quad_a.vgs_at(i_a, vds) + quad_b.vgs_at(i_b, vds) - quad_c.vgs_at(i_c, vds)
+    return quad_out.current(vgs, vds)
 
 
 def grid_points(grid=GRID, low=OUT_LOW, high=OUT_HIGH):
@@ -57,11 +58,20 @@ def transfer_budget(library, design, limit):
         figures.append(Figure("transfer", block_corner.name, value, limit, "%",
                               where=f"{describe(inputs)}, I_OUT pin at {v_out:g} V, code {code}"))
 
-        quad = corner[design.quad.name]
-        loop = max(((error_pct(loop_output(quad, *inputs), inputs[0] * inputs[1] / inputs[2]),
+        curves = [corner[geometry.name] for geometry in design.loop()]
+        loop = max(((error_pct(loop_output(curves, *inputs), inputs[0] * inputs[1] / inputs[2]),
                      inputs) for inputs in grid_points()), key=lambda item: item[0])
         shape.append((block_corner.name, loop[0], loop[1]))
     return figures, shape
+
+
+def weak_inversion_budget(design):
+    """W/L and W L of every loop device against the targets of the plan."""
+    figures = []
+    for name, ratio, area in weak_inversion(design):
+        figures.append(Figure("loop W/L", name, ratio, MIN_RATIO, "", sense="min"))
+        figures.append(Figure("loop W L", name, area, MIN_AREA, "um2", sense="min"))
+    return figures
 
 
 def describe(inputs):
