@@ -2,8 +2,11 @@ Design review findings
 ======================
 
 The design review of the multiplier/divider plan found thirteen cases in its
-first round (R1 to R13) and three in its second (S1 to S3). Each is listed
-below with its severity, its fix, and what shows it handled or the
+first round (R1 to R13), three in its second (S1 to S3) and three in its third,
+after the schematic (T1 to T3). The study of matching against speed found D1
+to D6 by second simulations and schematic runs, and one reader of that change,
+given only the plan, the specification and the change, found E1 onwards. Each
+is listed below with its severity, its fix, and what shows it handled or the
 signoff/pending row that keeps it open. An unbuilt row is open until the part
 that it names lands.
 
@@ -55,8 +58,8 @@ the entry says otherwise.
        Carlo run, matched by corner and seed, and fails when a sample is
        missing
      - tests/test_agreement.py reads the whole run after ``signoff run``
-       and fails on a copy with one sample deleted. Codes and spread agree,
-       the residual misses (open: unbuilt:muldiv:model)
+       and fails on a copy with one sample deleted. Codes, spread and
+       residual agree at every corner (Section 3)
    * - R3. A locked pending row under which nothing fails turns CI red
      - high
      - signoff/pending keeps a locked row only while something fails under
@@ -79,20 +82,21 @@ the entry says otherwise.
        script sets ``option temp=27`` after it
      - tests/test_calibration.py runs the script at -40 C, 27 C and 85 C and
        finds the trim's operating point at 27 C each time, and every bench
-       includes it. The whole ``signoff run`` of 2026-12-23 on the schematic
-       trims each Monte Carlo sample at 27 C and misses 1.5 % in 11 of 120
-       samples (muldiv:spec:gain_error*)
+       includes it. The whole ``signoff run`` on the schematic trims each
+       Monte Carlo sample at 27 C, and the gain row holds on all 120 samples
+       (1.45 % at ss_cold, Section 3). Open: muldiv:spec:gain_error* until
+       the layout
    * - R6. At W/L = 25 the ideal loop reads 3.5 % to 4.2 % high at
        I_OUT = 500 nA (I_A = I_B = 100 nA, I_C = 20 nA)
      - medium
-     - quad W/L of 100 or more. W = 200 um and L = 2 um are picked by
-       the hand sizing (ensemble_loops/muldiv/design.py), and the transfer budget of the hand sizing
-       gives at most 2.0 % (ss_hot) after the trim
-     - tests/test_sizing.py requires params/translinear_quad.toml to equal the
-       pick, and tests/test_budgets.py compares the loop from the curves with
-       an ngspice loop closed by ideal sources. The transfer bench on the
-       schematic reads at most 4.68 % (ff_hot, at I_OUT = 20 nA, where the
-       hand sizing gives 2.0 %) in the ``signoff run`` of 2026-12-23.
+     - quad W/L of 100 or more for the smallest equal quad (200 um by
+       2 um). The block's B and C keep it, while A and OUT stand at 90 (D3).
+       The transfer budget of the hand sizing gives at most 1.92 % (ss_hot)
+       after the trim
+     - tests/test_sizing.py requires params/translinear_quad.toml to equal
+       the sizing's loop, and tests/test_budgets.py compares the loop from
+       the curves with an ngspice loop closed by ideal sources. The transfer
+       bench on the schematic reads at most 1.90 % (ss_hot, Section 3).
        Open: muldiv:spec:transfer_error* until the layout
    * - R7. A wildcard pending row lets a met row break again while another
        row under it still fails
@@ -106,12 +110,11 @@ the entry says otherwise.
      - high
      - the dac_bits fault swaps TRIM[4] and TRIM[0], so code 16 drives code 1
        and the search clamps at every corner
-     - tests/test_model.py: with TRIM[4] and TRIM[0] swapped the nominal part
-       clamps at code 31 and misses by more than 10 %, and more than 90 % of
-       400 mismatch samples miss the gain row, while with TRIM[1] and TRIM[0]
-       swapped only some samples miss. A sample whose loop reads several sigma
-       high can still pass with the MSB pair swapped, so the fault is judged
-       on the nominal transfer row. Open: unbuilt:muldiv:fault_dac_bits
+     - tests/test_model.py: with TRIM[4] and TRIM[0] swapped a nominal part
+       of unit gain clamps at code 31 and misses by more than 10 %, while
+       with TRIM[1] and TRIM[0] swapped only some samples miss. The two-pass
+       search of T3 undoes much of this (D2). Open:
+       unbuilt:muldiv:fault_dac_bits
    * - R9. No bench ramped the supply or ran the line change at 3.0 V with all
        inputs at 500 nA, so a bias that never starts or a device out of
        saturation could pass
@@ -137,26 +140,23 @@ the entry says otherwise.
        line, which a 100 nA diode settles in 4.6 us at tt and 5.5 us at
        ff_hot before any loop pole
      - medium
-     - every leg of the mirror and the DAC uses one 2 um by 2 um unit,
-       because a 5 um by 5 um segment beside smaller legs moves the gain by
-       up to 1.9 % from 27 C to a cold corner. No gate buffer is placed. The
-       step bench on the schematic still reads 5.18 us at ss_hot and 5.16 us
-       at ff_hot, so the fix is not enough
+     - the small-unit fix was wrong (T1). Every leg now uses one unit of
+       0.5 um by 8 um, and the settling comes from a smaller OUT (T3). No
+       gate buffer is placed
      - tests/test_budgets.py checks the settling of the load node against an
-       ngspice transient, and the step bench runs at every corner. Open:
-       muldiv:spec:settling* and unbuilt:library:trim_dac
+       ngspice transient, and the step bench on the schematic reads at most
+       4.96 us (ss_hot, Section 3). Open: muldiv:spec:settling* until the
+       layout, and unbuilt:library:trim_dac
    * - R12. A trim span set from the quad alone clamps a sample in one of six
        Monte Carlo sets or worse, because each pfet mirror in the path adds
        about 3.8 % of sigma at ss_cold
      - medium
-     - sigma(ln G) is summed over the quad and every mirror leg (2.3 % at
+     - sigma(ln G) is summed over the quad and every mirror leg (2.0 % at
        27 C), the span is centred in log with its shorter side at least
-       4.5 sigma plus the corner shift, and k stays inside 0.68 to 1.47. The
-       hand sizing still finds the trimmed gain error above 1.5 % at every
-       corner but tt (2.4 % at ff_cold), which no quad, unit or base leg
-       that keeps settling and area reaches
+       4.5 sigma plus the corner shift, and k stays inside 0.68 to 1.47
+       (0.88 to 1.11 with the base leg of 120 units)
      - Hand sizing of the multiplier/divider, Sections 5 and 7. Open:
-       muldiv:spec:gain_error*
+       muldiv:spec:gain_error* until the layout
    * - R13. A loop drain that follows VDD moves a quad-size nfet by 0.7 % to
        0.9 % over the 0.6 V supply step, most of the 1 % line row. The block
        layout with extraction and two faults was also too large for one
@@ -164,8 +164,8 @@ the entry says otherwise.
      - medium
      - an nfet cascode on the drain of MO, the one loop drain that would
        follow VDD, with its gate on three stacked diodes. The hand sizing gives
-       0.15 % at most with it and up to 1.10 % without it. The supply bench
-       on the schematic reads 0.17 % at most. The layout work is
+       0.13 % at most with it and up to 1.12 % without it. The supply bench
+       on the schematic reads 0.12 % at most. The layout work is
        split into layout with DRC and LVS, then extraction with every row and
        the faults
      - Hand sizing of the multiplier/divider, Section 9. Open:
@@ -190,8 +190,8 @@ the entry says otherwise.
        with I_OUT held at 1.6 V
      - tests/test_headroom.py runs the operating-point deck at ss, -40 C and
        3.0 V (Section 3), and Hand sizing of the multiplier/divider, Section 10,
-       puts the highest pin at 1.578 V (I_A at ss_cold) with every device
-       saturated. tests/test_benches.py fails the transfer bench on a pin at
+       puts the highest pin at 1.598 V (I_A at ss_cold) with every device
+       saturated (D4). tests/test_benches.py fails the transfer bench on a pin at
        1.601 V and passes it at 1.599 V. The wide bench at ss_cold reaches
        1.61 V at 1 uA and gives no figure, which only the stretch row sees
    * - S3. The CI budget summed to 55.25 min for one simulation at a time,
@@ -203,6 +203,97 @@ the entry says otherwise.
      - CI time of each core in each closing note. Open:
        unbuilt:library:sweeps, unbuilt:adc:* and
        unbuilt:muldiv:fault_trim_sign
+   * - T1. The fix of R11 was wrong. Small base and input legs beside large
+       segments drift apart with temperature, and a quarter of the legs'
+       mismatch returns at -40 C. The schematic with 2 um by 2 um units read
+       2.31 % at ss_cold, with the legs at 1.26 % of sigma each
+     - high
+     - one unit for every leg and segment. It is 0.5 um by 8 um, long and
+       narrow for the cascode headroom of D1, and the legs fall to 0.96 %
+       of sigma each at 27 C
+     - Hand sizing of the multiplier/divider, Sections 4 and 6, and the
+       calibration bench on the schematic (Section 3). Open:
+       muldiv:spec:gain_error* until the layout
+   * - T2. The step bench's load grew with the quad, so the sizing charged a
+       larger quad for the bench's own pole (7.50 us at ss_hot for a 300 um
+       by 3 um quad)
+     - medium
+     - the load is W = 200 um, L = 2 um, nf = 20 whatever the quad becomes,
+       and the sizing's load node uses that device's own curve
+     - benches/step.sch, and tests/test_budgets.py checks the load node
+       against an ngspice transient of that device
+   * - T3. The sizing traded the whole quad against settling. Only the gate
+       of MO loads node b, the DAC gate line may be buffered, and a second
+       pass of the search removes the exchanged segments' error. The
+       schematic missed 1.5 % in 11 of 120 samples
+     - high
+     - A and OUT of 180 um and B and C of 200 um (W_A W_B = W_C W_OUT), a
+       search of two passes that keeps the measured code nearest unity, a
+       base leg of 120 units. The buffer was studied and not placed
+     - Hand sizing of the multiplier/divider, Section 14, with its schematic
+       runs, and the step and calibration benches on the schematic
+       (Section 3). tests/test_calibration.py runs the script and the Python
+       search on the same planted gains, every pass
+   * - D1. The input cascode PIC fell into triode at low current on the hot
+       corners, because the landed unit and bias diode left it no room. The
+       landed schematic read 4.68 % transfer error at ff_hot (20 nA) where
+       the hand sizing gave 1.93 %, and the nominal gain moved 1.1 % from
+       27 C to ff_hot
+     - medium
+     - the hand model solves PIC in triode where its bias leaves no room, and
+       the unit and the bias diode of 0.5 um by 8 um keep PIC saturated at
+       the unit point at every corner (0.11 V of margin at ff_hot)
+     - tests/test_budgets.py requires the landed design's hand figure within
+       0.5 % of its schematic at ff_hot (4.67 % against 4.68 %) and at
+       ss_hot. Found by a second simulation of the landed schematic with PIC
+       replaced by an ideal cascode (1.76 % against 1.71 % in the hand model)
+   * - D2. The two-pass search recovers from the swapped MSB pair of the
+       dac_bits fault, because a code with both or neither of TRIM[0] and
+       TRIM[4] set drives the right segments. The nominal block (untrimmed
+       gain 1.013) goes from code 31 to code 14 and keeps it, and about half
+       of 400 mismatch samples pass
+     - high
+     - none in this change. The fault is planted with its part, and whether
+       it still fails transfer_error is read there
+     - tests/test_model.py holds both cases as listed misses (xfail). Open:
+       unbuilt:muldiv:fault_dac_bits
+   * - D3. A and OUT at W/L = 90 and 360 um2 fall 10 % short of the plan's
+       weak-inversion targets
+     - low
+     - none. The smaller OUT speeds node b, and A follows to keep the width
+       product. The transfer row, which the target protects, holds with
+       margin
+     - Hand sizing of the multiplier/divider, Section 2 lists both as missed,
+       and the transfer bench reads at most 1.90 % (Section 3)
+   * - D4. The highest pin reaches 1.598 V at ss_cold and VDD = 3.0 V (I_A at
+       500 nA), 2 mV under the 1.6 V limit, because the larger follower sinks
+       raise each follower's V_GS
+     - medium
+     - none yet. Fewer sink units give back pin margin but slow the pin
+       nodes
+     - Hand sizing of the multiplier/divider, Section 10, and the transfer
+       bench, which fails above 1.6 V at every corner (1.5987 V at ss_cold)
+   * - D5. A larger MC slows the pole of its follower. With C at 28 fingers
+       a unit the hand phase margin of that loop fell to 20 degrees and the
+       step bench gave no value at four corners, because the load current
+       before the step lay more than 5 % off 100 nA
+     - high
+     - a phase-margin budget of 45 degrees for both follower loops over the
+       transfer grid, and MC kept at 200 um. The block reads 49 degrees at
+       its worst
+     - Hand sizing of the multiplier/divider, Section 8, and
+       tests/test_budgets.py checks the margin against a hand figure and
+       just past its limit. The step bench runs at every corner
+   * - D6. The gain and settling rows hold on the schematic by thin margins,
+       1.45 % of 1.5 % at ss_cold and 4.96 us of 5 us at ss_hot, so another
+       seed set or the extracted block can miss them. The aims of the study,
+       1.2 % and 4.5 us predicted, are missed (1.37 % from the model at
+       ss_cold, 4.60 us from the hand chain at ss_hot)
+     - medium
+     - none found inside the area and supply rows. Section 14 of the hand
+       sizing records the runs that were tried
+     - the whole ``signoff run`` in CI. Open: muldiv:spec:gain_error* and
+       muldiv:spec:settling* until the layout
 
 3. Runs behind the table
 ------------------------
@@ -234,12 +325,62 @@ A pfet output with a low-voltage cascode therefore reaches about
 3.0 V - 1.166 V - 0.2 V = 1.63 V, which a stacked loop input with a cascode
 exceeds. The 1.6 V limit holds one loop V_GS (0.76 V) plus an nfet cascode.
 
-The hand-sizing figures of R6, R11, R12, R13 and S2 are those of Hand sizing
-of the multiplier/divider, which ``python3 -m ensemble_loops.muldiv.sizing --doc
+The hand-sizing figures of the table are those of Hand sizing of the
+multiplier/divider, which ``python3 -m ensemble_loops.muldiv.sizing --doc
 doc/sizing.md`` wrote on 2026-12-23 from ngspice 45 runs of the kit's models,
-and which a unit test regenerates and compares on every CI run. The bench
-figures are those of the whole ``signoff run`` of ``.ci/run`` below, on the
-schematic netlist of the block.
+and which a unit test regenerates and compares on every CI run.
+
+The bench figures are those of a whole ``signoff run signoff/muldiv.toml`` on
+the schematic netlist of the block after the design study, on 2026-12-23 (lock,
+drc, lvs, pex and faults passed, spec open only for the missing layout). They
+are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - row
+     - worst
+     - where
+   * - transfer_error
+     - 1.90 %
+     - ss_hot
+   * - gain_error
+     - 1.45 %
+     - ss_cold, sample 5, every one of the 120 samples at most 1.5 %
+   * - supply_current
+     - 7.31 uA
+     - ff_hot
+   * - settling
+     - 4.96 us
+     - ss_hot (4.94 us at ff_hot)
+   * - line_change
+     - 0.12 %
+     - ss_cold
+
+The tests that read that run compare its Monte Carlo with the mismatch model as
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 34 34
+
+   * - corner
+     - codes that differ
+     - sigma(ln G), Monte Carlo over model
+     - worst residual
+   * - tt
+     - 0 of 40
+     - 2.228 % over 2.002 % (1.11)
+     - 0.000 %
+   * - ss_cold
+     - 0 of 40
+     - 2.216 % over 1.990 % (1.11)
+     - 0.271 % (sample 9)
+   * - ff_hot
+     - 0 of 40
+     - 2.238 % over 2.012 % (1.11)
+     - 0.124 % (sample 9)
 
 The CI time of R10 and S3 is that of ``.ci/run`` on a clean clone of commit
 08bd3ce beside a copy of the specification, with an empty HOME, on

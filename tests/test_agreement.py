@@ -148,10 +148,24 @@ def sample(seed, gain, code=None, error=None, setting=FLAT):
 
 def test_prediction_against_hand():
     # 2 % high at 27 C returns as 1.02 ** 1.3 at a corner with 1.3 times less n U_T
-    cold = dataclasses.replace(FLAT, slope_quad=0.057 / 1.3)
+    cold = dataclasses.replace(FLAT, slope_quad=0.057 / 1.3, slope_unit=0.047 / 1.3)
     assert agreement.predicted_error_pct(cold, 1.02, 1.02) == pytest.approx(2.608, abs=1e-3)
     # a code measured 2 % down takes the gain down by the same
     assert agreement.predicted_error_pct(FLAT, 1.0, 0.98) == pytest.approx(2.0, rel=1e-9)
+
+
+def test_return_ratio_follows_the_larger_variance():
+    # the loop returns 1.3 times, the mirror 1.1 times
+    cold = dataclasses.replace(FLAT, slope_quad=0.057 / 1.3, slope_unit=0.047 / 1.1)
+    loop_only = dataclasses.replace(cold, a_vt_p=1e-9)
+    mirror_only = dataclasses.replace(cold, a_vt_n=1e-9)
+    assert agreement.return_ratio(loop_only) == pytest.approx(1.3, rel=1e-6)
+    assert agreement.return_ratio(mirror_only) == pytest.approx(1.1, rel=1e-6)
+    # by hand: the four loop devices against the two legs of FLAT
+    loop = 4 * (8.2e-3 / 20 / 0.057) ** 2
+    mirror = (12e-3 / 2) ** 2 * (1 / 136 + 1 / 136) / 0.047 ** 2
+    by_hand = (1.3 * loop + 1.1 * mirror) / (loop + mirror)
+    assert agreement.return_ratio(cold) == pytest.approx(by_hand, rel=1e-9)
 
 
 def test_a_wrong_code_is_a_miss():

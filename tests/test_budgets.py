@@ -2,6 +2,7 @@
 # test_budgets.py   Hand sizing budgets of the multiplier/divider
 # -----------------------------------------------------------------------------
 
+import dataclasses
 import math
 from pathlib import Path
 from string import Template
@@ -26,7 +27,7 @@ from ensemble_loops.muldiv.sizing.report import report_text
 from ensemble_loops.muldiv.sizing.settling import (SETTLE_TO, STEP, follower_loops,
                                                    margin_budget, node_taus, settle_time,
                                                    settling_budget)
-from ensemble_loops.muldiv.sizing.study import LANDED, buffered_line
+from ensemble_loops.muldiv.sizing.study import LANDED, buffered_line, levers
 from ensemble_loops.muldiv.sizing.supply import startup_budget, supply_budget
 from ensemble_loops.muldiv.sizing.transfer import loop_output, transfer_budget, weak_inversion_budget
 
@@ -502,7 +503,7 @@ def test_follower_margin_by_hand(block):
     parts = {part.name: part for part in point.parts}
     pin = corner[design.follower.name].cgg + corner.mim * design.pin_cap ** 2
     crossing = 500e-9 / 0.0574 / pin
-    pole = parts["FA"].current / 0.060 / corner[design.quad_a.name].cgg
+    pole = parts["FA"].current / 0.060 / corner[design.loop()[0].name].cgg
     by_hand = 90 - math.degrees(math.atan(crossing / pole))
     assert follower_loops(design, corner, point)["A"] == pytest.approx(by_hand, abs=4)
 
@@ -528,3 +529,12 @@ def test_chosen_loop_is_smaller_than_the_plan_at_a_and_out():
     figures = weak_inversion_budget(block_design())
     missed = sorted({figure.corner for figure in figures if not figure.met})
     assert missed == ["A", "OUT"]
+
+
+def test_each_lever_changes_the_landed_design_alone():
+    found = levers(block_design())
+    assert found[0].design == LANDED and found[-1].design == block_design()
+    for lever in found[1:-1]:
+        changed = [field.name for field in dataclasses.fields(Design)
+                   if getattr(lever.design, field.name) != getattr(LANDED, field.name)]
+        assert 1 <= len(changed) <= 2, (lever.name, changed)

@@ -164,6 +164,21 @@ def read_run(spec_dir, corners=CORNERS, count=SAMPLES):
 # The three agreements
 # -----------------------------------------------------------------------------
 
+def return_ratio(setting):
+    """Ratio of n U_T, 27 C over the corner, of the loop and of the mirror, by their variance.
+
+    A sample's mismatch at 27 C is split between the loop and the mirror as
+    their variances stand, on average, and each part returns by its own ratio.
+    """
+    loop = sum(setting.a_vt_n ** 2 / area for area in setting.quad_areas)
+    loop /= setting.slope_quad_trim ** 2
+    mirror = (setting.a_vt_p ** 2 / setting.unit_area
+              * (1 / setting.inputs + 1 / (setting.base + calibration.MID_CODE)))
+    mirror /= setting.slope_unit_trim ** 2
+    return ((loop * setting.slope_quad_trim / setting.slope_quad
+             + mirror * setting.slope_unit_trim / setting.slope_unit) / (loop + mirror))
+
+
 def predicted_error_pct(setting, gain_untrimmed, gain_trimmed):
     """Error at the corner from the untrimmed and the trimmed gain at 27 C and the n U_T ratio.
 
@@ -171,7 +186,7 @@ def predicted_error_pct(setting, gain_untrimmed, gain_trimmed):
     gain_untrimmed, so the segments that the code exchanges need no model. The
     sample's mismatch at 27 C returns at the corner by the ratio of n U_T.
     """
-    ratio = setting.slope_quad_trim / setting.slope_quad
+    ratio = return_ratio(setting)
     log_gain = (math.log(setting.gain)
                 + ratio * (math.log(gain_untrimmed) - math.log(setting.gain_trim))
                 + math.log(gain_trimmed) - math.log(gain_untrimmed))

@@ -90,22 +90,6 @@ class Design:
                               QUAD_UNITS * count, 150e-9)
                      for count in self.fingers)
 
-    @property
-    def quad_a(self):
-        return self.loop()[0]
-
-    @property
-    def quad_b(self):
-        return self.loop()[1]
-
-    @property
-    def quad_c(self):
-        return self.loop()[2]
-
-    @property
-    def quad_out(self):
-        return self.loop()[3]
-
     def geometries(self):
         return [*dict.fromkeys(self.loop()), self.follower, self.sink, self.ncascode, self.stack, self.hold,
                 self.switch,

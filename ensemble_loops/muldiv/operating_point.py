@@ -166,7 +166,8 @@ def bias(design, corner, vdd, point):
 def solve(design, corner, vdd, inputs, code, v_out=1.0, passes=6, saturation=False):
     """Hand operating point of the block from the swept curves."""
     i_a, i_b, i_c = inputs
-    quad_a, quad_b, quad_c, quad_out = (corner[geometry.name] for geometry in design.loop())
+    loop = design.loop()
+    quad_a, quad_b, quad_c, quad_out = (corner[geometry.name] for geometry in loop)
     follower = corner[design.follower.name]
     unit, ncascode = corner[design.sink.name], corner[design.ncascode.name]
     unit_p, pcascode = corner[design.unit.name], corner[design.pcascode.name]
@@ -221,10 +222,10 @@ def solve(design, corner, vdd, inputs, code, v_out=1.0, passes=6, saturation=Fal
     per_input = i_loop / design.inputs
     per_output = i_total / (design.base + on)
     point.parts += [
-        Part("MA", design.quad_a.name, i_a, pin_a),
-        Part("MB", design.quad_b.name, i_b, vgs_b, diode=True),
-        Part("MC", design.quad_c.name, i_c, pin_c),
-        Part("MO", design.quad_out.name, i_loop, vds_out),
+        Part("MA", loop[0].name, i_a, pin_a),
+        Part("MB", loop[1].name, i_b, vgs_b, diode=True),
+        Part("MC", loop[2].name, i_c, pin_c),
+        Part("MO", loop[3].name, i_loop, vds_out),
         Part("FA", design.follower.name, tail_a - i_b, vdd - a),
         Part("FC", design.follower.name, tail_c - i_loop, vdd - c),
         Part("NA", design.sink.name, tail_a / design.tail_units, a),

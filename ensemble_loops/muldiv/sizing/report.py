@@ -113,7 +113,7 @@ def report_text(library, design, budgets):
         "above VSS. An alternating loop was rejected because its middle node falls below VSS "
         "whenever I_C exceeds I_A by more than about exp(0.2 V / n U_T), which the range of "
         "20 nA to 500 nA asks for.\n")
-    a_w, b_w = design.quad_a.w, design.quad_b.w
+    a_w, b_w = (geometry.w for geometry in design.loop()[:2])
     add(f"MA and MO are {number(a_w)} um wide and MB and MC {number(b_w)} um, all at "
         f"L = {number(design.quad_l)} um, so W_A W_B = W_C W_OUT holds and the loop keeps "
         "Eq. 17 of the translinear principle. Only the gate of MO loads node b, which MB "

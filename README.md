@@ -6,7 +6,7 @@ Two primitives are drawn and signed off so far.
 
 | cell | contents | datasheet |
 | --- | --- | --- |
-| translinear_quad | four nfet_g5v0d10v5 loop devices (A, B, C, OUT), each split into units placed common-centroid, dummy devices at every row end, every unit in its own deep n-well ring with body tied to source | doc/translinear_quad.md |
+| translinear_quad | four nfet_g5v0d10v5 loop devices (A, B, C, OUT), each split into units in an order that cancels a linear gradient across the loop, units of one device side by side in one deep n-well ring with body tied to source, and a dummy at every row end in the ring beside it | doc/translinear_quad.md |
 | guard_ring | deep n-well, n-well ring with n+ tap, and the p+ tap of the isolated p-well | doc/translinear_quad.md, Section 5 |
 
 The block muldiv is drawn as an xschem schematic from its hand sizing (doc/sizing.md) and measured by five benches on that schematic at every corner; its layout is not drawn yet.
@@ -38,7 +38,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | `make` | builds every view from source: GDS and SPICE of each primitive into build/, the datasheet pictures (`make pictures` alone), the sizing datasheet doc/sizing.md (`make sizing` alone), the xschem schematics of the block (`make schematics`), its netlist build/spice/muldiv.spice (`make netlists`) and the testbench decks build/benches/*.spice (`make benches`), all netlisted by xschem |
 | `make test` | the whole check: unit tests, the build, `signoff run signoff/muldiv.toml`, the tests that compare that run's Monte Carlo with the mismatch model (`make agreement`), then a print of signoff/pending |
 
-`python3 -m ensemble_loops.muldiv.sizing --doc doc/sizing.md` sweeps every device of the multiplier/divider with the kit's models at the five corners, computes each sizing budget from the curves and writes the sizing datasheet (about a minute). `make` runs it whenever a source changes, and a unit test regenerates the datasheet and requires it to equal the committed one. `.ci/run` installs the package with pip and runs `make test`.
+`python3 -m ensemble_loops.muldiv.sizing --doc doc/sizing.md` sweeps every device of the multiplier/divider with the kit's models at the five corners, computes each sizing budget from the curves, runs the study of matching against speed and writes the sizing datasheet (about three minutes). `make` runs it whenever a source changes, and a unit test regenerates the datasheet and requires it to equal the committed one. `.ci/run` installs the package with pip and runs `make test`.
 
 ## 3. Repository
 
