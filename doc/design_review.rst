@@ -84,19 +84,19 @@ the entry says otherwise.
        finds the trim's operating point at 27 C each time, and every bench
        includes it. The whole ``signoff run`` on the schematic trims each
        Monte Carlo sample at 27 C, and the gain row holds on all 120 samples
-       (1.45 % at ss_cold, Section 3). Open: muldiv:spec:gain_error* until
+       (1.49 % at ss_cold, Section 3). Open: muldiv:spec:gain_error* until
        the layout
    * - R6. At W/L = 25 the ideal loop reads 3.5 % to 4.2 % high at
        I_OUT = 500 nA (I_A = I_B = 100 nA, I_C = 20 nA)
      - medium
      - quad W/L of 100 or more for the smallest equal quad (200 um by
-       2 um). The block's B and C keep it, while A and OUT stand at 90 (D3).
-       The transfer budget of the hand sizing gives at most 1.92 % (ss_hot)
+       2 um). The block's B and C keep it, while A and OUT stand at 80 (D3).
+       The transfer budget of the hand sizing gives at most 1.90 % (ss_hot)
        after the trim
      - tests/test_sizing.py requires params/translinear_quad.toml to equal
        the sizing's loop, and tests/test_budgets.py compares the loop from
        the curves with an ngspice loop closed by ideal sources. The transfer
-       bench on the schematic reads at most 1.90 % (ss_hot, Section 3).
+       bench on the schematic reads at most 2.07 % (ss_cold, Section 3).
        Open: muldiv:spec:transfer_error* until the layout
    * - R7. A wildcard pending row lets a met row break again while another
        row under it still fails
@@ -145,7 +145,7 @@ the entry says otherwise.
        gate buffer is placed
      - tests/test_budgets.py checks the settling of the load node against an
        ngspice transient, and the step bench on the schematic reads at most
-       4.96 us (ss_hot, Section 3). Open: muldiv:spec:settling* until the
+       4.92 us (ss_hot, Section 3). Open: muldiv:spec:settling* until the
        layout, and unbuilt:library:trim_dac
    * - R12. A trim span set from the quad alone clamps a sample in one of six
        Monte Carlo sets or worse, because each pfet mirror in the path adds
@@ -190,8 +190,8 @@ the entry says otherwise.
        with I_OUT held at 1.6 V
      - tests/test_headroom.py runs the operating-point deck at ss, -40 C and
        3.0 V (Section 3), and Hand sizing of the multiplier/divider, Section 10,
-       puts the highest pin at 1.598 V (I_A at ss_cold) with every device
-       saturated (D4). tests/test_benches.py fails the transfer bench on a pin at
+       puts the highest pin at 1.581 V (I_A at ss_cold) with every device
+       saturated (D4, E1). tests/test_benches.py fails the transfer bench on a pin at
        1.601 V and passes it at 1.599 V. The wide bench at ss_cold reaches
        1.61 V at 1 uA and gives no figure, which only the stretch row sees
    * - S3. The CI budget summed to 55.25 min for one simulation at a time,
@@ -227,7 +227,7 @@ the entry says otherwise.
        pass of the search removes the exchanged segments' error. The
        schematic missed 1.5 % in 11 of 120 samples
      - high
-     - A and OUT of 180 um and B and C of 200 um (W_A W_B = W_C W_OUT), a
+     - A and OUT of 160 um and B and C of 200 um (W_A W_B = W_C W_OUT), a
        search of two passes that keeps the measured code nearest unity, a
        base leg of 120 units. The buffer was studied and not placed
      - Hand sizing of the multiplier/divider, Section 14, with its schematic
@@ -257,43 +257,128 @@ the entry says otherwise.
        it still fails transfer_error is read there
      - tests/test_model.py holds both cases as listed misses (xfail). Open:
        unbuilt:muldiv:fault_dac_bits
-   * - D3. A and OUT at W/L = 90 and 360 um2 fall 10 % short of the plan's
+   * - D3. A and OUT at W/L = 80 and 320 um2 fall 20 % short of the plan's
        weak-inversion targets
      - low
      - none. The smaller OUT speeds node b, and A follows to keep the width
        product. The transfer row, which the target protects, holds with
        margin
      - Hand sizing of the multiplier/divider, Section 2 lists both as missed,
-       and the transfer bench reads at most 1.90 % (Section 3)
-   * - D4. The highest pin reaches 1.598 V at ss_cold and VDD = 3.0 V (I_A at
-       500 nA), 2 mV under the 1.6 V limit, because the larger follower sinks
-       raise each follower's V_GS
+       and the transfer bench reads at most 2.07 % (Section 3)
+   * - D4. With 20 sink units under followers of 60 um the highest pin
+       reached 1.598 V at ss_cold and VDD = 3.0 V (I_A at 500 nA), 2 mV
+       under the 1.6 V limit, because the larger sinks raise each follower's
+       V_GS
      - medium
-     - none yet. Fewer sink units give back pin margin but slow the pin
-       nodes
+     - followers of 100 um, whose V_GS is lower at the same current. The
+       hand sizing gives 1.581 V and the transfer bench 1.582 V at ss_cold
      - Hand sizing of the multiplier/divider, Section 10, and the transfer
-       bench, which fails above 1.6 V at every corner (1.5987 V at ss_cold)
+       bench, which fails above 1.6 V at every corner. Mismatch and the
+       crossings are E1
    * - D5. A larger MC slows the pole of its follower. With C at 28 fingers
        a unit the hand phase margin of that loop fell to 20 degrees and the
        step bench gave no value at four corners, because the load current
        before the step lay more than 5 % off 100 nA
      - high
-     - a phase-margin budget of 45 degrees for both follower loops over the
-       transfer grid, and MC kept at 200 um. The block reads 49 degrees at
-       its worst
-     - Hand sizing of the multiplier/divider, Section 8, and
-       tests/test_budgets.py checks the margin against a hand figure and
-       just past its limit. The step bench runs at every corner
+     - a hand phase-margin budget of 45 degrees for both follower loops over
+       the transfer grid, and MC kept at 200 um. The hand model reads high
+       (E2), so the loop gain decides
+     - Hand sizing of the multiplier/divider, Sections 8 and 14, and
+       tests/test_budgets.py checks the margin just past its limit. The step
+       bench runs at every corner
    * - D6. The gain and settling rows hold on the schematic by thin margins,
-       1.45 % of 1.5 % at ss_cold and 4.96 us of 5 us at ss_hot, so another
+       1.49 % of 1.5 % at ss_cold and 4.92 us of 5 us at ss_hot, so another
        seed set or the extracted block can miss them. The aims of the study,
-       1.2 % and 4.5 us predicted, are missed (1.37 % from the model at
-       ss_cold, 4.60 us from the hand chain at ss_hot)
+       1.2 % and 4.5 us predicted, are missed (model and hand figures in
+       Hand sizing of the multiplier/divider, Section 14)
      - medium
      - none found inside the area and supply rows. Section 14 of the hand
        sizing records the runs that were tried
      - the whole ``signoff run`` in CI. Open: muldiv:spec:gain_error* and
        muldiv:spec:settling* until the layout
+   * - E1. The I_A pin rises above 1.6 V on mismatch samples and at a
+       crossing. With 20 sink units under followers of 60 um, 12 of 40
+       samples at ss_cold and 3.0 V read above 1.6 V (sigma 5.6 mV), and the
+       transfer bench at ss, -40 C, 3.0 V with low res and cap stopped at
+       1.610 V
+     - high
+     - followers of 100 um bring the nominal pin to 1.582 V at ss_cold
+       (18 mV, about 3 sigma of that spread). No bench applies mismatch to
+       the pin and the crossings are not built, so the case stays open
+     - the transfer bench at every corner. Open: unbuilt:muldiv:crossings
+   * - E2. The follower loops had about 10 degrees of phase margin at
+       ff_cold with 12 um pin capacitors, against a hand figure of 56
+       degrees. An I_C step of 2 % rang at about 3 MHz with a damping factor
+       near 0.1
+     - high
+     - pin capacitors back at 16 um, followers of 100 um and 20 sink units.
+       An AC loop gain of each loop over the transfer grid gives 34.6
+       degrees at ff_cold and 43.2 degrees at tt at the worst point. The
+       hand model counts the gate of the device above each node and still
+       reads about 18 degrees high
+     - tests/test_schematic.py breaks the loop at the I_A follower's gate on
+       the block netlist and requires the hand margin within 20 degrees above
+       the simulated one at tt (500, 20 and 20 nA). Hand sizing of the
+       multiplier/divider, Section 14, lists the loop-gain runs. A margin of
+       35 degrees still rings, and no row covers it
+   * - E3. With the two-pass search the dac_bits fault no longer clamps. At
+       ff_cold the search goes 16, 31, 14, keeps code 14, which the swap does
+       not touch, and reads 1.79 % transfer error. At tt it keeps code 16 and
+       reads 11.1 %, but only because G(31) lies 0.045 % below the level at
+       which the second pass takes code 14
+     - high
+     - none in this change (D2). A check in the calibration script on the
+       measured scale of the first code (a swapped MSB moves it by about
+       11 %, mismatch by under 1 %) would catch it without weakening the
+       design, and belongs with the fault
+     - tests/test_model.py lists the model cases as misses (xfail). Open:
+       unbuilt:muldiv:fault_dac_bits
+   * - E4. The settling margin is spent. The step bench reads 4.96 us at
+       ss_hot, 4.991 us at ff, 85 C, 3.0 V with high res and cap, and
+       4.991 us at ss_hot with code 8 forced, which leaves nothing for
+       extraction
+     - medium
+     - part of D6. The block now reads 4.92 us at ss_hot and 4.84 us at
+       ff_hot
+     - the step bench at every corner. Open: muldiv:spec:settling* until the
+       layout, unbuilt:muldiv:crossings
+   * - E5. The gain row holds by 0.046 % at ss_cold (1.4543 % at sample 5)
+     - medium
+     - part of D6. The block now reads 1.49 % at ss_cold, where the next
+       seed set can miss
+     - the calibration bench with 40 samples at three corners. Open:
+       muldiv:spec:gain_error* until the layout
+   * - E6. With the sign of the search flipped, the search moves away twice
+       and then keeps code 16, so the error falls back to the untrimmed one
+       instead of doubling. A nominal part then reads 1.16 % and passes
+       1.5 %, and the I_C source scaled by 1.05 reads 3.66 %
+     - low
+     - none in this change. The recovery row still fails the fault at
+       3.66 % against 1.5 %, and the plan's words about doubling no longer
+       hold
+     - open: unbuilt:muldiv:fault_trim_sign
+   * - E7. The script and calibration.search can choose different codes at
+       exact ties, because the script searches on six-digit printed gains.
+       81 of 100 exact-halfway cases differed, none of 300 cases with
+       segment errors
+     - low
+     - none. The agreement test replays the search on the printed gains, so
+       no check is wrong. The model searches on exact values, which moves a
+       code only at an exact tie
+     - tests/test_calibration.py runs both on the same planted gains
+   * - E8. The model residual of the first agreement missed 0.3 % (0.370 %
+       at ss_cold, seed 21)
+     - low
+     - the prediction weights the return of the loop and of the mirror by
+       their variances. The residual now reads 0.27 % at ss_cold
+     - tests/test_agreement.py, after the sign-off run (Section 3)
+   * - E9. An I_B step at low I_A overshoots. At ss_cold and 20, 500 and
+       50 nA the response from I_B to I_OUT peaks 1.73 times near 400 kHz,
+       and a 5 % step overshoots by 55 % of the step
+     - low
+     - none. No row covers an I_B step, and both loops there keep 47 to 49
+       degrees
+     - no test or run in CI covers it
 
 3. Runs behind the table
 ------------------------
@@ -343,17 +428,17 @@ are given below.
      - worst
      - where
    * - transfer_error
-     - 1.90 %
-     - ss_hot
+     - 2.07 %
+     - ss_cold
    * - gain_error
-     - 1.45 %
+     - 1.49 %
      - ss_cold, sample 5, every one of the 120 samples at most 1.5 %
    * - supply_current
      - 7.31 uA
      - ff_hot
    * - settling
-     - 4.96 us
-     - ss_hot (4.94 us at ff_hot)
+     - 4.92 us
+     - ss_hot (4.84 us at ff_hot)
    * - line_change
      - 0.12 %
      - ss_cold
@@ -371,16 +456,16 @@ below.
      - worst residual
    * - tt
      - 0 of 40
-     - 2.228 % over 2.002 % (1.11)
+     - 2.261 % over 2.037 % (1.11)
      - 0.000 %
    * - ss_cold
      - 0 of 40
-     - 2.216 % over 1.990 % (1.11)
+     - 2.249 % over 2.025 % (1.11)
      - 0.271 % (sample 9)
    * - ff_hot
      - 0 of 40
-     - 2.238 % over 2.012 % (1.11)
-     - 0.124 % (sample 9)
+     - 2.271 % over 2.047 % (1.11)
+     - 0.096 % (sample 8)
 
 The CI time of R10 and S3 is that of ``.ci/run`` on a clean clone of commit
 08bd3ce beside a copy of the specification, with an empty HOME, on

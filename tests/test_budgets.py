@@ -380,10 +380,11 @@ def test_load_settling_against_a_transient(block, tmp_path):
 
 @pytest.mark.ngspice
 def test_pin_b_against_the_headroom_deck(block):
-    # two stacked quad diodes at 500 nA, ss, -40 C: 1.519 V in the evidence deck
-    library, design = block
+    # two stacked 200 um diodes at 500 nA, ss, -40 C: 1.519 V in the evidence
+    # deck, which the landed loop of four equal devices repeats
+    library, _ = block
     corner = library.corner("ss", -40.0)
-    point = solve(design, corner, VDD_LOW, FULL_POINT, 31, 1.6)
+    point = solve(LANDED, corner, VDD_LOW, FULL_POINT, 31, 1.6)
     assert point.nodes["pin_b"] == pytest.approx(1.519, abs=0.005)
 
 
@@ -496,14 +497,15 @@ def test_follower_margin_just_past(block):
 @pytest.mark.ngspice
 def test_follower_margin_by_hand(block):
     # all inputs at 500 nA at tt: MA at 500 nA into the pin capacitance, FA at
-    # its sink less 500 nA into the gate of MA, both at about 57 mV and 60 mV
+    # its sink less 500 nA into the gates of MA and MB, at about 57 mV and 60 mV
     library, design = block
     corner = library.corner("tt", 27.0)
     point = solve(design, corner, VDD, (500e-9, 500e-9, 500e-9), MID_CODE)
     parts = {part.name: part for part in point.parts}
     pin = corner[design.follower.name].cgg + corner.mim * design.pin_cap ** 2
     crossing = 500e-9 / 0.0574 / pin
-    pole = parts["FA"].current / 0.060 / corner[design.loop()[0].name].cgg
+    gates = sum(corner[geometry.name].cgg for geometry in design.loop()[:2])
+    pole = parts["FA"].current / 0.060 / gates
     by_hand = 90 - math.degrees(math.atan(crossing / pole))
     assert follower_loops(design, corner, point)["A"] == pytest.approx(by_hand, abs=4)
 

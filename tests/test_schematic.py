@@ -15,6 +15,7 @@ from ensemble_loops.muldiv import schematic
 from ensemble_loops.muldiv.calibration import MID_CODE, bits
 from ensemble_loops.muldiv.design import UNIT_POINT, Design, block_design
 from ensemble_loops.muldiv.operating_point import solve
+from ensemble_loops.muldiv.sizing.settling import follower_loops
 
 ROOT       = Path(__file__).resolve().parent.parent
 COMMITTED  = ROOT / "schematics"
@@ -124,3 +125,34 @@ def test_block_holds_its_operating_point(muldiv_netlist, tmp_path, process, temp
     current = np.array([float(fields[1]) for fields in lines[1:]])
     assert len(current) > 500
     assert np.max(np.abs(current / current[0] - 1)) * 100 < 0.1
+
+
+@pytest.mark.xschem
+@pytest.mark.ngspice
+def test_follower_margin_against_a_loop_gain(block, muldiv_netlist, tmp_path):
+    # The follower's gate is fed from its pin through 1 GH, so the bias holds,
+    # and driven from an AC source through 1 F, so the loop is broken there.
+    library, design = block
+    text = muldiv_netlist.read_text()
+    follower = re.search(r"^XMFA VDD I_A a a .*$", text, re.MULTILINE)
+    assert follower, "the follower of the I_A pin is not in the netlist"
+    broken = text.replace(follower.group(0), follower.group(0).replace(" I_A ", " gbrk ", 1)
+                          + "\nLBRK I_A gbrk 1e9\nCBRK gbrk inj 1\nVINJ inj 0 dc 0 ac 1")
+    netlist = tmp_path / "broken.spice"
+    netlist.write_text(broken)
+    code = 14
+    inputs = (500e-9, 20e-9, 20e-9)
+    trims = {f"trim{index}": 3.3 * bit for index, bit in enumerate(bits(code))}
+    deck = Template((CASES / "follower_loop.spice").read_text()).substitute(
+        models=kit.combined_models(), netlist=netlist, i_a="500n", i_b="20n", i_c="20n",
+        **trims)
+    log = run_ngspice(deck, tmp_path, "ngspice.log")
+    found = re.findall(r"^margin = (\S+)$", log.read_text(), re.MULTILINE)
+    assert len(found) == 1, "the loop gain printed no margin"
+    simulated = float(found[0])
+
+    corner = library.corner("tt", 27.0)
+    hand = follower_loops(design, corner, solve(design, corner, 3.3, inputs, code))["A"]
+    # the hand figure leaves out the pin's and node a's other capacitance, so
+    # it reads high, but within 20 degrees of the loop gain
+    assert simulated < hand < simulated + 20

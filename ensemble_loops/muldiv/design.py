@@ -43,10 +43,10 @@ QUAD_DUMMY  = 2        # fingers of each row-end dummy
 @dataclass(frozen=True)
 class Design:
     # loop, as fingers of one width and length, and the devices that close it
-    fingers:   tuple    = (9, 10, 10, 9)       # per unit of A, B, C and OUT
+    fingers:   tuple    = (8, 10, 10, 8)       # per unit of A, B, C and OUT
     finger_w:  float    = FINGER_W
     quad_l:    float    = 2.0                  # um
-    follower:  Geometry = Geometry("follower", "nfet",  60.0, 1.0,  6, 800e-9)
+    follower:  Geometry = Geometry("follower", "nfet", 100.0, 1.0, 10, 800e-9)
     sink:      Geometry = Geometry("sink",     "nfet",   4.0, 4.0,  1, 100e-9)
     ncascode:  Geometry = Geometry("ncascode", "nfet",  20.0, 2.0,  2, 200e-9)
     stack:     Geometry = Geometry("stack",    "nfet",  20.0, 2.0,  2, 100e-9)
@@ -73,7 +73,7 @@ class Design:
     tail_units:  int   = 20       # sink units under each follower
     start_stack: int   = 8        # long pfets in series pulling the start-up node up
     cascode:     bool  = True     # nfet cascode on the drain of OUT
-    pin_cap:     float = 12.0     # um, side of the MIM capacitor on the I_A and I_C pins
+    pin_cap:     float = 16.0     # um, side of the MIM capacitor on the I_A and I_C pins
 
     def __post_init__(self):
         if len(self.fingers) != len(LOOP) or not all(isinstance(count, int) and count > 0

@@ -11,49 +11,32 @@ from .budgets import by_budget, missed
 from .corners import CORNERS, SHAPE_PROBE
 from .study import BUFFER_I, BUFFER_PM, GAIN_CORNERS, LOOP_MAX
 from .figure import worst
+from .tables import FIGURE_HEADER, figure_rows, fixed, number, table, verdict
 from .transfer import describe
 
 COMMAND = "python3 -m ensemble_loops.muldiv.sizing --doc doc/sizing.md"
 
-# signoff sim runs on the schematic, 2026-12-23, that chose the loop and base leg
+# signoff sim runs on the schematic, 2026-12-23, that chose the loop, the base
+# leg and the followers; the margins come from an AC loop gain of each follower
+# loop over the transfer grid at ff_cold
 SCHEMATIC_RUNS = (
-    ("10, 10, 10, 10", 100, "5.09 us (ss_hot)", "1.39 % (ss_cold)", "settling missed"),
-    ("8, 10, 10, 8", 100, "4.65 us (ss_hot)", "1.56 % (ss_cold)", "gain missed"),
-    ("9, 10, 10, 9", 100, "4.87 us (ss_hot)", "1.50 % (ss_cold)", "gain missed"),
-    ("9, 10, 10, 9", 120, "4.96 us (ss_hot)", "1.45 % (ss_cold)", "both met"),
-    ("14, 14, 28, 7", 100, "no value at four corners", "not run",
-     "load current before the step off 100 nA by more than 5 %"),
+    ("10, 10, 10, 10", 100, "12 um, 20, 60 um", "5.09 us (ss_hot)", "1.39 % (ss_cold)",
+     "not run", "settling missed"),
+    ("8, 10, 10, 8", 100, "12 um, 20, 60 um", "4.65 us (ss_hot)", "1.56 % (ss_cold)",
+     "not run", "gain missed"),
+    ("9, 10, 10, 9", 100, "12 um, 20, 60 um", "4.87 us (ss_hot)", "1.50 % (ss_cold)",
+     "not run", "gain missed"),
+    ("9, 10, 10, 9", 120, "12 um, 20, 60 um", "4.96 us (ss_hot)", "1.45 % (ss_cold)",
+     "9.7 degrees", "margin too small, pin at 1.599 V"),
+    ("14, 14, 28, 7", 100, "12 um, 20, 60 um", "no value at four corners", "not run",
+     "not run", "load current before the step off 100 nA by more than 5 %"),
+    ("9, 10, 10, 9", 120, "16 um, 20, 100 um", "5.14 us (ss_hot)", "not run",
+     "34.6 degrees", "settling missed"),
+    ("8, 10, 10, 8", 140, "16 um, 20, 100 um", "5.03 us (ss_hot)", "1.40 % (ss_cold)",
+     "not run", "settling missed"),
+    ("8, 10, 10, 8", 120, "16 um, 20, 100 um", "4.92 us (ss_hot)", "1.49 % (ss_cold)",
+     "34.6 degrees", "the block: both met, margin kept"),
 )
-
-
-def table(intro, header, rows):
-    lines = [intro, "", "| " + " | ".join(header) + " |",
-             "| " + " | ".join("---" for _ in header) + " |"]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return "\n".join(lines) + "\n"
-
-
-def number(value, digits=3):
-    return f"{value:.{digits}g}"
-
-
-def fixed(value, places=2):
-    return f"{value:.{places}f}"
-
-
-def verdict(figure):
-    return "met" if figure.met else "**missed**"
-
-
-def figure_rows(figures, places=2):
-    return [(figure.corner, f"{fixed(figure.value, places)} {figure.unit}".strip(),
-             f"{'at most' if figure.sense == 'max' else 'at least'} "
-             f"{fixed(figure.limit, places)} {figure.unit}".strip(),
-             f"{fixed(figure.margin, places)} {figure.unit}".strip(), verdict(figure),
-             figure.where) for figure in figures]
-
-
-FIGURE_HEADER = ("corner", "figure", "limit", "margin", "verdict", "where")
 
 
 def loop_roles(design):
@@ -144,8 +127,9 @@ def report_text(library, design, budgets):
         "away from its operating point within 3 us in a transient of the schematic at tt, "
         "because the pin carries little more than the gate of the follower and the drain "
         "of its loop device. A 10 um capacitor left the step bench at ff_cold without a "
-        "valid start after its supply ramp (signoff sim of the step bench on the schematic, "
-        "2026-12-23), and Section 8 gives the phase margin of each follower loop.\n")
+        "valid start after its supply ramp, and a 12 um one left the follower loops about "
+        "10 degrees of phase margin at ff_cold (signoff sim of the step bench and an AC loop "
+        "gain on the schematic, 2026-12-23). Sections 8 and 14 give the margins.\n")
     add(table("The devices are listed in the table below (W in um over all fingers).",
               ("devices", "type", "W", "L", "nf", "role"), device_rows(design)))
 
@@ -368,12 +352,20 @@ def report_text(library, design, budgets):
         "more weight on node b than the chain does. The choice was therefore made on the "
         "schematic, with signoff sim of the step bench at every corner and of the "
         "calibration bench with 40 samples, on 2026-12-23. Every run below uses the cascode "
-        "bias and the unit shape of the block, the search of two passes, pin capacitors of "
-        "12 um and 20 sink units under each follower.\n")
-    add(table("The schematic runs that set the loop devices and the base leg are listed "
-              "below (fingers of A, B, C and OUT per unit, each unit being half a device).",
-              ("fingers", "base leg", "settling, worst", "gain error, worst", "verdict"),
-              SCHEMATIC_RUNS))
+        "bias and the unit shape of the block and the search of two passes. The margins "
+        "come from an AC loop gain of each follower loop, broken at the follower's gate, "
+        "over the transfer grid. The hand margin of Section 8 reads about 18 degrees above "
+        "it at tt (67 against 50 degrees for the loop at I_A with 500, 20 and 20 nA), which "
+        "a unit test holds, so the loop gain and not the hand figure decided. Smaller pin "
+        "capacitors sped the pin nodes but took the margin at ff_cold to 10 degrees, so "
+        "the block keeps 16 um and buys the speed with a smaller OUT and wider "
+        "followers.\n")
+    add(table("The schematic runs that set the loop devices, the base leg and the followers "
+              "are listed below (fingers of A, B, C and OUT per unit, each unit being half a "
+              "device, then the pin capacitor's side, the sink units under each follower and "
+              "the follower's width).",
+              ("fingers", "base leg", "pins and followers", "settling, worst",
+               "gain error, worst", "least margin at ff_cold", "verdict"), SCHEMATIC_RUNS))
 
     add("## 15. Summary\n")
     rows = []

@@ -88,16 +88,19 @@ def follower_loops(design, corner, point):
 
     Each pin integrates the difference between its input and its loop
     device's current on the pin capacitance, and its follower drives the loop
-    device's gate with one pole of its own.
+    device's gate with one pole of its own. That node also carries the gate of
+    the device that stands on it (MB on a, MO on c), because the gate of that
+    device, node b, is held only by MB's small conductance at low I_B.
     """
     parts = {part.name: part for part in point.parts}
-    quad_a, _, quad_c, _ = (corner[geometry.name] for geometry in design.loop())
+    quad_a, quad_b, quad_c, quad_out = (corner[geometry.name] for geometry in design.loop())
     follower = corner[design.follower.name]
     pin = follower.cgg + corner.mim * design.pin_cap ** 2
     margins = {}
-    for name, loop, quad, gate in (("A", "MA", quad_a, "FA"), ("C", "MC", quad_c, "FC")):
+    for name, loop, quad, above, gate in (("A", "MA", quad_a, quad_b, "FA"),
+                                          ("C", "MC", quad_c, quad_out, "FC")):
         crossing = parts[loop].current / slope_at(quad, parts[loop]) / pin
-        pole = parts[gate].current / slope_at(follower, parts[gate]) / quad.cgg
+        pole = parts[gate].current / slope_at(follower, parts[gate]) / (quad.cgg + above.cgg)
         margins[name] = 90.0 - math.degrees(math.atan(crossing / pole))
     return margins
 

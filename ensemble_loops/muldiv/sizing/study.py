@@ -24,8 +24,10 @@ GAIN_CORNERS = ("tt", "ss_cold", "ff_hot")
 # the landed design: four equal loop devices, 2 um by 2 um units, one pass
 SQUARE_UNIT = Geometry("unit_square", "pfet", 2.0, 2.0, 1, 1e-9)
 LANDED_BIAS = Geometry("pdiode_landed", "pfet", 0.5, 14.0, 1, 100e-9)
+LANDED_FOLLOWER = Geometry("follower_landed", "nfet", 60.0, 1.0, 6, 800e-9)
 LANDED = replace(equal_loop(Design(), *pick_size()), unit=SQUARE_UNIT, pdiode=LANDED_BIAS,
-                 base=100, inputs=115, passes=1, pin_cap=16.0, tail_units=14)
+                 follower=LANDED_FOLLOWER, base=100, inputs=115, passes=1, pin_cap=16.0,
+                 tail_units=14)
 
 # larger unit of the buffer lever, and the follower that would drive the gate line
 LARGE_UNIT = Geometry("unit_3", "pfet", 3.0, 3.0, 1, 1e-9)
@@ -51,15 +53,16 @@ def levers(chosen):
         Lever("span", "base leg of 140 units", replace(LANDED, base=140)),
         Lever("node by node", "A and B of 14 fingers a unit, C of 28, OUT of 7",
               replace(LANDED, fingers=(14, 14, 28, 7))),
+        Lever("smaller OUT", "A and OUT of 8 fingers a unit", replace(LANDED, fingers=(8, 10, 10, 8))),
         Lever("cascode bias", "cascode bias diode of 0.5 um by 8 um",
               replace(LANDED, pdiode=chosen.pdiode)),
         Lever("unit shape", "unit of 0.5 um by 8 um", replace(LANDED, unit=chosen.unit)),
         Lever("unit area", "unit of 3 um by 3 um", replace(LANDED, unit=LARGE_UNIT)),
         Lever("buffer", "unit of 3 um by 3 um, gate line buffered",
               replace(LANDED, unit=LARGE_UNIT), buffered=True),
-        Lever("pins", f"pin capacitors of {chosen.pin_cap:g} um, {chosen.tail_units} sink units "
-                      "under each follower",
-              replace(LANDED, pin_cap=chosen.pin_cap, tail_units=chosen.tail_units)),
+        Lever("followers", f"{chosen.tail_units} sink units under each follower, followers "
+                           f"of {chosen.follower.w:g} um",
+              replace(LANDED, follower=chosen.follower, tail_units=chosen.tail_units)),
         Lever("chosen", "the block's design", chosen),
     ]
 

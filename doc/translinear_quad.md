@@ -2,7 +2,7 @@
 
 ## 1. Description
 
-translinear_quad holds the four loop devices of the multiplier/divider (A, B, C and OUT). Each is an nfet_g5v0d10v5 split into units, and every finger of every device has the same width and length, so a device's width is W_X = units of X × fingers per unit of X × finger width. The block's set gives A and OUT W = 180 um and B and C W = 200 um, all at L = 2 um, each in two units of 9 or 10 fingers of 10 um. The devices may differ in width, because the loop obeys I_A I_B = I_C I_OUT whenever W_A W_B = W_C W_OUT at one length (Eq. 17 of The translinear principle: a general framework for implementing chaotic oscillators, Section 2.3). The generator does not enforce that product but writes each W into the header of the netlist.
+translinear_quad holds the four loop devices of the multiplier/divider (A, B, C and OUT). Each is an nfet_g5v0d10v5 split into units, and every finger of every device has the same width and length, so a device's width is W_X = units of X × fingers per unit of X × finger width. The block's set gives A and OUT W = 160 um and B and C W = 200 um, all at L = 2 um, each in two units of 8 or 10 fingers of 10 um. The devices may differ in width, because the loop obeys I_A I_B = I_C I_OUT whenever W_A W_B = W_C W_OUT at one length (Eq. 17 of The translinear principle: a general framework for implementing chaotic oscillators, Section 2.3). The generator does not enforce that product but writes each W into the header of the netlist.
 
 The units are drawn in rows, in the order that the parameter set gives. Units of one device that sit side by side in a row share one deep n-well ring, and a dummy device at each row end shares the ring of the unit beside it. The body of every unit (the isolated p-well) is tied to its source in the layout, so no device sees body effect. Each dummy has drain, gate, source and body on the source net of its neighbour, so it is off.
 
@@ -34,7 +34,7 @@ A parameter set is one TOML table, [translinear_quad]. Every key is required, an
 | --- | --- | --- | --- | --- |
 | l | float | 0.5 um to 20 um, on the 10 nm grid | 2.0 | gate length of every loop device and dummy (um) |
 | finger_w | float | 1.5 um to 100 um, on the 10 nm grid | 10.0 | width of every finger (um) |
-| fingers_a, fingers_b, fingers_c, fingers_out | int | 1 to 64 | 9, 10, 10 and 9 | fingers of each unit of A, B, C and OUT |
+| fingers_a, fingers_b, fingers_c, fingers_out | int | 1 to 64 | 8, 10, 10 and 8 | fingers of each unit of A, B, C and OUT |
 | order | list of strings | 1 to 16 rows, with the rules below | ["A C C A", "OUT B B OUT"] | device names of each row, from the top, separated by spaces |
 | dummy_fingers | int | 1 to 64 | 2 | fingers of each dummy |
 
@@ -52,7 +52,7 @@ The kit's A_VT of 8.2 mV um gives sigma(V_T) = 0.41 mV for W L = 400 um2.
 
 ## 5. Layout
 
-The block's layout is 147.0 um by 48.375 um, an area of 7111 um2 (signoff figure translinear_quad.area_um2 of the whole `signoff run signoff/muldiv.toml` of the design study on 2026-12-23, which passed drc, lvs with 12 devices and 14 ports, and pex with 1423 fF of wiring). With four equal devices of 200 um the shared rings take 151.58 um by 48.375 um, or 7333 um2 (the run in Section 6), where a ring around every unit and dummy took 184.52 um by 57.27 um, or 10567 um2, in the same run on commit a9335f7. The layout is shown below with implant and high-voltage marker layers hidden (picture made by `make pictures`).
+The block's layout is 142.42 um by 48.375 um, an area of 6890 um2 (signoff figure translinear_quad.area_um2 of the whole `signoff run signoff/muldiv.toml` of the design study on 2026-12-23, which passed drc, lvs with 12 devices and 14 ports, and pex with 1363 fF of wiring). With four equal devices of 200 um the shared rings take 151.58 um by 48.375 um, or 7333 um2 (the run in Section 6), where a ring around every unit and dummy took 184.52 um by 57.27 um, or 10567 um2, in the same run on commit a9335f7. The layout is shown below with implant and high-voltage marker layers hidden (picture made by `make pictures`).
 
 ![translinear_quad layout](translinear_quad.png)
 
