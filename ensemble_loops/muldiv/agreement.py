@@ -50,14 +50,9 @@ class Sample:
         for code, gain in self.steps:
             if measured.setdefault(code, gain) != gain:
                 return None
-        asked = []
-
-        def measure(code):
-            asked.append(code)
-            return measured.get(code, float("nan"))
-
         try:
-            code, steps = calibration.search(measure, base, len(self.steps))
+            code, steps = calibration.search(lambda code: measured.get(code, float("nan")),
+                                             base, len(self.steps))
         except SizingError:
             return None
         if [step[0] for step in steps[1:]] != [step[0] for step in self.steps]:
@@ -103,7 +98,7 @@ def table_values(spec_dir):
 
 
 def run_figures(folder):
-    """Seed of one run and the three figures that its log prints, each exactly once."""
+    """Seed of one run and the figures that its log prints, each exactly once."""
     deck, log = folder / "run.sp", folder / "run.log"
     for path in (deck, log):
         if not path.is_file():
@@ -225,8 +220,9 @@ def agree(samples, setting, model_sigma):
         raise AgreementError(f"{setting.name}: {len(samples)} samples give no spread")
     if not (model_sigma > 0 and math.isfinite(model_sigma)):
         raise AgreementError(f"{setting.name}: model sigma {model_sigma!r} is not positive")
-    misses = [(sample.seed, sample.code, sample.searched(setting.base)) for sample in samples
-              if sample.searched(setting.base) != sample.code]
+    searched = [(sample, sample.searched(setting.base)) for sample in samples]
+    misses = [(sample.seed, sample.code, code) for sample, code in searched
+              if code != sample.code]
     logs = np.log([sample.gain_untrimmed for sample in samples])
     differences = [abs(sample.error_pct - predicted_error_pct(setting, sample.gain_untrimmed,
                                                               sample.gain_trimmed))

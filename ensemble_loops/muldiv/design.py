@@ -91,10 +91,9 @@ class Design:
                      for count in self.fingers)
 
     def geometries(self):
-        return [*dict.fromkeys(self.loop()), self.follower, self.sink, self.ncascode, self.stack, self.hold,
-                self.switch,
-                self.unit, self.pcascode, self.pbias, self.pstack, self.pdiode,
-                self.pstart]
+        return [*dict.fromkeys(self.loop()), self.follower, self.sink, self.ncascode,
+                self.stack, self.hold, self.switch, self.unit, self.pcascode, self.pbias,
+                self.pstack, self.pdiode, self.pstart]
 
     def k(self, code):
         return calibration.k(code, self.base)

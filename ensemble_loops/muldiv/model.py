@@ -11,10 +11,8 @@ from ..flow.kit import A_VT
 from ..flow.spice_run import SizingError
 from . import calibration
 from .calibration import BITS, MID_CODE
-from .design import UNIT_POINT, VDD
+from .design import LOOP, UNIT_POINT, VDD
 from .operating_point import slope_at, solve
-
-LOOP = ("A", "B", "C", "OUT")
 
 # ln G gains a device's ln alpha with these signs (Eq. 27)
 SIGNS = {"A": -1, "B": -1, "C": +1, "OUT": +1}

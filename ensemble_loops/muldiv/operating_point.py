@@ -85,7 +85,7 @@ def reference(design, corner, vdd):
     resistance = corner.sheet * design.squares
 
     # every operating point of a corner shares the reference, so it is solved once
-    key = ("reference", vdd, resistance, design.ratio, id(unit))
+    key = ("reference", vdd, resistance, design.ratio, design.sink.name)
     cache = pbias.__dict__.setdefault("cache", {})
     if key not in cache:
         cache[key] = solve_reference(unit, pbias, resistance, design.ratio, vdd, corner.name)
@@ -255,7 +255,7 @@ def cascode_source(curve, current, gate, drain, vdd, guess):
     """Source of the input leg's pfet cascode, in triode where its bias leaves it no room.
 
     At low current on a hot corner the unit's V_SG and the cascode's own V_SG
-    fall below the cascode bias, so the source would sit under the drain; the
+    fall below the cascode bias, so the source would sit under the drain. The
     device then runs in triode a few millivolts above its drain instead.
     """
     source = gate + curve.vgs_at(current, max(guess - drain, VDS_FLOOR))

@@ -9,7 +9,7 @@ import numpy as np
 
 from ...flow.curves import Geometry
 from .. import model
-from ..design import FULL_POINT, VDD, VDD_LOW, Design, block_design, equal_loop, pick_size
+from ..design import VDD, Design, block_design, equal_loop, pick_size
 from ..operating_point import slope_at, solve
 from .area import MIM_SPACE, ROUTING, area_budget, island
 from .corners import CORNERS, centred, trim_code
@@ -115,20 +115,6 @@ def buffered_settling(library, design):
         largest = max(largest, line[0][1])
         found.append(settle_time([node[3] for node in nodes + line]) * 1e6)
     return found, largest / corner.mim
-
-
-def buffer_headroom(library, design):
-    """Input leg's V_SD less its saturation voltage with the follower, at 3.0 V and 500 nA."""
-    found = []
-    for block_corner in CORNERS:
-        corner = library.of(block_corner)
-        point = solve(design, corner, VDD_LOW, FULL_POINT, 31)
-        part = next(part for part in point.parts if part.name == "PI")
-        unit = corner[design.unit.name]
-        vsg = unit.vgs_at(part.current, part.vds)
-        vsd = vsg - corner[BUFFER.name].vgs_at(BUFFER_I, 1.0)
-        found.append((block_corner.name, vsd - unit.vdsat(part.current)))
-    return min(found, key=lambda item: item[1])
 
 
 # -----------------------------------------------------------------------------
