@@ -52,13 +52,15 @@ doc/sizing.md: $(SOURCES) signoff/muldiv.limits.toml
 	$(PYTHON) -m ensemble_loops.muldiv.sizing --doc $@
 
 # -----------------------------------------------------------------------------
-# Schematics from the sizing, and the block's netlist from xschem
+# Schematics and quad parameters from the sizing, the block's netlist from xschem
 # -----------------------------------------------------------------------------
 
 schematics: $(foreach cell,$(CELLS_SCH),schematics/$(cell).sch)
 
-$(foreach cell,$(CELLS_SCH),schematics/$(cell).sch) &: $(SOURCES)
-	$(PYTHON) -m ensemble_loops.muldiv.schematic --out schematics
+# The sizing writes the quad's layout parameters beside the schematics, so
+# both views take one set of sizes.
+$(foreach cell,$(CELLS_SCH),schematics/$(cell).sch) params/translinear_quad.toml &: $(SOURCES)
+	$(PYTHON) -m ensemble_loops.muldiv.schematic --out schematics --params params
 
 netlists: $(BUILD)/spice/muldiv.spice
 

@@ -29,7 +29,7 @@ C {lab_pin.sym} -300 330 0 0 {name=l15 lab=in_a}
 C {isource.sym} -200 300 0 0 {name=ib value=\{ib\}}
 C {lab_pin.sym} -200 270 0 0 {name=l16 lab=0}
 C {lab_pin.sym} -200 330 0 0 {name=l17 lab=in_b}
-C {isource.sym} -100 300 0 0 {name=ic value=\{ic\}}
+C {isource.sym} -100 300 0 0 {name=ic value=\{ic*ic_scale\}}
 C {lab_pin.sym} -100 270 0 0 {name=l18 lab=0}
 C {lab_pin.sym} -100 330 0 0 {name=l19 lab=in_c}
 C {bsource.sym} 0 300 0 0 {name=bt0 VAR=V FUNC="trim0 * v(vdd)" m=1}
@@ -48,13 +48,14 @@ C {bsource.sym} 400 300 0 0 {name=bt4 VAR=V FUNC="trim4 * v(vdd)" m=1}
 C {lab_pin.sym} 400 270 0 0 {name=l28 lab=t4}
 C {lab_pin.sym} 400 330 0 0 {name=l29 lab=0}
 C {code_shown.sym} -400 420 0 0 {name=bench only_toplevel=false value="
-.param ia=100n ib=100n ic=100n trim0=0 trim1=0 trim2=0 trim3=0 trim4=1
+.param ia=100n ib=100n ic=100n ic_scale=1 trim0=0 trim1=0 trim2=0 trim3=0 trim4=1
 .include $ROOT/benches/calibration.spice
 
 .control
 op
 let gain_error_pct = abs(i(vout) / 100n - 1) * 100
 echo gain_error_pct = $&gain_error_pct
+echo recovery_pct = $&gain_error_pct
 .endc
 .end
 "}

@@ -5,7 +5,8 @@ The design review of the multiplier/divider plan found thirteen cases in its
 first round (R1 to R13), three in its second (S1 to S3) and three in its third,
 after the schematic (T1 to T3). The study of matching against speed found D1
 to D6 by second simulations and schematic runs, and one reader of that change,
-given only the plan, the specification and the change, found E1 onwards. Each
+given only the plan, the specification and the change, found E1 to E9. The
+planted faults of the trim found F1 onwards. Each
 is listed below with its severity, its fix, and what shows it handled or the
 signoff/pending row that keeps it open. An unbuilt row is open until the part
 that it names lands.
@@ -110,11 +111,11 @@ the entry says otherwise.
      - high
      - the dac_bits fault swaps TRIM[4] and TRIM[0], so code 16 drives code 1
        and the search clamps at every corner
-     - tests/test_model.py: with TRIM[4] and TRIM[0] swapped a nominal part
-       of unit gain clamps at code 31 and misses by more than 10 %, while
-       with TRIM[1] and TRIM[0] swapped only some samples miss. The two-pass
-       search of T3 undoes much of this (D2). Open:
-       unbuilt:muldiv:fault_dac_bits
+     - the dac_bits fault of the sign-off, and tests/test_model.py at every
+       corner of the hand sizing. With TRIM[1] and TRIM[0] swapped the
+       schematic reads at most 2.59 % transfer error (ff_hot) and the model
+       under 1 %, so that pair would escape. The two-pass search of T3 lets
+       the chosen pair escape at the fast corners (D2, F2)
    * - R9. No bench ramped the supply or ran the line change at 3.0 V with all
        inputs at 500 nA, so a bias that never starts or a device out of
        saturation could pass
@@ -133,9 +134,8 @@ the entry says otherwise.
        1.05, not by a second Monte Carlo. Budgets are counted a core at a
        time, muldiv on the first core (at most 45 min), the library and the
        ADC on the second, each under 60 min
-     - CI time in each closing note (the run of 2026-12-22 in Section 3).
-       Open: unbuilt:muldiv:fault_trim_sign, unbuilt:library:sweeps and
-       unbuilt:adc:*
+     - CI time in each closing note (Section 3). Each fault reruns only its
+       row. Open: unbuilt:library:sweeps and unbuilt:adc:*
    * - R11. Segment units of about 25 um2 put picofarads on the DAC gate
        line, which a 100 nA diode settles in 4.6 us at tt and 5.5 us at
        ff_hot before any loop pole
@@ -201,8 +201,7 @@ the entry says otherwise.
        second, each in its own run folder, and trim_sign is caught by the
        recovery row at tt
      - CI time of each core in each closing note. Open:
-       unbuilt:library:sweeps, unbuilt:adc:* and
-       unbuilt:muldiv:fault_trim_sign
+       unbuilt:library:sweeps and unbuilt:adc:*
    * - T1. The fix of R11 was wrong. Small base and input legs beside large
        segments drift apart with temperature, and a quarter of the legs'
        mismatch returns at -40 C. The schematic with 2 um by 2 um units read
@@ -253,10 +252,10 @@ the entry says otherwise.
        gain 1.013) goes from code 31 to code 14 and keeps it, and about half
        of 400 mismatch samples pass
      - high
-     - none in this change. The fault is planted with its part, and whether
-       it still fails transfer_error is read there
-     - tests/test_model.py holds both cases as listed misses (xfail). Open:
-       unbuilt:muldiv:fault_dac_bits
+     - none. The fault is planted and still fails transfer_error at tt,
+       ss_cold and ss_hot (F2)
+     - tests/test_model.py holds both cases as listed misses (xfail), and
+       the faults check of the sign-off (Section 3)
    * - D3. A and OUT at W/L = 80 and 320 um2 fall 20 % short of the plan's
        weak-inversion targets
      - low
@@ -327,12 +326,11 @@ the entry says otherwise.
        reads 11.1 %, but only because G(31) lies 0.045 % below the level at
        which the second pass takes code 14
      - high
-     - none in this change (D2). A check in the calibration script on the
-       measured scale of the first code (a swapped MSB moves it by about
-       11 %, mismatch by under 1 %) would catch it without weakening the
-       design, and belongs with the fault
-     - tests/test_model.py lists the model cases as misses (xfail). Open:
-       unbuilt:muldiv:fault_dac_bits
+     - none (D2, F2). A check in the calibration script on the measured
+       scale of each step could catch it without weakening the design. It
+       is not built
+     - tests/test_model.py lists the model cases as misses (xfail), and the
+       faults check of the sign-off (Section 3)
    * - E4. The settling margin is spent. The step bench reads 4.96 us at
        ss_hot, 4.991 us at ff, 85 C, 3.0 V with high res and cap, and
        4.991 us at ss_hot with code 8 forced, which leaves nothing for
@@ -353,10 +351,10 @@ the entry says otherwise.
        instead of doubling. A nominal part then reads 1.16 % and passes
        1.5 %, and the I_C source scaled by 1.05 reads 3.66 %
      - low
-     - none in this change. The recovery row still fails the fault at
-       3.66 % against 1.5 %, and the plan's words about doubling no longer
-       hold
-     - open: unbuilt:muldiv:fault_trim_sign
+     - none. The recovery row fails the fault at 6.47 % with I_C scaled by
+       0.95 and 3.66 % with 1.05, against 1.5 %. The plan's words about
+       doubling no longer hold
+     - the trim_sign fault of the sign-off (Section 3)
    * - E7. The script and calibration.search can choose different codes at
        exact ties, because the script searches on six-digit printed gains.
        81 of 100 exact-halfway cases differed, none of 300 cases with
@@ -379,6 +377,27 @@ the entry says otherwise.
      - none. No row covers an I_B step, and both loops there keep 47 to 49
        degrees
      - no test or run in CI covers it
+   * - F1. The row trim_recovery of the project's own configuration fails at
+       the block until its layout exists, like every row, and the locked
+       pending list has no row for it, so ``signoff lock`` refuses to hold it
+       open
+     - medium
+     - the pending row muldiv:spec:trim_recovery* gives a reason that starts
+       with 'tool:'. The item trim_recovery/schematic stands in, and it reads
+       0.26 % at tt against 1.5 %
+     - the spec check of every sign-off run. Open:
+       muldiv:spec:trim_recovery* until the layout
+   * - F2. With TRIM[4] and TRIM[0] swapped the search escapes at ff_cold and
+       ff_hot. The untrimmed gain there is 0.1 % higher than at tt, the
+       second pass rounds to code 14 instead of 15, and code 14 drives the
+       right segments (1.97 % and 1.85 % transfer error)
+     - low
+     - none. The fault still fails the row at tt, ss_cold and ss_hot
+       (11.1 % to 11.5 %). Where it escapes, the trimmed gain lies within
+       0.26 % of unity
+     - tests/test_model.py: the model gives the same three corners over
+       10 % and the fast corners under 0.5 %. The case that asks every
+       corner to fail is a listed miss (xfail)
 
 3. Runs behind the table
 ------------------------
@@ -416,9 +435,10 @@ doc/sizing.md`` wrote on 2026-12-23 from ngspice 45 runs of the kit's models,
 and which a unit test regenerates and compares on every CI run.
 
 The bench figures are those of a whole ``signoff run signoff/muldiv.toml`` on
-the schematic netlist of the block after the design study, on 2026-12-23 (lock,
-drc, lvs, pex and faults passed, spec open only for the missing layout). They
-are given below.
+the schematic netlist of the block, on 2026-12-23 after the planted trim faults
+were added (lock, drc, lvs, pex and faults passed, spec open only for the
+missing layout). The first five rows read the same as in the run after the
+design study. They are given below.
 
 .. list-table::
    :header-rows: 1
@@ -442,6 +462,33 @@ are given below.
    * - line_change
      - 0.12 %
      - ss_cold
+   * - trim_recovery
+     - 0.26 %
+     - tt, I_C scaled by 0.95 (0.16 % with 1.05)
+
+The faults check of the same run read each fault's row against that row of
+the clean run as below. It took 152 s on eight cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - fault
+     - row
+     - clean
+     - planted
+   * - quad_wide
+     - transfer_error
+     - 2.07 % (ss_cold)
+     - 26.45 % (ss_cold), every corner past 5 %
+   * - trim_sign
+     - trim_recovery
+     - 0.26 % (I_C by 0.95)
+     - 6.47 % (I_C by 0.95), 3.66 % (by 1.05)
+   * - dac_bits
+     - transfer_error
+     - 2.07 % (ss_cold)
+     - 11.49 % (ss_cold), 3 of 5 corners past 5 %
 
 The tests that read that run compare its Monte Carlo with the mismatch model as
 below.

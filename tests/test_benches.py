@@ -25,10 +25,10 @@ def decks(tmp_path_factory):
             for bench in ("calibration", "transfer", "supply", "step", "wide")}
 
 
-def deck(decks, bench, gain=1.0, pin=0.7):
+def deck(decks, bench, gain=1.0, pin=0.7, stand_in="fake_muldiv.spice"):
     """A bench around the stand-in block, with what signoff would supply at tt."""
     body = decks[bench].read_text().split("\n", 1)[1]
-    fake = Template((CASES / "fake_muldiv.spice").read_text()).substitute(gain=gain, pin=pin)
+    fake = Template((CASES / stand_in).read_text()).substitute(gain=gain, pin=pin)
     return (f"* {bench} bench on a stand-in block\n.lib {kit.combined_models()} tt\n"
             f".temp 27\n.param vdd=3.3\n{fake}\n" + body.replace("$ROOT", str(ROOT)))
 
@@ -126,3 +126,21 @@ def test_calibration_of_an_ideal_block(decks, tmp_path):
     found = figures(decks, tmp_path, "calibration", gain=1.0)
     assert found["code"] == 16
     assert found["gain_error_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.xschem
+@pytest.mark.ngspice
+@pytest.mark.parametrize("scale", [0.95, 1.05])
+def test_calibration_recovers_a_scaled_i_c(decks, tmp_path, scale, monkeypatch):
+    # as the row trim_recovery sets it; the untrimmed gain reads 1 / scale
+    text = decks["calibration"].read_text()
+    assert text.count(" ic_scale=1 ") == 1
+    scaled = tmp_path / "calibration.spice"
+    scaled.write_text(text.replace(" ic_scale=1 ", f" ic_scale={scale} "))
+    monkeypatch.setitem(decks, "calibration", scaled)
+    found = figures(decks, tmp_path, "calibration", gain=1.0,
+                    stand_in="fake_muldiv_trimmed.spice")
+    assert found["gain_untrimmed"] == pytest.approx(1 / scale, rel=1e-4)
+    assert found["code"] == (9 if scale < 1 else 23)
+    assert found["recovery_pct"] == found["gain_error_pct"]
+    assert found["recovery_pct"] < 0.4

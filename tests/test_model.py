@@ -146,9 +146,9 @@ def test_swapped_msb_pair_fails_nearly_every_sample():
     assert failing.mean() > 0.9
 
 
-# Listed miss: the block's nominal untrimmed gain of about 1.013 leads the
-# search from code 31 to code 14, which the swap does not touch.
-@pytest.mark.xfail(reason="listed miss: the nominal block recovers from the swapped MSB pair",
+# Listed miss: an untrimmed gain of 1.013, near the fast corners' 1.012, leads
+# the search from code 31 to code 14, which the swap does not touch.
+@pytest.mark.xfail(reason="listed miss: a gain of 1.013 recovers from the swapped MSB pair",
                    strict=False)
 def test_swapped_msb_pair_fails_at_the_nominal_gain():
     nominal = dataclasses.replace(TT, a_vt_n=1e-12, a_vt_p=1e-12, gain_trim=1.013, gain=1.013)
@@ -186,3 +186,49 @@ def test_gain_budget_against_the_model(block):
     _, gain_rows = gain_budget(library, design, 1.5, mismatch_rows)
     for name, _, _, _, level, hand in model_rows(library, design, gain_rows):
         assert level * 0.95 <= hand <= 2 * level, name
+
+
+# -----------------------------------------------------------------------------
+# Swapped trim lines at the block's corners
+# -----------------------------------------------------------------------------
+
+TRANSFER_ROW = 5.0      # %, the transfer row that the dac_bits fault must fail
+
+
+def nominal_residuals(block, wiring):
+    """Residual in % of the nominal block at every corner, without mismatch."""
+    library, design = block
+    found = {}
+    for corner in CORNERS:
+        setting = dataclasses.replace(model.corner_setting(library, design, corner),
+                                      a_vt_n=1e-12, a_vt_p=1e-12)
+        found[corner.name] = abs(model.predict(setting, count=1, seed=4,
+                                               wiring=wiring).residual[0]) * 100
+    return found
+
+
+@pytest.mark.ngspice
+def test_swapped_msb_pair_fails_the_slow_and_typical_corners(block):
+    # the search keeps code 16, which drives one unit: about 10.6 % low
+    found = nominal_residuals(block, SWAP_MSB)
+    for name in ("tt", "ss_cold", "ss_hot"):
+        assert found[name] > 2 * TRANSFER_ROW, name
+
+
+# Listed miss: at the fast corners the nominal gain sits about 0.1 % higher,
+# the second pass rounds to code 14 instead of 15, and code 14 drives the
+# right segments, so the swap reads under 0.5 % there.
+@pytest.mark.ngspice
+@pytest.mark.xfail(reason="listed miss: the swapped MSB pair escapes at ff_cold and ff_hot",
+                   strict=False)
+def test_swapped_msb_pair_fails_at_every_corner(block):
+    found = nominal_residuals(block, SWAP_MSB)
+    assert min(found.values()) > TRANSFER_ROW
+
+
+@pytest.mark.ngspice
+def test_swapped_low_pair_stays_inside_the_transfer_row(block):
+    # TRIM[0] and TRIM[1] move the gain by one unit at most, which the nominal
+    # block never shows; this is why the fault swaps TRIM[4] and TRIM[0]
+    found = nominal_residuals(block, SWAP_LOW)
+    assert max(found.values()) < 1.0

@@ -64,6 +64,16 @@ def test_committed_schematics_are_current(tmp_path):
         assert path.read_text() == (COMMITTED / path.name).read_text(), path.name
 
 
+def test_committed_quad_params_are_current(tmp_path):
+    path = schematic.write_params(tmp_path, block_design())
+    assert path.read_text() == (ROOT / "params" / path.name).read_text()
+
+
+def test_quad_params_follow_a_changed_loop(tmp_path):
+    text = schematic.quad_params_text(Design(fingers=(12, 10, 10, 12)))
+    assert "fingers_a     = 12 " in text and "fingers_out   = 12\n" in text
+
+
 def test_the_sized_input_leg_is_the_design_default(block):
     # the schematics take the default input leg; the sizing centres it
     library, design = block

@@ -83,12 +83,16 @@ class Design:
         if a * b != c * out:
             raise SizingError(f"loop fingers {self.fingers} break W_A W_B = W_C W_OUT")
 
+    def unit_fingers(self):
+        """Fingers of each unit of A, B, C and OUT, as the schematic and the layout take them."""
+        return dict(zip(LOOP, self.fingers))
+
     def loop(self):
         """Geometries of A, B, C and OUT; devices of one size share a name and a curve."""
         return tuple(Geometry(f"loop_{count}x{self.finger_w:g}x{self.quad_l:g}", "nfet",
                               QUAD_UNITS * count * self.finger_w, self.quad_l,
                               QUAD_UNITS * count, 150e-9)
-                     for count in self.fingers)
+                     for count in self.unit_fingers().values())
 
     def geometries(self):
         return [*dict.fromkeys(self.loop()), self.follower, self.sink, self.ncascode,
@@ -159,7 +163,8 @@ def pick_size(lengths=LENGTHS, ratio=MIN_RATIO, area=MIN_AREA, grid=WIDTH_GRID):
 def quad_params(design):
     """Parameter set of the translinear_quad layout for the design's loop."""
     params = {"l": design.quad_l, "finger_w": design.finger_w}
-    params.update({f"fingers_{name.lower()}": count for name, count in zip(LOOP, design.fingers)})
+    params.update({f"fingers_{name.lower()}": count
+                   for name, count in design.unit_fingers().items()})
     params.update(order=list(QUAD_ORDER), dummy_fingers=QUAD_DUMMY)
     return params
 

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from ..flow.spice_run import SizingError
 from .calibration import BITS
-from .design import LOOP, QUAD_DUMMY, QUAD_ORDER, QUAD_UNITS, Design
+from .design import LOOP, QUAD_DUMMY, QUAD_ORDER, QUAD_UNITS, Design, quad_params
 
 HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
@@ -253,14 +253,47 @@ def write(out_dir, design=None):
     return written
 
 
+RULE = "# " + "-" * 77
+
+
+def quad_params_text(design):
+    """The layout parameter set of the block's quad, in the format of params/."""
+    params = quad_params(design)
+    comments = {"l": "um, every loop device", "finger_w": "um, every finger",
+                "fingers_a": "per unit", "order": "rows from the top"}
+    lines = [RULE, "# translinear_quad.toml   Quad of the multiplier/divider", RULE,
+             f"# {NOTE[:NOTE.index('. ') + 1]}",
+             f"# {NOTE[NOTE.index('. ') + 2:]}", "", "[translinear_quad]"]
+    for key, value in params.items():
+        if isinstance(value, list):
+            text = "[" + ", ".join(f'"{item}"' for item in value) + "]"
+        else:
+            text = f"{value!r}"
+        line = f"{key:<13} = {text}"
+        if key in comments:
+            line = f"{line:<24} # {comments[key]}" if len(line) < 24 else f"{line}    # {comments[key]}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def write_params(out_dir, design=None):
+    path = Path(out_dir) / "translinear_quad.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(quad_params_text(design or Design()))
+    return path
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ensemble_loops.muldiv.schematic",
                                      description="Write the xschem schematics of muldiv.")
     parser.add_argument("--out", default="schematics", help="folder of the schematics")
+    parser.add_argument("--params", help="folder of the layout parameter sets, if wanted")
     args = parser.parse_args(argv)
     from .design import block_design
     for path in write(args.out, block_design()):
         print(path)
+    if args.params:
+        print(write_params(args.params, block_design()))
     return 0
 
 

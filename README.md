@@ -35,7 +35,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 | command | does |
 | --- | --- |
-| `make` | builds every view from source: GDS and SPICE of each primitive into build/, the datasheet pictures (`make pictures` alone), the sizing datasheet doc/sizing.md (`make sizing` alone), the xschem schematics of the block (`make schematics`), its netlist build/spice/muldiv.spice (`make netlists`) and the testbench decks build/benches/*.spice (`make benches`), all netlisted by xschem |
+| `make` | builds every view from source: GDS and SPICE of each primitive into build/, the datasheet pictures (`make pictures` alone), the sizing datasheet doc/sizing.md (`make sizing` alone), the xschem schematics of the block and the quad's parameter set (`make schematics`), its netlist build/spice/muldiv.spice (`make netlists`) and the testbench decks build/benches/*.spice (`make benches`), all netlisted by xschem |
 | `make test` | the whole check: unit tests, the build, `signoff run signoff/muldiv.toml`, the tests that compare that run's Monte Carlo with the mismatch model (`make agreement`), then a print of signoff/pending |
 
 `python3 -m ensemble_loops.muldiv.sizing --doc doc/sizing.md` sweeps every device of the multiplier/divider with the kit's models at the five corners, computes each sizing budget from the curves, runs the study of matching against speed and writes the sizing datasheet (about three minutes). `make` runs it whenever a source changes, and a unit test regenerates the datasheet and requires it to equal the committed one. `.ci/run` installs the package with pip and runs `make test`.
@@ -50,8 +50,8 @@ The folders are listed in the table below.
 | ensemble_loops/primitives/ | one module per primitive (translinear_quad, guard_ring). A new primitive goes here |
 | ensemble_loops/muldiv/ | the multiplier/divider: its sizes and operating conditions, the hand operating point, the trim code relation, the mismatch model and its agreement with the calibration's Monte Carlo, the schematic writer, and the hand sizing in muldiv/sizing/ (corners and curves, a module for each group of budgets, and the datasheet writer). A new block gets a folder of its own beside it |
 | ensemble_loops/flow/ | the helpers that every cell and block share (kit layers and rules, the Magic driver, placement, the layout and SPICE writers, parameter checks, the ngspice and xschem runners, device curves from the kit's models, pictures). None of them imports a primitive or a block |
-| params/ | parameter sets of the cells used by the block |
-| schematics/ | xschem schematics and symbols of translinear_quad, cascode_mirror, trim_dac and muldiv, written by `python3 -m ensemble_loops.muldiv.schematic` from the hand sizing |
+| params/ | parameter sets of the cells used by the block. translinear_quad.toml is written with the schematics, so the quad's layout and schematic take one set of sizes |
+| schematics/ | xschem schematics and symbols of translinear_quad, cascode_mirror, trim_dac and muldiv, written by `python3 -m ensemble_loops.muldiv.schematic --out schematics --params params` from the hand sizing |
 | benches/ | xschem testbenches of the calibration, transfer, supply, step and wide benches, the calibration control script that each of them includes, and the grid loop that transfer and wide share |
 | signoff/ | muldiv.toml, the locked limits files and the pending list |
 | tests/ | pytest tests; tests/cases/ for inputs written here, tests/fixtures/ for files taken from elsewhere, tests/faults/ for planted faults |
