@@ -99,6 +99,30 @@ def test_outline_before_drawing(tmp_path, w, l, fingers):
     assert device.outline(w, l, fingers) == pytest.approx((x2 - x1, y2 - y1), abs=1e-6)
 
 
+@pytest.mark.magic
+@pytest.mark.parametrize("w, l, fingers", [(0.5, 8.0, 1), (2.0, 1.0, 2), (10.0, 2.0, 4),
+                                           (1.0, 4.0, 3), (0.5, 0.6, 1)])
+def test_pfet_outline_before_drawing(tmp_path, w, l, fingers):
+    layout = lay.new_layout()
+    pfet = device.generate(layout, w, l, fingers, tmp_path, model=kit.PFET_5V)
+    x1, y1, x2, y2 = pfet.bbox
+    assert device.outline(w, l, fingers, kit.PFET_5V) == pytest.approx((x2 - x1, y2 - y1),
+                                                                       abs=1e-6)
+    assert len(pfet.sources) == (fingers + 2) // 2
+    assert (tmp_path / "devices" / device.variant_name(w, l, fingers, kit.PFET_5V)
+            ).name.startswith("pfet5_")
+
+
+def test_pfet_outline_refuses_a_short_gate():
+    with pytest.raises(lay.LayoutError, match="L = 0.55 um"):
+        device.outline(0.5, 0.55, 1, kit.PFET_5V)
+
+
+def test_unknown_device_model_fails():
+    with pytest.raises(lay.LayoutError, match="nokit_pfet"):
+        device.outline(1.0, 1.0, 1, "nokit_pfet")
+
+
 def test_missing_startup_file(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK", "nokit")
     with pytest.raises(MagicError, match="start-up file not found"):

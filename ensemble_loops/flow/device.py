@@ -31,22 +31,40 @@ class Device:
         return self.strips[1::2]
 
 
-def outline(w, l, fingers):
+# strip along L, sides, bottom and top of the outline around the diffusion
+OUTLINES = {
+    kit.NFET_5V: (kit.NFET_5V_SD, kit.NFET_5V_EDGE, kit.NFET_5V_EDGE, kit.NFET_5V_TOP),
+    kit.PFET_5V: (kit.PFET_5V_SD, kit.PFET_5V_EDGE, kit.PFET_5V_BOTTOM, kit.PFET_5V_TOP),
+}
+PREFIXES = {kit.NFET_5V: "nfet5", kit.PFET_5V: "pfet5"}
+
+
+def known(model):
+    if model not in OUTLINES:
+        raise lay.LayoutError(f"no generator outline for device model '{model}'")
+    return OUTLINES[model]
+
+
+def outline(w, l, fingers, model=kit.NFET_5V):
     """Width and height of the generated device (um), before it is drawn."""
-    diffusion = fingers * l + (fingers + 1) * kit.NFET_5V_SD
-    return (lay.snap(diffusion + 2 * kit.NFET_5V_EDGE),
-            lay.snap(w + kit.NFET_5V_EDGE + kit.NFET_5V_TOP))
+    strip, side, bottom, top = known(model)
+    if model == kit.PFET_5V and l < kit.PFET_5V_SHORT:
+        raise lay.LayoutError(f"no outline for a pfet with L = {l:g} um, whose gate contact "
+                              "is wider than its diffusion")
+    diffusion = fingers * l + (fingers + 1) * strip
+    return lay.snap(diffusion + 2 * side), lay.snap(w + bottom + top)
 
 
-def variant_name(w, l, fingers):
+def variant_name(w, l, fingers, model=kit.NFET_5V):
     def text(value):
         return f"{value:g}".replace(".", "p")
-    return f"nfet5_w{text(w)}_l{text(l)}_nf{fingers}"
+    known(model)
+    return f"{PREFIXES[model]}_w{text(w)}_l{text(l)}_nf{fingers}"
 
 
-def generate(layout, w, l, fingers, build_dir):
-    """Draw one nfet_g5v0d10v5 variant with Magic and copy it into layout."""
-    name = variant_name(w, l, fingers)
+def generate(layout, w, l, fingers, build_dir, model=kit.NFET_5V):
+    """Draw one 5 V device variant with Magic and copy it into layout."""
+    name = variant_name(w, l, fingers, model)
     existing = layout.cell(name)
     if existing is not None:
         return analyse(existing)
@@ -54,7 +72,7 @@ def generate(layout, w, l, fingers, build_dir):
     params = {"w": w, "l": l, "nf": fingers, "m": 1, "guard": 0, "topc": 1, "botc": 0,
               "full_metal": 1, "diffcov": 100, "polycov": 100}
     run_dir = Path(build_dir) / "magic" / name
-    gds = draw_device(kit.NFET_5V, name, params, run_dir)
+    gds = draw_device(model, name, params, run_dir)
 
     device_gds = Path(build_dir) / "devices" / f"{name}.gds"
     device_gds.parent.mkdir(parents=True, exist_ok=True)

@@ -72,6 +72,22 @@ NFET_5V_SD   = 0.29     # source or drain strip, along L
 NFET_5V_EDGE = 0.185    # outline beyond the diffusion, sides and bottom
 NFET_5V_TOP  = 0.46     # outline above the diffusion, gate contacts
 
+# -----------------------------------------------------------------------------
+# Mirror and DAC device
+# -----------------------------------------------------------------------------
+
+PFET_5V = "sky130_fd_pr__pfet_g5v0d10v5"
+
+PFET_5V_RANGE = NFET_5V_RANGE
+
+# The generator draws an n-well around the pfet, which sets its outline; a
+# gate contact wider than the diffusion (L under 0.6 um) widens it further.
+PFET_5V_SD     = 0.29
+PFET_5V_EDGE   = 0.185   # sides
+PFET_5V_BOTTOM = 0.31
+PFET_5V_TOP    = 0.505
+PFET_5V_SHORT  = 0.6     # shortest L of that outline
+
 # threshold mismatch of the 5 V devices
 A_VT = {"nfet": 8.2e-3, "pfet": 12e-3}     # V um
 
@@ -85,6 +101,7 @@ DNWELL_SPACE       = 6.3    # dnwell.2
 NWELL_OVER_DNWELL  = 0.4    # nwell.5a, outside the deep n-well edge
 NWELL_INTO_DNWELL  = 1.03   # nwell.6, inside the deep n-well edge
 IMPLANT_OVER_TAP   = 0.125
+NWELL_OVER_HV_TAP  = 0.33   # n-well beyond a 5 V n+ tap
 
 # LU.2.1 asks for less than 15 um from n-diffusion in deep n-well to a p+ tap.
 # Magic's deck grows the tap contacts by 14.915 um, so the reach is kept below.

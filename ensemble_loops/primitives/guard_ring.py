@@ -30,6 +30,17 @@ NTAP_OUT    = NTAP_IN + TAP_WIDTH
 OUTER       = NWELL_OUT                             # the ring's extent
 CUT_IN      = PTAP_IN + (TAP_WIDTH - kit.CONTACT) / 2  # p+ tap contacts
 
+# p+ tap ring of nfets on the substrate
+PTAP_OUTER  = PTAP_OUT + kit.IMPLANT_OVER_TAP
+
+# n-well over pfets, closed by its n+ tap ring
+NBODY_IN    = INNER_GAP
+NBODY_OUT   = NBODY_IN + TAP_WIDTH
+NWELL_OVER  = NBODY_OUT + kit.NWELL_OVER_HV_TAP
+
+KINDS = ("deep_nwell", "ptap", "nwell")
+OUTERS = {"deep_nwell": OUTER, "ptap": PTAP_OUTER, "nwell": NWELL_OVER}
+
 # The centre of the clear box is the point farthest from the p+ tap, and a
 # device inside covers it, so the shorter side sets the latch-up reach.
 MAX_SHORT_SIDE = round(2 * (kit.LATCHUP_REACH - CUT_IN), 6)
@@ -67,10 +78,25 @@ class GuardRing:
     # -------------------------------------------------------------------------
 
     @staticmethod
-    def draw(cell, x1, y1, x2, y2):
-        """Draw the ring around the clear box; return the tap rings' outer boxes."""
+    def draw(cell, x1, y1, x2, y2, kind="deep_nwell"):
+        """Draw the ring around the clear box; return the tap rings' outer boxes.
+
+        B is the tap of the devices' body, VDD the n-well of a deep n-well ring.
+        """
         def grown(offset):
             return (x1 - offset, y1 - offset, x2 + offset, y2 + offset)
+
+        if kind not in KINDS:
+            raise lay.LayoutError(f"ring type '{kind}' is not one of {', '.join(KINDS)}")
+        if kind == "ptap":
+            lay.tap_ring(cell, kit.PSDM, *grown(PTAP_OUT))
+            lay.rect(cell, kit.HVI, *grown(PTAP_OUTER))
+            return {"B": grown(PTAP_OUT)}
+        if kind == "nwell":
+            lay.rect(cell, kit.NWELL, *grown(NWELL_OVER))
+            lay.tap_ring(cell, kit.NSDM, *grown(NBODY_OUT))
+            lay.rect(cell, kit.HVI, *grown(NWELL_OVER))
+            return {"B": grown(NBODY_OUT)}
 
         lay.rect(cell, kit.DNWELL, *grown(DNWELL_EDGE))
         lay.ring(cell, kit.NWELL, *grown(NWELL_OUT), NWELL_OUT - NWELL_IN)
