@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# guard_ring.py   Deep n-well guard ring
+# guard_ring.py   Guard rings of the 5 V devices
 # -----------------------------------------------------------------------------
 
 from ..flow import device as dev
@@ -8,8 +8,10 @@ from ..flow import layout as lay
 from ..flow import netlist
 from ..flow.params import Field, ParameterError, load
 
+KINDS = ("deep_nwell", "ptap", "nwell")
+
 SCHEMA = {
-    "type":   Field(str, choices=("deep_nwell",)),
+    "type":   Field(str, choices=KINDS),
     "width":  Field(float, low=2.0, high=400.0, grid=kit.GRID),
     "height": Field(float, low=2.0, high=400.0, grid=kit.GRID),
 }
@@ -37,41 +39,94 @@ PTAP_OUTER  = PTAP_OUT + kit.IMPLANT_OVER_TAP
 NBODY_IN    = INNER_GAP
 NBODY_OUT   = NBODY_IN + TAP_WIDTH
 NWELL_OVER  = NBODY_OUT + kit.NWELL_OVER_HV_TAP
+NCUT_IN     = NBODY_IN + (TAP_WIDTH - kit.CONTACT) / 2  # n+ tap contacts
 
-KINDS = ("deep_nwell", "ptap", "nwell")
 OUTERS = {"deep_nwell": OUTER, "ptap": PTAP_OUTER, "nwell": NWELL_OVER}
 
-# The centre of the clear box is the point farthest from the p+ tap, and a
+# -----------------------------------------------------------------------------
+# Latch-up reach of each ring's own tap
+# -----------------------------------------------------------------------------
+
+# The centre of the clear box is the point farthest from the tap, and a
 # device inside covers it, so the shorter side sets the latch-up reach.
-MAX_SHORT_SIDE = round(2 * (kit.LATCHUP_REACH - CUT_IN), 6)
+# Magic's deck grows the tap contacts by 14.915 um for all three rules.
+REACH = {
+    "deep_nwell": ("p+ tap", "LU.2.1", CUT_IN),
+    "ptap":       ("p+ tap", "LU.2",   CUT_IN),
+    "nwell":      ("n+ tap", "LU.3",   NCUT_IN),
+}
+MAX_SHORT_SIDES = {kind: round(2 * (kit.LATCHUP_REACH - cut_in), 6)
+                   for kind, (_, _, cut_in) in REACH.items()}
+
+# -----------------------------------------------------------------------------
+# Occupant device of each ring's own view
+# -----------------------------------------------------------------------------
 
 # LVS fails a cell without devices, so the ring's own view encloses one small
-# loop device whose body is the isolated p-well. It is 1.45 um by 1.65 um,
-# which sets the lower limit of width and height.
-OCCUPANT = {"w": 1.0, "l": 0.5, "fingers": 1}
+# device whose body is the ring's tap. The pfet, 1.55 um by 1.815 um, is the
+# larger and fits the lower limit of 2 um on width and height.
+OCCUPANTS = {
+    "deep_nwell": {"model": kit.NFET_5V, "w": 1.0, "l": 0.5, "fingers": 1},
+    "ptap":       {"model": kit.NFET_5V, "w": 1.0, "l": 0.5, "fingers": 1},
+    "nwell":      {"model": kit.PFET_5V, "w": 1.0, "l": 0.6, "fingers": 1},
+}
+
+PORTS = {
+    "deep_nwell": ("D", "G", "S", "B", "VDD"),
+    "ptap":       ("D", "G", "S", "B"),
+    "nwell":      ("D", "G", "S", "B"),
+}
 
 
-def check_reach(key, width, height, what="clear box"):
-    """Refuse a clear box whose centre lies beyond the p+ tap's latch-up reach."""
-    if min(width, height) > MAX_SHORT_SIDE + 1e-9:
+def check_reach(key, width, height, what="clear box", kind="deep_nwell"):
+    """Refuse a clear box whose centre lies beyond the latch-up reach of the ring's tap."""
+    tap, rule, _ = REACH[kind]
+    limit = MAX_SHORT_SIDES[kind]
+    if min(width, height) > limit + 1e-9:
         raise ParameterError(key, f"{what} of {width:g} um by {height:g} um has its centre "
-                                  f"beyond {kit.LATCHUP_REACH:g} um of the p+ tap (LU.2.1), "
-                                  f"so its shorter side must be at most {MAX_SHORT_SIDE:g} um")
+                                  f"beyond {kit.LATCHUP_REACH:g} um of the {tap} ({rule}), "
+                                  f"so its shorter side must be at most {limit:g} um")
 
 
 class GuardRing:
-    """Deep n-well, n-well ring with n+ tap, and p+ tap of the isolated p-well."""
-
-    ports = ("D", "G", "S", "B", "VDD")
+    """Deep n-well, p+ tap or n-well ring around a clear box, with one occupant."""
 
     def __init__(self, params):
         self.params = dict(params)
+        self.kind = self.params["type"]
+        if self.kind not in KINDS:
+            raise ParameterError("guard_ring.type", f"'{self.kind}' is not one of {', '.join(KINDS)}")
         width, height = self.params["width"], self.params["height"]
-        check_reach("guard_ring.width" if width <= height else "guard_ring.height", width, height)
+        short_key = "guard_ring.width" if width <= height else "guard_ring.height"
+        check_reach(short_key, width, height, kind=self.kind)
+
+        # occupant from its predicted outline, before Magic runs
+        for key, room, need in zip(("width", "height"), (width, height), self.occupant_size()):
+            if room < need - 1e-9:
+                raise ParameterError(f"guard_ring.{key}",
+                                     f"{room:g} um cannot hold the {need:.3f} um occupant")
 
     @classmethod
     def from_file(cls, path):
         return cls(load(path, "guard_ring", SCHEMA))
+
+    @property
+    def ports(self):
+        return PORTS[self.kind]
+
+    @property
+    def occupant(self):
+        return OCCUPANTS[self.kind]
+
+    def occupant_size(self):
+        spec = self.occupant
+        return dev.outline(spec["w"], spec["l"], spec["fingers"], spec["model"])
+
+    def size(self):
+        """Width and height of the cell (um), predicted without drawing it."""
+        outer = OUTERS[self.kind]
+        return (lay.snap(self.params["width"] + 2 * outer),
+                lay.snap(self.params["height"] + 2 * outer))
 
     # -------------------------------------------------------------------------
     # Drawing
@@ -112,24 +167,28 @@ class GuardRing:
     # -------------------------------------------------------------------------
 
     def subckt(self, name="guard_ring"):
-        occupant = netlist.mosfet("occupant", "D", "G", "S", "B", kit.NFET_5V,
-                                  OCCUPANT["w"] * OCCUPANT["fingers"], OCCUPANT["l"],
-                                  OCCUPANT["fingers"])
-        return netlist.subckt(name, self.ports, [occupant])
+        occupant = self.occupant
+        line = netlist.mosfet("occupant", "D", "G", "S", "B", occupant["model"],
+                              occupant["w"] * occupant["fingers"], occupant["l"],
+                              occupant["fingers"])
+        return netlist.subckt(name, self.ports, [line])
 
     def build(self, out_dir, name="guard_ring"):
         layout = lay.new_layout()
-        occupant = dev.generate(layout, OCCUPANT["w"], OCCUPANT["l"], OCCUPANT["fingers"], out_dir)
+        spec = self.occupant
+        occupant = dev.generate(layout, spec["w"], spec["l"], spec["fingers"], out_dir,
+                                model=spec["model"])
         width, height = self.params["width"], self.params["height"]
         size_x = occupant.bbox[2] - occupant.bbox[0]
         size_y = occupant.bbox[3] - occupant.bbox[1]
-        for key, room, need in (("width", width, size_x), ("height", height, size_y)):
-            if room < need:
-                raise lay.LayoutError(f"guard_ring.{key}: {room} um cannot hold the {need:.2f} um device")
+        predicted = self.occupant_size()
+        if max(abs(size_x - predicted[0]), abs(size_y - predicted[1])) > 1e-6:
+            raise lay.LayoutError(f"{occupant.cell.name}: drawn {size_x:.3f} um by {size_y:.3f} um, "
+                                  f"predicted {predicted[0]:.3f} um by {predicted[1]:.3f} um")
 
         cell = layout.create_cell(name)
         dx, dy = dev.place(cell, occupant, lay.snap((width - size_x) / 2), lay.snap((height - size_y) / 2))
-        taps = self.draw(cell, 0.0, 0.0, width, height)
+        taps = self.draw(cell, 0.0, 0.0, width, height, self.kind)
 
         for port, box in taps.items():
             x1, y1, x2, y2 = box
