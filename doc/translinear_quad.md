@@ -58,31 +58,11 @@ The block's layout is 142.42 um by 48.375 um, an area of 6890 um2 (signoff figur
 
 The size is predicted from the parameters alone by TranslinearQuad.size(), without running Magic, from the clear boxes of Section 3, the ring stack, the row pitch and the column lines. The unit tests require the bounding box of the built GDS to equal it within 5 nm.
 
-Each ring is drawn outward from the clear box around its devices, with the offsets in the table below.
-
-| edge | offset from the clear box |
-| --- | --- |
-| p+ tap of the isolated p-well (0.41 um wide) | 0.60 um |
-| n-well inner edge | 1.41 um |
-| n+ tap in the n-well (0.41 um wide) | 1.92 um |
-| deep n-well edge | 2.44 um |
-| n-well outer edge | 2.84 um |
-
-The n-well overlaps the deep n-well by 1.03 um inside and 0.40 um outside, and encloses the n+ tap by 0.51 um. Deep n-wells of neighbouring rings are 6.3 um apart, which puts 11.18 um between their clear boxes. Inside a ring the clear boxes of the slots are 0.2 um apart, which keeps the high-voltage n-tip implants of neighbouring devices 0.7 um apart (hvntm.2).
+Each ring is the deep_nwell type of Guard ring datasheet (Section 2), drawn outward from the clear box around its devices. Its n-well reaches 2.84 um beyond the clear box, and its deep n-well 2.44 um. Deep n-wells of neighbouring rings are 6.3 um apart, which puts 11.18 um between their clear boxes. Inside a ring the clear boxes of the slots are 0.2 um apart, which keeps the high-voltage n-tip implants of neighbouring devices 0.7 um apart (hvntm.2).
 
 One source bar in metal 2 runs across all slots of a ring to the p+ tap on its right, which ties the body to the source. Each loop unit has its own drain bar and a gate via on its left, and every source, drain and gate strip of a dummy is joined to the source bar. Drains, gates, the source bar and the n+ tap rise on metal 2 to horizontal metal 3 tracks above the row, one for each net of the devices in that row and one for VDD, and the tracks meet the vertical metal 2 column lines that carry the ports. The row pitch is the larger of the deep n-well spacing and the room for the tracks. A p+ substrate tap ring on VSS encloses the array.
 
-The guard_ring cell is the same ring signed off on its own. Because LVS needs a device to compare, its view encloses one nfet_g5v0d10v5 (W = 1 um, L = 0.5 um) whose body is the isolated p-well, with ports D, G, S, B (p-well tap) and VDD (n-well tap). Its parameter set is one TOML table, [guard_ring], with the keys below. A set that breaks a limit is rejected with an error that names the key, before anything is written.
-
-| key | type | range | block value | meaning |
-| --- | --- | --- | --- | --- |
-| type | string | deep_nwell | deep_nwell | ring type |
-| width | float | 2 um to 400 um, on the 5 nm grid | 4.0 | clear box inside the p+ tap (um) |
-| height | float | 2 um to 400 um, on the 5 nm grid | 4.0 | clear box inside the p+ tap (um) |
-
-The shorter of width and height must be at most 28.36 um, the latch-up limit of Section 3, because the enclosed device sits at the centre.
-
-The lower limit of 2 um holds the enclosed device (1.45 um by 1.65 um). Besides the block's set (4 um by 4 um, 93.70 um2), a ring of 37.205 um by 21.125 um (tests/cases/ring_wide.toml, cell guard_ring_wide) is signed off in every run. Both of its sides are odd multiples of the grid, so the centred device lies between grid points and is snapped.
+The same ring is signed off on its own as the guard_ring cell (4 um by 4 um) and the guard_ring_wide cell (37.205 um by 21.125 um). Their occupant, ports, parameters and limits are given in Guard ring datasheet.
 
 ## 6. Verification
 
@@ -95,7 +75,7 @@ The figures below come from `signoff run signoff/muldiv.toml --only drc,lvs,pex`
 | pex, wiring capacitance | 1473 fF | 22.3 fF | 276.7 fF |
 | area | 7333 um2 | 93.70 um2 | 1149.53 um2 |
 
-The ring areas follow from the clear box grown by the 2.84 um of Section 5 on every side, for example (37.205 + 5.68) um × (21.125 + 5.68) um = 1149.53 um2.
+The ring areas follow from the clear box grown by 2.84 um on every side, for example (37.205 + 5.68) um × (21.125 + 5.68) um = 1149.53 um2.
 
 The sign-off's LVS leaves out a device whose terminals all share one net, so it does not see the nets of the dummies. The test test_extracted_devices_match_the_written_netlist, which `make agreement` runs after the sign-off, compares the total W on each set of terminal nets in the extracted netlist with the written one. After the run above it passed, with the body of every loop device on its source net and the dummies on S_A and S_OUT. It fails when one dummy of the written netlist is moved to VSS.
 

@@ -1,0 +1,114 @@
+# guard_ring
+
+## 1. Description
+
+guard_ring draws the ring that isolates and taps a group of 5 V devices. The ring is drawn outward from a clear box that holds the devices, and three types are available:
+
+- deep_nwell, for nfet_g5v0d10v5 devices in an isolated p-well. A p+ tap ties the p-well, and an n-well ring with its own n+ tap closes a deep n-well under the box. The translinear quad uses this type for every one of its rings.
+- ptap, for nfet_g5v0d10v5 devices on the substrate. A p+ tap ring ties the substrate around them.
+- nwell, for pfet_g5v0d10v5 devices. One n-well covers the box and its n+ tap ring, which ties the well.
+
+Every type is covered by the high-voltage marker (HVI) up to its outer edge. Layouts that hold their own devices call GuardRing.draw with the clear box and the type, and receive the outer box of each tap ring for their wiring.
+
+The cell guard_ring is one ring of a given type signed off on its own. LVS needs a device to compare, so the cell encloses one small occupant device at the centre of the clear box, with its body on the ring's tap.
+
+## 2. Layer stacks
+
+Each ring is drawn with the offsets below, measured outward from the clear box (um). Every tap ring is 0.41 um wide and carries licon and mcon cuts at a pitch of 0.40 um, with local interconnect and metal 1 over its full width.
+
+| edge | deep_nwell | ptap | nwell |
+| --- | --- | --- | --- |
+| tap ring, inner edge | 0.60 (p+) | 0.60 (p+) | 0.60 (n+) |
+| tap ring, outer edge | 1.01 | 1.01 | 1.01 |
+| implant of the tap ring (PSDM or NSDM) | 1.135 | 1.135 | 1.135 |
+| n-well ring, inner edge | 1.41 | | |
+| n+ tap of the n-well ring | 1.92 to 2.33 | | |
+| deep n-well edge | 2.44 | | |
+| n-well, outer edge | 2.84 | | 1.34 |
+| HVI edge and cell outline | 2.84 | 1.135 | 1.34 |
+
+In the deep_nwell type the n-well overlaps the deep n-well by 1.03 um inside and 0.40 um outside, and encloses the n+ tap by 0.51 um. In the nwell type the n-well covers the whole clear box and encloses the n+ tap by 0.33 um. The pfet generator draws an n-well of its own around each device, which merges with the ring's.
+
+## 3. Ports
+
+The occupant of each type is listed below. The pfet takes L = 0.6 um, the shortest length whose outline the generator predicts.
+
+| type | occupant | W | L | fingers | outline |
+| --- | --- | --- | --- | --- | --- |
+| deep_nwell | nfet_g5v0d10v5 | 1.0 um | 0.5 um | 1 | 1.45 um × 1.645 um |
+| ptap | nfet_g5v0d10v5 | 1.0 um | 0.5 um | 1 | 1.45 um × 1.645 um |
+| nwell | pfet_g5v0d10v5 | 1.0 um | 0.6 um | 1 | 1.55 um × 1.815 um |
+
+The ports of the cell are labelled on metal 1. D, G and S lie on the occupant's own strips, and the tap ports on the bottom side of their tap ring.
+
+| port | deep_nwell | ptap | nwell |
+| --- | --- | --- | --- |
+| D, G, S | occupant drain, gate and source | occupant drain, gate and source | occupant drain, gate and source |
+| B | p+ tap of the isolated p-well | p+ tap of the substrate | n+ tap, and with it the n-well |
+| VDD | n+ tap of the n-well ring and the deep n-well | none | none |
+
+VDD of a deep_nwell ring must be the highest potential of its devices.
+
+## 4. Parameters
+
+A parameter set is one TOML table, [guard_ring], with the keys below. Every key is required. A set with an unknown key, a wrong type, a value out of range or off the grid, or a clear box past the latch-up reach is rejected with an error that names the key, before anything is written.
+
+| key | type | range | meaning |
+| --- | --- | --- | --- |
+| type | string | deep_nwell, ptap or nwell | ring type |
+| width | float | 2 um to 400 um, on the 5 nm grid | clear box inside the tap ring (um) |
+| height | float | 2 um to 400 um, on the 5 nm grid | clear box inside the tap ring (um) |
+
+Every diffusion must lie less than 15 um from the tap of the ring around it. The rule differs with the type, as listed below. Magic's deck checks all three by growing the tap contacts by 14.915 um, and the generator keeps the reach at 14.9 um. The point of the clear box farthest from the tap is its centre, which the occupant covers, and the inner edge of the tap contacts lies 0.72 um outside the clear box for every type. The shorter side must therefore be at most 2 × (14.9 um - 0.72 um) = 28.36 um. The error names the shorter side (width when both are equal) and the rule.
+
+| type | diffusion | tap | rule | longest shorter side |
+| --- | --- | --- | --- | --- |
+| deep_nwell | n-diffusion in the deep n-well | p+ tap | LU.2.1 | 28.36 um |
+| ptap | n-diffusion on the substrate | p+ tap | LU.2 | 28.36 um |
+| nwell | p-diffusion in the n-well | n+ tap | LU.3 | 28.36 um |
+
+The lower limit of 2 um holds the largest occupant. A clear box too small for the occupant's predicted outline is refused as well, with the same key, but no set within the limits reaches that check.
+
+## 5. Layout and area
+
+The cell is the clear box grown on every side by the outer edge of Section 2, so a ptap ring of 4 um by 4 um measures (4 + 2 × 1.135) um on each side. GuardRing.size() predicts this from the parameters without running Magic, and the unit tests require the built GDS to match it within 5 nm.
+
+The three types are shown below, each around a clear box of 4 um by 4 um, with the implant and high-voltage marker layers hidden (pictures made by `python3 -m ensemble_loops.flow.render build/gds/NAME.gds doc/NAME.png` at commit 215f277).
+
+![deep_nwell ring (guard_ring)](guard_ring.png)
+
+![ptap ring (guard_ring_ptap)](guard_ring_ptap.png)
+
+![nwell ring (guard_ring_nwell)](guard_ring_nwell.png)
+
+The six sets below were checked by `signoff run signoff/scratch.toml --only drc,lvs,pex -v` (signoff 1.6c) on 2026-12-23 at commit 215f277, after `make views` and `python3 -m ensemble_loops guard_ring tests/cases/ring_NAME.toml --name guard_ring_NAME --out build` for the other four. The scratch configuration included the block's limits and listed these six cells. Only DRC, LVS and extraction were run, so the verdict was SIGNOFF PARTIAL. Every check of every cell passed, and DRC found no violation in the kit's KLayout deck or in Magic's full rules.
+
+| cell | parameter set | type | clear box | lvs | wiring capacitance | area |
+| --- | --- | --- | --- | --- | --- | --- |
+| guard_ring | params/guard_ring.toml | deep_nwell | 4 um × 4 um | 1 device and 5 ports match | 22.33 fF | 93.70 um2 |
+| guard_ring_wide | tests/cases/ring_wide.toml | deep_nwell | 37.205 um × 21.125 um | 1 device and 5 ports match | 276.7 fF | 1149.5 um2 |
+| guard_ring_ptap | tests/cases/ring_ptap.toml | ptap | 4 um × 4 um | 1 device and 4 ports match | 0.627 fF | 39.31 um2 |
+| guard_ring_nwell | tests/cases/ring_nwell.toml | nwell | 4 um × 4 um | 1 device and 4 ports match | 7.736 fF | 44.62 um2 |
+| guard_ring_ptap_wide | tests/cases/ring_ptap_wide.toml | ptap | 40.005 um × 28.36 um | 1 device and 4 ports match | 0.634 fF | 1294.9 um2 |
+| guard_ring_nwell_wide | tests/cases/ring_nwell_wide.toml | nwell | 28.36 um × 40.005 um | 1 device and 4 ports match | 171.4 fF | 1324.9 um2 |
+
+The two wide sets put the shorter side at the latch-up limit of Section 4, and Magic's LU.2 and LU.3 checks passed on them. Both sides of guard_ring_wide are odd multiples of the grid, so its centred occupant falls between grid points and is snapped. At that commit the project's sign-off configuration listed guard_ring and guard_ring_wide only.
+
+## 6. Spacing between rings
+
+The gaps below were measured between the outer edges of two rings (the cell outlines of Section 2). The gaps were found with pairs of rings around 4 um clear boxes, drawn by GuardRing.draw at gaps in steps of 50 nm from 0.05 um to 3 um and in steps of 5 nm near each limit, and checked by `signoff run` with `--only drc` on 2026-12-23 at commit 215f277. The script that drew the pairs is not part of the library.
+
+| pair | HVI | least gap that passed | largest gap that failed | rule at the limit |
+| --- | --- | --- | --- | --- |
+| nwell and nwell | separate | 2.000 um | 1.950 um | nwell.8, 2.0 um between HV n-wells |
+| nwell and nwell | one shape over both | 2.000 um | 1.995 um | nwell.8 |
+| nwell and ptap | separate | 0.700 um | 0.695 um | hvi.2a, 0.7 um between HVI shapes |
+| nwell and ptap | one shape over both | 0.305 um | 0.300 um | diff/tap.20, 0.76 um from the n+ tap in the n-well to the p+ tap |
+
+Magic's deck applies nwell.8 to any two n-wells that do not touch, whatever their nets. Two nwell rings on the same net can share one n-well instead.
+
+## 7. Verification
+
+The unit tests in tests/test_rings.py build every type, compare the bounding box with GuardRing.size(), and check that the cell holds one diffusion inside the clear box, the wells of its own type only and a label for every port. On the two wide sets they check that every diffusion lies within 14.9 um of the tap contacts and that some of it lies beyond 14.895 um. For every type they refuse an unknown key, a wrong type, values just past the lower and upper limits, values off the grid and a shorter side of 28.365 um in both orders, each with the key named and no build folder written, and they accept the values at each limit.
+
+The deep_nwell drawing is the one the translinear quad uses. Its GDS, built by `make views` at commit 87ce719 and again at commit 215f277, was equal byte for byte apart from the dates in the record headers, and the XOR of every layer was empty.
