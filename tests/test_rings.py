@@ -145,6 +145,8 @@ def test_unknown_kind_is_not_drawn():
 
 CORRUPT = [
     ({"spacing": 1.0}, "guard_ring.spacing", "unknown key"),
+    ({"type": 3}, "guard_ring.type", "expected str, got int"),
+    ({"type": "p_tap"}, "guard_ring.type", "is not one of"),
     ({"width": "4.0"}, "guard_ring.width", "expected float, got str"),
     ({"height": True}, "guard_ring.height", "expected float, got bool"),
     ({"width": 1.995}, "guard_ring.width", "below the lower limit"),
@@ -169,6 +171,17 @@ def test_corrupted_set_writes_nothing(tmp_path, capsys, cases, kind, change, key
     assert not out.exists()
     error = capsys.readouterr().err
     assert f"bad parameter {key}: " in error and message in error
+
+
+@pytest.mark.parametrize("kind", KINDS)
+@pytest.mark.parametrize("key", ["type", "width", "height"])
+def test_missing_key_writes_nothing(tmp_path, capsys, cases, kind, key):
+    table = tomllib.loads((cases / SETS[kind]).read_text())["guard_ring"]
+    del table[key]
+    out = tmp_path / "build"
+    assert main(["guard_ring", str(write_set(tmp_path / "ring.toml", table)), "--out", str(out)]) == 2
+    assert not out.exists()
+    assert f"bad parameter guard_ring.{key}: missing" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("kind", KINDS)
