@@ -1,0 +1,442 @@
+# -----------------------------------------------------------------------------
+# test_ring_check.py   Ring check on drawn and built layouts
+# -----------------------------------------------------------------------------
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from ensemble_loops.flow import kit
+from ensemble_loops.flow import ring_check
+from ensemble_loops.flow.ring_check import FAILED, PASSED, UNUSABLE
+
+ROOT  = Path(__file__).resolve().parent.parent
+FAULT = ROOT / "tests" / "faults" / "ring_deleted.py"
+
+DBU   = 0.001
+GRID  = kit.GRID
+TAP   = kit.TAP_WIDTH
+GROW  = kit.IMPLANT_OVER_TAP
+
+# fake device, as offsets from its diffusion (um)
+DIFF_W, DIFF_H = 1.0, 2.0
+POLY_OVER      = 0.2
+
+# deep n-well stack, outward from the diffusion (um)
+PTAP_IN   = 0.60
+NWELL_IN  = PTAP_IN + TAP + 0.40
+DNWELL_AT = NWELL_IN + kit.NWELL_INTO_DNWELL
+NWELL_OUT = DNWELL_AT + kit.NWELL_OVER_DNWELL
+NTAP_IN   = (NWELL_IN + NWELL_OUT - TAP) / 2
+
+
+# -----------------------------------------------------------------------------
+# Drawing helpers
+# -----------------------------------------------------------------------------
+
+def um(value):
+    return int(round(value / DBU))
+
+
+def rect(cell, pair, x1, y1, x2, y2):
+    cell.shapes(cell.layout().layer(*pair)).insert(db.Box(um(x1), um(y1), um(x2), um(y2)))
+
+
+def frame(cell, pair, x1, y1, x2, y2, width):
+    outer = db.Region(db.Box(um(x1), um(y1), um(x2), um(y2)))
+    inner = db.Region(db.Box(um(x1 + width), um(y1 + width), um(x2 - width), um(y2 - width)))
+    cell.shapes(cell.layout().layer(*pair)).insert(outer - inner)
+
+
+def around(x, y, offset):
+    return (x - offset, y - offset, x + DIFF_W + offset, y + DIFF_H + offset)
+
+
+def fake_device(cell, x, y, kind="nfet", well=None, margin=0.0):
+    """Diffusion with its lower-left corner at (x, y), poly across it, implant and well."""
+    rect(cell, kit.DIFF, x, y, x + DIFF_W, y + DIFF_H)
+    rect(cell, kit.POLY, x + 0.25, y - POLY_OVER, x + 0.75, y + DIFF_H + POLY_OVER)
+    rect(cell, kit.NSDM if kind == "nfet" else kit.PSDM, *around(x, y, GROW))
+    if well:
+        rect(cell, well, *around(x, y, margin))
+
+
+def tap_ring(cell, implant, x1, y1, x2, y2, gap=0.0):
+    """Tap ring of four strips whose inner edge is the given box, with its implant."""
+    a1, b1, a2, b2 = x1 - TAP, y1 - TAP, x2 + TAP, y2 + TAP
+    rect(cell, kit.TAP, a1, b1, a2, y1)
+    rect(cell, kit.TAP, a1, y2, a2, b2)
+    rect(cell, kit.TAP, a1, y1, x1, y2)
+    middle = round((y1 + y2) / 2 / GRID) * GRID
+    rect(cell, kit.TAP, x2, y1, a2, middle)
+    rect(cell, kit.TAP, x2, middle + gap, a2, y2)
+    frame(cell, implant, a1 - GROW, b1 - GROW, a2 + GROW, b2 + GROW, TAP + 2 * GROW)
+    rect(cell, kit.LICON, a1 + 0.12, b1 + 0.12, a1 + 0.29, b1 + 0.29)
+
+
+def substrate_nfet(cell, x=0.0, y=0.0, space=PTAP_IN, implant=kit.PSDM, gap=0.0):
+    fake_device(cell, x, y, "nfet")
+    tap_ring(cell, implant, *around(x, y, space), gap=gap)
+
+
+def pfet(cell, x=0.0, y=0.0, space=PTAP_IN, implant=kit.NSDM, gap=0.0, margin=None):
+    if margin is None:
+        margin = space + TAP + kit.NWELL_OVER_HV_TAP
+    fake_device(cell, x, y, "pfet", kit.NWELL, margin)
+    tap_ring(cell, implant, *around(x, y, space), gap=gap)
+
+
+def deep_nfet(cell, x=0.0, y=0.0, space=PTAP_IN, deep=DNWELL_AT, well=True, n_gap=0.0):
+    fake_device(cell, x, y, "nfet", kit.DNWELL, deep)
+    tap_ring(cell, kit.PSDM, *around(x, y, space))
+    tap_ring(cell, kit.NSDM, *around(x, y, NTAP_IN), gap=n_gap)
+    if well:
+        x1, y1, x2, y2 = around(x, y, NWELL_OUT)
+        frame(cell, kit.NWELL, x1, y1, x2, y2, NWELL_OUT - NWELL_IN)
+
+
+def write(folder, name, *draws):
+    """One top cell named name, drawn by each (function, keywords) in turn."""
+    layout = db.Layout()
+    layout.dbu = DBU
+    cell = layout.create_cell(name)
+    for draw, keywords in draws:
+        draw(cell, **keywords)
+    path = Path(folder) / f"{name}.gds"
+    layout.write(str(path))
+    return path
+
+
+def run(capsys, *paths):
+    status = ring_check.main([str(path) for path in paths])
+    out, err = capsys.readouterr()
+    return status, out, err
+
+
+# -----------------------------------------------------------------------------
+# Correct layouts
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("draw", [substrate_nfet, deep_nfet, pfet])
+@pytest.mark.parametrize("space", [PTAP_IN, GRID])
+def test_ring_of_each_kind_passes(tmp_path, capsys, draw, space):
+    path = write(tmp_path, "good", (draw, {"space": space}))
+    status, out, err = run(capsys, path)
+    assert status == PASSED, out + err
+    assert out.startswith("ring_check: good: 1 device, ")
+
+
+def test_summary_counts_devices_and_rings(tmp_path, capsys):
+    path = write(tmp_path, "pair", (deep_nfet, {}), (pfet, {"x": 20.0}),
+                 (substrate_nfet, {"x": 40.0}))
+    status, out, _ = run(capsys, path)
+    assert status == PASSED
+    assert out == "ring_check: pair: 3 devices, 2 p+ tap rings, 2 n+ tap rings\n"
+
+
+@pytest.mark.parametrize("kind, ring", [("nfet", "ptap"), ("nfet", "deep_nwell"),
+                                        ("pfet", "nwell")])
+def test_guard_ring_drawing_passes(tmp_path, capsys, kind, ring):
+    from ensemble_loops.primitives.guard_ring import GuardRing
+
+    def draw(cell):
+        well = kit.NWELL if kind == "pfet" else None
+        fake_device(cell, 0.0, 0.0, kind, well, 0.2)
+        GuardRing.draw(cell, -0.3, -0.3, DIFF_W + 0.3, DIFF_H + 0.3, ring)
+
+    status, out, err = run(capsys, write(tmp_path, ring, (draw, {})))
+    assert status == PASSED, out + err
+
+
+# -----------------------------------------------------------------------------
+# Rings just past their limits
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("draw, keywords, missing", [
+    (substrate_nfet, {"gap": GRID}, "nfet at (0.500, 1.000) um is not inside a closed p+ tap ring"),
+    (pfet, {"gap": GRID}, "pfet at (0.500, 1.000) um is not inside a closed n+ tap ring"),
+    (deep_nfet, {"n_gap": GRID}, "has no closed n+ tap ring around its p+ tap ring"),
+    (substrate_nfet, {"space": -GRID}, "is not inside a closed p+ tap ring"),
+    (deep_nfet, {"space": -GRID}, "is not inside a closed p+ tap ring"),
+    (pfet, {"space": -GRID}, "is not inside a closed n+ tap ring"),
+    (substrate_nfet, {"implant": kit.NSDM}, "is not inside a closed p+ tap ring"),
+    (pfet, {"implant": kit.PSDM}, "is not inside a closed n+ tap ring"),
+    (deep_nfet, {"well": False}, "has no n-well ring under the n+ tap ring around it"),
+    (deep_nfet, {"deep": PTAP_IN + TAP - GRID}, "has its p+ tap ring outside its deep n-well"),
+    (pfet, {"margin": PTAP_IN + TAP - GRID}, "has its n+ tap ring outside the n-well"),
+], ids=["p_gap", "n_gap", "deep_n_gap", "p_cross", "deep_cross", "n_cross", "n_ring_nfet",
+        "p_ring_pfet", "no_nwell_ring", "p_ring_off_deep", "n_ring_off_well"])
+def test_ring_just_past_its_limit_fails(tmp_path, capsys, draw, keywords, missing):
+    status, out, _ = run(capsys, write(tmp_path, "bad", (draw, keywords)))
+    assert status == FAILED
+    assert out.startswith("ring_check: bad: ")
+    assert missing in out
+    assert len(out.splitlines()) == 1
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_device_one_grid_beyond_the_ring(tmp_path, capsys, kind):
+    def draw(cell):
+        x = -PTAP_IN - TAP - GRID - DIFF_W
+        if kind == "pfet":
+            pfet(cell)
+            fake_device(cell, x, 0.0, "pfet", kit.NWELL, 0.2)
+        else:
+            substrate_nfet(cell)
+            fake_device(cell, x, 0.0, "nfet")
+
+    status, out, _ = run(capsys, write(tmp_path, "beside", (draw, {})))
+    assert status == FAILED
+    assert out.splitlines() == [f"ring_check: beside: {kind} at (-1.515, 1.000) um is not inside "
+                                f"a closed {'n' if kind == 'pfet' else 'p'}+ tap ring"]
+
+
+@pytest.mark.parametrize("kind, well, margin, says", [
+    ("nfet", kit.NWELL, 0.3, "nfet at (0.500, 1.000) um lies in an n-well"),
+    ("pfet", None, 0.0, "pfet at (0.500, 1.000) um is not inside an n-well"),
+    ("nfet", kit.DNWELL, -GRID, "nfet at (0.500, 1.000) um lies across a deep n-well edge"),
+])
+def test_device_of_no_known_kind_fails(tmp_path, capsys, kind, well, margin, says):
+    def draw(cell):
+        fake_device(cell, 0.0, 0.0, kind, well, margin)
+        tap_ring(cell, kit.PSDM if kind == "nfet" else kit.NSDM, *around(0.0, 0.0, PTAP_IN))
+
+    status, out, _ = run(capsys, write(tmp_path, "odd", (draw, {})))
+    assert status == FAILED
+    assert out.splitlines() == [f"ring_check: odd: {says}"]
+
+
+def test_diffusion_without_implant_fails(tmp_path, capsys):
+    def draw(cell):
+        rect(cell, kit.DIFF, 0.0, 0.0, DIFF_W, DIFF_H)
+        rect(cell, kit.POLY, 0.25, -POLY_OVER, 0.75, DIFF_H + POLY_OVER)
+        tap_ring(cell, kit.PSDM, *around(0.0, 0.0, PTAP_IN))
+
+    status, out, _ = run(capsys, write(tmp_path, "bare", (draw, {})))
+    assert status == FAILED
+    assert "device at (0.500, 1.000) um has neither one p+ nor one n+ implant" in out
+
+
+# -----------------------------------------------------------------------------
+# Picking among several devices, rings and files
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bad_x, good_x", [(0.0, 20.0), (20.0, 0.0)])
+def test_only_the_failing_device_is_named(tmp_path, capsys, bad_x, good_x):
+    path = write(tmp_path, "two", (substrate_nfet, {"x": bad_x, "gap": GRID}),
+                 (substrate_nfet, {"x": good_x}))
+    status, out, _ = run(capsys, path)
+    assert status == FAILED
+    assert out.splitlines() == [f"ring_check: two: nfet at ({bad_x + 0.5:.3f}, 1.000) um is not "
+                                "inside a closed p+ tap ring"]
+
+
+@pytest.mark.parametrize("first, second", [(0.0, 20.0), (20.0, 0.0)])
+def test_failures_in_position_order(tmp_path, capsys, first, second):
+    path = write(tmp_path, "both", (fake_device, {"x": first, "y": 0.0, "kind": "pfet"}),
+                 (substrate_nfet, {"x": second, "gap": GRID}))
+    _, out, _ = run(capsys, path)
+    lines = out.splitlines()
+    assert len(lines) == 2
+    assert "(0.500, 1.000)" in lines[0] and "(20.500, 1.000)" in lines[1]
+
+
+def test_substrate_ring_around_a_deep_nwell_ring_passes(tmp_path, capsys):
+    outer = NWELL_OUT + 1.0
+    path = write(tmp_path, "nested", (deep_nfet, {}),
+                 (lambda cell: tap_ring(cell, kit.PSDM, *around(0.0, 0.0, outer)), {}))
+    status, out, _ = run(capsys, path)
+    assert status == PASSED
+    assert "2 p+ tap rings" in out
+
+
+@pytest.mark.parametrize("covered", ["inner", "outer"])
+def test_either_of_two_n_rings_on_nwell_passes(tmp_path, capsys, covered):
+    second = NWELL_OUT + 1.0
+
+    def draw(cell):
+        deep_nfet(cell, well=covered == "inner")
+        tap_ring(cell, kit.NSDM, *around(0.0, 0.0, second))
+        if covered == "outer":
+            x1, y1, x2, y2 = around(0.0, 0.0, second + TAP + 0.4)
+            frame(cell, kit.NWELL, x1, y1, x2, y2, TAP + 0.8)
+
+    status, out, err = run(capsys, write(tmp_path, "twice", (draw, {})))
+    assert status == PASSED, out + err
+
+
+@pytest.mark.parametrize("off_well", ["inner", "outer"])
+def test_furthest_requirement_is_named(tmp_path, capsys, off_well):
+    """Of two p+ rings, one leaves the deep n-well and the other has no n+ ring around it."""
+    inner, outer = PTAP_IN, PTAP_IN + TAP + 0.6
+
+    def draw(cell):
+        fake_device(cell, 0.0, 0.0, "nfet")
+        tap_ring(cell, kit.PSDM, *around(0.0, 0.0, inner))
+        tap_ring(cell, kit.PSDM, *around(0.0, 0.0, outer))
+        deep = db.Region(db.Box(*(um(v) for v in around(0.0, 0.0, outer + TAP + 0.5))))
+        if off_well == "inner":
+            notch = db.Box(um(DIFF_W + inner), um(0.5), um(DIFF_W + inner + TAP + 0.2), um(1.5))
+        else:
+            deep = db.Region(db.Box(*(um(v) for v in around(0.0, 0.0, inner + TAP + 0.2))))
+            notch = db.Box()
+        cell.shapes(cell.layout().layer(*kit.DNWELL)).insert(deep - db.Region(notch))
+
+    status, out, _ = run(capsys, write(tmp_path, "notch", (draw, {})))
+    assert status == FAILED
+    assert "has no closed n+ tap ring around its p+ tap ring" in out
+
+
+@pytest.mark.parametrize("order", ["good_first", "bad_first"])
+def test_worst_file_sets_the_exit_status(tmp_path, capsys, order):
+    good = write(tmp_path, "good", (substrate_nfet, {}))
+    bad = write(tmp_path, "bad", (substrate_nfet, {"gap": GRID}))
+    missing = tmp_path / "missing.gds"
+    pair = [good, bad] if order == "good_first" else [bad, good]
+    status, out, _ = run(capsys, *pair)
+    assert status == FAILED
+    assert "ring_check: good: 1 device" in out and "ring_check: bad: nfet" in out
+    trio = [bad, missing] if order == "good_first" else [missing, bad]
+    status, _, err = run(capsys, *trio)
+    assert status == UNUSABLE
+    assert str(missing) in err
+
+
+# -----------------------------------------------------------------------------
+# Inputs that cannot be checked
+# -----------------------------------------------------------------------------
+
+def two_top_cells(path):
+    layout = db.Layout()
+    layout.dbu = DBU
+    for name in ("left", "right"):
+        substrate_nfet(layout.create_cell(name))
+    layout.write(str(path))
+
+
+def no_cells(path):
+    layout = db.Layout()
+    layout.write(str(path))
+
+
+def no_devices(path):
+    layout = db.Layout()
+    layout.dbu = DBU
+    tap_ring(layout.create_cell("rings"), kit.PSDM, 0.0, 0.0, 5.0, 5.0)
+    layout.write(str(path))
+
+
+@pytest.mark.parametrize("make, says", [
+    (None, "no such file"),
+    (lambda path: path.write_text("translinear_quad\n"), "not a GDS stream file"),
+    (lambda path: path.write_bytes(b""), "empty file"),
+    (lambda path: path.write_bytes(ring_check.GDS_HEADER + b"\x02\x58\x00\x06"), "unreadable GDS"),
+    (no_cells, "no cells"),
+    (two_top_cells, "2 top cells (left, right), one expected"),
+    (no_devices, "cell rings has no MOS device"),
+], ids=["missing", "garbled", "empty", "truncated", "no_cells", "two_tops", "no_devices"])
+def test_unusable_input_fails(tmp_path, capsys, make, says):
+    path = tmp_path / "input.gds"
+    if make:
+        make(path)
+    status, out, err = run(capsys, path)
+    assert status == UNUSABLE
+    assert not out
+    assert err.startswith(f"ring_check: {path}: {says}")
+    assert len(err.splitlines()) == 1
+
+
+def test_command_line_exit_status(tmp_path):
+    good = write(tmp_path, "good", (pfet, {}))
+    bad = write(tmp_path, "bad", (pfet, {"gap": GRID}))
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    command = [sys.executable, "-m", "ensemble_loops.flow.ring_check"]
+    for paths, status in (([good], PASSED), ([good, bad], FAILED), ([], UNUSABLE)):
+        done = subprocess.run(command + [str(path) for path in paths], env=environment,
+                              capture_output=True, text=True, cwd=tmp_path)
+        assert done.returncode == status, done.stdout + done.stderr
+
+
+# -----------------------------------------------------------------------------
+# The ring_deleted fault
+# -----------------------------------------------------------------------------
+
+def delete_rings(path):
+    return subprocess.run([sys.executable, str(FAULT), str(path)], capture_output=True, text=True)
+
+
+def test_fault_on_a_drawn_layout(tmp_path, capsys):
+    path = write(tmp_path, "drawn", (deep_nfet, {}), (pfet, {"x": 20.0}))
+    assert run(capsys, path)[0] == PASSED
+    done = delete_rings(path)
+    assert done.returncode == 0, done.stderr
+    status, out, _ = run(capsys, path)
+    assert status == FAILED
+    assert out.splitlines() == [
+        "ring_check: drawn: nfet at (0.500, 1.000) um is not inside a closed p+ tap ring",
+        "ring_check: drawn: pfet at (20.500, 1.000) um is not inside a closed n+ tap ring"]
+
+
+def test_fault_without_rings_to_delete_fails(tmp_path):
+    path = write(tmp_path, "bare", (fake_device, {"x": 0.0, "y": 0.0}))
+    done = delete_rings(path)
+    assert done.returncode != 0
+    assert "has no tap" in done.stderr
+
+
+# -----------------------------------------------------------------------------
+# Built primitives
+# -----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    from ensemble_loops.primitives.guard_ring import GuardRing
+    from ensemble_loops.primitives.translinear_quad import TranslinearQuad
+
+    folder = tmp_path_factory.mktemp("built")
+    quad, _ = TranslinearQuad.from_file(ROOT / "params" / "translinear_quad.toml").build(folder)
+    ring, _ = GuardRing.from_file(ROOT / "params" / "guard_ring.toml").build(folder)
+    return quad, ring
+
+
+@pytest.mark.magic
+def test_built_quad_and_ring_pass(built, capsys):
+    status, out, err = run(capsys, *built)
+    assert status == PASSED, out + err
+    assert out.splitlines()[1] == "ring_check: guard_ring: 1 device, 1 p+ tap ring, 1 n+ tap ring"
+
+
+@pytest.mark.magic
+def test_fault_on_the_built_quad(built, tmp_path, capsys):
+    copy = tmp_path / "translinear_quad.gds"
+    shutil.copy(built[0], copy)
+    assert delete_rings(copy).returncode == 0
+    status, out, _ = run(capsys, copy)
+    assert status == FAILED
+    lines = out.splitlines()
+    assert lines and all(line.startswith("ring_check: translinear_quad: nfet at ") and
+                         line.endswith(" um is not inside a closed p+ tap ring") for line in lines)
+
+
+@pytest.mark.magic
+@pytest.mark.parametrize("model, ring", [(kit.NFET_5V, "ptap"), (kit.PFET_5V, "nwell")])
+def test_generated_device_in_each_ring(tmp_path, capsys, model, ring):
+    from ensemble_loops.flow import device
+    from ensemble_loops.flow import layout as lay
+    from ensemble_loops.primitives.guard_ring import GuardRing
+
+    layout = lay.new_layout()
+    generated = device.generate(layout, 2.0, 1.0, 2, tmp_path, model)
+    cell = layout.create_cell(ring)
+    device.place(cell, generated, 0.0, 0.0)
+    x1, y1, x2, y2 = (0.0, 0.0, *device.outline(2.0, 1.0, 2, model))
+    GuardRing.draw(cell, x1, y1, x2, y2, ring)
+    path = tmp_path / f"{ring}.gds"
+    layout.write(str(path))
+    status, out, err = run(capsys, path)
+    assert status == PASSED, out + err
