@@ -118,6 +118,13 @@ def run(capsys, *paths):
     return status, out, err
 
 
+def failures(out, cell):
+    """Device lines of one failing cell, after checking the tally below them."""
+    lines = out.splitlines()
+    assert lines[-1].startswith(f"ring_check: {cell} fails: {len(lines) - 1} of ")
+    return lines[:-1]
+
+
 # -----------------------------------------------------------------------------
 # Correct layouts
 # -----------------------------------------------------------------------------
@@ -174,9 +181,9 @@ def test_guard_ring_drawing_passes(tmp_path, capsys, kind, ring):
 def test_ring_just_past_its_limit_fails(tmp_path, capsys, draw, keywords, missing):
     status, out, _ = run(capsys, write(tmp_path, "bad", (draw, keywords)))
     assert status == FAILED
-    assert out.startswith("ring_check: bad: ")
-    assert missing in out
-    assert len(out.splitlines()) == 1
+    lines = failures(out, "bad")
+    assert len(lines) == 1
+    assert lines[0].startswith("ring_check: bad: ") and missing in lines[0]
 
 
 @pytest.mark.parametrize("kind", ["nfet", "pfet"])
@@ -192,8 +199,8 @@ def test_device_one_grid_beyond_the_ring(tmp_path, capsys, kind):
 
     status, out, _ = run(capsys, write(tmp_path, "beside", (draw, {})))
     assert status == FAILED
-    assert out.splitlines() == [f"ring_check: beside: {kind} at (-1.515, 1.000) um is not inside "
-                                f"a closed {'n' if kind == 'pfet' else 'p'}+ tap ring"]
+    assert failures(out, "beside") == [f"ring_check: beside: {kind} at (-1.515, 1.000) um is not "
+                                       f"inside a closed {'n' if kind == 'pfet' else 'p'}+ tap ring"]
 
 
 @pytest.mark.parametrize("kind, well, margin, says", [
@@ -208,7 +215,7 @@ def test_device_of_no_known_kind_fails(tmp_path, capsys, kind, well, margin, say
 
     status, out, _ = run(capsys, write(tmp_path, "odd", (draw, {})))
     assert status == FAILED
-    assert out.splitlines() == [f"ring_check: odd: {says}"]
+    assert failures(out, "odd") == [f"ring_check: odd: {says}"]
 
 
 def test_diffusion_without_implant_fails(tmp_path, capsys):
@@ -232,8 +239,9 @@ def test_only_the_failing_device_is_named(tmp_path, capsys, bad_x, good_x):
                  (substrate_nfet, {"x": good_x}))
     status, out, _ = run(capsys, path)
     assert status == FAILED
-    assert out.splitlines() == [f"ring_check: two: nfet at ({bad_x + 0.5:.3f}, 1.000) um is not "
-                                "inside a closed p+ tap ring"]
+    assert failures(out, "two") == [f"ring_check: two: nfet at ({bad_x + 0.5:.3f}, 1.000) um is not "
+                                    "inside a closed p+ tap ring"]
+    assert out.splitlines()[-1] == "ring_check: two fails: 1 of 2 devices outside a ring of their kind"
 
 
 @pytest.mark.parametrize("first, second", [(0.0, 20.0), (20.0, 0.0)])
@@ -241,7 +249,7 @@ def test_failures_in_position_order(tmp_path, capsys, first, second):
     path = write(tmp_path, "both", (fake_device, {"x": first, "y": 0.0, "kind": "pfet"}),
                  (substrate_nfet, {"x": second, "gap": GRID}))
     _, out, _ = run(capsys, path)
-    lines = out.splitlines()
+    lines = failures(out, "both")
     assert len(lines) == 2
     assert "(0.500, 1.000)" in lines[0] and "(20.500, 1.000)" in lines[1]
 
@@ -377,7 +385,7 @@ def test_fault_on_a_drawn_layout(tmp_path, capsys):
     assert done.returncode == 0, done.stderr
     status, out, _ = run(capsys, path)
     assert status == FAILED
-    assert out.splitlines() == [
+    assert failures(out, "drawn") == [
         "ring_check: drawn: nfet at (0.500, 1.000) um is not inside a closed p+ tap ring",
         "ring_check: drawn: pfet at (20.500, 1.000) um is not inside a closed n+ tap ring"]
 
@@ -418,8 +426,8 @@ def test_fault_on_the_built_quad(built, tmp_path, capsys):
     assert delete_rings(copy).returncode == 0
     status, out, _ = run(capsys, copy)
     assert status == FAILED
-    lines = out.splitlines()
-    assert lines and all(line.startswith("ring_check: translinear_quad: nfet at ") and
+    lines = failures(out, "translinear_quad")
+    assert len(lines) == 12 and all(line.startswith("ring_check: translinear_quad: nfet at ") and
                          line.endswith(" um is not inside a closed p+ tap ring") for line in lines)
 
 

@@ -195,6 +195,9 @@ class Result:
     failures: list        # (x, y, line), in position order
 
     def summary(self):
+        if self.failures:
+            return (f"ring_check: {self.cell} fails: {len(self.failures)} of "
+                    f"{count(self.devices, 'device')} outside a ring of their kind")
         return (f"ring_check: {self.cell}: {count(self.devices, 'device')}, "
                 f"{count(self.p_rings, 'p+ tap ring')}, {count(self.n_rings, 'n+ tap ring')}")
 
@@ -266,12 +269,11 @@ def main(argv=None):
             print(f"ring_check: {error}", file=sys.stderr)
             status = UNUSABLE
             continue
+        for _, _, line in result.failures:
+            print(f"ring_check: {result.cell}: {line}")
+        print(result.summary())
         if result.failures:
-            for _, _, line in result.failures:
-                print(f"ring_check: {result.cell}: {line}")
             status = max(status, FAILED)
-        else:
-            print(result.summary())
     return status
 
 
