@@ -66,7 +66,7 @@ def fake_device(cell, x, y, kind="nfet", well=None, margin=0.0):
         rect(cell, well, *around(x, y, margin))
 
 
-def tap_ring(cell, implant, x1, y1, x2, y2, gap=0.0):
+def tap_ring(cell, implant, x1, y1, x2, y2, gap=0.0, implant_gap=0.0):
     """Tap ring of four strips whose inner edge is the given box, with its implant."""
     a1, b1, a2, b2 = x1 - TAP, y1 - TAP, x2 + TAP, y2 + TAP
     rect(cell, kit.TAP, a1, b1, a2, y1)
@@ -76,12 +76,19 @@ def tap_ring(cell, implant, x1, y1, x2, y2, gap=0.0):
     rect(cell, kit.TAP, x2, y1, a2, middle)
     rect(cell, kit.TAP, x2, middle + gap, a2, y2)
     frame(cell, implant, a1 - GROW, b1 - GROW, a2 + GROW, b2 + GROW, TAP + 2 * GROW)
+    if implant_gap:
+        notch = db.Box(um(x2 - GROW), um(middle), um(a2 + GROW), um(middle + implant_gap))
+        shapes = cell.shapes(cell.layout().layer(*implant))
+        remaining = db.Region(shapes) - db.Region(notch)
+        shapes.clear()
+        shapes.insert(remaining)
     rect(cell, kit.LICON, a1 + 0.12, b1 + 0.12, a1 + 0.29, b1 + 0.29)
 
 
-def substrate_nfet(cell, x=0.0, y=0.0, space=PTAP_IN, implant=kit.PSDM, gap=0.0):
+def substrate_nfet(cell, x=0.0, y=0.0, space=PTAP_IN, implant=kit.PSDM, gap=0.0,
+                   implant_gap=0.0):
     fake_device(cell, x, y, "nfet")
-    tap_ring(cell, implant, *around(x, y, space), gap=gap)
+    tap_ring(cell, implant, *around(x, y, space), gap=gap, implant_gap=implant_gap)
 
 
 def pfet(cell, x=0.0, y=0.0, space=PTAP_IN, implant=kit.NSDM, gap=0.0, margin=None):
@@ -168,6 +175,7 @@ def test_guard_ring_drawing_passes(tmp_path, capsys, kind, ring):
     (substrate_nfet, {"gap": GRID}, "nfet at (0.500, 1.000) um is not inside a closed p+ tap ring"),
     (pfet, {"gap": GRID}, "pfet at (0.500, 1.000) um is not inside a closed n+ tap ring"),
     (deep_nfet, {"n_gap": GRID}, "has no closed n+ tap ring around its p+ tap ring"),
+    (substrate_nfet, {"implant_gap": GRID}, "is not inside a closed p+ tap ring"),
     (substrate_nfet, {"space": -GRID}, "is not inside a closed p+ tap ring"),
     (deep_nfet, {"space": -GRID}, "is not inside a closed p+ tap ring"),
     (pfet, {"space": -GRID}, "is not inside a closed n+ tap ring"),
@@ -176,8 +184,8 @@ def test_guard_ring_drawing_passes(tmp_path, capsys, kind, ring):
     (deep_nfet, {"well": False}, "has no n-well ring under the n+ tap ring around it"),
     (deep_nfet, {"deep": PTAP_IN + TAP - GRID}, "has its p+ tap ring outside its deep n-well"),
     (pfet, {"margin": PTAP_IN + TAP - GRID}, "has its n+ tap ring outside the n-well"),
-], ids=["p_gap", "n_gap", "deep_n_gap", "p_cross", "deep_cross", "n_cross", "n_ring_nfet",
-        "p_ring_pfet", "no_nwell_ring", "p_ring_off_deep", "n_ring_off_well"])
+], ids=["p_gap", "n_gap", "deep_n_gap", "implant_gap", "p_cross", "deep_cross", "n_cross",
+        "n_ring_nfet", "p_ring_pfet", "no_nwell_ring", "p_ring_off_deep", "n_ring_off_well"])
 def test_ring_just_past_its_limit_fails(tmp_path, capsys, draw, keywords, missing):
     status, out, _ = run(capsys, write(tmp_path, "bad", (draw, keywords)))
     assert status == FAILED
@@ -199,8 +207,9 @@ def test_device_one_grid_beyond_the_ring(tmp_path, capsys, kind):
 
     status, out, _ = run(capsys, write(tmp_path, "beside", (draw, {})))
     assert status == FAILED
+    ring = "n+" if kind == "pfet" else "p+"
     assert failures(out, "beside") == [f"ring_check: beside: {kind} at (-1.515, 1.000) um is not "
-                                       f"inside a closed {'n' if kind == 'pfet' else 'p'}+ tap ring"]
+                                       f"inside a closed {ring} tap ring"]
 
 
 @pytest.mark.parametrize("kind, well, margin, says", [
@@ -218,15 +227,18 @@ def test_device_of_no_known_kind_fails(tmp_path, capsys, kind, well, margin, say
     assert failures(out, "odd") == [f"ring_check: odd: {says}"]
 
 
-def test_diffusion_without_implant_fails(tmp_path, capsys):
+@pytest.mark.parametrize("implants", [(), (kit.PSDM, kit.NSDM)], ids=["none", "both"])
+def test_diffusion_without_one_implant_fails(tmp_path, capsys, implants):
     def draw(cell):
         rect(cell, kit.DIFF, 0.0, 0.0, DIFF_W, DIFF_H)
         rect(cell, kit.POLY, 0.25, -POLY_OVER, 0.75, DIFF_H + POLY_OVER)
+        for implant in implants:
+            rect(cell, implant, *around(0.0, 0.0, GROW))
         tap_ring(cell, kit.PSDM, *around(0.0, 0.0, PTAP_IN))
 
     status, out, _ = run(capsys, write(tmp_path, "bare", (draw, {})))
     assert status == FAILED
-    assert "device at (0.500, 1.000) um has neither one p+ nor one n+ implant" in out
+    assert "device at (0.500, 1.000) um has no single implant (p+ or n+)" in out
 
 
 # -----------------------------------------------------------------------------
@@ -239,9 +251,10 @@ def test_only_the_failing_device_is_named(tmp_path, capsys, bad_x, good_x):
                  (substrate_nfet, {"x": good_x}))
     status, out, _ = run(capsys, path)
     assert status == FAILED
-    assert failures(out, "two") == [f"ring_check: two: nfet at ({bad_x + 0.5:.3f}, 1.000) um is not "
-                                    "inside a closed p+ tap ring"]
-    assert out.splitlines()[-1] == "ring_check: two fails: 1 of 2 devices outside a ring of their kind"
+    assert failures(out, "two") == [f"ring_check: two: nfet at ({bad_x + 0.5:.3f}, 1.000) um "
+                                    "is not inside a closed p+ tap ring"]
+    assert out.splitlines()[-1] == ("ring_check: two fails: 1 of 2 devices outside a ring "
+                                    "of their kind")
 
 
 @pytest.mark.parametrize("first, second", [(0.0, 20.0), (20.0, 0.0)])
@@ -333,9 +346,14 @@ def no_cells(path):
 
 
 def no_devices(path):
+    """A ring around a diffusion that poly only touches."""
     layout = db.Layout()
     layout.dbu = DBU
-    tap_ring(layout.create_cell("rings"), kit.PSDM, 0.0, 0.0, 5.0, 5.0)
+    cell = layout.create_cell("rings")
+    tap_ring(cell, kit.PSDM, 0.0, 0.0, 5.0, 5.0)
+    rect(cell, kit.DIFF, 1.0, 1.0, 2.0, 3.0)
+    rect(cell, kit.NSDM, 0.875, 0.875, 2.125, 3.125)
+    rect(cell, kit.POLY, 2.0, 0.8, 2.5, 3.2)
     layout.write(str(path))
 
 

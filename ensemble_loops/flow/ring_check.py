@@ -59,7 +59,8 @@ class Ring:
     def from_polygon(cls, polygon):
         holes = [db.Region(db.Polygon(list(polygon.each_point_hole(index))))
                  for index in range(polygon.holes())]
-        return cls(db.Region(polygon), db.Region(db.Polygon(list(polygon.each_point_hull()))), holes)
+        hull = db.Region(db.Polygon(list(polygon.each_point_hull())))
+        return cls(db.Region(polygon), hull, holes)
 
     def encloses(self, region):
         return any(covers(hole, region) for hole in self.holes)
@@ -109,7 +110,7 @@ class Cell:
         """Every diffusion crossed by poly, with its kind; and the ones that have none."""
         poly = self.layers["POLY"]
         found, unknown = [], []
-        for polygon in self.layers["DIFF"].interacting(poly).each():
+        for polygon in self.layers["DIFF"].overlapping(poly).each():
             diffusion = db.Region(polygon)
             centre = polygon.bbox().center()
             x, y = centre.x * dbu, centre.y * dbu
@@ -120,8 +121,8 @@ class Cell:
             in_deep = covers(self.layers["DNWELL"], diffusion)
 
             if p_type == n_type:
-                unknown.append((x, y, "device", "has neither one p+ nor one n+ implant over "
-                                                "its source and drain"))
+                unknown.append((x, y, "device", "has no single implant (p+ or n+) over its "
+                                                "source and drain"))
             elif p_type and not in_nwell:
                 unknown.append((x, y, "pfet", "is not inside an n-well"))
             elif p_type:
@@ -240,7 +241,8 @@ def check_file(path):
     if not devices and not unknown:
         raise UnusableLayout(f"{path}: cell {top.name} has no MOS device")
 
-    failures = [(x, y, f"{kind} at ({x:.3f}, {y:.3f}) um {reason}") for x, y, kind, reason in unknown]
+    failures = [(x, y, f"{kind} at ({x:.3f}, {y:.3f}) um {reason}")
+                for x, y, kind, reason in unknown]
     for device in devices:
         reason = cell.missing(device)
         if reason:
