@@ -197,8 +197,8 @@ class Result:
 
     def summary(self):
         if self.failures:
-            return (f"ring_check: {self.cell} fails: {len(self.failures)} of "
-                    f"{count(self.devices, 'device')} outside a ring of their kind")
+            return (f"ring_check: {self.cell} fails: {len(self.failures)} of {self.devices} "
+                    "devices outside a ring of their kind")
         return (f"ring_check: {self.cell}: {count(self.devices, 'device')}, "
                 f"{count(self.p_rings, 'p+ tap ring')}, {count(self.n_rings, 'n+ tap ring')}")
 

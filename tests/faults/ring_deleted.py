@@ -5,7 +5,7 @@
 # Deliberate test bug for the ring_deleted fault. It rewrites a built GDS in
 # place without its tap rings: every tap shape, and the implant, licon and mcon
 # shapes that overlap a tap in the same cell. The local interconnect and
-# metal 1 of the rings stay, so only the ring check can tell.
+# metal 1 of the rings stay.
 
 import sys
 from pathlib import Path

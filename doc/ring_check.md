@@ -1,0 +1,121 @@
+# ring_check
+
+## 1. Description
+
+The ring check is a layout check of the project, written with klayout.db. It reads a GDS, flattens its single top cell and finds every MOS device, which is a diffusion polygon that poly overlaps. Each device is classified by the implant over its source and drain and by the wells around it, and it must lie inside a closed tap ring of the type that its body needs. The check is run as shown below, and it takes any number of files.
+
+    python3 -m ensemble_loops.flow.ring_check build/gds/translinear_quad.gds build/gds/guard_ring.gds
+
+A passing cell prints one line with its device and ring counts (for example `ring_check: guard_ring: 1 device, 1 p+ tap ring, 1 n+ tap ring`). A failing cell prints one line for every device that fails, in order of x and then y, followed by a tally line that names the cell.
+
+## 2. Requirements of each device
+
+The kind of a device is found from the layers over its diffusion, and each kind must lie inside the rings listed below.
+
+| kind | recognised by | must lie inside |
+| --- | --- | --- |
+| nfet in a deep n-well | n+ implant over source and drain, diffusion inside deep n-well, no n-well over it | the hole of a closed p+ tap ring that lies in the same deep n-well, where that ring lies inside the hole of a closed n+ tap ring covered by n-well |
+| nfet on the substrate | n+ implant over source and drain, neither n-well nor deep n-well over it | the hole of a closed p+ tap ring |
+| pfet | p+ implant over source and drain, diffusion inside n-well | the hole of a closed n+ tap ring that lies in the n-well covering the device |
+
+A device fails when it fits none of these kinds. That is the case for an nfet under n-well, an nfet across a deep n-well edge, a pfet outside an n-well, and a diffusion with no implant or with both.
+
+The whole diffusion polygon of a device, source and drain included, must lie in the hole, and it may touch the inner edge of the ring. Poly end caps and gate contacts beyond the diffusion are not tested. The position in a message is the centre of the diffusion's bounding box in the top cell, in um.
+
+## 3. Ring recognition
+
+The check reads the layers below from every level of the hierarchy.
+
+| layer | GDS layer/datatype |
+| --- | --- |
+| DIFF | 65/20 |
+| TAP | 65/44 |
+| POLY | 66/20 |
+| NWELL | 64/20 |
+| DNWELL | 64/18 |
+| PSDM | 94/20 |
+| NSDM | 93/44 |
+
+A p+ tap is TAP AND PSDM and an n+ tap is TAP AND NSDM, merged over the flattened cell, so a ring may be drawn from any number of shapes in any cells. A merged tap polygon with at least one hole is a closed ring. A gap of one grid (5 nm) in the tap or in its implant leaves the polygon without a hole, and a device beside it is then not inside any ring.
+
+When several rings enclose a device, it passes if any one of them meets every requirement of its kind. For a failing device the message names the furthest requirement that any of the enclosing rings met. For example, a deep n-well nfet inside a substrate ring and inside its own p+ ring without an n+ ring around it is reported for the missing n+ ring, and not for the substrate ring leaving the deep n-well.
+
+## 4. Messages and exit codes
+
+The exit status is the worst over all files given, as listed below.
+
+| status | meaning |
+| --- | --- |
+| 0 | every device of every file lies inside the rings of its kind |
+| 1 | at least one device fails, and every file could be read |
+| 2 | a file cannot be checked, or the command line is wrong |
+
+A failing device prints `ring_check: CELL: KIND at (X, Y) um` followed by one of the reasons below.
+
+| kind | reason |
+| --- | --- |
+| nfet | is not inside a closed p+ tap ring |
+| nfet | has its p+ tap ring outside its deep n-well |
+| nfet | has no closed n+ tap ring around its p+ tap ring |
+| nfet | has no n-well ring under the n+ tap ring around it |
+| nfet | lies in an n-well |
+| nfet | lies across a deep n-well edge |
+| pfet | is not inside a closed n+ tap ring |
+| pfet | has its n+ tap ring outside the n-well that covers it |
+| pfet | is not inside an n-well |
+| device | has no single implant (p+ or n+) over its source and drain |
+
+The tally line of a failing cell reads `ring_check: CELL fails: N of M devices outside a ring of their kind`.
+
+A file that cannot be checked prints one line on standard error naming the file, and no line for its cell. The conditions are listed below.
+
+| condition | message after the file name |
+| --- | --- |
+| the file does not exist | no such file |
+| the file has no bytes | empty file |
+| the file does not open with a GDS HEADER record | not a GDS stream file |
+| KLayout cannot read the stream | unreadable GDS (KLayout's reason) |
+| the stream holds no cell | no cells |
+| more than one top cell | N top cells (names), one expected |
+| the top cell holds no diffusion crossed by poly | cell NAME has no MOS device |
+
+## 5. Limits of the method
+
+The check tests the presence and type of rings, not their rules. Widths, spacings, the n-well overlap of the deep n-well edge and the latch-up reach of the taps are left to DRC and to the parameter checks of each primitive.
+
+Connectivity is not traced. A closed ring that has no contacts or is wired to the wrong net passes, and so does a deep n-well whose n-well ring does not touch it. The p+ ring of a substrate nfet is not required to lie outside the wells, and a ring need not be the one nearest to the device.
+
+Only diffusion crossed by poly counts as a device. Diodes, resistors and capacitors are not recognised, and a poly line over a diffusion that is not a transistor is taken as one. A file with several top cells is refused, so every cell is checked from a file of its own.
+
+## 6. Verification
+
+The tests in tests/test_ring_check.py draw their layouts with klayout.db at test time. A fake device is a 1 um by 2 um diffusion with a poly line across it, its implant and, where needed, its well. A tap ring is drawn as four strips with the implant around them. The cases are listed below.
+
+| case | result |
+| --- | --- |
+| a correct ring of each kind, 0.6 um and 5 nm from the diffusion | pass |
+| the deep n-well, p+ and n-well rings drawn by GuardRing.draw around a fake device | pass |
+| a Magic nfet_g5v0d10v5 in a p+ ring and a pfet_g5v0d10v5 in an n-well ring, both from GuardRing.draw | pass |
+| a substrate ring around a deep n-well ring, and either of two n+ rings on n-well | pass |
+| a 5 nm gap in the p+ tap, the n+ tap, the n+ ring of a deep n-well or a p+ implant | fail |
+| a diffusion 5 nm across the inner edge of the ring, for each kind | fail |
+| a device 5 nm beyond the outer edge of a ring, nfet and pfet | fail |
+| an n+ ring around an nfet, a p+ ring around a pfet | fail |
+| a deep n-well nfet without its n-well ring | fail |
+| a deep n-well or n-well edge 5 nm inside the outer edge of the ring | fail |
+| a device of no known kind | fail |
+| a missing, garbled, empty or truncated GDS, no cells, two top cells, no device | status 2 |
+
+The selections are tested in both orders. One bad and one good device are placed left and right and then swapped, and only the bad one is named. Two failures are printed in position order whichever kind is on the left. Two p+ rings that stop at different requirements are swapped, and the message names the furthest. A passing and a failing file, and a failing and a missing file, are given in both orders, and the worst status is returned.
+
+The figures below come from a clone at commit 0b550d6 on 2026-12-23. `make views` built the three primitives, and `python3 -m ensemble_loops.flow.ring_check` was run on them with exit status 0.
+
+| cell | devices | p+ tap rings | n+ tap rings | result |
+| --- | --- | --- | --- | --- |
+| translinear_quad | 12 | 7 | 6 | pass |
+| guard_ring | 1 | 1 | 1 | pass |
+| guard_ring_wide | 1 | 1 | 1 | pass |
+
+The planted fault ring_deleted is the script tests/faults/ring_deleted.py, which rewrites a built GDS in place without its tap, the implant, licon and mcon shapes that overlap the tap in the same cell. Local interconnect and metal 1 of the rings are left. On a copy of translinear_quad.gds in the same run it deleted 4846 shapes, and the check then exited with status 1, named all 12 devices as not inside a closed p+ tap ring and printed `ring_check: translinear_quad fails: 12 of 12 devices outside a ring of their kind`. A scratch configuration with this fault on the quad, run as `signoff run signoff/scratch.toml --only faults -v` (signoff 1.6c), passed the fault item. The fault is meant for cascode_mirror, whose GDS was not built in this clone, so it was not run on that cell.
+
+`python3 -m pytest -q -p no:cacheprovider tests/test_ring_check.py` passed 54 tests, 4 of them with Magic.
