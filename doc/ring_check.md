@@ -108,7 +108,7 @@ The tests in tests/test_ring_check.py draw their layouts with klayout.db at test
 
 The selections are tested in both orders. One bad and one good device are placed left and right and then swapped, and only the bad one is named. Two failures are printed in position order whichever kind is on the left. Two p+ rings that stop at different requirements are swapped, and the message names the furthest. A passing and a failing file, and a failing and a missing file, are given in both orders, and the worst status is returned.
 
-The figures below come from a clone at commit 0b550d6 on 2026-12-23. `make views` built the three primitives, and `python3 -m ensemble_loops.flow.ring_check` was run on them with exit status 0.
+The figures below come from a clone at commit d882bf0 on 2026-12-23. `make views` built the three primitives, and `python3 -m ensemble_loops.flow.ring_check` was run on them with exit status 0.
 
 | cell | devices | p+ tap rings | n+ tap rings | result |
 | --- | --- | --- | --- | --- |
