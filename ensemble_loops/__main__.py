@@ -9,10 +9,12 @@ import sys
 from .flow.layout import LayoutError
 from .flow.magic import MagicError
 from .flow.params import ParameterError
+from .primitives.cascode_mirror import CascodeMirror
 from .primitives.guard_ring import GuardRing
 from .primitives.translinear_quad import TranslinearQuad
 
 PRIMITIVES = {
+    "cascode_mirror":   CascodeMirror,
     "guard_ring":       GuardRing,
     "translinear_quad": TranslinearQuad,
 }

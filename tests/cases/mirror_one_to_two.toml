@@ -1,0 +1,12 @@
+# A 1:2 mirror in two rows, every drain a port
+[cascode_mirror]
+unit_w          = 0.5
+unit_l          = 8.0
+unit_fingers    = 1
+legs            = [["PI", 4], ["Q", 8]]
+rows            = 2
+dummies         = 1
+cascode_w       = 40.0
+cascode_l       = 2.0
+cascode_fingers = 4
+ring            = "nwell"

@@ -1,0 +1,13 @@
+# A key that the mirror does not have
+[cascode_mirror]
+unit_w          = 0.5
+unit_l          = 8.0
+unit_fingers    = 1
+legs            = [["PI", 135]]
+rows            = 1
+dummies         = 1
+cascode_w       = 40.0
+cascode_l       = 2.0
+cascode_fingers = 4
+ring            = "nwell"
+unit_pitch      = 9.0

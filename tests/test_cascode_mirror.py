@@ -1,0 +1,423 @@
+# -----------------------------------------------------------------------------
+# test_cascode_mirror.py   Parameters, netlist and layout of the mirror
+# -----------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from ensemble_loops.__main__ import PRIMITIVES, main
+from ensemble_loops.flow import kit
+from ensemble_loops.flow.params import ParameterError, check, load
+from ensemble_loops.muldiv import schematic
+from ensemble_loops.muldiv.design import Design
+from ensemble_loops.primitives import cascode_mirror, mirror_rows
+from ensemble_loops.primitives.cascode_mirror import CascodeMirror
+from ensemble_loops.primitives.mirror_rows import DUMMY, OrderError, Run
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture
+def base(cases):
+    return load(cases / "mirror_base.toml", "cascode_mirror", cascode_mirror.SCHEMA)
+
+
+def mirror(params):
+    return CascodeMirror(check(params, cascode_mirror.SCHEMA, "cascode_mirror"))
+
+
+def refused(params, key, match=None):
+    with pytest.raises(ParameterError, match=match) as error:
+        mirror(params)
+    assert error.value.key == f"cascode_mirror.{key}"
+
+
+# -----------------------------------------------------------------------------
+# Block set against the sizing and the schematic
+# -----------------------------------------------------------------------------
+
+def devices_of_subckt(text):
+    """Devices of a written subcircuit as (model, L, D, G, S, B) -> [count, total W]."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("X"):
+            continue
+        _, d, g, s, b, model, *values = line.split()
+        size = dict(value.split("=") for value in values)
+        entry = found.setdefault((model, float(size["L"]), d, g, s, b), [0, 0.0])
+        entry[0] += 1
+        entry[1] = round(entry[1] + float(size["W"]), 6)
+    return found
+
+
+def devices_of_cell(cell):
+    """The same from a schematic cell, an instance vector counting as its units."""
+    found = {}
+    for element in cell.elements:
+        vector = re.fullmatch(r".*\[(\d+):0\]", element.name)
+        count = int(vector.group(1)) + 1 if vector else 1
+        nets = element.nets
+        key = (f"sky130_fd_pr__{element.attrs['model']}", float(element.attrs["L"]),
+               nets["D"], nets["G"], nets["S"], nets["B"])
+        entry = found.setdefault(key, [0, 0.0])
+        entry[0] += count
+        entry[1] = round(entry[1] + count * float(element.attrs["W"]), 6)
+    return found
+
+
+def compared(found):
+    """Total W for each set of nets; a dummy on one net is kept by count as well."""
+    return {key: tuple(value) if len(set(key[2:])) == 1 else value[1]
+            for key, value in found.items()}
+
+
+def block_cell():
+    cells = {cell.name: cell for cell in schematic.cells(Design())}
+    return cells["cascode_mirror"]
+
+
+def test_block_set_follows_the_sizing():
+    design = Design()
+    params = load(ROOT / "params" / "cascode_mirror.toml", "cascode_mirror",
+                  cascode_mirror.SCHEMA)
+    assert (params["unit_w"], params["unit_l"], params["unit_fingers"]) == (
+        design.unit.w, design.unit.l, design.unit.nf)
+    assert params["legs"] == [["PI", design.inputs]]
+    assert (params["cascode_w"], params["cascode_l"], params["cascode_fingers"]) == (
+        design.pcascode.w, design.pcascode.l, design.pcascode.nf)
+
+
+def test_block_subckt_matches_the_schematic(base):
+    block = mirror(base)
+    cell = block_cell()
+    assert compared(devices_of_subckt(block.subckt())) == compared(devices_of_cell(cell))
+    assert block.ports == tuple(name for name, _ in cell.ports)
+
+
+@pytest.mark.parametrize("change", [
+    {"legs": [["PI", 134]]},
+    {"legs": [["PI", 135]], "dummies": 2},
+    {"cascode_l": 2.01},
+    {"unit_w": 0.51},
+])
+def test_schematic_comparison_sees_a_change(base, change):
+    written = compared(devices_of_subckt(mirror(dict(base, **change)).subckt()))
+    assert written != compared(devices_of_cell(block_cell()))
+
+
+def test_registered():
+    assert PRIMITIVES["cascode_mirror"] is CascodeMirror
+
+
+# -----------------------------------------------------------------------------
+# Values just past and at each limit
+# -----------------------------------------------------------------------------
+
+EIGHT_LEGS = [[f"L{index}", 2] for index in range(1, 8)] + [["Q", 2]]
+
+PAST = [
+    ("unit_w", 0.41), ("unit_w", 100.01),
+    ("unit_l", 0.59), ("unit_l", 20.01),
+    ("unit_fingers", 0), ("unit_fingers", 17),
+    ("legs", []), ("legs", EIGHT_LEGS + [["L8", 2]]),
+    ("rows", 0), ("rows", 7),
+    ("dummies", 0), ("dummies", 5),
+    ("cascode_w", 1.49), ("cascode_w", 1000.01),
+    ("cascode_l", 0.59), ("cascode_l", 20.01),
+    ("cascode_fingers", 0), ("cascode_fingers", 65),
+    ("ring", "ptap"), ("ring", "deep_nwell"),
+]
+
+
+@pytest.mark.parametrize("key, value", PAST)
+def test_value_past_limit(base, key, value):
+    refused(dict(base, **{key: value}), key)
+
+
+AT = [
+    {"unit_w": 0.42},
+    {"unit_w": 100.0, "unit_fingers": 16},
+    {"unit_l": 0.6},
+    {"unit_l": 20.0},
+    {"unit_w": 8.0, "unit_fingers": 16},
+    {"legs": EIGHT_LEGS},
+    {"legs": [["PI", 6]], "rows": 6},
+    {"dummies": 4},
+    {"cascode_w": 1.5, "cascode_fingers": 1},
+    {"cascode_w": 1000.0, "cascode_fingers": 50},
+    {"cascode_l": 0.6},
+    {"cascode_l": 20.0},
+    {"cascode_w": 96.0, "cascode_fingers": 64},
+]
+
+
+@pytest.mark.parametrize("change", AT)
+def test_value_at_limit(base, change):
+    mirror(dict(base, **change))
+
+
+@pytest.mark.parametrize("key, value", [("unit_fingers", True), ("unit_l", "8"),
+                                        ("legs", "PI 135"), ("ring", 1)])
+def test_wrong_type(base, key, value):
+    refused(dict(base, **{key: value}), key, "expected")
+
+
+# -----------------------------------------------------------------------------
+# Drawing grid
+# -----------------------------------------------------------------------------
+
+# every size is kept on the 10 nm grid of Magic's generator, so 5 nm off is refused too
+GRID_POINTS = {"unit_w": 0.73, "unit_l": 8.01, "cascode_w": 40.01, "cascode_l": 2.01}
+
+
+@pytest.mark.parametrize("key", sorted(GRID_POINTS))
+def test_on_the_grid(base, key):
+    mirror(dict(base, **{key: GRID_POINTS[key]}, cascode_fingers=1))
+
+
+@pytest.mark.parametrize("key", sorted(GRID_POINTS))
+@pytest.mark.parametrize("offset", [-0.001, 0.001, 0.004, -0.005, 0.005])
+def test_off_the_grid(base, key, offset):
+    params = dict(base, **{key: round(GRID_POINTS[key] + offset, 6)}, cascode_fingers=1)
+    refused(params, key, "grid")
+
+
+@pytest.mark.parametrize("prefix, w, fingers, message", [
+    ("unit", 0.85, 2, "grid"),
+    ("unit", 0.82, 2, "outside"),
+    ("cascode", 40.0, 3, "grid"),
+    ("cascode", 2.98, 2, "outside"),
+])
+def test_finger_width(base, prefix, w, fingers, message):
+    params = dict(base, **{f"{prefix}_w": w, f"{prefix}_fingers": fingers})
+    refused(params, f"{prefix}_w", message)
+
+
+@pytest.mark.parametrize("prefix, w, fingers", [("unit", 0.84, 2), ("cascode", 40.02, 3),
+                                                ("cascode", 3.0, 2)])
+def test_finger_width_on_the_grid(base, prefix, w, fingers):
+    mirror(dict(base, **{f"{prefix}_w": w, f"{prefix}_fingers": fingers}))
+
+
+# -----------------------------------------------------------------------------
+# Legs
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("legs, message", [
+    ([["PI"]], "1 items"),
+    ([["PI", 135, 1]], "3 items"),
+    (["PI"], "expected list"),
+    ([[135, "PI"]], "not a net name"),
+    ([["1PI", 4]], "not a net name"),
+    ([["P I", 4]], "not a net name"),
+    ([["P" * 17, 4]], "not a net name"),
+    ([["PI", 1.5]], "unit count"),
+    ([["PI", True]], "unit count"),
+    ([["PI", 0]], "outside 1 to 512"),
+    ([["PI", 513]], "outside 1 to 512"),
+    ([["PI", 4], ["VDD", 4]], "port of another role"),
+    ([["CP", 4]], "port of another role"),
+    ([["PI", 4], ["PI", 4]], "given twice"),
+    ([["Q", 4]], "input leg cannot drive Q"),
+])
+def test_bad_legs(base, legs, message):
+    refused(dict(base, legs=legs), "legs", message)
+
+
+@pytest.mark.parametrize("legs", [[["P" * 16, 4]], [["PI", 1]], [["PI", 512]],
+                                  [["PI", 4], ["Q", 8]], [["A", 4], ["B", 8]]])
+def test_good_legs(base, legs):
+    mirror(dict(base, legs=legs))
+
+
+def test_ports_follow_the_legs(base):
+    assert mirror(base).ports == ("VDD", "G", "CP", "Q", "OUT")
+    assert mirror(dict(base, legs=[["PI", 4], ["Q", 8]])).ports[-1] == "PI"
+    assert mirror(dict(base, legs=[["A", 4], ["B", 8]])).ports[-2:] == ("A", "B")
+
+
+# -----------------------------------------------------------------------------
+# Centroid of the legs
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("legs, rows", [
+    ([["PI", 4], ["Q", 8]], 2),
+    ([["PI", 3], ["Q", 6]], 1),
+    ([["PI", 2], ["A", 4], ["Q", 8]], 2),
+    ([["PI", 135], ["Q", 120]], 1),
+    ([["PI", 5], ["Q", 10]], 5),
+])
+def test_legs_share_a_centroid(base, legs, rows):
+    block = mirror(dict(base, legs=legs, rows=rows))
+    found = mirror_rows.centroids(block.plan.runs)
+    for x, y in found.values():
+        assert (x, y) == pytest.approx(found["PI"], abs=1e-9)
+
+
+@pytest.mark.parametrize("legs, rows, message", [
+    ([["PI", 3], ["Q", 5]], 1, "leg Q lies 2.403 um in x"),
+    ([["PI", 1], ["A", 1], ["Q", 2]], 1, "leg A lies 9.250 um in x"),
+    ([["PI", 3], ["Q", 6]], 2, "leg PI has 3 units"),
+    ([["PI", 4], ["Q", 9]], 2, "leg Q has 9 units"),
+])
+def test_legs_that_break_the_centroid(base, legs, rows, message):
+    refused(dict(base, legs=legs, rows=rows), "legs", message)
+
+
+def test_interleaved_row():
+    assert mirror_rows.interleave({"PI": 2, "Q": 4}) == ["Q", "PI", "Q", "Q", "PI", "Q"]
+    assert mirror_rows.interleave({"PI": 3}) == ["PI"] * 3
+    assert mirror_rows.row_text(["Q", "PI", "Q", "Q", "PI", "Q"]) == "Q PI 2xQ PI Q"
+
+
+@pytest.mark.parametrize("units, sizes", [(135, [45, 45, 45]), (64, [64]), (65, [22, 21, 22]),
+                                          (101, [34, 33, 34]), (130, [43, 44, 43])])
+def test_run_split(units, sizes):
+    assert mirror_rows.split(units, 1) == sizes
+
+
+def test_every_split_is_symmetric_and_drawable():
+    for fingers in range(1, 17):
+        for units in range(1, 513):
+            sizes = mirror_rows.split(units, fingers)
+            assert sum(sizes) == units and sizes == sizes[::-1]
+            assert max(sizes) * fingers <= mirror_rows.MAX_DEVICE_FINGERS
+
+
+@pytest.mark.parametrize("names", [("A", "B", "C"), ("A", "C", "B")])
+def test_worst_offset_in_either_order(names):
+    # B lies 1 um right of A and C 2 um left, so C is the worst in both orders
+    x = {"A": 10.0, "B": 11.0, "C": 8.0}
+    runs = [Run(name, 1, 0, x[name], 0.0, 2.0, 2.0) for name in names]
+    runs.append(Run(DUMMY, 1, 0, 40.0, 0.0, 2.0, 2.0))
+    assert mirror_rows.worst_offset(runs, "A") == ("C", -2.0, 0.0)
+
+
+def test_uneven_rows_refused():
+    with pytest.raises(OrderError, match="do not split evenly"):
+        mirror_rows.row_counts([("PI", 7)], 2)
+
+
+# -----------------------------------------------------------------------------
+# Latch-up reach of the n+ tap
+# -----------------------------------------------------------------------------
+
+# Six rows of one leg are 6 W + 23.79 um high, and a cascode ring is its
+# finger width + 1.115 um high and 12 fingers of 2 um (28.64 um) wide.
+REACH = [
+    ({"unit_w": 0.76, "legs": [["PI", 42]], "rows": 6}, None),                     # 28.35 um
+    ({"unit_w": 0.77, "legs": [["PI", 42]], "rows": 6}, "rows"),                   # 28.41 um
+    ({"unit_l": 8.2, "legs": [["PI", 6]], "rows": 6, "unit_w": 1.2}, None),        # 28.25 um wide
+    ({"unit_l": 8.3, "legs": [["PI", 6]], "rows": 6, "unit_w": 1.2}, "legs"),      # 28.55 um wide
+    ({"cascode_w": 326.88, "cascode_fingers": 12}, None),                          # 28.355 um
+    ({"cascode_w": 327.0, "cascode_fingers": 12}, "cascode_w"),                    # 28.365 um
+    ({"cascode_w": 308.0, "cascode_fingers": 11}, None),                           # 26.35 um wide
+    ({"cascode_w": 336.0, "cascode_fingers": 12}, "cascode_fingers"),              # 28.64 um wide
+]
+
+
+@pytest.mark.parametrize("change, key", REACH)
+def test_ring_reach(base, change, key):
+    params = dict(base, **change)
+    if key is None:
+        mirror(params)
+        return
+    refused(params, key, "LU.3")
+
+
+def test_reach_limit_follows_the_ring():
+    assert cascode_mirror.MAX_SHORT_SIDE == pytest.approx(28.36, abs=1e-9)
+
+
+# -----------------------------------------------------------------------------
+# Files
+# -----------------------------------------------------------------------------
+
+BAD_FILES = [
+    ("mirror_garbled.toml", "cascode_mirror"),
+    ("mirror_unknown_key.toml", "cascode_mirror.unit_pitch"),
+    ("mirror_wrong_type.toml", "cascode_mirror.unit_fingers"),
+    ("mirror_missing_key.toml", "cascode_mirror.ring"),
+    ("mirror_off_grid.toml", "cascode_mirror.unit_l"),
+    ("mirror_odd_legs.toml", "cascode_mirror.legs"),
+    ("mirror_uneven_rows.toml", "cascode_mirror.legs"),
+    ("mirror_leg_name.toml", "cascode_mirror.legs"),
+    ("mirror_latchup.toml", "cascode_mirror.rows"),
+    ("quad_base.toml", "cascode_mirror"),
+    ("no_such_file.toml", "cascode_mirror"),
+]
+
+
+@pytest.mark.parametrize("case, key", BAD_FILES)
+def test_bad_file(cases, case, key):
+    with pytest.raises(ParameterError) as error:
+        CascodeMirror.from_file(cases / case)
+    assert error.value.key == key
+
+
+@pytest.mark.parametrize("case, key", BAD_FILES)
+def test_bad_set_writes_nothing(cases, tmp_path, capsys, case, key):
+    out = tmp_path / "build"
+    assert main(["cascode_mirror", str(cases / case), "--out", str(out)]) == 2
+    assert not out.exists()
+    assert f"bad parameter {key}" in capsys.readouterr().err
+
+
+# -----------------------------------------------------------------------------
+# Drawn layout
+# -----------------------------------------------------------------------------
+
+def drawn(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+
+    def region(pair):
+        return db.Region(top.begin_shapes_rec(layout.layer(*pair))).merged()
+
+    labels = {shape.text.string for shape in top.shapes(layout.layer(*kit.LABEL[kit.MET2])).each()}
+    return top, region, labels
+
+
+@pytest.mark.magic
+@pytest.mark.parametrize("case", ["mirror_base.toml", "mirror_one_to_two.toml"])
+def test_drawn_layout(tmp_path, cases, case):
+    block = CascodeMirror.from_file(cases / case)
+    gds, spice = block.build(tmp_path)
+    top, region, labels = drawn(gds)
+
+    # size predicted from the parameters
+    box = top.bbox()
+    assert (box.width() / 1000, box.height() / 1000) == pytest.approx(block.size(), abs=1e-6)
+
+    # one diffusion a device, where the plan puts it
+    edge = kit.PFET_5V_EDGE
+    expected = {(round(run.x + edge, 3), round(run.y + kit.PFET_5V_BOTTOM, 3)): run
+                for run in block.plan.runs}
+    diffusions = [polygon.bbox() for polygon in region(kit.DIFF).each()]
+    assert len(diffusions) == len(expected) + 2
+    sums = {}
+    for diffusion in diffusions:
+        corner = (round(diffusion.left / 1000, 3), round(diffusion.bottom / 1000, 3))
+        run = expected.get(corner)
+        if run is None or run.name == DUMMY:
+            continue
+        x = (diffusion.left + diffusion.right) / 2000
+        y = (diffusion.bottom + diffusion.top) / 2000
+        total = sums.setdefault(run.name, [0.0, 0.0, 0])
+        total[0] += x * run.units
+        total[1] += y * run.units
+        total[2] += run.units
+    assert {name: count for name, (_, _, count) in sums.items()} == dict(block.legs)
+
+    # leg centroids from the drawn diffusions
+    centres = [(x / count, y / count) for x, y, count in sums.values()]
+    for centre in centres:
+        assert centre == pytest.approx(centres[0], abs=1e-6)
+
+    # a pin for every port, and no other label
+    assert labels == set(block.ports)
+    assert spice.read_text().count(f".subckt cascode_mirror {' '.join(block.ports)}") == 1
