@@ -1,0 +1,86 @@
+# cascode_mirror
+
+## 1. Description
+
+cascode_mirror holds the pfet_g5v0d10v5 mirror legs of the multiplier/divider and their two low-voltage cascodes. Every leg is a number of equal units with gate G and source VDD, and the ratio of two legs is the ratio of their unit counts. The first leg is the input leg. Its drain PI is the source of the input cascode MPIC, whose drain closes the loop on G. The output cascode MPOC takes the current of whatever drives Q (the legs of trim_dac in the block) and delivers it at OUT. Both cascodes are biased from CP.
+
+The block's set has the input leg of 135 units of W = 0.5 um and L = 8 um, and cascodes of W = 40 um, L = 2 um in 4 fingers, as in the hand sizing. With a single leg the drain PI is internal. A set with two or more legs makes every drain a port, and a leg named Q drives the output cascode, which turns the cell into a complete cascoded mirror (the 1:2 set of tests/cases/mirror_one_to_two.toml, for example).
+
+The units sit in rows inside one n-well ring whose n+ tap is on VDD. Each row holds the same units, laid out as a palindrome in which every leg is spread evenly over each half, and a dummy of the unit's size at each end has every terminal on VDD. Adjacent units of one leg are the fingers of one generated device. Each cascode sits in its own n-well ring with the tap on its source (PI or Q), which keeps body effect off both cascodes.
+
+## 2. Ports
+
+The ports are labelled on metal 2 at the top of the column lines on the right of the cell, as listed below.
+
+| port | meaning |
+| --- | --- |
+| VDD | sources and body of every leg, dummies, n+ tap of the mirror ring |
+| G | gates of every leg, drain of MPIC |
+| CP | gates of both cascodes |
+| Q | source and body of MPOC |
+| OUT | drain of MPOC |
+| leg names | drains of the legs, only in a set of two or more legs (a leg named Q adds no port) |
+
+## 3. Parameters
+
+A parameter set is one TOML table, [cascode_mirror]. Every key is required, and a set with an unknown key, a wrong type or a value outside its range is rejected with an error that names the key, before anything is written. The keys are listed below.
+
+| key | type | range | block value | meaning |
+| --- | --- | --- | --- | --- |
+| unit_w | float | 0.42 um to 100 um | 0.5 | W of one unit (um) |
+| unit_l | float | 0.6 um to 20 um | 8.0 | L of every unit and dummy (um) |
+| unit_fingers | int | 1 to 16 | 1 | fingers of one unit |
+| legs | list of [name, units] | 1 to 8 legs of 1 to 512 units | [["PI", 135]] | drain net and unit count of each leg, input leg first |
+| rows | int | 1 to 6 | 1 | rows of units, every row alike |
+| dummies | int | 1 to 4 | 1 | units of the dummy at each row end |
+| cascode_w | float | 1.5 um to 1000 um | 40.0 | W of each cascode (um) |
+| cascode_l | float | 0.6 um to 20 um | 2.0 | L of each cascode (um) |
+| cascode_fingers | int | 1 to 64 | 4 | fingers of each cascode |
+| ring | string | nwell | nwell | ring type |
+
+Every W and L must lie on a 10 nm grid, and so must the finger widths unit_w / unit_fingers and cascode_w / cascode_fingers, because Magic's generator draws on that grid and rounds an odd multiple of 5 nm up. A unit finger must be at least 0.42 um wide. A cascode finger must be at least 1.5 um wide, because a source bar and a drain bar in metal 2 cross every finger. Both are at most 100 um.
+
+A leg name must be a letter followed by up to 15 letters, digits or underscores. It must not be VDD, G, CP or OUT, no name may be given twice, and the input leg may not be named Q. Errors in the legs name the key cascode_mirror.legs.
+
+The units of every leg must split evenly over the rows. Within a row a leg with an odd count places its last unit in the middle, and only one leg per row can do that. The centroid of every leg is computed from the planned device positions, and a set is refused when any leg's centroid lies more than 1e-6 um from that of the input leg in x or y. For example, 3 and 5 units in one row leave the second leg 2.403 um to the right. Magic's generator draws at most 64 fingers in one device. A longer run of one leg is therefore split into the fewest devices of whole units that keep the run symmetric (135 units become three devices of 45).
+
+Every p-diffusion point must lie less than 15 um from an n+ tap (rule LU.3). As in the quad, a reach of 14.9 um from the tap contacts is kept. The centre of a ring's clear box is the point farthest from its tap, and the tap contacts lie 0.72 um outside the clear box. The shorter side of every clear box must therefore be at most 2 × (14.9 um - 0.72 um) = 28.36 um. The clear boxes are predicted from the parameters, with the sizes below, where a row holds one track for G, one for each leg and one for VDD.
+
+| ring | width | height |
+| --- | --- | --- |
+| mirror | both dummies, the leg devices, 0.5 um before the first leg device and 0.3 um between the others | rows × (W_finger + 2.415 um + 0.8 um × (tracks - 1)) - 0.3 um |
+| each cascode | fingers × L + (fingers + 1) × 0.29 um + 0.87 um | W_finger + 1.115 um |
+
+A generated unit device is fingers × L + (fingers + 1) × 0.29 um + 0.37 um wide. The error names rows or legs when the mirror ring is too high or too wide, and cascode_w or cascode_fingers for a cascode ring.
+
+## 4. Layout
+
+The block's layout is 1178.51 um by 18.495 um, an area of 21797 um2. The mirror ring clears 1140.43 um by 4.215 um for one row of a dummy, three devices of 45 fingers and a dummy, and each cascode ring clears 10.32 um by 11.115 um. The layout is shown below with implant and high-voltage marker layers hidden (picture made by `python3 -m ensemble_loops.flow.render build/gds/cascode_mirror.gds doc/cascode_mirror.png`).
+
+![cascode_mirror layout](cascode_mirror.png)
+
+The 1:2 set shows the wiring at a readable scale (picture made by the same command from build/gds/cascode_mirror_one_to_two.gds). Each of its two rows is Q PI 2xQ PI Q between the dummies.
+
+![cascode_mirror_one_to_two layout](cascode_mirror_one_to_two.png)
+
+A metal 1 VDD bus runs under every row into the ring's tap on both sides, and every source strip, and every strip of a dummy, drops onto it. The gate contacts of all leg devices in a row are joined by one metal 1 bar, with its via to metal 2 left of the first leg device, and each dummy's gate is strapped to its first strip. Drains and the gate rise on metal 2 to metal 3 tracks above their row, one for G, one for each leg and one for VDD, which meets the ring's tap at its right side. The cascode rings stand to the right of the mirror ring, 2 um apart from it and from each other (nwell.8), because their n-wells carry PI and Q. Each cascode has a metal 2 source bar that ends on its ring's tap and a drain bar, and its drain, gate and source rise to a shared set of tracks above every ring. The tracks end on vertical metal 2 column lines, one a net, which carry the pins.
+
+The size is predicted from the parameters by CascodeMirror.size() without running Magic, and the unit tests require the bounding box of the built GDS to equal it.
+
+The schematic of the block holds two dummies, which fixes the block's set at one row. Folded into five rows of 27 units with a dummy at each row end (tests/cases/mirror_five_rows.toml), the same input leg takes 281.27 um by 29.655 um, or 8341 um2. That set needs ten dummies in the schematic. It is signed off beside the block's set but is not used in the block.
+
+## 5. Verification
+
+The figures below come from `signoff run signoff/scratch.toml --only drc,lvs,pex -v` (signoff 1.6c) on 2026-12-23, in a clone at commit d6b7e87, after the three cells were built with `python3 -m ensemble_loops cascode_mirror SET --out build` (with --name for the two test sets). The scratch configuration includes signoff/muldiv.limits.toml and lists the three cells. The run checked DRC, LVS and extraction only, and its verdict was SIGNOFF PARTIAL. No bench, spec row, lock or fault was run with these layouts.
+
+| check | cascode_mirror | cascode_mirror_one_to_two | cascode_mirror_five_rows |
+| --- | --- | --- | --- |
+| set | params/cascode_mirror.toml | tests/cases/mirror_one_to_two.toml | tests/cases/mirror_five_rows.toml |
+| drc (KLayout deck and Magic's full rules) | no violation | no violation | no violation |
+| lvs | 7 devices and 5 ports match | 16 devices and 6 ports match | 17 devices and 5 ports match |
+| pex, wiring capacitance | 1938 fF | 348.6 fF | 1634 fF |
+| area | 21797 um2 | 2053.3 um2 | 8341.1 um2 |
+
+The sign-off's LVS leaves out a device whose terminals all share one net, which hides the dummies from it. After the run above, the total W on each set of terminal nets in each extracted netlist was compared with the written netlist, using the comparison of the quad's extraction test. The three cells matched, once net names are compared without case (Magic's netlist spells the internal net pi).
+
+The unit tests (`python3 -m pytest -q -p no:cacheprovider tests/test_cascode_mirror.py`) compare the block's subcircuit with the cascode_mirror cell of the schematic, by device kind, L, nets and total W, with the dummies compared by count. They require params/cascode_mirror.toml to follow the unit, input leg and cascode of the hand sizing, and they cover every limit of Section 3 with a value just past it and one at it. Two of them build the block's set and the 1:2 set with Magic and check the drawn diffusions against the planned positions, the leg centroids on the drawn diffusions, one label for each port and the predicted size.
