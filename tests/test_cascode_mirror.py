@@ -17,7 +17,9 @@ from ensemble_loops.primitives import cascode_mirror, mirror_rows
 from ensemble_loops.primitives.cascode_mirror import CascodeMirror
 from ensemble_loops.primitives.mirror_rows import DUMMY, OrderError, Run
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT      = Path(__file__).resolve().parent.parent
+EXTRACTED = ROOT / "build" / "signoff" / "muldiv" / "netlists" / "cascode_mirror.spice"
+WRITTEN   = ROOT / "build" / "spice" / "cascode_mirror.spice"
 
 
 @pytest.fixture
@@ -421,3 +423,45 @@ def test_drawn_layout(tmp_path, cases, case):
     # a pin for every port, and no other label
     assert labels == set(block.ports)
     assert spice.read_text().count(f".subckt cascode_mirror {' '.join(block.ports)}") == 1
+
+
+# -----------------------------------------------------------------------------
+# Extracted netlist of the sign-off run
+# -----------------------------------------------------------------------------
+
+def widths_by_nets(text):
+    """Total W for each set of terminal nets, drain and source unordered.
+
+    Magic spells an unlabelled net in lower case, so names are compared without case.
+    """
+    totals = {}
+    for line in text.lower().splitlines():
+        if line.startswith("x"):
+            _, drain, gate, source, body, _, *values = line.split()
+            size = dict(value.split("=") for value in values)
+            key = (frozenset((drain, source)), gate, body)
+            totals[key] = round(totals.get(key, 0.0) + float(size["w"]), 3)
+    return totals
+
+
+def test_net_totals_see_a_moved_dummy(base):
+    text = mirror(base).subckt()
+    moved = text.replace("XMPDUMMY1 VDD VDD VDD VDD", "XMPDUMMY1 G G G G")
+    assert moved != text
+    assert widths_by_nets(moved) != widths_by_nets(text)
+    swapped = text.replace("XMPI1 PI G VDD VDD", "XMPI1 VDD G PI VDD")
+    assert swapped != text
+    assert widths_by_nets(swapped) == widths_by_nets(text)
+
+
+# The sign-off's LVS leaves out a device whose terminals share one net, so
+# the nets of the dummies are compared here.
+@pytest.mark.after_signoff
+@pytest.mark.xfail(reason="listed miss: cascode_mirror is not yet a [[cell]] of "
+                          "signoff/muldiv.toml, so the sign-off extracts no netlist of it",
+                   strict=False)
+def test_extracted_devices_match_the_written_netlist():
+    assert EXTRACTED.exists(), f"{EXTRACTED} missing: run signoff first"
+    extracted = widths_by_nets(EXTRACTED.read_text())
+    assert extracted, f"{EXTRACTED} holds no device"
+    assert extracted == widths_by_nets(WRITTEN.read_text())

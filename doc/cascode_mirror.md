@@ -81,6 +81,6 @@ The figures below come from `signoff run signoff/scratch.toml --only drc,lvs,pex
 | pex, wiring capacitance | 1938 fF | 348.6 fF | 1634 fF |
 | area | 21797 um2 | 2053.3 um2 | 8341.1 um2 |
 
-The sign-off's LVS leaves out a device whose terminals all share one net, which hides the dummies from it. After the run above, the total W on each set of terminal nets in each extracted netlist was compared with the written netlist, using the comparison of the quad's extraction test. The three cells matched, once net names are compared without case (Magic's netlist spells the internal net pi).
+The sign-off's LVS leaves out a device whose terminals all share one net, which hides the dummies from it. The test test_extracted_devices_match_the_written_netlist compares the total W on each set of terminal nets in the extracted netlist with the written one. Net names are compared without case, because Magic's netlist spells the internal net pi. The test reads the sign-off run of the block, and it is marked as a listed miss until cascode_mirror is a cell of that run. The same comparison on the three extracted netlists of the run above found each equal to the written one.
 
 The unit tests (`python3 -m pytest -q -p no:cacheprovider tests/test_cascode_mirror.py`) compare the block's subcircuit with the cascode_mirror cell of the schematic, by device kind, L, nets and total W, with the dummies compared by count. They require params/cascode_mirror.toml to follow the unit, input leg and cascode of the hand sizing, and they cover every limit of Section 3 with a value just past it and one at it. Two of them build the block's set and the 1:2 set with Magic and check the drawn diffusions against the planned positions, the leg centroids on the drawn diffusions, one label for each port and the predicted size.
