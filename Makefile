@@ -5,8 +5,8 @@
 PYTHON      ?= python3
 BUILD       ?= build
 SIGNOFF     ?= signoff
-PRIMITIVES  := guard_ring translinear_quad
-EXTRA_CELLS := guard_ring_wide
+PRIMITIVES  := guard_ring translinear_quad cascode_mirror
+EXTRA_CELLS := guard_ring_wide guard_ring_ptap guard_ring_nwell cascode_mirror_one_to_two
 SOURCES     := $(wildcard ensemble_loops/*.py ensemble_loops/*/*.py ensemble_loops/*/*/*.py)
 VIEWS       := $(foreach cell,$(PRIMITIVES) $(EXTRA_CELLS),$(BUILD)/gds/$(cell).gds $(BUILD)/spice/$(cell).spice)
 
@@ -16,7 +16,7 @@ PDK         ?= sky130A
 CELLS_SCH   := translinear_quad cascode_mirror trim_dac muldiv
 BENCHES     := calibration transfer supply step wide
 
-.PHONY: all views pictures sizing schematics netlists benches test unit signoff agreement pending clean
+.PHONY: all views pictures sizing schematics netlists benches test unit rings signoff agreement pending clean
 
 all: views pictures sizing schematics netlists benches
 
@@ -33,11 +33,30 @@ $(BUILD)/gds/%.gds $(BUILD)/spice/%.spice: params/%.toml $(SOURCES)
 $(BUILD)/gds/guard_ring_wide.gds $(BUILD)/spice/guard_ring_wide.spice &: tests/cases/ring_wide.toml $(SOURCES)
 	$(PYTHON) -m ensemble_loops guard_ring $< --name guard_ring_wide --out $(BUILD)
 
+# The p+ tap and n-well ring types, each around its own occupant
+$(BUILD)/gds/guard_ring_ptap.gds $(BUILD)/spice/guard_ring_ptap.spice &: tests/cases/ring_ptap.toml $(SOURCES)
+	$(PYTHON) -m ensemble_loops guard_ring $< --name guard_ring_ptap --out $(BUILD)
+
+$(BUILD)/gds/guard_ring_nwell.gds $(BUILD)/spice/guard_ring_nwell.spice &: tests/cases/ring_nwell.toml $(SOURCES)
+	$(PYTHON) -m ensemble_loops guard_ring $< --name guard_ring_nwell --out $(BUILD)
+
+# A mirror of two legs, signed off beside the block's single leg
+$(BUILD)/gds/cascode_mirror_one_to_two.gds $(BUILD)/spice/cascode_mirror_one_to_two.spice &: tests/cases/mirror_one_to_two.toml $(SOURCES)
+	$(PYTHON) -m ensemble_loops cascode_mirror $< --name cascode_mirror_one_to_two --out $(BUILD)
+
+# -----------------------------------------------------------------------------
+# Rings of every built primitive
+# -----------------------------------------------------------------------------
+
+rings: views
+	$(PYTHON) -m ensemble_loops.flow.ring_check $(foreach cell,$(PRIMITIVES) $(EXTRA_CELLS),$(BUILD)/gds/$(cell).gds)
+
 # -----------------------------------------------------------------------------
 # Datasheet pictures
 # -----------------------------------------------------------------------------
 
-pictures: doc/translinear_quad.png
+pictures: doc/translinear_quad.png doc/guard_ring.png doc/guard_ring_ptap.png doc/guard_ring_nwell.png \
+          doc/cascode_mirror.png doc/cascode_mirror_one_to_two.png
 
 doc/%.png: $(BUILD)/gds/%.gds ensemble_loops/flow/render.py
 	$(PYTHON) -m ensemble_loops.flow.render $< $@
@@ -91,7 +110,7 @@ $(BUILD)/benches/%.spice: benches/%.sch schematics/muldiv.sym
 	rm -rf $(BUILD)/benches/$*.d
 
 # -----------------------------------------------------------------------------
-# Whole check: unit tests, build, sign-off, tests of its output, pending list
+# Whole check: unit tests, build, ring check, sign-off, tests of its output, pending list
 # -----------------------------------------------------------------------------
 
 # Each step waits for the one before, so the tests after the sign-off read
@@ -99,6 +118,7 @@ $(BUILD)/benches/%.spice: benches/%.sch schematics/muldiv.sym
 test:
 	$(MAKE) unit
 	$(MAKE) views netlists benches
+	$(MAKE) rings
 	$(MAKE) signoff
 	$(MAKE) agreement
 	@echo; echo "signoff/pending:"; cat signoff/pending

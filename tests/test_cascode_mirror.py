@@ -88,25 +88,28 @@ def test_block_set_follows_the_sizing():
     assert (params["unit_w"], params["unit_l"], params["unit_fingers"]) == (
         design.unit.w, design.unit.l, design.unit.nf)
     assert params["legs"] == [["PI", design.inputs]]
+    assert (params["rows"], params["dummies"]) == (design.mirror_rows, 1)
     assert (params["cascode_w"], params["cascode_l"], params["cascode_fingers"]) == (
         design.pcascode.w, design.pcascode.l, design.pcascode.nf)
 
 
-def test_block_subckt_matches_the_schematic(base):
-    block = mirror(base)
+def test_block_subckt_matches_the_schematic():
+    block = mirror(load(ROOT / "params" / "cascode_mirror.toml", "cascode_mirror",
+                        cascode_mirror.SCHEMA))
     cell = block_cell()
     assert compared(devices_of_subckt(block.subckt())) == compared(devices_of_cell(cell))
     assert block.ports == tuple(name for name, _ in cell.ports)
 
 
 @pytest.mark.parametrize("change", [
-    {"legs": [["PI", 134]]},
+    {"legs": [["PI", 130]]},
     {"legs": [["PI", 135]], "dummies": 2},
     {"cascode_l": 2.01},
     {"unit_w": 0.51},
 ])
-def test_schematic_comparison_sees_a_change(base, change):
-    written = compared(devices_of_subckt(mirror(dict(base, **change)).subckt()))
+def test_schematic_comparison_sees_a_change(change):
+    block = load(ROOT / "params" / "cascode_mirror.toml", "cascode_mirror", cascode_mirror.SCHEMA)
+    written = compared(devices_of_subckt(mirror(dict(block, **change)).subckt()))
     assert written != compared(devices_of_cell(block_cell()))
 
 
@@ -457,9 +460,6 @@ def test_net_totals_see_a_moved_dummy(base):
 # The sign-off's LVS leaves out a device whose terminals share one net, so
 # the nets of the dummies are compared here.
 @pytest.mark.after_signoff
-@pytest.mark.xfail(reason="listed miss: cascode_mirror is not yet a [[cell]] of "
-                          "signoff/muldiv.toml, so the sign-off extracts no netlist of it",
-                   strict=False)
 def test_extracted_devices_match_the_written_netlist():
     assert EXTRACTED.exists(), f"{EXTRACTED} missing: run signoff first"
     extracted = widths_by_nets(EXTRACTED.read_text())

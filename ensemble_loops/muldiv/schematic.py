@@ -99,7 +99,7 @@ def cells(design):
                   [mos("MPI", unit, "PI", "G", "VDD", "VDD", design.inputs),
                    mos("MPIC", design.pcascode, "G", "CP", "PI", "PI"),
                    mos("MPOC", design.pcascode, "OUT", "CP", "Q", "Q"),
-                   mos("MPDUMMY", unit, "VDD", "VDD", "VDD", "VDD", 2)])
+                   mos("MPDUMMY", unit, "VDD", "VDD", "VDD", "VDD", 2 * design.mirror_rows)])
 
     # base leg, five segments and their gate switches
     elements = [mos("MPB", unit, "Q", "G", "VDD", "VDD", design.base),

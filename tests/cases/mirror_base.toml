@@ -1,4 +1,4 @@
-# The block's set, as the base of the unit tests
+# The block's leg and cascodes in one row, as the base of the unit tests
 [cascode_mirror]
 unit_w          = 0.5
 unit_l          = 8.0

@@ -1,12 +1,0 @@
-# The block's input leg folded into five rows, with a dummy at each row end
-[cascode_mirror]
-unit_w          = 0.5
-unit_l          = 8.0
-unit_fingers    = 1
-legs            = [["PI", 135]]
-rows            = 5
-dummies         = 1
-cascode_w       = 40.0
-cascode_l       = 2.0
-cascode_fingers = 4
-ring            = "nwell"
