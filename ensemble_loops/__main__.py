@@ -11,10 +11,12 @@ from .flow.magic import MagicError
 from .flow.params import ParameterError
 from .primitives.guard_ring import GuardRing
 from .primitives.translinear_quad import TranslinearQuad
+from .primitives.trim_dac import TrimDac
 
 PRIMITIVES = {
     "guard_ring":       GuardRing,
     "translinear_quad": TranslinearQuad,
+    "trim_dac":         TrimDac,
 }
 
 
