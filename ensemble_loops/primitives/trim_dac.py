@@ -47,7 +47,7 @@ CLEAR_ROOM  = 0.75     # clear box edge to the lowest row
 TOP_ROOM    = 0.30
 NFET_GAP    = 0.60     # switch pfets to their inverter nfet, in x
 BIT_GAP     = 1.00     # between bit columns
-NFET_RISE   = 1.50     # top track to the nfet row
+NWELL_GAP   = 1.00     # n-well of the switch pfets to the p+ ring of the nfets
 EDGE_GAP    = 1.00     # ring to the first column line
 SWITCH_FINGERS = 3     # inverter pfet, tie-off and pass gate of one bit
 
@@ -254,7 +254,9 @@ class TrimDac:
         array_w = dev.outline(w, p["unit_l"], len(self.rows[0]), kit.PFET_5V)[0]
         width = max(array_w, lay.snap(bit_x[-1] + bit_w))
         nwell_box = (0.0, 0.0, width, lay.snap(switch_y + height + TOP_ROOM))
-        nfet_y = lay.snap(max(tracks.values()) + NFET_RISE)
+        # The nfet ring sits over the upper tracks, which only its own stubs
+        # cross, so the channel above the switch row costs no height of its own.
+        nfet_y = lay.snap(nwell_box[3] + OUTERS["nwell"] + NWELL_GAP + OUTERS["ptap"])
         ptap_box = (nfet_x[0], nfet_y, lay.snap(nfet_x[-1] + nfet_w),
                     lay.snap(nfet_y + nfet_h + TOP_ROOM))
 
