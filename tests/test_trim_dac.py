@@ -436,14 +436,14 @@ def test_size_from_the_rules(dac_params, monkeypatch):
     monkeypatch.setattr(device, "generate", lambda *args, **kwargs: pytest.fail("drew a device"))
 
     # 51 columns of 8.29 um; three rows 4.57 um apart under the switch row,
-    # and the nfet ring 1 um above the n-well
+    # and the nfet ring 0.5 um above the n-well
     block = dac(dac_params)
     array = 51 * 8.0 + 52 * 0.29 + 2 * 0.185
     ring = 0.6 + 0.41 + 0.33
     columns = 1.0 + 7 * 0.8 + 0.4 + 0.5
     nwell_top = 0.75 + 3 * 4.57 + 1.315 + 0.3
     ptap = 0.6 + 0.41 + 0.125
-    top = nwell_top + ring + 1.0 + ptap + 2.645 + 0.3 + ptap + 1.0
+    top = nwell_top + ring + 0.5 + ptap + 2.645 + 0.3 + ptap + 0.3
     width, height = block.size()
     assert width == pytest.approx(ring + array + ring + columns, abs=1e-6)
     assert height == pytest.approx(ring + top, abs=1e-6)

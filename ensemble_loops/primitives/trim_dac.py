@@ -47,8 +47,9 @@ CLEAR_ROOM  = 0.75     # clear box edge to the lowest row
 TOP_ROOM    = 0.30
 NFET_GAP    = 0.60     # switch pfets to their inverter nfet, in x
 BIT_GAP     = 1.00     # between bit columns
-NWELL_GAP   = 1.00     # n-well of the switch pfets to the p+ ring of the nfets
+NWELL_GAP   = 0.50     # n-well of the switch pfets to the p+ ring of the nfets
 EDGE_GAP    = 1.00     # ring to the first column line
+TOP_MARGIN  = 0.30     # p+ ring to the pins at the top edge
 SWITCH_FINGERS = 3     # inverter pfet, tie-off and pass gate of one bit
 
 REACH_RULE = {"nwell": "LU.3, p-diffusion to n+ tap", "ptap": "LU.2, n-diffusion to p+ tap"}
@@ -264,7 +265,8 @@ class TrimDac:
         nets = ["VDD", "Q", "G"] + [f"GS{index}" for index in range(len(self.bits))]
         start = max(width + OUTERS["nwell"], ptap_box[2] + OUTERS["ptap"]) + EDGE_GAP
         columns = {net: lay.snap(start + WIRE / 2 + k * TRACK_PITCH) for k, net in enumerate(nets)}
-        top = lay.snap(max(ptap_box[3] + OUTERS["ptap"], max(tracks.values())) + 1.0)
+        top = lay.snap(max(ptap_box[3] + OUTERS["ptap"], max(tracks.values()) + WIRE / 2)
+                       + TOP_MARGIN)
         bbox = (-OUTERS["nwell"], -OUTERS["nwell"], lay.snap(columns[nets[-1]] + WIRE / 2 + 0.5),
                 top)
         return Plan(pitch, row_y, switch_y, bit_x, nfet_x, nfet_y, nwell_box, ptap_box,
