@@ -313,6 +313,9 @@ def test_rows_count_in_y(dac_params):
 # Latch-up reach of both rings
 # -----------------------------------------------------------------------------
 
+NINE_ROWS = ["DBBBB"] + ["BBBBB"] * 2 + ["B1BBB", "BB0BB", "BBB1B"] + ["BBBBB"] * 2 + ["BBBBD"]
+
+
 def test_ring_reach_limit():
     assert trim_dac.reach_side("nwell") == pytest.approx(28.36)
     assert trim_dac.reach_side("ptap") == pytest.approx(28.36)
@@ -336,10 +339,35 @@ def test_ring_reach(dac_params, change, key):
 
 def test_more_rows_reach_past(dac_params):
     # nine rows 2.97 um apart stand 29.095 um high
-    order = ["DBBBB"] + ["BBBBB"] * 2 + ["B1BBB", "BB0BB", "BBB1B"] + ["BBBBB"] * 2 + ["BBBBD"]
-    error = refused(dict(dac_params, bits=[1, 2], base=40, order=order), "order", "LU.3")
+    error = refused(dict(dac_params, bits=[1, 2], base=40, order=NINE_ROWS), "order", "LU.3")
     assert "54.61 um by 29.095 um" in str(error)
 
+
+
+@pytest.mark.parametrize("unit_l, message", [
+    (3.62, None),                                   # 28.33 um wide, 29.095 um high
+    (3.63, "28.39 um by 29.095 um"),
+])
+def test_narrow_nwell_ring_reach(dac_params, unit_l, message):
+    # the switch row sets the width of a ring taller than it is wide
+    params = dict(dac_params, bits=[1, 2], base=40, order=NINE_ROWS, unit_l=unit_l)
+    if message is None:
+        dac(params)
+    else:
+        assert message in str(refused(params, "order", "LU.3"))
+
+
+@pytest.mark.parametrize("unit_l, message", [
+    (7.11, None),                                   # 28.36 um wide, 40.945 um high
+    (7.12, "28.39 um by 40.945 um"),
+])
+def test_narrow_ptap_ring_reach(dac_params, unit_l, message):
+    params = dict(dac_params, bits=[1, 2], dummies=0, base=2, order=["1B0B1"], unit_l=unit_l,
+                  switch_w=40.0)
+    if message is None:
+        dac(params)
+    else:
+        assert message in str(refused(params, "switch_w", "LU.2"))
 
 # -----------------------------------------------------------------------------
 # Files

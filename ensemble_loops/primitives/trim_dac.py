@@ -9,13 +9,13 @@ from ..flow import kit
 from ..flow import layout as lay
 from ..flow import netlist
 from ..flow.params import Field, ParameterError, load
-from .guard_ring import NBODY_IN, OUTERS, PTAP_IN, TAP_WIDTH, GuardRing
+from .guard_ring import NBODY_IN, OUTERS, PTAP_IN, TAP_WIDTH
 
 BASE  = "B"
 DUMMY = "D"
 MAX_BITS = 8
 
-# A strip stub beside a gate stub in metal 2, and the drain bar below the
+# A strip stub beside a gate stub in metal 2, and the drain strap below the
 # gate via, each need 0.54 um between centres, which sets the lower limits.
 MIN_L = 0.8
 MIN_W = 0.5
@@ -41,6 +41,8 @@ SCHEMA = {
 
 WIRE        = 0.40     # metal 2 stubs, metal 3 tracks, metal 1 bars
 TRACK_PITCH = 0.80
+MET1_SPACE  = 0.14
+MET3_SPACE  = 0.30
 GATE_RISE   = 0.32     # gate contact centre above the diffusion, from the generator
 BAR_DROP    = 0.35     # VDD bar centre below a row
 CLEAR_ROOM  = 0.75     # clear box edge to the lowest row
@@ -230,10 +232,10 @@ class TrimDac:
         height = dev.outline(w, p["unit_l"], 1, kit.PFET_5V)[1]
         most = max(len(self.row_nets(row)) for row in self.rows)
 
-        # row pitch: metal 3 of the drain bar above the top track, or the VDD
-        # bar above the gate vias
-        past_tracks = gate_mid + most * TRACK_PITCH + WIRE + 0.3 - diff_mid
-        past_gates = gate_mid + WIRE / 2 + 0.14 + BAR_DROP + WIRE / 2
+        # row pitch, from the drain strap over the top track or the VDD bar
+        # over the gate vias
+        past_tracks = gate_mid + most * TRACK_PITCH + WIRE + MET3_SPACE - diff_mid
+        past_gates = gate_mid + WIRE / 2 + MET1_SPACE + BAR_DROP + WIRE / 2
         pitch = lay.snap(max(past_tracks, past_gates) + 0.1)
         count = len(self.rows)
         row_y = [lay.snap(CLEAR_ROOM + (count - 1 - row) * pitch) for row in range(count)]
@@ -313,5 +315,6 @@ class TrimDac:
     # -------------------------------------------------------------------------
 
     def build(self, out_dir, name="trim_dac"):
+        # The drawing module imports this one, so it is loaded only here.
         from .trim_dac_layout import draw
         return draw(self, out_dir, name)

@@ -23,7 +23,7 @@ def generated(layout, w, l, fingers, out_dir, model):
 
 
 def placed(cell, device, x, y):
-    """Strip centres, strip boxes, gate boxes and diffusion middle of a placed device."""
+    """Strip boxes, gate boxes and diffusion middle of a placed device."""
     dx, dy = dev.place(cell, device, x, y)
 
     def moved(box):
@@ -99,18 +99,19 @@ def draw(dac, out_dir, name):
         strips, gates, middle = placed(top, array, 0.0, y)
         bar = lay.snap(y - BAR_DROP)
         vdd_bar(top, nwell_tap, bar)
-        q = []
+        drain_x = []
         for box, net in zip(strips, nets):
             x = centre(box)[0]
             if net == "VDD":
                 lay.rect(top, kit.MET1, box[0], bar, box[2], box[1])
             else:
                 lay.via1(top, x, middle)
-                q.append(x)
-        if q:
-            lay.rect(top, kit.MET2, q[0] - HALF, middle - HALF, q[-1] + HALF, middle + HALF)
-            lay.via2(top, q[-1], middle)
-            drains.append((q[-1], middle))
+                drain_x.append(x)
+        if drain_x:
+            lay.rect(top, kit.MET2, drain_x[0] - HALF, middle - HALF, drain_x[-1] + HALF,
+                     middle + HALF)
+            lay.via2(top, drain_x[-1], middle)
+            drains.append((drain_x[-1], middle))
 
         last = len(symbols) - 1
         for column, (symbol, box) in enumerate(zip(symbols, gates)):
