@@ -139,7 +139,7 @@ def test_value_at_limit_passes_its_field(dac_params, key, value):
 
 @pytest.mark.parametrize("change", [
     {"unit_l": 0.8}, {"unit_l": 20.0}, {"switch_w": 0.42}, {"switch_l": 0.8},
-    {"switch_l": 20.0}, {"unit_w": 1.0, "unit_l": 2.0},
+    {"switch_l": 20.0}, {"unit_w": 0.55, "unit_l": 2.0},
 ])
 def test_set_at_limit_is_planned(dac_params, change):
     dac(dict(dac_params, **change))
@@ -193,7 +193,7 @@ def swapped(order, row, first, second):
 
 def test_order_bad_symbol(dac_params):
     order = rows(dac_params)
-    order[1] = order[1].replace("0", "5")
+    order[4] = order[4].replace("0", "5")
     refused(dict(dac_params, order=order), "order", "'5'")
 
 
@@ -204,7 +204,7 @@ def test_order_ragged(dac_params):
 
 
 def test_order_empty_row(dac_params):
-    refused(dict(dac_params, order=rows(dac_params) + [""]), "order", "row 4 is empty")
+    refused(dict(dac_params, order=rows(dac_params) + [""]), "order", "row 10 is empty")
 
 
 def even_row(length):
@@ -272,21 +272,22 @@ def test_block_order_centres_every_bit(dac_params):
 
 
 @pytest.mark.parametrize("row, first, second, bit", [
-    (1, 25, 24, "bit 0"),          # the single unit one column off the centre
-    (1, 12, 11, "bit 1"),
-    (0, 6, 7, "bit 3"),
-    (0, 3, 4, "bit 4"),
-    (2, 47, 48, "bit 4"),
+    (4, 8, 7, "bit 0"),            # the single unit one column off the centre
+    (0, 8, 9, "bit 1"),
+    (1, 4, 5, "bit 2"),
+    (2, 2, 3, "bit 3"),
+    (3, 1, 0, "bit 4"),
+    (5, 15, 16, "bit 4"),
 ])
 def test_bit_moved_off_the_centre(dac_params, row, first, second, bit):
     order = swapped(rows(dac_params), row, first, second)
     refused(dict(dac_params, order=order), "order", bit)
 
 
-def test_bits_swapped_keep_the_centre(dac_params):
-    # a bit 3 unit and a bit 4 unit exchanged in both mirrored rows
-    order = swapped(rows(dac_params), 0, 3, 6)
-    order = swapped(order, 2, 47, 44)
+def test_mirrored_moves_keep_the_centre(dac_params):
+    # a bit 3 unit moved one column out in both of its rows
+    order = swapped(rows(dac_params), 2, 2, 1)
+    order = swapped(order, 6, 14, 15)
     dac(dict(dac_params, order=order))
 
 
@@ -301,19 +302,20 @@ def test_upper_bit_and_the_bits_below_share_a_centroid(dac_params):
 
 
 def test_rows_count_in_y(dac_params):
-    # a bit 3 unit of the top row and the bit 2 unit under it change rows
+    # the bit 1 unit of the top row and the base unit under it change rows
     order = rows(dac_params)
-    upper, middle = list(order[0]), list(order[1])
-    upper[6], middle[6] = middle[6], upper[6]
-    order[:2] = ["".join(upper), "".join(middle)]
-    refused(dict(dac_params, order=order), "order", "bit 2 lies .* in y")
+    upper, lower = list(order[0]), list(order[1])
+    upper[8], lower[8] = lower[8], upper[8]
+    order[:2] = ["".join(upper), "".join(lower)]
+    refused(dict(dac_params, order=order), "order", "bit 1 lies .* in y")
 
 
 # -----------------------------------------------------------------------------
 # Latch-up reach of both rings
 # -----------------------------------------------------------------------------
 
-NINE_ROWS = ["DBBBB"] + ["BBBBB"] * 2 + ["B1BBB", "BB0BB", "BBB1B"] + ["BBBBB"] * 2 + ["BBBBD"]
+ELEVEN_ROWS = (["DBBBB"] + ["BBBBB"] * 3 + ["B1BBB", "BB0BB", "BBB1B"] + ["BBBBB"] * 3
+               + ["BBBBD"])
 
 
 def test_ring_reach_limit():
@@ -324,8 +326,8 @@ def test_ring_reach_limit():
 @pytest.mark.parametrize("change, key", [
     ({"switch_w": 27.41}, None),              # nfet ring 28.355 um high
     ({"switch_w": 27.42}, "switch_w"),        # 28.365 um
-    ({"unit_w": 5.4}, None),                  # n-well ring 28.325 um high
-    ({"unit_w": 5.41}, "order"),              # 28.365 um
+    ({"unit_w": 0.55}, None),                 # n-well ring 28.315 um high
+    ({"unit_w": 0.56}, "order"),              # 28.37 um
 ])
 def test_ring_reach(dac_params, change, key):
     params = dict(dac_params, **change)
@@ -338,19 +340,19 @@ def test_ring_reach(dac_params, change, key):
 
 
 def test_more_rows_reach_past(dac_params):
-    # nine rows 2.97 um apart stand 29.095 um high
-    error = refused(dict(dac_params, bits=[1, 2], base=40, order=NINE_ROWS), "order", "LU.3")
-    assert "54.61 um by 29.095 um" in str(error)
+    # eleven rows 2.875 um apart and the switch row stand 33.79 um high
+    error = refused(dict(dac_params, bits=[1, 2], base=50, order=ELEVEN_ROWS), "order", "LU.3")
+    assert "54.61 um by 33.79 um" in str(error)
 
 
 
 @pytest.mark.parametrize("unit_l, message", [
-    (3.62, None),                                   # 28.33 um wide, 29.095 um high
-    (3.63, "28.39 um by 29.095 um"),
+    (3.62, None),                                   # 28.33 um wide, 33.79 um high
+    (3.63, "28.39 um by 33.79 um"),
 ])
 def test_narrow_nwell_ring_reach(dac_params, unit_l, message):
     # the switch row sets the width of a ring taller than it is wide
-    params = dict(dac_params, bits=[1, 2], base=40, order=NINE_ROWS, unit_l=unit_l)
+    params = dict(dac_params, bits=[1, 2], base=50, order=ELEVEN_ROWS, unit_l=unit_l)
     if message is None:
         dac(params)
     else:
@@ -463,15 +465,16 @@ def test_size_from_the_rules(dac_params, monkeypatch):
     from ensemble_loops.flow import device
     monkeypatch.setattr(device, "generate", lambda *args, **kwargs: pytest.fail("drew a device"))
 
-    # 51 columns of 8.29 um; three rows 4.57 um apart under the switch row,
-    # and the nfet ring 0.5 um above the n-well
+    # nine rows 2.875 um apart under the switch row, the nfet ring 0.5 um
+    # above the n-well and reaching past it on the right, then the column lines
     block = dac(dac_params)
-    array = 51 * 8.0 + 52 * 0.29 + 2 * 0.185
     ring = 0.6 + 0.41 + 0.33
-    columns = 1.0 + 7 * 0.8 + 0.4 + 0.5
-    nwell_top = 0.75 + 3 * 4.57 + 1.315 + 0.3
     ptap = 0.6 + 0.41 + 0.125
+    column = 3 * 8.0 + 4 * 0.29 + 0.37 + 0.6 + 1.95 + 1.0
+    nfets_right = 4 * column + 3 * 8.0 + 4 * 0.29 + 0.37 + 0.6 + 1.95 + ptap
+    columns = 1.0 + 7 * 0.8 + 0.4 + 0.5
+    nwell_top = 0.55 + 9 * 2.875 + 1.315 + 0.3
     top = nwell_top + ring + 0.5 + ptap + 2.645 + 0.3 + ptap + 0.3
     width, height = block.size()
-    assert width == pytest.approx(ring + array + ring + columns, abs=1e-6)
+    assert width == pytest.approx(ring + nfets_right + columns, abs=1e-6)
     assert height == pytest.approx(ring + top, abs=1e-6)

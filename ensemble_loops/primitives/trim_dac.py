@@ -45,7 +45,7 @@ MET1_SPACE  = 0.14
 MET3_SPACE  = 0.30
 GATE_RISE   = 0.32     # gate contact centre above the diffusion, from the generator
 BAR_DROP    = 0.35     # VDD bar centre below a row
-CLEAR_ROOM  = 0.75     # clear box edge to the lowest row
+CLEAR_ROOM  = 0.55     # clear box edge to the lowest row
 TOP_ROOM    = 0.30
 NFET_GAP    = 0.60     # switch pfets to their inverter nfet, in x
 BIT_GAP     = 1.00     # between bit columns
@@ -119,8 +119,8 @@ class TrimDac:
                                      "between the dummies of a row")
             self.strips.append(nets)
         self.plan = self._plan()
-        self._check_reach()
         self._check_centroids()
+        self._check_reach()
 
     @classmethod
     def from_file(cls, path):
@@ -236,7 +236,7 @@ class TrimDac:
         # over the gate vias
         past_tracks = gate_mid + most * TRACK_PITCH + WIRE + MET3_SPACE - diff_mid
         past_gates = gate_mid + WIRE / 2 + MET1_SPACE + BAR_DROP + WIRE / 2
-        pitch = lay.snap(max(past_tracks, past_gates) + 0.1)
+        pitch = lay.snap(max(past_tracks, past_gates) + kit.GRID)
         count = len(self.rows)
         row_y = [lay.snap(CLEAR_ROOM + (count - 1 - row) * pitch) for row in range(count)]
         switch_y = lay.snap(CLEAR_ROOM + count * pitch)
