@@ -18,7 +18,9 @@ The cell contains the devices listed below. The unit is a pfet_g5v0d10v5 of W = 
 
 The units and dummies are drawn in rows of one generated multi-finger pfet each, in the order that the parameter set gives. Adjacent fingers share a diffusion strip, and each strip is wired to VDD or Q so that every unit has one of each. A dummy has VDD on both strips and its gate strapped to the outer one, so it is off. The gate contact of every finger is wired to the line of its own unit.
 
-The step between codes 15 and 16 exchanges the 16-unit segment for the 15 units below it. A linear gradient across the array cancels in that step when both groups share a centroid, and it leaves the scale of every code alone when each segment is centred on the array. Both conditions are computed from the drawn gate centres of the units before anything is drawn. In the block's order every segment lies exactly on the centre of the array, row 3 being row 1 turned end for end and row 2 symmetric about its middle.
+The step between codes 15 and 16 exchanges the 16-unit segment for the 15 units below it. A linear gradient across the array cancels in that step when both groups share a centroid, and it leaves the scale of every code alone when each segment is centred on the array. Both conditions are computed from the drawn gate centres of the units before anything is drawn.
+
+The block's order has nine rows of 17, which pair up about the middle row. The 16-unit segment takes the two rows next to the middle one, in every other column, and the segments of 8, 4 and 2 units take the pairs further out. The unit of bit 0 sits at the centre, and the dummies at two opposite corners. Each row is the row as far on the other side of the middle turned end for end, so every segment lies on the centre of the array, and every row carries only G and one segment line.
 
 ## 2. Ports
 
@@ -43,7 +45,7 @@ A parameter set is one TOML table, [trim_dac]. Every key is required, and a set 
 | base | int | 1 to 1024 | 120 | units of the base leg |
 | bits | list of int | 2 to 8 items of 1 to 512, binary-weighted | [1, 2, 4, 8, 16] | units of each segment, from TRIM0 up |
 | dummies | int | 0 to 32 | 2 | dummy units, all on VDD |
-| order | list of strings | 1 to 16 rows, with the rules below | three rows of 51 | symbols of each row, from the top |
+| order | list of strings | 1 to 16 rows, with the rules below | nine rows of 17 | symbols of each row, from the top |
 | switch_w | float | 0.42 um to 100 um, on the 10 nm grid | 2.0 | width of the inverter nfets (um) |
 | switch_l | float | 0.8 um to 20 um, on the 10 nm grid | 1.0 | length of the inverter nfets (um) |
 | unit_ring | string | nwell | nwell | ring of the pfets |
@@ -61,23 +63,23 @@ With a single unit in bit 0, the last condition can only hold where a column and
 
 Both lengths start at 0.8 um, because a strip stub and a gate stub side by side in metal 2 need 0.54 um between centres. For the same reason the drain strap of a unit and its gate via need 0.54 um between centres, which sets the least unit width of 0.5 um. All four sizes must lie on the 10 nm grid, because Magic's generator draws W and L on that grid (as in the translinear_quad datasheet, Section 3).
 
-Every p-diffusion in the n-well must lie less than 15 um from an n+ tap (rule LU.3), and every n-diffusion on the substrate less than 15 um from a p+ tap (rule LU.2). Magic's deck grows the tap contacts by 14.915 um for both, and the contacts lie 0.72 um outside the clear box, so the shorter side of each ring's clear box must be at most 2 × (14.9 um - 0.72 um) = 28.36 um. A set that breaks this is refused with the key trim_dac.order for the n-well ring, whose height grows with the rows, and trim_dac.switch_w for the p+ ring. The block's n-well ring is 16.075 um high, and an nfet of W = 27.41 um gives a p+ ring of 28.355 um, the largest on the grid that is accepted.
+Every p-diffusion in the n-well must lie less than 15 um from an n+ tap (rule LU.3), and every n-diffusion on the substrate less than 15 um from a p+ tap (rule LU.2). Magic's deck grows the tap contacts by 14.915 um for both, and the contacts lie 0.72 um outside the clear box, so the shorter side of each ring's clear box must be at most 2 × (14.9 um - 0.72 um) = 28.36 um. A set that breaks this is refused with the key trim_dac.order for the n-well ring, whose height grows with the rows, and trim_dac.switch_w for the p+ ring. The block's n-well ring is 28.04 um high, 0.32 um inside the limit, so units of W = 0.56 um (28.37 um) or a second segment line in any row are refused. An nfet of W = 27.41 um gives a p+ ring of 28.355 um, the largest on the grid that is accepted.
 
 ## 4. Layout
 
-The block's layout is 433.63 um by 24.77 um, an area of 10741 um2 (signoff figure trim_dac.area_um2 of the run in Section 5). It is shown below with implant and high-voltage marker layers hidden (picture made by `python3 -m ensemble_loops.flow.render build/gds/trim_dac.gds doc/trim_dac.png` after that run). At 17 to 1 the cell fills only a strip of the picture.
+The block's layout is 154.375 um by 36.735 um, an area of 5671 um2 (signoff figure trim_dac.area_um2 of the run in Section 5). Three rows of 51 with four gate lines a row took 433.63 um by 24.77 um, or 10741 um2, in the same kind of run at commit 6a5db95. The layout is shown below with implant and high-voltage marker layers hidden (picture made by `python3 -m ensemble_loops.flow.render build/gds/trim_dac.gds doc/trim_dac.png` after the run of Section 5).
 
 ![trim_dac layout](trim_dac.png)
 
-One n-well ring (kind nwell, tap on VDD) holds the three rows of the array and, above them, a switch row with one three-finger pfet a bit. Its strips run TB{i}, VDD, GS{i} and G, so its fingers are MPN{i}, MPT{i} and MPP{i} in that order. The inverter nfets sit in one p+ ring (kind ptap, on VSS) above the n-well, each up and to the right of the pfets of its bit.
+One n-well ring (kind nwell, tap on VDD) holds the nine rows of the array and, above them, a switch row with one three-finger pfet a bit. Its strips run TB{i}, VDD, GS{i} and G, so its fingers are MPN{i}, MPT{i} and MPP{i} in that order. The inverter nfets sit in one p+ ring (kind ptap, on VSS) above the n-well, each up and to the right of the pfets of its bit, and the last one reaches past the n-well on the right.
 
 Every row is wired in the same way. VDD strips drop in metal 1 to a bar below the row that meets the tap ring on both sides. Q strips are joined by a metal 2 strap across the diffusion, which rises to metal 3 at its last strip and runs to the Q column line. Each gate contact rises on metal 2 to a metal 3 track above its row, one for each gate line in the row, and the tracks run on to vertical metal 2 column lines beyond the ring, one each for VDD, Q, G and GS0 to GS4. The tracks above the switch row carry TRIM and TB for each bit over the span of that bit, then G and GS0 to GS4. The p+ ring lies over the upper of those tracks, which only the stubs of its own nfets cross. Each nfet's source drops in metal 1 to the p+ ring, its drain rises to its TB track and its gate line runs from its TRIM track up to the pin.
 
-The pitch of the array rows is set by the largest number of gate lines in a row at 0.8 um a track, so that the drain strap of the row above clears the top track by 0.3 um in metal 3. The block's order needs four (G, GS0, GS1 and GS2 in row 2), which gives 4.57 um. The size is predicted from the parameters alone by TrimDac.size(), without running Magic, and the unit tests require the bounding box of the built GDS to equal it within 5 nm. The offsets used are listed below.
+The pitch of the array rows is set by the largest number of gate lines in a row at 0.8 um a track, so that the drain strap of the row above clears the top track by 0.3 um in metal 3. The block's order needs two, which gives 2.875 um. The size is predicted from the parameters alone by TrimDac.size(), without running Magic, and the unit tests require the bounding box of the built GDS to equal it within 5 nm. The offsets used are listed below.
 
 | edge | offset |
 | --- | --- |
-| clear box to the lowest row | 0.75 um |
+| clear box to the lowest row | 0.55 um |
 | top row to the clear box | 0.30 um |
 | n-well ring beyond its clear box | 1.34 um |
 | p+ ring beyond its clear box | 1.135 um |
@@ -88,17 +90,17 @@ The pitch of the array rows is set by the largest number of gate lines in a row 
 
 ## 5. Verification
 
-The figures below come from `signoff run signoff/scratch.toml --only drc,lvs,pex -v` (signoff 1.6c) on 2026-12-23, in a clone at commit 6a5db95, after the two views were built with `python3 -m ensemble_loops trim_dac params/trim_dac.toml --out build` and `python3 -m ensemble_loops trim_dac tests/cases/dac_small.toml --name trim_dac_small --out build`. The scratch configuration includes signoff/muldiv.limits.toml and lists the two cells, with muldiv on its schematic. Because it ran three checks only, its verdict was SIGNOFF PARTIAL. No bench, spec row, fault or lock check was run with this layout.
+The figures below come from `signoff run signoff/scratch.toml --only drc,lvs,pex -v` (signoff 1.6c) on 2026-12-23, in a clone at commit 96a3e17, after the two views were built with `python3 -m ensemble_loops trim_dac params/trim_dac.toml --out build` and `python3 -m ensemble_loops trim_dac tests/cases/dac_small.toml --name trim_dac_small --out build`. The scratch configuration includes signoff/muldiv.limits.toml and lists the two cells, with muldiv on its schematic. Because it ran three checks only, its verdict was SIGNOFF PARTIAL. No bench, spec row, fault or lock check was run with this layout.
 
 | check | trim_dac (block set) | trim_dac_small (tests/cases/dac_small.toml) |
 | --- | --- | --- |
 | drc (KLayout deck and Magic's full rules) | no violation | no violation |
 | lvs | 173 devices and 9 ports match | 73 devices and 8 ports match |
-| pex, wiring capacitance | 2302 fF | 292.1 fF |
-| area | 10741 um2 | 1339.8 um2 |
+| pex, wiring capacitance | 1521 fF | 289.5 fF |
+| area | 5671 um2 | 1313.8 um2 |
 
-The second set is a 4-bit DAC with a base leg of 40 units of W = 1 um and L = 2 um, segments of 1, 2, 4 and 8 units, three rows of 19 and nfets of W = 1 um and L = 0.8 um.
+The second set is a 4-bit DAC with a base leg of 40 units of W = 1 um and L = 2 um, segments of 1, 2, 4 and 8 units and nfets of W = 1 um and L = 0.8 um. Its three rows of 19 hold bits 0 to 2 in the middle row, which carries four gate lines.
 
 The sign-off's LVS leaves out a device whose terminals all share one net, so it does not see the dummies. After the run above the extracted netlists of both cells were compared once with the written ones, by total W on each set of terminal nets with drain and source unordered and the case of Magic's internal net names folded. They agreed on every set, the two dummies of each cell on VDD included. That comparison is not a committed test, because the sign-off configuration of the block does not list the cell yet.
 
-The unit tests in tests/test_trim_dac.py (`python3 -m pytest -q -p no:cacheprovider tests/test_trim_dac.py`, 129 passed at the same commit) require the block's set to follow the design and the calibration, and compare the written netlist with the block schematic's trim_dac cell by kind, W, L and nets, with units in parallel counted as their total W and dummies by count. They check every limit with a value just past it and one at it, each grid, each order rule, the latch-up reach of both rings, garbled, missing and unknown input, and that a refused set writes nothing. They also build both sets, locate every drawn unit gate at its planned centre with its W and L, find every pfet gate inside the n-well and the nfet gates outside it, and read the pins on metal 2.
+The unit tests in tests/test_trim_dac.py (`python3 -m pytest -q -p no:cacheprovider tests/test_trim_dac.py`, 134 passed at the same commit) require the block's set to follow the design and the calibration, and compare the written netlist with the block schematic's trim_dac cell by kind, W, L and nets, with units in parallel counted as their total W and dummies by count. They check every limit with a value just past it and one at it, each grid, each order rule, the latch-up reach of both rings, garbled, missing and unknown input, and that a refused set writes nothing. They also build both sets, locate every drawn unit gate at its planned centre with its W and L, find every pfet gate inside the n-well and the nfet gates outside it, and read the pins on metal 2.
