@@ -324,10 +324,10 @@ def test_ring_reach_limit():
 
 
 @pytest.mark.parametrize("change, key", [
-    ({"switch_w": 27.41}, None),              # nfet ring 28.355 um high
-    ({"switch_w": 27.42}, "switch_w"),        # 28.365 um
-    ({"unit_w": 0.55}, None),                 # n-well ring 28.315 um high
-    ({"unit_w": 0.56}, "order"),              # 28.37 um
+    ({"switch_w": 27.61}, None),              # nfet ring 28.355 um high
+    ({"switch_w": 27.62}, "switch_w"),        # 28.365 um
+    ({"unit_w": 0.63}, None),                 # n-well ring 28.355 um high
+    ({"unit_w": 0.64}, "order"),              # 28.41 um
 ])
 def test_ring_reach(dac_params, change, key):
     params = dict(dac_params, **change)
@@ -340,15 +340,15 @@ def test_ring_reach(dac_params, change, key):
 
 
 def test_more_rows_reach_past(dac_params):
-    # eleven rows 2.875 um apart and the switch row stand 33.79 um high
+    # eleven rows 2.875 um apart and the switch row stand 33.39 um high
     error = refused(dict(dac_params, bits=[1, 2], base=50, order=ELEVEN_ROWS), "order", "LU.3")
-    assert "54.61 um by 33.79 um" in str(error)
+    assert "54.61 um by 33.39 um" in str(error)
 
 
 
 @pytest.mark.parametrize("unit_l, message", [
-    (3.62, None),                                   # 28.33 um wide, 33.79 um high
-    (3.63, "28.39 um by 33.79 um"),
+    (3.62, None),                                   # 28.33 um wide, 33.39 um high
+    (3.63, "28.39 um by 33.39 um"),
 ])
 def test_narrow_nwell_ring_reach(dac_params, unit_l, message):
     # the switch row sets the width of a ring taller than it is wide
@@ -360,8 +360,8 @@ def test_narrow_nwell_ring_reach(dac_params, unit_l, message):
 
 
 @pytest.mark.parametrize("unit_l, message", [
-    (7.11, None),                                   # 28.36 um wide, 40.945 um high
-    (7.12, "28.39 um by 40.945 um"),
+    (7.11, None),                                   # 28.36 um wide, 40.745 um high
+    (7.12, "28.39 um by 40.745 um"),
 ])
 def test_narrow_ptap_ring_reach(dac_params, unit_l, message):
     params = dict(dac_params, bits=[1, 2], dummies=0, base=2, order=["1B0B1"], unit_l=unit_l,
@@ -473,8 +473,8 @@ def test_size_from_the_rules(dac_params, monkeypatch):
     column = 3 * 8.0 + 4 * 0.29 + 0.37 + 0.6 + 1.95 + 1.0
     nfets_right = 4 * column + 3 * 8.0 + 4 * 0.29 + 0.37 + 0.6 + 1.95 + ptap
     columns = 1.0 + 7 * 0.8 + 0.4 + 0.5
-    nwell_top = 0.55 + 9 * 2.875 + 1.315 + 0.3
-    top = nwell_top + ring + 0.5 + ptap + 2.645 + 0.3 + ptap + 0.3
+    nwell_top = 0.35 + 9 * 2.875 + 1.315 + 0.1
+    top = nwell_top + ring + 0.5 + ptap + 2.645 + 0.1 + ptap + 0.3
     width, height = block.size()
     assert width == pytest.approx(ring + nfets_right + columns, abs=1e-6)
     assert height == pytest.approx(ring + top, abs=1e-6)

@@ -14,7 +14,7 @@ order       = ["DBBBBBBB1BBBBBBBB",
                "BB3BBB3BBB3BBB3BB",
                "BBBB2BBBBBBB2BBBB",
                "BBBBBBBB1BBBBBBBD"]
-switch_w    = 27.42
+switch_w    = 27.62
 switch_l    = 1.0
 unit_ring   = "nwell"
 switch_ring = "ptap"
