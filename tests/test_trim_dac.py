@@ -478,3 +478,45 @@ def test_size_from_the_rules(dac_params, monkeypatch):
     width, height = block.size()
     assert width == pytest.approx(ring + nfets_right + columns, abs=1e-6)
     assert height == pytest.approx(ring + top, abs=1e-6)
+
+
+# -----------------------------------------------------------------------------
+# Extracted netlist of the sign-off run
+# -----------------------------------------------------------------------------
+
+EXTRACTED = ROOT / "build" / "signoff" / "muldiv" / "netlists" / "trim_dac.spice"
+WRITTEN   = ROOT / "build" / "spice" / "trim_dac.spice"
+
+
+def widths_by_terminals(text):
+    """Total W on each set of drain, gate, source and body nets, drain and source unordered."""
+    totals = Counter()
+    for line in text.upper().splitlines():
+        if line.startswith("X"):
+            _, d, g, s, b, _, *values = line.split()
+            values = dict(value.split("=") for value in values)
+            totals[(frozenset((d, s)), g, b)] += float(values["W"])
+    return {terminals: round(total, 3) for terminals, total in totals.items()}
+
+
+def test_terminal_totals_see_a_moved_dummy(dac_params):
+    text = dac(dac_params).subckt()
+    moved = text.replace("XMPDUMMY1 VDD VDD VDD VDD", "XMPDUMMY1 Q Q Q Q")
+    assert moved != text
+    assert widths_by_terminals(moved) != widths_by_terminals(text)
+    swapped = text.replace("XMPB1 Q G VDD VDD", "XMPB1 VDD G Q VDD")
+    assert swapped != text
+    assert widths_by_terminals(swapped) == widths_by_terminals(text)
+    assert widths_by_terminals(text.replace("GS0", "gs0")) == widths_by_terminals(text)
+
+
+# The sign-off's LVS leaves out a device whose terminals share one net, so the
+# dummies are compared here. Magic writes internal nets in lower case.
+@pytest.mark.after_signoff
+@pytest.mark.xfail(reason="listed miss: signoff/muldiv.toml does not list trim_dac yet, so "
+                          "no sign-off run extracts it", strict=False)
+def test_extracted_devices_match_the_written_netlist():
+    assert EXTRACTED.exists(), f"{EXTRACTED} missing: run signoff first"
+    extracted = widths_by_terminals(EXTRACTED.read_text())
+    assert extracted, f"{EXTRACTED} holds no device"
+    assert extracted == widths_by_terminals(WRITTEN.read_text())
