@@ -63,11 +63,11 @@ With a single unit in bit 0, the last condition can only hold where a column and
 
 Both lengths start at 0.8 um, because a strip stub and a gate stub side by side in metal 2 need 0.54 um between centres. For the same reason the drain strap of a unit and its gate via need 0.54 um between centres, which sets the least unit width of 0.5 um. All four sizes must lie on the 10 nm grid, because Magic's generator draws W and L on that grid (as in the translinear_quad datasheet, Section 3).
 
-Every p-diffusion in the n-well must lie less than 15 um from an n+ tap (rule LU.3), and every n-diffusion on the substrate less than 15 um from a p+ tap (rule LU.2). Magic's deck grows the tap contacts by 14.915 um for both, and the contacts lie 0.72 um outside the clear box, so the shorter side of each ring's clear box must be at most 2 × (14.9 um - 0.72 um) = 28.36 um. A set that breaks this is refused with the key trim_dac.order for the n-well ring, whose height grows with the rows, and trim_dac.switch_w for the p+ ring. The block's n-well ring is 28.04 um high, 0.32 um inside the limit, so units of W = 0.56 um (28.37 um) or a second segment line in any row are refused. An nfet of W = 27.41 um gives a p+ ring of 28.355 um, the largest on the grid that is accepted.
+Every p-diffusion in the n-well must lie less than 15 um from an n+ tap (rule LU.3), and every n-diffusion on the substrate less than 15 um from a p+ tap (rule LU.2). Magic's deck grows the tap contacts by 14.915 um for both, and the contacts lie 0.72 um outside the clear box, so the shorter side of each ring's clear box must be at most 2 × (14.9 um - 0.72 um) = 28.36 um. A set that breaks this is refused with the key trim_dac.order for the n-well ring, whose height grows with the rows, and trim_dac.switch_w for the p+ ring. The block's n-well ring is 27.64 um high, 0.72 um inside the limit, so units of W = 0.64 um (28.41 um) or a second segment line in any row are refused. An nfet of W = 27.61 um gives a p+ ring of 28.355 um, the largest on the grid that is accepted.
 
 ## 4. Layout
 
-The block's layout is 154.375 um by 36.735 um, an area of 5671 um2 (signoff figure trim_dac.area_um2 of the run in Section 5). Three rows of 51 with four gate lines a row took 433.63 um by 24.77 um, or 10741 um2, in the same kind of run at commit 6a5db95. The layout is shown below with implant and high-voltage marker layers hidden (picture made by `python3 -m ensemble_loops.flow.render build/gds/trim_dac.gds doc/trim_dac.png` after the run of Section 5).
+The block's layout is 154.375 um by 36.135 um, an area of 5578 um2 (signoff figure trim_dac.area_um2 of the run in Section 5). Three rows of 51 with four gate lines a row took 433.63 um by 24.77 um, or 10741 um2, in the same kind of run at commit 6a5db95. The layout is shown below with implant and high-voltage marker layers hidden (picture made by `python3 -m ensemble_loops.flow.render build/gds/trim_dac.gds doc/trim_dac.png` after the run of Section 5).
 
 ![trim_dac layout](trim_dac.png)
 
@@ -79,8 +79,8 @@ The pitch of the array rows is set by the largest number of gate lines in a row 
 
 | edge | offset |
 | --- | --- |
-| clear box to the lowest row | 0.55 um |
-| top row to the clear box | 0.30 um |
+| clear box to the lowest row | 0.35 um |
+| top row or nfet to the clear box | 0.10 um |
 | n-well ring beyond its clear box | 1.34 um |
 | p+ ring beyond its clear box | 1.135 um |
 | n-well ring to the p+ ring | 0.50 um |
@@ -90,17 +90,17 @@ The pitch of the array rows is set by the largest number of gate lines in a row 
 
 ## 5. Verification
 
-The figures below come from `signoff run signoff/scratch.toml --only drc,lvs,pex -v` (signoff 1.6c) on 2026-12-23, in a clone at commit 96a3e17, after the two views were built with `python3 -m ensemble_loops trim_dac params/trim_dac.toml --out build` and `python3 -m ensemble_loops trim_dac tests/cases/dac_small.toml --name trim_dac_small --out build`. The scratch configuration includes signoff/muldiv.limits.toml and lists the two cells, with muldiv on its schematic. Because it ran three checks only, its verdict was SIGNOFF PARTIAL. No bench, spec row, fault or lock check was run with this layout.
+The figures below come from `signoff run signoff/scratch.toml --only drc,lvs,pex -v` (signoff 1.6c) on 2026-12-23, in a clone at commit b1c6f49, after the two views were built with `python3 -m ensemble_loops trim_dac params/trim_dac.toml --out build` and `python3 -m ensemble_loops trim_dac tests/cases/dac_small.toml --name trim_dac_small --out build`. The scratch configuration includes signoff/muldiv.limits.toml and lists the two cells, with muldiv on its schematic. Because it ran three checks only, its verdict was SIGNOFF PARTIAL. No bench, spec row, fault or lock check was run with this layout.
 
 | check | trim_dac (block set) | trim_dac_small (tests/cases/dac_small.toml) |
 | --- | --- | --- |
 | drc (KLayout deck and Magic's full rules) | no violation | no violation |
 | lvs | 173 devices and 9 ports match | 73 devices and 8 ports match |
-| pex, wiring capacitance | 1521 fF | 289.5 fF |
-| area | 5671 um2 | 1313.8 um2 |
+| pex, wiring capacitance | 1514 fF | 287.0 fF |
+| area | 5578 um2 | 1281.7 um2 |
 
 The second set is a 4-bit DAC with a base leg of 40 units of W = 1 um and L = 2 um, segments of 1, 2, 4 and 8 units and nfets of W = 1 um and L = 0.8 um. Its three rows of 19 hold bits 0 to 2 in the middle row, which carries four gate lines.
 
-The sign-off's LVS leaves out a device whose terminals all share one net, so it does not see the dummies. After the run above the extracted netlists of both cells were compared once with the written ones, by total W on each set of terminal nets with drain and source unordered and the case of Magic's internal net names folded. They agreed on every set, the two dummies of each cell on VDD included. That comparison is not a committed test, because the sign-off configuration of the block does not list the cell yet.
+The sign-off's LVS leaves out a device whose terminals all share one net, so it does not see the dummies. After the run above the extracted netlists of both cells were compared once with the written ones, by total W on each set of terminal nets with drain and source unordered and the case of Magic's internal net names folded. They agreed on every set, the two dummies of each cell on VDD included. The same comparison is the test test_extracted_devices_match_the_written_netlist, which `make agreement` runs after the sign-off. It is listed as a miss until signoff/muldiv.toml lists the cell, because no run of that configuration extracts it yet.
 
-The unit tests in tests/test_trim_dac.py (`python3 -m pytest -q -p no:cacheprovider tests/test_trim_dac.py`, 134 passed at the same commit) require the block's set to follow the design and the calibration, and compare the written netlist with the block schematic's trim_dac cell by kind, W, L and nets, with units in parallel counted as their total W and dummies by count. They check every limit with a value just past it and one at it, each grid, each order rule, the latch-up reach of both rings, garbled, missing and unknown input, and that a refused set writes nothing. They also build both sets, locate every drawn unit gate at its planned centre with its W and L, find every pfet gate inside the n-well and the nfet gates outside it, and read the pins on metal 2.
+The unit tests in tests/test_trim_dac.py (`python3 -m pytest -q -p no:cacheprovider tests/test_trim_dac.py`, 135 passed and the listed miss above at the same commit) require the block's set to follow the design and the calibration, and compare the written netlist with the block schematic's trim_dac cell by kind, W, L and nets, with units in parallel counted as their total W and dummies by count. They check every limit with a value just past it and one at it, each grid, each order rule, the latch-up reach of both rings, garbled, missing and unknown input, and that a refused set writes nothing. They also build both sets, locate every drawn unit gate at its planned centre with its W and L, find every pfet gate inside the n-well and the nfet gates outside it, and read the pins on metal 2.
