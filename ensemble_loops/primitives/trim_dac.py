@@ -248,7 +248,7 @@ class TrimDac:
         for k, net in enumerate(self.channel_nets()):
             tracks[("T", net)] = lay.snap(switch_y + gate_mid + (k + 1) * TRACK_PITCH)
 
-        # bit columns: switch pfets in the n-well, their nfet up and to the right
+        # bit columns, switch pfets in the n-well and their nfet up and to the right
         bit_w = dev.outline(w, p["unit_l"], SWITCH_FINGERS, kit.PFET_5V)[0]
         nfet_w, nfet_h = dev.outline(p["switch_w"], p["switch_l"], 1, kit.NFET_5V)
         column = lay.snap(bit_w + NFET_GAP + nfet_w + BIT_GAP)
