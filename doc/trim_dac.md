@@ -99,6 +99,16 @@ The figures below come from `signoff run signoff/scratch.toml --only drc,lvs,pex
 | pex, wiring capacitance | 1514 fF | 287.0 fF |
 | area | 5578 um2 | 1281.7 um2 |
 
+The wiring capacitance of each line of the block's set is listed below, summed from the capacitors of the extracted netlist of that run with each capacitor counted on both of its nets. G carries 617 fF, of which 353 fF is to VDD and 80 fF to Q. That adds about half again to the 1.24 pF of gates on the DAC gate line in Hand sizing of the multiplier/divider (Section 8), before the wiring of the mirror is counted.
+
+| line | wiring capacitance |
+| --- | --- |
+| G | 617 fF |
+| Q | 197 fF |
+| GS4, GS3, GS2, GS1, GS0 | 127, 98, 82, 64 and 50 fF |
+| TRIM0 to TRIM4 | 12.3 fF to 13.0 fF |
+| TB0 to TB4 | 10.0 fF to 11.6 fF |
+
 The second set is a 4-bit DAC with a base leg of 40 units of W = 1 um and L = 2 um, segments of 1, 2, 4 and 8 units and nfets of W = 1 um and L = 0.8 um. Its three rows of 19 hold bits 0 to 2 in the middle row, which carries four gate lines.
 
 The sign-off's LVS leaves out a device whose terminals all share one net, so it does not see the dummies. After the run above the extracted netlists of both cells were compared once with the written ones, by total W on each set of terminal nets with drain and source unordered and the case of Magic's internal net names folded. They agreed on every set, the two dummies of each cell on VDD included. The same comparison is the test test_extracted_devices_match_the_written_netlist, which `make agreement` runs after the sign-off. It is listed as a miss until signoff/muldiv.toml lists the cell, because no run of that configuration extracts it yet.
