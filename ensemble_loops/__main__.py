@@ -12,11 +12,13 @@ from .flow.params import ParameterError
 from .primitives.cascode_mirror import CascodeMirror
 from .primitives.guard_ring import GuardRing
 from .primitives.translinear_quad import TranslinearQuad
+from .primitives.trim_dac import TrimDac
 
 PRIMITIVES = {
     "cascode_mirror":   CascodeMirror,
     "guard_ring":       GuardRing,
     "translinear_quad": TranslinearQuad,
+    "trim_dac":         TrimDac,
 }
 
 

@@ -1,0 +1,20 @@
+# The unit of bit 0 one column left of the centre
+[trim_dac]
+unit_w      = 0.5
+unit_l      = 8.0
+base        = 120
+bits        = [1, 2, 4, 8, 16]
+dummies     = 2
+order       = ["DBBBBBBB1BBBBBBBB",
+               "BBBB2BBBBBBB2BBBB",
+               "BB3BBB3BBB3BBB3BB",
+               "B4B4B4B4B4B4B4B4B",
+               "BBBBBBB0BBBBBBBBB",
+               "B4B4B4B4B4B4B4B4B",
+               "BB3BBB3BBB3BBB3BB",
+               "BBBB2BBBBBBB2BBBB",
+               "BBBBBBBB1BBBBBBBD"]
+switch_w    = 2.0
+switch_l    = 1.0
+unit_ring   = "nwell"
+switch_ring = "ptap"
