@@ -5,8 +5,9 @@
 PYTHON      ?= python3
 BUILD       ?= build
 SIGNOFF     ?= signoff
-PRIMITIVES  := guard_ring translinear_quad cascode_mirror
-EXTRA_CELLS := guard_ring_wide guard_ring_ptap guard_ring_nwell cascode_mirror_one_to_two
+PRIMITIVES  := guard_ring translinear_quad cascode_mirror trim_dac
+EXTRA_CELLS := guard_ring_wide guard_ring_ptap guard_ring_nwell cascode_mirror_one_to_two \
+               trim_dac_small
 SOURCES     := $(wildcard ensemble_loops/*.py ensemble_loops/*/*.py ensemble_loops/*/*/*.py)
 VIEWS       := $(foreach cell,$(PRIMITIVES) $(EXTRA_CELLS),$(BUILD)/gds/$(cell).gds $(BUILD)/spice/$(cell).spice)
 
@@ -44,6 +45,10 @@ $(BUILD)/gds/guard_ring_nwell.gds $(BUILD)/spice/guard_ring_nwell.spice &: tests
 $(BUILD)/gds/cascode_mirror_one_to_two.gds $(BUILD)/spice/cascode_mirror_one_to_two.spice &: tests/cases/mirror_one_to_two.toml $(SOURCES)
 	$(PYTHON) -m ensemble_loops cascode_mirror $< --name cascode_mirror_one_to_two --out $(BUILD)
 
+# A 4-bit DAC of other units, signed off beside the block's
+$(BUILD)/gds/trim_dac_small.gds $(BUILD)/spice/trim_dac_small.spice &: tests/cases/dac_small.toml $(SOURCES)
+	$(PYTHON) -m ensemble_loops trim_dac $< --name trim_dac_small --out $(BUILD)
+
 # -----------------------------------------------------------------------------
 # Rings of every built primitive
 # -----------------------------------------------------------------------------
@@ -56,7 +61,7 @@ rings: views
 # -----------------------------------------------------------------------------
 
 pictures: doc/translinear_quad.png doc/guard_ring.png doc/guard_ring_ptap.png doc/guard_ring_nwell.png \
-          doc/cascode_mirror.png doc/cascode_mirror_one_to_two.png
+          doc/cascode_mirror.png doc/cascode_mirror_one_to_two.png doc/trim_dac.png
 
 doc/%.png: $(BUILD)/gds/%.gds ensemble_loops/flow/render.py
 	$(PYTHON) -m ensemble_loops.flow.render $< $@

@@ -6,7 +6,7 @@ first round (R1 to R13), three in its second (S1 to S3) and three in its third,
 after the schematic (T1 to T3). The study of matching against speed found D1
 to D6 by second simulations and schematic runs, and one reader of that change,
 given only the plan, the specification and the change, found E1 to E9. The
-planted faults of the trim found F1 onwards. Each
+planted faults of the trim and the drawn mirror and DAC arrays found F1 to F4. Each
 is listed below with its severity, its fix, and what shows it handled or the
 signoff/pending row that keeps it open. An unbuilt row is open until the part
 that it names lands.
@@ -50,8 +50,9 @@ the entry says otherwise.
      - ``make test`` runs the unit tests, the build, the own checks,
        ``signoff run``, the tests that read its output, then prints
        signoff/pending
-     - ``.ci/run`` on a clean clone with no build/ folder. No own check reads
-       the build yet (unbuilt:muldiv:ring_check)
+     - ``.ci/run`` on a clean clone with no build/ folder. The ring check,
+       the one own check that reads the build, runs after it and before
+       ``signoff run`` (``make rings``)
    * - R2. report.json keeps only the worst figure of a row, so the model
        agreement has no per-sample code or untrimmed gain to compare
      - high
@@ -146,7 +147,7 @@ the entry says otherwise.
      - tests/test_budgets.py checks the settling of the load node against an
        ngspice transient, and the step bench on the schematic reads at most
        4.92 us (ss_hot, Section 3). Open: muldiv:spec:settling* until the
-       layout, and unbuilt:library:trim_dac
+       layout, and the wiring of the drawn DAC (F4)
    * - R12. A trim span set from the quad alone clamps a sample in one of six
        Monte Carlo sets or worse, because each pfet mirror in the path adds
        about 3.8 % of sigma at ss_cold
@@ -170,8 +171,8 @@ the entry says otherwise.
        the faults
      - Hand sizing of the multiplier/divider, Section 9. Open:
        muldiv:spec:line_change*. The
-       split stands in the separate rows unbuilt:muldiv:layout,
-       unbuilt:muldiv:ring_check and unbuilt:muldiv:fault_ring
+       split stands in the separate rows unbuilt:muldiv:layout and
+       unbuilt:muldiv:fault_ring. The ring check is built
    * - S1. A bias stuck in a low state holds I_OUT at 5 nA, the output never
        moves, and the settling time to its own final value reads 0 us
      - high
@@ -398,6 +399,25 @@ the entry says otherwise.
      - tests/test_model.py: the model gives the same three corners over
        10 % and the fast corners under 0.5 %. The case that asks every
        corner to fail is a listed miss (xfail)
+   * - F3. The drawn input leg takes 8341 um2 for 137 units and its cascodes,
+       about three times what the hand sizing's area estimate allows a unit
+       (Section 13 of Hand sizing of the multiplier/divider, 27014 um2
+       against the 30000 um2 area row). In one row it took 21797 um2
+     - medium
+     - the block's set folds the leg into five rows, the most that the
+       latch-up reach of one n-well ring allows, with a dummy at both ends
+       of every row in the schematic. The trim DAC shares its row tracks and
+       takes 5578 um2 for 153 units
+     - cascode_mirror.area_um2 and trim_dac.area_um2 in every sign-off run.
+       Open: muldiv:spec:area* until the block layout
+   * - F4. The drawn trim DAC puts 617 fF of wiring on the gate line G, 353 fF
+       of it to VDD, beside the 1.24 pF of gates that the settling budget
+       counts, while the step bench holds 4.92 us against 5 us
+     - medium
+     - none in this change. The block layout must measure the settling with
+       this wiring and the mirror's
+     - the extracted netlist of trim_dac in every sign-off run (Trim DAC
+       datasheet). Open: muldiv:spec:settling* until the block layout
 
 3. Runs behind the table
 ------------------------

@@ -513,8 +513,6 @@ def test_terminal_totals_see_a_moved_dummy(dac_params):
 # The sign-off's LVS leaves out a device whose terminals share one net, so the
 # dummies are compared here. Magic writes internal nets in lower case.
 @pytest.mark.after_signoff
-@pytest.mark.xfail(reason="listed miss: signoff/muldiv.toml does not list trim_dac yet, so "
-                          "no sign-off run extracts it", strict=False)
 def test_extracted_devices_match_the_written_netlist():
     assert EXTRACTED.exists(), f"{EXTRACTED} missing: run signoff first"
     extracted = widths_by_terminals(EXTRACTED.read_text())

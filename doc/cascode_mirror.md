@@ -4,7 +4,7 @@
 
 cascode_mirror holds the pfet_g5v0d10v5 mirror legs of the multiplier/divider and their two low-voltage cascodes. Every leg is a number of equal units with gate G and source VDD, and the ratio of two legs is the ratio of their unit counts. The first leg is the input leg. Its drain PI is the source of the input cascode MPIC, whose drain closes the loop on G. The output cascode MPOC takes the current of whatever drives Q (the legs of trim_dac in the block) and delivers it at OUT. Both cascodes are biased from CP.
 
-The block's set has the input leg of 135 units of W = 0.5 um and L = 8 um, and cascodes of W = 40 um, L = 2 um in 4 fingers, as in the hand sizing. With a single leg the drain PI is internal. A set with two or more legs makes every drain a port, and a leg named Q drives the output cascode, which turns the cell into a complete cascoded mirror (the 1:2 set of tests/cases/mirror_one_to_two.toml, for example).
+The block's set has the input leg of 135 units of W = 0.5 um and L = 8 um in five rows of 27, and cascodes of W = 40 um, L = 2 um in 4 fingers, as in the hand sizing. With a single leg the drain PI is internal. A set with two or more legs makes every drain a port, and a leg named Q drives the output cascode, which turns the cell into a complete cascoded mirror (the 1:2 set of tests/cases/mirror_one_to_two.toml, for example).
 
 The units sit in rows inside one n-well ring whose n+ tap is on VDD. Each row holds the same units, laid out as a palindrome in which every leg is spread evenly over each half, and a dummy of the unit's size at each end has every terminal on VDD. Adjacent units of one leg are the fingers of one generated device. Each cascode sits in its own n-well ring with the tap on its source (PI or Q), which keeps body effect off both cascodes.
 
@@ -31,7 +31,7 @@ A parameter set is one TOML table, [cascode_mirror]. Every key is required, and 
 | unit_l | float | 0.6 um to 20 um | 8.0 | L of every unit and dummy (um) |
 | unit_fingers | int | 1 to 16 | 1 | fingers of one unit |
 | legs | list of [name, units] | 1 to 8 legs of 1 to 512 units | [["PI", 135]] | drain net and unit count of each leg, input leg first |
-| rows | int | 1 to 6 | 1 | rows of units, every row alike |
+| rows | int | 1 to 6 | 5 | rows of units, every row alike |
 | dummies | int | 1 to 4 | 1 | units of the dummy at each row end |
 | cascode_w | float | 1.5 um to 1000 um | 40.0 | W of each cascode (um) |
 | cascode_l | float | 0.6 um to 20 um | 2.0 | L of each cascode (um) |
@@ -55,7 +55,7 @@ A generated unit device is fingers × L + (fingers + 1) × 0.29 um + 0.37 um wid
 
 ## 4. Layout
 
-The block's layout is 1178.51 um by 18.495 um, an area of 21797 um2. The mirror ring clears 1140.43 um by 4.215 um for one row of a dummy, three devices of 45 fingers and a dummy, and each cascode ring clears 10.32 um by 11.115 um. The layout is shown below with implant and high-voltage marker layers hidden (picture made by `python3 -m ensemble_loops.flow.render build/gds/cascode_mirror.gds doc/cascode_mirror.png`).
+The block's layout is 281.27 um by 29.655 um, an area of 8341 um2 (figure cascode_mirror.area_um2 of the whole `signoff run signoff/muldiv.toml` on 2026-12-23 at commit 0805364). The mirror ring holds five rows, each of a dummy, 27 units of the input leg and a dummy, and each cascode ring clears 10.32 um by 11.115 um. The five rows keep the ring's clear box inside the latch-up reach of Section 3, and the block's schematic carries a dummy at both ends of every row (ten in all). In one row the same leg took 1178.51 um by 18.495 um, or 21797 um2. The layout is shown below with implant and high-voltage marker layers hidden (picture made by `python3 -m ensemble_loops.flow.render build/gds/cascode_mirror.gds doc/cascode_mirror.png`).
 
 ![cascode_mirror layout](cascode_mirror.png)
 
@@ -67,20 +67,22 @@ A metal 1 VDD bus runs under every row into the ring's tap on both sides, and ev
 
 The size is predicted from the parameters by CascodeMirror.size() without running Magic, and the unit tests require the bounding box of the built GDS to equal it.
 
-The schematic of the block holds two dummies, which fixes the block's set at one row. Folded into five rows of 27 units with a dummy at each row end (tests/cases/mirror_five_rows.toml), the same input leg takes 281.27 um by 29.655 um, or 8341 um2. That set needs ten dummies in the schematic. It is signed off beside the block's set but is not used in the block.
+The array takes about three times the area that Hand sizing of the multiplier/divider, Section 13, allows a unit, because each row of units 0.5 um wide carries its tracks above it. The block's area row is therefore at risk once the trim DAC is drawn the same way.
 
 ## 5. Verification
 
-The figures below come from `signoff run signoff/scratch.toml --only drc,lvs,pex -v` (signoff 1.6c) on 2026-12-23, in a clone at commit d6b7e87, after the three cells were built with `python3 -m ensemble_loops cascode_mirror SET --out build` (with --name for the two test sets). The scratch configuration includes signoff/muldiv.limits.toml and lists the three cells. The run checked DRC, LVS and extraction only, and its verdict was SIGNOFF PARTIAL. No bench, spec row, lock or fault was run with these layouts.
+The block's set and the 1:2 set are cells of signoff/muldiv.toml. The figures below come from the whole `signoff run signoff/muldiv.toml -v` (signoff 1.6c) on 2026-12-23 at commit 0805364, after `make views`. The one-row set came from `signoff run --only drc,lvs,pex` on a scratch configuration at commit d6b7e87, the same day.
 
-| check | cascode_mirror | cascode_mirror_one_to_two | cascode_mirror_five_rows |
+| check | cascode_mirror (block, five rows) | cascode_mirror_one_to_two | one row |
 | --- | --- | --- | --- |
-| set | params/cascode_mirror.toml | tests/cases/mirror_one_to_two.toml | tests/cases/mirror_five_rows.toml |
+| set | params/cascode_mirror.toml | tests/cases/mirror_one_to_two.toml | tests/cases/mirror_base.toml |
 | drc (KLayout deck and Magic's full rules) | no violation | no violation | no violation |
-| lvs | 7 devices and 5 ports match | 16 devices and 6 ports match | 17 devices and 5 ports match |
-| pex, wiring capacitance | 1938 fF | 348.6 fF | 1634 fF |
-| area | 21797 um2 | 2053.3 um2 | 8341.1 um2 |
+| lvs | 17 devices and 5 ports match | 16 devices and 6 ports match | 7 devices and 5 ports match |
+| pex, wiring capacitance | 1634 fF | 348.6 fF | 1938 fF |
+| area | 8341.1 um2 | 2053.3 um2 | 21797 um2 |
 
-The sign-off's LVS leaves out a device whose terminals all share one net, which hides the dummies from it. The test test_extracted_devices_match_the_written_netlist compares the total W on each set of terminal nets in the extracted netlist with the written one. Net names are compared without case, because Magic's netlist spells the internal net pi. The test reads the sign-off run of the block, and it is marked as a listed miss until cascode_mirror is a cell of that run. The same comparison on the three extracted netlists of the run above found each equal to the written one.
+The ring check of the project (Ring check datasheet) passes on both signed-off sets in `make rings`, with 3 n+ tap rings each. The fault ring_deleted of the same run removes the tap rings from the block's set and the check then fails with "ring_check: cascode_mirror fails".
+
+The sign-off's LVS leaves out a device whose terminals all share one net, which hides the dummies from it. The test test_extracted_devices_match_the_written_netlist compares the total W on each set of terminal nets in the extracted netlist with the written one. Net names are compared without case, because Magic's netlist spells the internal net pi. The test reads the sign-off run of the block, and after the run above it passed for the block's set.
 
 The unit tests (`python3 -m pytest -q -p no:cacheprovider tests/test_cascode_mirror.py`) compare the block's subcircuit with the cascode_mirror cell of the schematic, by device kind, L, nets and total W, with the dummies compared by count. They require params/cascode_mirror.toml to follow the unit, input leg and cascode of the hand sizing, and they cover every limit of Section 3 with a value just past it and one at it. Two of them build the block's set and the 1:2 set with Magic and check the drawn diffusions against the planned positions, the leg centroids on the drawn diffusions, one label for each port and the predicted size.
