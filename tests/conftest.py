@@ -4,6 +4,7 @@
 
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from ensemble_loops.muldiv.sizing import study
@@ -27,3 +28,15 @@ def quad_params():
 def block(tmp_path_factory):
     """The sized block and the kit's curves at every corner, swept once."""
     return sized(tmp_path_factory.mktemp("curves"), extra=study.geometries())
+
+
+def drawn(gds):
+    """Top cell of a built GDS, and a merged region of one layer of it."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+
+    def region(pair):
+        return db.Region(top.begin_shapes_rec(layout.layer(*pair))).merged()
+
+    return top, region

@@ -10,6 +10,7 @@ import pytest
 
 from ensemble_loops.__main__ import PRIMITIVES, main
 from ensemble_loops.flow import kit
+from ensemble_loops.flow.netlist import widths_by_terminals
 from ensemble_loops.flow.params import ParameterError, check, load
 from ensemble_loops.muldiv import schematic
 from ensemble_loops.muldiv.design import Design
@@ -432,29 +433,14 @@ def test_drawn_layout(tmp_path, cases, case):
 # Extracted netlist of the sign-off run
 # -----------------------------------------------------------------------------
 
-def widths_by_nets(text):
-    """Total W for each set of terminal nets, drain and source unordered.
-
-    Magic spells an unlabelled net in lower case, so names are compared without case.
-    """
-    totals = {}
-    for line in text.lower().splitlines():
-        if line.startswith("x"):
-            _, drain, gate, source, body, _, *values = line.split()
-            size = dict(value.split("=") for value in values)
-            key = (frozenset((drain, source)), gate, body)
-            totals[key] = round(totals.get(key, 0.0) + float(size["w"]), 3)
-    return totals
-
-
 def test_net_totals_see_a_moved_dummy(base):
     text = mirror(base).subckt()
     moved = text.replace("XMPDUMMY1 VDD VDD VDD VDD", "XMPDUMMY1 G G G G")
     assert moved != text
-    assert widths_by_nets(moved) != widths_by_nets(text)
+    assert widths_by_terminals(moved) != widths_by_terminals(text)
     swapped = text.replace("XMPI1 PI G VDD VDD", "XMPI1 VDD G PI VDD")
     assert swapped != text
-    assert widths_by_nets(swapped) == widths_by_nets(text)
+    assert widths_by_terminals(swapped) == widths_by_terminals(text)
 
 
 # The sign-off's LVS leaves out a device whose terminals share one net, so
@@ -462,6 +448,6 @@ def test_net_totals_see_a_moved_dummy(base):
 @pytest.mark.after_signoff
 def test_extracted_devices_match_the_written_netlist():
     assert EXTRACTED.exists(), f"{EXTRACTED} missing: run signoff first"
-    extracted = widths_by_nets(EXTRACTED.read_text())
+    extracted = widths_by_terminals(EXTRACTED.read_text())
     assert extracted, f"{EXTRACTED} holds no device"
-    assert extracted == widths_by_nets(WRITTEN.read_text())
+    assert extracted == widths_by_terminals(WRITTEN.read_text())

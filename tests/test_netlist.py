@@ -2,12 +2,12 @@
 # test_netlist.py   Written subcircuits of the primitives
 # -----------------------------------------------------------------------------
 
-from collections import Counter
 from pathlib import Path
 
 import pytest
 
 from ensemble_loops.flow import kit
+from ensemble_loops.flow.netlist import widths_by_terminals
 from ensemble_loops.flow.params import load
 from ensemble_loops.primitives import translinear_quad
 from ensemble_loops.primitives.guard_ring import GuardRing
@@ -38,14 +38,6 @@ def devices(text):
             found.append((name, drain, gate, source, body, model, dict(
                 size.split("=") for size in sizes)))
     return found
-
-
-def widths_by_terminals(text):
-    """Total W for each set of drain, gate, source and body nets, drain and source unordered."""
-    totals = Counter()
-    for _, drain, gate, source, body, _, sizes in devices(text):
-        totals[(frozenset((drain, source)), gate, body)] += float(sizes.get("W", sizes.get("w")))
-    return {terminals: round(total, 3) for terminals, total in totals.items()}
 
 
 # -----------------------------------------------------------------------------
@@ -135,3 +127,12 @@ def test_extracted_devices_match_the_written_netlist():
     extracted = widths_by_terminals(EXTRACTED.read_text())
     assert extracted, f"{EXTRACTED} holds no device"
     assert extracted == widths_by_terminals(WRITTEN.read_text())
+
+
+def test_terminal_totals_ignore_case_and_refuse_a_garbled_line():
+    text = "XM1 D G S B model L=1 W=2 nf=1\nXM2 d g s b model L=1 W=3 nf=1\n"
+    assert widths_by_terminals(text) == {(frozenset(("D", "S")), "G", "B"): 5.0}
+    with pytest.raises(ValueError, match="without four nets"):
+        widths_by_terminals("XM1 D G S B model L=1 nf=1\n")
+    with pytest.raises(ValueError, match="without four nets"):
+        widths_by_terminals("XM1 D G\n")

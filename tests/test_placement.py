@@ -11,6 +11,7 @@ from ensemble_loops.flow.placement import (DUMMY, PlacementError, gradient_resid
                                            parse_order, place)
 from ensemble_loops.primitives import translinear_quad
 from ensemble_loops.primitives.translinear_quad import DEVICES, MINUS, PLUS, TranslinearQuad
+from conftest import drawn
 
 BLOCK_ORDER = ["A C C A", "OUT B B OUT"]
 WIDTHS = {"A": 3.0, "B": 3.0, "C": 5.0, "OUT": 2.0, DUMMY: 1.0}
@@ -118,17 +119,6 @@ def test_gradient_left_over(order, axis):
 # -----------------------------------------------------------------------------
 # Drawn layout
 # -----------------------------------------------------------------------------
-
-def drawn(gds):
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-
-    def region(pair):
-        return db.Region(top.begin_shapes_rec(layout.layer(*pair))).merged()
-
-    return top, region
-
 
 def diff_boxes(region):
     return sorted((box.left / 1000, box.bottom / 1000, box.right / 1000, box.top / 1000)

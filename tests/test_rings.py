@@ -13,6 +13,7 @@ from ensemble_loops.flow import layout as lay
 from ensemble_loops.flow.params import ParameterError, check
 from ensemble_loops.primitives import guard_ring
 from ensemble_loops.primitives.guard_ring import KINDS, GuardRing
+from conftest import drawn
 
 SETS = {"deep_nwell": "ring_wide.toml", "ptap": "ring_ptap.toml", "nwell": "ring_nwell.toml"}
 RULES = {"deep_nwell": r"\(LU\.2\.1\)", "ptap": r"\(LU\.2\)", "nwell": r"\(LU\.3\)"}
@@ -33,17 +34,6 @@ def write_set(path, table):
         lines.append(f"{key} = {value}")
     path.write_text("\n".join(lines) + "\n")
     return path
-
-
-def drawn(gds):
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-
-    def region(pair):
-        return db.Region(top.begin_shapes_rec(layout.layer(*pair))).merged()
-
-    return top, region
 
 
 # -----------------------------------------------------------------------------

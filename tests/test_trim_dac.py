@@ -12,11 +12,13 @@ import pytest
 
 from ensemble_loops.__main__ import PRIMITIVES, main
 from ensemble_loops.flow import kit
+from ensemble_loops.flow.netlist import widths_by_terminals
 from ensemble_loops.flow.params import ParameterError, check, load
 from ensemble_loops.muldiv import calibration, schematic
 from ensemble_loops.muldiv.design import Design
 from ensemble_loops.primitives import trim_dac
 from ensemble_loops.primitives.trim_dac import TrimDac
+from conftest import drawn
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCK_SET = ROOT / "params" / "trim_dac.toml"
@@ -408,17 +410,6 @@ def test_bad_set_writes_nothing(cases, tmp_path, capsys, case, key):
 # Drawn layout
 # -----------------------------------------------------------------------------
 
-def drawn(gds):
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-
-    def region(pair):
-        return db.Region(top.begin_shapes_rec(layout.layer(*pair))).merged()
-
-    return top, region
-
-
 @pytest.mark.magic
 @pytest.mark.parametrize("case", ["dac_base.toml", "dac_small.toml"])
 def test_built_layout(tmp_path, cases, case):
@@ -486,17 +477,6 @@ def test_size_from_the_rules(dac_params, monkeypatch):
 
 EXTRACTED = ROOT / "build" / "signoff" / "muldiv" / "netlists" / "trim_dac.spice"
 WRITTEN   = ROOT / "build" / "spice" / "trim_dac.spice"
-
-
-def widths_by_terminals(text):
-    """Total W on each set of drain, gate, source and body nets, drain and source unordered."""
-    totals = Counter()
-    for line in text.upper().splitlines():
-        if line.startswith("X"):
-            _, d, g, s, b, _, *values = line.split()
-            values = dict(value.split("=") for value in values)
-            totals[(frozenset((d, s)), g, b)] += float(values["W"])
-    return {terminals: round(total, 3) for terminals, total in totals.items()}
 
 
 def test_terminal_totals_see_a_moved_dummy(dac_params):

@@ -107,14 +107,16 @@ def place(rows, widths, height, unit_gap, ring_gap, pitch):
 
 
 def centroids(slots):
-    """Mean clear-box centre of each device's units; dummies are left out."""
+    """Mean centre of each device's units, an item of several units weighted by their count;
+    dummies are left out."""
     sums = {}
     for slot in slots:
         if slot.name == DUMMY:
             continue
         x, y = slot.centre
+        units = getattr(slot, "units", 1)
         total_x, total_y, count = sums.get(slot.name, (0.0, 0.0, 0))
-        sums[slot.name] = (total_x + x, total_y + y, count + 1)
+        sums[slot.name] = (total_x + x * units, total_y + y * units, count + units)
     return {name: (x / count, y / count) for name, (x, y, count) in sums.items()}
 
 

@@ -5,7 +5,7 @@
 import re
 from dataclasses import dataclass
 
-DUMMY = "DUMMY"
+from ..flow.placement import DUMMY, centroids
 
 # Magic's generator draws at most this many fingers in one device
 MAX_DEVICE_FINGERS = 64
@@ -119,18 +119,6 @@ def runs_of(names, row, fingers, dummies):
     for name, units in groups(names):
         runs += [Run(name, size, row) for size in split(units, fingers)]
     return runs + [Run(DUMMY, dummies, row)]
-
-
-def centroids(runs):
-    """Mean unit centre of each leg; dummies are left out."""
-    sums = {}
-    for run in runs:
-        if run.name == DUMMY:
-            continue
-        x, y = run.centre
-        total_x, total_y, count = sums.get(run.name, (0.0, 0.0, 0))
-        sums[run.name] = (total_x + x * run.units, total_y + y * run.units, count + run.units)
-    return {name: (x / count, y / count) for name, (x, y, count) in sums.items()}
 
 
 def worst_offset(runs, reference):
