@@ -17,6 +17,7 @@ from ensemble_loops.muldiv.design import Design
 from ensemble_loops.primitives import cascode_mirror, mirror_rows
 from ensemble_loops.primitives.cascode_mirror import CascodeMirror
 from ensemble_loops.primitives.mirror_rows import DUMMY, OrderError, Run
+from conftest import drawn
 
 ROOT      = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "signoff" / "muldiv" / "netlists" / "cascode_mirror.spice"
@@ -376,14 +377,9 @@ def test_bad_set_writes_nothing(cases, tmp_path, capsys, case, key):
 # Drawn layout
 # -----------------------------------------------------------------------------
 
-def drawn(gds):
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-
-    def region(pair):
-        return db.Region(top.begin_shapes_rec(layout.layer(*pair))).merged()
-
+def drawn_with_labels(gds):
+    top, region = drawn(gds)
+    layout = top.layout()
     labels = {shape.text.string for shape in top.shapes(layout.layer(*kit.LABEL[kit.MET2])).each()}
     return top, region, labels
 
@@ -393,7 +389,7 @@ def drawn(gds):
 def test_drawn_layout(tmp_path, cases, case):
     block = CascodeMirror.from_file(cases / case)
     gds, spice = block.build(tmp_path)
-    top, region, labels = drawn(gds)
+    top, region, labels = drawn_with_labels(gds)
 
     # size predicted from the parameters
     box = top.bbox()
