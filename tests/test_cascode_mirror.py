@@ -104,7 +104,7 @@ def test_block_subckt_matches_the_schematic():
 
 
 @pytest.mark.parametrize("change", [
-    {"legs": [["PI", 130]]},
+    {"legs": [["PI", 126]]},
     {"legs": [["PI", 135]], "dummies": 2},
     {"cascode_l": 2.01},
     {"unit_w": 0.51},
@@ -130,7 +130,7 @@ PAST = [
     ("unit_l", 0.59), ("unit_l", 20.01),
     ("unit_fingers", 0), ("unit_fingers", 17),
     ("legs", []), ("legs", EIGHT_LEGS + [["L8", 2]]),
-    ("rows", 0), ("rows", 7),
+    ("rows", 0), ("rows", 13),
     ("dummies", 0), ("dummies", 5),
     ("cascode_w", 1.49), ("cascode_w", 1000.01),
     ("cascode_l", 0.59), ("cascode_l", 20.01),
@@ -151,7 +151,7 @@ AT = [
     {"unit_l": 20.0},
     {"unit_w": 8.0, "unit_fingers": 16},
     {"legs": EIGHT_LEGS},
-    {"legs": [["PI", 6]], "rows": 6},
+    {"legs": [["PI", 12]], "rows": 12},
     {"dummies": 4},
     {"cascode_w": 1.5, "cascode_fingers": 1},
     {"cascode_w": 1000.0, "cascode_fingers": 50},
@@ -309,16 +309,48 @@ def test_uneven_rows_refused():
 
 
 # -----------------------------------------------------------------------------
+# Row pitch and the block's area
+# -----------------------------------------------------------------------------
+
+# The gate bar, 0.14 um of metal 1 space and the next VDD bar set 2.105 um
+# for 0.5 um units, and three drain tracks of 0.8 um set a wider pitch.
+@pytest.mark.parametrize("legs, pitch", [
+    ([["PI", 2]], 2.105),
+    ([["PI", 2], ["Q", 4]], 2.105),
+    ([["PI", 2], ["A", 4], ["Q", 8]], 2.4),
+])
+def test_row_pitch(base, legs, pitch):
+    assert mirror(dict(base, legs=legs, rows=2)).plan.pitch == pytest.approx(pitch, abs=1e-9)
+
+
+def test_row_pitch_follows_the_finger_width(base):
+    wide = mirror(dict(base, unit_w=1.0, unit_fingers=2))
+    assert wide.plan.pitch == pytest.approx(2.105, abs=1e-9)
+    assert mirror(dict(base, unit_w=1.0)).plan.pitch == pytest.approx(2.605, abs=1e-9)
+
+
+def test_block_array_in_nine_rows():
+    block = CascodeMirror.from_file(ROOT / "params" / "cascode_mirror.toml")
+    assert block.params["rows"] == 9
+    assert {run.row for run in block.plan.runs} == set(range(9))
+    x1, y1, x2, y2 = block.plan.mirror
+    assert min(x2 - x1, y2 - y1) <= cascode_mirror.MAX_SHORT_SIDE
+    width, height = block.size()
+    assert (width, height) == pytest.approx((181.79, 26.885), abs=1e-6)
+    assert width * height <= 5000.0
+
+
+# -----------------------------------------------------------------------------
 # Latch-up reach of the n+ tap
 # -----------------------------------------------------------------------------
 
-# Six rows of one leg are 6 W + 23.79 um high, and a cascode ring is its
+# Twelve rows of one leg are 12 W + 19.02 um high, and a cascode ring is its
 # finger width + 1.115 um high and 12 fingers of 2 um (28.64 um) wide.
 REACH = [
-    ({"unit_w": 0.76, "legs": [["PI", 42]], "rows": 6}, None),                     # 28.35 um
-    ({"unit_w": 0.77, "legs": [["PI", 42]], "rows": 6}, "rows"),                   # 28.41 um
-    ({"unit_l": 8.2, "legs": [["PI", 6]], "rows": 6, "unit_w": 1.2}, None),        # 28.25 um wide
-    ({"unit_l": 8.3, "legs": [["PI", 6]], "rows": 6, "unit_w": 1.2}, "legs"),      # 28.55 um wide
+    ({"unit_w": 0.77, "legs": [["PI", 48]], "rows": 12}, None),                    # 28.26 um
+    ({"unit_w": 0.78, "legs": [["PI", 48]], "rows": 12}, "rows"),                  # 28.38 um
+    ({"unit_l": 8.2, "legs": [["PI", 12]], "rows": 12, "unit_w": 1.2}, None),      # 28.25 um wide
+    ({"unit_l": 8.3, "legs": [["PI", 12]], "rows": 12, "unit_w": 1.2}, "legs"),    # 28.55 um wide
     ({"cascode_w": 326.88, "cascode_fingers": 12}, None),                          # 28.355 um
     ({"cascode_w": 327.0, "cascode_fingers": 12}, "cascode_w"),                    # 28.365 um
     ({"cascode_w": 308.0, "cascode_fingers": 11}, None),                           # 26.35 um wide
@@ -385,9 +417,11 @@ def drawn_with_labels(gds):
 
 
 @pytest.mark.magic
-@pytest.mark.parametrize("case", ["mirror_base.toml", "mirror_one_to_two.toml"])
-def test_drawn_layout(tmp_path, cases, case):
-    block = CascodeMirror.from_file(cases / case)
+@pytest.mark.parametrize("case", ["tests/cases/mirror_base.toml",
+                                  "tests/cases/mirror_one_to_two.toml",
+                                  "params/cascode_mirror.toml"])
+def test_drawn_layout(tmp_path, case):
+    block = CascodeMirror.from_file(ROOT / case)
     gds, spice = block.build(tmp_path)
     top, region, labels = drawn_with_labels(gds)
 

@@ -66,7 +66,7 @@ class Design:
     base:        int   = calibration.BASE   # base leg, units
     passes:      int   = calibration.PASSES  # of the trim search
     inputs:      int   = 135      # input leg, units; centred by the sizing
-    mirror_rows: int   = 5        # rows of the input leg, each with a dummy at both ends
+    mirror_rows: int   = 9        # rows of the input leg, each with a dummy at both ends
     stack_count: int   = 3        # diodes under the nfet cascode gate
     ratio:       int   = 8        # reference, NR2 over NR1
     squares:     float = 440.0    # xhigh_po resistor of the reference, 0.35 um wide

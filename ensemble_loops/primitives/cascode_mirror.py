@@ -10,7 +10,8 @@ from ..flow import layout as lay
 from ..flow import netlist
 from ..flow.params import Field, ParameterError, load, on_grid
 from . import mirror_rows as order
-from .guard_ring import NBODY_IN, OUTERS, GuardRing
+from . import unit_rows as rows
+from .guard_ring import NBODY_IN, NBODY_OUT, OUTERS, GuardRing
 from .mirror_rows import DUMMY, OrderError
 
 PORTS    = ("VDD", "G", "CP", "Q", "OUT")
@@ -31,7 +32,7 @@ SCHEMA = {
     "unit_l":          Field(float, low=LENGTH[0], high=LENGTH[1], grid=DEVICE_GRID),
     "unit_fingers":    Field(int, low=1, high=16),
     "legs":            Field(list, low=1, high=8, item=Field(list, low=2, high=2)),
-    "rows":            Field(int, low=1, high=6),
+    "rows":            Field(int, low=1, high=12),
     "dummies":         Field(int, low=1, high=4),
     "cascode_w":       Field(float, low=MIN_CASCODE_FINGER_W, high=1000.0, grid=DEVICE_GRID),
     "cascode_l":       Field(float, low=LENGTH[0], high=LENGTH[1], grid=DEVICE_GRID),
@@ -45,13 +46,15 @@ SCHEMA = {
 
 WIRE        = 0.40     # metal 2 stubs and columns, metal 3 tracks
 TRACK_PITCH = 0.80
-BUS         = 0.40     # metal 1 VDD bus under each mirror row
-GATE_BAR    = 0.50     # joined gate contacts
-GATE_OVER   = 0.20     # gate bar above the generated outline
+MET1_SPACE  = 0.14
+BAR_DROP    = 0.35     # VDD bar centre below a row
+GATE_LIFT   = 0.205    # gate contact metal above the diffusion, from the generator
+GATE_BAR    = 0.40     # joined gate contacts
 GATE_ROOM   = 0.50     # left of the first leg device, for the gate via
 DEVICE_GAP  = 0.30     # between devices of one row
-ROW_GAP     = 0.30     # last track of a row to the bus of the next
-TRACK_CLEAR = 0.30     # gate bar or ring to the first track
+CLEAR_ROOM  = 0.35     # clear box edge to the lowest row
+ROW_ROOM    = 0.10     # gate bar or top track to the clear box edge
+TRACK_CLEAR = 0.30     # ring to the first cascode track
 BAR_INSET   = 0.35     # cascode source and drain bars from the diffusion edge
 LEFT_ROOM   = 0.50     # cascode clear box beyond the device, for the gate via
 TOP_ROOM    = 0.30
@@ -75,19 +78,24 @@ def finger_width(params, prefix):
 class Plan:
     """Every position of the cell, from the parameters alone (um)."""
 
+    pitch: float
     runs: list            # mirror devices, in mirror ring coordinates
     mirror: tuple         # clear boxes of the three rings
     input_cascode: tuple
     output_cascode: tuple
-    row_tracks: dict      # (row, net) -> y
+    row_tracks: dict      # (row, leg) -> y, at the drain vias and above
     cascode_tracks: dict  # net -> y
+    gate_x: float         # gate vias of every row and the G line through them
+    vdd_tap: tuple        # n+ tap corner of the mirror ring, up to the VDD track
     columns: dict         # net -> x
     top: float
 
     def tracks(self):
         """Every metal 3 track as (net, y, left end)."""
         found = [(net, y, self.mirror[0]) for (_, net), y in self.row_tracks.items()]
-        return found + [(net, y, self.input_cascode[0]) for net, y in self.cascode_tracks.items()]
+        starts = {"G": self.gate_x, "VDD": self.vdd_tap[0]}
+        return found + [(net, y, starts.get(net, self.input_cascode[0]))
+                        for net, y in self.cascode_tracks.items()]
 
     @property
     def bbox(self):
@@ -167,34 +175,40 @@ class CascodeMirror:
         return dev.outline(finger_width(p, "cascode"), p["cascode_l"], p["cascode_fingers"],
                            kit.PFET_5V)
 
-    def row_nets(self):
-        return ["G"] + [name for name, _ in self.legs] + ["VDD"]
-
     def _plan(self):
         p = self.params
-        rows = p["rows"]
-        height = self._unit_outline(1)[1]
-        track_base = BUS + height + GATE_OVER + TRACK_CLEAR + WIRE / 2
-        nets = self.row_nets()
-        row_top = track_base + (len(nets) - 1) * TRACK_PITCH + WIRE / 2
-        pitch = lay.snap(row_top + ROW_GAP)
+        count, w = p["rows"], finger_width(p, "unit")
+        legs = [name for name, _ in self.legs]
+        diff_mid = kit.PFET_5V_BOTTOM + w / 2
+        bar_top = kit.PFET_5V_BOTTOM + w + GATE_LIFT + GATE_BAR
+
+        # row pitch, from the gate bar over the next VDD bar or the drain tracks
+        past_gates = bar_top + MET1_SPACE + BAR_DROP + WIRE / 2
+        pitch = lay.snap(max(past_gates, len(legs) * TRACK_PITCH))
+        row_top = max(bar_top, diff_mid + (len(legs) - 1) * TRACK_PITCH + WIRE / 2) + ROW_ROOM
 
         # mirror rows from the top, all alike
         runs, row_tracks = [], {}
-        for row in range(rows):
-            y = lay.snap((rows - 1 - row) * pitch)
+        for row in range(count):
+            y = lay.snap(CLEAR_ROOM + (count - 1 - row) * pitch)
             x = 0.0
             for index, run in enumerate(order.runs_of(self.row_names, row, p["unit_fingers"],
                                                       p["dummies"])):
                 run.width, run.height = self._unit_outline(run.units)
-                run.x, run.y = x, lay.snap(y + BUS)
+                run.x, run.y = x, y
                 gap = GATE_ROOM if index == 0 else DEVICE_GAP
                 x = lay.snap(x + run.width + gap)
                 runs.append(run)
-            for k, net in enumerate(nets):
-                row_tracks[(row, net)] = lay.snap(y + track_base + k * TRACK_PITCH)
+            for k, net in enumerate(legs):
+                row_tracks[(row, net)] = lay.snap(y + diff_mid + k * TRACK_PITCH)
         mirror_w = max(run.x + run.width for run in runs)
-        mirror = (0.0, 0.0, lay.snap(mirror_w), lay.snap((rows - 1) * pitch + row_top))
+        mirror_h = CLEAR_ROOM + (count - 1) * pitch + row_top
+        mirror = (0.0, 0.0, lay.snap(mirror_w), lay.snap(mirror_h))
+
+        # G line just left of the first leg device, VDD from the tap's top right corner
+        gate_x = lay.snap(runs[1].x - 0.1)
+        corner = NBODY_OUT - kit.TAP_WIDTH / 2
+        vdd_tap = (lay.snap(mirror[2] + corner), lay.snap(mirror[3] + corner))
 
         # cascode rings to the right, on the bottom line of the mirror
         width, height = self._cascode_outline()
@@ -206,7 +220,7 @@ class CascodeMirror:
 
         # cascode tracks above every ring
         base = lay.snap(max(mirror[3], box_h) + OUTER + TRACK_CLEAR + WIRE / 2)
-        cascode_nets = ["G", "CP", self.input_leg, "Q", "OUT"]
+        cascode_nets = ["G", "CP", self.input_leg, "Q", "OUT", "VDD"]
         cascode_tracks = {net: lay.snap(base + k * TRACK_PITCH)
                           for k, net in enumerate(cascode_nets)}
 
@@ -214,8 +228,8 @@ class CascodeMirror:
         first = lay.snap(output_cascode[2] + OUTER + EDGE_GAP + WIRE / 2)
         columns = {net: lay.snap(first + k * TRACK_PITCH) for k, net in enumerate(column_nets)}
         top = lay.snap(max(cascode_tracks.values()) + PIN_ROOM)
-        return Plan(runs, mirror, input_cascode, output_cascode, row_tracks, cascode_tracks,
-                    columns, top)
+        return Plan(pitch, runs, mirror, input_cascode, output_cascode, row_tracks, cascode_tracks,
+                    gate_x, vdd_tap, columns, top)
 
     # -------------------------------------------------------------------------
     # Netlist
@@ -253,46 +267,39 @@ class CascodeMirror:
     # Mirror rows
     # -------------------------------------------------------------------------
 
-    def _draw_rows(self, top, devices, tracks, stubs):
+    def _draw_rows(self, top, devices, tap, stubs):
+        plan = self.plan
         gate_bars = {}
-        for run in self.plan.runs:
+        for run in plan.runs:
             device = devices[run.units * self.params["unit_fingers"]]
-            dx, dy = dev.place(top, device, run.x, run.y)
-            strips = [(box[0] + dx, box[2] + dx) for box in device.strips]
-            gates = [(box[0] + dx, box[1] + dy, box[2] + dx) for box in device.gates]
-            diff_y1, diff_y2 = device.diff[1] + dy, device.diff[3] + dy
-            bus_middle = lay.snap(run.y - BUS / 2)
+            strips, gates, middle = rows.placed(top, device, run.x, run.y)
+            nets = ["VDD" if run.name == DUMMY or k % 2 == 0 else run.name
+                    for k in range(len(strips))]
+            bar = lay.snap(run.y - BAR_DROP)
+            drains = rows.tie_strips(top, strips, nets, bar, middle)
             gate_y1 = gates[0][1]
-
-            # sources, and every strip of a dummy, down to the VDD bus
-            tied = strips if run.name == DUMMY else strips[0::2]
-            for x1, x2 in tied:
-                lay.rect(top, kit.MET1, x1, bus_middle, x2, diff_y1)
 
             if run.name == DUMMY:
                 # gate strapped to the first strip
-                x1, x2 = strips[0]
-                lay.rect(top, kit.MET1, x1, diff_y2, x2, gate_y1 + GATE_BAR)
+                x1, _, x2, y2 = strips[0]
+                lay.rect(top, kit.MET1, x1, y2, x2, gate_y1 + GATE_BAR)
                 lay.rect(top, kit.MET1, x1, gate_y1, gates[-1][2], gate_y1 + GATE_BAR)
                 continue
 
-            y_drain = lay.snap((diff_y1 + diff_y2) / 2)
-            for x1, x2 in strips[1::2]:
-                x = lay.snap((x1 + x2) / 2)
-                lay.via1(top, x, y_drain)
-                stubs.append((x, y_drain, tracks[(run.row, run.name)]))
+            for net, x in drains:
+                stubs.append((x, middle, plan.row_tracks[(run.row, net)]))
+            right = gate_bars.get(run.row, (bar, gate_y1, 0.0))[2]
+            gate_bars[run.row] = (bar, gate_y1, max(right, gates[-1][2]))
 
-            bar = gate_bars.get(run.row)
-            left = lay.snap(run.x - 0.3)
-            gate_bars[run.row] = (min(bar[0], left) if bar else left,
-                                  max(bar[1], gates[-1][2]) if bar else gates[-1][2], gate_y1)
-
-        # one gate bar a row, with its via left of the first leg device
-        for row, (x1, x2, y1) in gate_bars.items():
-            lay.rect(top, kit.MET1, x1, y1, x2, y1 + GATE_BAR)
-            x, y = lay.snap(x1 + 0.2), lay.snap(y1 + GATE_BAR / 2)
-            lay.via1(top, x, y)
-            stubs.append((x, y, tracks[(row, "G")]))
+        # VDD bar and one gate bar a row, its via on the G line
+        low = None
+        for bar, y1, x2 in gate_bars.values():
+            rows.vdd_bar(top, tap, bar)
+            lay.rect(top, kit.MET1, plan.gate_x - 0.2, y1, x2, y1 + GATE_BAR)
+            y = lay.snap(y1 + GATE_BAR / 2)
+            lay.via1(top, plan.gate_x, y)
+            low = y if low is None else min(low, y)
+        stubs.append((plan.gate_x, low, plan.cascode_tracks["G"]))
 
     # -------------------------------------------------------------------------
     # Cascodes
@@ -341,38 +348,22 @@ class CascodeMirror:
         layout = lay.new_layout()
         top = layout.create_cell(name)
 
-        # one generated device per finger count, checked against its predicted outline
+        # one generated device per finger count
         wanted = {("unit", run.units * p["unit_fingers"]) for run in plan.runs}
         wanted.add(("cascode", p["cascode_fingers"]))
-        devices, cascode = {}, None
-        for prefix, fingers in sorted(wanted):
-            w, l = finger_width(p, prefix), p[f"{prefix}_l"]
-            device = dev.generate(layout, w, l, fingers, out_dir, model=kit.PFET_5V)
-            x1, y1, x2, y2 = device.bbox
-            predicted = dev.outline(w, l, fingers, kit.PFET_5V)
-            if max(abs(x2 - x1 - predicted[0]), abs(y2 - y1 - predicted[1])) > 1e-6:
-                raise lay.LayoutError(f"{device.cell.name}: drawn {x2 - x1:.3f} um by "
-                                      f"{y2 - y1:.3f} um, predicted {predicted[0]:.3f} um by "
-                                      f"{predicted[1]:.3f} um")
-            if prefix == "cascode":
-                cascode = device
-            else:
-                devices[fingers] = device
+        devices = {item: rows.generated(layout, finger_width(p, item[0]), p[f"{item[0]}_l"],
+                                        item[1], out_dir, kit.PFET_5V)
+                   for item in sorted(wanted)}
+        cascode = devices[("cascode", p["cascode_fingers"])]
+        units = {fingers: device for (prefix, fingers), device in devices.items()
+                 if prefix == "unit"}
 
+        # ring first, so every row bar reaches its tap
         stubs = []
-        self._draw_rows(top, devices, plan.row_tracks, stubs)
-
-        # VDD bus of every row into the ring's tap on both sides, and the tap
-        # up to the VDD track of every row
-        taps = GuardRing.draw(top, *plan.mirror, p["ring"])
-        x1, _, x2, _ = taps["B"]
-        for y in sorted({run.y for run in plan.runs}):
-            lay.rect(top, kit.MET1, x1 + 0.1, y - BUS, x2 - 0.1, y)
-        x_tap = lay.snap(x2 - kit.TAP_WIDTH / 2)
-        for row in range(p["rows"]):
-            y = plan.row_tracks[(row, "VDD")]
-            lay.via1(top, x_tap, y)
-            lay.via2(top, x_tap, y)
+        tap = GuardRing.draw(top, *plan.mirror, p["ring"])["B"]
+        self._draw_rows(top, units, tap, stubs)
+        lay.via1(top, *plan.vdd_tap)
+        stubs.append((*plan.vdd_tap, plan.cascode_tracks["VDD"]))
 
         self._draw_cascode(top, cascode, plan.input_cascode, ("G", "CP", self.input_leg),
                            plan.cascode_tracks, stubs)

@@ -2,41 +2,13 @@
 # trim_dac_layout.py   Drawing and wiring of the trim DAC
 # -----------------------------------------------------------------------------
 
-from ..flow import device as dev
 from ..flow import kit
 from ..flow import layout as lay
 from .guard_ring import TAP_WIDTH, GuardRing
 from .trim_dac import BAR_DROP, DUMMY, SWITCH_FINGERS, WIRE, gate_net
+from .unit_rows import centre, generated, placed, tie_strips, vdd_bar
 
 HALF = WIRE / 2
-
-
-def generated(layout, w, l, fingers, out_dir, model):
-    """One device variant, checked against its predicted outline."""
-    device = dev.generate(layout, w, l, fingers, out_dir, model=model)
-    x1, y1, x2, y2 = device.bbox
-    predicted = dev.outline(w, l, fingers, model)
-    if max(abs(x2 - x1 - predicted[0]), abs(y2 - y1 - predicted[1])) > 1e-6:
-        raise lay.LayoutError(f"{device.cell.name}: drawn {x2 - x1:.3f} um by {y2 - y1:.3f} um, "
-                              f"predicted {predicted[0]:.3f} um by {predicted[1]:.3f} um")
-    return device
-
-
-def placed(cell, device, x, y):
-    """Strip boxes, gate boxes and diffusion middle of a placed device."""
-    dx, dy = dev.place(cell, device, x, y)
-
-    def moved(box):
-        return (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
-
-    strips = [moved(box) for box in device.strips]
-    gates = [moved(box) for box in device.gates]
-    middle = lay.snap((device.diff[1] + device.diff[3]) / 2 + dy)
-    return strips, gates, middle
-
-
-def centre(box):
-    return lay.snap((box[0] + box[2]) / 2), lay.snap((box[1] + box[3]) / 2)
 
 
 def level(row, net):
@@ -73,11 +45,6 @@ class Wiring:
             lay.rect(self.cell, kit.MET3, low - HALF, y - HALF, high + HALF, y + HALF)
 
 
-def vdd_bar(cell, tap, y):
-    """Metal 1 bar across the n-well ring at y, joined to its tap on both sides."""
-    lay.rect(cell, kit.MET1, tap[0], y - HALF, tap[2], y + HALF)
-
-
 def draw(dac, out_dir, name):
     p, plan = dac.params, dac.plan
     w, l = p["unit_w"], p["unit_l"]
@@ -99,14 +66,7 @@ def draw(dac, out_dir, name):
         strips, gates, middle = placed(top, array, 0.0, y)
         bar = lay.snap(y - BAR_DROP)
         vdd_bar(top, nwell_tap, bar)
-        drain_x = []
-        for box, net in zip(strips, nets):
-            x = centre(box)[0]
-            if net == "VDD":
-                lay.rect(top, kit.MET1, box[0], bar, box[2], box[1])
-            else:
-                lay.via1(top, x, middle)
-                drain_x.append(x)
+        drain_x = [x for _, x in tie_strips(top, strips, nets, bar, middle)]
         if drain_x:
             lay.rect(top, kit.MET2, drain_x[0] - HALF, middle - HALF, drain_x[-1] + HALF,
                      middle + HALF)
@@ -133,12 +93,7 @@ def draw(dac, out_dir, name):
     for index, x0 in enumerate(plan.bit_x):
         strips, gates, middle = placed(top, switch, x0, plan.switch_y)
         nets = [f"TB{index}", "VDD", f"GS{index}", "G"]
-        for box, net in zip(strips, nets):
-            x = centre(box)[0]
-            if net == "VDD":
-                lay.rect(top, kit.MET1, box[0], bar, box[2], box[1])
-                continue
-            lay.via1(top, x, middle)
+        for net, x in tie_strips(top, strips, nets, bar, middle):
             wiring.stub("T", net, x, middle)
         for box, net in zip(gates, [f"TRIM{index}", f"TRIM{index}", f"TB{index}"]):
             x, y_gate = centre(box)
