@@ -199,6 +199,7 @@ class CascodeMirror:
                 gap = GATE_ROOM if index == 0 else DEVICE_GAP
                 x = lay.snap(x + run.width + gap)
                 runs.append(run)
+            # The first leg's track lies on its drain vias, so via2 stacks on via1 there.
             for k, net in enumerate(legs):
                 row_tracks[(row, net)] = lay.snap(y + diff_mid + k * TRACK_PITCH)
         mirror_w = max(run.x + run.width for run in runs)
