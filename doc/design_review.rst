@@ -6,7 +6,7 @@ first round (R1 to R13), three in its second (S1 to S3) and three in its third,
 after the schematic (T1 to T3). The study of matching against speed found D1
 to D6 by second simulations and schematic runs, and one reader of that change,
 given only the plan, the specification and the change, found E1 to E9. The
-planted faults of the trim and the drawn mirror and DAC arrays found F1 to F4. Each
+planted faults of the trim and the drawn mirror and DAC arrays found F1 to F5. Each
 is listed below with its severity, its fix, and what shows it handled or the
 signoff/pending row that keeps it open. An unbuilt row is open until the part
 that it names lands.
@@ -399,15 +399,16 @@ the entry says otherwise.
      - tests/test_model.py: the model gives the same three corners over
        10 % and the fast corners under 0.5 %. The case that asks every
        corner to fail is a listed miss (xfail)
-   * - F3. The drawn input leg takes 8341 um2 for 137 units and its cascodes,
-       about three times what the hand sizing's area estimate allows a unit
-       (Section 13 of Hand sizing of the multiplier/divider, 27014 um2
-       against the 30000 um2 area row). In one row it took 21797 um2
+   * - F3. The first drawn input leg took 8341 um2 for 137 units and its
+       cascodes in five rows, about three times what the hand sizing's area
+       estimate allows a unit (Section 13 of Hand sizing of the
+       multiplier/divider, 27014 um2 against the 30000 um2 area row). In one
+       row it took 21797 um2
      - medium
-     - the block's set folds the leg into five rows, the most that the
-       latch-up reach of one n-well ring allows, with a dummy at both ends
-       of every row in the schematic. The trim DAC shares its row tracks and
-       takes 5578 um2 for 153 units
+     - the leg is drawn in nine rows of 15 with one drain track a row, at a
+       2.105 um pitch, and shares its row drawing with the trim DAC. The cell
+       now takes 4887 um2 and the DAC 5578 um2 for 153 units, together
+       10465 um2 against the sizing's 5862 um2 for the array
      - cascode_mirror.area_um2 and trim_dac.area_um2 in every sign-off run.
        Open: muldiv:spec:area* until the block layout
    * - F4. The drawn trim DAC puts 617 fF of wiring on the gate line G, 353 fF
@@ -418,6 +419,20 @@ the entry says otherwise.
        this wiring and the mirror's
      - the extracted netlist of trim_dac in every sign-off run (Trim DAC
        datasheet). Open: muldiv:spec:settling* until the block layout
+   * - F5. The Monte Carlo draw of the sign-off follows the device list, so a
+       change that only adds dummies on VDD moves every sample. With 2, 10
+       and 18 dummies in the mirror the gain row read 1.49 %, 1.67 % and
+       1.488 % at ss_cold (sample 5), and the worst model residual 0.271 %,
+       0.329 % and 0.451 % against 0.3 %
+     - high
+     - none in this change. The gain row and the model's residual hold or
+       miss with the draw, so the design needs margin, not another seed.
+       Matching against speed must be opened again with the drawn wiring
+       (F4), for example with the buffered gate line of Section 14 of the
+       hand sizing
+     - the gain row in every sign-off run, and tests/test_agreement.py, whose
+       residual case is a listed miss (xfail). Open: muldiv:spec:gain_error*
+       and unbuilt:muldiv:model
 
 3. Runs behind the table
 ------------------------
@@ -455,10 +470,9 @@ doc/sizing.md`` wrote on 2026-12-23 from ngspice 45 runs of the kit's models,
 and which a unit test regenerates and compares on every CI run.
 
 The bench figures are those of a whole ``signoff run signoff/muldiv.toml`` on
-the schematic netlist of the block, on 2026-12-23 after the planted trim faults
-were added (lock, drc, lvs, pex and faults passed, spec open only for the
-missing layout). The first five rows read the same as in the run after the
-design study. They are given below.
+the schematic netlist of the block, on 2026-12-23 at commit b390c9f, with the
+nine-row mirror and its 18 dummies (lock, drc, lvs, pex and faults passed, spec
+open only for the missing layout). They are given below.
 
 .. list-table::
    :header-rows: 1
@@ -471,8 +485,8 @@ design study. They are given below.
      - 2.07 %
      - ss_cold
    * - gain_error
-     - 1.49 %
-     - ss_cold, sample 5, every one of the 120 samples at most 1.5 %
+     - 1.488 %
+     - ss_cold, sample 5, every one of the 120 samples at most 1.5 % (F5)
    * - supply_current
      - 7.31 uA
      - ff_hot
@@ -523,24 +537,24 @@ below.
      - worst residual
    * - tt
      - 0 of 40
-     - 2.261 % over 2.037 % (1.11)
+     - 2.292 % over 2.037 % (1.13)
      - 0.000 %
    * - ss_cold
      - 0 of 40
-     - 2.249 % over 2.025 % (1.11)
-     - 0.271 % (sample 9)
+     - 2.278 % over 2.025 % (1.13)
+     - 0.451 % (sample 3), past 0.3 % (F5)
    * - ff_hot
      - 0 of 40
-     - 2.271 % over 2.047 % (1.11)
-     - 0.096 % (sample 8)
+     - 2.303 % over 2.047 % (1.13)
+     - 0.239 % (sample 3)
 
 The CI time of R10 and S3 is that of ``.ci/run`` on a clean clone of commit
-08bd3ce beside a copy of the specification, with an empty HOME, on
-2026-12-23: 430 s in ``make test``, 227 s of it in the 328 unit tests, 158 s
-in the benches of the spec check, which ran 120 Monte Carlo samples and the
-other benches at five corners, and 36 s in the tests that compare the Monte
-Carlo with the mismatch model. Only the muldiv configuration exists so far,
-so the second core is idle.
+932a053 beside a copy of the specification, with an empty HOME, on two cores
+(``taskset -c 0,1``) on 2026-12-23: 1103 s in ``make test``, 340 s of it in the
+438 unit tests, 562 s in the spec check, which ran 120 Monte Carlo samples and
+the other benches at five corners, 147 s in the faults check and 48 s in the
+tests that compare the Monte Carlo with the mismatch model. Only the muldiv
+configuration exists so far, so the library and the ADC share its run.
 
 The budget sum of S3 was taken from the table of per-run budgets in ensemble-loops
 architecture, Section 10 (Build and CI): 16 min of Monte Carlo, 8.75 min of benches, 16 min

@@ -50,7 +50,7 @@ The folders are listed in the table below.
 | folder | contents |
 | --- | --- |
 | ensemble_loops/ | the library, in the three folders below. `python3 -m ensemble_loops CELL PARAMS` builds a primitive's views |
-| ensemble_loops/primitives/ | one module per primitive (translinear_quad, cascode_mirror with its row order in mirror_rows, trim_dac with its drawing in trim_dac_layout, guard_ring). A new primitive goes here |
+| ensemble_loops/primitives/ | one module per primitive (translinear_quad, cascode_mirror with its row order in mirror_rows, trim_dac with its drawing in trim_dac_layout, unit_rows for the unit pfet rows that both draw, guard_ring). A new primitive goes here |
 | ensemble_loops/muldiv/ | the multiplier/divider: its sizes and operating conditions, the hand operating point, the trim code relation, the mismatch model and its agreement with the calibration's Monte Carlo, the schematic writer, and the hand sizing in muldiv/sizing/ (corners and curves, a module for each group of budgets, and the datasheet writer). A new block gets a folder of its own beside it |
 | ensemble_loops/flow/ | the helpers that every cell and block share (kit layers and rules, the Magic driver, placement, the layout and SPICE writers, parameter checks, the ngspice and xschem runners, device curves from the kit's models, pictures, the ring check). None of them imports a primitive or a block |
 | params/ | parameter sets of the cells used by the block. translinear_quad.toml is written with the schematics, so the quad's layout and schematic take one set of sizes |

@@ -57,7 +57,7 @@ A generated unit device is fingers × L + (fingers + 1) × 0.29 um + 0.37 um wid
 
 ## 4. Layout
 
-The block's layout is 181.79 um by 26.885 um, an area of 4887 um2 (figure cascode_mirror.area_um2 of `signoff run signoff/scratch.toml --only drc,lvs,pex -v` on 2026-12-23 at commit 662ceb2, a scratch configuration of the cells in Section 5). The mirror ring holds nine rows at a pitch of 2.105 um, each of a dummy, one device of 15 units of the input leg and a dummy, and its clear box is 143.71 um by 18.705 um. Each cascode ring clears 10.32 um by 11.115 um. The block's schematic carries a dummy at both ends of every row (18 in all). The earlier five rows of 27 at a pitch of 4.515 um took 281.27 um by 29.655 um (8341 um2), and the same leg in one row takes 22739 um2. The layout is shown below with implant and high-voltage marker layers hidden (picture made by `python3 -m ensemble_loops.flow.render build/gds/cascode_mirror.gds doc/cascode_mirror.png` from the same build).
+The block's layout is 181.79 um by 26.885 um, an area of 4887 um2 (figure cascode_mirror.area_um2 of `signoff run signoff/scratch.toml --only drc,lvs,pex -v` on 2026-12-23 at commit 662ceb2, a scratch configuration of the cells in Section 5, and of the whole `signoff run signoff/muldiv.toml -v` at commit b390c9f). The mirror ring holds nine rows at a pitch of 2.105 um, each of a dummy, one device of 15 units of the input leg and a dummy, and its clear box is 143.71 um by 18.705 um. Each cascode ring clears 10.32 um by 11.115 um. The block's schematic carries a dummy at both ends of every row (18 in all). The earlier five rows of 27 at a pitch of 4.515 um took 281.27 um by 29.655 um (8341 um2), and the same leg in one row takes 22739 um2. The layout is shown below with implant and high-voltage marker layers hidden (picture made by `python3 -m ensemble_loops.flow.render build/gds/cascode_mirror.gds doc/cascode_mirror.png` from the same build).
 
 ![cascode_mirror layout](cascode_mirror.png)
 

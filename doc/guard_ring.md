@@ -111,4 +111,6 @@ Magic's deck applies nwell.8 to any two n-wells that do not touch, whatever thei
 
 The unit tests in tests/test_rings.py build every type, compare the bounding box with GuardRing.size(), and check that the cell holds one diffusion inside the clear box, the wells of its own type only and a label for every port. On the two wide sets they check that every diffusion lies within 14.9 um of the tap contacts and that some of it lies beyond 14.895 um. For every type they refuse an unknown key, a missing key, a wrong type, an unknown ring type, values just past the lower and upper limits, values off the grid and a shorter side of 28.365 um in both orders, each with the key named and no build folder written, and they accept the values at each limit.
 
+The sets guard_ring, guard_ring_wide, guard_ring_ptap (tests/cases/ring_ptap.toml) and guard_ring_nwell (tests/cases/ring_nwell.toml) are cells of signoff/muldiv.toml. In the whole `signoff run signoff/muldiv.toml -v` on 2026-12-23 at commit b390c9f each passed drc with no violation, lvs with its one device and pex, with the areas of Section 5. The ring check passed on each in `make rings` of the same build.
+
 The deep_nwell drawing is the one the translinear quad uses. Its GDS, built by `make views` at commit 87ce719 and again at commit 215f277, was equal byte for byte apart from the dates in the record headers, and the XOR of every layer was empty.

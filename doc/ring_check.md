@@ -116,6 +116,19 @@ The figures below come from a clone at commit d882bf0 on 2026-12-23. `make views
 | guard_ring | 1 | 1 | 1 | pass |
 | guard_ring_wide | 1 | 1 | 1 | pass |
 
-The planted fault ring_deleted is the script tests/faults/ring_deleted.py, which rewrites a built GDS in place without its tap, the implant, licon and mcon shapes that overlap the tap in the same cell. Local interconnect and metal 1 of the rings are left. On a copy of translinear_quad.gds in the same run it deleted 4846 shapes, and the check then exited with status 1, named all 12 devices as not inside a closed p+ tap ring and printed `ring_check: translinear_quad fails: 12 of 12 devices outside a ring of their kind`. A scratch configuration with this fault on the quad, run as `signoff run signoff/scratch.toml --only faults -v` (signoff 1.6c), passed the fault item. The fault is meant for cascode_mirror, whose GDS was not built in this clone, so it was not run on that cell.
+`make rings` runs the check on every primitive that `make views` built, before `signoff run`. At commit b390c9f on 2026-12-23 it passed on every built cell, as listed below.
+
+| cell | devices | p+ tap rings | n+ tap rings |
+| --- | --- | --- | --- |
+| cascode_mirror | 29 | 0 | 3 |
+| cascode_mirror_one_to_two | 16 | 0 | 3 |
+| trim_dac | 19 | 1 | 1 |
+| trim_dac_small | 11 | 1 | 1 |
+| guard_ring_ptap | 1 | 1 | 0 |
+| guard_ring_nwell | 1 | 0 | 1 |
+
+A device here is one diffusion crossed by poly, so a generated device of many fingers counts once.
+
+The planted fault ring_deleted is the script tests/faults/ring_deleted.py, which rewrites a built GDS in place without its tap, the implant, licon and mcon shapes that overlap the tap in the same cell. Local interconnect and metal 1 of the rings are left. On a copy of translinear_quad.gds in the same run it deleted 4846 shapes, and the check then exited with status 1, named all 12 devices as not inside a closed p+ tap ring and printed `ring_check: translinear_quad fails: 12 of 12 devices outside a ring of their kind`. A scratch configuration with this fault on the quad, run as `signoff run signoff/scratch.toml --only faults -v` (signoff 1.6c), passed the fault item. In signoff/muldiv.toml the fault deletes the rings of cascode_mirror. In the whole `signoff run signoff/muldiv.toml -v` at commit b390c9f the check then exited with status 1 and printed 'ring_check: cascode_mirror fails', which passed the fault item.
 
 `python3 -m pytest -q -p no:cacheprovider tests/test_ring_check.py` passed 54 tests, 4 of them with Magic.

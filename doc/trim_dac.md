@@ -111,6 +111,8 @@ The wiring capacitance of each line of the block's set is listed below, summed f
 
 The second set is a 4-bit DAC with a base leg of 40 units of W = 1 um and L = 2 um, segments of 1, 2, 4 and 8 units and nfets of W = 1 um and L = 0.8 um. Its three rows of 19 hold bits 0 to 2 in the middle row, which carries four gate lines.
 
-The sign-off's LVS leaves out a device whose terminals all share one net, so it does not see the dummies. After the run above the extracted netlists of both cells were compared once with the written ones, by total W on each set of terminal nets with drain and source unordered and the case of Magic's internal net names folded. They agreed on every set, the two dummies of each cell on VDD included. The same comparison is the test test_extracted_devices_match_the_written_netlist, which `make agreement` runs after the sign-off. It is listed as a miss until signoff/muldiv.toml lists the cell, because no run of that configuration extracts it yet.
+The sign-off's LVS leaves out a device whose terminals all share one net, so it does not see the dummies. After the run above the extracted netlists of both cells were compared once with the written ones, by total W on each set of terminal nets with drain and source unordered and the case of Magic's internal net names folded. They agreed on every set, the two dummies of each cell on VDD included. The same comparison is the test test_extracted_devices_match_the_written_netlist, which `make agreement` runs after the sign-off.
 
-The unit tests in tests/test_trim_dac.py (`python3 -m pytest -q -p no:cacheprovider tests/test_trim_dac.py`, 135 passed and the listed miss above at the same commit) require the block's set to follow the design and the calibration, and compare the written netlist with the block schematic's trim_dac cell by kind, W, L and nets, with units in parallel counted as their total W and dummies by count. They check every limit with a value just past it and one at it, each grid, each order rule, the latch-up reach of both rings, garbled, missing and unknown input, and that a refused set writes nothing. They also build both sets, locate every drawn unit gate at its planned centre with its W and L, find every pfet gate inside the n-well and the nfet gates outside it, and read the pins on metal 2.
+Both cells are now cells of signoff/muldiv.toml. The whole `signoff run signoff/muldiv.toml -v` on 2026-12-23 at commit b390c9f (after `make views`) gave the same drc, lvs, pex and area figures as the table above, and the test above then passed. The ring check of the project (Ring check datasheet) passed on both cells in `make rings` of the same build, with one n+ tap ring and one p+ tap ring each.
+
+The unit tests in tests/test_trim_dac.py (`python3 -m pytest -q -p no:cacheprovider tests/test_trim_dac.py`, 135 passed at commit b1c6f49) require the block's set to follow the design and the calibration, and compare the written netlist with the block schematic's trim_dac cell by kind, W, L and nets, with units in parallel counted as their total W and dummies by count. They check every limit with a value just past it and one at it, each grid, each order rule, the latch-up reach of both rings, garbled, missing and unknown input, and that a refused set writes nothing. They also build both sets, locate every drawn unit gate at its planned centre with its W and L, find every pfet gate inside the n-well and the nfet gates outside it, and read the pins on metal 2.
