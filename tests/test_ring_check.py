@@ -34,6 +34,9 @@ DNWELL_AT = NWELL_IN + kit.NWELL_INTO_DNWELL
 NWELL_OUT = DNWELL_AT + kit.NWELL_OVER_DNWELL
 NTAP_IN   = (NWELL_IN + NWELL_OUT - TAP) / 2
 
+# a second n-well ring, the stack's own moved outward clear of the first
+SHIFT     = NWELL_OUT - NWELL_IN + 1.0
+
 
 # -----------------------------------------------------------------------------
 # Drawing helpers
@@ -85,6 +88,36 @@ def tap_ring(cell, implant, x1, y1, x2, y2, gap=0.0, implant_gap=0.0):
     rect(cell, kit.LICON, a1 + 0.12, b1 + 0.12, a1 + 0.29, b1 + 0.29)
 
 
+def corner_ring(cell, implant, x1, y1, x2, y2, open_corners=4, implant_shape="frame"):
+    """Tap ring of four strips that meet only at their corners, some corners filled.
+
+    The implant is a frame, lies on the tap, or lies on the four strips alone.
+    """
+    a1, b1, a2, b2 = x1 - TAP, y1 - TAP, x2 + TAP, y2 + TAP
+    strips  = [(x1, b1, x2, y1), (x1, y2, x2, b2), (a1, y1, x1, y2), (x2, y1, a2, y2)]
+    corners = [(a1, b1, x1, y1), (x2, y2, a2, b2), (x2, b1, a2, y1), (a1, y2, x1, b2)]
+    for box in strips + corners[open_corners:]:
+        rect(cell, kit.TAP, *box)
+        if implant_shape == "on_tap":
+            rect(cell, implant, *box)
+    for box in strips if implant_shape == "on_strips" else []:
+        rect(cell, implant, *box)
+    if implant_shape == "frame":
+        frame(cell, implant, a1 - GROW, b1 - GROW, a2 + GROW, b2 + GROW, TAP + 2 * GROW)
+
+
+def reshape(cell, pair, add=None, cut=None):
+    """Grow a layer by one box or cut one box out of it."""
+    shapes = cell.shapes(cell.layout().layer(*pair))
+    region = db.Region(shapes)
+    if add:
+        region += db.Region(db.Box(*(um(value) for value in add)))
+    if cut:
+        region -= db.Region(db.Box(*(um(value) for value in cut)))
+    shapes.clear()
+    shapes.insert(region.merged())
+
+
 def substrate_nfet(cell, x=0.0, y=0.0, space=PTAP_IN, implant=kit.PSDM, gap=0.0,
                    implant_gap=0.0):
     fake_device(cell, x, y, "nfet")
@@ -104,6 +137,14 @@ def deep_nfet(cell, x=0.0, y=0.0, space=PTAP_IN, deep=DNWELL_AT, well=True, n_ga
     tap_ring(cell, kit.NSDM, *around(x, y, NTAP_IN), gap=n_gap)
     if well:
         x1, y1, x2, y2 = around(x, y, NWELL_OUT)
+        frame(cell, kit.NWELL, x1, y1, x2, y2, NWELL_OUT - NWELL_IN)
+
+
+def outer_n_ring(cell, well=True):
+    """An n+ tap ring and its n-well, SHIFT beyond those of deep_nfet."""
+    tap_ring(cell, kit.NSDM, *around(0.0, 0.0, NTAP_IN + SHIFT))
+    if well:
+        x1, y1, x2, y2 = around(0.0, 0.0, NWELL_OUT + SHIFT)
         frame(cell, kit.NWELL, x1, y1, x2, y2, NWELL_OUT - NWELL_IN)
 
 
@@ -195,6 +236,76 @@ def test_ring_just_past_its_limit_fails(tmp_path, capsys, draw, keywords, missin
 
 
 @pytest.mark.parametrize("kind", ["nfet", "pfet"])
+@pytest.mark.parametrize("implant_shape", ["frame", "on_tap", "on_strips"])
+@pytest.mark.parametrize("open_corners", [4, 1, 0])
+def test_corner_contact_does_not_close_a_ring(tmp_path, capsys, kind, implant_shape,
+                                              open_corners):
+    ring = "p+" if kind == "nfet" else "n+"
+
+    def draw(cell):
+        if kind == "nfet":
+            fake_device(cell, 0.0, 0.0, "nfet")
+        else:
+            fake_device(cell, 0.0, 0.0, "pfet", kit.NWELL, PTAP_IN + TAP + kit.NWELL_OVER_HV_TAP)
+        implant = kit.PSDM if kind == "nfet" else kit.NSDM
+        corner_ring(cell, implant, *around(0.0, 0.0, PTAP_IN), open_corners, implant_shape)
+
+    status, out, err = run(capsys, write(tmp_path, "corners", (draw, {})))
+    if open_corners == 0 and implant_shape != "on_strips":
+        counts = {"nfet": "1 p+ tap ring, 0 n+ tap rings", "pfet": "0 p+ tap rings, 1 n+ tap ring"}
+        assert status == PASSED, out + err
+        assert out == f"ring_check: corners: 1 device, {counts[kind]}\n"
+    else:
+        assert status == FAILED
+        assert failures(out, "corners") == [f"ring_check: corners: {kind} at (0.500, 1.000) um "
+                                            f"is not inside a closed {ring} tap ring"]
+
+
+@pytest.mark.parametrize("deep, status", [
+    (DNWELL_AT, PASSED),
+    (NWELL_IN - GRID, FAILED),
+    (NWELL_OUT + GRID, FAILED),
+    (DNWELL_AT + GRID, FAILED),
+    (DNWELL_AT - GRID, FAILED),
+], ids=["on_edge", "clear_outside", "clear_inside", "short_outside", "short_inside"])
+def test_nwell_ring_on_the_deep_nwell_edge(tmp_path, capsys, deep, status):
+    path = write(tmp_path, "edge", (deep_nfet, {"deep": deep}))
+    found, out, err = run(capsys, path)
+    assert found == status, out + err
+    if status == PASSED:
+        assert out == "ring_check: edge: 1 device, 1 p+ tap ring, 1 n+ tap ring\n"
+    else:
+        assert failures(out, "edge") == ["ring_check: edge: nfet at (0.500, 1.000) um has no "
+                                         "n-well ring on the edge of its deep n-well"]
+
+
+@pytest.mark.parametrize("change", ["bump", "dent"])
+def test_deep_nwell_edge_off_its_ring_on_one_side(tmp_path, capsys, change):
+    """One grid of the deep n-well's right edge, over 1 um, moved out or in."""
+    edge = DIFF_W + DNWELL_AT
+
+    def draw(cell):
+        deep_nfet(cell)
+        if change == "bump":
+            reshape(cell, kit.DNWELL, add=(edge - 0.5, 0.5, edge + GRID, 1.5))
+        else:
+            reshape(cell, kit.DNWELL, cut=(edge - GRID, 0.5, edge + 0.5, 1.5))
+
+    status, out, _ = run(capsys, write(tmp_path, change, (draw, {})))
+    assert status == FAILED
+    assert failures(out, change) == [f"ring_check: {change}: nfet at (0.500, 1.000) um has no "
+                                     "n-well ring on the edge of its deep n-well"]
+
+
+@pytest.mark.parametrize("deep, status", [(DNWELL_AT, PASSED), (DNWELL_AT + GRID, FAILED)],
+                         ids=["on_edge", "short_outside"])
+def test_deep_nwell_edge_at_a_finer_database_unit(tmp_path, capsys, monkeypatch, deep, status):
+    monkeypatch.setattr(sys.modules[__name__], "DBU", 0.0005)
+    found, out, err = run(capsys, write(tmp_path, "fine", (deep_nfet, {"deep": deep})))
+    assert found == status, out + err
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
 def test_device_one_grid_beyond_the_ring(tmp_path, capsys, kind):
     def draw(cell):
         x = -PTAP_IN - TAP - GRID - DIFF_W
@@ -278,17 +389,33 @@ def test_substrate_ring_around_a_deep_nwell_ring_passes(tmp_path, capsys):
 
 @pytest.mark.parametrize("covered", ["inner", "outer"])
 def test_either_of_two_n_rings_on_nwell_passes(tmp_path, capsys, covered):
-    second = NWELL_OUT + 1.0
-
     def draw(cell):
-        deep_nfet(cell, well=covered == "inner")
-        tap_ring(cell, kit.NSDM, *around(0.0, 0.0, second))
-        if covered == "outer":
-            x1, y1, x2, y2 = around(0.0, 0.0, second + TAP + 0.4)
-            frame(cell, kit.NWELL, x1, y1, x2, y2, TAP + 0.8)
+        if covered == "inner":
+            deep_nfet(cell)
+            outer_n_ring(cell, well=False)
+        else:
+            deep_nfet(cell, deep=DNWELL_AT + SHIFT, well=False)
+            outer_n_ring(cell)
 
     status, out, err = run(capsys, write(tmp_path, "twice", (draw, {})))
     assert status == PASSED, out + err
+
+
+@pytest.mark.parametrize("on_nwell", ["inner", "outer"])
+def test_n_ring_on_nwell_off_the_edge_is_named(tmp_path, capsys, on_nwell):
+    """Of two n+ rings, one has no n-well and the other's n-well is off the deep n-well edge."""
+    def draw(cell):
+        if on_nwell == "inner":
+            deep_nfet(cell, deep=NWELL_OUT + GRID)
+            outer_n_ring(cell, well=False)
+        else:
+            deep_nfet(cell, well=False)
+            outer_n_ring(cell)
+
+    status, out, _ = run(capsys, write(tmp_path, "apart", (draw, {})))
+    assert status == FAILED
+    assert failures(out, "apart") == ["ring_check: apart: nfet at (0.500, 1.000) um has no "
+                                      "n-well ring on the edge of its deep n-well"]
 
 
 @pytest.mark.parametrize("off_well", ["inner", "outer"])

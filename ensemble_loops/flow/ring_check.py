@@ -27,6 +27,7 @@ DEEP_NWELL_NFET = (
     "has its p+ tap ring outside its deep n-well",
     "has no closed n+ tap ring around its p+ tap ring",
     "has no n-well ring under the n+ tap ring around it",
+    "has no n-well ring on the edge of its deep n-well",
 )
 
 PFET = (
@@ -45,6 +46,14 @@ class UnusableLayout(RuntimeError):
 
 def covers(outer, inner):
     return (inner - outer).is_empty()
+
+
+def merged(region):
+    """Merged so that shapes meeting only at a corner stay apart."""
+    # KLayout's default merge joins shapes that touch at a single point, so four
+    # tap strips meeting corner to corner would come out as a closed ring.
+    region.min_coherence = True
+    return region.merged(True, 0)
 
 
 @dataclass
@@ -67,7 +76,7 @@ class Ring:
 
 
 def closed_rings(region):
-    return [Ring.from_polygon(polygon) for polygon in region.merged().each() if polygon.holes()]
+    return [Ring.from_polygon(polygon) for polygon in merged(region).each() if polygon.holes()]
 
 
 @dataclass
@@ -86,6 +95,7 @@ class Device:
 class Cell:
     name: str
     layers: dict
+    dbu: float
     p_rings: list = field(default_factory=list)
     n_rings: list = field(default_factory=list)
 
@@ -97,14 +107,21 @@ class Cell:
             number, datatype = getattr(kit, name)
             index = layout.find_layer(number, datatype)
             shapes = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
-            layers[name] = shapes.merged()
-        cell = cls(top.name, layers)
+            layers[name] = merged(shapes)
+        cell = cls(top.name, layers, layout.dbu)
         cell.p_rings = closed_rings(layers["TAP"] & layers["PSDM"])
         cell.n_rings = closed_rings(layers["TAP"] & layers["NSDM"])
         return cell
 
     def overlaps(self, name, region):
         return not (self.layers[name] & region).is_empty()
+
+    def edge_band(self, well):
+        """The band that n-well must cover across a deep n-well's edge."""
+        # Magic's deck builds the same band with square corners (nwell.5a)
+        outside = int(round(kit.NWELL_OVER_DNWELL / self.dbu))
+        inside = int(round(kit.NWELL_INTO_DNWELL / self.dbu))
+        return well.sized(outside) - well.sized(-inside)
 
     def devices(self, dbu):
         """Every diffusion crossed by poly, with its kind; and the ones that have none."""
@@ -147,8 +164,9 @@ class Cell:
         return SUBSTRATE_NFET[0]
 
     def deep_nwell_nfet(self, device):
-        """A p+ ring in the device's deep n-well, inside an n+ ring on n-well."""
+        """A p+ ring in the device's deep n-well, inside an n+ ring on the well's edge."""
         well = self.layers["DNWELL"].interacting(device.diffusion)
+        band = self.edge_band(well)
         reached = 0
         for p_ring in self.p_rings:
             if not p_ring.encloses(device.diffusion):
@@ -160,8 +178,11 @@ class Cell:
             for n_ring in self.n_rings:
                 if not n_ring.encloses(p_ring.hull):
                     continue
-                reached = 3
-                if covers(self.layers["NWELL"], n_ring.shape):
+                reached = max(reached, 3)
+                if not covers(self.layers["NWELL"], n_ring.shape):
+                    continue
+                reached = 4
+                if covers(self.layers["NWELL"].interacting(n_ring.shape), band):
                     return None
         return DEEP_NWELL_NFET[reached]
 

@@ -14,7 +14,7 @@ The kind of a device is found from the layers over its diffusion, and each kind 
 
 | kind | recognised by | must lie inside |
 | --- | --- | --- |
-| nfet in a deep n-well | n+ implant over source and drain, diffusion inside deep n-well, no n-well over it | the hole of a closed p+ tap ring that lies in the same deep n-well, where that ring lies inside the hole of a closed n+ tap ring covered by n-well |
+| nfet in a deep n-well | n+ implant over source and drain, diffusion inside deep n-well, no n-well over it | the hole of a closed p+ tap ring that lies in the same deep n-well, where that ring lies inside the hole of a closed n+ tap ring on n-well, and that n-well covers the edge of the deep n-well |
 | nfet on the substrate | n+ implant over source and drain, neither n-well nor deep n-well over it | the hole of a closed p+ tap ring |
 | pfet | p+ implant over source and drain, diffusion inside n-well | the hole of a closed n+ tap ring that lies in the n-well covering the device |
 
@@ -38,6 +38,17 @@ The check reads the layers below from every level of the hierarchy.
 
 A p+ tap is TAP AND PSDM and an n+ tap is TAP AND NSDM, merged over the flattened cell, so a ring may be drawn from any number of shapes in any cells. A merged tap polygon with at least one hole is a closed ring. A gap of one grid (5 nm) in the tap or in its implant leaves the polygon without a hole, and a device beside it is then not inside any ring.
 
+Shapes that touch only at a corner are never joined. KLayout's default merge would join them, so every layer and both tap layers are merged with minimum coherence (`Region.merged(True, 0)`, with `min_coherence` also set on the regions before the AND). Shapes that overlap or share a length of edge are still joined. Four tap strips that meet only corner to corner therefore stay four polygons without a hole, and a single corner contact anywhere around a ring leaves it open. The same holds for the implant, so a closed tap under implant strips that meet only at the corners is open. Two diffusions that touch only at a corner count as two devices.
+
+The n+ tap ring of a deep n-well nfet closes the deep n-well, so the n-well under that ring must cover a band across the edge of the device's deep n-well. The band is the deep n-well grown by the outer overlap less the deep n-well shrunk by the inner overlap, sized with square corners as Magic's DRC deck does, and the overlaps are the rule values below.
+
+| overlap of the deep n-well edge by n-well | value | rule |
+| --- | --- | --- |
+| beyond the edge | 0.4 um | nwell.5a |
+| inside the edge | 1.03 um | nwell.6 |
+
+The band must be covered all around, and only the n-well polygon that holds the n+ ring counts. A ring whose n-well stops one grid short of either limit on any side fails, and so does an n-well ring that lies wholly outside or wholly inside the deep n-well. The sizes are converted to the database unit of the GDS.
+
 When several rings enclose a device, it passes if any one of them meets every requirement of its kind. For a failing device the message names the furthest requirement that any of the enclosing rings met. For example, a deep n-well nfet inside a substrate ring and inside its own p+ ring without an n+ ring around it is reported for the missing n+ ring, and not for the substrate ring leaving the deep n-well.
 
 ## 4. Messages and exit codes
@@ -50,7 +61,7 @@ The exit status is the worst over all files given, as listed below.
 | 1 | at least one device fails, and every file could be read |
 | 2 | a file cannot be checked, or the command line is wrong |
 
-A failing device prints `ring_check: CELL: KIND at (X, Y) um` followed by one of the reasons below.
+A failing device prints `ring_check: CELL: KIND at (X, Y) um` followed by one of the reasons below. The reasons of each kind are listed in the order in which its requirements are tried.
 
 | kind | reason |
 | --- | --- |
@@ -58,6 +69,7 @@ A failing device prints `ring_check: CELL: KIND at (X, Y) um` followed by one of
 | nfet | has its p+ tap ring outside its deep n-well |
 | nfet | has no closed n+ tap ring around its p+ tap ring |
 | nfet | has no n-well ring under the n+ tap ring around it |
+| nfet | has no n-well ring on the edge of its deep n-well |
 | nfet | lies in an n-well |
 | nfet | lies across a deep n-well edge |
 | pfet | is not inside a closed n+ tap ring |
@@ -81,54 +93,57 @@ A file that cannot be checked prints one line on standard error naming the file,
 
 ## 5. Limits of the method
 
-The check tests the presence and type of rings, not their rules. Widths, spacings, the n-well overlap of the deep n-well edge and the latch-up reach of the taps are left to DRC and to the parameter checks of each primitive.
+The check tests the presence and type of rings. Of their rules it tests only the n-well overlap of the deep n-well edge in Section 3. Widths, spacings, the n-well enclosure of an n+ tap, the spacing from other n-well to a deep n-well (nwell.7) and the latch-up reach of the taps are left to DRC and to the parameter checks of each primitive.
 
-Connectivity is not traced. A closed ring that has no contacts or is wired to the wrong net passes, and so does a deep n-well whose n-well ring does not touch it. The p+ ring of a substrate nfet is not required to lie outside the wells, and a ring need not be the one nearest to the device.
+The overlap test is stricter than DRC in one respect, because DRC accepts any n-well over the band while the check accepts only the n-well under the n+ ring. It tests only the deep n-well that holds the device, so a deep n-well without a device in it is not tested.
+
+Connectivity is not traced. A closed ring that has no contacts or is wired to the wrong net passes. The p+ ring of a substrate nfet is not required to lie outside the wells, and a ring need not be the one nearest to the device.
 
 Only diffusion crossed by poly counts as a device. Diodes, resistors and capacitors are not recognised, and a poly line over a diffusion that is not a transistor is taken as one. A file with several top cells is refused, so every cell is checked from a file of its own.
 
 ## 6. Verification
 
-The tests in tests/test_ring_check.py draw their layouts with klayout.db at test time. A fake device is a 1 um by 2 um diffusion with a poly line across it, its implant and, where needed, its well. A tap ring is drawn as four strips with the implant around them. The cases are listed below.
+The tests in tests/test_ring_check.py draw their layouts with klayout.db at test time. A fake device is a 1 um by 2 um diffusion with a poly line across it, its implant and, where needed, its well. A tap ring is drawn as four strips that share edges, with the implant around them. The deep n-well stack is drawn at the limits of Section 3, with the n-well ring 1.03 um inside and 0.4 um beyond the deep n-well edge. The cases are listed below.
 
 | case | result |
 | --- | --- |
 | a correct ring of each kind, 0.6 um and 5 nm from the diffusion | pass |
 | the deep n-well, p+ and n-well rings drawn by GuardRing.draw around a fake device | pass |
 | a Magic nfet_g5v0d10v5 in a p+ ring and a pfet_g5v0d10v5 in an n-well ring, both from GuardRing.draw | pass |
-| a substrate ring around a deep n-well ring, and either of two n+ rings on n-well | pass |
+| a substrate ring around a deep n-well ring, and either of two n+ rings whose n-well lies on the deep n-well edge | pass |
+| a p+ ring around a substrate nfet and an n+ ring around a pfet, each of four strips that meet only at the corners, with all four corners or one corner open and the implant drawn as a frame or on the tap | fail |
+| the same rings with all four corners filled | pass |
+| the same rings, with or without their corners filled, under implant on the four strips alone | fail |
 | a 5 nm gap in the p+ tap, the n+ tap, the n+ ring of a deep n-well or a p+ implant | fail |
 | a diffusion 5 nm across the inner edge of the ring, for each kind | fail |
 | a device 5 nm beyond the outer edge of a ring, nfet and pfet | fail |
 | an n+ ring around an nfet, a p+ ring around a pfet | fail |
 | a deep n-well nfet without its n-well ring | fail |
+| a deep n-well edge 5 nm further out or in than the limits, over its whole outline or over 1 um of one side | fail |
+| an n-well ring 5 nm clear of the deep n-well edge, outside it and inside it | fail |
+| the deep n-well edge at the limits and 5 nm beyond them in a GDS with a 0.5 nm database unit | pass, fail |
 | a deep n-well or n-well edge 5 nm inside the outer edge of the ring | fail |
 | a device of no known kind | fail |
 | a missing, garbled, empty or truncated GDS, no cells, two top cells, no device | status 2 |
 
-The selections are tested in both orders. One bad and one good device are placed left and right and then swapped, and only the bad one is named. Two failures are printed in position order whichever kind is on the left. Two p+ rings that stop at different requirements are swapped, and the message names the furthest. A passing and a failing file, and a failing and a missing file, are given in both orders, and the worst status is returned.
+The selections are tested in both orders. One bad and one good device are placed left and right and then swapped, and only the bad one is named. Two failures are printed in position order whichever kind is on the left. Two p+ rings that stop at different requirements are swapped, and the message names the furthest. Two n+ rings, one without n-well and one whose n-well is off the deep n-well edge, are swapped, and the message names the edge. A passing and a failing file, and a failing and a missing file, are given in both orders, and the worst status is returned.
 
-The figures below come from a clone at commit d882bf0 on 2026-12-23. `make views` built the three primitives, and `python3 -m ensemble_loops.flow.ring_check` was run on them with exit status 0.
+The figures below come from the work tree at commit b424d03, which held the ring check of this datasheet and uncommitted changes to the device outline, trim_dac and the cascode mirror. `make views` was run with BUILD set to a scratch folder, and it built all nine cells. `python3 -m ensemble_loops.flow.ring_check` was then run on the nine GDS files and exited with status 0.
 
-| cell | devices | p+ tap rings | n+ tap rings | result |
-| --- | --- | --- | --- | --- |
-| translinear_quad | 12 | 7 | 6 | pass |
-| guard_ring | 1 | 1 | 1 | pass |
-| guard_ring_wide | 1 | 1 | 1 | pass |
+| cell | substrate nfets | deep n-well nfets | pfets | p+ tap rings | n+ tap rings | result |
+| --- | --- | --- | --- | --- | --- | --- |
+| translinear_quad | 0 | 12 | 0 | 7 | 6 | pass |
+| guard_ring | 0 | 1 | 0 | 1 | 1 | pass |
+| guard_ring_wide | 0 | 1 | 0 | 1 | 1 | pass |
+| guard_ring_ptap | 1 | 0 | 0 | 1 | 0 | pass |
+| guard_ring_nwell | 0 | 0 | 1 | 0 | 1 | pass |
+| cascode_mirror | 0 | 0 | 29 | 0 | 3 | pass |
+| cascode_mirror_one_to_two | 0 | 0 | 16 | 0 | 3 | pass |
+| trim_dac | 5 | 0 | 14 | 1 | 1 | pass |
+| trim_dac_small | 4 | 0 | 7 | 1 | 1 | pass |
 
-`make rings` runs the check on every primitive that `make views` built, before `signoff run`. At commit b390c9f on 2026-12-23 it passed on every built cell, as listed below.
+A device here is one diffusion crossed by poly, so a generated device of many fingers counts once. The n-well rings of translinear_quad lie exactly on both overlap limits. On copies of its GDS whose deep n-well was grown or shrunk by 5 nm, all 12 devices failed with "has no n-well ring on the edge of its deep n-well".
 
-| cell | devices | p+ tap rings | n+ tap rings |
-| --- | --- | --- | --- |
-| cascode_mirror | 29 | 0 | 3 |
-| cascode_mirror_one_to_two | 16 | 0 | 3 |
-| trim_dac | 19 | 1 | 1 |
-| trim_dac_small | 11 | 1 | 1 |
-| guard_ring_ptap | 1 | 1 | 0 |
-| guard_ring_nwell | 1 | 0 | 1 |
+The planted fault ring_deleted is the script tests/faults/ring_deleted.py, which rewrites a built GDS in place without its tap, the implant, licon and mcon shapes that overlap the tap in the same cell. Local interconnect and metal 1 of the rings are left. On a copy of translinear_quad.gds from the same build it deleted 4846 shapes, and the check then exited with status 1, named all 12 devices as not inside a closed p+ tap ring and printed `ring_check: translinear_quad fails: 12 of 12 devices outside a ring of their kind`. A scratch configuration with this fault on the quad, run as `signoff run signoff/scratch.toml --only faults -v` (signoff 1.6c), passed the fault item. In signoff/muldiv.toml the fault deletes the rings of cascode_mirror. In the whole `signoff run signoff/muldiv.toml -v` at commit b390c9f, with the ring check of that commit, the check then exited with status 1 and printed 'ring_check: cascode_mirror fails', which passed the fault item.
 
-A device here is one diffusion crossed by poly, so a generated device of many fingers counts once.
-
-The planted fault ring_deleted is the script tests/faults/ring_deleted.py, which rewrites a built GDS in place without its tap, the implant, licon and mcon shapes that overlap the tap in the same cell. Local interconnect and metal 1 of the rings are left. On a copy of translinear_quad.gds in the same run it deleted 4846 shapes, and the check then exited with status 1, named all 12 devices as not inside a closed p+ tap ring and printed `ring_check: translinear_quad fails: 12 of 12 devices outside a ring of their kind`. A scratch configuration with this fault on the quad, run as `signoff run signoff/scratch.toml --only faults -v` (signoff 1.6c), passed the fault item. In signoff/muldiv.toml the fault deletes the rings of cascode_mirror. In the whole `signoff run signoff/muldiv.toml -v` at commit b390c9f the check then exited with status 1 and printed 'ring_check: cascode_mirror fails', which passed the fault item.
-
-`python3 -m pytest -q -p no:cacheprovider tests/test_ring_check.py` passed 54 tests, 4 of them with Magic.
+`python3 -m pytest -q -p no:cacheprovider tests/test_ring_check.py` passed 83 tests, 4 of them with Magic, in the same work tree.
