@@ -17,7 +17,8 @@ PDK         ?= sky130A
 CELLS_SCH   := translinear_quad cascode_mirror trim_dac muldiv
 BENCHES     := calibration transfer supply step wide
 
-.PHONY: all views pictures sizing schematics netlists benches test unit rings signoff agreement pending clean
+.PHONY: all views pictures sizing schematics netlists benches test unit rings centroids signoff \
+        agreement pending clean
 
 all: views pictures sizing schematics netlists benches
 
@@ -55,6 +56,16 @@ $(BUILD)/gds/trim_dac_small.gds $(BUILD)/spice/trim_dac_small.spice &: tests/cas
 
 rings: views
 	$(PYTHON) -m ensemble_loops.flow.ring_check $(foreach cell,$(PRIMITIVES) $(EXTRA_CELLS),$(BUILD)/gds/$(cell).gds)
+
+# -----------------------------------------------------------------------------
+# Centroids of the unit arrays, from the drawing
+# -----------------------------------------------------------------------------
+
+ARRAYS := trim_dac trim_dac_small cascode_mirror cascode_mirror_one_to_two
+
+centroids: views
+	$(PYTHON) -m ensemble_loops.flow.centroid_check --net G --net Q \
+	    $(foreach cell,$(ARRAYS),$(BUILD)/gds/$(cell).gds)
 
 # -----------------------------------------------------------------------------
 # Datasheet pictures
@@ -115,7 +126,7 @@ $(BUILD)/benches/%.spice: benches/%.sch schematics/muldiv.sym
 	rm -rf $(BUILD)/benches/$*.d
 
 # -----------------------------------------------------------------------------
-# Whole check: unit tests, build, ring check, sign-off, tests of its output, pending list
+# Whole check: unit tests, build, ring and centroid checks, sign-off, tests of its output, pending list
 # -----------------------------------------------------------------------------
 
 # Each step waits for the one before, so the tests after the sign-off read
@@ -124,6 +135,7 @@ test:
 	$(MAKE) unit
 	$(MAKE) views netlists benches
 	$(MAKE) rings
+	$(MAKE) centroids
 	$(MAKE) signoff
 	$(MAKE) agreement
 	@echo; echo "signoff/pending:"; cat signoff/pending

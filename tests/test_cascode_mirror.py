@@ -126,7 +126,7 @@ def test_registered():
 EIGHT_LEGS = [[f"L{index}", 2] for index in range(1, 8)] + [["Q", 2]]
 
 PAST = [
-    ("unit_w", 0.41), ("unit_w", 100.01),
+    ("unit_w", 0.47), ("unit_w", 100.01),
     ("unit_l", 0.59), ("unit_l", 20.01),
     ("unit_fingers", 0), ("unit_fingers", 17),
     ("legs", []), ("legs", EIGHT_LEGS + [["L8", 2]]),
@@ -145,7 +145,7 @@ def test_value_past_limit(base, key, value):
 
 
 AT = [
-    {"unit_w": 0.42},
+    {"unit_w": 0.48},
     {"unit_w": 100.0, "unit_fingers": 16},
     {"unit_l": 0.6},
     {"unit_l": 20.0},
@@ -193,8 +193,8 @@ def test_off_the_grid(base, key, offset):
 
 
 @pytest.mark.parametrize("prefix, w, fingers, message", [
-    ("unit", 0.85, 2, "grid"),
-    ("unit", 0.82, 2, "outside"),
+    ("unit", 0.97, 2, "grid"),
+    ("unit", 0.94, 2, "outside 0.48 um to 100 um"),
     ("cascode", 40.0, 3, "grid"),
     ("cascode", 2.98, 2, "outside"),
 ])
@@ -203,7 +203,8 @@ def test_finger_width(base, prefix, w, fingers, message):
     refused(params, f"{prefix}_w", message)
 
 
-@pytest.mark.parametrize("prefix, w, fingers", [("unit", 0.84, 2), ("cascode", 40.02, 3),
+@pytest.mark.parametrize("prefix, w, fingers", [("unit", 0.98, 2), ("unit", 0.96, 2),
+                                                ("cascode", 40.02, 3),
                                                 ("cascode", 3.0, 2)])
 def test_finger_width_on_the_grid(base, prefix, w, fingers):
     mirror(dict(base, **{f"{prefix}_w": w, f"{prefix}_fingers": fingers}))
@@ -225,9 +226,15 @@ def test_finger_width_on_the_grid(base, prefix, w, fingers):
     ([["PI", True]], "unit count"),
     ([["PI", 0]], "outside 1 to 512"),
     ([["PI", 513]], "outside 1 to 512"),
-    ([["PI", 4], ["VDD", 4]], "port of another role"),
-    ([["CP", 4]], "port of another role"),
-    ([["PI", 4], ["PI", 4]], "given twice"),
+    ([["PI", 4], ["VDD", 4]], "is the net VDD, which has another role"),
+    ([["PI", 4], ["vdd", 4]], "is the net VDD, which has another role"),
+    ([["CP", 4]], "is the net CP, which has another role"),
+    ([["Out", 4]], "is the net OUT, which has another role"),
+    ([["gnd", 4]], "is the net GND, which has another role"),
+    ([["PI", 4], ["PI", 4]], "repeats PI of item 1"),
+    ([["pi", 4], ["PI", 4]], "repeats pi of item 1"),
+    ([["PI", 4], ["A", 4], ["a", 4]], "item 3: leg name a repeats A of item 2"),
+    ([["PI", 4], ["q", 8]], "is the port Q, spelled otherwise"),
     ([["Q", 4]], "input leg cannot drive Q"),
 ])
 def test_bad_legs(base, legs, message):
@@ -235,9 +242,19 @@ def test_bad_legs(base, legs, message):
 
 
 @pytest.mark.parametrize("legs", [[["P" * 16, 4]], [["PI", 1]], [["PI", 512]],
-                                  [["PI", 4], ["Q", 8]], [["A", 4], ["B", 8]]])
+                                  [["PI", 4], ["Q", 8]], [["A", 4], ["B", 8]], [["pi", 4]],
+                                  [["GNDA", 4]], [["PDUMMY", 4], ["Q", 8]]])
 def test_good_legs(base, legs):
     mirror(dict(base, legs=legs))
+
+
+@pytest.mark.parametrize("legs", [[["PDUMMY", 4], ["Q", 8]], [["DUMMY1", 4], ["IC", 4]],
+                                  [["PI", 4], ["Q", 8]]])
+def test_instance_names_differ_without_case(base, legs):
+    names = [line.split()[0].upper() for line in mirror(dict(base, legs=legs)).subckt().splitlines()
+             if line.startswith("X")]
+    assert len(names) == len(set(names))
+    assert sum(name.startswith("XMPDUMMY") for name in names) == 2 * base["rows"]
 
 
 def test_ports_follow_the_legs(base):
@@ -384,7 +401,10 @@ BAD_FILES = [
     ("mirror_odd_legs.toml", "cascode_mirror.legs"),
     ("mirror_uneven_rows.toml", "cascode_mirror.legs"),
     ("mirror_leg_name.toml", "cascode_mirror.legs"),
+    ("mirror_leg_case.toml", "cascode_mirror.legs"),
+    ("mirror_leg_port_case.toml", "cascode_mirror.legs"),
     ("mirror_latchup.toml", "cascode_mirror.rows"),
+    ("mirror_narrow_unit.toml", "cascode_mirror.unit_w"),
     ("quad_base.toml", "cascode_mirror"),
     ("no_such_file.toml", "cascode_mirror"),
 ]
@@ -403,6 +423,12 @@ def test_bad_set_writes_nothing(cases, tmp_path, capsys, case, key):
     assert main(["cascode_mirror", str(cases / case), "--out", str(out)]) == 2
     assert not out.exists()
     assert f"bad parameter {key}" in capsys.readouterr().err
+
+
+@pytest.mark.magic
+def test_narrowest_unit_builds(cases, tmp_path):
+    assert main(["cascode_mirror", str(cases / "mirror_narrowest_unit.toml"), "--out",
+                 str(tmp_path)]) == 0
 
 
 # -----------------------------------------------------------------------------
@@ -431,28 +457,22 @@ def test_drawn_layout(tmp_path, case):
 
     # one diffusion a device, where the plan puts it
     edge = kit.PFET_5V_EDGE
-    expected = {(round(run.x + edge, 3), round(run.y + kit.PFET_5V_BOTTOM, 3)): run
+    expected = {(round(run.x + edge, 3), round(run.y + kit.PFET_5V_BOTTOM, 3))
                 for run in block.plan.runs}
     diffusions = [polygon.bbox() for polygon in region(kit.DIFF).each()]
     assert len(diffusions) == len(expected) + 2
-    sums = {}
-    for diffusion in diffusions:
-        corner = (round(diffusion.left / 1000, 3), round(diffusion.bottom / 1000, 3))
-        run = expected.get(corner)
-        if run is None or run.name == DUMMY:
-            continue
-        x = (diffusion.left + diffusion.right) / 2000
-        y = (diffusion.bottom + diffusion.top) / 2000
-        total = sums.setdefault(run.name, [0.0, 0.0, 0])
-        total[0] += x * run.units
-        total[1] += y * run.units
-        total[2] += run.units
-    assert {name: count for name, (_, _, count) in sums.items()} == dict(block.legs)
+    corners = {(round(box.left / 1000, 3), round(box.bottom / 1000, 3)) for box in diffusions}
+    assert expected <= corners
 
-    # leg centroids from the drawn diffusions
-    centres = [(x / count, y / count) for x, y, count in sums.values()]
-    for centre in centres:
-        assert centre == pytest.approx(centres[0], abs=1e-6)
+    # legs on the array centre, by the nets the drawing wires
+    from ensemble_loops.flow import centroid_check
+    result = centroid_check.check_file(gds, ["G", "Q"], "VDD")
+    assert not result.off and not result.apart, "\n".join(result.off + result.apart)
+    fingers = block.params["unit_fingers"]
+    legs = [("G", name if name in block.ports else "", units * fingers)
+            for name, units in block.legs]
+    assert sorted(result.members) == sorted(legs)
+    assert result.dummies == 2 * block.params["rows"] * block.params["dummies"] * fingers
 
     # a pin for every port, and no other label
     assert labels == set(block.ports)
@@ -468,7 +488,7 @@ def test_net_totals_see_a_moved_dummy(base):
     moved = text.replace("XMPDUMMY1 VDD VDD VDD VDD", "XMPDUMMY1 G G G G")
     assert moved != text
     assert widths_by_terminals(moved) != widths_by_terminals(text)
-    swapped = text.replace("XMPI1 PI G VDD VDD", "XMPI1 VDD G PI VDD")
+    swapped = text.replace("XMPLPI_1 PI G VDD VDD", "XMPLPI_1 VDD G PI VDD")
     assert swapped != text
     assert widths_by_terminals(swapped) == widths_by_terminals(text)
 

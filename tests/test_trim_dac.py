@@ -114,7 +114,7 @@ PAST = [
     ("base", 0), ("base", 1025), ("dummies", -1), ("dummies", 33),
     ("bits", [1]), ("bits", [1, 2, 4, 8, 16, 32, 64, 128, 256]), ("bits", [0, 0]),
     ("bits", [1, 513]), ("order", []), ("order", ["B"] * 17),
-    ("switch_w", 0.41), ("switch_w", 100.01), ("switch_l", 0.79), ("switch_l", 20.01),
+    ("switch_w", 0.46), ("switch_w", 100.01), ("switch_l", 0.79), ("switch_l", 20.01),
     ("unit_ring", "deep_nwell"), ("switch_ring", "nwell"),
 ]
 
@@ -129,7 +129,7 @@ AT = [
     ("base", 1), ("base", 1024), ("dummies", 0), ("dummies", 32),
     ("bits", [1, 2]), ("bits", [1, 2, 4, 8, 16, 32, 64, 128]), ("bits", [512, 1]),
     ("order", ["B"]), ("order", ["B"] * 16),
-    ("switch_w", 0.42), ("switch_w", 100.0), ("switch_l", 0.8), ("switch_l", 20.0),
+    ("switch_w", 0.47), ("switch_w", 100.0), ("switch_l", 0.8), ("switch_l", 20.0),
 ]
 
 
@@ -140,7 +140,7 @@ def test_value_at_limit_passes_its_field(dac_params, key, value):
 
 
 @pytest.mark.parametrize("change", [
-    {"unit_l": 0.8}, {"unit_l": 20.0}, {"switch_w": 0.42}, {"switch_l": 0.8},
+    {"unit_l": 0.8}, {"unit_l": 20.0}, {"switch_w": 0.47}, {"switch_l": 0.8},
     {"switch_l": 20.0}, {"unit_w": 0.55, "unit_l": 2.0},
 ])
 def test_set_at_limit_is_planned(dac_params, change):
@@ -386,6 +386,7 @@ FILES = [
     ("dac_order_centroid.toml", "trim_dac.order"),
     ("dac_latchup.toml", "trim_dac.switch_w"),
     ("dac_bits_unweighted.toml", "trim_dac.bits"),
+    ("dac_narrow_switch.toml", "trim_dac.switch_w"),
     ("quad_base.toml", "trim_dac"),
     ("no_such_file.toml", "trim_dac"),
 ]
@@ -406,6 +407,12 @@ def test_bad_set_writes_nothing(cases, tmp_path, capsys, case, key):
     assert f"bad parameter {key}" in capsys.readouterr().err
 
 
+@pytest.mark.magic
+def test_narrowest_switch_builds(cases, tmp_path):
+    assert main(["trim_dac", str(cases / "dac_narrowest_switch.toml"), "--out",
+                 str(tmp_path)]) == 0
+
+
 # -----------------------------------------------------------------------------
 # Drawn layout
 # -----------------------------------------------------------------------------
@@ -421,7 +428,7 @@ def test_built_layout(tmp_path, cases, case):
     box = top.dbbox()
     assert (box.width(), box.height()) == pytest.approx(block.size(), abs=0.005)
 
-    # unit gates where the plan puts them, and the centroids from the drawing
+    # unit gates where the plan puts them
     w, l = block.params["unit_w"], block.params["unit_l"]
     gates = (region(kit.POLY) & region(kit.DIFF)).merged()
     found = {}
@@ -433,6 +440,13 @@ def test_built_layout(tmp_path, cases, case):
     for symbol, x, y in slots:
         assert found[(round(x, 3), round(y, 3))] == pytest.approx((l, w), abs=1e-6)
     assert len(found) == len(slots) + 4 * len(block.bits)
+
+    # every segment and the base leg centred, by the nets the drawing wires
+    from ensemble_loops.flow import centroid_check
+    result = centroid_check.check_file(gds, ["G", "Q"], "VDD")
+    assert not result.off and not result.apart, "\n".join(result.off + result.apart)
+    assert (result.groups, result.units, result.dummies) == (
+        len(block.bits) + 1, block.params["base"] + sum(block.bits), block.params["dummies"])
 
     # every pfet gate inside the n-well, every nfet gate outside it
     nwell = region(kit.NWELL)

@@ -27,7 +27,7 @@ A parameter set is one TOML table, [cascode_mirror]. Every key is required, and 
 
 | key | type | range | block value | meaning |
 | --- | --- | --- | --- | --- |
-| unit_w | float | 0.42 um to 100 um | 0.5 | W of one unit (um) |
+| unit_w | float | 0.48 um to 100 um | 0.5 | W of one unit (um) |
 | unit_l | float | 0.6 um to 20 um | 8.0 | L of every unit and dummy (um) |
 | unit_fingers | int | 1 to 16 | 1 | fingers of one unit |
 | legs | list of [name, units] | 1 to 8 legs of 1 to 512 units | [["PI", 135]] | drain net and unit count of each leg, input leg first |
@@ -38,9 +38,9 @@ A parameter set is one TOML table, [cascode_mirror]. Every key is required, and 
 | cascode_fingers | int | 1 to 64 | 4 | fingers of each cascode |
 | ring | string | nwell | nwell | ring type |
 
-Every W and L must lie on a 10 nm grid, and so must the finger widths unit_w / unit_fingers and cascode_w / cascode_fingers, because Magic's generator draws on that grid and rounds an odd multiple of 5 nm up. A unit finger must be at least 0.42 um wide. A cascode finger must be at least 1.5 um wide, because a source bar and a drain bar in metal 2 cross every finger. Both are at most 100 um.
+Every W and L must lie on a 10 nm grid, and so must the finger widths unit_w / unit_fingers and cascode_w / cascode_fingers, because Magic's generator draws on that grid and rounds an odd multiple of 5 nm up. A unit finger must be at least 0.48 um wide. Below that width Magic's generator draws the n-well 0.84 um wider. The outline model follows it, but no narrower set has been through DRC and LVS, so such a set is refused naming the key. A cascode finger must be at least 1.5 um wide, because a source bar and a drain bar in metal 2 cross every finger. Both are at most 100 um.
 
-A leg name must be a letter followed by up to 15 letters, digits or underscores. It must not be VDD, G, CP or OUT, no name may be given twice, and the input leg may not be named Q. Errors in the legs name the key cascode_mirror.legs.
+A leg name must be a letter followed by up to 15 letters, digits or underscores. SPICE folds case, so names are compared without it. A leg must not be named VDD, G, CP, OUT or GND (ground in ngspice), no two legs may share a name, Q must be spelled in capitals, and the input leg may not be named Q. Errors in the legs name the key cascode_mirror.legs. Leg units are written as MPL followed by the leg name and a count, and dummies as MPDUMMY and a count, so no leg name can repeat an instance name.
 
 The units of every leg must split evenly over the rows. Within a row a leg with an odd count places its last unit in the middle, and only one leg per row can do that. The centroid of every leg is computed from the planned device positions, and a set is refused when any leg's centroid lies more than 1e-6 um from that of the input leg in x or y. For example, 3 and 5 units in one row leave the second leg 2.403 um to the right. Magic's generator draws at most 64 fingers in one device. A longer run of one leg is therefore split into the fewest devices of whole units that keep the run symmetric (135 units become three devices of 45).
 
@@ -87,6 +87,8 @@ The block's set, the 1:2 set and the one-row set were signed off with trim_dac o
 
 The ring check of the project (Ring check datasheet) passes on the block's set and the 1:2 set with `python3 -m ensemble_loops.flow.ring_check`, with 3 n+ tap rings each. The fault ring_deleted, which removes the tap rings from the block's set, belongs to the whole sign-off and has not been run on the nine-row set.
 
+The centroid check of the project (Centroid check datasheet) reads every leg finger, its drain net and its gate position from the drawn layout. In `make centroids` on an export of commit b424d03 with that check added, the leg of the block's set (135 units, 18 dummies) and both legs of the 1:2 set (4 and 8 units, 4 dummies) lay 0.000 um from the centre of the unit gates in x and in y. The dummy gates of both sets are centred 0.100 um left of the legs, because every row leaves 0.5 um after its first dummy for the gate via and 0.3 um before its last. The check takes its centre from the unit gates alone (Centroid check datasheet, Section 4).
+
 The sign-off's LVS leaves out a device whose terminals all share one net, which hides the dummies from it. The test test_extracted_devices_match_the_written_netlist compares the total W on each set of terminal nets in the extracted netlist with the written one. Net names are compared without case, because Magic's netlist spells the internal net pi. The test reads the netlists of the whole sign-off, which the scratch run does not write, so it has not been run on the nine-row set.
 
-The unit tests (`python3 -m pytest -q -p no:cacheprovider tests/test_cascode_mirror.py`) compare the block's subcircuit with the cascode_mirror cell of the schematic, by device kind, L, nets and total W, with the dummies compared by count. They require params/cascode_mirror.toml to follow the unit, input leg and cascode of the hand sizing and the row count of the block design, and they cover every limit of Section 3 with a value just past it and one at it. They check the row pitch for one, two and three legs and the block's size of at most 5000 um2. Three of them build the one-row set, the 1:2 set and the block's set with Magic and check the drawn diffusions against the planned positions, the leg centroids on the drawn diffusions, one label for each port and the predicted size.
+The unit tests (`python3 -m pytest -q -p no:cacheprovider tests/test_cascode_mirror.py`) compare the block's subcircuit with the cascode_mirror cell of the schematic, by device kind, L, nets and total W, with the dummies compared by count. They require params/cascode_mirror.toml to follow the unit, input leg and cascode of the hand sizing and the row count of the block design, and they cover every limit of Section 3 with a value just past it and one at it. They check the row pitch for one, two and three legs and the block's size of at most 5000 um2. Three of them build the one-row set, the 1:2 set and the block's set with Magic and check the drawn diffusions against the planned positions, the legs with the centroid check on the built layout, one label for each port and the predicted size.

@@ -46,7 +46,7 @@ A parameter set is one TOML table, [trim_dac]. Every key is required, and a set 
 | bits | list of int | 2 to 8 items of 1 to 512, binary-weighted | [1, 2, 4, 8, 16] | units of each segment, from TRIM0 up |
 | dummies | int | 0 to 32 | 2 | dummy units, all on VDD |
 | order | list of strings | 1 to 16 rows, with the rules below | nine rows of 17 | symbols of each row, from the top |
-| switch_w | float | 0.42 um to 100 um, on the 10 nm grid | 2.0 | width of the inverter nfets (um) |
+| switch_w | float | 0.47 um to 100 um, on the 10 nm grid | 2.0 | width of the inverter nfets (um) |
 | switch_l | float | 0.8 um to 20 um, on the 10 nm grid | 1.0 | length of the inverter nfets (um) |
 | unit_ring | string | nwell | nwell | ring of the pfets |
 | switch_ring | string | ptap | ptap | ring of the nfets |
@@ -61,7 +61,7 @@ Segment i must hold bits[0] × 2^i units, or the set is refused with the key tri
 
 With a single unit in bit 0, the last condition can only hold where a column and a row pass through the centre, so the block's order has an odd number of rows and of columns. For example, bit 0 moved one column from the centre lies 8.29 um off it.
 
-Both lengths start at 0.8 um, because a strip stub and a gate stub side by side in metal 2 need 0.54 um between centres. For the same reason the drain strap of a unit and its gate via need 0.54 um between centres, which sets the least unit width of 0.5 um. All four sizes must lie on the 10 nm grid, because Magic's generator draws W and L on that grid (as in the translinear_quad datasheet, Section 3).
+Both lengths start at 0.8 um, because a strip stub and a gate stub side by side in metal 2 need 0.54 um between centres. For the same reason the drain strap of a unit and its gate via need 0.54 um between centres, which sets the least unit width of 0.5 um. The inverter nfet must be at least 0.47 um wide. Below that Magic's generator draws the high-voltage marker up to 0.025 um taller, which the outline model follows, but no narrower set has been through DRC and LVS. All four sizes must lie on the 10 nm grid, because Magic's generator draws W and L on that grid (as in the translinear_quad datasheet, Section 3).
 
 Every p-diffusion in the n-well must lie less than 15 um from an n+ tap (rule LU.3), and every n-diffusion on the substrate less than 15 um from a p+ tap (rule LU.2). Magic's deck grows the tap contacts by 14.915 um for both, and the contacts lie 0.72 um outside the clear box, so the shorter side of each ring's clear box must be at most 2 × (14.9 um - 0.72 um) = 28.36 um. A set that breaks this is refused with the key trim_dac.order for the n-well ring, whose height grows with the rows, and trim_dac.switch_w for the p+ ring. The block's n-well ring is 27.64 um high, 0.72 um inside the limit, so units of W = 0.64 um (28.41 um) or a second segment line in any row are refused. An nfet of W = 27.61 um gives a p+ ring of 28.355 um, the largest on the grid that is accepted.
 
@@ -115,4 +115,6 @@ The sign-off's LVS leaves out a device whose terminals all share one net, so it 
 
 Both cells are now cells of signoff/muldiv.toml. The whole `signoff run signoff/muldiv.toml -v` on 2026-12-23 at commit b390c9f (after `make views`) gave the same drc, lvs, pex and area figures as the table above, and the test above then passed. The ring check of the project (Ring check datasheet) passed on both cells in `make rings` of the same build, with one n+ tap ring and one p+ tap ring each.
 
-The unit tests in tests/test_trim_dac.py (`python3 -m pytest -q -p no:cacheprovider tests/test_trim_dac.py`, 135 passed at commit b1c6f49) require the block's set to follow the design and the calibration, and compare the written netlist with the block schematic's trim_dac cell by kind, W, L and nets, with units in parallel counted as their total W and dummies by count. They check every limit with a value just past it and one at it, each grid, each order rule, the latch-up reach of both rings, garbled, missing and unknown input, and that a refused set writes nothing. They also build both sets, locate every drawn unit gate at its planned centre with its W and L, find every pfet gate inside the n-well and the nfet gates outside it, and read the pins on metal 2.
+The centroid check of the project (Centroid check datasheet) groups the units by the gate nets that the drawing wires and places them at their drawn gates. In `make centroids` on an export of commit b424d03 with that check added, every segment and the base leg of both sets lay 0.000 um from the array centre in x and in y (151 units in 6 groups and 55 units in 5 groups, 2 dummies each). Bit 0 may lie 1 nm off in both sets, because a unit gate lies on the centre of each array. The planted fault centroid_swap wires the gate of bit 0's unit to G and the gate of the base unit to its right to GS0. The written netlist stays the same, and KLayout's netlist comparer finds the extracted netlist equal to the clean one. The fault moves bit 0 8.290 um right and the base leg 0.069 um left, and the check fails on trim_dac.
+
+The unit tests in tests/test_trim_dac.py (`python3 -m pytest -q -p no:cacheprovider tests/test_trim_dac.py`, 135 passed at commit b1c6f49) require the block's set to follow the design and the calibration, and compare the written netlist with the block schematic's trim_dac cell by kind, W, L and nets, with units in parallel counted as their total W and dummies by count. They check every limit with a value just past it and one at it, each grid, each order rule, the latch-up reach of both rings, garbled, missing and unknown input, and that a refused set writes nothing. They also build both sets, locate every drawn unit gate at its planned centre with its W and L, run the centroid check on the built layout, find every pfet gate inside the n-well and the nfet gates outside it, and read the pins on metal 2.
