@@ -6,7 +6,10 @@ first round (R1 to R13), three in its second (S1 to S3) and three in its third,
 after the schematic (T1 to T3). The study of matching against speed found D1
 to D6 by second simulations and schematic runs, and one reader of that change,
 given only the plan, the specification and the change, found E1 to E9. The
-planted faults of the trim and the drawn mirror and DAC arrays found F1 to F5. Each
+planted faults of the trim and the drawn mirror and DAC arrays found F1 to F5.
+The fourth review of the plan, before the block layout, found G1 to G9, of
+which G6, G7 and G9 concern the checks and parameters of the drawn arrays and
+are listed here, and a random draw of parameter sets found H1. Each
 is listed below with its severity, its fix, and what shows it handled or the
 signoff/pending row that keeps it open. An unbuilt row is open until the part
 that it names lands.
@@ -433,6 +436,75 @@ the entry says otherwise.
      - the gain row in every sign-off run, and tests/test_agreement.py, whose
        residual case is a listed miss (xfail). Open: muldiv:spec:gain_error*
        and unbuilt:muldiv:model
+   * - G6. The ring check merged the tap layer with KLayout's default, which
+       joins shapes that touch only at a point, so a substrate nfet inside
+       four p+ tap strips meeting corner to corner read "1 p+ tap ring" and
+       passed. A deep n-well whose n-well ring lay wholly outside it passed
+       too
+     - high
+     - every layer is merged with minimum coherence, so a corner contact
+       neither joins shapes nor closes a ring. The n-well under the n+ ring
+       of a deep n-well nfet must cover the band across the deep n-well's
+       edge, 0.4 um outside it (nwell.5a) and 1.03 um inside it (nwell.6),
+       or the device fails with "has no n-well ring on the edge of its deep
+       n-well"
+     - tests/test_ring_check.py: rings with 4, 1 or 0 corners open (fail,
+       and pass when filled), an n-well ring 5 nm clear of the deep n-well's
+       edge outside and inside (fail) and on both limits (pass). ``make
+       rings`` passes on every built cell (Ring check datasheet, Section 6)
+   * - G7. The centroid tests of trim_dac and cascode_mirror took each unit's
+       leg from the placement plan. A unit wired to another leg's slot
+       passed them, LVS (parallel units merge) and the terminal totals.
+       Bit 0 of the DAC drawn one column off centre, 8.29 um from the
+       array's centre, passed
+     - high
+     - the centroid check (ensemble_loops/flow/centroid_check.py) extracts
+       every finger from the drawn GDS with KLayout, groups the units by the
+       nets of their gate and drain, and holds each group's centroid on the
+       array's centre within the offset that its count allows (Centroid
+       check datasheet, Section 4). ``make centroids`` runs it after the ring
+       check
+     - tests/test_centroid_check.py, with two units of different legs
+       swapped in both orders (fail). The planted fault centroid_swap wires
+       bit 0 one column off centre with the netlist unchanged, and the check
+       names trim_dac in the faults check of every sign-off run
+   * - G9. Leg names were compared with case, while SPICE folds it. The legs
+       [["pi", 4], ["PI", 4]] and [["PI", 4], ["vdd", 4]] were accepted, and
+       the second wrote a drain that the netlist shorts to VDD while the
+       layout draws it apart. A leg named PDUMMY repeated the dummies'
+       instance names
+     - high
+     - leg names are compared folded, with each other and with VDD, G, CP,
+       OUT and GND (ground in ngspice), and Q must be spelled in capitals.
+       Leg units are written with the prefix MPL and the dummies with MPDUMMY
+     - tests/test_cascode_mirror.py: test_bad_legs (each folded clash,
+       refused naming cascode_mirror.legs), test_instance_names_differ_without_case,
+       and the files mirror_leg_case.toml and mirror_leg_port_case.toml in
+       tests/cases, refused with exit 2 and nothing written
+   * - H1. A random draw of parameter sets found two sets that every check
+       accepted and the build stopped on with a layout error (exit 1):
+       cascode_mirror with unit_w = 0.42 um, drawn 0.84 um wider than
+       predicted, and trim_dac with switch_w = 0.42 um, drawn 0.025 um
+       taller. Two scratch sweeps of device.generate against device.outline
+       at commit b424d03 (W = 0.42 um to 0.53 um at four lengths and 1 to 3
+       fingers, and W = 0.47 um to 10 um at three lengths and 1, 4 and 16
+       fingers, both models) drew the pfet 0.84 um wider than its outline up
+       to W = 0.47 um and the nfet taller by 0.47 um - W up to W = 0.46 um,
+       and every wider finger on its outline
+     - medium
+     - device.outline now predicts the narrow outlines (0.605 um of n-well
+       at each side of a pfet under 0.48 um, and an nfet under 0.47 um
+       taller by half the shortfall), for the block's own devices. The
+       primitives refuse what has not been through DRC and LVS: the floors
+       of cascode_mirror.unit_w (per finger) and trim_dac.switch_w are now
+       0.48 um and 0.47 um, the narrowest widths of the plain outline. The
+       other width keys already start higher (trim_dac.unit_w 0.5 um, the
+       cascode and quad fingers 1.5 um)
+     - tests/test_magic.py draws both models at 0.42 um and on both sides of
+       the change against the outline, and test_narrow_outline_by_hand
+       holds four outlines to a hand sum. mirror_narrow_unit.toml and
+       dac_narrow_switch.toml in tests/cases, one grid below the floors, are
+       refused naming the key, and the sets at the floors build
 
 3. Runs behind the table
 ------------------------

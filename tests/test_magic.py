@@ -118,6 +118,29 @@ def test_pfet_outline_refuses_a_short_gate():
         device.outline(0.5, 0.55, 1, kit.PFET_5V)
 
 
+# The outline changes below 0.47 um (nfet) and 0.48 um (pfet), so both sides
+# of that width and the kit's floor of 0.42 um are drawn.
+@pytest.mark.magic
+@pytest.mark.parametrize("model, w", [(kit.NFET_5V, 0.42), (kit.NFET_5V, 0.46),
+                                      (kit.NFET_5V, 0.47), (kit.PFET_5V, 0.42),
+                                      (kit.PFET_5V, 0.47), (kit.PFET_5V, 0.48)])
+def test_outline_of_narrow_fingers(tmp_path, model, w):
+    layout = lay.new_layout()
+    for l, fingers in ((1.0, 1), (8.0, 3), (20.0, 2)):
+        generated = device.generate(layout, w, l, fingers, tmp_path, model=model)
+        x1, y1, x2, y2 = generated.bbox
+        assert device.outline(w, l, fingers, model) == pytest.approx((x2 - x1, y2 - y1),
+                                                                     abs=1e-6)
+
+
+def test_narrow_outline_by_hand():
+    # pfet: 0.605 um of n-well each side below 0.48 um; nfet: half of 0.47 um - W below it
+    assert device.outline(0.47, 1.0, 1, kit.PFET_5V) == pytest.approx((2.79, 1.285))
+    assert device.outline(0.48, 1.0, 1, kit.PFET_5V) == pytest.approx((1.95, 1.295))
+    assert device.outline(0.42, 1.0, 1) == pytest.approx((1.95, 1.09))
+    assert device.outline(0.47, 1.0, 1) == pytest.approx((1.95, 1.115))
+
+
 def test_unknown_device_model_fails():
     with pytest.raises(lay.LayoutError, match="nokit_pfet"):
         device.outline(1.0, 1.0, 1, "nokit_pfet")

@@ -51,6 +51,12 @@ def outline(w, l, fingers, model=kit.NFET_5V):
     if model == kit.PFET_5V and l < kit.PFET_5V_SHORT:
         raise lay.LayoutError(f"no outline for a pfet with L = {l:g} um, whose gate contact "
                               "is wider than its diffusion")
+
+    # narrow fingers
+    if model == kit.PFET_5V and w < kit.PFET_5V_OUTLINE_W - 1e-9:
+        side = kit.PFET_5V_NARROW_EDGE
+    if model == kit.NFET_5V and w < kit.NFET_5V_OUTLINE_W - 1e-9:
+        bottom += (kit.NFET_5V_OUTLINE_W - w) / 2
     diffusion = fingers * l + (fingers + 1) * strip
     return lay.snap(diffusion + 2 * side), lay.snap(w + bottom + top)
 

@@ -72,6 +72,10 @@ NFET_5V_SD   = 0.29     # source or drain strip, along L
 NFET_5V_EDGE = 0.185    # outline beyond the diffusion, sides and bottom
 NFET_5V_TOP  = 0.46     # outline above the diffusion, gate contacts
 
+# Below this finger width the generator's high-voltage marker keeps its
+# height, so the outline grows at the bottom by half the shortfall.
+NFET_5V_OUTLINE_W = 0.47
+
 # -----------------------------------------------------------------------------
 # Mirror and DAC device
 # -----------------------------------------------------------------------------
@@ -87,6 +91,11 @@ PFET_5V_EDGE   = 0.185   # sides
 PFET_5V_BOTTOM = 0.31
 PFET_5V_TOP    = 0.505
 PFET_5V_SHORT  = 0.6     # shortest L of that outline
+
+# Below this finger width the generator's n-well reaches 0.605 um past the
+# diffusion at both sides, so the outline is 0.84 um wider.
+PFET_5V_OUTLINE_W   = 0.48
+PFET_5V_NARROW_EDGE = 0.605
 
 # threshold mismatch of the 5 V devices
 A_VT = {"nfet": 8.2e-3, "pfet": 12e-3}     # V um

@@ -15,11 +15,17 @@ from .guard_ring import NBODY_IN, NBODY_OUT, OUTERS, GuardRing
 from .mirror_rows import DUMMY, OrderError
 
 PORTS    = ("VDD", "G", "CP", "Q", "OUT")
-RESERVED = ("VDD", "G", "CP", "OUT")
+
+# ngspice takes GND for ground, node 0
+RESERVED = ("VDD", "G", "CP", "OUT", "GND")
+
+# instance prefixes of leg units and dummies, apart whatever a leg is named
+LEG_PREFIX   = "MPL"
+DUMMY_PREFIX = "MPDUMMY"
 
 # Magic's generator draws W and L on a 10 nm grid, as in the quad
 DEVICE_GRID = 0.01
-FINGER_W    = (kit.PFET_5V_RANGE["w"][0], kit.PFET_5V_RANGE["w"][1])
+FINGER_W    = (kit.PFET_5V_OUTLINE_W, kit.PFET_5V_RANGE["w"][1])
 LENGTH      = (kit.PFET_5V_SHORT, kit.PFET_5V_RANGE["l"][1])
 
 # The cascode runs a source bar and a drain bar across every finger in metal 2
@@ -244,12 +250,14 @@ class CascodeMirror:
             w = run.units * p["unit_w"]
             fingers = run.units * p["unit_fingers"]
             if run.name == DUMMY:
-                dummies.append(netlist.mosfet(f"MPDUMMY{len(dummies) + 1}", "VDD", "VDD", "VDD",
-                                              "VDD", model, w, p["unit_l"], fingers))
+                instance = f"{DUMMY_PREFIX}{len(dummies) + 1}"
+                dummies.append(netlist.mosfet(instance, "VDD", "VDD", "VDD", "VDD", model, w,
+                                              p["unit_l"], fingers))
                 continue
             counts[run.name] = counts.get(run.name, 0) + 1
-            lines.append(netlist.mosfet(f"M{run.name}{counts[run.name]}", run.name, "G", "VDD",
-                                        "VDD", model, w, p["unit_l"], fingers))
+            instance = f"{LEG_PREFIX}{run.name}_{counts[run.name]}"
+            lines.append(netlist.mosfet(instance, run.name, "G", "VDD", "VDD", model, w,
+                                        p["unit_l"], fingers))
         cascode = (model, p["cascode_w"], p["cascode_l"], p["cascode_fingers"])
         lines.append(netlist.mosfet("MPIC", "G", "CP", self.input_leg, self.input_leg, *cascode))
         lines.append(netlist.mosfet("MPOC", "OUT", "CP", "Q", "Q", *cascode))

@@ -18,23 +18,33 @@ class OrderError(ValueError):
 
 
 def check_legs(legs, reserved, most):
-    """Legs as (drain net, units); the first one feeds the input cascode."""
-    seen = []
+    """Legs as (drain net, units); the first one feeds the input cascode.
+
+    SPICE folds case, so names are compared folded, with each other and with
+    the reserved nets.
+    """
+    seen = {}
+    folded_reserved = {name.upper(): name for name in reserved}
     for index, (name, units) in enumerate(legs, start=1):
         if not isinstance(name, str) or not NET_NAME.fullmatch(name):
             raise OrderError(f"item {index}: leg name {name!r} is not a net name (a letter, "
                              "then up to 15 letters, digits or underscores)")
-        if name in reserved:
-            raise OrderError(f"item {index}: leg name {name} is a port of another role")
-        if name in seen:
-            raise OrderError(f"item {index}: leg name {name} is given twice")
-        if index == 1 and name == "Q":
+        folded = name.upper()
+        if folded in folded_reserved:
+            raise OrderError(f"item {index}: leg name {name} is the net "
+                             f"{folded_reserved[folded]}, which has another role")
+        if folded in seen:
+            raise OrderError(f"item {index}: leg name {name} repeats {seen[folded]} of item "
+                             f"{list(seen).index(folded) + 1}, and SPICE folds case")
+        if folded == "Q" and name != "Q":
+            raise OrderError(f"item {index}: leg name {name} is the port Q, spelled otherwise")
+        if index == 1 and folded == "Q":
             raise OrderError("item 1: the input leg cannot drive Q, the output cascode's source")
         if isinstance(units, bool) or not isinstance(units, int):
             raise OrderError(f"item {index}: expected a unit count, got {type(units).__name__}")
         if not 1 <= units <= most:
             raise OrderError(f"item {index}: {units} units, outside 1 to {most}")
-        seen.append(name)
+        seen[folded] = name
     return [tuple(leg) for leg in legs]
 
 

@@ -28,7 +28,7 @@ SCHEMA = {
     "bits":        Field(list, low=2, high=MAX_BITS, item=Field(int, low=1, high=512)),
     "dummies":     Field(int, low=0, high=32),
     "order":       Field(list, low=1, high=16, item=Field(str)),
-    "switch_w":    Field(float, low=kit.NFET_5V_RANGE["w"][0], high=kit.NFET_5V_RANGE["w"][1],
+    "switch_w":    Field(float, low=kit.NFET_5V_OUTLINE_W, high=kit.NFET_5V_RANGE["w"][1],
                          grid=DEVICE_GRID),
     "switch_l":    Field(float, low=MIN_L, high=kit.NFET_5V_RANGE["l"][1], grid=DEVICE_GRID),
     "unit_ring":   Field(str, choices=("nwell",)),

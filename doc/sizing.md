@@ -356,16 +356,16 @@ The area is estimated from the device outlines of Magic's generator, with the de
 | reference NR2 in its own deep n-well | 752 um2 |
 | sinks NA and NC, NR1, NP, start-up and inverter nfets | 2724 um2 |
 | mirror and DAC array, 286 units | 5862 um2 |
-| cascodes, bias pfets, start-up stack, and the pass, pull-up and inverter pfets | 1813 um2 |
+| cascodes, bias pfets, start-up stack, and the pass, pull-up and inverter pfets | 1826 um2 |
 | reference resistor | 308 um2 |
 | MIM capacitors on the I_A and I_C pins | 648 um2 |
-| sum | 21611 um2 |
+| sum | 21624 um2 |
 
 Against the area row it gives the figure below.
 
 | corner | figure | limit | margin | verdict | where |
 | --- | --- | --- | --- | --- | --- |
-| layout | 27014 um2 | at most 30000 um2 | 2986 um2 | met |  |
+| layout | 27030 um2 | at most 30000 um2 | 2970 um2 | met |  |
 
 ## 14. Matching against speed
 
@@ -375,17 +375,17 @@ The levers give the worst figures below (gain at tt, ss_cold and ff_hot, phase m
 
 | lever | change | gain | settling | supply | pin | margin | area |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| landed | as landed | 1.44 / 2.11 / 2.30 % | 4.93 us (ss_hot) | 5.46 uA | 1.578 V | 26.3 | 23746 um2 |
-| search | second pass of the trim search | 0.75 / 1.74 / 2.13 % | 4.93 us (ss_hot) | 5.46 uA | 1.578 V | 26.3 | 23746 um2 |
-| span | base leg of 140 units | 1.09 / 1.82 / 2.33 % | 5.06 us (ss_hot) | 5.45 uA | 1.578 V | 26.3 | 25306 um2 |
-| node by node | A and B of 14 fingers a unit, C of 28, OUT of 7 | 1.48 / 2.09 / 2.26 % | 4.72 us (ss_hot) | 5.43 uA | 1.563 V | 16.3 | 29839 um2 |
-| smaller OUT | A and OUT of 8 fingers a unit | 1.41 / 2.14 / 2.37 % | 4.73 us (ss_hot) | 5.47 uA | 1.587 V | 28.6 | 23192 um2 |
-| cascode bias | cascode bias diode of 0.5 um by 8 um | 1.43 / 2.13 / 1.57 % | 4.93 us (ss_hot) | 5.46 uA | 1.578 V | 26.3 | 23720 um2 |
-| unit shape | unit of 0.5 um by 8 um | 1.28 / 1.80 / 1.45 % | 5.12 us (ss_hot) | 5.46 uA | 1.578 V | 26.3 | 25387 um2 |
-| unit area | unit of 3 um by 3 um | 1.05 / 1.62 / 1.66 % | 5.67 us (ss_hot) | 5.46 uA | 1.578 V | 26.3 | 28173 um2 |
-| buffer | unit of 3 um by 3 um, gate line buffered | 1.05 / 1.62 / 1.66 % | 5.06 us (ss_hot) | 7.46 uA | 1.578 V | 26.3 | 29392 um2 |
-| followers | 20 sink units under each follower, followers of 100 um | 1.44 / 2.11 / 2.30 % | 5.05 us (ss_hot) | 7.26 uA | 1.571 V | 44.9 | 24928 um2 |
-| chosen | the block's design | 0.60 / 1.39 / 1.20 % | 5.17 us (ss_hot) | 7.25 uA | 1.581 V | 47.7 | 27014 um2 |
+| landed | as landed | 1.44 / 2.11 / 2.30 % | 4.93 us (ss_hot) | 5.46 uA | 1.578 V | 26.3 | 23762 um2 |
+| search | second pass of the trim search | 0.75 / 1.74 / 2.13 % | 4.93 us (ss_hot) | 5.46 uA | 1.578 V | 26.3 | 23762 um2 |
+| span | base leg of 140 units | 1.09 / 1.82 / 2.33 % | 5.06 us (ss_hot) | 5.45 uA | 1.578 V | 26.3 | 25322 um2 |
+| node by node | A and B of 14 fingers a unit, C of 28, OUT of 7 | 1.48 / 2.09 / 2.26 % | 4.72 us (ss_hot) | 5.43 uA | 1.563 V | 16.3 | 29854 um2 |
+| smaller OUT | A and OUT of 8 fingers a unit | 1.41 / 2.14 / 2.37 % | 4.73 us (ss_hot) | 5.47 uA | 1.587 V | 28.6 | 23208 um2 |
+| cascode bias | cascode bias diode of 0.5 um by 8 um | 1.43 / 2.13 / 1.57 % | 4.93 us (ss_hot) | 5.46 uA | 1.578 V | 26.3 | 23736 um2 |
+| unit shape | unit of 0.5 um by 8 um | 1.28 / 1.80 / 1.45 % | 5.12 us (ss_hot) | 5.46 uA | 1.578 V | 26.3 | 25403 um2 |
+| unit area | unit of 3 um by 3 um | 1.05 / 1.62 / 1.66 % | 5.67 us (ss_hot) | 5.46 uA | 1.578 V | 26.3 | 28188 um2 |
+| buffer | unit of 3 um by 3 um, gate line buffered | 1.05 / 1.62 / 1.66 % | 5.06 us (ss_hot) | 7.46 uA | 1.578 V | 26.3 | 29408 um2 |
+| followers | 20 sink units under each follower, followers of 100 um | 1.44 / 2.11 / 2.30 % | 5.05 us (ss_hot) | 7.26 uA | 1.571 V | 44.9 | 24944 um2 |
+| chosen | the block's design | 0.60 / 1.39 / 1.20 % | 5.17 us (ss_hot) | 7.25 uA | 1.581 V | 47.7 | 27030 um2 |
 
 The second pass of the search measures the gain at the first code and moves by what it finds, then keeps the measured code nearest unity, which removes most of the error of the segments that code 15 exchanges against code 16. A longer base leg shrinks the step but loads the gate line. Larger units or loop devices lower the mismatch and slow the nodes that they load, and a larger MC also slows the pole of its follower, so the margin of that loop falls. The cascode bias and the unit shape together keep the input cascode in saturation at the hot corners, which takes away the drift of the nominal gain at ff_hot. The pin capacitors and follower sinks trade supply current and pin voltage for the speed of the pin nodes.
 
@@ -434,7 +434,7 @@ Each budget's worst corner and margin are listed below.
 | supply | ff_hot | 7.247 uA | 10.000 uA | 2.753 uA | met |
 | start-up leakage | ff_hot, 3.6 V | 0.014 % | 1.000 % | 0.986 % | met |
 | start-up pull | ss_hot, 3 V | 219461.471 nA | 100.000 nA | 219361.471 nA | met |
-| area | layout | 27014.251 um2 | 30000.000 um2 | 2985.749 um2 | met |
+| area | layout | 27029.963 um2 | 30000.000 um2 | 2970.037 um2 | met |
 
 The figures that the sizing misses are listed below. The hand gain figure errs high (Section 7), and the gain and settling rows are decided by the benches on the schematic (Section 14).
 
