@@ -135,6 +135,6 @@ The planted fault centroid_swap is the patch tests/faults/centroid_swap.patch to
     centroid_check: trim_dac: 120 units on gate G and drain Q lie -0.069 um in x and 0.000 um in y from the array centre, where 0.000 um and 0.000 um are allowed
     centroid_check: trim_dac fails: 2 of 6 groups off the array centre
 
-In signoff/muldiv.toml the fault rebuilds trim_dac and expects `centroid_check: trim_dac fails`. It has not yet been run in a whole `signoff run`.
+In signoff/muldiv.toml the fault rebuilds trim_dac and expects `centroid_check: trim_dac fails`. In `.ci/run` on a clean clone of commit 6940a7f, `make centroids` printed the counts of the table above and passed, and the faults check of its `signoff run` printed the three lines above for the fault and passed its item.
 
 `python3 -m pytest -q -p no:cacheprovider tests/test_centroid_check.py` passed 40 tests, 6 of them with Magic.

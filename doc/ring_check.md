@@ -128,7 +128,7 @@ The tests in tests/test_ring_check.py draw their layouts with klayout.db at test
 
 The selections are tested in both orders. One bad and one good device are placed left and right and then swapped, and only the bad one is named. Two failures are printed in position order whichever kind is on the left. Two p+ rings that stop at different requirements are swapped, and the message names the furthest. Two n+ rings, one without n-well and one whose n-well is off the deep n-well edge, are swapped, and the message names the edge. A passing and a failing file, and a failing and a missing file, are given in both orders, and the worst status is returned.
 
-The figures below come from the work tree at commit b424d03, which held the ring check of this datasheet and uncommitted changes to the device outline, trim_dac and the cascode mirror. `make views` was run with BUILD set to a scratch folder, and it built all nine cells. `python3 -m ensemble_loops.flow.ring_check` was then run on the nine GDS files and exited with status 0.
+The figures below come from the work tree at commit b424d03, which held the ring check of this datasheet and uncommitted changes to the device outline, trim_dac and the cascode mirror. `make views` was run with BUILD set to a scratch folder, and it built all nine cells. `python3 -m ensemble_loops.flow.ring_check` was then run on the nine GDS files and exited with status 0. `make rings` in `.ci/run` on a clean clone of commit 6940a7f printed the same counts for every cell and passed.
 
 | cell | substrate nfets | deep n-well nfets | pfets | p+ tap rings | n+ tap rings | result |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -144,6 +144,6 @@ The figures below come from the work tree at commit b424d03, which held the ring
 
 A device here is one diffusion crossed by poly, so a generated device of many fingers counts once. The n-well rings of translinear_quad lie exactly on both overlap limits. On copies of its GDS whose deep n-well was grown or shrunk by 5 nm, all 12 devices failed with "has no n-well ring on the edge of its deep n-well".
 
-The planted fault ring_deleted is the script tests/faults/ring_deleted.py, which rewrites a built GDS in place without its tap, the implant, licon and mcon shapes that overlap the tap in the same cell. Local interconnect and metal 1 of the rings are left. On a copy of translinear_quad.gds from the same build it deleted 4846 shapes, and the check then exited with status 1, named all 12 devices as not inside a closed p+ tap ring and printed `ring_check: translinear_quad fails: 12 of 12 devices outside a ring of their kind`. A scratch configuration with this fault on the quad, run as `signoff run signoff/scratch.toml --only faults -v` (signoff 1.6c), passed the fault item. In signoff/muldiv.toml the fault deletes the rings of cascode_mirror. In the whole `signoff run signoff/muldiv.toml -v` at commit b390c9f, with the ring check of that commit, the check then exited with status 1 and printed 'ring_check: cascode_mirror fails', which passed the fault item.
+The planted fault ring_deleted is the script tests/faults/ring_deleted.py, which rewrites a built GDS in place without its tap, the implant, licon and mcon shapes that overlap the tap in the same cell. Local interconnect and metal 1 of the rings are left. On a copy of translinear_quad.gds from the same build it deleted 4846 shapes, and the check then exited with status 1, named all 12 devices as not inside a closed p+ tap ring and printed `ring_check: translinear_quad fails: 12 of 12 devices outside a ring of their kind`. A scratch configuration with this fault on the quad, run as `signoff run signoff/scratch.toml --only faults -v` (signoff 1.6c), passed the fault item. In signoff/muldiv.toml the fault deletes the rings of cascode_mirror. In the whole `signoff run signoff/muldiv.toml` of `.ci/run` on a clean clone of commit 6940a7f, with the ring check of this datasheet, the check then exited with status 1 and printed 'ring_check: cascode_mirror fails', which passed the fault item.
 
 `python3 -m pytest -q -p no:cacheprovider tests/test_ring_check.py` passed 83 tests, 4 of them with Magic, in the same work tree.
