@@ -19,7 +19,7 @@ PORTS    = ("VDD", "G", "CP", "Q", "OUT")
 # ngspice takes GND for ground, node 0
 RESERVED = ("VDD", "G", "CP", "OUT", "GND")
 
-# instance prefixes of leg units and dummies, apart whatever a leg is named
+# instance prefixes of leg units and dummies, distinct whatever a leg is named
 LEG_PREFIX   = "MPL"
 DUMMY_PREFIX = "MPDUMMY"
 

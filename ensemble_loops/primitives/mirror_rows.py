@@ -34,8 +34,9 @@ def check_legs(legs, reserved, most):
             raise OrderError(f"item {index}: leg name {name} is the net "
                              f"{folded_reserved[folded]}, which has another role")
         if folded in seen:
-            raise OrderError(f"item {index}: leg name {name} repeats {seen[folded]} of item "
-                             f"{list(seen).index(folded) + 1}, and SPICE folds case")
+            first, item = seen[folded]
+            raise OrderError(f"item {index}: leg name {name} repeats {first} of item {item}, "
+                             "and SPICE folds case")
         if folded == "Q" and name != "Q":
             raise OrderError(f"item {index}: leg name {name} is the port Q, spelled otherwise")
         if index == 1 and folded == "Q":
@@ -44,7 +45,7 @@ def check_legs(legs, reserved, most):
             raise OrderError(f"item {index}: expected a unit count, got {type(units).__name__}")
         if not 1 <= units <= most:
             raise OrderError(f"item {index}: {units} units, outside 1 to {most}")
-        seen[folded] = name
+        seen[folded] = (name, index)
     return [tuple(leg) for leg in legs]
 
 
