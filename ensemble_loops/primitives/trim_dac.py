@@ -10,6 +10,7 @@ from ..flow import layout as lay
 from ..flow import netlist
 from ..flow.params import Field, ParameterError, load
 from .guard_ring import NBODY_IN, OUTERS, PTAP_IN, TAP_WIDTH
+from .trim_dac_layout import BAR_DROP, SWITCH_FINGERS, WIRE, draw
 
 BASE  = "B"
 DUMMY = "D"
@@ -39,12 +40,10 @@ SCHEMA = {
 # Routing dimensions (um)
 # -----------------------------------------------------------------------------
 
-WIRE        = 0.40     # metal 2 stubs, metal 3 tracks, metal 1 bars
 TRACK_PITCH = 0.80
 MET1_SPACE  = 0.14
 MET3_SPACE  = 0.30
 GATE_RISE   = 0.32     # gate contact centre above the diffusion, from the generator
-BAR_DROP    = 0.35     # VDD bar centre below a row
 CLEAR_ROOM  = 0.35     # clear box edge to the lowest row
 TOP_ROOM    = 0.10
 NFET_GAP    = 0.60     # switch pfets to their inverter nfet, in x
@@ -52,7 +51,6 @@ BIT_GAP     = 1.00     # between bit columns
 NWELL_GAP   = 0.50     # n-well of the switch pfets to the p+ ring of the nfets
 EDGE_GAP    = 1.00     # ring to the first column line
 TOP_MARGIN  = 0.30     # p+ ring to the pins at the top edge
-SWITCH_FINGERS = 3     # inverter pfet, tie-off and pass gate of one bit
 
 REACH_RULE = {"nwell": "LU.3, p-diffusion to n+ tap", "ptap": "LU.2, n-diffusion to p+ tap"}
 
@@ -100,6 +98,9 @@ class Plan:
 
 class TrimDac:
     """Base leg and segments of unit pfets in one n-well, switched by TRIM."""
+
+    dummy = DUMMY
+    gate_net = staticmethod(gate_net)
 
     def __init__(self, params):
         self.params = dict(params)
@@ -315,6 +316,4 @@ class TrimDac:
     # -------------------------------------------------------------------------
 
     def build(self, out_dir, name="trim_dac"):
-        # The drawing module imports this one, so it is loaded only here.
-        from .trim_dac_layout import draw
         return draw(self, out_dir, name)

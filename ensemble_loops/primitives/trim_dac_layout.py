@@ -5,10 +5,12 @@
 from ..flow import kit
 from ..flow import layout as lay
 from .guard_ring import TAP_WIDTH, GuardRing
-from .trim_dac import BAR_DROP, DUMMY, SWITCH_FINGERS, WIRE, gate_net
 from .unit_rows import centre, generated, placed, tie_strips, vdd_bar
 
-HALF = WIRE / 2
+WIRE           = 0.40     # metal 2 stubs, metal 3 tracks, metal 1 bars
+HALF           = WIRE / 2
+BAR_DROP       = 0.35     # VDD bar centre below a row
+SWITCH_FINGERS = 3        # inverter pfet, tie-off and pass gate of one bit
 
 
 def level(row, net):
@@ -75,7 +77,7 @@ def draw(dac, out_dir, name):
 
         last = len(symbols) - 1
         for column, (symbol, box) in enumerate(zip(symbols, gates)):
-            if symbol == DUMMY:
+            if symbol == dac.dummy:
                 # gate strapped to the outer strip, which is on VDD
                 outer = strips[0] if column == 0 else strips[last + 1]
                 if column == 0:
@@ -85,7 +87,7 @@ def draw(dac, out_dir, name):
                 continue
             x, y_gate = centre(box)
             lay.via1(top, x, y_gate)
-            wiring.stub(row, gate_net(symbol), x, y_gate)
+            wiring.stub(row, dac.gate_net(symbol), x, y_gate)
 
     # switch row: inverter pfet, tie-off and pass gate of each bit
     bar = lay.snap(plan.switch_y - BAR_DROP)
