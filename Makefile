@@ -6,15 +6,15 @@ PYTHON      ?= python3
 BUILD       ?= build
 SIGNOFF     ?= signoff
 PRIMITIVES  := guard_ring translinear_quad cascode_mirror trim_dac
-EXTRA_CELLS := guard_ring_wide guard_ring_ptap guard_ring_nwell cascode_mirror_one_to_two \
-               trim_dac_small
+EXTRA_CELLS := guard_ring_wide guard_ring_ptap guard_ring_nwell guard_ring_shared \
+               cascode_mirror_one_to_two trim_dac_small trim_dac_padded
 SOURCES     := $(wildcard ensemble_loops/*.py ensemble_loops/*/*.py ensemble_loops/*/*/*.py)
 VIEWS       := $(foreach cell,$(PRIMITIVES) $(EXTRA_CELLS),$(BUILD)/gds/$(cell).gds $(BUILD)/spice/$(cell).spice)
 
 XSCHEMRC    ?= $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PDK_ROOT    ?= /opt/pdk
 PDK         ?= sky130A
-CELLS_SCH   := translinear_quad cascode_mirror trim_dac muldiv
+CELLS_SCH   := translinear_quad trim_dac muldiv
 BENCHES     := calibration transfer supply step wide
 
 .PHONY: all views pictures sizing schematics netlists benches test unit rings centroids signoff \
@@ -42,6 +42,10 @@ $(BUILD)/gds/guard_ring_ptap.gds $(BUILD)/spice/guard_ring_ptap.spice &: tests/c
 $(BUILD)/gds/guard_ring_nwell.gds $(BUILD)/spice/guard_ring_nwell.spice &: tests/cases/ring_nwell.toml $(SOURCES)
 	$(PYTHON) -m ensemble_loops guard_ring $< --name guard_ring_nwell --out $(BUILD)
 
+# Three p-well holes of unequal sizes in one deep n-well
+$(BUILD)/gds/guard_ring_shared.gds $(BUILD)/spice/guard_ring_shared.spice &: tests/cases/ring_shared.toml $(SOURCES)
+	$(PYTHON) -m ensemble_loops guard_ring $< --name guard_ring_shared --out $(BUILD)
+
 # A mirror of two legs, signed off beside the block's single leg
 $(BUILD)/gds/cascode_mirror_one_to_two.gds $(BUILD)/spice/cascode_mirror_one_to_two.spice &: tests/cases/mirror_one_to_two.toml $(SOURCES)
 	$(PYTHON) -m ensemble_loops cascode_mirror $< --name cascode_mirror_one_to_two --out $(BUILD)
@@ -49,6 +53,10 @@ $(BUILD)/gds/cascode_mirror_one_to_two.gds $(BUILD)/spice/cascode_mirror_one_to_
 # A 4-bit DAC of other units, signed off beside the block's
 $(BUILD)/gds/trim_dac_small.gds $(BUILD)/spice/trim_dac_small.spice &: tests/cases/dac_small.toml $(SOURCES)
 	$(PYTHON) -m ensemble_loops trim_dac $< --name trim_dac_small --out $(BUILD)
+
+# The output array with a shorter base leg, whose rows end in extra dummies
+$(BUILD)/gds/trim_dac_padded.gds $(BUILD)/spice/trim_dac_padded.spice &: tests/cases/dac_padded.toml $(SOURCES)
+	$(PYTHON) -m ensemble_loops trim_dac $< --name trim_dac_padded --out $(BUILD)
 
 # -----------------------------------------------------------------------------
 # Rings of every built primitive
@@ -61,7 +69,7 @@ rings: views
 # Centroids of the unit arrays, from the drawing
 # -----------------------------------------------------------------------------
 
-ARRAYS := trim_dac trim_dac_small cascode_mirror cascode_mirror_one_to_two
+ARRAYS := trim_dac trim_dac_small trim_dac_padded cascode_mirror cascode_mirror_one_to_two
 
 centroids: views
 	$(PYTHON) -m ensemble_loops.flow.centroid_check --net G --net Q \
@@ -72,6 +80,7 @@ centroids: views
 # -----------------------------------------------------------------------------
 
 pictures: doc/translinear_quad.png doc/guard_ring.png doc/guard_ring_ptap.png doc/guard_ring_nwell.png \
+          doc/guard_ring_shared.png \
           doc/cascode_mirror.png doc/cascode_mirror_one_to_two.png doc/trim_dac.png
 
 doc/%.png: $(BUILD)/gds/%.gds ensemble_loops/flow/render.py
@@ -92,9 +101,9 @@ doc/sizing.md: $(SOURCES) signoff/muldiv.limits.toml
 
 schematics: $(foreach cell,$(CELLS_SCH),schematics/$(cell).sch)
 
-# The sizing writes the quad's layout parameters beside the schematics, so
-# both views take one set of sizes.
-$(foreach cell,$(CELLS_SCH),schematics/$(cell).sch) params/translinear_quad.toml &: $(SOURCES)
+# The sizing writes the layout parameters of the quad and the output array
+# beside the schematics, so both views take one set of sizes.
+$(foreach cell,$(CELLS_SCH),schematics/$(cell).sch) params/translinear_quad.toml params/trim_dac.toml &: $(SOURCES)
 	$(PYTHON) -m ensemble_loops.muldiv.schematic --out schematics --params params
 
 netlists: $(BUILD)/spice/muldiv.spice
@@ -158,3 +167,4 @@ pending:
 
 clean:
 	rm -rf $(BUILD)
+

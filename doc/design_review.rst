@@ -8,8 +8,8 @@ to D6 by second simulations and schematic runs, and one reader of that change,
 given only the plan, the specification and the change, found E1 to E9. The
 planted faults of the trim and the drawn mirror and DAC arrays found F1 to F5.
 The fourth review of the plan, before the block layout, found G1 to G9, of
-which G6, G7 and G9 concern the checks and parameters of the drawn arrays and
-are listed here, and a random draw of parameter sets found H1. Each
+which G5 to G9 concern the area, the checks and the parameters of the drawn
+cells and are listed here, and a random draw of parameter sets found H1. Each
 is listed below with its severity, its fix, and what shows it handled or the
 signoff/pending row that keeps it open. An unbuilt row is open until the part
 that it names lands.
@@ -436,6 +436,28 @@ the entry says otherwise.
      - the gain row in every sign-off run, and tests/test_agreement.py, whose
        residual case is a listed miss (xfail). Open: muldiv:spec:gain_error*
        and unbuilt:muldiv:model
+   * - G5. The area row was at risk. The drawn mirror and DAC took 10465
+       um2 where the estimate allowed 5862 um2, and every loop device,
+       follower, the nfet cascode and its stack sat in a deep n-well of its
+       own, 6.3 um from the next, so the block came to about 28500 um2 to
+       31300 um2 of its 30000 um2
+     - medium
+     - one output array (G8, 9722 um2 for both old cells). guard_ring draws
+       one deep n-well with several p-well holes, each with its own p+ tap
+       ring, parted by n-well strips with n+ taps 3.95 um wide (diff/tap.20
+       binds), and the quad draws its rings as holes of one deep n-well
+       (5427 um2, was 6890 um2). Every primitive predicts its outline, and
+       the hand sizing assembles the block from those outlines in a
+       floorplan of rows and stacks in place of packing factors (Hand
+       sizing of the multiplier/divider, Section 13)
+     - tests/test_sizes.py holds every primitive's size() within 5 nm of
+       the drawn cell for the block's set and one other; tests/test_rings.py
+       and tests/test_ring_check.py cover the holes, their bad sets and a
+       device outside its own p-well's tap ring. The sample cell
+       guard_ring_shared is signed off in every run. The predicted block
+       outline is 276.32 um by 87.91 um, 24291 um2, 5709 um2 under the area
+       row (Hand sizing of the multiplier/divider, Section 13). The row
+       stays open in muldiv:spec:area* until the block is drawn
    * - G6. The ring check merged the tap layer with KLayout's default, which
        joins shapes that touch only at a point, so a substrate nfet inside
        four p+ tap strips meeting corner to corner read "1 p+ tap ring" and
@@ -468,6 +490,27 @@ the entry says otherwise.
        swapped in both orders (fail). The planted fault centroid_swap wires
        bit 0 one column off centre with the netlist unchanged, and the check
        names trim_dac in the faults check of every sign-off run
+   * - G8. The input leg of the output mirror (135 units, in
+       cascode_mirror) and the base leg and segments (in trim_dac) lay in
+       two arrays around their own centres, so a linear gradient did not
+       cancel between input and output, and 16 of the 18 row ends of
+       trim_dac held no dummy. With the DAC cell 5 um above the mirror cell,
+       a threshold gradient of 1 uV/um along y moved the gain by -653 ppm
+       by hand and -649 ppm in a second simulation
+     - medium
+     - trim_dac is now the one output array: the input leg, the base leg and
+       the segments around one centre in one n-well ring, a dummy at both
+       ends of every row, one set of column lines and both cascodes, in an
+       order that arrange() writes from the counts (trim_dac datasheet,
+       Sections 1 and 5). The block's schematic uses it, and cascode_mirror
+       left the block. The centroid check lets a one-unit group and another
+       odd group lie apart by the sum of their allowances
+     - tests/test_trim_dac.py and tests/test_gradient.py. ``make
+       centroids`` reads 7 groups of 286 units on the centre (input leg
+       0.034 um and bit 0 4.625 um off in x, as their counts allow); the
+       same gradient leaves +0.64 ppm along x and 0.00 ppm along y by hand
+       (+0.77 ppm and +0.02 ppm simulated, code 0). The planted fault
+       centroid_swap still names trim_dac
    * - G9. Leg names were compared with case, while SPICE folds it. The legs
        [["pi", 4], ["PI", 4]] and [["PI", 4], ["vdd", 4]] were accepted, and
        the second wrote a drain that the netlist shorts to VDD while the

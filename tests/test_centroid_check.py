@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -309,6 +310,58 @@ def test_centred_odd_groups_apart(tmp_path, capsys, left, right):
     assert out.splitlines()[-1] == "centroid_check: pair fails: 1 pair of groups apart"
 
 
+def group(units):
+    net = centroid_check.Net(0, "G")
+    return centroid_check.Group(net, net, [(float(index), 0.0) for index in range(units)])
+
+
+@pytest.mark.parametrize("first, second, allowed", [
+    (1, 3, 5.0), (3, 1, 5.0),              # one unit and an odd group: the sum
+    (1, 1, 4.0), (3, 5, 1.0), (5, 3, 1.0),  # any other pair: the greater
+    (1, 2, 4.0), (2, 1, 4.0),
+])
+def test_pair_allowance(first, second, allowed):
+    allowances = {1: 4.0, 2: 0.0, 3: 1.0, 5: 0.5}
+    found = centroid_check.pair_allowance(group(first), group(second), allowances[first],
+                                          allowances[second])
+    assert found == pytest.approx(allowed)
+
+
+# A's unit takes the slot 4 um left of the centre and C's odd unit its twin,
+# so C may lie 4 / 3 um right and the pair 16 / 3 um apart, past the greater
+# allowance. A pair further apart than the sum has a group off the centre.
+@pytest.mark.parametrize("side", [1, -1], ids=["single_left", "single_right"])
+@pytest.mark.parametrize("far, status", [(32.0, PASSED), (32.015, FAILED)],
+                         ids=["at_sum", "one_grid_past"])
+def test_single_and_odd_group_apart_by_the_sum(tmp_path, capsys, side, far, status):
+    def at(x):
+        return 20.0 + side * (x - 20.0)
+
+    units = {"A": [at(16.0)], "C": [at(8.0), at(24.0), at(far)], "B": [0.0, 40.0]}
+    path = placed(units, "sum").write(tmp_path / "sum.gds")
+    found, out, err = run(capsys, path, "--net", "G", "-v")
+    assert found == status, out + err
+    offset = side * ((8.0 + 24.0 + far) / 3 - 20.0)
+    if status == PASSED:
+        assert out.splitlines()[-1] == "centroid_check: sum: 3 groups, 6 units, 0 dummies"
+        assert (f"3 units on gate G and drain C lie {offset:.3f} um in x and 0.000 um in y "
+                "from the array centre, within 1.333 um") in out
+        return
+    assert [line for line in failures(out, "sum") if "allowed" in line] == [
+        f"centroid_check: sum: 3 units on gate G and drain C lie {offset:.3f} um in x and "
+        "0.000 um in y from the array centre, where 1.333 um and 0.000 um are allowed"]
+
+
+def test_greater_allowance_alone_fails_that_pair(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(centroid_check, "pair_allowance",
+                        lambda first, second, a, b: max(a, b))
+    units = {"A": [16.0], "C": [8.0, 24.0, 32.0], "B": [0.0, 40.0]}
+    path = placed(units, "sum").write(tmp_path / "sum.gds")
+    status, out, _ = run(capsys, path, "--net", "G")
+    assert status == FAILED
+    assert out.splitlines()[-1] == "centroid_check: sum fails: 1 pair of groups apart"
+
+
 # -----------------------------------------------------------------------------
 # The worst group first
 # -----------------------------------------------------------------------------
@@ -434,16 +487,23 @@ def test_command_line_exit_status(tmp_path):
 # Built cells
 # -----------------------------------------------------------------------------
 
+# Every group lies on the centre but the odd ones, given by units as (x, y)
+# offsets in um. Bit 0 and the odd leg take the slots either side of it.
 BUILT = [
-    ("trim_dac", "params/trim_dac.toml", "trim_dac: 6 groups, 151 units, 2 dummies"),
-    ("trim_dac", "tests/cases/dac_small.toml", "trim_dac_small: 5 groups, 55 units, 2 dummies"),
+    ("trim_dac", "params/trim_dac.toml", "trim_dac: 7 groups, 286 units, 22 dummies",
+     {1: (-4.625, 0.0), 135: (0.034, 0.0)}),
+    ("trim_dac", "tests/cases/dac_small.toml", "trim_dac_small: 5 groups, 54 units, 6 dummies",
+     {1: (1.625, 0.0), 39: (-0.042, 0.0)}),
     ("cascode_mirror", "params/cascode_mirror.toml",
-     "cascode_mirror: 1 group, 135 units, 18 dummies"),
+     "cascode_mirror: 1 group, 135 units, 18 dummies", {135: (0.0, 0.0)}),
     ("cascode_mirror", "tests/cases/mirror_base.toml",
-     "mirror_base: 1 group, 135 units, 2 dummies"),
+     "mirror_base: 1 group, 135 units, 2 dummies", {135: (0.0, 0.0)}),
     ("cascode_mirror", "tests/cases/mirror_one_to_two.toml",
-     "cascode_mirror_one_to_two: 2 groups, 12 units, 4 dummies"),
+     "cascode_mirror_one_to_two: 2 groups, 12 units, 4 dummies", {}),
 ]
+
+OFFSET = re.compile(r": (\d+) units? on .* lies? (-?\d+\.\d+) um in x and (-?\d+\.\d+) um in y "
+                    r"from the array centre, within ")
 
 
 def build(primitive, params, name, out, root=ROOT):
@@ -456,16 +516,22 @@ def build(primitive, params, name, out, root=ROOT):
 
 
 @pytest.mark.magic
-@pytest.mark.parametrize("primitive, params, summary", BUILT,
-                         ids=[summary.split(":")[0] for _, _, summary in BUILT])
-def test_built_cell_passes(tmp_path, capsys, primitive, params, summary):
+@pytest.mark.parametrize("primitive, params, summary, odd", BUILT,
+                         ids=[summary.split(":")[0] for _, _, summary, _ in BUILT])
+def test_built_cell_passes(tmp_path, capsys, primitive, params, summary, odd):
     gds = build(primitive, params, summary.split(":")[0], tmp_path)
     status, out, err = run(capsys, gds, *NETS, "-v")
     assert status == PASSED, out + err
     lines = out.splitlines()
     assert lines[-1] == f"centroid_check: {summary}"
-    assert all("lie 0.000 um in x and 0.000 um in y" in line or
-               "lies 0.000 um in x and 0.000 um in y" in line for line in lines[:-1])
+    found = {}
+    for line in lines[:-1]:
+        match = OFFSET.search(line)
+        assert match, line
+        offset = (float(match.group(2)), float(match.group(3)))
+        if offset != (0.0, 0.0):
+            found[int(match.group(1))] = offset
+    assert found == {units: offset for units, offset in odd.items() if offset != (0.0, 0.0)}
 
 
 @pytest.mark.magic
@@ -483,10 +549,10 @@ def test_planted_fault_fails(tmp_path, capsys):
     status, out, _ = run(capsys, gds, *NETS)
     assert status == FAILED
     assert failures(out, "trim_dac") == [
-        "centroid_check: trim_dac: 1 unit on an unlabelled gate and drain Q lies 8.290 um in x "
-        "and 0.000 um in y from the array centre, where 0.000 um and 0.000 um are allowed",
-        "centroid_check: trim_dac: 120 units on gate G and drain Q lie -0.069 um in x and "
-        "0.000 um in y from the array centre, where 0.000 um and 0.000 um are allowed"]
+        "centroid_check: trim_dac: 1 unit on an unlabelled gate and drain Q lies -4.625 um in x "
+        "and -4.050 um in y from the array centre, where 4.625 um and 0.000 um are allowed",
+        "centroid_check: trim_dac: 120 units on gate G and drain Q lie 0.000 um in x and "
+        "0.034 um in y from the array centre, where 0.000 um and 0.000 um are allowed"]
 
     # the written netlist is the clean one, so only the drawing tells
     clean = build("trim_dac", "params/trim_dac.toml", "trim_dac", tmp_path / "clean")

@@ -117,6 +117,52 @@ def test_item_limits_reach_the_items():
 
 
 # -----------------------------------------------------------------------------
+# Optional keys
+# -----------------------------------------------------------------------------
+
+SPACING = {
+    "width": Field(float, low=1.0, high=4.0),
+    "gap":   Field(float, low=0.5, high=2.0, grid=0.005, default=1.0),
+    "count": Field(int, low=0, high=8, default=None),
+}
+
+
+def test_default_fills_a_missing_key():
+    assert check({"width": 2.0}, SPACING, "cell") == {"width": 2.0, "gap": 1.0, "count": None}
+
+
+@pytest.mark.parametrize("table", [{"gap": 1.0}, {"gap": 1.0, "count": 2}, {}])
+def test_key_without_default_still_required(table):
+    with pytest.raises(ParameterError, match="missing") as error:
+        check(table, SPACING, "cell")
+    assert error.value.key == "cell.width"
+
+
+@pytest.mark.parametrize("key, value", [("gap", 0.5), ("gap", 2.0), ("gap", 1), ("count", 0),
+                                        ("count", 8)])
+def test_given_key_overrides_the_default(key, value):
+    checked = check({"width": 2.0, key: value}, SPACING, "cell")
+    assert checked[key] == value and type(checked[key]) is SPACING[key].kind
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("gap", 0.49, "below the lower limit"), ("gap", 2.01, "above the upper limit"),
+    ("gap", 1.002, "grid"), ("gap", "1.0", "expected float"), ("count", -1, "below"),
+    ("count", 9, "above"), ("count", 2.0, "expected int"), ("count", True, "expected int"),
+])
+def test_given_key_is_still_checked(key, value, message):
+    with pytest.raises(ParameterError, match=message) as error:
+        check({"width": 2.0, key: value}, SPACING, "cell")
+    assert error.value.key == f"cell.{key}"
+
+
+def test_defaults_leave_unknown_keys_refused():
+    with pytest.raises(ParameterError, match="unknown key") as error:
+        check({"width": 2.0, "gaps": 1.0}, SPACING, "cell")
+    assert error.value.key == "cell.gaps"
+
+
+# -----------------------------------------------------------------------------
 # Order
 # -----------------------------------------------------------------------------
 

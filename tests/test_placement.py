@@ -9,7 +9,7 @@ from ensemble_loops.flow import kit
 from ensemble_loops.flow.params import load
 from ensemble_loops.flow.placement import (DUMMY, PlacementError, gradient_residue, group,
                                            parse_order, place)
-from ensemble_loops.primitives import translinear_quad
+from ensemble_loops.primitives import guard_ring, translinear_quad
 from ensemble_loops.primitives.translinear_quad import DEVICES, MINUS, PLUS, TranslinearQuad
 from conftest import drawn
 
@@ -163,16 +163,18 @@ def test_built_layout(tmp_path, cases, case, order):
                 / sum(1 for n, _ in centres if n == name) for name in DEVICES}
         assert mean["A"] + mean["B"] == pytest.approx(mean["C"] + mean["OUT"], abs=1e-6)
 
-    # one deep n-well per ring, around exactly that ring's slots
-    wells = list(region(kit.DNWELL).each())
-    assert len(wells) == len(quad.plan.rings)
+    # one deep n-well, and in it one p-well per ring around exactly that ring's slots
+    assert region(kit.DNWELL).count() == 1
+    pwells = list((region(kit.DNWELL) - region(kit.NWELL)).each())
+    assert len(pwells) == len(quad.plan.rings)
     for ring in quad.plan.rings:
         x1, y1, x2, y2 = ring.box
-        inside = [well for well in wells if well.bbox().contains(
+        inside = [well for well in pwells if well.bbox().contains(
             db.Point(round((x1 + x2) * 500), round((y1 + y2) * 500)))]
         assert len(inside) == 1
         held = region(kit.DIFF) & db.Region(inside[0])
         assert held.count() == len(ring.slots)
+    assert (region(kit.DIFF) - region(kit.DNWELL) + (region(kit.DIFF) & region(kit.NWELL))).is_empty()
 
 
 def uncovered(gds, reach):
@@ -202,12 +204,31 @@ def test_block_size_from_the_rules(quad_params, monkeypatch):
     from ensemble_loops.flow import device
     monkeypatch.setattr(device, "generate", lambda *args: pytest.fail("drew a device"))
 
-    # rings of 30.0, 48.32 and 30.0 um, 11.18 um apart, then the column lines;
-    # two rows 22.13 um apart with seven tracks over the top one
+    # holes of 30.0, 48.32 and 30.0 um, 3.95 um apart, then the column lines; two
+    # rows 17.995 um apart, set by the seven tracks that start 0.4 um over the p+ tap
     ring, outside = 2.84, 1.0 + 0.41 + 0.3
-    row = 30.0 + 11.18 + 48.32 + 11.18 + 30.0
+    row = 30.0 + 3.95 + 48.32 + 3.95 + 30.0
     columns = 1.0 + 13 * 0.8 + 0.4
-    top = 10.945 + 2.84 + 0.4 + 6 * 0.8 + 1.0
+    top = 10.945 + 1.01 + 0.4 + 6 * 0.8 + 1.0
     width, height = TranslinearQuad(quad_params).size()
     assert width == pytest.approx(outside + ring + row + ring + columns + outside, abs=1e-6)
-    assert height == pytest.approx(outside + ring + 22.13 + top + outside, abs=1e-6)
+    assert height == pytest.approx(outside + ring + 17.995 + top + outside, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, order", [
+    ("quad_base.toml", None),
+    ("quad_unequal.toml", None),
+    ("quad_base.toml", ["A C", "OUT B", "B OUT", "C A"]),
+    ("quad_unequal.toml", ["A C OUT B B OUT C A"]),
+])
+def test_holes_part_by_the_strip(cases, case, order):
+    params = load(cases / case, "translinear_quad", translinear_quad.SCHEMA)
+    quad = TranslinearQuad(dict(params, order=order or params["order"]))
+    holes = quad.plan.holes
+    assert guard_ring.check_holes([list(hole) for hole in holes]) == holes
+    gaps = [guard_ring.separation(a, b) for a, b in zip(holes, holes[1:]) if a[1] == b[1]]
+    assert gaps and all(gap == pytest.approx(guard_ring.STRIP, abs=1e-9) for gap in gaps)
+
+    # the outline holds the shared ring, the column lines and the substrate tap
+    width, height = guard_ring.shared_size(holes)
+    assert quad.size()[0] > width and quad.size()[1] > height

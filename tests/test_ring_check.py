@@ -131,13 +131,14 @@ def pfet(cell, x=0.0, y=0.0, space=PTAP_IN, implant=kit.NSDM, gap=0.0, margin=No
     tap_ring(cell, implant, *around(x, y, space), gap=gap)
 
 
-def deep_nfet(cell, x=0.0, y=0.0, space=PTAP_IN, deep=DNWELL_AT, well=True, n_gap=0.0):
+def deep_nfet(cell, x=0.0, y=0.0, space=PTAP_IN, deep=DNWELL_AT, well=True, n_gap=0.0,
+              well_in=NWELL_IN):
     fake_device(cell, x, y, "nfet", kit.DNWELL, deep)
     tap_ring(cell, kit.PSDM, *around(x, y, space))
     tap_ring(cell, kit.NSDM, *around(x, y, NTAP_IN), gap=n_gap)
     if well:
         x1, y1, x2, y2 = around(x, y, NWELL_OUT)
-        frame(cell, kit.NWELL, x1, y1, x2, y2, NWELL_OUT - NWELL_IN)
+        frame(cell, kit.NWELL, x1, y1, x2, y2, NWELL_OUT - well_in)
 
 
 def outer_n_ring(cell, well=True):
@@ -350,6 +351,113 @@ def test_diffusion_without_one_implant_fails(tmp_path, capsys, implants):
     status, out, _ = run(capsys, write(tmp_path, "bare", (draw, {})))
     assert status == FAILED
     assert "device at (0.500, 1.000) um has no single implant (p+ or n+)" in out
+
+
+# -----------------------------------------------------------------------------
+# Holes of one deep n-well, each a p-well of its own
+# -----------------------------------------------------------------------------
+
+# two holes 3 um by 4 um at the least strip, a fake device 1 um in from the
+# lower-left corner of each
+HOLES = [(0.0, 0.0, 3.0, 4.0), (6.95, 0.0, 3.0, 4.0)]
+
+
+def shared_well(cell, holes=HOLES, devices=None, bare=()):
+    """GuardRing.draw_shared around the holes, a device in each, and no p+ ring in the bare ones."""
+    from ensemble_loops.primitives.guard_ring import GuardRing
+
+    GuardRing.draw_shared(cell, holes)
+    for index, (x, y, w, h) in enumerate(holes, start=1):
+        if index in bare:
+            reshape(cell, kit.TAP, cut=(x - 1.2, y - 1.2, x + w + 1.2, y + h + 1.2))
+    for x, y in devices or [(x + 1.0, y + 1.0) for x, y, _, _ in holes]:
+        fake_device(cell, x, y, "nfet")
+
+
+def test_shared_well_passes(tmp_path, capsys):
+    status, out, err = run(capsys, write(tmp_path, "shared", (shared_well, {})))
+    assert status == PASSED, out + err
+    assert out == "ring_check: shared: 2 devices, 2 p+ tap rings, 1 n+ tap ring\n"
+
+
+@pytest.mark.parametrize("across, status", [(0.0, PASSED), (GRID, FAILED)],
+                         ids=["on_the_ring", "across_the_ring"])
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_device_across_its_own_ring_in_a_shared_well(tmp_path, capsys, across, status, side):
+    """The second hole's device moved onto its p+ ring, on the side of the strip or the outside."""
+    x, _, w, _ = HOLES[1]
+    moved = x - PTAP_IN - across if side == "left" else x + w + PTAP_IN + across - DIFF_W
+    devices = [(1.0, 1.0), (moved, 1.0)]
+    found, out, err = run(capsys, write(tmp_path, "moved", (shared_well, {"devices": devices})))
+    assert found == status, out + err
+    if status == FAILED:
+        assert failures(out, "moved") == [f"ring_check: moved: nfet at ({moved + 0.5:.3f}, 2.000) "
+                                          "um is not inside a closed p+ tap ring"]
+
+
+def test_device_in_the_strip_fails(tmp_path, capsys):
+    # the strip's n-well runs from 4.41 um to 5.54 um between the holes
+    devices = [(1.0, 1.0), (7.95, 1.0), (4.5, 1.0)]
+    status, out, _ = run(capsys, write(tmp_path, "strip", (shared_well, {"devices": devices})))
+    assert status == FAILED
+    assert failures(out, "strip") == ["ring_check: strip: nfet at (5.000, 2.000) um lies in "
+                                      "an n-well"]
+
+
+@pytest.mark.parametrize("bare", [1, 2])
+def test_hole_without_its_own_ring_fails(tmp_path, capsys, bare):
+    status, out, _ = run(capsys, write(tmp_path, "bare", (shared_well, {"bare": (bare,)})))
+    assert status == FAILED
+    x = HOLES[bare - 1][0] + 1.5
+    assert failures(out, "bare") == [f"ring_check: bare: nfet at ({x:.3f}, 2.000) um is not "
+                                     "inside a closed p+ tap ring"]
+
+
+@pytest.mark.parametrize("bare", [1, 2])
+def test_ring_across_the_strip_is_not_its_own(tmp_path, capsys, bare):
+    """A p+ ring around both holes, on the n-well, stands in for one hole's missing ring."""
+    def draw(cell):
+        shared_well(cell, bare=(bare,))
+        tap_ring(cell, kit.PSDM, -1.5, -1.5, 9.95 + 1.5, 4.0 + 1.5)
+
+    status, out, _ = run(capsys, write(tmp_path, "across", (draw, {})))
+    assert status == FAILED
+    x = HOLES[bare - 1][0] + 1.5
+    assert failures(out, "across") == [f"ring_check: across: nfet at ({x:.3f}, 2.000) um has its "
+                                       "p+ tap ring outside its own p-well"]
+
+
+@pytest.mark.parametrize("inner_ring, status", [(False, FAILED), (True, PASSED)],
+                         ids=["hole_ring_only", "own_ring"])
+def test_p_well_inside_a_hole(tmp_path, capsys, inner_ring, status):
+    """An n-well ring with its n+ tap inside a hole parts off a p-well around the device.
+
+    The hole's own p+ ring lies outside that p-well, so the device needs a p+ ring of its own.
+    """
+    holes = [(0.0, 0.0, 10.0, 10.0)]
+
+    def draw(cell):
+        shared_well(cell, holes, devices=[(4.5, 4.0)])
+        frame(cell, kit.NWELL, *around(4.5, 4.0, NWELL_OUT), NWELL_OUT - NWELL_IN)
+        tap_ring(cell, kit.NSDM, *around(4.5, 4.0, NTAP_IN))
+        if inner_ring:
+            tap_ring(cell, kit.PSDM, *around(4.5, 4.0, PTAP_IN))
+
+    found, out, err = run(capsys, write(tmp_path, "nested", (draw, {})))
+    assert found == status, out + err
+    if status == FAILED:
+        assert failures(out, "nested") == ["ring_check: nested: nfet at (5.000, 5.000) um has its "
+                                           "p+ tap ring outside its own p-well"]
+
+
+@pytest.mark.parametrize("well_in, status", [(PTAP_IN + TAP, PASSED), (PTAP_IN + TAP - GRID, FAILED)],
+                         ids=["on_the_ring", "over_the_ring"])
+def test_nwell_onto_the_p_ring(tmp_path, capsys, well_in, status):
+    found, out, err = run(capsys, write(tmp_path, "onto", (deep_nfet, {"well_in": well_in})))
+    assert found == status, out + err
+    if status == FAILED:
+        assert failures(out, "onto") == ["ring_check: onto: nfet at (0.500, 1.000) um has its "
+                                         "p+ tap ring outside its own p-well"]
 
 
 # -----------------------------------------------------------------------------
@@ -574,6 +682,16 @@ def test_fault_on_the_built_quad(built, tmp_path, capsys):
     lines = failures(out, "translinear_quad")
     assert len(lines) == 12 and all(line.startswith("ring_check: translinear_quad: nfet at ") and
                          line.endswith(" um is not inside a closed p+ tap ring") for line in lines)
+
+
+@pytest.mark.magic
+def test_built_shared_well_passes(tmp_path, capsys):
+    from ensemble_loops.primitives.guard_ring import GuardRing
+
+    gds, _ = GuardRing.from_file(ROOT / "tests" / "cases" / "ring_shared.toml").build(tmp_path)
+    status, out, err = run(capsys, gds)
+    assert status == PASSED, out + err
+    assert out == "ring_check: guard_ring: 3 devices, 3 p+ tap rings, 1 n+ tap ring\n"
 
 
 @pytest.mark.magic

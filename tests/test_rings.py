@@ -225,3 +225,182 @@ def test_occupant_room(kind, key, need):
         GuardRing(dict(params, **{key: round(need - kit.GRID, 6)}))
     assert error.value.key == f"guard_ring.{key}"
     GuardRing(dict(params, **{key: need}))
+
+
+# -----------------------------------------------------------------------------
+# Holes in one deep n-well
+# -----------------------------------------------------------------------------
+
+SAMPLE = [[0.0, 0.0, 4.0, 4.0], [7.95, 0.0, 6.0, 2.5], [17.9, 0.0, 3.0, 5.5]]
+
+# a hole stacked over the first, and one diagonal to it, both at the strip
+STACKED = [[0.0, 0.0, 5.0, 3.0], [0.0, 6.95, 3.0, 4.0], [8.95, 10.0, 4.0, 2.0]]
+
+
+def shared(holes):
+    return GuardRing(check({"type": "deep_nwell", "holes": holes}, guard_ring.SHARED_SCHEMA,
+                           "guard_ring"))
+
+
+def test_strip_from_the_rules():
+    # p+ tap, 0.76 um (diff/tap.20), n+ tap, 0.76 um, p+ tap, each p+ tap 0.6 um off its hole
+    assert guard_ring.STRIP == pytest.approx(2 * (0.6 + 0.41 + 0.76) + 0.41, abs=1e-9)
+    assert guard_ring.STRIP == 3.95
+
+
+@pytest.mark.parametrize("sizes", [[(4.0, 4.0), (6.0, 2.5), (3.0, 5.5)],
+                                   [(3.0, 5.5), (6.0, 2.5), (4.0, 4.0)]])
+def test_hole_row(sizes):
+    holes = guard_ring.hole_row(sizes)
+    assert [(w, h) for _, _, w, h in holes] == sizes
+    assert all(y == 0.0 for _, y, _, _ in holes)
+    for (x1, _, w1, _), (x2, _, _, _) in zip(holes, holes[1:]):
+        assert x2 - (x1 + w1) == pytest.approx(guard_ring.STRIP, abs=1e-9)
+    assert guard_ring.shared_size(holes) == pytest.approx((26.58, 11.18), abs=1e-9)
+
+
+def test_hole_row_of_the_sample(cases):
+    table = tomllib.loads((cases / "ring_shared.toml").read_text())["guard_ring"]
+    assert [list(hole) for hole in guard_ring.hole_row([(4.0, 4.0), (6.0, 2.5), (3.0, 5.5)])] == \
+        table["holes"]
+
+
+@pytest.mark.parametrize("holes, size", [
+    (SAMPLE, (20.9 + 5.68, 5.5 + 5.68)),
+    (STACKED, (12.95 + 5.68, 12.0 + 5.68)),
+    ([[0.0, 0.0, 4.0, 4.0]], (9.68, 9.68)),
+])
+def test_shared_size_without_drawing(monkeypatch, holes, size):
+    from ensemble_loops.flow import device
+    monkeypatch.setattr(device, "generate", lambda *args, **kwargs: pytest.fail("drew a device"))
+    assert guard_ring.shared_size([tuple(hole) for hole in holes]) == pytest.approx(size, abs=1e-9)
+    assert shared(holes).size() == pytest.approx(size, abs=1e-9)
+
+
+def test_shared_ports_and_occupants():
+    lines = shared(SAMPLE).subckt("cell").splitlines()
+    ports = [f"{port}{index}" for index in (1, 2, 3) for port in "DGSB"] + ["VDD"]
+    assert lines[0].split() == [".subckt", "cell"] + ports
+    assert [line.split()[1:6] for line in lines[1:4]] == [
+        [f"D{index}", f"G{index}", f"S{index}", f"B{index}", kit.NFET_5V] for index in (1, 2, 3)]
+
+
+@pytest.mark.magic
+@pytest.mark.parametrize("holes", [SAMPLE, STACKED], ids=["row", "stacked"])
+def test_shared_well_builds(tmp_path, holes):
+    primitive = shared(holes)
+    gds, spice = primitive.build(tmp_path, name="ring")
+    top, region = drawn(gds)
+    box = top.dbbox()
+    assert (box.width(), box.height()) == pytest.approx(primitive.size(), abs=kit.GRID)
+    assert spice.read_text() == primitive.subckt("ring")
+
+    # one deep n-well, and one p-well in it for every hole, holding that hole's device
+    assert region(kit.DNWELL).count() == 1
+    pwells = region(kit.DNWELL) - region(kit.NWELL)
+    assert pwells.count() == len(holes)
+    for x, y, w, h in holes:
+        inner = db.Region(lay.um_box(x, y, x + w, y + h))
+        assert (region(kit.DIFF) & inner).count() == 1
+        assert pwells.interacting(inner).count() == 1
+    assert (region(kit.DIFF) - pwells).is_empty()
+
+    labels = {shape.text_string for shape in top.each_shape(top.layout().layer(*kit.LABEL[kit.MET1]))
+              if shape.is_text()}
+    assert labels == set(primitive.ports)
+
+
+@pytest.mark.magic
+def test_shared_reach_at_the_limit(tmp_path):
+    # a hole of 28.36 um beside a small one keeps its centre at 14.9 um from its own taps
+    primitive = shared([[0.0, 0.0, 28.36, 30.0], [32.31, 0.0, 4.0, 4.0]])
+    gds, _ = primitive.build(tmp_path)
+    assert uncovered(gds, kit.PSDM, 14.9) == 0.0
+    assert uncovered(gds, kit.PSDM, 14.895) > 0.0
+
+
+# -----------------------------------------------------------------------------
+# Bad hole sets
+# -----------------------------------------------------------------------------
+
+STRIP = 3.95
+
+BAD_HOLES = [
+    ([], "below the lower limit"),
+    ([[0.0, 0.0, 4.0, 4.0], [4.0 + STRIP - 0.005, 0.0, 4.0, 4.0]], "3.945 um apart"),
+    ([[4.0 + STRIP - 0.005, 0.0, 4.0, 4.0], [0.0, 0.0, 4.0, 4.0]], "3.945 um apart"),
+    ([[0.0, 0.0, 4.0, 4.0], [0.0, 4.0 + STRIP - 0.005, 4.0, 4.0]], "3.945 um apart"),
+    ([[0.0, 0.0, 4.0, 4.0], [4.0, 0.0, 4.0, 4.0]], "0 um apart"),
+    ([[0.0, 0.0, 4.0, 4.0], [2.0, 2.0, 4.0, 4.0]], "overlap"),
+    ([[2.0, 2.0, 4.0, 4.0], [0.0, 0.0, 8.0, 8.0]], "overlap"),
+    ([[0.0, 0.0, 28.365, 40.0], [32.315, 0.0, 4.0, 4.0]], "LU.2.1"),
+    ([[0.0, 0.0, 4.0, 4.0], [7.95, 0.0, 40.0, 28.365]], "LU.2.1"),
+    ([[0.0, 0.0, 4.0]], "expected [x, y, width, height]"),
+    ([[0.0, 0.0, 4.0, 4.0, 1.0]], "expected [x, y, width, height]"),
+    ([[0.0, 0.0, "4.0", 4.0]], "expected [x, y, width, height]"),
+    ([[0.0, 0.0, True, 4.0]], "expected [x, y, width, height]"),
+    (["0 0 4 4"], "expected [x, y, width, height]"),
+    ([[0.0, 0.0, 4.001, 4.0]], "off the 0.005 um drawing grid"),
+    ([[0.002, 0.0, 4.0, 4.0]], "off the 0.005 um drawing grid"),
+    ([[0.0, 0.0, 1.995, 4.0]], "lies outside 2 um to 400 um"),
+    ([[-0.005, 0.0, 4.0, 4.0]], "lies outside 0 um to 2000 um"),
+]
+
+
+@pytest.mark.parametrize("holes, message", BAD_HOLES)
+def test_bad_holes_refused(holes, message):
+    with pytest.raises(ParameterError) as error:
+        shared(holes)
+    assert error.value.key == "guard_ring.holes"
+    assert message in error.value.message
+
+
+@pytest.mark.parametrize("holes", [
+    [[0.0, 0.0, 4.0, 4.0], [4.0 + STRIP, 0.0, 4.0, 4.0]],
+    [[0.0, 0.0, 4.0, 4.0], [0.0, 4.0 + STRIP, 4.0, 4.0]],
+    [[0.0, 0.0, 4.0, 4.0], [4.0 + STRIP, 4.0 + STRIP, 4.0, 4.0]],
+    [[0.0, 0.0, 28.36, 40.0], [32.31, 0.0, 40.0, 28.36]],
+    [[0, 0, 2, 2]],
+])
+def test_holes_at_the_limits_accepted(holes):
+    assert shared(holes).holes == [tuple(float(value) for value in hole) for hole in holes]
+
+
+@pytest.mark.parametrize("kind", ["ptap", "nwell"])
+def test_holes_only_in_a_deep_nwell(kind):
+    with pytest.raises(ParameterError, match="deep_nwell ring only") as error:
+        GuardRing({"type": kind, "holes": SAMPLE})
+    assert error.value.key == "guard_ring.holes"
+
+
+@pytest.mark.parametrize("case, key, message", [
+    ("ring_shared_overlap.toml", "guard_ring.holes", "holes 1 and 2 overlap"),
+    ("ring_shared_narrow.toml", "guard_ring.holes", "holes 2 and 3 are 3.945 um apart"),
+    ("ring_shared_latchup.toml", "guard_ring.holes", "LU.2.1"),
+    ("ring_shared_empty.toml", "guard_ring.holes", "below the lower limit"),
+    ("ring_shared_garbled.toml", "guard_ring.holes", "hole 2 is"),
+    ("ring_shared_not_list.toml", "guard_ring.holes", "expected list, got str"),
+    ("ring_shared_with_width.toml", "guard_ring.width", "unknown key"),
+])
+def test_bad_shared_file_writes_nothing(tmp_path, capsys, cases, case, key, message):
+    with pytest.raises(ParameterError) as error:
+        GuardRing.from_file(cases / case)
+    assert (error.value.key, message in error.value.message) == (key, True)
+    out = tmp_path / "build"
+    assert main(["guard_ring", str(cases / case), "--out", str(out)]) == 2
+    assert not out.exists()
+    assert f"bad parameter {key}: " in capsys.readouterr().err
+
+
+def test_garbled_shared_file(tmp_path, cases):
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text((cases / "ring_shared.toml").read_text().replace("holes = [", "holes [", 1))
+    with pytest.raises(ParameterError) as error:
+        GuardRing.from_file(garbled)
+    assert error.value.key == "guard_ring"
+
+
+def test_sample_set_loads(cases):
+    primitive = GuardRing.from_file(cases / "ring_shared.toml")
+    assert primitive.holes == [tuple(hole) for hole in SAMPLE]
+    assert primitive.ports[-1] == "VDD"

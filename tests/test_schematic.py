@@ -3,6 +3,8 @@
 # -----------------------------------------------------------------------------
 
 import re
+import tomllib
+from dataclasses import replace
 from pathlib import Path
 from string import Template
 
@@ -13,7 +15,7 @@ from ensemble_loops.flow import kit, xschem
 from ensemble_loops.flow.spice_run import SizingError, read_table, run_ngspice
 from ensemble_loops.muldiv import schematic
 from ensemble_loops.muldiv.calibration import MID_CODE, bits
-from ensemble_loops.muldiv.design import UNIT_POINT, Design, block_design
+from ensemble_loops.muldiv.design import UNIT_POINT, Design, array_params, block_design
 from ensemble_loops.muldiv.operating_point import solve
 from ensemble_loops.muldiv.sizing.settling import follower_loops
 
@@ -52,26 +54,38 @@ def test_a_missing_pin_fails():
 def test_sizes_follow_the_design():
     design = Design()
     cells = {cell.name: cell for cell in schematic.cells(design)}
-    text = schematic.schematic_text(cells["cascode_mirror"], cells)
+    text = schematic.schematic_text(cells["trim_dac"], cells)
     assert (f"name=MPI[{design.inputs - 1}:0] L={design.unit.l:g} W={design.unit.w:g}"
             in text)
+    rows = len(array_params(design)["order"])
+    assert f"name=MPDUMMY[{2 * rows - 1}:0] L={design.unit.l:g}" in text
+    assert "name=MPIC L=2 W=40 nf=4" in text and "name=MPOC L=2 W=40 nf=4" in text
 
 
 def test_committed_schematics_are_current(tmp_path):
     written = schematic.write(tmp_path, block_design())
-    assert len(written) == 8
+    assert len(written) == 6
     for path in written:
         assert path.read_text() == (COMMITTED / path.name).read_text(), path.name
 
 
-def test_committed_quad_params_are_current(tmp_path):
-    path = schematic.write_params(tmp_path, block_design())
-    assert path.read_text() == (ROOT / "params" / path.name).read_text()
+def test_committed_params_are_current(tmp_path):
+    written = schematic.write_params(tmp_path, block_design())
+    assert [path.name for path in written] == ["translinear_quad.toml", "trim_dac.toml"]
+    for path in written:
+        assert path.read_text() == (ROOT / "params" / path.name).read_text(), path.name
 
 
 def test_quad_params_follow_a_changed_loop(tmp_path):
-    text = schematic.quad_params_text(Design(fingers=(12, 10, 10, 12)))
+    text = schematic.params_text("translinear_quad", Design(fingers=(12, 10, 10, 12)))
     assert "fingers_a     = 12 " in text and "fingers_out   = 12\n" in text
+
+
+def test_array_params_follow_a_changed_base(tmp_path):
+    text = schematic.params_text("trim_dac", replace(Design(), base=100))
+    assert "base            = 100\n" in text and "dummies         = 42\n" in text
+    assert tomllib.loads(text)["trim_dac"]["order"] == array_params(
+        replace(Design(), base=100))["order"]
 
 
 def test_the_sized_input_leg_is_the_design_default(block):

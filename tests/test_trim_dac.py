@@ -1,8 +1,10 @@
 # -----------------------------------------------------------------------------
-# test_trim_dac.py   Parameters, netlist and layout of the trim DAC
+# test_trim_dac.py   Parameters, order, netlist and layout of the output array
 # -----------------------------------------------------------------------------
 
 import re
+import subprocess
+import sys
 import tomllib
 from collections import Counter
 from pathlib import Path
@@ -15,13 +17,16 @@ from ensemble_loops.flow import kit
 from ensemble_loops.flow.netlist import widths_by_terminals
 from ensemble_loops.flow.params import ParameterError, check, load
 from ensemble_loops.muldiv import calibration, schematic
-from ensemble_loops.muldiv.design import Design
+from ensemble_loops.muldiv.design import Design, array_params
 from ensemble_loops.primitives import trim_dac
-from ensemble_loops.primitives.trim_dac import TrimDac
+from ensemble_loops.primitives.guard_ring import OUTERS
+from ensemble_loops.primitives.trim_dac import CASCODE_KEYS, TrimDac, arrange
 from conftest import drawn
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT      = Path(__file__).resolve().parent.parent
+CASES     = ROOT / "tests" / "cases"
 BLOCK_SET = ROOT / "params" / "trim_dac.toml"
+BITS      = [1, 2, 4, 8, 16]
 
 
 @pytest.fixture
@@ -29,8 +34,15 @@ def dac_params(cases):
     return load(cases / "dac_base.toml", "trim_dac", trim_dac.SCHEMA)
 
 
+@pytest.fixture
+def small_params(cases):
+    return load(cases / "dac_small.toml", "trim_dac", trim_dac.SCHEMA)
+
+
 def dac(params):
-    return TrimDac(check(params, trim_dac.SCHEMA, "trim_dac"))
+    # a loaded set holds None for an absent optional key, which TOML cannot say
+    given = {key: value for key, value in params.items() if value is not None}
+    return TrimDac(check(given, trim_dac.SCHEMA, "trim_dac"))
 
 
 def refused(params, key, match=None):
@@ -38,6 +50,27 @@ def refused(params, key, match=None):
         dac(params)
     assert error.value.key == f"trim_dac.{key}"
     return error.value
+
+
+def without(params, *keys):
+    return {key: value for key, value in params.items() if key not in keys}
+
+
+def arranged(params, inputs, base, bits, rows):
+    """A set of the counts given, in the order that arrange() writes."""
+    order = arrange(inputs, base, bits, rows)
+    params = dict(params, input=inputs, base=base, bits=bits,
+                  dummies=sum(row.count("D") for row in order), order=order)
+    return params if inputs else without(params, *CASCODE_KEYS)
+
+
+def offsets(block):
+    """Centroid of every leg and bit from the centre of the array, by symbol (um)."""
+    slots = [slot for slot in block.slots() if slot[0] != trim_dac.DUMMY]
+    centre = [(min(s[axis] for s in slots) + max(s[axis] for s in slots)) / 2 for axis in (1, 2)]
+    symbols = sorted({slot[0] for slot in slots})
+    return {symbol: tuple(block.centroid(symbol)[axis] - centre[axis] for axis in (0, 1))
+            for symbol in symbols}
 
 
 # -----------------------------------------------------------------------------
@@ -51,13 +84,26 @@ def test_registered():
 def test_block_set_follows_the_design():
     params = tomllib.loads(BLOCK_SET.read_text())["trim_dac"]
     design = Design()
+    assert params == array_params(design)
     assert (params["unit_w"], params["unit_l"]) == (design.unit.w, design.unit.l)
     assert design.unit.nf == 1 and design.switch.nf == 1
-    assert params["base"] == design.base
+    assert (params["input"], params["base"]) == (design.inputs, design.base)
     assert (params["switch_w"], params["switch_l"]) == (design.switch.w, design.switch.l)
+    assert (params["cascode_w"], params["cascode_l"], params["cascode_fingers"]) == (
+        design.pcascode.w, design.pcascode.l, design.pcascode.nf)
     assert params["bits"] == list(calibration.BITS)
+    assert len(params["order"]) == design.array_rows
+    assert params["dummies"] == 2 * design.array_rows
     TrimDac.from_file(BLOCK_SET)
 
+
+def test_unit_test_set_is_the_block_set(dac_params):
+    assert dac_params == load(BLOCK_SET, "trim_dac", trim_dac.SCHEMA)
+
+
+# -----------------------------------------------------------------------------
+# Netlist
+# -----------------------------------------------------------------------------
 
 def netlist_devices(text):
     """Total W of devices in parallel by kind, L and nets, and dummies counted by size."""
@@ -90,19 +136,53 @@ def schematic_devices(cell):
     return totals, dummies
 
 
+def block_cell():
+    return next(cell for cell in schematic.cells(Design()) if cell.name == "trim_dac")
+
+
 def test_netlist_matches_the_block_schematic():
-    cell = next(cell for cell in schematic.cells(Design()) if cell.name == "trim_dac")
+    cell = block_cell()
     written = TrimDac.from_file(BLOCK_SET)
     assert list(written.ports) == [name for name, _ in cell.ports]
-    assert netlist_devices(written.subckt()) == schematic_devices(cell)
+    totals, dummies = netlist_devices(written.subckt())
+    assert (totals, dummies) == schematic_devices(cell)
+    assert dummies == {("pfet", 0.5, 8.0): 22}
+    assert totals[("pfet", 8.0, ("PI", "VDD"), "G", "VDD")] == pytest.approx(135 * 0.5)
+    assert totals[("pfet", 2.0, ("G", "PI"), "CP", "PI")] == pytest.approx(40.0)
 
 
-def test_netlist_comparison_sees_a_moved_unit(dac_params):
-    cell = next(cell for cell in schematic.cells(Design()) if cell.name == "trim_dac")
-    text = dac(dac_params).subckt().replace("XMPS4_1 Q GS4", "XMPS4_1 Q GS3", 1)
-    assert netlist_devices(text) != schematic_devices(cell)
-    text = dac(dac_params).subckt().replace("XMPDUMMY1 VDD VDD VDD VDD", "XMPDUMMY1 Q VDD VDD VDD")
-    assert netlist_devices(text) != schematic_devices(cell)
+@pytest.mark.parametrize("old, new", [
+    ("XMPS4_1 Q GS4", "XMPS4_1 Q GS3"),
+    ("XMPDUMMY1 VDD VDD VDD VDD", "XMPDUMMY1 Q VDD VDD VDD"),
+    ("XMPI1 PI G", "XMPI1 Q G"),
+    ("XMPIC G CP PI PI", "XMPIC G CP PI VDD"),
+    ("XMPOC OUT CP Q Q", "XMPOC OUT CP Q VDD"),
+])
+def test_netlist_comparison_sees_a_moved_unit(dac_params, old, new):
+    text = dac(dac_params).subckt()
+    assert old in text
+    assert netlist_devices(text.replace(old, new, 1)) != schematic_devices(block_cell())
+
+
+def test_ports(dac_params, small_params):
+    trims = [f"TRIM{index}" for index in range(5)]
+    assert list(dac(dac_params).ports) == ["VDD", "VSS", "G", "CP", "Q", "OUT"] + trims
+    assert list(dac(small_params).ports) == ["VDD", "VSS", "G", "Q"] + trims[:4]
+
+
+def test_cascodes_in_the_subckt(dac_params, small_params):
+    lines = dac(dac_params).subckt().splitlines()
+    cascodes = [line.split() for line in lines if line.startswith(("XMPIC", "XMPOC"))]
+    assert [words[:5] for words in cascodes] == [["XMPIC", "G", "CP", "PI", "PI"],
+                                                 ["XMPOC", "OUT", "CP", "Q", "Q"]]
+    for words in cascodes:
+        assert words[6:] == ["L=2", "W=40", "nf=4"]
+    assert "* cascodes W = 40 um, L = 2 um, 4 fingers, body on source" in lines
+
+    # no input leg, no cascodes and no PI net
+    text = dac(small_params).subckt()
+    assert "MPIC" not in text and "MPOC" not in text and " PI " not in text
+    assert small_params["input"] == 0 and "input 0," in text
 
 
 # -----------------------------------------------------------------------------
@@ -110,11 +190,13 @@ def test_netlist_comparison_sees_a_moved_unit(dac_params):
 # -----------------------------------------------------------------------------
 
 PAST = [
-    ("unit_w", 0.49), ("unit_w", 100.01), ("unit_l", 0.79), ("unit_l", 20.01),
-    ("base", 0), ("base", 1025), ("dummies", -1), ("dummies", 33),
+    ("unit_w", 0.49), ("unit_w", 100.01), ("unit_l", 1.34), ("unit_l", 20.01),
+    ("input", -1), ("input", 1025), ("base", 0), ("base", 1025), ("dummies", 1), ("dummies", 65),
     ("bits", [1]), ("bits", [1, 2, 4, 8, 16, 32, 64, 128, 256]), ("bits", [0, 0]),
-    ("bits", [1, 513]), ("order", []), ("order", ["B"] * 17),
+    ("bits", [1, 513]), ("order", []), ("order", ["DBD"] * 17),
     ("switch_w", 0.46), ("switch_w", 100.01), ("switch_l", 0.79), ("switch_l", 20.01),
+    ("cascode_w", 1.49), ("cascode_w", 1000.01), ("cascode_l", 0.59), ("cascode_l", 20.01),
+    ("cascode_fingers", 0), ("cascode_fingers", 65),
     ("unit_ring", "deep_nwell"), ("switch_ring", "nwell"),
 ]
 
@@ -125,11 +207,13 @@ def test_value_past_limit(dac_params, key, value):
 
 
 AT = [
-    ("unit_w", 0.5), ("unit_w", 100.0), ("unit_l", 0.8), ("unit_l", 20.0),
-    ("base", 1), ("base", 1024), ("dummies", 0), ("dummies", 32),
+    ("unit_w", 0.5), ("unit_w", 100.0), ("unit_l", 1.35), ("unit_l", 20.0),
+    ("input", 0), ("input", 1024), ("base", 1), ("base", 1024), ("dummies", 2), ("dummies", 64),
     ("bits", [1, 2]), ("bits", [1, 2, 4, 8, 16, 32, 64, 128]), ("bits", [512, 1]),
-    ("order", ["B"]), ("order", ["B"] * 16),
+    ("order", ["DBD"]), ("order", ["DBD"] * 16),
     ("switch_w", 0.47), ("switch_w", 100.0), ("switch_l", 0.8), ("switch_l", 20.0),
+    ("cascode_w", 1.5), ("cascode_w", 1000.0), ("cascode_l", 0.6), ("cascode_l", 20.0),
+    ("cascode_fingers", 1), ("cascode_fingers", 64),
 ]
 
 
@@ -140,8 +224,10 @@ def test_value_at_limit_passes_its_field(dac_params, key, value):
 
 
 @pytest.mark.parametrize("change", [
-    {"unit_l": 0.8}, {"unit_l": 20.0}, {"switch_w": 0.47}, {"switch_l": 0.8},
-    {"switch_l": 20.0}, {"unit_w": 0.55, "unit_l": 2.0},
+    {"unit_l": 1.35}, {"unit_l": 20.0}, {"switch_w": 0.47}, {"switch_l": 0.8},
+    {"switch_l": 20.0}, {"unit_w": 0.55, "unit_l": 2.0}, {"cascode_w": 6.0},
+    {"cascode_w": 1.5, "cascode_fingers": 1}, {"cascode_w": 96.0, "cascode_fingers": 64},
+    {"cascode_l": 0.6}, {"cascode_l": 20.0},
 ])
 def test_set_at_limit_is_planned(dac_params, change):
     dac(dict(dac_params, **change))
@@ -149,11 +235,20 @@ def test_set_at_limit_is_planned(dac_params, change):
 
 @pytest.mark.parametrize("key, value", [("base", True), ("base", 120.0), ("unit_w", "0.5"),
                                         ("bits", "1 2 4 8 16"), ("bits", [1, 2.0]),
-                                        ("order", "DBB"), ("unit_ring", 1)])
+                                        ("order", "DBBD"), ("unit_ring", 1), ("input", True),
+                                        ("input", 135.0), ("cascode_fingers", 4.0),
+                                        ("cascode_w", "40")])
 def test_wrong_type(dac_params, key, value):
     with pytest.raises(ParameterError, match="expected") as error:
         check(dict(dac_params, **{key: value}), trim_dac.SCHEMA, "trim_dac")
     assert error.value.key == f"trim_dac.{key}"
+
+
+def test_input_leg_is_optional(small_params, cases):
+    assert "input" not in tomllib.loads((cases / "dac_small.toml").read_text())["trim_dac"]
+    assert small_params["input"] == 0
+    assert all(small_params[key] is None for key in CASCODE_KEYS)
+    assert not dac(small_params).has_input
 
 
 # -----------------------------------------------------------------------------
@@ -162,7 +257,8 @@ def test_wrong_type(dac_params, key, value):
 
 # Magic's generator draws W and L on a 10 nm grid, so a value on the 5 nm
 # grid between two of its points is refused too.
-GRID_POINTS = {"unit_w": 0.51, "unit_l": 8.01, "switch_w": 2.01, "switch_l": 1.01}
+GRID_POINTS = {"unit_w": 0.51, "unit_l": 8.01, "switch_w": 2.01, "switch_l": 1.01,
+               "cascode_w": 40.04, "cascode_l": 2.01}
 
 
 @pytest.mark.parametrize("key", sorted(GRID_POINTS))
@@ -180,6 +276,45 @@ def test_off_the_grid(dac_params, key, offset):
 
 
 # -----------------------------------------------------------------------------
+# Input leg and cascodes
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("keys", [("cascode_w",), ("cascode_l",), ("cascode_fingers",),
+                                  ("cascode_l", "cascode_fingers"), CASCODE_KEYS])
+def test_input_leg_needs_its_cascodes(dac_params, keys):
+    refused(without(dac_params, *keys), keys[0], "needs its two cascodes")
+
+
+@pytest.mark.parametrize("given", [
+    {"cascode_w": 40.0}, {"cascode_l": 2.0}, {"cascode_fingers": 4},
+    {"cascode_l": 2.0, "cascode_fingers": 4},
+    {"cascode_w": 40.0, "cascode_l": 2.0, "cascode_fingers": 4},
+])
+def test_cascodes_need_an_input_leg(small_params, given):
+    refused(dict(small_params, **given), next(iter(given)), "set has none")
+
+
+def test_block_set_without_its_input_leg(dac_params):
+    refused(dict(dac_params, input=0), "cascode_w", "set has none")
+
+
+@pytest.mark.parametrize("cascode_w, fingers, key", [
+    (5.96, 4, "cascode_w"),            # 1.49 um a finger
+    (6.0, 4, None),                    # 1.5 um
+    (2.98, 2, "cascode_w"),
+    (3.0, 2, None),
+    (40.02, 4, "cascode_w"),           # 10.005 um, off the generator's grid
+    (40.04, 4, None),
+])
+def test_cascode_finger_width(dac_params, cascode_w, fingers, key):
+    params = dict(dac_params, cascode_w=cascode_w, cascode_fingers=fingers)
+    if key is None:
+        dac(params)
+    else:
+        refused(params, key, "fingers of")
+
+
+# -----------------------------------------------------------------------------
 # Order and counts
 # -----------------------------------------------------------------------------
 
@@ -187,47 +322,77 @@ def rows(params):
     return list(params["order"])
 
 
-def swapped(order, row, first, second):
-    text = list(order[row])
-    text[first], text[second] = text[second], text[first]
-    return order[:row] + ["".join(text)] + order[row + 1:]
+def swapped(order, *pairs):
+    """The order with the units of each pair of (row, column) swapped, columns as written."""
+    grid = [list(row) for row in order]
+    for (row, column), (other_row, other_column) in pairs:
+        grid[row][column], grid[other_row][other_column] = (grid[other_row][other_column],
+                                                            grid[row][column])
+    return ["".join(row) for row in grid]
 
 
 def test_order_bad_symbol(dac_params):
     order = rows(dac_params)
-    order[4] = order[4].replace("0", "5")
+    order[5] = order[5].replace("0", "5")
     refused(dict(dac_params, order=order), "order", "'5'")
 
 
 def test_order_ragged(dac_params):
     order = rows(dac_params)
-    order[1] += "B"
+    order[1] = order[1][:-1] + "BD"
     refused(dict(dac_params, order=order, base=121), "order", "ragged")
 
 
+@pytest.mark.parametrize("row, moved, lengths", [
+    (1, -1, "[13, 15]"), (1, 1, "[15, 13]"), (10, -1, "[13, 15]"), (10, None, "[28]"),
+])
+def test_split_at_another_place(dac_params, row, moved, lengths):
+    order = rows(dac_params)
+    plain = order[row].replace("|", "")
+    order[row] = plain if moved is None else plain[:14 + moved] + "|" + plain[14 + moved:]
+    refused(dict(dac_params, order=order), "order",
+            re.escape(f"row {row + 1} has devices of {lengths} units and row 1 of [14, 14]"))
+
+
 def test_order_empty_row(dac_params):
-    refused(dict(dac_params, order=rows(dac_params) + [""]), "order", "row 10 is empty")
+    refused(dict(dac_params, order=rows(dac_params) + [""]), "order", "row 12 is empty")
+    refused(dict(dac_params, order=rows(dac_params) + ["|"]), "order", "row 12 is empty")
 
 
-def even_row(length):
-    """One row of bits of 2 and 4 units, symmetric about its middle."""
-    row = ["B"] * length
-    for column in (0, length // 2 - 1):
-        row[column] = row[length - 1 - column] = "1" if column == 0 else "0"
-    row[length // 4] = row[length - 1 - length // 4] = "1"
-    return "".join(row)
+@pytest.mark.parametrize("order, key", [
+    (["DB1B|01BD"], None),
+    (["DB1B|01BD", "|DB1B01BD"], "order"),
+    (["DB1B|01BD", "DB1B01BD|"], "order"),
+])
+def test_device_of_no_units(small_params, order, key):
+    params = dict(small_params, base=3 * len(order), bits=[1, 2], dummies=2 * len(order),
+                  order=order)
+    if key is None:
+        dac(params)
+    else:
+        refused(params, key)
 
 
-def test_row_as_long_as_a_device(dac_params):
-    small = dict(dac_params, bits=[2, 4], dummies=0)
-    dac(dict(small, base=58, order=[even_row(64)]))
-    refused(dict(small, base=60, order=[even_row(66)]), "order", "more than the 64 fingers")
-    refused(dict(small, base=59, order=[even_row(64) + "B"]), "order", "more than the 64 fingers")
+def test_row_as_long_as_a_device(small_params):
+    # one row of two devices, each of its dummy and 63 or 64 units
+    dac(arranged(small_params, 0, 120, [2, 4], 1))
+    refused(arranged(small_params, 0, 122, [2, 4], 1), "order", "more than the 64 fingers")
+
+
+def test_unsplit_row_as_long_as_a_device(small_params):
+    fits = dict(arranged(small_params, 0, 56, [2, 4], 1))
+    fits["order"] = [fits["order"][0].replace("|", "")]
+    assert len(fits["order"][0]) == 64
+    dac(fits)
+    longer = dict(arranged(small_params, 0, 58, [2, 4], 1))
+    longer["order"] = [longer["order"][0].replace("|", "")]
+    refused(longer, "order", "more than the 64 fingers")
 
 
 @pytest.mark.parametrize("key, value, what", [
     ("base", 119, "120 base units"), ("base", 121, "120 base units"),
-    ("dummies", 1, "2 dummies"), ("dummies", 3, "2 dummies"),
+    ("input", 134, "135 input units"), ("input", 136, "135 input units"),
+    ("dummies", 21, "22 dummies"), ("dummies", 23, "22 dummies"),
 ])
 def test_count_differs_from_the_order(dac_params, key, value, what):
     refused(dict(dac_params, **{key: value}), "order", what)
@@ -235,7 +400,7 @@ def test_count_differs_from_the_order(dac_params, key, value, what):
 
 def test_bit_count_differs_from_the_order(dac_params):
     order = rows(dac_params)
-    order[1] = order[1].replace("2", "B", 1)
+    order[2] = order[2].replace("2", "B", 1)
     refused(dict(dac_params, order=order, base=121), "order", "3 units of bit 2")
 
 
@@ -245,80 +410,255 @@ def test_bits_not_binary_weighted(dac_params):
 
 
 def test_dummy_inside_a_row(dac_params):
-    order = swapped(rows(dac_params), 0, 0, 1)
-    refused(dict(dac_params, order=order), "order", "dummy in column 2")
+    order = rows(dac_params)
+    order[1] = "DPPD" + order[1][4:]
+    refused(dict(dac_params, order=order, base=119, dummies=23), "order", "dummy in column 4")
 
 
-def test_dummies_at_both_ends_need_an_even_run(dac_params):
-    small = dict(dac_params, bits=[2, 4])
-    dac(dict(small, base=56, order=["D" + even_row(62) + "D"]))
+@pytest.mark.parametrize("row, end", [(0, 0), (0, -1), (10, 0), (10, -1)])
+def test_row_without_a_dummy_at_one_end(dac_params, row, end):
+    order = rows(dac_params)
+    text = list(order[row])
+    text[end] = "B"
+    order[row] = "".join(text)
+    refused(dict(dac_params, order=order, base=121, dummies=21), "order",
+            f"row {row + 1} needs a dummy at both ends")
 
-    # 61 units between the dummies leave one of them on a drain strip
-    row = ["D"] + ["B"] * 61 + ["D"]
-    for column in (30, 10, 20):
-        row[column] = row[62 - column] = "0" if column == 30 else "1"
-    refused(dict(small, base=55, order=["".join(row)]), "order", "even number")
+
+@pytest.mark.parametrize("pairs", [
+    [((0, 2), (0, 3))],                # bit 4 left of an input pair, on its first strip
+    [((0, 4), (0, 5))],                # a base unit right of one input unit
+    [((1, 15), (1, 16))],              # an input unit first on the right device
+], ids=["output_left", "output_right", "split"])
+def test_input_and_output_on_one_drain_strip(dac_params, pairs):
+    refused(dict(dac_params, order=swapped(rows(dac_params), *pairs)), "order",
+            "puts an input unit beside an output unit")
+
+
+def test_dummy_on_a_drain_strip(small_params):
+    # an odd run of units between the dummies leaves the last one on a drain
+    params = dict(small_params, base=3, bits=[1, 2], dummies=2)
+    dac(dict(params, order=["DB1B01BD"]))
+    refused(dict(params, base=4, order=["DB1B0B1BD"]), "order",
+            "row 1 puts an input unit beside an output unit or a dummy on one drain strip")
+
+
+@pytest.mark.parametrize("pairs, column", [
+    ([((1, 4), (1, 6))], 7),           # a unit of bit 3 into a column of bit 2
+    ([((0, 6), (0, 4))], 5),           # a unit of bit 2 into a column of bit 3
+    ([((0, 2), (0, 6))], 3),
+], ids=["three_into_two", "two_into_three", "exchanged"])
+def test_column_holding_two_segments(small_params, pairs, column):
+    refused(dict(small_params, order=swapped(rows(small_params), *pairs)), "order",
+            f"column {column} holds two segments")
+
+
+# -----------------------------------------------------------------------------
+# Order from the counts
+# -----------------------------------------------------------------------------
+
+def twins_differ(order):
+    """Positions whose twin, turned through 180 degrees, holds another symbol."""
+    plain = [row.replace("|", "") for row in order]
+    count, width = len(plain), len(plain[0])
+    return {(row, column) for row in range(count) for column in range(width)
+            if plain[row][column] != plain[count - 1 - row][width - 1 - column]}
+
+
+def test_block_counts_arranged():
+    order = arrange(135, 120, BITS, 11)
+    assert order == tomllib.loads(BLOCK_SET.read_text())["trim_dac"]["order"]
+    found = Counter("".join(order))
+    assert found == {"P": 135, "B": 120, "0": 1, "1": 2, "2": 4, "3": 8, "4": 16, "D": 22,
+                     "|": 11}
+    assert len(order) == 11 and {row.index("|") for row in order} == {14}
+    assert all(row[0] == row[-1] == "D" for row in order)
+
+
+def test_every_unit_has_a_twin():
+    order = arrange(135, 120, BITS, 11)
+    assert twins_differ(order) == {(5, 13), (5, 14)}
+    plain = order[5].replace("|", "")
+    assert (plain[13], plain[14]) == ("0", "P")
+
+
+def test_block_order_centres_every_leg(dac_params):
+    found = offsets(dac(dac_params))
+    for symbol in "B1234":
+        assert found[symbol] == pytest.approx((0.0, 0.0), abs=1e-6), symbol
+    assert found["P"] == pytest.approx((4.625 / 135, 0.0), abs=1e-6)
+    assert found["0"] == pytest.approx((-4.625, 0.0), abs=1e-6)
+
+
+def units_of(order):
+    found = Counter("".join(order).replace("|", ""))
+    del found["D"]
+    return found
+
+
+@pytest.mark.parametrize("inputs, base, bits, rows_count", [
+    (135, 100, BITS, 7), (135, 140, BITS, 9), (135, 120, BITS, 11), (135, 120, BITS, 13),
+    (135, 120, BITS, 7), (135, 140, BITS, 7), (0, 39, [1, 2, 4, 8], 3), (0, 120, [2, 4], 1),
+    (4, 3, [1, 2], 1),
+])
+def test_other_counts_arrange_and_plan(dac_params, inputs, base, bits, rows_count):
+    params = arranged(dac_params, inputs, base, bits, rows_count)
+    block = dac(params)
+    counts = Counter({"P": inputs, "B": base, **{str(index): units
+                                                 for index, units in enumerate(bits)}})
+    assert units_of(params["order"]) == +counts
+    assert len(params["order"]) == rows_count
+    odd = any(units % 2 for units in counts.values())
+    assert len(twins_differ(params["order"])) == (2 if odd else 0)
+    found = offsets(block)
+    for symbol, units in counts.items():
+        if units and units % 2 == 0:
+            assert found[symbol] == pytest.approx((0.0, 0.0), abs=1e-6), symbol
+
+
+def test_small_and_padded_sets_are_arranged(small_params, cases):
+    assert arrange(0, 39, [1, 2, 4, 8], 3) == small_params["order"]
+    padded = load(cases / "dac_padded.toml", "trim_dac", trim_dac.SCHEMA)
+    assert arrange(135, 100, BITS, 11) == padded["order"]
+    assert padded["dummies"] == 42
+    dac(padded)
+
+
+# The extra dummies of counts that do not fill the rows stand at the outer
+# ends, those of an upper row at its left and their twins at the right.
+@pytest.mark.parametrize("inputs, base, bits, rows_count, extra", [
+    (135, 120, BITS, 7, 8), (135, 140, BITS, 7, 16), (135, 100, BITS, 11, 20),
+    (135, 120, BITS, 10, 14),
+    (135, 120, BITS, 12, 26), (0, 39, [1, 2, 4, 8], 4, 2), (0, 13, [1, 2], 3, 2),
+    (0, 21, [1, 2], 3, 6),
+])
+def test_counts_that_do_not_fill_the_rows(inputs, base, bits, rows_count, extra):
+    order = arrange(inputs, base, bits, rows_count)
+    assert len(order) == rows_count
+    assert sum(row.count("D") for row in order) == 2 * rows_count + extra
+    assert units_of(order) == +Counter({"P": inputs, "B": base,
+                                        **{str(index): units for index, units in enumerate(bits)}})
+    assert {row.index("|") for row in order} == {len(order[0]) // 2}
+    assert all("D" not in row.replace("|", "").strip("D") for row in order)
+    assert len(twins_differ(order)) <= 2
+
+    # leading extras in the upper rows, trailing ones in their twins
+    plain = [row.replace("|", "") for row in order]
+    lead = [len(row) - len(row.lstrip("D")) - 1 for row in plain]
+    trail = [len(row) - len(row.rstrip("D")) - 1 for row in plain]
+    for row in range(rows_count):
+        twin = rows_count - 1 - row
+        assert lead[row] == trail[twin]
+        assert trail[row] == 0 if row < twin else lead[row] == 0
+    assert sum(lead) == extra // 2
+
+
+@pytest.mark.parametrize("inputs, base, bits, rows_count", [
+    (135, 120, BITS, 10), (135, 120, BITS, 12), (0, 39, [1, 2, 4, 8], 4), (0, 13, [1, 2], 3),
+    (0, 21, [1, 2], 3), (0, 10, [2, 4], 1), (0, 2, [2, 4], 1),
+])
+def test_arranged_order_is_planned(dac_params, inputs, base, bits, rows_count):
+    dac(arranged(dac_params, inputs, base, bits, rows_count))
+
+
+@pytest.mark.parametrize("inputs, base, bits, rows_count, message", [
+    # three odd legs, and the block's counts with one more base unit
+    (1, 1, [1, 2], 1, "leave no centre"),
+    (135, 121, BITS, 11, "leave no centre"),
+    (135, 120, BITS, 0, "leave no centre"),
+    (0, 5, [1, 2], 1, "8 units leave 2 slots of 1 row empty, and no row can take extra"),
+    (4, 1, [1, 2], 1, "8 units leave 2 slots of 1 row empty"),
+    (0, 7, [1, 2], 2, "10 units leave 2 slots of 2 rows empty"),
+    (0, 3, [1, 2], 3, "more extra dummies than units"),
+    (0, 2, [2, 4], 2, "segments need more columns than a half holds"),
+    (2, 1, [1, 2], 1, "2 input units do not fit the drain pairs left"),
+    (10, 8, [2, 4], 2, "10 input units do not fit the drain pairs left"),
+])
+def test_counts_arrange_refuses(inputs, base, bits, rows_count, message):
+    with pytest.raises(ParameterError, match=message) as error:
+        arrange(inputs, base, bits, rows_count)
+    assert error.value.key == "trim_dac.order"
+
+
+@pytest.mark.parametrize("inputs, base, bits, rows_count", [
+    (135, 120, BITS, 11), (0, 7, [1, 2], 1), (4, 3, [1, 2], 1), (0, 13, [1, 2], 3),
+    (0, 6, [2, 4], 2), (0, 7, [1, 2, 4], 1),
+])
+def test_counts_next_to_a_refusal_arrange(inputs, base, bits, rows_count):
+    assert len(arrange(inputs, base, bits, rows_count)) == rows_count
 
 
 # -----------------------------------------------------------------------------
 # Shared centroid
 # -----------------------------------------------------------------------------
 
-def test_block_order_centres_every_bit(dac_params):
-    block = dac(dac_params)
-    slots = block.slots()
-    middle = [(min(s[axis] for s in slots) + max(s[axis] for s in slots)) / 2 for axis in (1, 2)]
-    for index in range(5):
-        assert block.centroid(str(index)) == pytest.approx(middle, abs=1e-9)
-    assert block.centroid("0123") == pytest.approx(block.centroid("4"), abs=1e-9)
+# Columns as written, the split at 14. Bit 0 and the input leg's single unit
+# hold the innermost slots of row 5, 4.625 um either side of the centre.
+MOVES = [
+    ([((1, 13), (1, 15))], r"the input leg lies 0\.103 um .* in x"),
+    ([((0, 5), (0, 7)), ((0, 6), (0, 8))], r"the input leg lies -0\.211 um .* in x"),
+    ([((0, 13), (1, 13))], r"the input leg lies 0\.015 um .* in y"),
+    ([((0, 15), (1, 15))], r"the input leg lies -0\.015 um .* in y"),
+    ([((0, 1), (0, 2))], r"the base leg lies 0\.069 um .* in x"),
+    ([((0, 26), (0, 27))], r"the base leg lies -0\.069 um .* in x"),
+    ([((1, 5), (2, 5))], r"the base leg lies 0\.017 um .* in y"),
+    ([((1, 5), (0, 5))], r"the base leg lies -0\.017 um .* in y"),
+    ([((5, 13), (5, 17))], r"bit 0 lies 21\.205 um .* in x"),
+    ([((5, 11), (5, 13))], r"bit 0 lies -21\.205 um .* in x"),
+    ([((5, 13), (4, 13)), ((1, 5), (2, 5))], r"bit 0 lies 2\.025 um .* in y"),
+    ([((0, 2), (0, 1)), ((5, 11), (5, 12))], r"bit 1 lies 4\.145 um .* in x"),
+    ([((0, 26), (0, 27)), ((5, 17), (5, 16))], r"bit 1 lies -4\.145 um .* in x"),
+    ([((1, 5), (2, 5)), ((5, 17), (4, 17))], r"bit 1 lies 1\.012 um .* in y"),
+    ([((1, 5), (0, 5)), ((5, 11), (6, 11))], r"bit 1 lies -1\.012 um .* in y"),
+    ([((0, 2), (0, 1)), ((2, 20), (2, 21))], r"bit 2 lies 2\.073 um .* in x"),
+    ([((0, 26), (0, 27)), ((2, 8), (2, 7))], r"bit 2 lies -2\.073 um .* in x"),
+    ([((1, 5), (2, 5)), ((8, 8), (7, 8))], r"bit 2 lies 0\.506 um .* in y"),
+    ([((1, 5), (0, 5)), ((2, 8), (3, 8))], r"bit 2 lies -0\.506 um .* in y"),
+    ([((0, 2), (0, 1)), ((1, 5), (1, 6))], r"bit 3 lies 1\.036 um .* in x"),
+    ([((0, 26), (0, 27)), ((1, 5), (1, 4))], r"bit 3 lies -1\.036 um .* in x"),
+]
 
 
-@pytest.mark.parametrize("row, first, second, bit", [
-    (4, 8, 7, "bit 0"),            # the single unit one column off the centre
-    (0, 8, 9, "bit 1"),
-    (1, 4, 5, "bit 2"),
-    (2, 2, 3, "bit 3"),
-    (3, 1, 0, "bit 4"),
-    (5, 15, 16, "bit 4"),
+@pytest.mark.parametrize("pairs, message", MOVES, ids=[
+    f"{'input' if 'input' in text else 'base' if 'base' in text else text.split()[1]}"
+    f"_{'-' if ' -' in text else '+'}{text[-1]}_{index}"
+    for index, (_, text) in enumerate(MOVES)])
+def test_unit_moved_off_the_centre(dac_params, pairs, message):
+    refused(dict(dac_params, order=swapped(rows(dac_params), *pairs)), "order", message)
+
+
+@pytest.mark.parametrize("pairs", [
+    [((0, 2), (0, 1)), ((0, 26), (0, 27))],    # bit 4 one column out at both ends of a row
+    [((5, 13), (5, 15))],                      # the two single units change sides
+    [((1, 5), (1, 4)), ((9, 23), (9, 24))],    # bit 3 out in a row and in its twin
 ])
-def test_bit_moved_off_the_centre(dac_params, row, first, second, bit):
-    order = swapped(rows(dac_params), row, first, second)
-    refused(dict(dac_params, order=order), "order", bit)
+def test_mirrored_moves_keep_the_centre(dac_params, pairs):
+    dac(dict(dac_params, order=swapped(rows(dac_params), *pairs)))
 
 
-def test_mirrored_moves_keep_the_centre(dac_params):
-    # a bit 3 unit moved one column out in both of its rows
-    order = swapped(rows(dac_params), 2, 2, 1)
-    order = swapped(order, 6, 14, 15)
-    dac(dict(dac_params, order=order))
+@pytest.mark.parametrize("pairs, side", [([], -1), ([((5, 13), (5, 15))], 1)],
+                         ids=["bit_0_left", "bit_0_right"])
+def test_upper_bit_and_the_bits_below(dac_params, pairs, side):
+    # Bit 0 is the one odd group below bit 4, so the 15 units of bits 0 to 3
+    # lie at most 4.625 / 15 um from bit 4 whenever bit 0 is within its own
+    # allowance. No order that passes the other checks can fail this one.
+    block = dac(dict(dac_params, order=swapped(rows(dac_params), *pairs)))
+    upper, lower = block.centroid("4"), block.centroid("0123")
+    assert lower[0] - upper[0] == pytest.approx(side * 4.625 / 15, abs=1e-6)
+    assert lower[1] == pytest.approx(upper[1], abs=1e-6)
 
 
-def test_upper_bit_and_the_bits_below_share_a_centroid(dac_params):
-    small = dict(dac_params, bits=[1, 2], dummies=0)
-    dac(dict(small, base=2, order=["1B0B1"]))
-
-    # With four columns the single unit can come within half a column of the
-    # centre, but bit 1 sits on it.
-    refused(dict(small, base=1, order=["10B1"]), "order", "differ in centroid by 4.145 um in x")
-    refused(dict(small, base=1, order=["1B01"]), "order", "differ in centroid by -4.145 um in x")
-
-
-def test_rows_count_in_y(dac_params):
-    # the bit 1 unit of the top row and the base unit under it change rows
-    order = rows(dac_params)
-    upper, lower = list(order[0]), list(order[1])
-    upper[8], lower[8] = lower[8], upper[8]
-    order[:2] = ["".join(upper), "".join(lower)]
-    refused(dict(dac_params, order=order), "order", "bit 1 lies .* in y")
+def test_small_set_odd_base_and_bit_0(small_params):
+    found = offsets(dac(small_params))
+    assert found["0"] == pytest.approx((1.625, 0.0), abs=1e-6)
+    assert found["B"] == pytest.approx((-1.625 / 39, 0.0), abs=1e-6)
+    for symbol in "123":
+        assert found[symbol] == pytest.approx((0.0, 0.0), abs=1e-6)
 
 
 # -----------------------------------------------------------------------------
-# Latch-up reach of both rings
+# Latch-up reach of the rings
 # -----------------------------------------------------------------------------
-
-ELEVEN_ROWS = (["DBBBB"] + ["BBBBB"] * 3 + ["B1BBB", "BB0BB", "BBB1B"] + ["BBBBB"] * 3
-               + ["BBBBD"])
-
 
 def test_ring_reach_limit():
     assert trim_dac.reach_side("nwell") == pytest.approx(28.36)
@@ -328,8 +668,8 @@ def test_ring_reach_limit():
 @pytest.mark.parametrize("change, key", [
     ({"switch_w": 27.61}, None),              # nfet ring 28.355 um high
     ({"switch_w": 27.62}, "switch_w"),        # 28.365 um
-    ({"unit_w": 0.63}, None),                 # n-well ring 28.355 um high
-    ({"unit_w": 0.64}, "order"),              # 28.41 um
+    ({"unit_w": 0.86}, None),                 # n-well ring of the array 28.36 um high
+    ({"unit_w": 0.87}, "order"),              # 28.48 um
 ])
 def test_ring_reach(dac_params, change, key):
     params = dict(dac_params, **change)
@@ -341,37 +681,59 @@ def test_ring_reach(dac_params, change, key):
     refused(params, key, "LU.")
 
 
-def test_more_rows_reach_past(dac_params):
-    # eleven rows 2.875 um apart and the switch row stand 33.39 um high
-    error = refused(dict(dac_params, bits=[1, 2], base=50, order=ELEVEN_ROWS), "order", "LU.3")
-    assert "54.61 um by 33.39 um" in str(error)
+# Four fingers of 8 um set a ring 34.32 um wide, and two fingers of 40 um one
+# 41.115 um high, so the other side of each is the short one.
+@pytest.mark.parametrize("change, message", [
+    ({"cascode_l": 8.0, "cascode_w": 108.96}, None),
+    ({"cascode_l": 8.0, "cascode_w": 109.0}, "34.32 um by 28.365 um"),
+    ({"cascode_w": 80.0, "cascode_fingers": 2, "cascode_l": 13.31}, None),
+    ({"cascode_w": 80.0, "cascode_fingers": 2, "cascode_l": 13.32}, "28.38 um by 41.115 um"),
+])
+def test_cascode_ring_reach(dac_params, change, message):
+    params = dict(dac_params, **change)
+    if message is None:
+        block = dac(params)
+        for box in block.plan.cascode_boxes:
+            assert min(box[2] - box[0], box[3] - box[1]) <= 28.36 + 1e-9
+    else:
+        assert message in str(refused(params, "cascode_w", "LU.3"))
 
+
+def test_more_rows_reach_past(dac_params):
+    # fifteen rows of the block's units stand 32.14 um high
+    params = arranged(dac_params, 0, 87, [1, 2], 15)
+    error = refused(params, "order", "LU.3")
+    assert "by 32.14 um" in str(error)
 
 
 @pytest.mark.parametrize("unit_l, message", [
-    (3.62, None),                                   # 28.33 um wide, 33.39 um high
-    (3.63, "28.39 um by 33.39 um"),
+    (3.05, None),
+    (3.06, "28.42 um by 35.09 um"),
 ])
-def test_narrow_nwell_ring_reach(dac_params, unit_l, message):
-    # the switch row sets the width of a ring taller than it is wide
-    params = dict(dac_params, bits=[1, 2], base=50, order=ELEVEN_ROWS, unit_l=unit_l)
+def test_narrow_nwell_ring_reach(small_params, unit_l, message):
+    # thirteen rows of four units each, a ring taller than it is wide
+    params = dict(arranged(small_params, 0, 75, [1, 2], 13), unit_l=unit_l)
     if message is None:
-        dac(params)
+        box = dac(params).plan.nwell_box
+        assert box[2] - box[0] <= 28.36 + 1e-9 < box[3] - box[1]
     else:
         assert message in str(refused(params, "order", "LU.3"))
 
 
 @pytest.mark.parametrize("unit_l, message", [
-    (7.11, None),                                   # 28.36 um wide, 40.745 um high
-    (7.12, "28.39 um by 40.745 um"),
+    (7.24, None),
+    (7.25, "28.38 um by 40.745 um"),
 ])
-def test_narrow_ptap_ring_reach(dac_params, unit_l, message):
-    params = dict(dac_params, bits=[1, 2], dummies=0, base=2, order=["1B0B1"], unit_l=unit_l,
+def test_narrow_ptap_ring_reach(small_params, unit_l, message):
+    # two bits of wide nfets, a ring taller than it is wide
+    params = dict(arranged(small_params, 0, 15, [1, 2], 3), unit_w=0.5, unit_l=unit_l,
                   switch_w=40.0)
     if message is None:
-        dac(params)
+        box = dac(params).plan.ptap_box
+        assert box[2] - box[0] <= 28.36 + 1e-9 < box[3] - box[1]
     else:
         assert message in str(refused(params, "switch_w", "LU.2"))
+
 
 # -----------------------------------------------------------------------------
 # Files
@@ -383,10 +745,16 @@ FILES = [
     ("dac_wrong_type.toml", "trim_dac.base"),
     ("dac_missing_key.toml", "trim_dac.switch_l"),
     ("dac_off_grid_length.toml", "trim_dac.unit_l"),
+    ("dac_short_unit.toml", "trim_dac.unit_l"),
     ("dac_order_centroid.toml", "trim_dac.order"),
+    ("dac_order_split.toml", "trim_dac.order"),
+    ("dac_order_columns.toml", "trim_dac.order"),
+    ("dac_order_strip.toml", "trim_dac.order"),
     ("dac_latchup.toml", "trim_dac.switch_w"),
     ("dac_bits_unweighted.toml", "trim_dac.bits"),
     ("dac_narrow_switch.toml", "trim_dac.switch_w"),
+    ("dac_input_no_cascode.toml", "trim_dac.cascode_w"),
+    ("dac_cascode_no_input.toml", "trim_dac.cascode_w"),
     ("quad_base.toml", "trim_dac"),
     ("no_such_file.toml", "trim_dac"),
 ]
@@ -417,11 +785,39 @@ def test_narrowest_switch_builds(cases, tmp_path):
 # Drawn layout
 # -----------------------------------------------------------------------------
 
+# cell name, set and change; the short set is the block's at the shortest unit
+BUILDS = {
+    "trim_dac":       (BLOCK_SET, {}),
+    "trim_dac_small": (CASES / "dac_small.toml", {}),
+    "trim_dac_short": (BLOCK_SET, {"unit_l": trim_dac.MIN_L}),
+}
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """Each cell of BUILDS drawn once: (block, GDS path, SPICE path)."""
+    found = {}
+
+    def build(name):
+        if name not in found:
+            path, change = BUILDS[name]
+            block = dac(dict(load(path, "trim_dac", trim_dac.SCHEMA), **change))
+            gds, spice = block.build(tmp_path_factory.mktemp(name), name)
+            found[name] = (block, Path(gds), Path(spice))
+        return found[name]
+
+    return build
+
+
+def command(module, *arguments):
+    return subprocess.run([sys.executable, "-m", module, *[str(item) for item in arguments]],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
 @pytest.mark.magic
-@pytest.mark.parametrize("case", ["dac_base.toml", "dac_small.toml"])
-def test_built_layout(tmp_path, cases, case):
-    block = TrimDac.from_file(cases / case)
-    gds, spice = block.build(tmp_path)
+@pytest.mark.parametrize("name", sorted(BUILDS))
+def test_built_layout(built, name):
+    block, gds, spice = built(name)
     top, region = drawn(gds)
 
     # outline as predicted
@@ -439,50 +835,69 @@ def test_built_layout(tmp_path, cases, case):
     slots = block.slots()
     for symbol, x, y in slots:
         assert found[(round(x, 3), round(y, 3))] == pytest.approx((l, w), abs=1e-6)
-    assert len(found) == len(slots) + 4 * len(block.bits)
+    cascode_gates = 2 * block.params["cascode_fingers"] if block.has_input else 0
+    assert len(found) == len(slots) + 4 * len(block.bits) + cascode_gates
 
-    # every segment and the base leg centred, by the nets the drawing wires
-    from ensemble_loops.flow import centroid_check
-    result = centroid_check.check_file(gds, ["G", "Q"], "VDD")
-    assert not result.off and not result.apart, "\n".join(result.off + result.apart)
-    assert (result.groups, result.units, result.dummies) == (
-        len(block.bits) + 1, block.params["base"] + sum(block.bits), block.params["dummies"])
-
-    # every pfet gate inside the n-well, every nfet gate outside it
-    nwell = region(kit.NWELL)
-    assert (gates - nwell).count() == len(block.bits)
-    assert ".subckt trim_dac " in Path(spice).read_text()
+    # every pfet gate inside an n-well, every nfet gate outside
+    assert (gates - region(kit.NWELL)).count() == len(block.bits)
+    assert f".subckt {name} " in spice.read_text()
 
 
 @pytest.mark.magic
-def test_pins_on_metal2(tmp_path, cases):
-    block = TrimDac.from_file(cases / "dac_base.toml")
-    gds, _ = block.build(tmp_path)
+@pytest.mark.parametrize("name", sorted(BUILDS))
+def test_pins_on_metal2(built, name):
+    block, gds, _ = built(name)
     layout = db.Layout()
     layout.read(str(gds))
     labels = layout.layer(*kit.LABEL[kit.MET2])
-    names = {shape.text.string for shape in layout.top_cell().shapes(labels).each()
-             if shape.is_text()}
-    assert names == set(block.ports)
+    names = [shape.text.string for shape in layout.top_cell().shapes(labels).each()
+             if shape.is_text()]
+    assert sorted(names) == sorted(block.ports)
+
+
+@pytest.mark.magic
+@pytest.mark.parametrize("name, rings", [
+    ("trim_dac", "1 p+ tap ring, 3 n+ tap rings"),
+    ("trim_dac_small", "1 p+ tap ring, 1 n+ tap ring"),
+    ("trim_dac_short", "1 p+ tap ring, 3 n+ tap rings"),
+])
+def test_built_rings_pass(built, name, rings):
+    _, gds, _ = built(name)
+    done = command("ensemble_loops.flow.ring_check", gds)
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert done.stdout.splitlines()[-1].endswith(rings), done.stdout
+
+
+@pytest.mark.magic
+@pytest.mark.parametrize("name, summary", [
+    ("trim_dac", "7 groups, 286 units, 22 dummies"),
+    ("trim_dac_small", "5 groups, 54 units, 6 dummies"),
+    ("trim_dac_short", "7 groups, 286 units, 22 dummies"),
+])
+def test_built_centroids_pass(built, name, summary):
+    _, gds, _ = built(name)
+    done = command("ensemble_loops.flow.centroid_check", gds, "--net", "G", "--net", "Q")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert done.stdout == f"centroid_check: {name}: {summary}\n"
 
 
 def test_size_from_the_rules(dac_params, monkeypatch):
     from ensemble_loops.flow import device
     monkeypatch.setattr(device, "generate", lambda *args, **kwargs: pytest.fail("drew a device"))
+    ring, ptap = OUTERS["nwell"], OUTERS["ptap"]
 
-    # nine rows 2.875 um apart under the switch row, the nfet ring 0.5 um
-    # above the n-well and reaching past it on the right, then the column lines
-    block = dac(dac_params)
-    ring = 0.6 + 0.41 + 0.33
-    ptap = 0.6 + 0.41 + 0.125
-    column = 3 * 8.0 + 4 * 0.29 + 0.37 + 0.6 + 1.95 + 1.0
-    nfets_right = 4 * column + 3 * 8.0 + 4 * 0.29 + 0.37 + 0.6 + 1.95 + ptap
-    columns = 1.0 + 7 * 0.8 + 0.4 + 0.5
-    nwell_top = 0.35 + 9 * 2.875 + 1.315 + 0.1
+    # two devices of 14 units, eleven column lines, then the two cascode rings
+    device_w = 14 * 8.0 + 15 * 0.29 + 2 * 0.185
+    cascode_w = 4 * 2.0 + 5 * 0.29 + 2 * 0.185 + 0.5
+    width = (ring + 2 * device_w + 0.3 + ring + 1.0 + 10 * 0.8 + 0.4
+             + 2 * (2.0 + 2 * ring + cascode_w) + 0.5)
+
+    # eleven rows 2.025 um apart under the switch row, the nfet ring 0.5 um
+    # above the n-well, and six band tracks under the lowest row
+    nwell_top = 0.35 + 11 * 2.025 + 1.315 + 0.1
     top = nwell_top + ring + 0.5 + ptap + 2.645 + 0.1 + ptap + 0.3
-    width, height = block.size()
-    assert width == pytest.approx(ring + nfets_right + columns, abs=1e-6)
-    assert height == pytest.approx(ring + top, abs=1e-6)
+    band = 0.35 + 0.31 + 0.25 - 0.4 - 0.3 - 5 * 0.8 - 0.2
+    assert dac(dac_params).size() == pytest.approx((width, top - band), abs=1e-6)
 
 
 # -----------------------------------------------------------------------------
@@ -498,9 +913,9 @@ def test_terminal_totals_see_a_moved_dummy(dac_params):
     moved = text.replace("XMPDUMMY1 VDD VDD VDD VDD", "XMPDUMMY1 Q Q Q Q")
     assert moved != text
     assert widths_by_terminals(moved) != widths_by_terminals(text)
-    swapped = text.replace("XMPB1 Q G VDD VDD", "XMPB1 VDD G Q VDD")
-    assert swapped != text
-    assert widths_by_terminals(swapped) == widths_by_terminals(text)
+    swapped_ends = text.replace("XMPB1 Q G VDD VDD", "XMPB1 VDD G Q VDD")
+    assert swapped_ends != text
+    assert widths_by_terminals(swapped_ends) == widths_by_terminals(text)
     assert widths_by_terminals(text.replace("GS0", "gs0")) == widths_by_terminals(text)
 
 

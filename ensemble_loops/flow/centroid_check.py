@@ -177,6 +177,19 @@ def allowance(group, slots, centre):
     return tuple(min(abs(slot[axis] - centre[axis]) for slot in slots) / units for axis in (0, 1))
 
 
+def pair_allowance(first, second, first_allowed, second_allowed):
+    """Gap allowed between two centred groups in one axis (um).
+
+    A group of one unit takes the slot nearest the centre. In an array
+    turned through 180 degrees about its centre, the odd unit of a larger odd
+    group then takes that slot's twin, on the other side, so such a pair may
+    lie apart by the sum. Any other pair can share a side.
+    """
+    if (len(first.points) == 1) != (len(second.points) == 1):
+        return first_allowed + second_allowed
+    return max(first_allowed, second_allowed)
+
+
 # -----------------------------------------------------------------------------
 # One GDS
 # -----------------------------------------------------------------------------
@@ -234,7 +247,8 @@ def judged(cell, groups, dbu):
     for index, (first, at, first_allowed) in enumerate(centred):
         for second, to, second_allowed in centred[index + 1:]:
             gap = [at[axis] - to[axis] for axis in (0, 1)]
-            allowed = [max(first_allowed[axis], second_allowed[axis]) for axis in (0, 1)]
+            allowed = [pair_allowance(first, second, first_allowed[axis], second_allowed[axis])
+                       for axis in (0, 1)]
             excess = max(abs(gap[axis]) - allowed[axis] for axis in (0, 1))
             if excess > limit:
                 apart.append((-excess, f"centroid_check: {cell}: {first.name()} {first.verb()} "

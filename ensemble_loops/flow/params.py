@@ -14,11 +14,16 @@ class ParameterError(ValueError):
         self.message = message
 
 
+REQUIRED = object()
+
+
 class Field:
     """One key: its type and limits. For a list, low and high bound the item count."""
 
-    def __init__(self, kind, low=None, high=None, choices=None, grid=None, item=None, about=""):
+    def __init__(self, kind, low=None, high=None, choices=None, grid=None, item=None, about="",
+                 default=REQUIRED):
         self.kind = kind
+        self.default = default
         self.low = low
         self.high = high
         self.choices = choices
@@ -68,7 +73,7 @@ def on_grid(value, grid):
 
 
 def check(table, schema, section):
-    """Return a checked copy of one section; every key of the schema is required."""
+    """Return a checked copy of one section; a key without a default is required."""
     if not isinstance(table, dict):
         raise ParameterError(section, "expected a table")
     checked = {}
@@ -77,7 +82,13 @@ def check(table, schema, section):
             raise ParameterError(f"{section}.{key}", "unknown key")
     for key, field in schema.items():
         if key not in table:
+            if field.default is not REQUIRED:
+                checked[key] = field.default
+                continue
             raise ParameterError(f"{section}.{key}", "missing")
+        if table[key] is None and field.default is None:
+            checked[key] = None
+            continue
         checked[key] = field.check(f"{section}.{key}", table[key])
     return checked
 

@@ -25,6 +25,7 @@ SUBSTRATE_NFET = ("is not inside a closed p+ tap ring",)
 DEEP_NWELL_NFET = (
     "is not inside a closed p+ tap ring",
     "has its p+ tap ring outside its deep n-well",
+    "has its p+ tap ring outside its own p-well",
     "has no closed n+ tap ring around its p+ tap ring",
     "has no n-well ring under the n+ tap ring around it",
     "has no n-well ring on the edge of its deep n-well",
@@ -108,6 +109,8 @@ class Cell:
             index = layout.find_layer(number, datatype)
             shapes = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
             layers[name] = merged(shapes)
+        # isolated p-wells: deep n-well that no n-well covers, one polygon each
+        layers["PWELL"] = merged(layers["DNWELL"] - layers["NWELL"])
         cell = cls(top.name, layers, layout.dbu)
         cell.p_rings = closed_rings(layers["TAP"] & layers["PSDM"])
         cell.n_rings = closed_rings(layers["TAP"] & layers["NSDM"])
@@ -164,8 +167,9 @@ class Cell:
         return SUBSTRATE_NFET[0]
 
     def deep_nwell_nfet(self, device):
-        """A p+ ring in the device's deep n-well, inside an n+ ring on the well's edge."""
+        """A p+ ring in the device's own p-well, inside an n+ ring on the deep n-well's edge."""
         well = self.layers["DNWELL"].interacting(device.diffusion)
+        own_pwell = self.layers["PWELL"].interacting(device.diffusion)
         band = self.edge_band(well)
         reached = 0
         for p_ring in self.p_rings:
@@ -175,13 +179,16 @@ class Cell:
             if not covers(well, p_ring.shape):
                 continue
             reached = max(reached, 2)
+            if not covers(own_pwell, p_ring.shape):
+                continue
+            reached = max(reached, 3)
             for n_ring in self.n_rings:
                 if not n_ring.encloses(p_ring.hull):
                     continue
-                reached = max(reached, 3)
+                reached = max(reached, 4)
                 if not covers(self.layers["NWELL"], n_ring.shape):
                     continue
-                reached = 4
+                reached = 5
                 if covers(self.layers["NWELL"].interacting(n_ring.shape), band):
                     return None
         return DEEP_NWELL_NFET[reached]

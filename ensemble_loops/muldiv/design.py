@@ -66,7 +66,7 @@ class Design:
     base:        int   = calibration.BASE   # base leg, units
     passes:      int   = calibration.PASSES  # of the trim search
     inputs:      int   = 135      # input leg, units; centred by the sizing
-    mirror_rows: int   = 9        # rows of the input leg, each with a dummy at both ends
+    array_rows:  int   = 11       # rows of the output array, each with a dummy at both ends
     stack_count: int   = 3        # diodes under the nfet cascode gate
     ratio:       int   = 8        # reference, NR2 over NR1
     squares:     float = 440.0    # xhigh_po resistor of the reference, 0.35 um wide
@@ -168,6 +168,37 @@ def quad_params(design):
                    for name, count in design.unit_fingers().items()})
     params.update(order=list(QUAD_ORDER), dummy_fingers=QUAD_DUMMY)
     return params
+
+
+def array_params(design):
+    """Parameter set of the trim_dac layout: input leg, base leg, segments and cascodes.
+
+    The block's rows come first. A design whose counts or units do not suit
+    them takes the row count, up to as many, of the least outline.
+    """
+    from ..flow.params import ParameterError
+    from ..primitives.trim_dac import TrimDac, arrange
+
+    def params(rows):
+        order = arrange(design.inputs, design.base, list(BITS), rows)
+        return {"unit_w": design.unit.w, "unit_l": design.unit.l, "input": design.inputs,
+                "base": design.base, "bits": list(BITS),
+                "dummies": sum(row.count("D") for row in order), "order": order,
+                "switch_w": design.switch.w, "switch_l": design.switch.l,
+                "cascode_w": design.pcascode.w, "cascode_l": design.pcascode.l,
+                "cascode_fingers": design.pcascode.nf, "unit_ring": "nwell",
+                "switch_ring": "ptap"}
+
+    found = []
+    for rows in range(design.array_rows, 0, -1):
+        try:
+            width, height = TrimDac(params(rows)).size()
+        except ParameterError:
+            continue
+        found.append((rows != design.array_rows, width * height, rows))
+    if not found:
+        raise SizingError(f"no row count up to {design.array_rows} arranges the output array")
+    return params(min(found)[2])
 
 
 def equal_loop(design, w, l):

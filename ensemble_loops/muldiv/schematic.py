@@ -9,7 +9,7 @@ from pathlib import Path
 
 from ..flow.spice_run import SizingError
 from .calibration import BITS
-from .design import LOOP, QUAD_DUMMY, QUAD_ORDER, QUAD_UNITS, Design, quad_params
+from .design import LOOP, QUAD_DUMMY, QUAD_ORDER, QUAD_UNITS, Design, array_params, quad_params
 
 HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
@@ -72,7 +72,7 @@ def mim(name, design, pin):
 
 
 def cells(design):
-    """translinear_quad, cascode_mirror, trim_dac and muldiv from the sized design."""
+    """translinear_quad, trim_dac and muldiv from the sized design."""
     unit, sink = design.unit, design.sink
     dummy = replace(design.loop()[0], w=QUAD_DUMMY * design.finger_w, nf=QUAD_DUMMY)
 
@@ -92,18 +92,14 @@ def cells(design):
                   for role in ("D", "G", "S")] + [("VDD", "inout"), ("VSS", "inout")]
     translinear_quad = Cell("translinear_quad", quad_ports, elements)
 
-    # input leg and the low-voltage cascodes of the input and the output
-    mirror = Cell("cascode_mirror",
-                  [("VDD", "inout"), ("G", "inout"), ("CP", "in"), ("Q", "inout"),
-                   ("OUT", "out")],
-                  [mos("MPI", unit, "PI", "G", "VDD", "VDD", design.inputs),
-                   mos("MPIC", design.pcascode, "G", "CP", "PI", "PI"),
-                   mos("MPOC", design.pcascode, "OUT", "CP", "Q", "Q"),
-                   mos("MPDUMMY", unit, "VDD", "VDD", "VDD", "VDD", 2 * design.mirror_rows)])
-
-    # base leg, five segments and their gate switches
-    elements = [mos("MPB", unit, "Q", "G", "VDD", "VDD", design.base),
-                mos("MPDUMMY", unit, "VDD", "VDD", "VDD", "VDD", 2)]
+    # one output array: input leg, base leg, five segments and their gate
+    # switches, a dummy at both ends of every row, and the two cascodes
+    rows = len(array_params(design)["order"])
+    elements = [mos("MPI", unit, "PI", "G", "VDD", "VDD", design.inputs),
+                mos("MPIC", design.pcascode, "G", "CP", "PI", "PI"),
+                mos("MPOC", design.pcascode, "OUT", "CP", "Q", "Q"),
+                mos("MPB", unit, "Q", "G", "VDD", "VDD", design.base),
+                mos("MPDUMMY", unit, "VDD", "VDD", "VDD", "VDD", 2 * rows)]
     # An nfet cannot pass the gate line, which sits within a threshold of VDD,
     # so each segment takes it through a pfet driven by an inverter.
     for index, bit in enumerate(BITS):
@@ -114,7 +110,8 @@ def cells(design):
                      mos(f"MNI{index}", design.switch, inverse, trim, "VSS", "VSS"),
                      mos(f"MPN{index}", unit, inverse, trim, "VDD", "VDD")]
     trim_dac = Cell("trim_dac",
-                    [("VDD", "inout"), ("VSS", "inout"), ("G", "inout"), ("Q", "inout")]
+                    [("VDD", "inout"), ("VSS", "inout"), ("G", "inout"), ("CP", "in"),
+                     ("Q", "inout"), ("OUT", "out")]
                     + [(f"TRIM{index}", "in") for index in range(len(BITS))], elements)
 
     # the block
@@ -142,10 +139,8 @@ def cells(design):
         mos("MPD", design.pdiode, "vcp", "vcp", "VDD", "VDD"),
         mos("MNS2", design.hold, "st", "n1", "VSS", "VSS"),
         mos("MNS3", design.switch, "n2", "st", "VSS", "VSS"),
-        Element("x2", "cascode_mirror",
-                {"VDD": "VDD", "G": "m", "CP": "vcp", "Q": "q", "OUT": "I_OUT"}),
-        Element("x3", "trim_dac",
-                {"VDD": "VDD", "VSS": "VSS", "G": "m", "Q": "q",
+        Element("x2", "trim_dac",
+                {"VDD": "VDD", "VSS": "VSS", "G": "m", "CP": "vcp", "Q": "q", "OUT": "I_OUT",
                  **{f"TRIM{index}": f"TRIM{index}" for index in range(len(BITS))}}),
     ]
     below = "VDD"
@@ -161,7 +156,7 @@ def cells(design):
                     + [(f"TRIM{index}", "in") for index in range(len(BITS))]
                     + [("VDD", "inout"), ("VSS", "inout")])
     muldiv = Cell("muldiv", muldiv_ports, elements)
-    return [translinear_quad, mirror, trim_dac, muldiv]
+    return [translinear_quad, trim_dac, muldiv]
 
 
 # -----------------------------------------------------------------------------
@@ -256,31 +251,53 @@ def write(out_dir, design=None):
 RULE = "# " + "-" * 77
 
 
-def quad_params_text(design):
-    """The layout parameter set of the block's quad, in the format of params/."""
-    params = quad_params(design)
-    comments = {"l": "um, every loop device", "finger_w": "um, every finger",
-                "fingers_a": "per unit", "order": "rows from the top"}
-    lines = [RULE, "# translinear_quad.toml   Quad of the multiplier/divider", RULE,
+PARAM_SETS = {
+    "translinear_quad": ("Quad of the multiplier/divider", quad_params,
+                         {"l": "um, every loop device", "finger_w": "um, every finger",
+                          "fingers_a": "per unit", "order": "rows from the top"}),
+    "trim_dac":         ("Output array of the multiplier/divider", array_params,
+                         {"unit_w": "um, every unit pfet", "input": "units of the input leg",
+                          "order": "rows from the top, split in two devices at |",
+                          "switch_w": "um, inverter nfet", "cascode_w": "um, each cascode"}),
+}
+
+
+def params_text(cell, design):
+    """The layout parameter set of one of the block's cells, in the format of params/."""
+    title, build, comments = PARAM_SETS[cell]
+    lines = [RULE, f"# {cell}.toml   {title}", RULE,
              f"# {NOTE[:NOTE.index('. ') + 1]}",
-             f"# {NOTE[NOTE.index('. ') + 2:]}", "", "[translinear_quad]"]
+             f"# {NOTE[NOTE.index('. ') + 2:]}", "", f"[{cell}]"]
+    params = build(design)
+    pad = max(len(key) for key in params)
     for key, value in params.items():
         if isinstance(value, list):
-            text = "[" + ", ".join(f'"{item}"' for item in value) + "]"
+            items = [f'"{item}"' if isinstance(item, str) else str(item) for item in value]
+            text = "[" + ", ".join(items) + "]"
+            if len(text) > 60:
+                text = "[" + f",\n{' ' * (pad + 4)}".join(items) + "]"
+        elif isinstance(value, str):
+            text = f'"{value}"'
         else:
             text = f"{value!r}"
-        line = f"{key:<13} = {text}"
+        line = f"{key:<{pad}} = {text}"
         if key in comments:
-            line = f"{line:<24} # {comments[key]}" if len(line) < 24 else f"{line}    # {comments[key]}"
+            first, _, rest = line.partition("\n")
+            first = f"{first:<{pad + 11}} # {comments[key]}" if len(first) < pad + 11 else \
+                f"{first}    # {comments[key]}"
+            line = first + ("\n" + rest if rest else "")
         lines.append(line)
     return "\n".join(lines) + "\n"
 
 
 def write_params(out_dir, design=None):
-    path = Path(out_dir) / "translinear_quad.toml"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(quad_params_text(design or Design()))
-    return path
+    written = []
+    for cell in PARAM_SETS:
+        path = Path(out_dir) / f"{cell}.toml"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(params_text(cell, design or Design()))
+        written.append(path)
+    return written
 
 
 def main(argv=None):
@@ -293,7 +310,8 @@ def main(argv=None):
     for path in write(args.out, block_design()):
         print(path)
     if args.params:
-        print(write_params(args.params, block_design()))
+        for path in write_params(args.params, block_design()):
+            print(path)
     return 0
 
 

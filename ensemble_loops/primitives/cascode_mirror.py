@@ -61,9 +61,6 @@ DEVICE_GAP  = 0.30     # between devices of one row
 CLEAR_ROOM  = 0.35     # clear box edge to the lowest row
 ROW_ROOM    = 0.10     # gate bar or top track to the clear box edge
 TRACK_CLEAR = 0.30     # ring to the first cascode track
-BAR_INSET   = 0.35     # cascode source and drain bars from the diffusion edge
-LEFT_ROOM   = 0.50     # cascode clear box beyond the device, for the gate via
-TOP_ROOM    = 0.30
 RING_GAP    = 2.00     # n-well to n-well of another net (nwell.8)
 EDGE_GAP    = 1.00     # last ring to the first column line
 PIN_ROOM    = 1.00     # last track to the top of the column lines
@@ -219,7 +216,7 @@ class CascodeMirror:
 
         # cascode rings to the right, on the bottom line of the mirror
         width, height = self._cascode_outline()
-        box_w, box_h = lay.snap(width + LEFT_ROOM), lay.snap(height + TOP_ROOM)
+        box_w, box_h = lay.snap(width + rows.CASCODE_LEFT), lay.snap(height + rows.CASCODE_TOP)
         x1 = lay.snap(mirror[2] + 2 * OUTER + RING_GAP)
         input_cascode = (x1, 0.0, lay.snap(x1 + box_w), box_h)
         x1 = lay.snap(input_cascode[2] + 2 * OUTER + RING_GAP)
@@ -316,36 +313,9 @@ class CascodeMirror:
 
     def _draw_cascode(self, top, device, box, nets, tracks, stubs):
         """One cascode in its own ring, body on its source; nets are (D, G, S)."""
-        drain, gate, source = nets
-        half = WIRE / 2
-        dx, dy = dev.place(top, device, lay.snap(box[0] + LEFT_ROOM), box[1])
-        strips = [lay.snap((item[0] + item[2]) / 2 + dx) for item in device.strips]
-        gates = [(item[0] + dx, item[1] + dy, item[2] + dx) for item in device.gates]
-        y_source = lay.snap(device.diff[1] + dy + BAR_INSET)
-        y_drain = lay.snap(device.diff[3] + dy - BAR_INSET)
-        device_x1 = device.bbox[0] + dx
-
-        for x in strips[0::2]:
-            lay.via1(top, x, y_source)
-        for x in strips[1::2]:
-            lay.via1(top, x, y_drain)
-        drains = strips[1::2]
-        lay.rect(top, kit.MET2, drains[0] - half, y_drain - half, drains[-1] + half, y_drain + half)
-
-        gate_y1 = gates[0][1]
-        x_gate, y_gate = lay.snap(device_x1 - 0.1), lay.snap(gate_y1 + GATE_BAR / 2)
-        lay.rect(top, kit.MET1, device_x1 - 0.3, gate_y1, gates[-1][2], gate_y1 + GATE_BAR)
-        lay.via1(top, x_gate, y_gate)
-
-        # source bar to the n+ tap on the right, which ties the body
-        taps = GuardRing.draw(top, *box, self.params["ring"])
-        x_body = lay.snap(taps["B"][2] - kit.TAP_WIDTH / 2)
-        lay.via1(top, x_body, y_source)
-        lay.rect(top, kit.MET2, strips[0] - half, y_source - half, x_body + half, y_source + half)
-
-        for net, x, y in ((drain, drains[0], y_drain), (gate, x_gate, y_gate),
-                          (source, x_body, y_source)):
-            stubs.append((x, y, tracks[net]))
+        points = rows.cascode(top, device, box, WIRE)
+        for role, net in zip("DGS", nets):
+            stubs.append((*points[role], tracks[net]))
 
     # -------------------------------------------------------------------------
     # Layout

@@ -2,11 +2,16 @@
 # guard_ring.py   Guard rings of the 5 V devices
 # -----------------------------------------------------------------------------
 
+from itertools import combinations
+
+import klayout.db as db
+
 from ..flow import device as dev
 from ..flow import kit
 from ..flow import layout as lay
 from ..flow import netlist
-from ..flow.params import Field, ParameterError, load
+from ..flow.params import Field, ParameterError, load, on_grid
+from .tap_strips import draw_strips
 
 KINDS = ("deep_nwell", "ptap", "nwell")
 
@@ -15,6 +20,16 @@ SCHEMA = {
     "width":  Field(float, low=2.0, high=400.0, grid=kit.GRID),
     "height": Field(float, low=2.0, high=400.0, grid=kit.GRID),
 }
+
+MAX_HOLES = 64
+
+SHARED_SCHEMA = {
+    "type":  Field(str, choices=KINDS),
+    "holes": Field(list, low=1, high=MAX_HOLES),
+}
+
+HOLE_SIDES  = (SCHEMA["width"].low, SCHEMA["width"].high)
+HOLE_CORNER = (0.0, 2000.0)
 
 # -----------------------------------------------------------------------------
 # Ring stack, as offsets outward from the clear inner box (um)
@@ -42,6 +57,18 @@ NWELL_OVER  = NBODY_OUT + kit.NWELL_OVER_HV_TAP
 NCUT_IN     = NBODY_IN + (TAP_WIDTH - kit.CONTACT) / 2  # n+ tap contacts
 
 OUTERS = {"deep_nwell": OUTER, "ptap": PTAP_OUTER, "nwell": NWELL_OVER}
+
+# -----------------------------------------------------------------------------
+# Shared deep n-well: p-well holes parted by n-well strips
+# -----------------------------------------------------------------------------
+
+# Each hole keeps the p+ tap and p-well edge of the ring above, and its n+ tap
+# ring sits as close to the p+ tap as diff/tap.20 allows. Two holes at STRIP
+# share one n+ tap down the middle of the n-well strip between them.
+NTAP_TO_PTAP   = 0.76                               # diff/tap.20
+STRIP_NTAP_IN  = PTAP_OUT + NTAP_TO_PTAP
+STRIP_NTAP_OUT = STRIP_NTAP_IN + TAP_WIDTH
+STRIP          = round(2 * STRIP_NTAP_IN + TAP_WIDTH, 6)   # clear box to clear box
 
 # -----------------------------------------------------------------------------
 # Latch-up reach of each ring's own tap
@@ -78,6 +105,66 @@ PORTS = {
 }
 
 
+def hole_row(sizes):
+    """Clear boxes of the given (width, height), left to right at STRIP, bottoms at y = 0."""
+    holes, x = [], 0.0
+    for width, height in sizes:
+        holes.append((x, 0.0, width, height))
+        x = lay.snap(x + width + STRIP)
+    return holes
+
+
+def holes_box(holes):
+    """Bounding box of the clear boxes (um)."""
+    return (min(x for x, _, _, _ in holes), min(y for _, y, _, _ in holes),
+            lay.snap(max(x + w for x, _, w, _ in holes)), lay.snap(max(y + h for _, y, _, h in holes)))
+
+
+def shared_size(holes):
+    """Width and height of a shared deep n-well ring (um), predicted without drawing it."""
+    x1, y1, x2, y2 = holes_box(holes)
+    return lay.snap(x2 - x1 + 2 * OUTER), lay.snap(y2 - y1 + 2 * OUTER)
+
+
+def separation(first, second):
+    """Gap between two clear boxes along the axis that parts them most (negative if they overlap)."""
+    (x1, y1, w1, h1), (x2, y2, w2, h2) = first, second
+    return round(max(x2 - x1 - w1, x1 - x2 - w2, y2 - y1 - h1, y1 - y2 - h2), 6)
+
+
+def check_holes(value, key="guard_ring.holes"):
+    """Clear boxes [x, y, width, height] from a parameter set, checked; return them as tuples."""
+    if not isinstance(value, list) or not value:
+        raise ParameterError(key, "expected a list of one or more [x, y, width, height] boxes")
+    holes = []
+    for index, item in enumerate(value, start=1):
+        numbers = isinstance(item, (list, tuple)) and len(item) == 4 and all(
+            isinstance(entry, (int, float)) and not isinstance(entry, bool) for entry in item)
+        if not numbers:
+            raise ParameterError(key, f"hole {index} is {item!r}, expected [x, y, width, height] in um")
+        hole = tuple(float(entry) for entry in item)
+        for name, entry, (low, high) in zip(("x", "y", "width", "height"), hole,
+                                            (HOLE_CORNER, HOLE_CORNER, HOLE_SIDES, HOLE_SIDES)):
+            if not low <= entry <= high:
+                raise ParameterError(key, f"hole {index}: {name} of {entry:g} um lies outside "
+                                          f"{low:g} um to {high:g} um")
+            if not on_grid(entry, kit.GRID):
+                raise ParameterError(key, f"hole {index}: {name} of {entry:g} um is off the "
+                                          f"{kit.GRID} um drawing grid")
+        check_reach(key, hole[2], hole[3], what=f"hole {index}")
+        holes.append(hole)
+
+    for (first, a), (second, b) in combinations(enumerate(holes, start=1), 2):
+        gap = separation(a, b)
+        if gap < 0:
+            raise ParameterError(key, f"holes {first} and {second} overlap")
+        if gap < STRIP - 1e-9:
+            raise ParameterError(key, f"holes {first} and {second} are {gap:g} um apart, and the "
+                                      f"n-well strip between them needs {STRIP:g} um "
+                                      f"(diff/tap.20 on both sides of its n+ tap)")
+    return holes
+
+
 def check_reach(key, width, height, what="clear box", kind="deep_nwell"):
     """Refuse a clear box whose centre lies beyond the latch-up reach of the ring's tap."""
     tap, rule, _ = REACH[kind]
@@ -89,13 +176,18 @@ def check_reach(key, width, height, what="clear box", kind="deep_nwell"):
 
 
 class GuardRing:
-    """Deep n-well, p+ tap or n-well ring around a clear box, with one occupant."""
+    """Deep n-well, p+ tap or n-well ring around a clear box, or a deep n-well around
+    several p-well holes, with one occupant in each."""
 
     def __init__(self, params):
         self.params = dict(params)
         self.kind = self.params["type"]
         if self.kind not in KINDS:
             raise ParameterError("guard_ring.type", f"'{self.kind}' is not one of {', '.join(KINDS)}")
+        self.holes = None
+        if "holes" in self.params:
+            self._check_shared()
+            return
         width, height = self.params["width"], self.params["height"]
         short_key = "guard_ring.width" if width <= height else "guard_ring.height"
         check_reach(short_key, width, height, kind=self.kind)
@@ -106,12 +198,34 @@ class GuardRing:
                 raise ParameterError(f"guard_ring.{key}",
                                      f"{room:g} um cannot hold the {need:.3f} um occupant")
 
+    def _check_shared(self):
+        if self.kind != "deep_nwell":
+            raise ParameterError("guard_ring.holes", f"holes are drawn in a deep_nwell ring only, "
+                                                     f"not in {self.kind}")
+        self.holes = check_holes(self.params["holes"])
+        need = self.occupant_size()
+        for index, (_, _, width, height) in enumerate(self.holes, start=1):
+            if width < need[0] - 1e-9 or height < need[1] - 1e-9:
+                raise ParameterError("guard_ring.holes",
+                                     f"hole {index} of {width:g} um by {height:g} um cannot hold "
+                                     f"the {need[0]:.3f} um by {need[1]:.3f} um occupant")
+
     @classmethod
     def from_file(cls, path):
-        return cls(load(path, "guard_ring", SCHEMA))
+        # a set that gives holes fails the plain schema on that key alone
+        try:
+            return cls(load(path, "guard_ring", SCHEMA))
+        except ParameterError as error:
+            if (error.key, error.message) != ("guard_ring.holes", "unknown key"):
+                raise
+        return cls(load(path, "guard_ring", SHARED_SCHEMA))
 
     @property
     def ports(self):
+        if self.holes:
+            names = [f"{port}{index}" for index in range(1, len(self.holes) + 1)
+                     for port in ("D", "G", "S", "B")]
+            return tuple(names) + ("VDD",)
         return PORTS[self.kind]
 
     @property
@@ -124,6 +238,8 @@ class GuardRing:
 
     def size(self):
         """Width and height of the cell (um), predicted without drawing it."""
+        if self.holes:
+            return shared_size(self.holes)
         outer = OUTERS[self.kind]
         return (lay.snap(self.params["width"] + 2 * outer),
                 lay.snap(self.params["height"] + 2 * outer))
@@ -162,12 +278,48 @@ class GuardRing:
         lay.tap_ring(cell, kit.NSDM, *taps["VDD"])
         return taps
 
+    @staticmethod
+    def draw_shared(cell, holes):
+        """Draw one deep n-well around the clear boxes (x, y, width, height); return the taps.
+
+        B1, B2 ... are the outer boxes of the holes' p+ tap rings, in the order given,
+        and VDD that of the n+ tap ring around the first hole.
+        """
+        def grown(box, offset):
+            x1, y1, x2, y2 = box
+            return (x1 - offset, y1 - offset, x2 + offset, y2 + offset)
+
+        def region(boxes):
+            return db.Region([lay.um_box(*box) for box in boxes]).merged()
+
+        boxes = [(x, y, lay.snap(x + w), lay.snap(y + h)) for x, y, w, h in holes]
+        outline = holes_box(holes)
+        lay.rect(cell, kit.DNWELL, *grown(outline, DNWELL_EDGE))
+        lay.rect(cell, kit.HVI, *grown(outline, OUTER))
+        wells = region([grown(outline, NWELL_OUT)]) - region([grown(box, NWELL_IN) for box in boxes])
+        cell.shapes(lay.layer(cell.layout(), kit.NWELL)).insert(wells)
+
+        taps = {}
+        for index, box in enumerate(boxes, start=1):
+            taps[f"B{index}"] = grown(box, PTAP_OUT)
+            lay.tap_ring(cell, kit.PSDM, *taps[f"B{index}"])
+        draw_strips(cell, [grown(box, STRIP_NTAP_OUT) for box in boxes])
+        taps["VDD"] = grown(boxes[0], STRIP_NTAP_OUT)
+        return taps
+
     # -------------------------------------------------------------------------
     # Views
     # -------------------------------------------------------------------------
 
     def subckt(self, name="guard_ring"):
         occupant = self.occupant
+        if self.holes:
+            lines = [netlist.mosfet(f"occupant{index}", f"D{index}", f"G{index}", f"S{index}",
+                                    f"B{index}", occupant["model"],
+                                    occupant["w"] * occupant["fingers"], occupant["l"],
+                                    occupant["fingers"])
+                     for index in range(1, len(self.holes) + 1)]
+            return netlist.subckt(name, self.ports, lines)
         line = netlist.mosfet("occupant", "D", "G", "S", "B", occupant["model"],
                               occupant["w"] * occupant["fingers"], occupant["l"],
                               occupant["fingers"])
@@ -178,7 +330,6 @@ class GuardRing:
         spec = self.occupant
         occupant = dev.generate(layout, spec["w"], spec["l"], spec["fingers"], out_dir,
                                 model=spec["model"])
-        width, height = self.params["width"], self.params["height"]
         size_x = occupant.bbox[2] - occupant.bbox[0]
         size_y = occupant.bbox[3] - occupant.bbox[1]
         predicted = self.occupant_size()
@@ -187,6 +338,10 @@ class GuardRing:
                                   f"predicted {predicted[0]:.3f} um by {predicted[1]:.3f} um")
 
         cell = layout.create_cell(name)
+        if self.holes:
+            self._occupy_holes(cell, occupant)
+            return lay.write_views(layout, self.subckt(name), out_dir, name)
+        width, height = self.params["width"], self.params["height"]
         dx, dy = dev.place(cell, occupant, lay.snap((width - size_x) / 2), lay.snap((height - size_y) / 2))
         taps = self.draw(cell, 0.0, 0.0, width, height, self.kind)
 
@@ -198,3 +353,17 @@ class GuardRing:
             lay.pin(cell, kit.MET1, port, x1 + dx, y1 + dy, x2 + dx, y2 + dy)
 
         return lay.write_views(layout, self.subckt(name), out_dir, name)
+
+    def _occupy_holes(self, cell, occupant):
+        """An occupant centred in every hole, and the ports of each hole."""
+        size_x = occupant.bbox[2] - occupant.bbox[0]
+        size_y = occupant.bbox[3] - occupant.bbox[1]
+        taps = self.draw_shared(cell, self.holes)
+        for index, (x, y, width, height) in enumerate(self.holes, start=1):
+            dx, dy = dev.place(cell, occupant, lay.snap(x + (width - size_x) / 2),
+                               lay.snap(y + (height - size_y) / 2))
+            terminals = {"S": occupant.sources[0], "D": occupant.drains[0], "G": occupant.gates[0]}
+            for port, (x1, y1, x2, y2) in terminals.items():
+                lay.pin(cell, kit.MET1, f"{port}{index}", x1 + dx, y1 + dy, x2 + dx, y2 + dy)
+        for port, (x1, y1, x2, y2) in taps.items():
+            lay.pin(cell, kit.MET1, port, x1, y1, x2, y1 + TAP_WIDTH)

@@ -12,8 +12,8 @@ from ..flow import layout as lay
 from ..flow import netlist
 from ..flow.params import Field, ParameterError, load
 from ..flow.placement import DUMMY, PlacementError, gradient_residue, parse_order, place
-from .guard_ring import GuardRing, NTAP_IN, OUTER, PTAP_IN, TAP_WIDTH, check_reach
-from .guard_ring import DNWELL_EDGE as RING_DNWELL
+from .guard_ring import (OUTER, PTAP_IN, PTAP_OUT, STRIP, STRIP_NTAP_IN, TAP_WIDTH, GuardRing,
+                         check_reach)
 
 DEVICES = ("A", "B", "C", "OUT")
 
@@ -56,11 +56,11 @@ BAR_INSET   = 0.35     # source and drain bar centres from the diffusion edge
 GATE_BAR    = 0.50     # height of the joined gate contacts
 LEFT_ROOM   = 0.50     # clear box beyond the device for the gate via
 TOP_ROOM    = 0.30
+TRACK_ROOM  = 0.40     # p+ tap ring to the first metal 3 track above it
 EDGE_GAP    = 1.00     # last ring to the first column line
 SUB_GAP     = 1.00     # outermost metal or well to the substrate tap
 HVI_MARGIN  = 0.30     # high-voltage marker beyond the substrate tap
 UNIT_GAP    = 0.20     # between clear boxes in one ring, for hvntm.2
-RING_GAP    = 2 * RING_DNWELL + kit.DNWELL_SPACE    # clear box to clear box
 
 
 def clear_box(device_width, device_height):
@@ -94,13 +94,19 @@ class Plan:
         return [slot for ring in self.rings for slot in ring.slots]
 
     @property
+    def holes(self):
+        """The p-well hole of every ring in the shared deep n-well, as (x, y, width, height)."""
+        return [(x1, y1, lay.snap(x2 - x1), lay.snap(y2 - y1))
+                for x1, y1, x2, y2 in (ring.box for ring in self.rings)]
+
+    @property
     def bbox(self):
         x1, y1, x2, y2 = self.substrate
         return (x1 - HVI_MARGIN, y1 - HVI_MARGIN, x2 + HVI_MARGIN, y2 + HVI_MARGIN)
 
 
 class TranslinearQuad:
-    """Four nfet_g5v0d10v5 loop devices in rows of shared deep n-well rings."""
+    """Four nfet_g5v0d10v5 loop devices in rows of p-well holes in one deep n-well."""
 
     def __init__(self, params):
         self.params = dict(params)
@@ -158,13 +164,13 @@ class TranslinearQuad:
                     for names in self.rows]
         most_tracks = max(len(nets) for nets in row_nets)
 
-        # row pitch: deep n-well spacing, or room for the tracks above a row
-        track_base = height + OUTER + 0.4
-        pitch_wells = height + RING_GAP
+        # row pitch: the n-well strip between holes, or room for the tracks above a row
+        track_base = height + PTAP_OUT + TRACK_ROOM
+        pitch_wells = height + STRIP
         pitch_tracks = (track_base + (most_tracks - 1) * TRACK_PITCH + WIRE / 2
                         + 0.3 + (y_source - WIRE / 2))
         pitch = lay.snap(max(pitch_wells, pitch_tracks) + kit.GRID)
-        rings = place(self.rows, widths, height, UNIT_GAP, RING_GAP, pitch)
+        rings = place(self.rows, widths, height, UNIT_GAP, STRIP, pitch)
 
         tracks = {}
         for row, nets in enumerate(row_nets):
@@ -222,7 +228,7 @@ class TranslinearQuad:
     # -------------------------------------------------------------------------
 
     def _ring_cell(self, layout, cell_name, ring, devices):
-        """Devices, bars and ring of one shared well, in ring coordinates.
+        """Devices, bars and well taps of one p-well hole, in ring coordinates.
 
         Returns the cell and its stubs as (role, slot index, x, y).
         """
@@ -273,10 +279,9 @@ class TranslinearQuad:
         lay.via1(cell, x_body, y_source)
         lay.rect(cell, kit.MET2, bar_left - half, y_source - half, x_body + half, y_source + half)
 
-        # ring, with its n+ tap reached at the top-left corner
-        GuardRing.draw(cell, 0.0, 0.0, width, height)
-        x_well = lay.snap(-(NTAP_IN + TAP_WIDTH / 2))
-        y_well = lay.snap(height + NTAP_IN + TAP_WIDTH / 2)
+        # n+ tap of the strips reached at the hole's top-left corner
+        x_well = lay.snap(-(STRIP_NTAP_IN + TAP_WIDTH / 2))
+        y_well = lay.snap(height + STRIP_NTAP_IN + TAP_WIDTH / 2)
         lay.via1(cell, x_well, y_well)
         stubs += [("S", None, x_body, y_source), ("VDD", None, x_well, y_well)]
         return cell, stubs
@@ -323,6 +328,9 @@ class TranslinearQuad:
                 else:
                     net = f"{role}_{ring.slots[index].name}"
                 stubs.append((net, x + sx, y + sy, plan.tracks[(ring.row, net)]))
+
+        # one deep n-well under every ring, each ring a p-well hole with its own p+ tap
+        GuardRing.draw_shared(top, plan.holes)
 
         # stubs up to the metal 3 tracks, tracks across to the column lines
         half = WIRE / 2

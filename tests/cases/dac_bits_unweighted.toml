@@ -1,20 +1,14 @@
 # Segments that are not binary-weighted
 [trim_dac]
-unit_w      = 0.5
-unit_l      = 8.0
-base        = 120
-bits        = [1, 2, 4, 8, 15]
-dummies     = 2
-order       = ["DBBBBBBB1BBBBBBBB",
-               "BBBB2BBBBBBB2BBBB",
-               "BB3BBB3BBB3BBB3BB",
-               "B4B4B4B4B4B4B4B4B",
-               "BBBBBBBB0BBBBBBBB",
-               "B4B4B4B4B4B4B4B4B",
-               "BB3BBB3BBB3BBB3BB",
-               "BBBB2BBBBBBB2BBBB",
-               "BBBBBBBB1BBBBBBBD"]
-switch_w    = 2.0
-switch_l    = 1.0
+unit_w      = 1.0
+unit_l      = 2.0
+base        = 39
+bits        = [1, 2, 4, 7]
+dummies     = 6
+order       = ["DB3BBB2BBB|BBB2BBB3BD",
+               "DB3B3BBB1B|01BBB3B3BD",
+               "DB3BBB2BBB|BBB2BBB3BD"]
+switch_w    = 1.0
+switch_l    = 0.8
 unit_ring   = "nwell"
 switch_ring = "ptap"

@@ -1,13 +1,13 @@
-# The small DAC with its inverter nfet one grid below the narrowest outline
+# The small set with its inverter nfet one grid below the narrowest outline
 [trim_dac]
 unit_w      = 1.0
 unit_l      = 2.0
-base        = 40
+base        = 39
 bits        = [1, 2, 4, 8]
-dummies     = 2
-order       = ["DBB3BBBB3BBB3BBB3BB",
-               "BB2B1BB2B0B2BB1B2BB",
-               "BB3BBB3BBB3BBBB3BBD"]
+dummies     = 6
+order       = ["DB3BBB2BBB|BBB2BBB3BD",
+               "DB3B3BBB1B|01BBB3B3BD",
+               "DB3BBB2BBB|BBB2BBB3BD"]
 switch_w    = 0.46
 switch_l    = 0.8
 unit_ring   = "nwell"

@@ -2,11 +2,10 @@
 # report.py   Sizing datasheet of muldiv
 # -----------------------------------------------------------------------------
 
-from ...flow import kit
 from ...flow.kit import A_VT
 from .. import model
 from ..calibration import MID_CODE
-from .area import ARRAY_PACK, PACKING, ROUTING
+from .area import area_text, quad_area
 from .budgets import by_budget, missed
 from .corners import CORNERS, SHAPE_PROBE
 from .study import BUFFER_I, BUFFER_PM, GAIN_CORNERS, LOOP_MAX
@@ -299,22 +298,16 @@ def report_text(library, design, budgets):
               "the transfer grid with code 31 at VDD = 3.3 V.", FIGURE_HEADER,
               figure_rows(figures["supply"])))
 
-    groups, subtotal = details["area"]
     add("## 13. Area\n")
-    add(table(f"The area is estimated from the device outlines of Magic's generator, with the "
-              f"deep n-well rings and their {kit.DNWELL_SPACE:g} um spacing, plain devices at "
-              f"{PACKING:g} times their outline, the array units at {ARRAY_PACK:g} times, and "
-              f"{ROUTING:g} times the sum for wiring between groups.", ("group", "area"),
-              [(name, f"{area:.0f} um2") for name, area in groups]
-              + [("sum", f"{subtotal:.0f} um2")]))
-    add(table("Against the area row it gives the figure below.", FIGURE_HEADER,
-              figure_rows(figures["area"], 0)))
+    add(area_text(design, figures["area"], *details["area"]))
 
     add("## 14. Matching against speed\n")
     add("The landed design (four equal loop devices of 200 um by 2 um, 2 um by 2 um units, "
         "a base leg of 100 units and one pass of the trim search) missed both the gain and "
         "the settling row on its schematic. Each lever below is applied alone to that design, "
-        "and the last line is the combination that the block uses. The gain figure is the "
+        "and the line chosen is the combination that the block uses. The last two lines keep "
+        "the block's design and change one thing of its layout, so only their area differs "
+        "from the line chosen. The gain figure is the "
         f"mismatch model's level that one sample in 80 exceeds ({model.SAMPLES} samples, "
         f"seed {model.SEED}), the rest are the hand figures of Sections 8, 10, 12 and 13.\n")
     rows = []
@@ -337,10 +330,10 @@ def report_text(library, design, budgets):
         "together keep the input cascode in saturation at the hot corners, which takes away "
         "the drift of the nominal gain at ff_hot. The pin capacitors and follower sinks trade "
         "supply current and pin voltage for the speed of the pin nodes.\n")
-    add("The quad's units of one device now share a deep n-well ring, and each row-end dummy "
-        "sits in the ring of the unit beside it, so the quad of four equal 200 um devices "
-        "measures 7333 um2 where its separate rings took 10567 um2 (translinear_quad "
-        "datasheet, Section 5). Every area above counts the shared rings.\n")
+    add("Every area above is the least outline of the floorplan of Section 13 for the "
+        "lever's own cells. The quad's units stand in p-well holes of one deep n-well, so the "
+        f"block's quad takes {quad_area(design):.0f} um2 (translinear_quad datasheet, "
+        "Section 5).\n")
     add("The gate-line buffer is an nfet follower inside the input leg's loop, biased at "
         f"{BUFFER_I * 1e6:g} uA. That loop integrates on the follower's gate, and for "
         f"{BUFFER_PM:g} degrees of margin at a loop current of {LOOP_MAX * 1e9:g} nA the gate "

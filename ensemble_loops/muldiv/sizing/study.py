@@ -11,12 +11,13 @@ from ...flow.curves import Geometry
 from .. import model
 from ..design import VDD, Design, block_design, equal_loop, pick_size
 from ..operating_point import slope_at, solve
-from .area import MIM_SPACE, ROUTING, area_budget, island
+from .area import area_budget, block_plan
 from .corners import CORNERS, centred, trim_code
 from .figure import worst
 from .line import headroom_budget
 from .mismatch import TAIL
 from .settling import STEP, margin_budget, node_taus, settle_time, settling_budget
+from .shapes import geometry_part
 from .supply import supply_budget
 
 GAIN_CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -162,11 +163,35 @@ def evaluate(library, lever, limits):
         margin = worst(margin_budget(library, design)).value
         area = area_budget(design, limits["area"])[0][0].value
         if lever.buffered:
-            area += (island(BUFFER) + (math.sqrt(capacitor) + MIM_SPACE) ** 2) * ROUTING
+            # the follower's gate is the input leg's drain, PI
+            hole = geometry_part("MBUF", BUFFER, ("VDD", "PI", "m"), "m")
+            area = block_plan(design, holes=[hole],
+                              capacitors=[("CBUF", math.sqrt(capacitor), ("PI", "VDD"))]).area
     finally:
         library.design = original
     return Outcome(lever, design, gain, settling, supply, pin, margin, area)
 
 
+# one change of the layout each, on the block's design
+LAYOUTS = (
+    ("one output array", "the input leg, base leg and segments in one array, not the mirror "
+                         "and DAC cells", {"one_array": True, "shared": False}),
+    ("shared deep n-well", "the followers, NK, its stack and NR2 in one deep n-well, not a "
+                           "ring each", {"one_array": False, "shared": True}),
+)
+
+
+def layout_lines(outcome):
+    """The outcome of the block's design again for each change of the layout alone."""
+    design = outcome.design
+    before = block_plan(design, one_array=False, shared=False).area
+    lines = []
+    for name, change, options in LAYOUTS:
+        lever = Lever(name, f"{change} ({before:.0f} um2 with neither)", design)
+        lines.append(replace(outcome, lever=lever, area=block_plan(design, **options).area))
+    return lines
+
+
 def study(library, chosen, limits):
-    return [evaluate(library, lever, limits) for lever in levers(chosen)]
+    outcomes = [evaluate(library, lever, limits) for lever in levers(chosen)]
+    return outcomes + layout_lines(outcomes[-1])

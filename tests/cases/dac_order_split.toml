@@ -1,0 +1,14 @@
+# The split of the middle row one unit left of the others
+[trim_dac]
+unit_w      = 1.0
+unit_l      = 2.0
+base        = 39
+bits        = [1, 2, 4, 8]
+dummies     = 6
+order       = ["DB3BBB2BBB|BBB2BBB3BD",
+               "DB3B3BBB1|B01BBB3B3BD",
+               "DB3BBB2BBB|BBB2BBB3BD"]
+switch_w    = 1.0
+switch_l    = 0.8
+unit_ring   = "nwell"
+switch_ring = "ptap"

@@ -1,0 +1,14 @@
+# Units one grid shorter than the two gate lines of a column allow
+[trim_dac]
+unit_w      = 1.0
+unit_l      = 1.34
+base        = 39
+bits        = [1, 2, 4, 8]
+dummies     = 6
+order       = ["DB3BBB2BBB|BBB2BBB3BD",
+               "DB3B3BBB1B|01BBB3B3BD",
+               "DB3BBB2BBB|BBB2BBB3BD"]
+switch_w    = 1.0
+switch_l    = 0.8
+unit_ring   = "nwell"
+switch_ring = "ptap"

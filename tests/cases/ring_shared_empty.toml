@@ -1,0 +1,3 @@
+[guard_ring]
+type  = "deep_nwell"
+holes = []

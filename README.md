@@ -6,10 +6,10 @@ Four primitives are drawn and signed off so far.
 
 | cell | contents | datasheet |
 | --- | --- | --- |
-| translinear_quad | four nfet_g5v0d10v5 loop devices (A, B, C, OUT), each split into units in an order that cancels a linear gradient across the loop, units of one device side by side in one deep n-well ring with body tied to source, and a dummy at every row end in the ring beside it | doc/translinear_quad.md |
-| cascode_mirror | pfet_g5v0d10v5 mirror legs of equal units in a common-centroid order inside an n-well ring, with dummies at the row ends, and two cascodes, each in an n-well ring on its own source | doc/cascode_mirror.md |
-| trim_dac | 5-bit binary-weighted pfet DAC, a base leg of 120 units and segments of 1 to 16 units in nine rows of 17 in one n-well ring, with pass gates, tie-offs and inverters switched by TRIM0 to TRIM4 | doc/trim_dac.md |
-| guard_ring | deep n-well ring for nfets in an isolated p-well, p+ tap ring for nfets on the substrate, or n-well ring with n+ tap for pfets, chosen by type | doc/guard_ring.md |
+| translinear_quad | four nfet_g5v0d10v5 loop devices (A, B, C, OUT), each split into units in an order that cancels a linear gradient across the loop, units of one device side by side in a p-well of their own with body tied to source, all p-wells in one deep n-well and parted by n-well strips, and a dummy at every row end in the p-well beside it | doc/translinear_quad.md |
+| cascode_mirror | pfet_g5v0d10v5 mirror legs of equal units in a common-centroid order inside an n-well ring, with dummies at the row ends, and two cascodes, each in an n-well ring on its own source (a library cell, no longer used by the block) | doc/cascode_mirror.md |
+| trim_dac | the block's output array: the mirror's input leg of 135 units, a base leg of 120 units and binary segments of 1 to 16 units switched by TRIM0 to TRIM4, in eleven rows around one centre in one n-well ring with a dummy at every row end, and the two cascodes in n-well rings on their own sources | doc/trim_dac.md |
+| guard_ring | deep n-well ring for nfets in an isolated p-well, or one deep n-well with several p-well holes, each with its own p+ tap ring; p+ tap ring for nfets on the substrate; n-well ring with n+ tap for pfets; chosen by type | doc/guard_ring.md |
 
 The block muldiv is drawn as an xschem schematic from its hand sizing (doc/sizing.md) and measured by five benches on that schematic at every corner; its layout is not drawn yet.
 
@@ -39,7 +39,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | --- | --- |
 | `make` | builds every view from source: GDS and SPICE of each primitive into build/, the datasheet pictures (`make pictures` alone), the sizing datasheet doc/sizing.md (`make sizing` alone), the xschem schematics of the block and the quad's parameter set (`make schematics`), its netlist build/spice/muldiv.spice (`make netlists`) and the testbench decks build/benches/*.spice (`make benches`), all netlisted by xschem |
 | `make rings` | runs the ring check (doc/ring_check.md) on the GDS of every built primitive |
-| `make centroids` | runs the centroid check (doc/centroid_check.md) on the drawn unit arrays of trim_dac and cascode_mirror |
+| `make centroids` | runs the centroid check (doc/centroid_check.md) on the drawn unit arrays of trim_dac and cascode_mirror, each in its block set and the other sets that are signed off |
 | `make test` | the whole check: unit tests, the build, the ring and centroid checks, `signoff run signoff/muldiv.toml`, the tests that compare that run's Monte Carlo with the mismatch model (`make agreement`), then a print of signoff/pending |
 
 `python3 -m ensemble_loops.muldiv.sizing --doc doc/sizing.md` sweeps every device of the multiplier/divider with the kit's models at the five corners, computes each sizing budget from the curves, runs the study of matching against speed and writes the sizing datasheet (about three minutes). `make` runs it whenever a source changes, and a unit test regenerates the datasheet and requires it to equal the committed one. `.ci/run` installs the package with pip and runs `make test`.
@@ -51,11 +51,11 @@ The folders are listed in the table below.
 | folder | contents |
 | --- | --- |
 | ensemble_loops/ | the library, in the three folders below. `python3 -m ensemble_loops CELL PARAMS` builds a primitive's views |
-| ensemble_loops/primitives/ | one module per primitive (translinear_quad, cascode_mirror with its row order in mirror_rows, trim_dac with its drawing in trim_dac_layout, unit_rows for the unit pfet rows that both draw, guard_ring). A new primitive goes here |
+| ensemble_loops/primitives/ | one module per primitive (translinear_quad, cascode_mirror with its row order in mirror_rows, trim_dac with its drawing in trim_dac_layout, unit_rows for the unit pfet rows and the cascodes that both draw, guard_ring). A new primitive goes here |
 | ensemble_loops/muldiv/ | the multiplier/divider: its sizes and operating conditions, the hand operating point, the trim code relation, the mismatch model and its agreement with the calibration's Monte Carlo, the schematic writer, and the hand sizing in muldiv/sizing/ (corners and curves, a module for each group of budgets, and the datasheet writer). A new block gets a folder of its own beside it |
 | ensemble_loops/flow/ | the helpers that every cell and block share (kit layers and rules, the Magic driver, placement, the layout and SPICE writers, parameter checks, the ngspice and xschem runners, device curves from the kit's models, pictures, the ring and centroid checks). None of them imports a primitive or a block |
-| params/ | parameter sets of the cells used by the block. translinear_quad.toml is written with the schematics, so the quad's layout and schematic take one set of sizes |
-| schematics/ | xschem schematics and symbols of translinear_quad, cascode_mirror, trim_dac and muldiv, written by `python3 -m ensemble_loops.muldiv.schematic --out schematics --params params` from the hand sizing |
+| params/ | parameter sets of the library's cells. translinear_quad.toml and trim_dac.toml are written with the schematics, so the layout and the schematic of the quad and of the output array take one set of sizes. cascode_mirror.toml is the mirror that the block used before the one output array |
+| schematics/ | xschem schematics and symbols of translinear_quad, trim_dac and muldiv, written by `python3 -m ensemble_loops.muldiv.schematic --out schematics --params params` from the hand sizing |
 | benches/ | xschem testbenches of the calibration, transfer, supply, step and wide benches, the calibration control script that each of them includes, and the grid loop that transfer and wide share |
 | signoff/ | muldiv.toml, the locked limits files and the pending list |
 | tests/ | pytest tests; tests/cases/ for inputs written here, tests/fixtures/ for files taken from elsewhere, tests/faults/ for planted faults |

@@ -51,9 +51,9 @@ The centre of the array is the centre of the bounding box of all unit gate centr
 | even | 1 database unit (1 nm in the project's GDS) |
 | odd, n units | d / n plus 1 database unit, where d is the distance in that axis from the centre to the nearest unit gate |
 
-An odd group can place all but one unit in symmetric pairs and the last one on the slot nearest the centre, which gives d / n. The plan check of the trim DAC applies the same rule to its planned slots. For the block's 1-unit segment (bit 0), trim_dac and trim_dac_small have an odd number of rows and of columns, so a gate lies on the centre, d is 0 in both axes and bit 0 may lie 1 nm off. An array with an even number of columns of 8 um units would have d = 4.145 um, and a 1-unit segment could then lie that far off in x.
+An odd group can place all but one unit in symmetric pairs and the last one on the slot nearest the centre, which gives d / n. The plan check of the trim DAC applies the same rule to its planned slots. The block's output array (trim_dac) splits every row in two devices, so no gate lies on the centre in x and d = 4.625 um there. Its 1-unit segment (bit 0) may then lie 4.625 um off in x and its input leg of 135 units 0.034 um, while its odd number of rows puts a gate on the centre in y.
 
-Groups that pass must also coincide with each other, two at a time, within the larger of their two allowed offsets. That matters only for two odd groups, which could otherwise sit on opposite sides of the centre (as two odd mirror legs side by side in the middle of a row would).
+Groups that pass must also coincide with each other, two at a time, within the larger of their two allowed offsets. That matters only for two odd groups, which could otherwise sit on opposite sides of the centre (as two odd mirror legs side by side in the middle of a row would). A group of one unit is the exception. It takes the slot nearest the centre, and when the rest of the array is turned through 180 degrees about the centre, the odd unit of another odd group takes that slot's twin on the other side, so such a pair may lie apart by the sum of the two allowed offsets. In the output array that pair is bit 0 and the input leg, 4.659 um apart in x.
 
 Dummies are counted but do not set the centre. In the mirror rows the gate via room after the first dummy is 0.5 um and the gap before the last dummy 0.3 um, so the extent of the dummy gates is centred 0.100 um left of the legs. A linear gradient acts on the groups only through their centroids, and the legs coincide, so the dummies' place is left out.
 
@@ -115,26 +115,27 @@ The tests in tests/test_centroid_check.py draw small arrays with klayout.db at t
 | two units 1 nm and 5 nm off the centre | pass, fail |
 | two legs in two rows, each in its own row | fail in y |
 | two single units on either side of the centre, in both orders | fail as a pair apart |
+| a single unit and an odd group of three on either side of the centre, apart by the sum of their allowed offsets and one grid past it, in both orders | pass, fail |
 | a missing, garbled, empty or truncated GDS, no cells, two top cells | status 2 |
 | no unit, no label, no supply label, a named net without a label | status 2 |
 
 The selections are tested in both orders. Two groups off by 2 um and 1 um are placed with the worse one on the right and on the left, and under either name, and the worse one is named first. A passing and a failing file, and a failing and a missing file, are given in both orders, and the worst status is returned. The command line returns 0, 1 and 2 and refuses a call without `--net`.
 
-The figures below come from an export of commit b424d03 with this check and the `centroids` target added, on 2026-12-23. `make centroids` built the four cells and exited with status 0. Every group of every cell lay 0.000 um from the centre in x and in y, as `--verbose` printed.
+The figures below come from `make centroids` on a build of the one output array on 2026-12-23, before it was committed, which exited with status 0. The even groups of every cell lay 0.000 um from the centre in x and in y, as `--verbose` printed, and the odd ones at their allowed offset.
 
-| cell | groups | units | dummies | allowed offset of bit 0 |
-| --- | --- | --- | --- | --- |
-| trim_dac | 6 | 151 | 2 | 0.000 um in x and y |
-| trim_dac_small | 5 | 55 | 2 | 0.000 um in x and y |
-| cascode_mirror | 1 | 135 | 18 | no segment |
-| cascode_mirror_one_to_two | 2 | 12 | 4 | no segment |
+| cell | groups | units | dummies | offset of bit 0 | offset of the other odd group |
+| --- | --- | --- | --- | --- | --- |
+| trim_dac | 7 | 286 | 22 | 4.625 um in x | input leg, 0.034 um in x |
+| trim_dac_small | 5 | 54 | 6 | 1.625 um in x | base leg, 0.042 um in x |
+| cascode_mirror | 1 | 135 | 18 | no segment | none |
+| cascode_mirror_one_to_two | 2 | 12 | 4 | no segment | none |
 
-The planted fault centroid_swap is the patch tests/faults/centroid_swap.patch to the drawing of the trim DAC. It wires the gate of bit 0's unit to G and the gate of the base unit to its right to GS0. In a copy of the project at the same commit the patch applied with `patch -p1`, and `python3 -m ensemble_loops trim_dac params/trim_dac.toml --out build` wrote a netlist identical to the clean one. KLayout's netlist comparer found the extracted netlists of the clean and patched layouts equal, as single fingers and with parallel devices combined (173 and 27 devices). The check then exited with status 1 and printed the lines below.
+The planted fault centroid_swap is the patch tests/faults/centroid_swap.patch to the drawing of the output array. It wires the gate of bit 0's unit to the G line of its column and the gate of the nearest base unit below it in that column to bit 0's line GS0. Every gate net keeps its count of units, so the written netlist stays the same. In a copy of the project the patch applied with `patch -p1`, `python3 -m ensemble_loops trim_dac params/trim_dac.toml --out build` built the patched array, and the check exited with status 1 and printed the lines below.
 
-    centroid_check: trim_dac: 1 unit on an unlabelled gate and drain Q lies 8.290 um in x and 0.000 um in y from the array centre, where 0.000 um and 0.000 um are allowed
-    centroid_check: trim_dac: 120 units on gate G and drain Q lie -0.069 um in x and 0.000 um in y from the array centre, where 0.000 um and 0.000 um are allowed
-    centroid_check: trim_dac fails: 2 of 6 groups off the array centre
+    centroid_check: trim_dac: 1 unit on an unlabelled gate and drain Q lies -4.625 um in x and -4.050 um in y from the array centre, where 4.625 um and 0.000 um are allowed
+    centroid_check: trim_dac: 120 units on gate G and drain Q lie 0.000 um in x and 0.034 um in y from the array centre, where 0.000 um and 0.000 um are allowed
+    centroid_check: trim_dac fails: 2 of 7 groups off the array centre
 
-In signoff/muldiv.toml the fault rebuilds trim_dac and expects `centroid_check: trim_dac fails`. In `.ci/run` on a clean clone of commit 6940a7f, `make centroids` printed the counts of the table above and passed, and the faults check of its `signoff run` printed the three lines above for the fault and passed its item.
+In signoff/muldiv.toml the fault rebuilds trim_dac and expects `centroid_check: trim_dac fails`.
 
 `python3 -m pytest -q -p no:cacheprovider tests/test_centroid_check.py` passed 40 tests, 6 of them with Magic.

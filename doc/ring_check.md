@@ -14,11 +14,13 @@ The kind of a device is found from the layers over its diffusion, and each kind 
 
 | kind | recognised by | must lie inside |
 | --- | --- | --- |
-| nfet in a deep n-well | n+ implant over source and drain, diffusion inside deep n-well, no n-well over it | the hole of a closed p+ tap ring that lies in the same deep n-well, where that ring lies inside the hole of a closed n+ tap ring on n-well, and that n-well covers the edge of the deep n-well |
+| nfet in a deep n-well | n+ implant over source and drain, diffusion inside deep n-well, no n-well over it | the hole of a closed p+ tap ring that lies in the same deep n-well and in the device's own p-well, where that ring lies inside the hole of a closed n+ tap ring on n-well, and that n-well covers the edge of the deep n-well |
 | nfet on the substrate | n+ implant over source and drain, neither n-well nor deep n-well over it | the hole of a closed p+ tap ring |
 | pfet | p+ implant over source and drain, diffusion inside n-well | the hole of a closed n+ tap ring that lies in the n-well covering the device |
 
 A device fails when it fits none of these kinds. That is the case for an nfet under n-well, an nfet across a deep n-well edge, a pfet outside an n-well, and a diffusion with no implant or with both.
+
+A p-well is a polygon of deep n-well that no n-well covers, and the device's own p-well is the one that holds its diffusion. Several p-wells may share one deep n-well, parted by n-well strips, as the guard ring draws them (Guard ring datasheet, Section 2.1). Each device then needs a p+ tap ring inside its own p-well, so a ring drawn across the n-well or around a smaller p-well parted off inside it does not tap the device. The n+ taps of such a well merge into one polygon with a hole around every p-well, and the n+ ring that a p+ ring needs is any polygon with a hole around it.
 
 The whole diffusion polygon of a device, source and drain included, must lie in the hole, and it may touch the inner edge of the ring. Poly end caps and gate contacts beyond the diffusion are not tested. The position in a message is the centre of the diffusion's bounding box in the top cell, in um.
 
@@ -36,7 +38,7 @@ The check reads the layers below from every level of the hierarchy.
 | PSDM | 94/20 |
 | NSDM | 93/44 |
 
-A p+ tap is TAP AND PSDM and an n+ tap is TAP AND NSDM, merged over the flattened cell, so a ring may be drawn from any number of shapes in any cells. A merged tap polygon with at least one hole is a closed ring. A gap of one grid (5 nm) in the tap or in its implant leaves the polygon without a hole, and a device beside it is then not inside any ring.
+The p-wells are DNWELL NOT NWELL, merged in the same way as the layers. A p+ tap is TAP AND PSDM and an n+ tap is TAP AND NSDM, merged over the flattened cell, so a ring may be drawn from any number of shapes in any cells. A merged tap polygon with at least one hole is a closed ring. A gap of one grid (5 nm) in the tap or in its implant leaves the polygon without a hole, and a device beside it is then not inside any ring.
 
 Shapes that touch only at a corner are never joined. KLayout's default merge would join them, so every layer and both tap layers are merged with minimum coherence (`Region.merged(True, 0)`, with `min_coherence` also set on the regions before the AND). Shapes that overlap or share a length of edge are still joined. Four tap strips that meet only corner to corner therefore stay four polygons without a hole, and a single corner contact anywhere around a ring leaves it open. The same holds for the implant, so a closed tap under implant strips that meet only at the corners is open. Two diffusions that touch only at a corner count as two devices.
 
@@ -67,6 +69,7 @@ A failing device prints `ring_check: CELL: KIND at (X, Y) um` followed by one of
 | --- | --- |
 | nfet | is not inside a closed p+ tap ring |
 | nfet | has its p+ tap ring outside its deep n-well |
+| nfet | has its p+ tap ring outside its own p-well |
 | nfet | has no closed n+ tap ring around its p+ tap ring |
 | nfet | has no n-well ring under the n+ tap ring around it |
 | nfet | has no n-well ring on the edge of its deep n-well |
@@ -97,7 +100,7 @@ The check tests the presence and type of rings. Of their rules it tests only the
 
 The overlap test is stricter than DRC in one respect, because DRC accepts any n-well over the band while the check accepts only the n-well under the n+ ring. It tests only the deep n-well that holds the device, so a deep n-well without a device in it is not tested.
 
-Connectivity is not traced. A closed ring that has no contacts or is wired to the wrong net passes. The p+ ring of a substrate nfet is not required to lie outside the wells, and a ring need not be the one nearest to the device.
+Connectivity is not traced. A closed ring that has no contacts or is wired to the wrong net passes, and so does a p+ ring that lies in the device's p-well but in another hole's n+ ring. The p+ ring of a substrate nfet is not required to lie outside the wells, and a ring need not be the one nearest to the device.
 
 Only diffusion crossed by poly counts as a device. Diodes, resistors and capacitors are not recognised, and a poly line over a diffusion that is not a transistor is taken as one. A file with several top cells is refused, so every cell is checked from a file of its own.
 
@@ -124,26 +127,31 @@ The tests in tests/test_ring_check.py draw their layouts with klayout.db at test
 | the deep n-well edge at the limits and 5 nm beyond them in a GDS with a 0.5 nm database unit | pass, fail |
 | a deep n-well or n-well edge 5 nm inside the outer edge of the ring | fail |
 | a device of no known kind | fail |
+| two holes of GuardRing.draw_shared at the least strip, a fake device in each | pass |
+| the second hole's device on its p+ ring's inner edge, on the strip side and the outer side | pass |
+| the same device 5 nm across that ring, on either side | fail, not inside a closed p+ tap ring |
+| a device in the n-well strip between the holes | fail, lies in an n-well |
+| the p+ ring of either hole removed | fail, not inside a closed p+ tap ring |
+| the p+ ring of either hole removed, and a p+ ring around both holes on the n-well | fail, p+ tap ring outside its own p-well |
+| an n-well ring with its n+ tap inside a hole, parting off a p-well around the device, without and with a p+ ring of its own in it | fail, pass |
+| the n-well of a deep n-well ring on the outer edge of the p+ ring, and 5 nm over it | pass, fail |
 | a missing, garbled, empty or truncated GDS, no cells, two top cells, no device | status 2 |
 
-The selections are tested in both orders. One bad and one good device are placed left and right and then swapped, and only the bad one is named. Two failures are printed in position order whichever kind is on the left. Two p+ rings that stop at different requirements are swapped, and the message names the furthest. Two n+ rings, one without n-well and one whose n-well is off the deep n-well edge, are swapped, and the message names the edge. A passing and a failing file, and a failing and a missing file, are given in both orders, and the worst status is returned.
+The selections are tested in both orders. In the shared well the bad device or the missing ring is in the first hole and then in the second. One bad and one good device are placed left and right and then swapped, and only the bad one is named. Two failures are printed in position order whichever kind is on the left. Two p+ rings that stop at different requirements are swapped, and the message names the furthest. Two n+ rings, one without n-well and one whose n-well is off the deep n-well edge, are swapped, and the message names the edge. A passing and a failing file, and a failing and a missing file, are given in both orders, and the worst status is returned.
 
-The figures below come from the work tree at commit b424d03, which held the ring check of this datasheet and uncommitted changes to the device outline, trim_dac and the cascode mirror. `make views` was run with BUILD set to a scratch folder, and it built all nine cells. `python3 -m ensemble_loops.flow.ring_check` was then run on the nine GDS files and exited with status 0. `make rings` in `.ci/run` on a clean clone of commit 6940a7f printed the same counts for every cell and passed.
+The figures below come from the work tree at commit 1bacb7c with the holes of Guard ring datasheet (Section 2.1), the quad in one shared deep n-well and the p-well requirement of Section 2. The six cells below were built into a scratch folder from the same sets as `make views`, and `python3 -m ensemble_loops.flow.ring_check` on their six GDS files exited with status 0. The mirror and DAC cells were being redrawn at the time and were not part of this run.
 
 | cell | substrate nfets | deep n-well nfets | pfets | p+ tap rings | n+ tap rings | result |
 | --- | --- | --- | --- | --- | --- | --- |
-| translinear_quad | 0 | 12 | 0 | 7 | 6 | pass |
+| translinear_quad | 0 | 12 | 0 | 7 | 2 | pass |
 | guard_ring | 0 | 1 | 0 | 1 | 1 | pass |
 | guard_ring_wide | 0 | 1 | 0 | 1 | 1 | pass |
 | guard_ring_ptap | 1 | 0 | 0 | 1 | 0 | pass |
 | guard_ring_nwell | 0 | 0 | 1 | 0 | 1 | pass |
-| cascode_mirror | 0 | 0 | 29 | 0 | 3 | pass |
-| cascode_mirror_one_to_two | 0 | 0 | 16 | 0 | 3 | pass |
-| trim_dac | 5 | 0 | 14 | 1 | 1 | pass |
-| trim_dac_small | 4 | 0 | 7 | 1 | 1 | pass |
+| guard_ring_shared | 0 | 3 | 0 | 3 | 1 | pass |
 
-A device here is one diffusion crossed by poly, so a generated device of many fingers counts once. The n-well rings of translinear_quad lie exactly on both overlap limits. On copies of its GDS whose deep n-well was grown or shrunk by 5 nm, all 12 devices failed with "has no n-well ring on the edge of its deep n-well".
+A device here is one diffusion crossed by poly, so a generated device of many fingers counts once. The n+ taps of each row of the quad merge into one polygon, with a hole around the p+ tap ring of every ring in that row. The n-well ring of translinear_quad lies exactly on both overlap limits. On copies of its GDS whose deep n-well was grown or shrunk by 5 nm, all 12 devices failed with "has no n-well ring on the edge of its deep n-well".
 
-The planted fault ring_deleted is the script tests/faults/ring_deleted.py, which rewrites a built GDS in place without its tap, the implant, licon and mcon shapes that overlap the tap in the same cell. Local interconnect and metal 1 of the rings are left. On a copy of translinear_quad.gds from the same build it deleted 4846 shapes, and the check then exited with status 1, named all 12 devices as not inside a closed p+ tap ring and printed `ring_check: translinear_quad fails: 12 of 12 devices outside a ring of their kind`. A scratch configuration with this fault on the quad, run as `signoff run signoff/scratch.toml --only faults -v` (signoff 1.6c), passed the fault item. In signoff/muldiv.toml the fault deletes the rings of cascode_mirror. In the whole `signoff run signoff/muldiv.toml` of `.ci/run` on a clean clone of commit 6940a7f, with the ring check of this datasheet, the check then exited with status 1 and printed 'ring_check: cascode_mirror fails', which passed the fault item.
+The planted fault ring_deleted is the script tests/faults/ring_deleted.py, which rewrites a built GDS in place without its tap, the implant, licon and mcon shapes that overlap the tap in the same cell. Local interconnect and metal 1 of the rings are left. On a copy of translinear_quad.gds from the same build it deleted 7254 shapes, and the check then exited with status 1, named all 12 devices as not inside a closed p+ tap ring and printed `ring_check: translinear_quad fails: 12 of 12 devices outside a ring of their kind`. Earlier, on the quad of separate rings, a scratch configuration with this fault on the quad, run as `signoff run signoff/scratch.toml --only faults -v` (signoff 1.6c), passed the fault item. In signoff/muldiv.toml the fault deletes the rings of cascode_mirror. In the whole `signoff run signoff/muldiv.toml` of `.ci/run` on a clean clone of commit 6940a7f, with the ring check of that commit, the check then exited with status 1 and printed 'ring_check: cascode_mirror fails', which passed the fault item.
 
-`python3 -m pytest -q -p no:cacheprovider tests/test_ring_check.py` passed 83 tests, 4 of them with Magic, in the same work tree.
+`python3 -m pytest -q -p no:cacheprovider tests/test_ring_check.py` passed 98 tests, 5 of them with Magic, in the same work tree.

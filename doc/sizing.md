@@ -346,50 +346,76 @@ The supply current counts both followers, the mirror input and output legs, both
 
 ## 13. Area
 
-The area is estimated from the device outlines of Magic's generator, with the deep n-well rings and their 6.3 um spacing, plain devices at 3 times their outline, the array units at 2 times, and 1.25 times the sum for wiring between groups.
+The block's outline is assembled from the predicted size of every cell, before anything is drawn. The quad and the output array take the size() of their primitives. Every other device sits in a guard ring whose clear box comes from the outlines of Magic's generator, with the quad's room for a gate via, and devices that share a ring stand 0.3 um apart.
 
-| group | area |
-| --- | --- |
-| quad, four devices in two units each, with dummies in shared rings | 6890 um2 |
-| followers FA and FC, each in its own deep n-well | 1117 um2 |
-| cascode NK and the stack under its gate, each in its own deep n-well | 1497 um2 |
-| reference NR2 in its own deep n-well | 752 um2 |
-| sinks NA and NC, NR1, NP, start-up and inverter nfets | 2724 um2 |
-| mirror and DAC array, 286 units | 5862 um2 |
-| cascodes, bias pfets, start-up stack, and the pass, pull-up and inverter pfets | 1826 um2 |
-| reference resistor | 308 um2 |
-| MIM capacitors on the I_A and I_C pins | 648 um2 |
-| sum | 21624 um2 |
+The cells are listed below in the shape that the floorplan takes, with the elements of the schematic that each holds.
 
-Against the area row it gives the figure below.
+| cell | contents | outer well | shape | size | area |
+| --- | --- | --- | --- | --- | --- |
+| output array | x2 | n-well | 11 rows | 276.32 um by 35.19 um | 9722 um2 |
+| start-up stack | MPS1_2, MPS1_3, MPS1_4, MPS1_5, MPS1_6, MPS1_7, MPS1_8 | n-well | 1 row of rings | 186.79 um by 4.21 um | 787 um2 |
+| quad | x1 | deep n-well | fixed | 127.96 um by 42.41 um | 5427 um2 |
+| R1 | R1 | resistor implant | 5 fingers of 30.8 um | 4.59 um by 35.36 um | 162 um2 |
+| shared deep n-well | MFA, MFC, MNK, MNK1, MNK2, MNK3, MNR2 | deep n-well | 1 row of holes | 115.94 um by 16.62 um | 1928 um2 |
+| substrate nfets | MNA, MNC, MNR1, MNP, MNS2, MNS3 | p+ tap | 2 rows | 99.02 um by 16.46 um | 1630 um2 |
+| bias pfets | MPK, MPR1, MPR2, MPD, MPS1_1 | n-well | 1 row | 52.97 um by 7.79 um | 413 um2 |
+| C1 | C1 | MIM bottom plate | fixed | 17.86 um by 16.40 um | 293 um2 |
+| C2 | C2 | MIM bottom plate | fixed | 17.86 um by 16.40 um | 293 um2 |
+| sum |  |  |  |  | 20655 um2 |
+
+A cell of several devices takes one of a few shapes. The substrate nfets and the bias pfets stand in one or more rows of their ring, and a shape is kept only where the shorter side of its clear box is at most 28.36 um, within the latch-up reach of the ring's tap. The followers, NK, its stack and NR2 each take a p-well hole, and the holes share one deep n-well in rows at 3.95 um from hole to hole. Each pfet of the start-up stack but the first has its body on its own source, so each takes an n-well ring of its own, and the rings stand in rows 2 um apart. The resistor is folded into the fewest fingers that stand beside the tallest cell, or into up to twice as many, 0.48 um apart as Magic's generator draws them. The bottom plate of each MIM capacitor reaches 0.2 um past it with a 1.46 um contact strip on one side.
+
+Every cell is wired in metal 1 to metal 3, and only the MIM capacitor's top plate carries metal 4, so the wiring between cells runs in metal 4 and metal 5 over them, and in metal 5 alone over a capacitor. The quad and the output array bring their ports out as metal 2 pins along their upper edge, and either may be mirrored so that its pins face down. Past such an edge a line of via stacks from metal 4 down to the pins takes one track at 0.8 um pitch, and a second track keeps their metal 3 pads 0.3 um (met3.2) from metal 3 across the gap, 1.6 um in all. A further line is added where the pins do not fit along the cell at that pitch. No rule relates metal to the wells, so the vias stand within the spacing of the wells, and a gap takes the larger of the two. Pins that face the outline's edge add their room to the outline.
+
+Neighbours stand apart by the spacing of their outer wells below, from outline to outline. The quad counts as a deep n-well cell, though its substrate tap lies between its deep n-well and its outline.
+
+| outer wells | spacing | rule |
+| --- | --- | --- |
+| deep n-well and deep n-well | 5.50 um | dnwell.2, 6.3 um between deep n-wells 0.4 um inside their n-well rings |
+| deep n-well and n-well | 4.10 um | nwell.7, 4.5 um from the deep n-well |
+| n-well and n-well | 2.00 um | nwell.8, n-wells of different nets |
+| MIM bottom plate and any | 1.20 um | capm.2b, bottom plate to other metal 3 |
+| any other pair | 0.70 um | hvi.2a |
+
+The cells stand in rows. A row holds stacks side by side, and a stack holds up to 3 cells one above another. Each cell keeps the spacing of its well from every cell below it in its stack, each stack from every well of the stacks before it in its row, and each row from every well of the rows below it. The search weighs every shape and mirror image of each cell, every order of the cells in a stack, and every sequence of stacks in a row no wider than the widest cell and of rows, spacing each from its neighbour, and its best plans are then placed in full and the least outline kept. The rows are listed below, bottom first, each stack from its lowest cell, with the area of the cells and the rest of the row's band of the outline.
+
+| row | stacks | width | height | cells | empty | gap above |
+| --- | --- | --- | --- | --- | --- | --- |
+| 1 | output array over start-up stack | 276.32 um | 41.40 um | 10510 um2 | 930 um2 | 4.10 um |
+| 2 | quad (mirrored); R1; shared deep n-well over substrate nfets over bias pfets; C1 over C2 | 268.95 um | 42.41 um | 10145 um2 | 1574 um2 | none |
+
+The predicted outline is 276.32 um by 87.91 um, and the cells cover 85 % of it. The gaps between rows take 1133 um2 and the empty corners of the rows 2504 um2. Against the area row and the design's own target (architecture, Section 1.3) it gives the figures below.
 
 | corner | figure | limit | margin | verdict | where |
 | --- | --- | --- | --- | --- | --- |
-| layout | 27030 um2 | at most 30000 um2 | 2970 um2 | met |  |
+| layout | 24291 um2 | at most 30000 um2 | 5709 um2 | met |  |
+| design target | 24291 um2 | at most 27000 um2 | 2709 um2 | met |  |
 
 ## 14. Matching against speed
 
-The landed design (four equal loop devices of 200 um by 2 um, 2 um by 2 um units, a base leg of 100 units and one pass of the trim search) missed both the gain and the settling row on its schematic. Each lever below is applied alone to that design, and the last line is the combination that the block uses. The gain figure is the mismatch model's level that one sample in 80 exceeds (4000 samples, seed 1), the rest are the hand figures of Sections 8, 10, 12 and 13.
+The landed design (four equal loop devices of 200 um by 2 um, 2 um by 2 um units, a base leg of 100 units and one pass of the trim search) missed both the gain and the settling row on its schematic. Each lever below is applied alone to that design, and the line chosen is the combination that the block uses. The last two lines keep the block's design and change one thing of its layout, so only their area differs from the line chosen. The gain figure is the mismatch model's level that one sample in 80 exceeds (4000 samples, seed 1), the rest are the hand figures of Sections 8, 10, 12 and 13.
 
 The levers give the worst figures below (gain at tt, ss_cold and ff_hot, phase margin in degrees).
 
 | lever | change | gain | settling | supply | pin | margin | area |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| landed | as landed | 1.44 / 2.11 / 2.30 % | 4.93 us (ss_hot) | 5.46 uA | 1.578 V | 26.3 | 23762 um2 |
-| search | second pass of the trim search | 0.75 / 1.74 / 2.13 % | 4.93 us (ss_hot) | 5.46 uA | 1.578 V | 26.3 | 23762 um2 |
-| span | base leg of 140 units | 1.09 / 1.82 / 2.33 % | 5.06 us (ss_hot) | 5.45 uA | 1.578 V | 26.3 | 25322 um2 |
-| node by node | A and B of 14 fingers a unit, C of 28, OUT of 7 | 1.48 / 2.09 / 2.26 % | 4.72 us (ss_hot) | 5.43 uA | 1.563 V | 16.3 | 29854 um2 |
-| smaller OUT | A and OUT of 8 fingers a unit | 1.41 / 2.14 / 2.37 % | 4.73 us (ss_hot) | 5.47 uA | 1.587 V | 28.6 | 23208 um2 |
-| cascode bias | cascode bias diode of 0.5 um by 8 um | 1.43 / 2.13 / 1.57 % | 4.93 us (ss_hot) | 5.46 uA | 1.578 V | 26.3 | 23736 um2 |
-| unit shape | unit of 0.5 um by 8 um | 1.28 / 1.80 / 1.45 % | 5.12 us (ss_hot) | 5.46 uA | 1.578 V | 26.3 | 25403 um2 |
-| unit area | unit of 3 um by 3 um | 1.05 / 1.62 / 1.66 % | 5.67 us (ss_hot) | 5.46 uA | 1.578 V | 26.3 | 28188 um2 |
-| buffer | unit of 3 um by 3 um, gate line buffered | 1.05 / 1.62 / 1.66 % | 5.06 us (ss_hot) | 7.46 uA | 1.578 V | 26.3 | 29408 um2 |
-| followers | 20 sink units under each follower, followers of 100 um | 1.44 / 2.11 / 2.30 % | 5.05 us (ss_hot) | 7.26 uA | 1.571 V | 44.9 | 24944 um2 |
-| chosen | the block's design | 0.60 / 1.39 / 1.20 % | 5.17 us (ss_hot) | 7.25 uA | 1.581 V | 47.7 | 27030 um2 |
+| landed | as landed | 1.44 / 2.11 / 2.30 % | 4.93 us (ss_hot) | 5.46 uA | 1.578 V | 26.3 | 18063 um2 |
+| search | second pass of the trim search | 0.75 / 1.74 / 2.13 % | 4.93 us (ss_hot) | 5.46 uA | 1.578 V | 26.3 | 18063 um2 |
+| span | base leg of 140 units | 1.09 / 1.82 / 2.33 % | 5.06 us (ss_hot) | 5.45 uA | 1.578 V | 26.3 | 19280 um2 |
+| node by node | A and B of 14 fingers a unit, C of 28, OUT of 7 | 1.48 / 2.09 / 2.26 % | 4.72 us (ss_hot) | 5.43 uA | 1.563 V | 16.3 | 24033 um2 |
+| smaller OUT | A and OUT of 8 fingers a unit | 1.41 / 2.14 / 2.37 % | 4.73 us (ss_hot) | 5.47 uA | 1.587 V | 28.6 | 18063 um2 |
+| cascode bias | cascode bias diode of 0.5 um by 8 um | 1.43 / 2.13 / 1.57 % | 4.93 us (ss_hot) | 5.46 uA | 1.578 V | 26.3 | 17901 um2 |
+| unit shape | unit of 0.5 um by 8 um | 1.28 / 1.80 / 1.45 % | 5.12 us (ss_hot) | 5.46 uA | 1.578 V | 26.3 | 23772 um2 |
+| unit area | unit of 3 um by 3 um | 1.05 / 1.62 / 1.66 % | 5.67 us (ss_hot) | 5.46 uA | 1.578 V | 26.3 | 21835 um2 |
+| buffer | unit of 3 um by 3 um, gate line buffered | 1.05 / 1.62 / 1.66 % | 5.06 us (ss_hot) | 7.46 uA | 1.578 V | 26.3 | 21946 um2 |
+| followers | 20 sink units under each follower, followers of 100 um | 1.44 / 2.11 / 2.30 % | 5.05 us (ss_hot) | 7.26 uA | 1.571 V | 44.9 | 18896 um2 |
+| chosen | the block's design | 0.60 / 1.39 / 1.20 % | 5.17 us (ss_hot) | 7.25 uA | 1.581 V | 47.7 | 24291 um2 |
+| one output array | the input leg, base leg and segments in one array, not the mirror and DAC cells (26544 um2 with neither) | 0.60 / 1.39 / 1.20 % | 5.17 us (ss_hot) | 7.25 uA | 1.581 V | 47.7 | 26093 um2 |
+| shared deep n-well | the followers, NK, its stack and NR2 in one deep n-well, not a ring each (26544 um2 with neither) | 0.60 / 1.39 / 1.20 % | 5.17 us (ss_hot) | 7.25 uA | 1.581 V | 47.7 | 24607 um2 |
 
 The second pass of the search measures the gain at the first code and moves by what it finds, then keeps the measured code nearest unity, which removes most of the error of the segments that code 15 exchanges against code 16. A longer base leg shrinks the step but loads the gate line. Larger units or loop devices lower the mismatch and slow the nodes that they load, and a larger MC also slows the pole of its follower, so the margin of that loop falls. The cascode bias and the unit shape together keep the input cascode in saturation at the hot corners, which takes away the drift of the nominal gain at ff_hot. The pin capacitors and follower sinks trade supply current and pin voltage for the speed of the pin nodes.
 
-The quad's units of one device now share a deep n-well ring, and each row-end dummy sits in the ring of the unit beside it, so the quad of four equal 200 um devices measures 7333 um2 where its separate rings took 10567 um2 (translinear_quad datasheet, Section 5). Every area above counts the shared rings.
+Every area above is the least outline of the floorplan of Section 13 for the lever's own cells. The quad's units stand in p-well holes of one deep n-well, so the block's quad takes 5427 um2 (translinear_quad datasheet, Section 5).
 
 The gate-line buffer is an nfet follower inside the input leg's loop, biased at 2 uA. That loop integrates on the follower's gate, and for 60 degrees of margin at a loop current of 500 nA the gate needs a capacitor that the input leg must charge at the step's 200 nA. The buffer wins back part of what the larger unit costs, for its bias in the supply row and a MIM capacitor in the area, and it adds a follower voltage drop under the input leg, so the block does not use it.
 
@@ -434,7 +460,7 @@ Each budget's worst corner and margin are listed below.
 | supply | ff_hot | 7.247 uA | 10.000 uA | 2.753 uA | met |
 | start-up leakage | ff_hot, 3.6 V | 0.014 % | 1.000 % | 0.986 % | met |
 | start-up pull | ss_hot, 3 V | 219461.471 nA | 100.000 nA | 219361.471 nA | met |
-| area | layout | 27029.963 um2 | 30000.000 um2 | 2970.037 um2 | met |
+| area | layout | 24291.291 um2 | 30000.000 um2 | 5708.709 um2 | met |
 
 The figures that the sizing misses are listed below. The hand gain figure errs high (Section 7), and the gain and settling rows are decided by the benches on the schematic (Section 14).
 
