@@ -271,11 +271,12 @@ def test_spread_within_the_factor(agreements):
 
 
 # Listed miss: the residual holds or misses with the draw, which moves with the
-# device list (0.451 % at ss_cold, seed 3, with 18 mirror dummies).
+# device list (0.451 % at ss_cold, seed 3, with the two arrays, and 0.303 % with
+# the one output array).
 @pytest.mark.after_signoff
 @pytest.mark.ngspice
 @pytest.mark.xfail(reason="listed miss: the model's residual misses 0.3 % at ss_cold with the "
-                          "draw of the nine-row mirror", strict=False)
+                          "draw of the one output array", strict=False)
 def test_residual_within_limit(agreements):
     for name, found in agreements.items():
         assert found.residual_holds, (name, found.residual, found.residual_seed)

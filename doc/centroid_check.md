@@ -121,7 +121,7 @@ The tests in tests/test_centroid_check.py draw small arrays with klayout.db at t
 
 The selections are tested in both orders. Two groups off by 2 um and 1 um are placed with the worse one on the right and on the left, and under either name, and the worse one is named first. A passing and a failing file, and a failing and a missing file, are given in both orders, and the worst status is returned. The command line returns 0, 1 and 2 and refuses a call without `--net`.
 
-The figures below come from `make centroids` on a build of the one output array on 2026-12-23, before it was committed, which exited with status 0. The even groups of every cell lay 0.000 um from the centre in x and in y, as `--verbose` printed, and the odd ones at their allowed offset.
+The figures below come from `make centroids` in `.ci/run` on a clean clone of commit 7283303 on 2026-12-23, which exited with status 0. The same run checked trim_dac_padded (tests/cases/dac_padded.toml), 7 groups of 266 units with 42 dummies. The even groups of every cell lay 0.000 um from the centre in x and in y, as `--verbose` printed, and the odd ones at their allowed offset.
 
 | cell | groups | units | dummies | offset of bit 0 | offset of the other odd group |
 | --- | --- | --- | --- | --- | --- |
@@ -136,6 +136,6 @@ The planted fault centroid_swap is the patch tests/faults/centroid_swap.patch to
     centroid_check: trim_dac: 120 units on gate G and drain Q lie 0.000 um in x and 0.034 um in y from the array centre, where 0.000 um and 0.000 um are allowed
     centroid_check: trim_dac fails: 2 of 7 groups off the array centre
 
-In signoff/muldiv.toml the fault rebuilds trim_dac and expects `centroid_check: trim_dac fails`.
+In signoff/muldiv.toml the fault rebuilds trim_dac and expects `centroid_check: trim_dac fails`, and the faults check of the same run passed its item.
 
-`python3 -m pytest -q -p no:cacheprovider tests/test_centroid_check.py` passed 40 tests, 6 of them with Magic.
+`python3 -m pytest -q -p no:cacheprovider tests/test_centroid_check.py` passed 52 tests.

@@ -64,6 +64,8 @@ The least gap was found on a sample cell first. The set tests/cases/ring_shared.
 | one hole | 4 × 4 um | no violation | 1 device and 5 ports match |
 | latch-up limit | 28.36 × 30 um beside 4 × 4 um and 6 × 3 um, the last two stacked at 3.95 um | no violation | 3 devices and 13 ports match |
 
+guard_ring_shared is a cell of signoff/muldiv.toml. `.ci/run` on a clean clone of commit 7283303 found it clean in drc, matched 3 devices and 13 ports in lvs and extracted 66.87 fF of wiring on 297.16 um2, and `make rings` passed on it with 3 p+ tap rings and 1 n+ tap ring.
+
 The picture below shows guard_ring_shared with the implant and high-voltage marker layers hidden (made by `python3 -m ensemble_loops.flow.render` on the same build).
 
 ![three holes in one deep n-well (guard_ring_shared)](guard_ring_shared.png)

@@ -66,7 +66,7 @@ The single deep_nwell ring is signed off on its own as the guard_ring cell (4 um
 
 ## 6. Verification
 
-The shared deep n-well was checked by `signoff run --only drc,lvs -v` (signoff 1.6c) on scratch configurations on 2026-12-23, on the work tree at commit 1bacb7c with the changes of Section 5. Each configuration held the corners of the block's limits and pointed at a scratch build. The block's set was built by `python3 -m ensemble_loops translinear_quad params/translinear_quad.toml` with --out set to a scratch folder, and again by TranslinearQuad.build, and both builds passed. The other sets were built by TranslinearQuad.build. Extraction, the benches, the spec rows and the lock were not run with this layout. The block's written netlist was equal line for line to the one that the separate rings had. The results are listed below.
+The shared deep n-well was checked by `signoff run --only drc,lvs -v` (signoff 1.6c) on scratch configurations on 2026-12-23, on the work tree at commit 1bacb7c with the changes of Section 5. Each configuration held the corners of the block's limits and pointed at a scratch build. The block's set was built by `python3 -m ensemble_loops translinear_quad params/translinear_quad.toml` with --out set to a scratch folder, and again by TranslinearQuad.build, and both builds passed. The other sets were built by TranslinearQuad.build. Extraction, the benches, the spec rows and the lock were not run with this layout there. `.ci/run` on a clean clone of commit 7283303 then signed off the block's quad in drc, lvs (12 devices and 14 ports) and pex (1346 fF of wiring), with an area of 5427 um2, and `make rings` passed on it with 7 p+ tap rings and 2 n+ tap rings. The block's written netlist was equal line for line to the one that the separate rings had. The results are listed below.
 
 | set | drc | lvs | area |
 | --- | --- | --- | --- |

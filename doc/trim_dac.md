@@ -134,6 +134,8 @@ The figures below come from `signoff run signoff/arr.toml --only drc,lvs,pex -v`
 | pex, wiring capacitance | 2705 fF | 258.4 fF |
 | area | 9722 um2 | 1075.5 um2 |
 
+Both cells and trim_dac_padded (tests/cases/dac_padded.toml, a base leg of 100 units whose rows end in extra dummies, 42 in all) are cells of signoff/muldiv.toml. `.ci/run` on a clean clone of commit 7283303 gave the same drc, lvs, pex and area figures, with trim_dac_padded clean in drc, 330 devices and 11 ports matched in lvs, 2612 fF of wiring and 9722 um2. Its `make rings` and `make centroids` passed on all three sets, trim_dac_padded with 7 groups of 266 units and 42 dummies, and its faults check caught centroid_swap.
+
 The wiring capacitance of each line of the block's set is listed below, summed from the capacitors of that run's extracted netlist with each capacitor counted on both of its nets. G now carries the gate lines of the input leg as well as of the base leg, 1042 fF in all, of which 781 fF is to VDD, 90 fF to PI and 69 fF to Q. The old trim_dac alone put 617 fF on G.
 
 | line | wiring capacitance |
