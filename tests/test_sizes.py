@@ -31,6 +31,7 @@ SETS = [
     ("cascode_mirror",   "tests/cases/mirror_one_to_two.toml", "mirror_one_to_two",      None),
     ("trim_dac",         "params/trim_dac.toml",               "trim_dac",               None),
     ("trim_dac",         "tests/cases/dac_small.toml",         "trim_dac_small",         None),
+    ("trim_dac",         "tests/cases/dac_padded.toml",        "trim_dac_padded",        None),
 ]
 
 

@@ -19,8 +19,9 @@ from ensemble_loops.flow.params import ParameterError, check, load
 from ensemble_loops.muldiv import calibration, schematic
 from ensemble_loops.muldiv.design import Design, array_params
 from ensemble_loops.primitives import trim_dac
+from ensemble_loops.primitives.array_order import arrange
 from ensemble_loops.primitives.guard_ring import OUTERS
-from ensemble_loops.primitives.trim_dac import CASCODE_KEYS, TrimDac, arrange
+from ensemble_loops.primitives.trim_dac import CASCODE_KEYS, TrimDac
 from conftest import drawn
 
 ROOT      = Path(__file__).resolve().parent.parent

@@ -177,7 +177,8 @@ def array_params(design):
     them takes the row count, up to as many, of the least outline.
     """
     from ..flow.params import ParameterError
-    from ..primitives.trim_dac import TrimDac, arrange
+    from ..primitives.array_order import arrange
+    from ..primitives.trim_dac import TrimDac
 
     def params(rows):
         order = arrange(design.inputs, design.base, list(BITS), rows)

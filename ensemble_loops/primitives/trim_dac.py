@@ -9,10 +9,11 @@ from ..flow import kit
 from ..flow import layout as lay
 from ..flow import netlist
 from ..flow.params import Field, ParameterError, load
-from .array_order import BASE, DUMMY, INPUT, SPLIT, arrange, check_centroids, drain_net, gate_net
-from .array_order import parse, strip_nets
+from .array_order import BASE, DUMMY, INPUT, check_centroids, drain_net, gate_net, parse
+from .array_order import strip_nets
 from .guard_ring import NBODY_IN, OUTERS, PTAP_IN, TAP_WIDTH
-from .trim_dac_layout import BAR_DROP, CASCODE_LEFT, CASCODE_TOP, SWITCH_FINGERS, WIRE, draw
+from .trim_dac_layout import BAR_DROP, SWITCH_FINGERS, WIRE, draw
+from .unit_rows import CASCODE_LEFT, CASCODE_TOP
 
 MAX_BITS = 8
 

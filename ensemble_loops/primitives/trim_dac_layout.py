@@ -5,15 +5,12 @@
 from ..flow import kit
 from ..flow import layout as lay
 from .guard_ring import TAP_WIDTH, GuardRing
-from .unit_rows import CASCODE_LEFT, CASCODE_TOP, cascode, centre, generated, placed
-from .unit_rows import tie_strips, vdd_bar
+from .unit_rows import cascode, centre, generated, placed, tie_strips, vdd_bar
 
 WIRE           = 0.40     # metal 2 stubs and lines, metal 3 tracks, metal 1 bars
 HALF           = WIRE / 2
 BAR_DROP       = 0.35     # VDD bar centre below a row
 SWITCH_FINGERS = 3        # inverter pfet, tie-off and pass gate of one bit
-
-__all__ = ["BAR_DROP", "CASCODE_LEFT", "CASCODE_TOP", "SWITCH_FINGERS", "WIRE", "draw"]
 
 
 def level(net):
