@@ -7,7 +7,7 @@ BUILD       ?= build
 SIGNOFF     ?= signoff
 PRIMITIVES  := guard_ring translinear_quad cascode_mirror trim_dac
 EXTRA_CELLS := guard_ring_wide guard_ring_ptap guard_ring_nwell guard_ring_shared \
-               cascode_mirror_one_to_two trim_dac_small trim_dac_padded
+               cascode_mirror_one_to_two trim_dac_small trim_dac_padded trim_dac_buffered
 SOURCES     := $(wildcard ensemble_loops/*.py ensemble_loops/*/*.py ensemble_loops/*/*/*.py)
 VIEWS       := $(foreach cell,$(PRIMITIVES) $(EXTRA_CELLS),$(BUILD)/gds/$(cell).gds $(BUILD)/spice/$(cell).spice)
 
@@ -15,7 +15,7 @@ XSCHEMRC    ?= $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PDK_ROOT    ?= /opt/pdk
 PDK         ?= sky130A
 CELLS_SCH   := translinear_quad trim_dac muldiv
-BENCHES     := calibration transfer supply step wide
+BENCHES     := calibration transfer supply step wide loops
 
 .PHONY: all views pictures sizing schematics netlists benches test unit rings centroids signoff \
         agreement pending clean
@@ -58,6 +58,10 @@ $(BUILD)/gds/trim_dac_small.gds $(BUILD)/spice/trim_dac_small.spice &: tests/cas
 $(BUILD)/gds/trim_dac_padded.gds $(BUILD)/spice/trim_dac_padded.spice &: tests/cases/dac_padded.toml $(SOURCES)
 	$(PYTHON) -m ensemble_loops trim_dac $< --name trim_dac_padded --out $(BUILD)
 
+# The block's output array with the input cascode's drain on its own port M
+$(BUILD)/gds/trim_dac_buffered.gds $(BUILD)/spice/trim_dac_buffered.spice &: tests/cases/dac_buffered.toml $(SOURCES)
+	$(PYTHON) -m ensemble_loops trim_dac $< --name trim_dac_buffered --out $(BUILD)
+
 # -----------------------------------------------------------------------------
 # Rings of every built primitive
 # -----------------------------------------------------------------------------
@@ -69,7 +73,8 @@ rings: views
 # Centroids of the unit arrays, from the drawing
 # -----------------------------------------------------------------------------
 
-ARRAYS := trim_dac trim_dac_small trim_dac_padded cascode_mirror cascode_mirror_one_to_two
+ARRAYS := trim_dac trim_dac_small trim_dac_padded trim_dac_buffered cascode_mirror \
+          cascode_mirror_one_to_two
 
 centroids: views
 	$(PYTHON) -m ensemble_loops.flow.centroid_check --net G --net Q \
@@ -104,7 +109,7 @@ schematics: $(foreach cell,$(CELLS_SCH),schematics/$(cell).sch)
 # The sizing writes the layout parameters of the quad and the output array
 # beside the schematics, so both views take one set of sizes.
 $(foreach cell,$(CELLS_SCH),schematics/$(cell).sch) params/translinear_quad.toml params/trim_dac.toml &: $(SOURCES)
-	$(PYTHON) -m ensemble_loops.muldiv.schematic --out schematics --params params
+	$(PYTHON) -m ensemble_loops.muldiv.schematic --out schematics --params params --wiring params/wiring.toml
 
 netlists: $(BUILD)/spice/muldiv.spice
 
@@ -115,6 +120,17 @@ $(BUILD)/spice/muldiv.spice: $(foreach cell,$(CELLS_SCH),schematics/$(cell).sch)
 	    --tcl "append XSCHEM_LIBRARY_PATH :$(CURDIR)/schematics" \
 	    -o $(CURDIR)/$(BUILD)/spice schematics/muldiv.sch
 	test -s $@ && grep -q "^.subckt muldiv " $@
+
+# -----------------------------------------------------------------------------
+# Lumped wiring of the drawn cells, from their extraction
+# -----------------------------------------------------------------------------
+
+.PHONY: wiring
+
+# params/wiring.toml is committed and left out of all: the schematics take it
+# in, and the cells it is extracted from are sized by the schematic writer.
+wiring: views
+	$(PYTHON) -m ensemble_loops.muldiv.wiring --out params/wiring.toml --build $(BUILD)
 
 # -----------------------------------------------------------------------------
 # Testbench decks

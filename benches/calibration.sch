@@ -49,6 +49,8 @@ C {lab_pin.sym} 400 270 0 0 {name=l28 lab=t4}
 C {lab_pin.sym} 400 330 0 0 {name=l29 lab=0}
 C {code_shown.sym} -400 420 0 0 {name=bench only_toplevel=false value="
 .param ia=100n ib=100n ic=100n ic_scale=1 trim0=0 trim1=0 trim2=0 trim3=0 trim4=1
+.param trim_sweep=0
+.csparam sweep=trim_sweep
 .include $ROOT/benches/calibration.spice
 
 .control
@@ -56,6 +58,62 @@ op
 let gain_error_pct = abs(i(vout) / 100n - 1) * 100
 echo gain_error_pct = $&gain_error_pct
 echo recovery_pct = $&gain_error_pct
+
+* Code sweep of the row trim_step, at 27 C as the trim runs. Only that row
+* sets trim_sweep, so the Monte Carlo runs of the gain row skip the 33 ops.
+* The scale k(code) takes the base leg that the trim script sets.
+if sweep > 0
+  alterparam trim0=0
+  alterparam trim1=0
+  alterparam trim2=0
+  alterparam trim3=0
+  alterparam trim4=1
+  reset
+  option temp=27
+  op
+  let gain = i(vout) / 100n
+  if gain <= 0
+    echo trim sweep failed: code 16 gives no output current
+    quit 1
+  end
+  set gain_middle = \\"$&gain\\"
+  set step_worst = 0
+  set step_code = 0
+  set code_now = 0
+
+  repeat 32
+    let code = $code_now
+    let trim_0 = code - 2 * floor(code / 2)
+    let trim_1 = floor(code / 2) - 2 * floor(code / 4)
+    let trim_2 = floor(code / 4) - 2 * floor(code / 8)
+    let trim_3 = floor(code / 8) - 2 * floor(code / 16)
+    let trim_4 = floor(code / 16)
+    alterparam trim0=$&trim_0
+    alterparam trim1=$&trim_1
+    alterparam trim2=$&trim_2
+    alterparam trim3=$&trim_3
+    alterparam trim4=$&trim_4
+    reset
+    option temp=27
+    op
+    let gain = i(vout) / 100n
+    if gain <= 0
+      echo trim sweep failed: code $code_now gives no output current
+      quit 1
+    end
+
+*   error of the measured step against k(code) / k(16); the first code wins a tie
+    let miss = abs(ln(gain / $gain_middle) - ln(($base + $code_now) / ($base + 16))) * 100
+    if miss > $step_worst
+      set step_worst = \\"$&miss\\"
+      set step_code = $code_now
+    end
+    let next = $code_now + 1
+    set code_now = \\"$&next\\"
+  end
+  echo trim_step_pct = $step_worst
+  echo trim_step_code = $step_code
+end
 .endc
 .end
 "}

@@ -3,11 +3,14 @@
 # -----------------------------------------------------------------------------
 
 import dataclasses
+import math
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
+from ensemble_loops.flow.spice_run import SizingError
 from ensemble_loops.muldiv import agreement, calibration, model
 from ensemble_loops.muldiv.agreement import AgreementError, Sample
 from ensemble_loops.muldiv.sizing.corners import CORNERS
@@ -19,6 +22,9 @@ FLAT = model.Setting("flat", quad_areas=(400.0,) * 4, unit_area=4.0, inputs=136,
                      base=calibration.BASE, a_vt_n=8.2e-3, a_vt_p=12e-3,
                      slope_quad_trim=0.057, slope_quad=0.057, slope_unit_trim=0.047,
                      slope_unit=0.047)
+
+# the loop returns 1.3 times and the mirror 1.1 times
+COLD = dataclasses.replace(FLAT, name="cold", slope_quad=0.057 / 1.3, slope_unit=0.047 / 1.1)
 
 
 # -----------------------------------------------------------------------------
@@ -142,30 +148,101 @@ def sample(seed, gain, code=None, error=None, setting=FLAT):
     code = kept if code is None else code
     trimmed = printed(gain * calibration.k(code))
     if error is None:
-        error = agreement.predicted_error_pct(setting, printed(gain), trimmed)
+        error = agreement.predicted_error_pct(setting, printed(gain), trimmed, code)
     return Sample("tt", seed, printed(gain), code, error, tuple(steps[1:]), trimmed)
 
 
 def test_prediction_against_hand():
     # 2 % high at 27 C returns as 1.02 ** 1.3 at a corner with 1.3 times less n U_T
     cold = dataclasses.replace(FLAT, slope_quad=0.057 / 1.3, slope_unit=0.047 / 1.3)
-    assert agreement.predicted_error_pct(cold, 1.02, 1.02) == pytest.approx(2.608, abs=1e-3)
+    assert agreement.predicted_error_pct(cold, 1.02, 1.02, 16) == pytest.approx(2.608, abs=1e-3)
     # a code measured 2 % down takes the gain down by the same
-    assert agreement.predicted_error_pct(FLAT, 1.0, 0.98) == pytest.approx(2.0, rel=1e-9)
+    assert agreement.predicted_error_pct(FLAT, 1.0, 0.98, 16) == pytest.approx(2.0, rel=1e-9)
+
+
+def test_exchanged_segments_return_by_the_unit_ratio():
+    # loop alone at code 16, 3 % over a nominal 1.01 and returning 1.3 times;
+    # with a base leg of 120, code 12 reads 2 % over k(12) = 132/136, which
+    # returns 1.1 times:
+    # 1.005 * 132/136 * (1.03/1.01) ** 1.3 * 1.02 ** 1.1 = 1.022661
+    setting = dataclasses.replace(COLD, a_vt_p=1e-9, base=120, gain_trim=1.01, gain=1.005)
+    trimmed = 1.03 * 132 / 136 * 1.02
+    assert agreement.predicted_error_pct(setting, 1.03, trimmed, 12) == pytest.approx(
+        2.2661, abs=1e-3)
+
+
+@pytest.mark.parametrize("gain_untrimmed, gain_trimmed, code", [
+    (0.0, 1.0, 16), (1.0, -1.0, 16), (float("nan"), 1.0, 16), (1.0, "1.0", 16),
+    (True, 1.0, 16), (1.0, 1.0, 32), (1.0, 1.0, -1)])
+def test_garbled_prediction_input_fails(gain_untrimmed, gain_trimmed, code):
+    with pytest.raises(SizingError):
+        agreement.predicted_error_pct(COLD, gain_untrimmed, gain_trimmed, code)
 
 
 def test_return_ratio_follows_the_larger_variance():
-    # the loop returns 1.3 times, the mirror 1.1 times
-    cold = dataclasses.replace(FLAT, slope_quad=0.057 / 1.3, slope_unit=0.047 / 1.1)
-    loop_only = dataclasses.replace(cold, a_vt_p=1e-9)
-    mirror_only = dataclasses.replace(cold, a_vt_n=1e-9)
+    loop_only = dataclasses.replace(COLD, a_vt_p=1e-9)
+    mirror_only = dataclasses.replace(COLD, a_vt_n=1e-9)
     assert agreement.return_ratio(loop_only) == pytest.approx(1.3, rel=1e-6)
     assert agreement.return_ratio(mirror_only) == pytest.approx(1.1, rel=1e-6)
     # by hand: the four loop devices against the two legs of FLAT
     loop = 4 * (8.2e-3 / 20 / 0.057) ** 2
-    mirror = (12e-3 / 2) ** 2 * (1 / 136 + 1 / 136) / 0.047 ** 2
+    mirror = (12e-3 / 2) ** 2 * (1 / 136 + 1 / (calibration.BASE + 16)) / 0.047 ** 2
     by_hand = (1.3 * loop + 1.1 * mirror) / (loop + mirror)
-    assert agreement.return_ratio(cold) == pytest.approx(by_hand, rel=1e-9)
+    assert agreement.return_ratio(COLD) == pytest.approx(by_hand, rel=1e-9)
+
+
+def test_split_scatter_by_hand():
+    loop = 4 * (8.2e-3 / 20 / 0.057) ** 2
+    mirror = (12e-3 / 2) ** 2 * (1 / 136 + 1 / (calibration.BASE + 16)) / 0.047 ** 2
+    by_hand = 0.2 * (loop * mirror / (loop + mirror)) ** 0.5 * 100
+    assert agreement.split_scatter(COLD) == pytest.approx(by_hand, rel=1e-9)
+    assert agreement.split_scatter(FLAT) == 0.0
+
+
+def test_expected_worst_against_hand_and_draw():
+    # one sample: the mean of a half-normal, sigma sqrt(2 / pi)
+    assert agreement.expected_worst(0.1, 1) == pytest.approx(0.1 * (2 / math.pi) ** 0.5,
+                                                             rel=1e-6)
+    draw = np.random.default_rng(1).normal(0.0, 0.1, (20000, 40))
+    assert agreement.expected_worst(0.1, 40) == pytest.approx(
+        np.abs(draw).max(axis=1).mean(), rel=0.01)
+    assert agreement.expected_worst(0.0, 40) == 0.0
+
+
+@pytest.mark.parametrize("sigma, count", [(-0.1, 40), (float("nan"), 40), (0.1, 0),
+                                          (0.1, 2.5)])
+def test_garbled_expected_worst_fails(sigma, count):
+    with pytest.raises(AgreementError):
+        agreement.expected_worst(sigma, count)
+
+
+# -----------------------------------------------------------------------------
+# The prediction against the model's own gain at the corner
+# -----------------------------------------------------------------------------
+
+def against_model(setting, count=2000, seed=3):
+    """Model's ln G at the corner less the prediction from its gains at 27 C, every sample."""
+    found = model.predict(setting, count=count, seed=seed)
+    untrimmed = np.exp(model.log_gain(model.draw(setting, count, seed), setting, 16, trim=True))
+    predicted = [agreement.predicted_log_gain(setting, float(gain), float(math.exp(trimmed)),
+                                              int(code))
+                 for gain, trimmed, code in zip(untrimmed, found.trimmed, found.codes)]
+    return found.residual - np.array(predicted)
+
+
+def test_loop_alone_is_predicted_exactly():
+    assert np.max(np.abs(against_model(dataclasses.replace(COLD, a_vt_p=1e-9)))) < 1e-6
+
+
+def test_mirror_alone_is_predicted_to_its_second_order():
+    # the exchanged segments return 1.1 times, not 1.3 or 1; what is left is the
+    # square of a unit's offset in each leg
+    assert np.max(np.abs(against_model(dataclasses.replace(COLD, a_vt_n=1e-9)))) * 100 < 0.1
+
+
+def test_loop_and_mirror_scatter_by_their_split():
+    scatter = np.std(against_model(COLD, count=4000)) * 100
+    assert scatter == pytest.approx(agreement.split_scatter(COLD), rel=0.05)
 
 
 def test_a_wrong_code_is_a_miss():
@@ -209,22 +286,38 @@ def test_spread_just_inside_and_past_the_factor(ratio, holds):
     assert found.spread_holds is holds
 
 
+@pytest.mark.parametrize("setting", [FLAT, COLD])
 @pytest.mark.parametrize("offset, holds", [(0.29, True), (0.31, False)])
-def test_residual_just_inside_and_past(offset, holds):
-    predicted = agreement.predicted_error_pct(FLAT, 1.02, printed(1.02 * calibration.k(14)))
-    samples = [sample(1, 0.99), sample(2, 1.02, code=14, error=predicted + offset)]
-    found = agreement.agree(samples, FLAT, 1.0)
+def test_residual_just_inside_and_past(setting, offset, holds):
+    # code 14 reads 1 % over k(14), so the exchanged segments count
+    trimmed = printed(1.02 * calibration.k(14) * 1.01)
+    predicted = agreement.predicted_error_pct(setting, 1.02, trimmed, 14)
+    measured = dataclasses.replace(sample(2, 1.02, code=14, setting=setting),
+                                   gain_trimmed=trimmed, error_pct=predicted + offset)
+    samples = [sample(1, 0.99, setting=setting), measured]
+    found = agreement.agree(samples, setting, 1.0)
     assert found.residual == pytest.approx(offset)
     assert found.residual_holds is holds
 
 
-def test_worst_residual_in_both_orders():
-    small = dataclasses.replace(sample(1, 1.01), error_pct=sample(1, 1.01).error_pct + 0.1)
-    large = dataclasses.replace(sample(2, 0.99), error_pct=sample(2, 0.99).error_pct + 0.2)
+@pytest.mark.parametrize("setting", [FLAT, COLD])
+def test_worst_residual_in_both_orders(setting):
+    small = sample(1, 1.01, setting=setting)
+    small = dataclasses.replace(small, error_pct=small.error_pct + 0.1)
+    large = sample(2, 0.99, setting=setting)
+    large = dataclasses.replace(large, error_pct=large.error_pct + 0.2)
     for samples in ([small, large], [large, small]):
-        found = agreement.agree(samples, FLAT, 1.0)
+        found = agreement.agree(samples, setting, 1.0)
         assert found.residual == pytest.approx(0.2)
         assert found.residual_seed == 2
+
+
+def test_agreement_carries_the_split_alone():
+    samples = [sample(seed, 0.98 + 0.01 * seed, setting=COLD) for seed in range(1, 5)]
+    found = agreement.agree(samples, COLD, 1.0)
+    assert found.split_worst == pytest.approx(
+        agreement.expected_worst(agreement.split_scatter(COLD), 4))
+    assert agreement.agree(samples, FLAT, 1.0).split_worst == 0.0
 
 
 def test_one_sample_gives_no_spread():
@@ -270,13 +363,14 @@ def test_spread_within_the_factor(agreements):
         assert found.spread_holds, (name, found.ratio)
 
 
-# Listed miss: the residual holds or misses with the draw, which moves with the
-# device list (0.451 % at ss_cold, seed 3, with the two arrays, and 0.303 % with
-# the one output array).
+# The residual missed with some draws (0.451 % at ss_cold, seed 3, with the two
+# arrays, and 0.303 % with the one output array) until the exchanged segments
+# returned by the unit's ratio. No gain at 27 C reads how a sample's mismatch
+# splits between the loop and the mirror, and that split alone leaves the worst
+# of 40 samples near 0.23 % at ss_cold (the report's last column), so a later
+# draw may still miss.
 @pytest.mark.after_signoff
 @pytest.mark.ngspice
-@pytest.mark.xfail(reason="listed miss: the model's residual misses 0.3 % at ss_cold with the "
-                          "draw of the one output array", strict=False)
 def test_residual_within_limit(agreements):
     for name, found in agreements.items():
         assert found.residual_holds, (name, found.residual, found.residual_seed)

@@ -526,11 +526,11 @@ def test_buffer_capacitor_by_hand(block):
     assert compensation[1] > line[1] * gm_high / line[2]
 
 
-def test_chosen_loop_is_smaller_than_the_plan_at_a_and_out():
-    # MA and MO are 180 um by 2 um, so the weak-inversion figures of both miss
+def test_chosen_loop_is_smaller_than_the_plan_at_a_b_and_out():
+    # MA, MB and MO are 160, 180 and 120 um by 2 um, so their weak-inversion figures miss
     figures = weak_inversion_budget(block_design())
     missed = sorted({figure.corner for figure in figures if not figure.met})
-    assert missed == ["A", "OUT"]
+    assert missed == ["A", "B", "OUT"]
 
 
 def test_each_lever_changes_the_landed_design_alone():

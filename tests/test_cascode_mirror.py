@@ -3,6 +3,7 @@
 # -----------------------------------------------------------------------------
 
 import re
+from dataclasses import replace
 from pathlib import Path
 
 import klayout.db as db
@@ -82,9 +83,10 @@ def block_cell():
     """The input leg and the cascodes of the block's output array, without its dummies.
 
     The block took its input leg from this mirror until the one output array
-    (trim_dac) drew the input and output legs around one centre.
+    (trim_dac) drew the input and output legs around one centre. The block now
+    drives its gate line from a buffer, so the diode form is compared.
     """
-    cells = {cell.name: cell for cell in schematic.cells(Design())}
+    cells = {cell.name: cell for cell in schematic.cells(replace(Design(), buffered=False))}
     array = cells["trim_dac"]
     elements = [element for element in array.elements
                 if element.nets["D"] == "PI" or element.nets["G"] == "CP"]

@@ -32,6 +32,7 @@ SETS = [
     ("trim_dac",         "params/trim_dac.toml",               "trim_dac",               None),
     ("trim_dac",         "tests/cases/dac_small.toml",         "trim_dac_small",         None),
     ("trim_dac",         "tests/cases/dac_padded.toml",        "trim_dac_padded",        None),
+    ("trim_dac",         "tests/cases/dac_buffered.toml",      "trim_dac_buffered",      None),
 ]
 
 
@@ -110,6 +111,7 @@ def test_predicted_size_is_drawn(built, primitive, params, name):
 @pytest.mark.parametrize("primitive, params, name", [
     ("translinear_quad", "params/translinear_quad.toml", "translinear_quad"),
     ("trim_dac", "params/trim_dac.toml", "trim_dac"),
+    ("trim_dac", "tests/cases/dac_buffered.toml", "trim_dac_buffered"),
 ])
 def test_pins_lie_along_the_upper_edge(built, primitive, params, name):
     _, _, cell, gds = built(primitive, params, name)

@@ -647,9 +647,9 @@ def test_element_left_out_or_held_twice_fails(monkeypatch, group, change):
 def test_follower_clear_box_by_hand():
     from ensemble_loops.muldiv.sizing import area
     parts = area.parts_of(area.elements(block_design()))
-    # ten 10 um fingers of 1 um: 10 + 11 x 0.29 + 2 x 0.185 um wide, 10 + 0.185 + 0.46 um
+    # thirty 10 um fingers of 1 um: 30 + 31 x 0.29 + 2 x 0.185 um wide, 10 + 0.185 + 0.46 um
     # high, and the quad's 0.5 um and 0.3 um of room for the gate via
-    assert parts["MFA"].clear_box() == pytest.approx((14.06, 10.945))
+    assert parts["MFA"].clear_box() == pytest.approx((39.86, 10.945))
     # twenty units of the sink are one device of twenty fingers
     assert parts["MNA"].fingers == 20
 
@@ -661,17 +661,17 @@ def test_deep_wells_by_hand():
     parts = area.parts_of(area.elements(block_design()))
     outer = 2 * guard_ring.OUTER
     one_row, two_rows = deep_wells([parts["MFA"], parts["MNK"]], shared=True)
-    # 14.06 um and 5.74 um holes one strip apart, the ring around them
+    # 39.86 um and 5.74 um holes one strip apart, the ring around them
     assert (one_row.width, one_row.height) == pytest.approx(
-        (14.06 + guard_ring.STRIP + 5.74 + outer, 10.945 + outer))
+        (39.86 + guard_ring.STRIP + 5.74 + outer, 10.945 + outer))
     assert (two_rows.width, two_rows.height) == pytest.approx(
-        (14.06 + outer, 2 * 10.945 + guard_ring.STRIP + outer))
+        (39.86 + outer, 2 * 10.945 + guard_ring.STRIP + outer))
     # a ring each, 5.5 um apart
     apart = deep_wells([parts["MFA"], parts["MNK"]], shared=False)
     assert (apart[0].width, apart[0].height) == pytest.approx(
-        (14.06 + 5.74 + 2 * outer + 5.5, 10.945 + outer))
+        (39.86 + 5.74 + 2 * outer + 5.5, 10.945 + outer))
     assert (apart[1].width, apart[1].height) == pytest.approx(
-        (14.06 + outer, 2 * (10.945 + outer) + 5.5))
+        (39.86 + outer, 2 * (10.945 + outer) + 5.5))
 
 
 def test_holes_in_two_rows_by_hand():
@@ -679,9 +679,9 @@ def test_holes_in_two_rows_by_hand():
     from ensemble_loops.muldiv.sizing.shapes import hole_rows
     from ensemble_loops.primitives import guard_ring
     parts = area.parts_of(area.elements(block_design()))
-    # the 14.06 um hole over the 5.74 um one, a strip between them
+    # the 39.86 um hole over the 5.74 um one, a strip between them
     size = hole_rows([parts["MNK"], parts["MFA"]], 2)
-    assert size == pytest.approx((14.06 + 2 * guard_ring.OUTER,
+    assert size == pytest.approx((39.86 + 2 * guard_ring.OUTER,
                                   2 * 10.945 + guard_ring.STRIP + 2 * guard_ring.OUTER))
 
 
@@ -824,7 +824,7 @@ def test_two_cells_scale_with_the_units():
     assert {cell.name: (cell.width, cell.height) for cell in cells} == recorded
     # each cell keeps the nets of its own ports, one pin each
     assert "TRIM0" not in cells[0].nets and "vcp" not in cells[1].nets
-    assert {"m", "q", "VDD"} <= cells[0].nets & cells[1].nets
+    assert {"g", "q", "VDD"} <= cells[0].nets & cells[1].nets
     assert [cell.pins for cell in cells] == [5, 9]
     # four times the input units, twice each side of the mirror
     mirror = area.output_cells(replace(design, inputs=4 * 135), found, one_array=False)[0]

@@ -14,6 +14,7 @@ import pytest
 
 from ensemble_loops.__main__ import PRIMITIVES, main
 from ensemble_loops.flow import kit
+from ensemble_loops.flow.centroid_check import extract, flattened
 from ensemble_loops.flow.netlist import widths_by_terminals
 from ensemble_loops.flow.params import ParameterError, check, load
 from ensemble_loops.muldiv import calibration, schematic
@@ -98,8 +99,10 @@ def test_block_set_follows_the_design():
     TrimDac.from_file(BLOCK_SET)
 
 
-def test_unit_test_set_is_the_block_set(dac_params):
-    assert dac_params == load(BLOCK_SET, "trim_dac", trim_dac.SCHEMA)
+def test_unit_test_set_is_the_block_set(dac_params, cases):
+    block = load(BLOCK_SET, "trim_dac", trim_dac.SCHEMA)
+    assert dict(dac_params, buffered=True) == block
+    assert load(cases / "dac_buffered.toml", "trim_dac", trim_dac.SCHEMA) == block
 
 
 # -----------------------------------------------------------------------------
@@ -149,7 +152,7 @@ def test_netlist_matches_the_block_schematic():
     assert (totals, dummies) == schematic_devices(cell)
     assert dummies == {("pfet", 0.5, 8.0): 22}
     assert totals[("pfet", 8.0, ("PI", "VDD"), "G", "VDD")] == pytest.approx(135 * 0.5)
-    assert totals[("pfet", 2.0, ("G", "PI"), "CP", "PI")] == pytest.approx(40.0)
+    assert totals[("pfet", 2.0, ("M", "PI"), "CP", "PI")] == pytest.approx(40.0)
 
 
 @pytest.mark.parametrize("old, new", [
@@ -169,6 +172,8 @@ def test_ports(dac_params, small_params):
     trims = [f"TRIM{index}" for index in range(5)]
     assert list(dac(dac_params).ports) == ["VDD", "VSS", "G", "CP", "Q", "OUT"] + trims
     assert list(dac(small_params).ports) == ["VDD", "VSS", "G", "Q"] + trims[:4]
+    assert list(dac(dict(dac_params, buffered=True)).ports) == [
+        "VDD", "VSS", "G", "M", "CP", "Q", "OUT"] + trims
 
 
 def test_cascodes_in_the_subckt(dac_params, small_params):
@@ -184,6 +189,19 @@ def test_cascodes_in_the_subckt(dac_params, small_params):
     text = dac(small_params).subckt()
     assert "MPIC" not in text and "MPOC" not in text and " PI " not in text
     assert small_params["input"] == 0 and "input 0," in text
+
+
+@pytest.mark.parametrize("buffered, drain", [(False, "G"), (True, "M")])
+def test_input_cascode_drain_in_the_subckt(dac_params, buffered, drain):
+    lines = dac(dict(dac_params, buffered=buffered)).subckt().splitlines()
+    ports = next(line for line in lines if line.startswith(".subckt")).split()[2:]
+    devices = {line.split()[0]: line.split()[1:5] for line in lines if line.startswith("X")}
+    assert ("M" in ports) == buffered
+    assert devices["XMPIC"] == [drain, "CP", "PI", "PI"]
+    assert [name for name, nets in devices.items() if "M" in nets] == (
+        ["XMPIC"] if buffered else [])
+    assert ("XMPIC" in [name for name, nets in devices.items() if "G" in nets]) != buffered
+    assert ("* input cascode drain on M, apart from G" in lines) == buffered
 
 
 # -----------------------------------------------------------------------------
@@ -297,6 +315,62 @@ def test_cascodes_need_an_input_leg(small_params, given):
 
 def test_block_set_without_its_input_leg(dac_params):
     refused(dict(dac_params, input=0), "cascode_w", "set has none")
+
+
+# -----------------------------------------------------------------------------
+# Buffered gate line
+# -----------------------------------------------------------------------------
+
+def test_unbuffered_by_default(dac_params, small_params):
+    assert dac_params["buffered"] is False and small_params["buffered"] is False
+    assert not dac(dac_params).buffered
+    assert not TrimDac(without(dac_params, "buffered")).buffered
+
+
+def test_buffered_accepted(dac_params):
+    assert dac(dict(dac_params, buffered=True)).buffered
+
+
+def test_buffered_needs_an_input_leg(small_params):
+    refused(dict(small_params, buffered=True), "buffered", "no input leg")
+    assert not dac(dict(small_params, buffered=False)).buffered
+
+
+@pytest.mark.parametrize("value", [1, 0, 1.0, "true", [True]])
+def test_buffered_not_a_bool(dac_params, value):
+    with pytest.raises(ParameterError, match="expected bool") as error:
+        check(dict(dac_params, buffered=value), trim_dac.SCHEMA, "trim_dac")
+    assert error.value.key == "trim_dac.buffered"
+
+
+@pytest.mark.parametrize("case, value", [("dac_small.toml", "true"), ("dac_base.toml", "1"),
+                                         ("dac_base.toml", '"yes"')])
+def test_bad_buffered_file_writes_nothing(cases, tmp_path, capsys, case, value):
+    path = tmp_path / case
+    path.write_text((cases / case).read_text() + f"buffered = {value}\n")
+    out = tmp_path / "build"
+    assert main(["trim_dac", str(path), "--out", str(out)]) == 2
+    assert not out.exists()
+    assert "bad parameter trim_dac.buffered" in capsys.readouterr().err
+
+
+# M takes the band level below the cascode tracks, beside GS4 when the set
+# has five bits or more, and a level of its own below them otherwise.
+@pytest.mark.parametrize("inputs, base, bits, rows_count, taller", [
+    (135, 120, BITS, 11, False), (4, 3, [1, 2], 1, True),
+])
+def test_buffered_column_and_band(dac_params, inputs, base, bits, rows_count, taller):
+    params = arranged(dac_params, inputs, base, bits, rows_count)
+    plain, buffered = dac(params), dac(dict(params, buffered=True))
+    expected = list(plain.plan.columns)
+    expected.insert(expected.index("G") + 1, "M")
+    assert list(buffered.plan.columns) == expected
+
+    lowest = min(plain.plan.band.values())
+    assert buffered.plan.band["M"] == pytest.approx(lowest - (0.8 if taller else 0.0))
+    width, height = plain.size()
+    assert buffered.size() == pytest.approx((width + 0.8, height + (0.8 if taller else 0.0)),
+                                            abs=1e-6)
 
 
 @pytest.mark.parametrize("cascode_w, fingers, key", [
@@ -788,9 +862,11 @@ def test_narrowest_switch_builds(cases, tmp_path):
 
 # cell name, set and change; the short set is the block's at the shortest unit
 BUILDS = {
-    "trim_dac":       (BLOCK_SET, {}),
-    "trim_dac_small": (CASES / "dac_small.toml", {}),
-    "trim_dac_short": (BLOCK_SET, {"unit_l": trim_dac.MIN_L}),
+    "trim_dac":          (BLOCK_SET, {}),
+    "trim_dac_small":    (CASES / "dac_small.toml", {}),
+    "trim_dac_short":    (BLOCK_SET, {"unit_l": trim_dac.MIN_L}),
+    "trim_dac_buffered": (CASES / "dac_buffered.toml", {}),
+    "trim_dac_diode":    (BLOCK_SET, {"buffered": False}),
 }
 
 
@@ -861,6 +937,7 @@ def test_pins_on_metal2(built, name):
     ("trim_dac", "1 p+ tap ring, 3 n+ tap rings"),
     ("trim_dac_small", "1 p+ tap ring, 1 n+ tap ring"),
     ("trim_dac_short", "1 p+ tap ring, 3 n+ tap rings"),
+    ("trim_dac_buffered", "1 p+ tap ring, 3 n+ tap rings"),
 ])
 def test_built_rings_pass(built, name, rings):
     _, gds, _ = built(name)
@@ -874,12 +951,40 @@ def test_built_rings_pass(built, name, rings):
     ("trim_dac", "7 groups, 286 units, 22 dummies"),
     ("trim_dac_small", "5 groups, 54 units, 6 dummies"),
     ("trim_dac_short", "7 groups, 286 units, 22 dummies"),
+    ("trim_dac_buffered", "7 groups, 286 units, 22 dummies"),
 ])
 def test_built_centroids_pass(built, name, summary):
     _, gds, _ = built(name)
     done = command("ensemble_loops.flow.centroid_check", gds, "--net", "G", "--net", "Q")
     assert done.returncode == 0, done.stdout + done.stderr
     assert done.stdout == f"centroid_check: {name}: {summary}\n"
+
+
+# The fingers of the input cascode take CP on their gates, the input leg's
+# drain on one side and G, or M when buffered, on the other. M reaches no
+# other device.
+@pytest.mark.magic
+@pytest.mark.parametrize("name, drain", [("trim_dac_diode", "G"), ("trim_dac_buffered", "M")])
+def test_input_cascode_drawn(built, name, drain):
+    block, gds, _ = built(name)
+    layout = db.Layout()
+    layout.read(str(gds))
+    transistors, _ = extract(*flattened(layout, layout.top_cell()))
+    x1, y1, x2, y2 = block.plan.cascode_boxes[0]
+    fingers = [item for item in transistors if x1 < item.x < x2 and y1 < item.y < y2]
+    assert len(fingers) == block.params["cascode_fingers"]
+    assert {item.gate.label for item in fingers} == {"CP"}
+    ends = {net for item in fingers for net in (item.source, item.drain)}
+    assert sorted(net.label for net in ends) == ["", drain]
+
+    # the other end is the drain of every input unit
+    inputs = {(round(x, 3), round(y, 3)) for symbol, x, y in block.slots()
+              if symbol == trim_dac.INPUT}
+    unit_drains = {net for item in transistors if (round(item.x, 3), round(item.y, 3)) in inputs
+                   for net in (item.source, item.drain) if net.label != "VDD"}
+    assert unit_drains == {net for net in ends if not net.label}
+    on_m = [item for item in transistors if "M" in (item.source.label, item.drain.label)]
+    assert on_m == (fingers if drain == "M" else [])
 
 
 def test_size_from_the_rules(dac_params, monkeypatch):

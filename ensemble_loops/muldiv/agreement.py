@@ -159,33 +159,81 @@ def read_run(spec_dir, corners=CORNERS, count=SAMPLES):
 # The three agreements
 # -----------------------------------------------------------------------------
 
+def variances(setting):
+    """Variance of ln G at 27 C from the loop and from the mirror at code 16."""
+    loop = sum(setting.a_vt_n ** 2 / area for area in setting.quad_areas)
+    loop /= setting.slope_quad_trim ** 2
+    mirror = (setting.a_vt_p ** 2 / setting.unit_area
+              * (1 / setting.inputs + 1 / (setting.base + calibration.MID_CODE)))
+    mirror /= setting.slope_unit_trim ** 2
+    return loop, mirror
+
+
+def ratios(setting):
+    """Ratio of n U_T, 27 C over the corner, of a loop device and of a mirror unit."""
+    return (setting.slope_quad_trim / setting.slope_quad,
+            setting.slope_unit_trim / setting.slope_unit)
+
+
 def return_ratio(setting):
     """Ratio of n U_T, 27 C over the corner, of the loop and of the mirror, by their variance.
 
     A sample's mismatch at 27 C is split between the loop and the mirror as
     their variances stand, on average, and each part returns by its own ratio.
     """
-    loop = sum(setting.a_vt_n ** 2 / area for area in setting.quad_areas)
-    loop /= setting.slope_quad_trim ** 2
-    mirror = (setting.a_vt_p ** 2 / setting.unit_area
-              * (1 / setting.inputs + 1 / (setting.base + calibration.MID_CODE)))
-    mirror /= setting.slope_unit_trim ** 2
-    return ((loop * setting.slope_quad_trim / setting.slope_quad
-             + mirror * setting.slope_unit_trim / setting.slope_unit) / (loop + mirror))
+    loop, mirror = variances(setting)
+    loop_ratio, mirror_ratio = ratios(setting)
+    return (loop * loop_ratio + mirror * mirror_ratio) / (loop + mirror)
 
 
-def predicted_error_pct(setting, gain_untrimmed, gain_trimmed):
-    """Error at the corner from the untrimmed and the trimmed gain at 27 C and the n U_T ratio.
+def split_scatter(setting):
+    """Standard deviation in % of the return that the gains at 27 C cannot place.
 
-    The search leaves the bench the measured scale of its code, gain_trimmed over
-    gain_untrimmed, so the segments that the code exchanges need no model. The
-    sample's mismatch at 27 C returns at the corner by the ratio of n U_T.
+    The gains at 27 C read the sum of the loop's and the mirror's mismatch,
+    never the split, so a sample whose split lies off the average returns by
+    another ratio than return_ratio.
     """
-    ratio = return_ratio(setting)
-    log_gain = (math.log(setting.gain)
-                + ratio * (math.log(gain_untrimmed) - math.log(setting.gain_trim))
-                + math.log(gain_trimmed) - math.log(gain_untrimmed))
-    return abs(math.expm1(log_gain)) * 100
+    loop, mirror = variances(setting)
+    loop_ratio, mirror_ratio = ratios(setting)
+    return abs(loop_ratio - mirror_ratio) * math.sqrt(loop * mirror / (loop + mirror)) * 100
+
+
+def expected_worst(sigma, count=SAMPLES):
+    """Mean of the largest magnitude among count normal values of standard deviation sigma."""
+    if not (isinstance(sigma, (int, float)) and sigma >= 0 and math.isfinite(sigma)):
+        raise AgreementError(f"standard deviation {sigma!r} is not a number of at least 0")
+    if not (isinstance(count, int) and count > 0):
+        raise AgreementError(f"sample count {count!r} must be a positive whole number")
+    if sigma == 0:
+        return 0.0
+
+    # integral of P(largest > x), out to 12 sigma
+    step = 12.0 / 4800
+    above = [1 - math.erf(index * step / math.sqrt(2)) ** count for index in range(4801)]
+    return (sum(above) - (above[0] + above[-1]) / 2) * step * sigma
+
+
+def predicted_log_gain(setting, gain_untrimmed, gain_trimmed, code):
+    """ln of the gain at the corner from the sample's gains at 27 C, its code and the n U_T ratios.
+
+    The mismatch at code 16 returns by return_ratio. The segments that the kept
+    code exchanges are mirror units, so their part of the measured scale,
+    gain_trimmed over gain_untrimmed against k(code), returns by the unit's own
+    ratio.
+    """
+    for name, gain in (("gain_untrimmed", gain_untrimmed), ("gain_trimmed", gain_trimmed)):
+        if not (isinstance(gain, (int, float)) and not isinstance(gain, bool) and gain > 0
+                and math.isfinite(gain)):
+            raise AgreementError(f"{setting.name}: {name} {gain!r} is not a positive number")
+    scale = math.log(calibration.k(code, setting.base))
+    untrimmed = math.log(gain_untrimmed) - math.log(setting.gain_trim)
+    exchanged = math.log(gain_trimmed) - math.log(gain_untrimmed) - scale
+    return (math.log(setting.gain) + scale + return_ratio(setting) * untrimmed
+            + ratios(setting)[1] * exchanged)
+
+
+def predicted_error_pct(setting, gain_untrimmed, gain_trimmed, code):
+    return abs(math.expm1(predicted_log_gain(setting, gain_untrimmed, gain_trimmed, code))) * 100
 
 
 @dataclass
@@ -196,6 +244,7 @@ class Agreement:
     model_sigma: float        # the model's, %
     residual: float           # largest |measured - predicted| error, %
     residual_seed: int
+    split_worst: float = 0.0  # expected largest residual of the loop-mirror split alone, %
 
     @property
     def ratio(self):
@@ -225,11 +274,12 @@ def agree(samples, setting, model_sigma):
               if code != sample.code]
     logs = np.log([sample.gain_untrimmed for sample in samples])
     differences = [abs(sample.error_pct - predicted_error_pct(setting, sample.gain_untrimmed,
-                                                              sample.gain_trimmed))
+                                                              sample.gain_trimmed, sample.code))
                    for sample in samples]
     worst = int(np.argmax(differences))
     return Agreement(setting.name, misses, float(np.std(logs, ddof=1)) * 100, model_sigma,
-                     differences[worst], samples[worst].seed)
+                     differences[worst], samples[worst].seed,
+                     expected_worst(split_scatter(setting), len(samples)))
 
 
 def model_sigma(setting):
@@ -237,12 +287,13 @@ def model_sigma(setting):
 
 
 def report(agreements):
-    lines = ["| corner | code misses | sigma(ln G) | model | ratio | worst residual | seed |",
-             "| --- | --- | --- | --- | --- | --- | --- |"]
+    lines = ["| corner | code misses | sigma(ln G) | model | ratio | worst residual | seed "
+             "| split alone |",
+             "| --- | --- | --- | --- | --- | --- | --- | --- |"]
     for found in agreements:
         lines.append(f"| {found.corner} | {len(found.code_misses)} | {found.sigma:.3f} % | "
                      f"{found.model_sigma:.3f} % | {found.ratio:.3f} | {found.residual:.3f} % | "
-                     f"{found.residual_seed} |")
+                     f"{found.residual_seed} | {found.split_worst:.3f} % |")
     return "\n".join(lines) + "\n"
 
 

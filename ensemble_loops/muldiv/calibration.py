@@ -60,6 +60,24 @@ def search(measure, base=BASE, passes=PASSES):
     return kept[0], steps
 
 
+def step_error(gains, base=BASE):
+    """Worst |ln(G(code) / G(16)) - ln k(code)| over every code, in %, and its code.
+
+    gains maps each code 0 to 31 to its unit-point gain at 27 C. The first
+    code wins a tie, as in the calibration bench's sweep.
+    """
+    if not (isinstance(gains, dict) and set(gains) == set(CODES)
+            and all(type(code) is int for code in gains)):
+        raise SizingError("the trim step needs the gain of every code 0 to 31, and no other")
+    middle = checked_gain(gains[MID_CODE])
+    worst = (0.0, CODES[0])
+    for code in CODES:
+        miss = abs(math.log(checked_gain(gains[code]) / middle) - math.log(k(code, base))) * 100
+        if miss > worst[0]:
+            worst = (miss, code)
+    return worst
+
+
 def bits(code):
     """TRIM[0] to TRIM[4] of a code."""
     if code not in CODES:

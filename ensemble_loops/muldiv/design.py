@@ -43,10 +43,10 @@ QUAD_DUMMY  = 2        # fingers of each row-end dummy
 @dataclass(frozen=True)
 class Design:
     # loop, as fingers of one width and length, and the devices that close it
-    fingers:   tuple    = (8, 10, 10, 8)       # per unit of A, B, C and OUT
+    fingers:   tuple    = (8, 9, 12, 6)        # per unit of A, B, C and OUT
     finger_w:  float    = FINGER_W
     quad_l:    float    = 2.0                  # um
-    follower:  Geometry = Geometry("follower", "nfet", 100.0, 1.0, 10, 800e-9)
+    follower:  Geometry = Geometry("follower", "nfet", 300.0, 1.0, 30, 800e-9)
     sink:      Geometry = Geometry("sink",     "nfet",   4.0, 4.0,  1, 100e-9)
     ncascode:  Geometry = Geometry("ncascode", "nfet",  20.0, 2.0,  2, 200e-9)
     stack:     Geometry = Geometry("stack",    "nfet",  20.0, 2.0,  2, 100e-9)
@@ -56,6 +56,10 @@ class Design:
     # output mirror and trim DAC; a long unit keeps the input cascode saturated
     unit:      Geometry = Geometry("unit",     "pfet",   0.5, 8.0,  1, 1e-9)
     pcascode:  Geometry = Geometry("pcascode", "pfet",  40.0, 2.0,  4, 200e-9)
+
+    # gate-line buffer, an OTA follower from the diode node m to the gate line g
+    pair:      Geometry = Geometry("buffer_pair", "nfet", 40.0, 2.0, 2, 500e-9)
+    load:      Geometry = Geometry("buffer_load", "pfet",  4.0, 4.0, 1, 500e-9)
 
     # bias
     pbias:     Geometry = Geometry("pbias",    "pfet",   4.0, 4.0,  1, 100e-9)
@@ -74,7 +78,11 @@ class Design:
     tail_units:  int   = 20       # sink units under each follower
     start_stack: int   = 8        # long pfets in series pulling the start-up node up
     cascode:     bool  = True     # nfet cascode on the drain of OUT
-    pin_cap:     float = 16.0     # um, side of the MIM capacitor on the I_A and I_C pins
+    pin_cap:     float = 20.0     # um, side of the MIM capacitor on the I_A and I_C pins
+    buffered:    bool  = True     # OTA follower between the diode node and the gate line
+    buffer_tail: int   = 10       # sink units under the OTA's pair
+    lead_cap:    float = 22.5     # um, side of the MIM capacitor of the lead network on m
+    lead_squares: float = 80.0    # xhigh_po squares of the lead network's resistor
 
     def __post_init__(self):
         if len(self.fingers) != len(LOOP) or not all(isinstance(count, int) and count > 0
@@ -98,7 +106,7 @@ class Design:
     def geometries(self):
         return [*dict.fromkeys(self.loop()), self.follower, self.sink, self.ncascode,
                 self.stack, self.hold, self.switch, self.unit, self.pcascode, self.pbias,
-                self.pstack, self.pdiode, self.pstart]
+                self.pstack, self.pdiode, self.pstart, self.pair, self.load]
 
     def k(self, code):
         return calibration.k(code, self.base)
@@ -188,7 +196,7 @@ def array_params(design):
                 "switch_w": design.switch.w, "switch_l": design.switch.l,
                 "cascode_w": design.pcascode.w, "cascode_l": design.pcascode.l,
                 "cascode_fingers": design.pcascode.nf, "unit_ring": "nwell",
-                "switch_ring": "ptap"}
+                "switch_ring": "ptap", "buffered": design.buffered}
 
     found = []
     for rows in range(design.array_rows, 0, -1):

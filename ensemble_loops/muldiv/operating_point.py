@@ -245,9 +245,21 @@ def solve(design, corner, vdd, inputs, code, v_out=1.0, passes=6, saturation=Fal
             curve = corner[part.geometry]
             part.vdsat = curve.vdsat(part.current)
 
+    # gate-line buffer: its pair sits a gate-source voltage under m
+    tail_buffer = 0.0
+    if design.buffered:
+        pair = corner[design.pair.name]
+        tail_node = m - 0.6
+        for _ in range(3):
+            tail_buffer = design.buffer_tail * unit.current(n1, max(tail_node, 0.05))
+            tail_node = m - pair.vgs_at(tail_buffer / 2, 1.0)
+        point.nodes.update(tl=tail_node)
+        point.parts.append(Part("NT", design.sink.name, tail_buffer / design.buffer_tail,
+                                tail_node))
+
     # every branch that runs from VDD
     point.supply = ((tail_a - i_b) + (tail_c - i_loop) + i_loop + i_total + point.i_bias
-                    + startup_node(design, corner, vdd, n1)[1])
+                    + tail_buffer + startup_node(design, corner, vdd, n1)[1])
     return point
 
 

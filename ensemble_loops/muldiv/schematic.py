@@ -22,9 +22,11 @@ PINS = {
     "pfet": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)},
     "res":  {"P": (0, -30), "M": (0, 30), "B": (-20, 0)},
     "cap":  {"c0": (0, -30), "c1": (0, 30)},
+    "capa": {"p": (0, -30), "m": (0, 30)},
 }
 SYMBOLS = {"nfet": "sky130_fd_pr/nfet_g5v0d10v5.sym", "pfet": "sky130_fd_pr/pfet_g5v0d10v5.sym",
-           "res": "sky130_fd_pr/res_xhigh_po_0p35.sym", "cap": "sky130_fd_pr/cap_mim_m3_1.sym"}
+           "res": "sky130_fd_pr/res_xhigh_po_0p35.sym", "cap": "sky130_fd_pr/cap_mim_m3_1.sym",
+           "capa": "capa.sym"}
 PIN_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
 
 COLUMN = 240      # grid of the drawing
@@ -65,14 +67,34 @@ def mos(name, geometry, d, g, s, b, count=1):
     return Element(name, geometry.kind, {"D": d, "G": g, "S": s, "B": b}, attrs)
 
 
-def mim(name, design, pin):
-    side = f"{design.pin_cap:g}"
-    return Element(name, "cap", {"c0": pin, "c1": "VSS"},
-                   {"model": "cap_mim_m3_1", "W": side, "L": side, "MF": 1, "spiceprefix": "X"})
+def mim(name, side, top, bottom="VSS"):
+    return Element(name, "cap", {"c0": top, "c1": bottom},
+                   {"model": "cap_mim_m3_1", "W": f"{side:g}", "L": f"{side:g}", "MF": 1,
+                    "spiceprefix": "X"})
 
 
-def cells(design):
-    """translinear_quad, trim_dac and muldiv from the sized design."""
+def xhigh_po(name, design, squares, plus, minus):
+    return Element(name, "res", {"P": plus, "M": minus, "B": "VSS"},
+                   {"L": f"{squares * design.res_width:g}", "model": "res_xhigh_po_0p35",
+                    "spiceprefix": "X", "mult": 1})
+
+
+def wiring(cell, path):
+    """Lumped wiring capacitors of a drawn cell, from its own extraction."""
+    if path is None:
+        return []
+    from .wiring import lumped
+    return [Element(f"CW{index}", "capa", {"p": net_a, "m": net_b},
+                    {"value": f"{farads * 1e15:.1f}f", "m": 1})
+            for index, (net_a, net_b, farads) in enumerate(lumped(cell, path), start=1)]
+
+
+def cells(design, lumped=None):
+    """translinear_quad, trim_dac and muldiv from the sized design.
+
+    lumped names the wiring file whose capacitors stand in for the drawn
+    cells' wiring until the block is extracted.
+    """
     unit, sink = design.unit, design.sink
     dummy = replace(design.loop()[0], w=QUAD_DUMMY * design.finger_w, nf=QUAD_DUMMY)
 
@@ -90,13 +112,15 @@ def cells(design):
         elements.append(mos(f"MDUMMY{index}", dummy, net, net, net, net))
     quad_ports = [(f"{role}_{device}", "inout") for device in LOOP
                   for role in ("D", "G", "S")] + [("VDD", "inout"), ("VSS", "inout")]
-    translinear_quad = Cell("translinear_quad", quad_ports, elements)
+    translinear_quad = Cell("translinear_quad", quad_ports,
+                            elements + wiring("translinear_quad", lumped))
 
     # one output array: input leg, base leg, five segments and their gate
     # switches, a dummy at both ends of every row, and the two cascodes
     rows = len(array_params(design)["order"])
+    drain = "M" if design.buffered else "G"
     elements = [mos("MPI", unit, "PI", "G", "VDD", "VDD", design.inputs),
-                mos("MPIC", design.pcascode, "G", "CP", "PI", "PI"),
+                mos("MPIC", design.pcascode, drain, "CP", "PI", "PI"),
                 mos("MPOC", design.pcascode, "OUT", "CP", "Q", "Q"),
                 mos("MPB", unit, "Q", "G", "VDD", "VDD", design.base),
                 mos("MPDUMMY", unit, "VDD", "VDD", "VDD", "VDD", 2 * rows)]
@@ -109,10 +133,11 @@ def cells(design):
                      mos(f"MPT{index}", unit, gate, trim, "VDD", "VDD"),
                      mos(f"MNI{index}", design.switch, inverse, trim, "VSS", "VSS"),
                      mos(f"MPN{index}", unit, inverse, trim, "VDD", "VDD")]
-    trim_dac = Cell("trim_dac",
-                    [("VDD", "inout"), ("VSS", "inout"), ("G", "inout"), ("CP", "in"),
-                     ("Q", "inout"), ("OUT", "out")]
-                    + [(f"TRIM{index}", "in") for index in range(len(BITS))], elements)
+    ports = [("VDD", "inout"), ("VSS", "inout"), ("G", "inout")]
+    ports += [("M", "inout")] if design.buffered else []
+    ports += [("CP", "in"), ("Q", "inout"), ("OUT", "out")]
+    trim_dac = Cell("trim_dac", ports + [(f"TRIM{index}", "in") for index in range(len(BITS))],
+                    elements + wiring("trim_dac", lumped))
 
     # the block
     elements = [
@@ -120,8 +145,8 @@ def cells(design):
                 {"D_A": "I_A", "G_A": "a", "S_A": "VSS", "D_B": "I_B", "G_B": "I_B", "S_B": "a",
                  "D_C": "I_C", "G_C": "c", "S_C": "VSS", "D_OUT": "d_o", "G_OUT": "I_B",
                  "S_OUT": "c", "VDD": "VDD", "VSS": "VSS"}),
-        mim("C1", design, "I_A"),
-        mim("C2", design, "I_C"),
+        mim("C1", design.pin_cap, "I_A"),
+        mim("C2", design.pin_cap, "I_C"),
         mos("MFA", design.follower, "VDD", "I_A", "a", "a"),
         mos("MFC", design.follower, "VDD", "I_C", "c", "c"),
         mos("MNA", sink, "a", "n1", "VSS", "VSS", design.tail_units),
@@ -130,9 +155,7 @@ def cells(design):
         mos("MPK", design.pstack, "vk", "n2", "VDD", "VDD"),
         mos("MNR1", sink, "n1", "n1", "VSS", "VSS"),
         mos("MNR2", sink, "n2", "n1", "r", "r", design.ratio),
-        Element("R1", "res", {"P": "r", "M": "VSS", "B": "VSS"},
-                {"L": f"{design.squares * design.res_width:g}", "model": "res_xhigh_po_0p35",
-                 "spiceprefix": "X", "mult": 1}),
+        xhigh_po("R1", design, design.squares, "r", "VSS"),
         mos("MPR1", design.pbias, "n1", "n2", "VDD", "VDD"),
         mos("MPR2", design.pbias, "n2", "n2", "VDD", "VDD"),
         mos("MNP", sink, "vcp", "n1", "VSS", "VSS"),
@@ -140,9 +163,23 @@ def cells(design):
         mos("MNS2", design.hold, "st", "n1", "VSS", "VSS"),
         mos("MNS3", design.switch, "n2", "st", "VSS", "VSS"),
         Element("x2", "trim_dac",
-                {"VDD": "VDD", "VSS": "VSS", "G": "m", "CP": "vcp", "Q": "q", "OUT": "I_OUT",
+                {"VDD": "VDD", "VSS": "VSS", "G": "g" if design.buffered else "m",
+                 **({"M": "m"} if design.buffered else {}), "CP": "vcp", "Q": "q", "OUT": "I_OUT",
                  **{f"TRIM{index}": f"TRIM{index}" for index in range(len(BITS))}}),
     ]
+    # An OTA follower drives the gate line g from the diode node m, so m
+    # carries no unit gate and the offset falls out of the mirror's loop.
+    # The lead network on m keeps the loop's margin at 500 nA.
+    if design.buffered:
+        elements += [
+            mos("MNT", sink, "tl", "n1", "VSS", "VSS", design.buffer_tail),
+            mos("MNB1", design.pair, "x", "m", "tl", "tl"),
+            mos("MNB2", design.pair, "g", "g", "tl", "tl"),
+            mos("MPL1", design.load, "x", "x", "VDD", "VDD"),
+            mos("MPL2", design.load, "g", "x", "VDD", "VDD"),
+            mim("C3", design.lead_cap, "m", "ml"),
+            xhigh_po("R2", design, design.lead_squares, "ml", "VDD"),
+        ]
     below = "VDD"
     for index in range(1, design.start_stack + 1):
         above = "st" if index == design.start_stack else f"s{index}"
@@ -231,11 +268,11 @@ def schematic_text(cell, library):
     return "\n".join(lines) + "\n"
 
 
-def write(out_dir, design=None):
+def write(out_dir, design=None, lumped=None):
     design = design or Design()
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    found = cells(design)
+    found = cells(design, lumped)
     library = {cell.name: cell for cell in found}
     written = []
     for cell in found:
@@ -276,6 +313,8 @@ def params_text(cell, design):
             text = "[" + ", ".join(items) + "]"
             if len(text) > 60:
                 text = "[" + f",\n{' ' * (pad + 4)}".join(items) + "]"
+        elif isinstance(value, bool):
+            text = "true" if value else "false"
         elif isinstance(value, str):
             text = f'"{value}"'
         else:
@@ -305,9 +344,10 @@ def main(argv=None):
                                      description="Write the xschem schematics of muldiv.")
     parser.add_argument("--out", default="schematics", help="folder of the schematics")
     parser.add_argument("--params", help="folder of the layout parameter sets, if wanted")
+    parser.add_argument("--wiring", help="lumped wiring of the drawn cells, if wanted")
     args = parser.parse_args(argv)
     from .design import block_design
-    for path in write(args.out, block_design()):
+    for path in write(args.out, block_design(), args.wiring):
         print(path)
     if args.params:
         for path in write_params(args.params, block_design()):

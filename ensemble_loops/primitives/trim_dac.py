@@ -12,7 +12,8 @@ from ..flow.params import Field, ParameterError, load
 from .array_order import BASE, DUMMY, INPUT, check_centroids, drain_net, gate_net, parse
 from .array_order import strip_nets
 from .guard_ring import NBODY_IN, OUTERS, PTAP_IN, TAP_WIDTH
-from .trim_dac_layout import BAR_DROP, SWITCH_FINGERS, WIRE, draw
+from .trim_dac_layout import BAR_DROP, SWITCH_FINGERS, WIRE, band_nets, column_nets, draw
+from .trim_dac_layout import drain_nets, switch_nets
 from .unit_rows import CASCODE_LEFT, CASCODE_TOP
 
 MAX_BITS = 8
@@ -23,6 +24,16 @@ MIN_L = 1.35
 MIN_W = 0.5
 MIN_CASCODE_FINGER_W = 1.5
 DEVICE_GRID = 0.01
+
+
+class Flag(Field):
+    """A true or false key. The shared field refuses a bool wherever it takes a number."""
+
+    def check(self, key, value):
+        if not isinstance(value, bool):
+            raise ParameterError(key, f"expected bool, got {type(value).__name__}")
+        return value
+
 
 SCHEMA = {
     "unit_w":          Field(float, low=MIN_W, high=kit.PFET_5V_RANGE["w"][1], grid=DEVICE_GRID),
@@ -40,6 +51,7 @@ SCHEMA = {
     "cascode_l":       Field(float, low=kit.PFET_5V_SHORT, high=kit.PFET_5V_RANGE["l"][1],
                              grid=DEVICE_GRID, default=None),
     "cascode_fingers": Field(int, low=1, high=64, default=None),
+    "buffered":        Flag(bool, default=False),
     "unit_ring":       Field(str, choices=("nwell",)),
     "switch_ring":     Field(str, choices=("ptap",)),
 }
@@ -129,6 +141,9 @@ class TrimDac:
                 raise ParameterError("trim_dac.cascode_w", f"fingers of {finger:g} um are "
                                      f"narrower than {MIN_CASCODE_FINGER_W:g} um or off the "
                                      f"{DEVICE_GRID} um grid")
+        if self.buffered and not p["input"]:
+            raise ParameterError("trim_dac.buffered", "the input cascode's drain goes out on M, "
+                                 "and the set has no input leg")
         self.rows, self.parts = self._parse_order(p["order"])
         self._part_x = self.part_x()
         self.strips = []
@@ -152,6 +167,11 @@ class TrimDac:
     @property
     def has_input(self):
         return self.params["input"] > 0
+
+    @property
+    def buffered(self):
+        # A set built in code may leave the key out, as the design's own does.
+        return bool(self.params.get("buffered", False))
 
     # -------------------------------------------------------------------------
     # Order
@@ -223,30 +243,9 @@ class TrimDac:
     # Placement
     # -------------------------------------------------------------------------
 
-    def drain_nets(self, row):
-        return [net for net in ("PI", "Q") if any(drain_net(symbol) == net for symbol in row)]
-
-    def switch_nets(self):
-        return ["TRIM", "TB", "G"] + [f"GS{index}" for index in range(len(self.bits))]
-
-    def column_nets(self):
-        """Column lines at the right, from the ring outwards."""
-        nets = ["VDD"] + [f"GS{index}" for index in range(len(self.bits))] + ["G"]
-        if self.has_input:
-            nets += ["PI", "Q", "CP", "OUT"]
-        else:
-            nets += ["Q"]
-        return nets
-
-    def band_nets(self):
-        """Tracks under the array: G, the segment lines and, on shared levels, the cascodes."""
-        levels = [["G"]] + [[f"GS{index}"] for index in range(len(self.bits))]
-        if self.has_input:
-            while len(levels) < 5:
-                levels.append([])
-            for level, net in zip(levels[1:], ("CP", "PI", "Q", "OUT")):
-                level.append(net)
-        return levels
+    @property
+    def input_drain(self):
+        return "M" if self.buffered else "G"
 
     def cascode_outline(self):
         p = self.params
@@ -259,9 +258,9 @@ class TrimDac:
         diff_mid = kit.PFET_5V_BOTTOM + w / 2
         gate_mid = kit.PFET_5V_BOTTOM + w + GATE_RISE
         height = dev.outline(w, l, 1, kit.PFET_5V)[1]
-        drains = max(len(self.drain_nets(row)) for row in self.rows)
+        drains = max(len(drain_nets(row)) for row in self.rows)
 
-        # row pitch, from the VDD bar over the gate vias or the drain tracks
+        # row pitch, from room for a bar over the gate vias or from the drain tracks
         past_gates = gate_mid + WIRE / 2 + MET1_SPACE + BAR_DROP + WIRE / 2
         past_tracks = (drains - 1) * TRACK_PITCH + WIRE + MET3_SPACE
         pitch = lay.snap(max(past_gates, past_tracks) + kit.GRID)
@@ -274,10 +273,10 @@ class TrimDac:
 
         drain_tracks = {}
         for row, names in enumerate(self.rows):
-            for k, net in enumerate(self.drain_nets(names)):
+            for k, net in enumerate(drain_nets(names)):
                 drain_tracks[(row, net)] = lay.snap(row_y[row] + diff_mid + k * TRACK_PITCH)
         switch_tracks = {net: lay.snap(switch_y + gate_mid + (k + 1) * TRACK_PITCH)
-                         for k, net in enumerate(self.switch_nets())}
+                         for k, net in enumerate(switch_nets(self.bits))}
 
         # gate lines over each column, down to the band under the array
         lines = {}
@@ -292,7 +291,7 @@ class TrimDac:
                                      "segments, and a column carries one segment line")
         first = lay.snap(CLEAR_ROOM + diff_mid - WIRE - MET3_SPACE)
         band = {}
-        for k, nets in enumerate(self.band_nets()):
+        for k, nets in enumerate(band_nets(self)):
             for net in nets:
                 band[net] = lay.snap(first - k * TRACK_PITCH)
         bottom = lay.snap(min(band.values()) - WIRE / 2)
@@ -312,7 +311,7 @@ class TrimDac:
                     lay.snap(nfet_y + nfet_h + TOP_ROOM))
 
         # column lines at the right, VDD nearest the ring
-        nets = self.column_nets()
+        nets = column_nets(self)
         start = max(width + OUTERS["nwell"], ptap_box[2] + OUTERS["ptap"]) + EDGE_GAP
         columns = {net: lay.snap(start + WIRE / 2 + k * TRACK_PITCH) for k, net in enumerate(nets)}
         right = columns[nets[-1]] + WIRE / 2
@@ -349,6 +348,8 @@ class TrimDac:
     @property
     def ports(self):
         trims = tuple(f"TRIM{index}" for index in range(len(self.bits)))
+        if self.buffered:
+            return ("VDD", "VSS", "G", "M", "CP", "Q", "OUT") + trims
         if self.has_input:
             return ("VDD", "VSS", "G", "CP", "Q", "OUT") + trims
         return ("VDD", "VSS", "G", "Q") + trims
@@ -371,7 +372,7 @@ class TrimDac:
                                      p["switch_w"], p["switch_l"])]
         if self.has_input:
             cascode = (kit.PFET_5V, p["cascode_w"], p["cascode_l"], p["cascode_fingers"])
-            lines += [netlist.mosfet("MPIC", "G", "CP", "PI", "PI", *cascode),
+            lines += [netlist.mosfet("MPIC", self.input_drain, "CP", "PI", "PI", *cascode),
                       netlist.mosfet("MPOC", "OUT", "CP", "Q", "Q", *cascode)]
         header = [f"{name}: units of W = {p['unit_w']:g} um, L = {p['unit_l']:g} um, input "
                   f"{p['input']}, base {p['base']}, bits "
@@ -380,6 +381,8 @@ class TrimDac:
         if self.has_input:
             header.append(f"cascodes W = {p['cascode_w']:g} um, L = {p['cascode_l']:g} um, "
                           f"{p['cascode_fingers']} fingers, body on source")
+        if self.buffered:
+            header.append("input cascode drain on M, apart from G")
         return netlist.subckt(name, self.ports, lines, header)
 
     # -------------------------------------------------------------------------

@@ -4,12 +4,15 @@
 
 from ..flow import kit
 from ..flow import layout as lay
+from .array_order import drain_net
 from .guard_ring import TAP_WIDTH, GuardRing
-from .unit_rows import cascode, centre, generated, placed, tie_strips, vdd_bar
+from .unit_rows import cascode, centre, generated, placed, tie_strips
 
-WIRE           = 0.40     # metal 2 stubs and lines, metal 3 tracks, metal 1 bars
+WIRE           = 0.40     # metal 2 stubs and column lines, metal 3 tracks
 HALF           = WIRE / 2
-BAR_DROP       = 0.35     # VDD bar centre below a row
+BAR_DROP       = 0.35     # room for a wire-wide bar below a row, which sets the pitch
+BAR            = 0.14     # VDD bar, centred on the lower edge of its row
+LINE           = 0.20     # gate lines over the columns
 SWITCH_FINGERS = 3        # inverter pfet, tie-off and pass gate of one bit
 
 
@@ -17,6 +20,52 @@ def level(net):
     """Switch track of a net; the TRIM and TB nets of all bits share one level each."""
     return net.rstrip("0123456789") if net.startswith(("TRIM", "TB")) else net
 
+
+# -----------------------------------------------------------------------------
+# Nets of each routing level
+# -----------------------------------------------------------------------------
+
+def drain_nets(row):
+    return [net for net in ("PI", "Q") if any(drain_net(symbol) == net for symbol in row)]
+
+
+def switch_nets(bits):
+    return ["TRIM", "TB", "G"] + [f"GS{index}" for index in range(len(bits))]
+
+
+def column_nets(dac):
+    """Column lines at the right, from the ring outwards."""
+    nets = ["VDD"] + [f"GS{index}" for index in range(len(dac.bits))] + ["G"]
+    if dac.buffered:
+        nets.append("M")
+    if dac.has_input:
+        nets += ["PI", "Q", "CP", "OUT"]
+    else:
+        nets += ["Q"]
+    return nets
+
+
+def band_nets(dac):
+    """Tracks under the array: G, the segment lines and, on shared levels, the cascodes."""
+    levels = [["G"]] + [[f"GS{index}"] for index in range(len(dac.bits))]
+    if dac.has_input:
+        while len(levels) < 5:
+            levels.append([])
+        for level, net in zip(levels[1:], ("CP", "PI", "Q", "OUT")):
+            level.append(net)
+
+    # M runs right from its column past the tracks of CP to OUT, so it takes
+    # the first level below them
+    if dac.buffered:
+        if len(levels) < 6:
+            levels.append([])
+        levels[5].append("M")
+    return levels
+
+
+# -----------------------------------------------------------------------------
+# Drawing
+# -----------------------------------------------------------------------------
 
 class Spans:
     """Extent in x of every horizontal track, by key."""
@@ -27,6 +76,13 @@ class Spans:
     def add(self, key, x):
         low, high = self.found.get(key, (x, x))
         self.found[key] = (min(low, x), max(high, x))
+
+
+# The generator's gate contact strip runs the whole length of every unit, and
+# the bar of the row above runs beside it. The bar is drawn at the least width
+# of metal 1 on the lower edge of its own row, well clear of that strip.
+def vdd_bar(cell, tap, y):
+    lay.rect(cell, kit.MET1, tap[0], y - BAR / 2, tap[2], y + BAR / 2)
 
 
 def stub(cell, x, y, y_track):
@@ -56,13 +112,12 @@ def draw(dac, out_dir, name):
 
     # array rows, each device between its own strips
     for row, (symbols, y) in enumerate(zip(dac.rows, plan.row_y)):
-        bar = lay.snap(y - BAR_DROP)
-        vdd_bar(top, nwell_tap, bar)
+        vdd_bar(top, nwell_tap, y)
         column = 0
         for part, (text, nets, x0) in enumerate(zip(dac.split(symbols), dac.strips[row],
                                                     plan.part_x)):
             strips, gates, middle = placed(top, parts[len(text)], x0, y)
-            for net, x in tie_strips(top, strips, nets, bar, middle):
+            for net, x in tie_strips(top, strips, nets, y, middle):
                 y_track = plan.drain_tracks[(row, net)]
                 stub(top, x, middle, y_track)
                 drains.add((row, net), x)
@@ -94,17 +149,16 @@ def draw(dac, out_dir, name):
     # gate lines down to the band
     for (column, net), high in lines.items():
         x, y_band = plan.lines[(column, net)], plan.band[net]
-        lay.rect(top, kit.MET2, x - HALF, y_band - HALF, x + HALF, high + HALF)
+        lay.rect(top, kit.MET2, x - LINE / 2, y_band - HALF, x + LINE / 2, high + HALF)
         lay.via2(top, x, y_band)
         band.add(net, x)
 
     # switch row: inverter pfet, tie-off and pass gate of each bit
-    bar = lay.snap(plan.switch_y - BAR_DROP)
-    vdd_bar(top, nwell_tap, bar)
+    vdd_bar(top, nwell_tap, plan.switch_y)
     for index, x0 in enumerate(plan.bit_x):
         strips, gates, middle = placed(top, switch, x0, plan.switch_y)
         nets = [f"TB{index}", "VDD", f"GS{index}", "G"]
-        for net, x in tie_strips(top, strips, nets, bar, middle):
+        for net, x in tie_strips(top, strips, nets, plan.switch_y, middle):
             stub(top, x, middle, plan.switch_tracks[level(net)])
             switches.add(net, x)
         for box, net in zip(gates, [f"TRIM{index}", f"TRIM{index}", f"TB{index}"]):
@@ -147,7 +201,8 @@ def draw(dac, out_dir, name):
     if dac.has_input:
         device = generated(layout, round(p["cascode_w"] / p["cascode_fingers"], 6),
                            p["cascode_l"], p["cascode_fingers"], out_dir, kit.PFET_5V)
-        for box, nets in zip(plan.cascode_boxes, (("G", "CP", "PI"), ("OUT", "CP", "Q"))):
+        roles = ((dac.input_drain, "CP", "PI"), ("OUT", "CP", "Q"))
+        for box, nets in zip(plan.cascode_boxes, roles):
             points = cascode(top, device, box, WIRE, down=True)
             for role, net in zip("DGS", nets):
                 x, y = points[role]
@@ -165,7 +220,7 @@ def draw(dac, out_dir, name):
         lowest[net] = min(lowest.get(net, y), y)
 
     # VDD from the n-well tap beside the lowest bar
-    y_vdd = lay.snap(plan.row_y[-1] - BAR_DROP)
+    y_vdd = plan.row_y[-1]
     x_tap = lay.snap(nwell_tap[2] - TAP_WIDTH / 2)
     lay.via1(top, x_tap, y_vdd)
     lay.rect(top, kit.MET2, x_tap - HALF, y_vdd - HALF, plan.columns["VDD"], y_vdd + HALF)

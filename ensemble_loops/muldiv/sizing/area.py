@@ -35,6 +35,12 @@ SUBSTRATE   = ("MNA", "MNC", "MNR1", "MNP", "MNS2", "MNS3")          # one p+ ta
 OUTPUT      = ("cascode_mirror", "trim_dac")                         # the output array's cells
 CAPACITORS  = ("C1", "C2")
 
+# the gate-line buffer's pair shares the deep n-well, its tail the substrate ring
+BUFFER_WELL      = ("MNB1", "MNB2")
+BUFFER_SUBSTRATE = ("MNT",)
+BUFFER_CAPACITOR = ("C3",)
+BUFFER_RESISTOR  = "R2"
+
 # The mirror and DAC cells that the output array replaces, as their size()
 # gave them for the block's units of 0.5 um by 8 um, and their ports. Another
 # design scales their area by its units' outline.
@@ -114,11 +120,13 @@ def block_cells(design, one_array=True, shared=True, holes=(), capacitors=()):
         params = quad_params(design)
         quad = Cell("quad", *TranslinearQuad(params).size(), "deep_nwell",
                     found["x1"][0].nets.values(), ("x1",), len(TranslinearQuad(params).ports))
-        wells = [parts[name] for name in SHARED_WELL] + list(holes)
-        substrate = [parts[name] for name in SUBSTRATE]
+        buffer = design.buffered
+        wells = [parts[name] for name in SHARED_WELL + BUFFER_WELL * buffer] + list(holes)
+        substrate = [parts[name] for name in SUBSTRATE + BUFFER_SUBSTRATE * buffer]
         caps = [(name, float(found[name][0].attrs["W"]), found[name][0].nets.values())
-                for name in CAPACITORS] + list(capacitors)
+                for name in CAPACITORS + BUFFER_CAPACITOR * buffer] + list(capacitors)
         resistor = found["R1"][0]
+        lead = found[BUFFER_RESISTOR][0] if buffer else None
     except KeyError as error:
         raise SizingError(f"the muldiv schematic has no element {error}")
     pfets = [part for part in parts.values() if part.model == kit.PFET_5V]
@@ -133,6 +141,9 @@ def block_cells(design, one_array=True, shared=True, holes=(), capacitors=()):
     cells += [(Cell(name, *mim_size(side), "mim", nets, (name,)),) for name, side, nets in caps]
     tallest = max(shape.height for shapes in cells for shape in shapes[:1])
     cells.append(resistor_cells(design, tallest, resistor.nets.values()))
+    if lead is not None:
+        cells.append(resistor_cells(design, tallest, lead.nets.values(), BUFFER_RESISTOR,
+                                    design.lead_squares))
 
     held = [member for shapes in cells for member in shapes[0].members]
     wanted = set(found) | {part.name for part in holes} | {name for name, _, _ in capacitors}

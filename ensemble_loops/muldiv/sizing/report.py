@@ -8,8 +8,9 @@ from ..calibration import MID_CODE
 from .area import area_text, quad_area
 from .budgets import by_budget, missed
 from .corners import CORNERS, SHAPE_PROBE
-from .study import BUFFER_I, BUFFER_PM, GAIN_CORNERS, LOOP_MAX
+from .study import GAIN_CORNERS
 from .figure import worst
+from .margin import margin_text
 from .tables import FIGURE_HEADER, figure_rows, fixed, number, table, verdict
 from .transfer import describe
 
@@ -95,13 +96,13 @@ def report_text(library, design, budgets):
         "above VSS. An alternating loop was rejected because its middle node falls below VSS "
         "whenever I_C exceeds I_A by more than about exp(0.2 V / n U_T), which the range of "
         "20 nA to 500 nA asks for.\n")
-    a_w, b_w = (geometry.w for geometry in design.loop()[:2])
-    add(f"MA and MO are {number(a_w)} um wide and MB and MC {number(b_w)} um, all at "
+    widths = [number(geometry.w) for geometry in design.loop()]
+    add(f"MA, MB, MC and MO are {', '.join(widths[:3])} and {widths[3]} um wide, all at "
         f"L = {number(design.quad_l)} um, so W_A W_B = W_C W_OUT holds and the loop keeps "
         "Eq. 17 of the translinear principle. Only the gate of MO loads node b, which MB "
         "drives at the signal current, while the followers drive the gates of MA and MC and "
         "the gate of MB moves with its source. A smaller MO therefore speeds the step, and "
-        "MA is made equally small to keep the product (Section 14).\n")
+        "MC grows to keep the product (Section 14).\n")
     add("The current of MO runs through the nfet cascode NK, whose gate is held by three "
         "stacked diodes, so the drain of MO does not follow VDD. A pfet mirror with "
         "low-voltage cascodes turns it round to the I_OUT pin. The input leg and the base leg "
@@ -118,8 +119,8 @@ def report_text(library, design, budgets):
         f"poly resistor of {number(design.squares)} squares. Its start-up device NS3 pulls "
         "the pfet gate of the reference down while the start-up node is high, and NS2, a "
         "copy of the reference diode, holds that node low once current flows, against a "
-        f"stack of {design.start_stack} long pfets. No gate buffer is placed on the DAC "
-        "gate line (Section 14 gives the reason).\n")
+        f"stack of {design.start_stack} long pfets. An OTA follower drives the gate line "
+        "from the diode node of the input leg (Section 14.1).\n")
     add(f"A MIM capacitor of {number(design.pin_cap)} um by {number(design.pin_cap)} um "
         "sits on each of the I_A and I_C pins, and the sink under each follower holds "
         f"{design.tail_units} units. Without the capacitor the loop of each follower grew "
@@ -334,13 +335,6 @@ def report_text(library, design, budgets):
         "lever's own cells. The quad's units stand in p-well holes of one deep n-well, so the "
         f"block's quad takes {quad_area(design):.0f} um2 (translinear_quad datasheet, "
         "Section 5).\n")
-    add("The gate-line buffer is an nfet follower inside the input leg's loop, biased at "
-        f"{BUFFER_I * 1e6:g} uA. That loop integrates on the follower's gate, and for "
-        f"{BUFFER_PM:g} degrees of margin at a loop current of {LOOP_MAX * 1e9:g} nA the gate "
-        "needs a capacitor that the input leg must charge at the step's 200 nA. The buffer "
-        "wins back part of what the larger unit costs, for its bias in the supply row and a "
-        "MIM capacitor in the area, and it adds a follower voltage drop under the input leg, "
-        "so the block does not use it.\n")
     add("The hand figures of settling lie below the step bench on the schematic, which puts "
         "more weight on node b than the chain does. The choice was therefore made on the "
         "schematic, with signoff sim of the step bench at every corner and of the "
@@ -351,14 +345,15 @@ def report_text(library, design, budgets):
         "it at tt (67 against 50 degrees for the loop at I_A with 500, 20 and 20 nA), which "
         "a unit test holds, so the loop gain and not the hand figure decided. Smaller pin "
         "capacitors sped the pin nodes but took the margin at ff_cold to 10 degrees, so "
-        "the block keeps 16 um and buys the speed with a smaller OUT and wider "
-        "followers.\n")
+        "the block before the margin study kept 16 um and bought the speed with a smaller "
+        "OUT and wider followers.\n")
     add(table("The schematic runs that set the loop devices, the base leg and the followers "
               "are listed below (fingers of A, B, C and OUT per unit, each unit being half a "
               "device, then the pin capacitor's side, the sink units under each follower and "
               "the follower's width).",
               ("fingers", "base leg", "pins and followers", "settling, worst",
                "gain error, worst", "least margin at ff_cold", "verdict"), SCHEMATIC_RUNS))
+    add(margin_text())
 
     add("## 15. Summary\n")
     rows = []

@@ -159,9 +159,9 @@ def own_wells(name, parts):
 # Resistor and capacitors
 # -----------------------------------------------------------------------------
 
-def resistor_fold(design, height):
+def resistor_fold(design, height, squares=None):
     """Fingers and body length of each (um) for a resistor no taller than height."""
-    length = design.squares * design.res_width
+    length = (design.squares if squares is None else squares) * design.res_width
     room = height - 2 * (RES_HEAD + RES_END)
     if room <= 0:
         raise SizingError(f"a resistor finger does not fit in {height:g} um")
@@ -178,15 +178,16 @@ def resistor_size(design, height):
     return finger_size(design, *resistor_fold(design, height))
 
 
-def resistor_cells(design, height, nets):
-    """The resistor in the fewest fingers that stand beside height, and in up to twice
+def resistor_cells(design, height, nets, name="R1", squares=None):
+    """A resistor in the fewest fingers that stand beside height, and in up to twice
     as many."""
-    least, _ = resistor_fold(design, height)
-    length = design.squares * design.res_width
+    squares = design.squares if squares is None else squares
+    least, _ = resistor_fold(design, height, squares)
+    length = squares * design.res_width
     shapes = []
     for fingers in range(least, 2 * least + 1):
         body = snap_up(length / fingers)
-        shapes.append(Cell("R1", *finger_size(design, fingers, body), "poly", nets, ("R1",),
+        shapes.append(Cell(name, *finger_size(design, fingers, body), "poly", nets, (name,),
                            shape=f"{fingers} fingers of {body:g} um"))
     return tuple(shapes)
 

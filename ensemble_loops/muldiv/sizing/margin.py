@@ -1,0 +1,100 @@
+# -----------------------------------------------------------------------------
+# margin.py   Margin study on the schematic with the wiring lumped
+# -----------------------------------------------------------------------------
+
+from .tables import table
+
+# signoff sim of the step bench (worst corner) and a loop gain broken at the
+# buffer's input (ff_cold, 500 nA), on netlists of the schematic, 2026-12-23;
+# "gate line only" lumps 1.04 pF on the gate line, "all wiring" every pair of
+# params/wiring.toml
+STUDY = (
+    ("before the study", "no buffer, gate line only", "5.73 us (ss_hot)", "none", "7.31 uA",
+     "settling row missed"),
+    ("OTA follower", "tail of 16 units, 0.5 pF on m, gate line only", "4.56 us (ss_hot)",
+     "8.7 degrees", "about 9.8 uA", "the gate-line loop rings at 500 nA"),
+    ("smaller OUT", "as above, A and OUT of 6 fingers", "3.87 us (ss_hot)", "not run",
+     "about 9.8 uA", "node b was the slowest node"),
+    ("lead network", "1.3 pF and 160 kOhm on m, pins of 20 um, gate line only",
+     "4.77 us (ss_hot)", "70.5 degrees", "not run", "margin kept, settling target missed"),
+    ("lead network", "0.8 pF and 250 kOhm on m, pins of 20 um, gate line only",
+     "4.48 us (ss_hot)", "42.4 degrees", "not run", "margin target missed"),
+    ("unit of 1 um", "W of the unit 1 um, 0.8 pF and 450 kOhm, gate line only",
+     "4.85 us (ss_hot)", "24.9 degrees", "not run", "the larger gate line slows the buffer"),
+    ("scratch choice", "A, B, C, OUT of 8, 9, 12, 6 fingers, followers of 300 um, tail of "
+     "10 units, 1.0 pF and 80 squares, gate line only", "4.64 us (ss_hot)", "52.0 degrees",
+     "8.85 uA", "every target but settling met"),
+    ("unit of 0.7 um", "as above with W of 0.7 um and a base leg of 140 units, all wiring",
+     "5.05 us (ss_hot)", "19.1 degrees", "not run", "settling row missed"),
+    ("block", "as the scratch choice, all wiring", "4.94 us (ss_hot)", "27.6 degrees",
+     "8.86 uA", "binding rows met, settling and margin targets missed"),
+    ("larger lead capacitor", "as the block with 1.57 pF on m", "5.38 us (ss_hot)",
+     "47.1 degrees", "not run", "settling row missed"),
+    ("no buffer", "as the block without the buffer, all wiring", "6.52 us (ff_hot)", "none",
+     "not run", "settling row missed"),
+)
+
+# the mismatch model on the hand sizing's curves (4000 samples, seed 1), 2026-12-23
+SIGMA = (
+    ("before the study", "8, 10, 10, 8", "0.5 um", 120, "2.03 %", "2.30 %", "1.39 %"),
+    ("unit of 0.7 um", "8, 9, 12, 6", "0.7 um", 140, "1.94 %", "2.19 %", "1.37 %"),
+    ("unit of 1 um", "8, 9, 12, 6", "1 um", 150, "1.82 %", "2.06 %", "1.38 %"),
+    ("larger A, B and C", "10, 12, 20, 6", "0.5 um", 120, "1.96 %", "2.21 %", "1.38 %"),
+    ("block", "8, 9, 12, 6", "0.5 um", 120, "2.07 %", "2.34 %", "1.42 %"),
+)
+
+# block_plan of the floorplan of Section 13, 2026-12-23
+AREA = (
+    ("block", "28847 um2"),
+    ("followers of 200 um", "28725 um2"),
+    ("pin capacitors of 16 um", "27809 um2"),
+    ("both", "27664 um2"),
+    ("no buffer", "26589 um2"),
+)
+
+
+def margin_text():
+    out = []
+    add = out.append
+    add("### 14.1 Margin study\n")
+    add("The block is laid out once, so its sizes were set against the design's own targets "
+        "of Architecture Section 1.3 on the schematic with the drawn wiring lumped in. The "
+        "wiring of the quad and of the output array comes from the extraction of their drawn "
+        "cells (params/wiring.toml, written by `python3 -m ensemble_loops.muldiv.wiring`), "
+        "and each pair of nets becomes a capacitor in the cell's schematic. An OTA follower "
+        "now drives the gate line g from the diode node m. Its nfet pair stands in p-well "
+        "holes of the shared deep n-well with the body on the common source, so the diode "
+        "node and the gate line sit at one voltage and the input cascode PIC keeps its "
+        "room. The follower's offset moves m against g only, inside the mirror's loop, so "
+        "it does not reach the gain. A lead network of a MIM capacitor and an xhigh_po "
+        "resistor on m sets the loop's zero near the follower's pole.\n")
+    add(table("Each step of the study is listed below with its settling and the gate-line "
+              "loop's margin at 500 nA.",
+              ("step", "change", "settling", "gate-line margin", "supply", "outcome"), STUDY))
+    add("The input cascode's source PI carries 517 fF of drawn wiring, 348 fF of it to the "
+        "output's drain track Q beside it. Its pole moves with the loop current just as the "
+        "loop's crossover does, so the margin at 500 nA asks for a lead capacitor near three "
+        "times that node's capacitance, and the same capacitor sets the gate line's speed at "
+        "the step's 150 nA. With the wiring lumped the block meets the settling row at "
+        "4.94 us and leaves the gate-line loop 27.6 degrees at 500 nA. A capacitor that keeps "
+        "45 degrees misses the settling row. The settling target of 4.5 us and the margin "
+        "target of 45 degrees therefore stay open, with the three attempts of each in the "
+        "tables above (the lead networks of 0.8 pF, 1.0 pF and 1.57 pF).\n")
+    add(table("The mismatch model gives the figures below for the signal path (sigma at 27 C, "
+              "scaled by the spread ratio of 1.13 that the Monte Carlo measured, and the level "
+              "that one sample in 80 exceeds at ss_cold).",
+              ("design", "fingers of A, B, C, OUT", "unit W", "base leg", "sigma",
+               "scaled", "level at ss_cold"), SIGMA))
+    add("The target of 1.6 % scaled stays out of reach. It asks for about half the variance, "
+        "that is twice the gate area of every device in the path, which would add about "
+        "5400 um2 to the quad and 9700 um2 to the output array and pass the area limit. "
+        "The level at ss_cold hardly moves with the sizes tried, because the loop's mismatch "
+        "that returns at -40 C and the half step of the trim make most of it, and the "
+        "smaller OUT that settling needs adds to the loop's share. The gain row is met on "
+        "the schematic's draw (1.401 % at ss_cold).\n")
+    add(table("The floorplan of Section 13 gives the outlines below.", ("design", "outline"),
+              AREA))
+    add("The buffer, the wider followers and the larger pin capacitors of the margin study "
+        "take the outline past the target of 27000 um2, while the area row of 30000 um2 "
+        "holds.\n")
+    return "\n".join(out)

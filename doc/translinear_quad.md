@@ -2,7 +2,7 @@
 
 ## 1. Description
 
-translinear_quad holds the four loop devices of the multiplier/divider (A, B, C and OUT). Each is an nfet_g5v0d10v5 split into units, and every finger of every device has the same width and length, so a device's width is W_X = units of X × fingers per unit of X × finger width. The block's set gives A and OUT W = 160 um and B and C W = 200 um, all at L = 2 um, each in two units of 8 or 10 fingers of 10 um. The devices may differ in width, because the loop obeys I_A I_B = I_C I_OUT whenever W_A W_B = W_C W_OUT at one length (Eq. 17 of The translinear principle: a general framework for implementing chaotic oscillators, Section 2.3). The generator does not enforce that product but writes each W into the header of the netlist.
+translinear_quad holds the four loop devices of the multiplier/divider (A, B, C and OUT). Each is an nfet_g5v0d10v5 split into units, and every finger of every device has the same width and length, so a device's width is W_X = units of X × fingers per unit of X × finger width. The block's set gives A, B, C and OUT W = 160, 180, 240 and 120 um, all at L = 2 um, each in two units of 8, 9, 12 and 6 fingers of 10 um. The devices may differ in width, because the loop obeys I_A I_B = I_C I_OUT whenever W_A W_B = W_C W_OUT at one length (Eq. 17 of The translinear principle: a general framework for implementing chaotic oscillators, Section 2.3). The generator does not enforce that product but writes each W into the header of the netlist.
 
 The units are drawn in rows, in the order that the parameter set gives. Units of one device that sit side by side in a row share one ring, and a dummy device at each row end shares the ring of the unit beside it. Every ring is a p-well hole with a p+ tap ring of its own, and all holes lie in one deep n-well. The body of every unit (the isolated p-well of its ring) is tied to its source in the layout, so no device sees body effect. Each dummy has drain, gate, source and body on the source net of its neighbour, so it is off.
 
@@ -52,7 +52,7 @@ The kit's A_VT of 8.2 mV um gives sigma(V_T) = 0.41 mV for W L = 400 um2.
 
 ## 5. Layout
 
-The block's layout is 127.96 um by 42.41 um, an area of 5427 um2, where separate deep n-well rings took 142.42 um by 48.375 um, or 6890 um2. With four equal devices of 200 um (tests/cases/quad_base.toml) the quad takes 137.12 um by 42.41 um, or 5815 um2, where separate rings took 151.58 um by 48.375 um, or 7333 um2. The run that checked these sizes is given in Section 6. The layout is shown below with implant and high-voltage marker layers hidden (picture made by `make pictures`).
+The block's layout is 137.12 um by 42.41 um, an area of 5815 um2, since the margin study of the hand sizing (Section 14.1) set the fingers to 8, 9, 12 and 6. Its set before that study, of 8, 10, 10 and 8 fingers, took 127.96 um by 42.41 um, or 5427 um2, where separate deep n-well rings took 142.42 um by 48.375 um, or 6890 um2. With four equal devices of 200 um (tests/cases/quad_base.toml) the quad takes 137.12 um by 42.41 um, or 5815 um2, where separate rings took 151.58 um by 48.375 um, or 7333 um2. The run that checked these sizes is given in Section 6. The layout is shown below with implant and high-voltage marker layers hidden (picture made by `make pictures`).
 
 ![translinear_quad layout](translinear_quad.png)
 

@@ -12,7 +12,7 @@ The cell contains the devices listed below. The unit is a pfet_g5v0d10v5 of W = 
 | MPB, 120 units | unit | Q | G | VDD | VDD |
 | MPS{i}, 2^i units, i = 0 to 4 | unit | Q | GS{i} | VDD | VDD |
 | MPDUMMY, 22 units | unit | VDD | VDD | VDD | VDD |
-| MPIC | cascode | G | CP | PI | PI |
+| MPIC | cascode | G, or M when buffered | CP | PI | PI |
 | MPOC | cascode | OUT | CP | Q | Q |
 | MPP{i} | unit | GS{i} | TB{i} | G | VDD |
 | MPT{i} | unit | GS{i} | TRIM{i} | VDD | VDD |
@@ -25,15 +25,18 @@ The order is written by `arrange()` from the counts alone. Every unit has a twin
 
 A parameter set may carry no input leg and no cascodes. It is then a trim DAC alone, with G, Q and the segments, as tests/cases/dac_small.toml is.
 
+A set with buffered = true brings the drain of MPIC out on a port of its own, M, and no longer ties it to G. The diode of the input leg is then closed outside the cell by a follower whose input is M and whose output drives G, so the gate capacitance of the array stays off the diode node. tests/cases/dac_buffered.toml is the block's set with this key.
+
 ## 2. Ports
 
-The ports are listed below. VDD, G, CP, Q and OUT are labelled on metal 2 at the top of the column lines on the right, TRIM0 to TRIM4 at the top of their lines above the nfets, and VSS on the top-left corner of the p+ ring. Without an input leg, CP and OUT are absent.
+The ports are listed below in the order of the subcircuit. VDD, G, M, CP, Q and OUT are labelled on metal 2 at the top of the column lines on the right, TRIM0 to TRIM4 at the top of their lines above the nfets, and VSS on the top-left corner of the p+ ring. Without an input leg, CP and OUT are absent, and M is present only in a buffered set.
 
 | port | direction | meaning |
 | --- | --- | --- |
 | VDD | supply | sources and bodies of the unit pfets, n-well ring |
 | VSS | supply | sources of the inverter nfets, p+ ring |
-| G | inout | mirror gate line and input node, drain of MPIC |
+| G | inout | mirror gate line, and the input node and drain of MPIC unless buffered |
+| M | inout | drain of MPIC, the diode node of the input leg (buffered sets only) |
 | CP | input | gate of both cascodes |
 | Q | inout | drains of the base leg and the segments, source of MPOC |
 | OUT | output | drain of MPOC |
@@ -57,10 +60,11 @@ A parameter set is one TOML table, [trim_dac]. A set with an unknown key, a wron
 | cascode_w | float | 1.5 um a finger to 1000 um, on the 10 nm grid | 40.0 | width of each cascode (um) |
 | cascode_l | float | 0.6 um to 20 um, on the 10 nm grid | 2.0 | length of each cascode (um) |
 | cascode_fingers | int | 1 to 64 | 4 | fingers of each cascode |
+| buffered | bool | true or false, false if left out | false | drain of MPIC on port M instead of G |
 | unit_ring | string | nwell | nwell | ring of the unit pfets |
 | switch_ring | string | ptap | ptap | ring of the nfets |
 
-An input leg needs all three cascode keys, and a set without one refuses them, naming the first such key. Segment i must hold bits[0] × 2^i units, or the set is refused with the key trim_dac.bits. A row of the order is a string with one symbol a unit. P is a unit of the input leg, B of the base leg, a digit i of segment i and D a dummy, and a bar (|) splits the row into two devices at the same place in every row. The order is refused with the key trim_dac.order in the cases below.
+An input leg needs all three cascode keys, and a set without one refuses them, naming the first such key. buffered = true needs an input leg too, and a set without one is refused with the key trim_dac.buffered. Segment i must hold bits[0] × 2^i units, or the set is refused with the key trim_dac.bits. A row of the order is a string with one symbol a unit. P is a unit of the input leg, B of the base leg, a digit i of segment i and D a dummy, and a bar (|) splits the row into two devices at the same place in every row. The order is refused with the key trim_dac.order in the cases below.
 
 - A row holds another symbol, is empty, splits at another place than the first row, or holds a device of more than 64 units, the most fingers of one generated device.
 - The order holds a different number of units of a leg, of a segment or of dummies than the set asks for.
@@ -76,15 +80,15 @@ Every p-diffusion in an n-well must lie less than 15 um from an n+ tap (rule LU.
 
 ## 4. Layout
 
-The block's layout is 276.32 um by 35.185 um, an area of 9722 um2 (signoff figure trim_dac.area_um2 of the run in Section 6). The input leg and its cascodes in cascode_mirror and the old trim_dac took 4887 um2 and 5578 um2, 10465 um2 in all. The layout is shown below with implant and high-voltage marker layers hidden (picture made by `python3 -m ensemble_loops.flow.render build/gds/trim_dac.gds doc/trim_dac.png`).
+The block's layout is 276.32 um by 35.185 um, an area of 9722 um2 (signoff figure trim_dac.area_um2 of the run in Section 6). The buffered set is one column line wider, 277.12 um by 35.185 um (9750.5 um2). The input leg and its cascodes in cascode_mirror and the old trim_dac took 4887 um2 and 5578 um2, 10465 um2 in all. The layout is shown below with implant and high-voltage marker layers hidden (picture made by `python3 -m ensemble_loops.flow.render build/gds/trim_dac.gds doc/trim_dac.png`).
 
 ![trim_dac layout](trim_dac.png)
 
 One n-well ring (kind nwell, tap on VDD) holds the eleven rows of the array and, above them, a switch row with one three-finger pfet a bit. Its strips run TB{i}, VDD, GS{i} and G, so its fingers are MPN{i}, MPT{i} and MPP{i} in that order. The inverter nfets sit in one p+ ring (kind ptap, on VSS) above the n-well, each up and to the right of the pfets of its bit. The two cascodes sit to the right of the column lines, each in an n-well ring of its own with its body on its source.
 
-Every row is wired in the same way. VDD strips drop in metal 1 to a bar below the row that meets the tap ring on both sides. The drain strips of each leg rise to a metal 3 track of their own over the row, PI at the middle of the diffusion and Q 0.8 um above it, which run right to the PI and Q column lines. Each column carries up to two vertical metal 2 lines over its gates, the G line 0.27 um left of the gate centre and its segment's line 0.27 um right of it, and every unit's gate contact takes a via to the line of its net. The lines run down past the lowest row to a band of metal 3 tracks under the ring, one for G and one for each segment line, which run on to the column lines G and GS0 to GS4. The cascodes take their stubs down to the same band, on the levels that the segment lines leave free to their right (CP, PI, Q and OUT). The tracks above the switch row carry TRIM and TB for each bit over the span of that bit, then G and GS0 to GS4, and the p+ ring lies over the upper of those tracks.
+Every row is wired in the same way. VDD strips drop in metal 1 to a bar of 0.14 um on the lower edge of the row, which meets the tap ring on both sides. The drain strips of each leg rise to a metal 3 track of their own over the row, PI at the middle of the diffusion and Q 0.8 um above it, which run right to the PI and Q column lines. Each column carries up to two vertical metal 2 lines of 0.2 um over its gates, the G line 0.27 um left of the gate centre and its segment's line 0.27 um right of it, and every unit's gate contact takes a via to the line of its net. The lines run down past the lowest row to a band of metal 3 tracks under the ring, one for G and one for each segment line, which run on to the column lines G and GS0 to GS4. The cascodes take their stubs down to the same band, on the levels that the segment lines leave free to their right (CP, PI, Q and OUT). In a buffered set, M has a column line of its own after G and a band track on the level below OUT, which it shares with GS4 or, in a set of fewer than five bits, takes alone. MPIC's drain stub runs down to that track, and G's band track ends at the G column line. The tracks above the switch row carry TRIM and TB for each bit over the span of that bit, then G and GS0 to GS4, and the p+ ring lies over the upper of those tracks.
 
-The pitch of the rows is set by the VDD bar of the row above, which must clear the gate vias by 0.14 um in metal 1, and gives 2.025 um. The size is predicted from the parameters alone by TrimDac.size(), without running Magic, and the unit tests require the bounding box of the built GDS to equal it within 5 nm. The offsets used are listed below.
+The pitch of the rows leaves room for a bar of 0.4 um centred 0.35 um below each row, 0.14 um clear of the gate vias of the row below in metal 1, and gives 2.025 um. The bar drawn there is narrower and higher (Section 7), 0.625 um clear of those vias and 0.24 um clear of the drain strips of its own row. The size is predicted from the parameters alone by TrimDac.size(), without running Magic, and the unit tests require the bounding box of the built GDS to equal it within 5 nm. The offsets used are listed below.
 
 | edge | offset |
 | --- | --- |
@@ -125,29 +129,47 @@ The two-array placement is the input leg in cascode_mirror and the base leg and 
 
 ## 6. Verification
 
-The figures below come from `signoff run signoff/arr.toml --only drc,lvs,pex -v` (signoff 1.6c) on 2026-12-23, on a scratch configuration that includes signoff/muldiv.limits.toml and lists the two cells, after both were built with `python3 -m ensemble_loops trim_dac params/trim_dac.toml` and `python3 -m ensemble_loops trim_dac tests/cases/dac_small.toml --name trim_dac_small`. Because it ran three checks only, its verdict was SIGNOFF PARTIAL.
+The figures below come from `signoff run dac.toml --only drc,lvs,pex -v` (signoff 1.6c) on 2026-12-23, on a scratch configuration that includes signoff/muldiv.limits.toml and lists the four cells of the table, after they were built with `python3 -m ensemble_loops trim_dac SET --name CELL` from params/trim_dac.toml, tests/cases/dac_small.toml, tests/cases/dac_padded.toml and tests/cases/dac_buffered.toml. Because it ran three checks only, its verdict was SIGNOFF PARTIAL.
 
-| check | trim_dac (block set) | trim_dac_small (tests/cases/dac_small.toml) |
+| check | trim_dac | trim_dac_small | trim_dac_padded | trim_dac_buffered |
+| --- | --- | --- | --- | --- |
+| drc (KLayout deck and Magic's full rules) | no violation | no violation | no violation | no violation |
+| lvs | 330 devices and 11 ports match | 76 devices and 8 ports match | 330 devices and 11 ports match | 330 devices and 12 ports match |
+| pex, wiring capacitance | 2555 fF | 246.4 fF | 2470 fF | 2561 fF |
+| area | 9722 um2 | 1075.5 um2 | 9722 um2 | 9750.5 um2 |
+
+All four are cells of signoff/muldiv.toml. trim_dac_small is a 4-bit DAC without an input leg, with a base leg of 39 units of W = 1 um and L = 2 um, segments of 1, 2, 4 and 8 units and nfets of W = 1 um and L = 0.8 um, in three rows of 9 and 9. trim_dac_padded has a base leg of 100 units, whose rows end in extra dummies, 42 in all. `.ci/run` on a clean clone of commit 7283303, before the bars and gate lines were narrowed (Section 7), gave the same drc, lvs and area figures for the first three cells, with 2705 fF, 258.4 fF and 2612 fF of wiring, and its faults check caught centroid_swap.
+
+The centroid check of the project (Centroid check datasheet) groups the units by the gate and drain nets that the drawing wires and places them at their drawn gates. Run as `python3 -m ensemble_loops.flow.centroid_check --net G --net Q` on the four builds above, it found every leg and segment within its allowance. trim_dac and trim_dac_buffered gave 7 groups of 286 units with 22 dummies, the input leg 0.034 um and bit 0 4.625 um off the centre in x and every even group on it. trim_dac_padded gave 7 groups of 266 units with 42 dummies, and trim_dac_small 5 groups of 54 units with 6 dummies, its base leg of 39 units 0.042 um and bit 0 1.625 um off. The planted fault centroid_swap wires the gate of bit 0's unit to the G line of its column and the gate of the nearest base unit below it to GS0. The written netlist stays the same, bit 0 moves 4.050 um down, and the check fails on trim_dac, as it did when the patch was applied to a copy of the present drawing. `python3 -m ensemble_loops.flow.ring_check` passed on the four builds, with three n+ tap rings and one p+ tap ring in trim_dac, trim_dac_padded and trim_dac_buffered.
+
+The unit tests in tests/test_trim_dac.py require the block's set to follow the design, and compare the written netlist with the block schematic's trim_dac cell by kind, W, L and nets. They check every limit with a value just past it and one at it, each order rule, the arrangement of the block's counts and of others, the latch-up reach of the rings, garbled, missing and unknown input, and that a refused set writes nothing. They refuse buffered without an input leg and as anything but a bool, and require port M, and MPIC's drain on it, only in a buffered set. They also build the block's set, the small set, the buffered set and the block's set at the shortest unit, run the ring and centroid checks on the built layouts, and require the drawn fingers of MPIC to join the drains of the input leg to G, or in the buffered set to M, which reaches no other device.
+
+## 7. Wiring of the gate line
+
+G carries the gate lines of the input leg as well as of the base leg (the old trim_dac alone put 617 fF on G). The wiring capacitance of a line is summed from the capacitors of the extracted netlist, with each capacitor counted on both of its nets. The table below lists G of the block's set by the net on the other side, from the run in Section 6 and from the same checks run on 2026-12-23 on a build of commit 20515c9, before the VDD bars and the gate lines were narrowed.
+
+| G to | before | after |
 | --- | --- | --- |
-| drc (KLayout deck and Magic's full rules) | no violation | no violation |
-| lvs | 330 devices and 11 ports match | 76 devices and 8 ports match |
-| pex, wiring capacitance | 2705 fF | 258.4 fF |
-| area | 9722 um2 | 1075.5 um2 |
+| VDD | 781.2 fF | 672.2 fF |
+| PI | 90.1 fF | 87.4 fF |
+| GS0 to GS4 | 81.1 fF | 74.6 fF |
+| Q | 68.7 fF | 68.6 fF |
+| TB0 to TB4, TRIM0 to TRIM4 | 17.0 fF | 17.0 fF |
+| CP | 4.2 fF | 4.2 fF |
+| all | 1042.3 fF | 924.1 fF |
 
-Both cells and trim_dac_padded (tests/cases/dac_padded.toml, a base leg of 100 units whose rows end in extra dummies, 42 in all) are cells of signoff/muldiv.toml. `.ci/run` on a clean clone of commit 7283303 gave the same drc, lvs, pex and area figures, with trim_dac_padded clean in drc, 330 devices and 11 ports matched in lvs, 2612 fF of wiring and 9722 um2. Its `make rings` and `make centroids` passed on all three sets, trim_dac_padded with 7 groups of 266 units and 42 dummies, and its faults check caught centroid_swap.
+Most of G's capacitance to VDD lies in the units themselves. The generator draws each gate 1.115 um tall in poly over the n-well, 0.615 um of it outside the channel, to hold a contact strip of local interconnect and metal 1 along the whole 8 um length. With the kit's extraction coefficients for poly over the well (106.13 aF/um2 and 55.27 aF/um of edge), that poly has 4.92 um2 and 17.23 um of edge a unit, 1.47 fF by hand, or 376 fF over the 255 units on G. The rest comes from the drawing of the cell, mainly the VDD bar of the next row up, which ran 0.23 um from each gate contact strip over its whole length, the gate lines where they cross the bars, and the band track of G, which lies over the n-well and the lowest bar.
 
-The wiring capacitance of each line of the block's set is listed below, summed from the capacitors of that run's extracted netlist with each capacitor counted on both of its nets. G now carries the gate lines of the input leg as well as of the base leg, 1042 fF in all, of which 781 fF is to VDD, 90 fF to PI and 69 fF to Q. The old trim_dac alone put 617 fF on G.
+Scratch builds that changed one thing at a time, each clean in drc and matched in lvs, gave the figures that follow. A bar of 0.14 um on the lower edge of its row, 0.71 um from the strip, took 104.7 fF off G to VDD and 101.7 fF off G. Moving it up or down by up to 0.1 um changed G by less than 3 fF, and a bar of 0.2 um added about 10 fF. Gate lines of 0.2 um instead of 0.4 um then took another 16.5 fF off G (4.3 fF of it to VDD, the rest to PI, Q and the segment lines). Neither change moves a device or the outline. The poly and the contact strips belong to the generated unit and were left as drawn. The metal 3 drain tracks, which cross every gate of their row and carry most of G to PI and to Q, must reach the column lines, and narrowing them to 0.3 um took only 6.4 fF off G (though 33.5 fF off PI to Q), so they were left too. A shorter row pitch, which the narrow bar would allow, was not tried, because it moves every unit.
 
-| line | wiring capacitance |
-| --- | --- |
-| G | 1042 fF |
-| PI | 521 fF |
-| Q | 534 fF |
-| CP, OUT | 31.5 fF, 13.6 fF |
-| GS0, GS1, GS2, GS3, GS4 | 84.5, 88.7, 98.1, 114.1 and 123.7 fF |
+The narrow bar has a higher resistance. With 0.741 nA a unit, the drop along a bar reaches 0.54 uV in the middle of its row, and because the two legs spread differently along the rows the gain moves by +0.9 ppm at code 31 by hand, against +0.3 ppm with the bar of 0.4 um. The shift grows in proportion to the current.
 
-The second set is a 4-bit DAC without an input leg, with a base leg of 39 units of W = 1 um and L = 2 um, segments of 1, 2, 4 and 8 units and nfets of W = 1 um and L = 0.8 um, in three rows of 9 and 9.
+The other lines of the block's set are listed below before and after the change. In the buffered set, G is 917.2 fF, because the drain of MPIC and its stub moved to M. M is 14.0 fF, of which 5.0 fF is to PI, 3.3 fF to CP, 2.2 fF to G, 1.4 fF to VSS, 1.1 fF to Q and 0.8 fF to OUT, and it did not change with the bars and lines.
 
-The centroid check of the project (Centroid check datasheet) groups the units by the gate and drain nets that the drawing wires and places them at their drawn gates. On both builds above it found every leg and segment within its allowance: trim_dac in 7 groups of 286 units with 22 dummies, the input leg 0.034 um and bit 0 4.625 um off the centre in x and every even group on it, and trim_dac_small in 5 groups of 54 units with 6 dummies, its base leg of 39 units 0.042 um and bit 0 1.625 um off. The planted fault centroid_swap wires the gate of bit 0's unit to the G line of its column and the gate of the nearest base unit below it to GS0. The written netlist stays the same, bit 0 moves 4.050 um down, and the check fails on trim_dac. The ring check passed on both builds, with three n+ tap rings and one p+ tap ring in trim_dac.
-
-The unit tests in tests/test_trim_dac.py require the block's set to follow the design, and compare the written netlist with the block schematic's trim_dac cell by kind, W, L and nets. They check every limit with a value just past it and one at it, each order rule, the arrangement of the block's counts and of others, the latch-up reach of the rings, garbled, missing and unknown input, and that a refused set writes nothing. They also build both sets and run the ring and centroid checks on the built layouts.
+| line | before | after |
+| --- | --- | --- |
+| PI | 520.9 fF (347.9 fF to Q, 90.1 fF to G, 38.5 fF to VDD) | 515.2 fF (348.0 fF to Q, 87.4 fF to G, 36.3 fF to VDD) |
+| Q | 533.6 fF (347.9 fF to PI, 68.7 fF to G, 55.7 fF to VDD) | 521.7 fF (348.0 fF to PI, 68.6 fF to G, 44.5 fF to VDD) |
+| CP | 31.5 fF | 31.5 fF |
+| OUT | 13.6 fF | 13.6 fF |
+| GS0, GS1, GS2, GS3, GS4 | 84.5, 88.7, 98.1, 114.1 and 123.7 fF | 82.6, 86.0, 93.8, 108.1 and 114.8 fF |
