@@ -169,7 +169,7 @@ def cells(design, lumped=None):
     ]
     # An OTA follower drives the gate line g from the diode node m, so m
     # carries no unit gate and the offset falls out of the mirror's loop.
-    # The lead network on m keeps the loop's margin at 500 nA.
+    # The lead network on m puts a zero near the buffer's own pole.
     if design.buffered:
         elements += [
             mos("MNT", sink, "tl", "n1", "VSS", "VSS", design.buffer_tail),
