@@ -5,6 +5,10 @@
 * reads its current vout. The trim leaves ia, ib and ic at the unit point, so
 * the deck sets its own stimulus after this file.
 
+* The gate-line buffer's loop leaves m and g without a DC path of their own,
+* so each operating point starts them near their value to spare gmin stepping.
+.nodeset v(xdut.m)=2.3 v(xdut.g)=2.3
+
 .control
 set corner_temp = $temp
 

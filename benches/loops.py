@@ -13,16 +13,17 @@ import numpy as np
 
 DC_TOLERANCE = 0.01      # T at the lowest frequency against 1
 
-# Columns of the closed-loop sweeps. The input leg's gates are net g once the
-# gate line is buffered and the diode node m before, so g wins where both exist.
-LOOP_A     = "v(xdut.a)"
-LOOP_C     = "v(xdut.c)"
-GATE_LINES = ("v(xdut.g)", "v(xdut.m)")
-CASCODE    = ("v(xdut.vk)", "v(xdut.d_o)")
+# Columns of the sweeps. The input leg's gates are net g once the gate line
+# is buffered and the diode node m before.
+LOOP_A  = "v(xdut.a)"
+LOOP_C  = "v(xdut.c)"
+NODE_M  = "v(xdut.m)"
+NODE_G  = "v(xdut.g)"
+CASCODE = ("v(xdut.vk)", "v(xdut.d_o)")
 
 ORDER = {"a": "loop A", "c": "loop C", "gate": "gate line"}
 
-SWEEP = re.compile(r"^loops sweep (\d+) ([ac]) (\S+) (\S+) (\S+)\s*$", re.MULTILINE)
+SWEEP = re.compile(r"^loops sweep (\d+) ([acg]) (\S+) (\S+) (\S+)\s*$", re.MULTILINE)
 
 
 class LoopError(RuntimeError):
@@ -33,11 +34,12 @@ class LoopError(RuntimeError):
 # Sweep files
 # -----------------------------------------------------------------------------
 
-def read_sweep(path):
+def read_sweep(path, dc_row=True):
     """The DC row and the frequency sweep of one wrdata file of the deck.
 
-    The deck writes a block at 0 Hz and then the sweep, each under its own
-    header. Returns (dc, frequencies, sweep), dc and sweep keyed by vector.
+    A file of loop A or loop C holds a block at 0 Hz and then the sweep, each
+    under its own header, and a file of the gate line's drive at g the sweep
+    alone. Returns (dc, frequencies, sweep), dc None for the latter.
     """
     path = Path(path)
     if not path.is_file():
@@ -68,13 +70,16 @@ def read_sweep(path):
             raise LoopError(f"{path}, line {number}: not a finite number")
         rows.append(values)
 
-    if len(blocks) != 2:
-        raise LoopError(f"{path}: {len(blocks)} blocks, expected the DC row and the sweep")
-    (names, dc_rows), (sweep_names, rows) = blocks
-    if sweep_names != names:
-        raise LoopError(f"{path}: the sweep's vectors differ from the DC row's")
-    if len(dc_rows) != 1 or dc_rows[0][0] != 0.0:
-        raise LoopError(f"{path}: the first block is not one row at 0 Hz")
+    expected = "the DC row and the sweep" if dc_row else "the sweep alone"
+    if len(blocks) != (2 if dc_row else 1):
+        raise LoopError(f"{path}: {len(blocks)} blocks, expected {expected}")
+    names, rows = blocks[-1]
+    if dc_row:
+        dc_names, dc_rows = blocks[0]
+        if dc_names != names:
+            raise LoopError(f"{path}: the sweep's vectors differ from the DC row's")
+        if len(dc_rows) != 1 or dc_rows[0][0] != 0.0:
+            raise LoopError(f"{path}: the first block is not one row at 0 Hz")
     if len(rows) < 2:
         raise LoopError(f"{path}: the sweep holds {len(rows)} rows")
 
@@ -82,9 +87,10 @@ def read_sweep(path):
     frequencies = table[:, 0]
     if frequencies[0] <= 0 or np.any(np.diff(frequencies) <= 0):
         raise LoopError(f"{path}: frequencies do not rise from above 0 Hz")
-    row = dc_rows[0]
-    dc = {name: complex(row[1 + 2 * index], row[2 + 2 * index])
-          for index, name in enumerate(names)}
+    dc = None
+    if dc_row:
+        dc = {name: complex(dc_rows[0][1 + 2 * index], dc_rows[0][2 + 2 * index])
+              for index, name in enumerate(names)}
     sweep = {name: table[:, 1 + 2 * index] + 1j * table[:, 2 + 2 * index]
              for index, name in enumerate(names)}
     return dc, frequencies, sweep
@@ -120,24 +126,52 @@ def follower_loop(path, node):
     return frequencies, closed
 
 
-def gate_loop(path):
-    """T of the gate line's loop: input leg current over the current that NK draws.
+def gate_loop(line_path, trim_path):
+    """T of the gate line's loop, from its drive at m and its drive at g.
 
-    The input leg carries g_m of its units times the gate line, and NK carries
-    its own g_m times v(vk) - v(d_o). Both g_m are constant, so their ratio,
-    taken against its DC value, is the closed loop.
+    The I_A pin drives m alone, so v(g) / v(m) in its sweep is the buffer
+    with its load. A trim pin drives g alone, so v(m) / v(g) in its sweep is
+    the way back through the array. L is minus their product and T is
+    L / (1 + L). Unlike a break, neither sweep takes a load off m or g.
+    Without a net g the loop is the diode's.
     """
-    dc, frequencies, sweep = read_sweep(path)
-    lines = [name for name in GATE_LINES if name in sweep]
-    if not lines:
-        raise LoopError(f"{path}: no gate line vector ({' or '.join(GATE_LINES)})")
-    line = lines[0]
-    gate, gate_dc = column(sweep, line, path), column(dc, line, path)
+    dc, frequencies, sweep = read_sweep(line_path)
+    if NODE_G not in sweep:
+        return diode_loop(line_path, dc, frequencies, sweep)
+    _, driven, trim = read_sweep(trim_path, dc_row=False)
+    if not np.array_equal(driven, frequencies):
+        raise LoopError(f"{trim_path}: frequencies differ from those of {line_path}")
+
+    m_line, g_line = column(sweep, NODE_M, line_path), column(sweep, NODE_G, line_path)
+    m_trim, g_trim = column(trim, NODE_M, trim_path), column(trim, NODE_G, trim_path)
+    if np.any(m_line == 0):
+        raise LoopError(f"{line_path}: the I_A pin does not move m")
+    if np.any(g_trim == 0):
+        raise LoopError(f"{trim_path}: the trim pin does not move g")
+    gain = -(g_line / m_line) * (m_trim / g_trim)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        closed = gain / (1 + gain)
+    if not np.all(np.isfinite(closed)):
+        raise LoopError(f"{trim_path}, gate line: T is not finite")
+    if not abs(closed[0] - 1) <= DC_TOLERANCE:
+        raise LoopError(f"{trim_path}, gate line: T at the lowest frequency lies "
+                        f"{abs(closed[0] - 1):.3g} from 1, more than {DC_TOLERANCE:g}")
+    return frequencies, closed
+
+
+def diode_loop(path, dc, frequencies, sweep):
+    """T of the diode's loop: input leg current over the current that NK draws.
+
+    The input leg carries g_m of its units times the diode node m, and NK
+    carries its own g_m times v(vk) - v(d_o). Both g_m are constant, so their
+    ratio, taken against its DC value, is the closed loop.
+    """
+    node, node_dc = column(sweep, NODE_M, path), column(dc, NODE_M, path)
     drawn = column(sweep, CASCODE[0], path) - column(sweep, CASCODE[1], path)
     drawn_dc = column(dc, CASCODE[0], path) - column(dc, CASCODE[1], path)
     if drawn_dc == 0 or np.any(drawn == 0):
         raise LoopError(f"{path}: no current in NK")
-    closed = normalised(gate / drawn, gate_dc / drawn_dc, f"{path}, {line}")
+    closed = normalised(node / drawn, node_dc / drawn_dc, f"{path}, {NODE_M}")
     return frequencies, closed
 
 
@@ -191,18 +225,26 @@ def sweeps(folder):
 def margins(folder):
     """Least margin of each loop over the sweeps: {loop: (degrees, hertz, currents)}.
 
-    A sweep from the I_A pin gives loop A and the gate line, one from the I_C
-    pin loop C.
+    A sweep from the I_A pin gives loop A, and the gate line with the sweep
+    from a trim pin that follows it at the same currents. A sweep from the
+    I_C pin gives loop C.
     """
     folder = Path(folder)
     least = {}
+    line_sweeps = {}
     for index, loop, currents in sweeps(folder):
         path = folder / f"loops_{index}.dat"
         if loop == "a":
-            measured = {"a":    margin(*follower_loop(path, LOOP_A), f"{path}, loop A"),
-                        "gate": margin(*gate_loop(path), f"{path}, gate line")}
-        else:
+            line_sweeps[currents] = path
+            measured = {"a":    margin(*follower_loop(path, LOOP_A), f"{path}, loop A")}
+        elif loop == "c":
             measured = {"c":    margin(*follower_loop(path, LOOP_C), f"{path}, loop C")}
+        elif currents in line_sweeps:
+            measured = {"gate": margin(*gate_loop(line_sweeps[currents], path),
+                                       f"{path}, gate line")}
+        else:
+            raise LoopError(f"{path}: no sweep from the I_A pin at {', '.join(currents)} "
+                            "before it")
         for name, (degrees, crossing) in measured.items():
             if name not in least or degrees < least[name][0]:
                 least[name] = (degrees, crossing, currents)

@@ -33,19 +33,34 @@ C {isource.sym} -100 300 0 0 {name=ic value=\{ic\}}
 C {lab_pin.sym} -100 270 0 0 {name=l18 lab=0}
 C {lab_pin.sym} -100 330 0 0 {name=l19 lab=in_c}
 C {bsource.sym} 0 300 0 0 {name=bt0 VAR=V FUNC="trim0 * v(vdd)" m=1}
-C {lab_pin.sym} 0 270 0 0 {name=l20 lab=t0}
+C {lab_pin.sym} 0 270 0 0 {name=l20 lab=t0_dc}
+C {vsource.sym} 0 180 0 0 {name=vtrim0 value=0 savecurrent=false}
+C {lab_pin.sym} 0 150 0 0 {name=l32 lab=t0}
+C {lab_pin.sym} 0 210 0 0 {name=l33 lab=t0_dc}
 C {lab_pin.sym} 0 330 0 0 {name=l21 lab=0}
 C {bsource.sym} 100 300 0 0 {name=bt1 VAR=V FUNC="trim1 * v(vdd)" m=1}
-C {lab_pin.sym} 100 270 0 0 {name=l22 lab=t1}
+C {lab_pin.sym} 100 270 0 0 {name=l22 lab=t1_dc}
+C {vsource.sym} 100 180 0 0 {name=vtrim1 value=0 savecurrent=false}
+C {lab_pin.sym} 100 150 0 0 {name=l34 lab=t1}
+C {lab_pin.sym} 100 210 0 0 {name=l35 lab=t1_dc}
 C {lab_pin.sym} 100 330 0 0 {name=l23 lab=0}
 C {bsource.sym} 200 300 0 0 {name=bt2 VAR=V FUNC="trim2 * v(vdd)" m=1}
-C {lab_pin.sym} 200 270 0 0 {name=l24 lab=t2}
+C {lab_pin.sym} 200 270 0 0 {name=l24 lab=t2_dc}
+C {vsource.sym} 200 180 0 0 {name=vtrim2 value=0 savecurrent=false}
+C {lab_pin.sym} 200 150 0 0 {name=l36 lab=t2}
+C {lab_pin.sym} 200 210 0 0 {name=l37 lab=t2_dc}
 C {lab_pin.sym} 200 330 0 0 {name=l25 lab=0}
 C {bsource.sym} 300 300 0 0 {name=bt3 VAR=V FUNC="trim3 * v(vdd)" m=1}
-C {lab_pin.sym} 300 270 0 0 {name=l26 lab=t3}
+C {lab_pin.sym} 300 270 0 0 {name=l26 lab=t3_dc}
+C {vsource.sym} 300 180 0 0 {name=vtrim3 value=0 savecurrent=false}
+C {lab_pin.sym} 300 150 0 0 {name=l38 lab=t3}
+C {lab_pin.sym} 300 210 0 0 {name=l39 lab=t3_dc}
 C {lab_pin.sym} 300 330 0 0 {name=l27 lab=0}
 C {bsource.sym} 400 300 0 0 {name=bt4 VAR=V FUNC="trim4 * v(vdd)" m=1}
-C {lab_pin.sym} 400 270 0 0 {name=l28 lab=t4}
+C {lab_pin.sym} 400 270 0 0 {name=l28 lab=t4_dc}
+C {vsource.sym} 400 180 0 0 {name=vtrim4 value=0 savecurrent=false}
+C {lab_pin.sym} 400 150 0 0 {name=l40 lab=t4}
+C {lab_pin.sym} 400 210 0 0 {name=l41 lab=t4_dc}
 C {lab_pin.sym} 400 330 0 0 {name=l29 lab=0}
 C {code_shown.sym} -400 420 0 0 {name=bench only_toplevel=false value="
 .param ia=100n ib=100n ic=100n trim0=0 trim1=0 trim2=0 trim3=0 trim4=1
@@ -56,13 +71,37 @@ C {code_shown.sym} -400 420 0 0 {name=bench only_toplevel=false value="
 set gate = xdut.g
 
 * Each loop has its least margin where its loop device carries 500 nA, so
-* loop A and the gate line are swept from the I_A pin at I_A = 500 nA and
-* loop C from the I_C pin at I_C = 500 nA. Each file holds a row at 0 Hz,
-* which the closed loop is taken against, and then the sweep. Each analysis
-* opens a new plot, so the count of sweeps is kept as a variable.
+* loop A is swept from the I_A pin at I_A = 500 nA, loop C from the I_C pin
+* at I_C = 500 nA, and the gate line where the output is 500 nA. Loop A and
+* loop C files hold a row at 0 Hz, which the closed loop is taken against,
+* and then the sweep. Each analysis opens a new plot, so the count of sweeps
+* is kept as a variable.
 set wr_singlescale
 set wr_vecnames
 set n = 0
+
+* The gate line takes two sweeps at one point. The I_A pin drives m alone,
+* through NK, and a trim pin drives g alone, through its pass. The pin is
+* that of the lowest bit the calibration set, because a higher bit's segment
+* carries more of the pin's signal into the output leg, from where it reaches
+* m through the array's cascode nodes and reads the margin low. A code of 0
+* sets no bit, so the gate line is then not swept and the post-processing
+* fails.
+set trim_bit = -1
+let word = $kept_code
+let bit = 0
+while bit < 5
+  if word - 2 * floor(word / 2) > 0.5
+    set trim_bit = \\"$&bit\\"
+    break
+  end
+  let word = floor(word / 2)
+  let bit = bit + 1
+end
+if $trim_bit < 0
+  echo loops: code $kept_code sets no trim bit and no pin drives the gate line
+end
+
 foreach a 20n 50n 100n 200n 500n
   foreach b 20n 50n 100n 200n 500n
     foreach c 20n 50n 100n 200n 500n
@@ -73,7 +112,7 @@ foreach a 20n 50n 100n 200n 500n
           alter ib dc = $b
           alter ic dc = $c
 
-          * loop A and the gate line
+          * loop A, and the gate line's drive at m
           if $a >= 500n * 0.999
             let next = $n + 1
             set n = \\"$&next\\"
@@ -81,11 +120,25 @@ foreach a 20n 50n 100n 200n 500n
             alter ia ac = 1
             alter ic ac = 0
             ac lin 1 0 0
-            wrdata loops_\{$n\}.dat v(xdut.a) v($gate) v(xdut.vk) v(xdut.d_o)
+            wrdata loops_\{$n\}.dat v(xdut.a) v(xdut.m) v($gate) v(xdut.vk) v(xdut.d_o)
             set appendwrite
             ac dec 10 10 1g
-            wrdata loops_\{$n\}.dat v(xdut.a) v($gate) v(xdut.vk) v(xdut.d_o)
+            wrdata loops_\{$n\}.dat v(xdut.a) v(xdut.m) v($gate) v(xdut.vk) v(xdut.d_o)
             unset appendwrite
+
+            * the gate line's drive at g, on the same frequencies
+            if $a * $b / $c >= 500n * 0.999
+              if $trim_bit >= 0
+                let next = $n + 1
+                set n = \\"$&next\\"
+                echo loops sweep $n g $a $b $c
+                alter ia ac = 0
+                alter vtrim$trim_bit ac = 1
+                ac dec 10 10 1g
+                wrdata loops_\{$n\}.dat v(xdut.m) v($gate)
+                alter vtrim$trim_bit ac = 0
+              end
+            end
           end
 
           * loop C

@@ -450,7 +450,7 @@ the entry says otherwise.
        residual's prediction now lets the segments that the kept code
        exchanges return by the unit's n U_T ratio, which left only the
        split between loop and mirror (expected worst 0.23 % at ss_cold)
-     - gain row 1.401 % at ss_cold (sample 5) and worst residual 0.214 %
+     - gain row 1.402 % at ss_cold (sample 5) and worst residual 0.213 %
        in the ``signoff run signoff/muldiv.toml --only spec`` of 2026-12-23 on the schematic with the wiring lumped; tests/test_agreement.py. Open: muldiv:spec:gain_error*,
        whose reason names the target out of reach
    * - G2. Settling would miss once wiring was added, and the listed buffer
@@ -463,11 +463,14 @@ the entry says otherwise.
        m, so PIC keeps its room, with a lead network on m. trim_dac brings
        the input cascode's drain out as port M (key buffered). Without the
        buffer the step bench read 6.52 us with the wiring lumped
-     - settling 4.94 us at ss_hot, supply 8.86 uA at ff_hot, in the ``signoff run signoff/muldiv.toml --only spec`` of 2026-12-23 on the schematic with the wiring lumped.
+     - settling 4.96 us at ss_hot, supply 8.86 uA at ff_hot, in the
+       ``signoff run signoff/muldiv.toml --only spec`` of 2026-12-23 on the
+       schematic with the wiring lumped. The output array shares each drain
+       track between two rows, which took PI's wiring from 517 fF to 234 fF.
        The targets of 4.5 us and of 45 degrees for the gate-line loop at
-       500 nA (27.6 degrees broken at the buffer's input, ff_cold) stay
-       open with three attempts each (Hand sizing of the
-       multiplier/divider, Section 14.1). Open: muldiv:spec:settling*
+       500 nA (28.7 degrees at ff_cold in the loops bench) stay
+       open with their attempts (Hand sizing of the multiplier/divider,
+       Section 14.1). Open: muldiv:spec:settling*
    * - G3. A follower on node b breaks the pin limit. It puts the I_B pin a
        gate-source voltage above b, about 2.3 V at ss_cold with VDD = 3.0 V
      - high
@@ -482,7 +485,7 @@ the entry says otherwise.
        prints the worst error of G(code)/G(16) against k(code)/k(16), limit
        4 %, twice the segments' mismatch that one part in 1000 exceeds.
        dac_bits is judged on it
-     - trim_step 0.097 % clean in the ``signoff run signoff/muldiv.toml --only spec`` of 2026-12-23 on the schematic with the wiring lumped, 23.28 % with the fault in a
+     - trim_step 0.098 % clean in the ``signoff run signoff/muldiv.toml --only spec`` of 2026-12-23 on the schematic with the wiring lumped, 23.28 % with the fault in a
        patched copy of the design before this study; tests/test_trim_step.py holds the swap past the limit
        for every base leg from 100 to 200 units. Open:
        muldiv:spec:trim_step (the row's item on the extracted block)

@@ -105,13 +105,15 @@ def run_folder(path):
     return path
 
 
-def stand_in_run(bench, folder, gate="xdut.m", a=EASY, c=EASY, line=EASY, nk_pole=3e5):
+def stand_in_run(bench, folder, gate="xdut.g", a=EASY, c=EASY, line=EASY, nk_pole=3e5,
+                 driven_pin=4, unity_code=16):
     body = bench.read_text().split("\n", 1)[1]
     assert body.count("set gate = xdut.g") == 1
     body = body.replace("set gate = xdut.g", f"set gate = {gate}")
     stand_in = Template((CASES / "loops_stand_in.spice").read_text()).substitute(
         a_unity=a["unity"], a_pole=a["pole"], c_unity=c["unity"], c_pole=c["pole"],
-        gate_unity=line["unity"], gate_pole=line["pole"], nk_pole=nk_pole)
+        gate_unity=line["unity"], gate_pole=line["pole"], nk_pole=nk_pole,
+        driven_pin=driven_pin, unity_code=unity_code)
     deck = ("* loop bench on a stand-in block\n.temp 27\n.param vdd=3.3\n"
             f"{stand_in}\n" + body.replace("$ROOT", str(ROOT)))
     run_ngspice(deck, folder, "ngspice.log")
@@ -130,8 +132,8 @@ def printed(capsys, folder):
 @pytest.mark.xschem
 @pytest.mark.ngspice
 def test_bench_reads_the_stand_in_loops(bench, tmp_path, capsys):
-    status, found = printed(capsys, stand_in_run(bench, tmp_path, gate="xdut.g",
-                                                 c=two_pole(50), line=two_pole(60)))
+    status, found = printed(capsys, stand_in_run(bench, tmp_path, c=two_pole(50),
+                                                 line=two_pole(60)))
     assert status == 0, found
     assert found["margin_a_deg"] == pytest.approx(65.5, abs=0.2)
     assert found["margin_c_deg"] == pytest.approx(50.0, abs=0.2)
@@ -143,7 +145,7 @@ def test_bench_reads_the_stand_in_loops(bench, tmp_path, capsys):
 @pytest.mark.ngspice
 def test_bench_on_a_diode_gate_line(bench, tmp_path, capsys):
     # g follows m within 0.1 degrees at the crossing, so the diode's 90 degrees
-    status, found = printed(capsys, stand_in_run(bench, tmp_path,
+    status, found = printed(capsys, stand_in_run(bench, tmp_path, gate="xdut.m",
                                                  line={"unity": 1e5, "pole": 1e8}))
     assert status == 0, found
     assert found["margin_gate_deg"] == pytest.approx(90.0, abs=0.2)
@@ -165,7 +167,7 @@ def test_bench_just_either_side_of_45_degrees(bench, tmp_path, capsys, margin):
 def test_bench_picks_the_least_loop(bench, tmp_path, capsys, least):
     given = {"a": two_pole(55), "c": two_pole(55), "line": two_pole(55)}
     given["line" if least == "gate" else least] = two_pole(40)
-    status, found = printed(capsys, stand_in_run(bench, tmp_path, gate="xdut.g", **given))
+    status, found = printed(capsys, stand_in_run(bench, tmp_path, **given))
     assert status == 0, found
     assert found["margin_deg"] == pytest.approx(40.0, abs=0.2)
     assert found[f"margin_{least}_deg"] == found["margin_deg"]
@@ -175,7 +177,10 @@ def test_bench_picks_the_least_loop(bench, tmp_path, capsys, least):
 @pytest.mark.ngspice
 @pytest.mark.parametrize("order", [(50, 40), (40, 50)])
 def test_the_least_sweep_counts_in_either_order(bench, tmp_path, capsys, order):
-    runs = [stand_in_run(bench, tmp_path / f"run{index}", a=two_pole(margin), c=two_pole(margin))
+    # both runs sweep the same points, so each gate line pairs with the sweep
+    # from the I_A pin that came last before it
+    runs = [stand_in_run(bench, tmp_path / f"run{index}", a=two_pole(margin), c=two_pole(margin),
+                         line=two_pole(margin))
             for index, margin in enumerate(order)]
     joined = tmp_path / "joined"
     joined.mkdir()
@@ -190,19 +195,46 @@ def test_the_least_sweep_counts_in_either_order(bench, tmp_path, capsys, order):
     assert status == 0, found
     assert found["margin_a_deg"] == pytest.approx(40.0, abs=0.2)
     assert found["margin_c_deg"] == pytest.approx(40.0, abs=0.2)
+    assert found["margin_gate_deg"] == pytest.approx(40.0, abs=0.2)
 
 
 @pytest.mark.xschem
 @pytest.mark.ngspice
+@pytest.mark.parametrize("loop", ["c", "line"])
 @pytest.mark.parametrize("unity, passes", [(1.2e3, True), (0.8e3, False)])
-def test_a_sweep_that_starts_too_near_the_crossing_fails(bench, tmp_path, capsys, unity,
+def test_a_sweep_that_starts_too_near_the_crossing_fails(bench, tmp_path, capsys, loop, unity,
                                                           passes):
     # 1 - T at 10 Hz is about 10 Hz over the unity frequency, 0.83 % and 1.25 %
     status, found = printed(capsys, stand_in_run(bench, tmp_path,
-                                                 c={"unity": unity, "pole": 1e6}))
+                                                 **{loop: {"unity": unity, "pole": 1e6}}))
     assert (status == 0) == passes, found
     if not passes:
         assert "lowest frequency" in found
+
+
+@pytest.mark.xschem
+@pytest.mark.ngspice
+@pytest.mark.parametrize("code, pin, passes", [(15, 0, True), (15, 4, False),
+                                               (16, 4, True), (16, 0, False)])
+def test_the_gate_line_is_driven_from_the_lowest_set_bit(bench, tmp_path, capsys, code, pin,
+                                                          passes):
+    # only the given pin reaches g in the stand-in
+    status, found = printed(capsys, stand_in_run(bench, tmp_path, line=two_pole(60),
+                                                 driven_pin=pin, unity_code=code))
+    assert (status == 0) == passes, found
+    if passes:
+        assert found["margin_gate_deg"] == pytest.approx(60.0, abs=0.2)
+    else:
+        assert "the trim pin does not move g" in found
+
+
+@pytest.mark.xschem
+@pytest.mark.ngspice
+def test_a_code_without_a_set_bit_fails(bench, tmp_path, capsys):
+    folder = stand_in_run(bench, tmp_path, unity_code=0, driven_pin=0)
+    assert "code 0 sets no trim bit" in (folder / "run.log").read_text()
+    status, error = printed(capsys, folder)
+    assert status == 1 and "no sweep of gate line" in error
 
 
 @pytest.mark.xschem
@@ -241,27 +273,69 @@ def test_a_missing_or_garbled_sweep_fails(bench, tmp_path, capsys):
     assert status == 1 and "announced no sweep" in error
 
 
+@pytest.mark.xschem
+@pytest.mark.ngspice
+def test_a_gate_line_sweep_without_its_partner_fails(bench, tmp_path, capsys):
+    folder = stand_in_run(bench, tmp_path)
+    found = loops.sweeps(folder)
+    index, loop, currents = next(sweep for sweep in found if sweep[1] == "g")
+    line, trim = folder / f"loops_{index - 1}.dat", folder / f"loops_{index}.dat"
+    assert found[index - 2] == (index - 1, "a", currents)
+    text = trim.read_text()
+
+    trim.write_text(line.read_text())
+    status, error = printed(capsys, folder)
+    assert status == 1 and f"loops_{index}.dat: 2 blocks, expected the sweep alone" in error
+
+    rows = text.splitlines()
+    trim.write_text("\n".join(rows[:1] + rows[2:]) + "\n")
+    status, error = printed(capsys, folder)
+    assert status == 1 and "frequencies differ" in error
+
+    # the drive at g swapped in ahead of the drive at m
+    trim.write_text(line.read_text())
+    line.write_text(text)
+    log = folder / "run.log"
+    points = " ".join(currents)
+    swapped = {f"loops sweep {index - 1} a {points}": f"loops sweep {index - 1} g {points}",
+               f"loops sweep {index} g {points}": f"loops sweep {index} a {points}"}
+    log.write_text("\n".join(swapped.get(row, row) for row in log.read_text().splitlines()))
+    status, error = printed(capsys, folder)
+    assert status == 1 and f"loops_{index - 1}.dat: no sweep from the I_A pin" in error
+
+
 # -----------------------------------------------------------------------------
-# Bench on the block against a broken loop
+# Bench on the block against broken loops
 # -----------------------------------------------------------------------------
 
 # Loop A where the grid survey found its least margin, at the process and
-# temperature where the follower loops have the least
+# temperature where the follower loops have the least. The output is 500 nA
+# there, so the bench sweeps the gate line at this point too.
 POINT     = ("500n", "20n", "20n")
 CORNER    = ("ff", -40)
 
-# The closed loop read 0.8 to 3.8 degrees above the broken one at this point,
-# with tt at 27 C, ss at -40 C and ff at -40 C and 85 C (1.1 degrees here).
+# The closed loop read 0.4 degrees below to 2.7 degrees above the broken one
+# at this point, with tt at 27 C, ss at -40 C and ff at -40 C and 85 C (0.1
+# degrees below here).
 # The break takes FA's gate off the pin, and the closed loop counts MA's drain
 # current as g_m v(a) without its gate-drain capacitance. A pin capacitance
 # off by a factor of 2 moves a loop of 45 degrees by about 18 degrees.
 TOLERANCE = 5.0           # degrees
 
+# The bench read the gate line 0.1 to 0.6 degrees below a double injection at
+# MNB1's gate, at 500 nA out on the five corners of the specification and on
+# this one, all at code 14, whose lowest set bit is TRIM[1]. The bit's segment
+# carries some of the pin's drive into the output leg and on to m, so a code
+# whose lowest set bit is higher reads lower, by up to 1.2 degrees with
+# TRIM[2], 2.9 with TRIM[3] and 4.9 with TRIM[4] alone.
+GATE_TOLERANCE = (1.0, 1.0, 2.0, 4.0, 6.0)     # degrees, by the lowest set bit
+
 
 @pytest.fixture(scope="module")
 def muldiv_netlist(tmp_path_factory):
+    """The block's schematic with the drawn cells' wiring, as make writes it."""
     folder = tmp_path_factory.mktemp("schematics")
-    schematic.write(folder, block_design())
+    schematic.write(folder, block_design(), ROOT / "params" / "wiring.toml")
     return xschem.netlist(folder / "muldiv.sch", tmp_path_factory.mktemp("netlist"),
                           [folder], lvs=True)
 
@@ -283,14 +357,21 @@ def block_folder(bench, muldiv_netlist, tmp_path_factory):
     return run_folder(folder)
 
 
+def calibrated_code(folder):
+    return int(re.search(r"^code = (\d+)$", (folder / "run.log").read_text(),
+                         re.MULTILINE).group(1))
+
+
+def trim_values(code):
+    return {f"trim{index}": 3.3 * bit for index, bit in enumerate(bits(code))}
+
+
 @pytest.mark.xschem
 @pytest.mark.ngspice
 def test_closed_loop_margin_against_a_broken_loop(block_folder, muldiv_netlist, tmp_path):
-    assert loops.sweeps(block_folder) == [(1, "a", POINT)]
+    assert loops.sweeps(block_folder) == [(1, "a", POINT), (2, "g", POINT)]
     from_bench, _ = loops.margin(*loops.follower_loop(block_folder / "loops_1.dat",
                                                       loops.LOOP_A))
-    code = int(re.search(r"^code = (\d+)$", (block_folder / "run.log").read_text(),
-                         re.MULTILINE).group(1))
 
     # FA's gate hangs on its pin through 1 GH, which holds the bias, and an AC
     # source drives it through 1 F, which breaks the loop above a few hertz
@@ -301,24 +382,67 @@ def test_closed_loop_margin_against_a_broken_loop(block_folder, muldiv_netlist, 
     broken.write_text(text.replace(
         follower.group(0), follower.group(0).replace(" I_A ", " gbrk ", 1)
         + "\nLBRK I_A gbrk 1e9\nCBRK gbrk inj 1\nVINJ inj 0 dc 0 ac 1"))
-    trims = {f"trim{index}": 3.3 * bit for index, bit in enumerate(bits(code))}
     process, temp = CORNER
     deck = Template((CASES / "loops_broken.spice").read_text()).substitute(
         models=kit.combined_models(), process=process, temp=temp, netlist=broken,
-        i_a=POINT[0], i_b=POINT[1], i_c=POINT[2], **trims)
+        i_a=POINT[0], i_b=POINT[1], i_c=POINT[2], **trim_values(calibrated_code(block_folder)))
     log = run_ngspice(deck, tmp_path, "ngspice.log").read_text()
     found = re.findall(r"^margin = (\S+)$", log, re.MULTILINE)
     assert len(found) == 1, "the broken loop printed no margin"
     assert from_bench == pytest.approx(float(found[0]), abs=TOLERANCE)
 
 
-# The buffered line's loop, broken at the buffer's input in an AC run of the
-# schematic at this corner and point, read 27.6 degrees.
+@pytest.fixture(scope="module")
+def gate_references(block_folder, muldiv_netlist, tmp_path_factory):
+    """Margins of the gate line broken at MNB1's gate: (double injection, voltage drive).
+
+    The double injection (Middlebrook) keeps MNB1's gate on m. From its
+    voltage run T_v = -v(m)/v(gate) and its current run T_i, the current into
+    m over the current into the gate, L = (T_v T_i - 1) / (T_v + T_i + 2).
+    A gate driven from an ideal source instead, with m unloaded, reads
+    T_v - (T_v + 1) / (T_i + 1).
+    """
+    text = muldiv_netlist.read_text()
+    header = re.search(r"^\.subckt muldiv .*$", text, re.MULTILINE)
+    pair = re.search(r"^XMNB1 x m tl tl .*$", text, re.MULTILINE)
+    assert header and pair, "the block or the buffer's input device is not in the netlist"
+    folder = tmp_path_factory.mktemp("gate")
+    broken = folder / "broken.spice"
+    broken.write_text(text.replace(header.group(0), header.group(0) + " m gate")
+                          .replace(pair.group(0), pair.group(0).replace(" m ", " gate ", 1)))
+    process, temp = CORNER
+    deck = Template((CASES / "loops_gate_broken.spice").read_text()).substitute(
+        models=kit.combined_models(), process=process, temp=temp, netlist=broken,
+        i_a=POINT[0], i_b=POINT[1], i_c=POINT[2], **trim_values(calibrated_code(block_folder)))
+    run_ngspice(deck, folder, "gate_current.dat")
+
+    _, frequencies, voltage = loops.read_sweep(folder / "gate_voltage.dat", dc_row=False)
+    _, _, current = loops.read_sweep(folder / "gate_current.dat", dc_row=False)
+    by_voltage = -voltage["v(m)"] / voltage["v(gate)"]
+    by_current = current["i(vz)"] / (1 - current["i(vz)"])
+    double = (by_voltage * by_current - 1) / (by_voltage + by_current + 2)
+    driven = by_voltage - (by_voltage + 1) / (by_current + 1)
+    return tuple(loops.margin(frequencies, gain / (1 + gain))[0] for gain in (double, driven))
+
+
 @pytest.mark.xschem
 @pytest.mark.ngspice
-@pytest.mark.xfail(reason="the closed-loop formula of the gate line, derived for the diode, reads "
-                          "47.5 degrees on the buffered line where the broken loop reads 27.6",
-                   strict=False)
-def test_gate_line_of_the_block_against_a_broken_loop(block_folder):
-    degrees, _ = loops.margin(*loops.gate_loop(block_folder / "loops_1.dat"))
-    assert degrees == pytest.approx(27.6, abs=TOLERANCE)
+def test_gate_line_of_the_block_against_a_double_injection(block_folder, gate_references):
+    degrees, _ = loops.margin(*loops.gate_loop(block_folder / "loops_1.dat",
+                                               block_folder / "loops_2.dat"))
+    lowest = bits(calibrated_code(block_folder)).index(1)
+    assert degrees == pytest.approx(gate_references[0], abs=GATE_TOLERANCE[lowest])
+
+
+# A gate driven from an ideal source leaves MNB1's gate admittance off m. At
+# the crossing that admittance is comparable to m's own, so the break reads
+# the margin 5.1 to 6.4 degrees above the double injection on the corners
+# listed for loop A.
+@pytest.mark.xschem
+@pytest.mark.ngspice
+@pytest.mark.xfail(reason="a gate driven from an ideal source reads 4 to 7 degrees above the "
+                          "double injection, about the 5-degree tolerance", strict=False)
+def test_gate_line_of_the_block_against_a_broken_loop(block_folder, gate_references):
+    degrees, _ = loops.margin(*loops.gate_loop(block_folder / "loops_1.dat",
+                                               block_folder / "loops_2.dat"))
+    assert degrees == pytest.approx(gate_references[1], abs=TOLERANCE)

@@ -857,6 +857,64 @@ def test_narrowest_switch_builds(cases, tmp_path):
 
 
 # -----------------------------------------------------------------------------
+# Drain tracks
+# -----------------------------------------------------------------------------
+
+def tracks_from_the_top(block):
+    """(y, net, rows served) of every drain track, from the top."""
+    found = {}
+    for (row, net), y in block.plan.drain_tracks.items():
+        found.setdefault((y, net), []).append(row)
+    return sorted(((y, net, sorted(rows)) for (y, net), rows in found.items()), reverse=True)
+
+
+def test_block_drain_tracks_on_the_row_boundaries(dac_params):
+    block = dac(dac_params)
+    plan = block.plan
+    middle = 0.31 + 0.25
+    tracks = tracks_from_the_top(block)
+    assert [net for _, net, _ in tracks] == ["PI", "Q"] * 6
+    assert [rows for _, _, rows in tracks] == [[0]] + [[row, row + 1] for row in range(10)] + [[10]]
+
+    # each inner track on the lower edge of the row above it, the outer two
+    # where the top row's Q track and the lowest row's PI track were
+    assert [y for y, _, _ in tracks[1:-1]] == pytest.approx(plan.row_y[:-1], abs=1e-9)
+    assert tracks[0][0] == pytest.approx(plan.row_y[0] + middle + 0.8)
+    assert tracks[-1][0] == pytest.approx(plan.row_y[-1] + middle)
+    closest = min(abs(a - b) for a, net_a, _ in tracks for b, net_b, _ in tracks
+                  if net_a == "PI" and net_b == "Q")
+    assert closest == pytest.approx(1.36)
+
+
+# The stubs of the two nets of a row leave in opposite directions. A stub
+# that ends 0.2 um past its track must clear the via pad at the middle of the
+# next row by 0.14 um (m2.2), whatever net that via is on.
+@pytest.mark.parametrize("inputs, base, bits, rows_count", [
+    (135, 120, BITS, 11), (135, 120, BITS, 10), (135, 100, BITS, 7), (4, 3, [1, 2], 1),
+])
+def test_drain_tracks_alternate(dac_params, inputs, base, bits, rows_count):
+    block = dac(arranged(dac_params, inputs, base, bits, rows_count))
+    plan = block.plan
+    nets = [net for _, net, _ in tracks_from_the_top(block)]
+    assert nets == (["PI", "Q"] * rows_count)[:rows_count + 1]
+
+    middles = [y + 0.56 for y in [plan.switch_y] + plan.row_y] + [-1.0]
+    for row in range(rows_count):
+        above, below = plan.drain_tracks[(row, "PI")], plan.drain_tracks[(row, "Q")]
+        if row % 2:
+            above, below = below, above
+        assert middles[row + 1] < above <= middles[row] - 0.2 - 0.14 - 0.2 + 1e-9
+        assert middles[row + 2] + 0.2 + 0.14 + 0.2 - 1e-9 <= below <= middles[row + 1]
+
+
+def test_drain_tracks_of_an_output_alone(small_params):
+    block = dac(small_params)
+    plan = block.plan
+    assert plan.drain_tracks == pytest.approx(
+        {(row, "Q"): y + 0.31 + 0.5 for row, y in enumerate(plan.row_y)})
+
+
+# -----------------------------------------------------------------------------
 # Drawn layout
 # -----------------------------------------------------------------------------
 
@@ -918,6 +976,23 @@ def test_built_layout(built, name):
     # every pfet gate inside an n-well, every nfet gate outside
     assert (gates - region(kit.NWELL)).count() == len(block.bits)
     assert f".subckt {name} " in spice.read_text()
+
+
+# One metal 3 shape a drain track, each apart from the others, with the via
+# pads of the stubs on it
+@pytest.mark.magic
+@pytest.mark.parametrize("name, count", [("trim_dac", 12), ("trim_dac_small", 3)])
+def test_drain_tracks_drawn(built, name, count):
+    block, gds, _ = built(name)
+    plan = block.plan
+    _, region = drawn(gds)
+    found = []
+    for polygon in region(kit.MET3).each():
+        box = polygon.bbox()
+        if plan.row_y[-1] + kit.PFET_5V_BOTTOM < box.center().y / 1000 < plan.switch_y:
+            found.append(round(box.center().y / 1000, 3))
+    assert len(found) == count
+    assert sorted(found) == pytest.approx(sorted(set(plan.drain_tracks.values())), abs=1e-6)
 
 
 @pytest.mark.magic

@@ -82,7 +82,7 @@ class Design:
     buffered:    bool  = True     # OTA follower between the diode node and the gate line
     buffer_tail: int   = 10       # sink units under the OTA's pair
     lead_cap:    float = 22.5     # um, side of the MIM capacitor of the lead network on m
-    lead_squares: float = 80.0    # xhigh_po squares of the lead network's resistor
+    lead_squares: float = 57.0    # xhigh_po squares of the lead network's resistor
 
     def __post_init__(self):
         if len(self.fingers) != len(LOOP) or not all(isinstance(count, int) and count > 0

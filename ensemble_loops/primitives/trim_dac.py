@@ -13,7 +13,7 @@ from .array_order import BASE, DUMMY, INPUT, check_centroids, drain_net, gate_ne
 from .array_order import strip_nets
 from .guard_ring import NBODY_IN, OUTERS, PTAP_IN, TAP_WIDTH
 from .trim_dac_layout import BAR_DROP, SWITCH_FINGERS, WIRE, band_nets, column_nets, draw
-from .trim_dac_layout import drain_nets, switch_nets
+from .trim_dac_layout import drain_levels, drain_nets, switch_nets
 from .unit_rows import CASCODE_LEFT, CASCODE_TOP
 
 MAX_BITS = 8
@@ -271,10 +271,7 @@ class TrimDac:
         part_x = self._part_x
         array_w = lay.snap(part_x[-1] + dev.outline(w, l, self.parts[-1], kit.PFET_5V)[0])
 
-        drain_tracks = {}
-        for row, names in enumerate(self.rows):
-            for k, net in enumerate(drain_nets(names)):
-                drain_tracks[(row, net)] = lay.snap(row_y[row] + diff_mid + k * TRACK_PITCH)
+        drain_tracks = drain_levels(self.rows, row_y, diff_mid)
         switch_tracks = {net: lay.snap(switch_y + gate_mid + (k + 1) * TRACK_PITCH)
                          for k, net in enumerate(switch_nets(self.bits))}
 

@@ -10,6 +10,8 @@ from .unit_rows import cascode, centre, generated, placed, tie_strips
 
 WIRE           = 0.40     # metal 2 stubs and column lines, metal 3 tracks
 HALF           = WIRE / 2
+TRACK          = 0.30     # metal 3 drain tracks, at the least width
+TOP_RISE       = 0.80     # upper track of the top row over its diffusion middle
 BAR_DROP       = 0.35     # room for a wire-wide bar below a row, which sets the pitch
 BAR            = 0.14     # VDD bar, centred on the lower edge of its row
 LINE           = 0.20     # gate lines over the columns
@@ -27,6 +29,30 @@ def level(net):
 
 def drain_nets(row):
     return [net for net in ("PI", "Q") if any(drain_net(symbol) == net for symbol in row)]
+
+
+# PI and Q take the row boundaries in turn, PI at the top, and each track
+# serves the rows on both sides of it. A PI track then lies a row pitch from
+# the Q tracks beside it. Keep them apart, because the capacitance of PI sets
+# a pole of the gate loop, and two tracks in one row couple along its length.
+def drain_levels(rows, row_y, middle):
+    """y of the drain track of each (row, net) (um)."""
+    if not any(len(drain_nets(names)) > 1 for names in rows):
+        return {(row, net): lay.snap(row_y[row] + middle)
+                for row, names in enumerate(rows) for net in drain_nets(names)}
+
+    found = {}
+    for row, names in enumerate(rows):
+        for net in drain_nets(names):
+            edge = row if (net == "PI") == (row % 2 == 0) else row + 1
+            if edge == 0:
+                y = row_y[0] + middle + TOP_RISE
+            elif edge == len(rows):
+                y = row_y[-1] + middle
+            else:
+                y = row_y[edge - 1]
+            found[(row, net)] = lay.snap(y)
+    return found
 
 
 def switch_nets(bits):
@@ -105,7 +131,7 @@ def draw(dac, out_dir, name):
     nwell_tap = GuardRing.draw(top, *plan.nwell_box, "nwell")["B"]
     ptap_tap = GuardRing.draw(top, *plan.ptap_box, "ptap")["B"]
 
-    drains = Spans()          # (row, net) -> x of the drain vias
+    drains = Spans()          # (net, y) -> x of the drain vias
     band = Spans()            # net -> x of everything on a band track
     lines = {}                # (column, net) -> highest via
     switches = Spans()        # level -> x on the switch tracks
@@ -120,7 +146,7 @@ def draw(dac, out_dir, name):
             for net, x in tie_strips(top, strips, nets, y, middle):
                 y_track = plan.drain_tracks[(row, net)]
                 stub(top, x, middle, y_track)
-                drains.add((row, net), x)
+                drains.add((net, y_track), x)
 
             for k, (symbol, box) in enumerate(zip(text, gates)):
                 if symbol == dac.dummy:
@@ -140,10 +166,9 @@ def draw(dac, out_dir, name):
             column += len(text)
 
     # drain tracks across to their column lines
-    for (row, net), (low, _) in drains.found.items():
-        y = plan.drain_tracks[(row, net)]
+    for (net, y), (low, _) in drains.found.items():
         x_column = plan.columns[net]
-        lay.rect(top, kit.MET3, low - HALF, y - HALF, x_column + HALF, y + HALF)
+        lay.rect(top, kit.MET3, low - HALF, y - TRACK / 2, x_column + HALF, y + TRACK / 2)
         lay.via2(top, x_column, y)
 
     # gate lines down to the band

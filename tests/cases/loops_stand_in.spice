@@ -1,7 +1,8 @@
 * Stand-in for the block in loop bench tests: three loops of known gain
 * Template: the test fills in, for loops A and C and the gate line, the
 * unity frequency f0 and the pole p of L = 2 pi f0 / (s (1 + s / 2 pi p)),
-* and the pole of NK's source, all in Hz.
+* the pole of NK's source, all in Hz, the one trim pin that drives g and the
+* code at which the output is at unity gain.
 .subckt muldiv I_A I_B I_C I_OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS
 .param two_pi = 6.283185307179586
 
@@ -35,8 +36,14 @@ rbf g VSS 1meg
 cbf g VSS {1 / (two_pi * 1meg * ${gate_pole})}
 gin m VSS g VSS {two_pi * ${gate_unity} * 1p}
 
-* unit-point output for the calibration, and loads on the other pins
-iout VDD I_OUT 100n
+* one trim pin drives g, as a set bit's pass does in the block
+gtr VSS g TRIM${driven_pin} VSS 1u
+
+* unit-point output for the calibration, at unity gain with the given code
+biout VDD I_OUT I = 100n * (120 + (16 * v(TRIM4) + 8 * v(TRIM3) + 4 * v(TRIM2)
++ + 2 * v(TRIM1) + v(TRIM0)) / v(VDD)) / (120 + ${unity_code})
+
+* loads on the other pins
 rb  I_B VSS 1meg
 rt0 TRIM0 VSS 1meg
 rt1 TRIM1 VSS 1meg

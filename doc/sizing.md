@@ -372,11 +372,11 @@ The cells are listed below in the shape that the floorplan takes, with the eleme
 | C2 | C2 | MIM bottom plate | fixed | 21.86 um by 20.40 um | 446 um2 |
 | bias pfets | MPK, MPR1, MPR2, MPD, MPL1, MPL2, MPS1_1 | n-well | 3 rows | 24.97 um by 15.04 um | 376 um2 |
 | C3 | C3 | MIM bottom plate | fixed | 24.36 um by 22.90 um | 558 um2 |
-| R2 | R2 | resistor implant | 1 fingers of 28 um | 1.27 um by 32.56 um | 41 um2 |
+| R2 | R2 | resistor implant | 1 fingers of 19.95 um | 1.27 um by 24.51 um | 31 um2 |
 | quad | x1 | deep n-well | fixed | 137.12 um by 42.41 um | 5815 um2 |
 | R1 | R1 | resistor implant | 5 fingers of 30.8 um | 4.59 um by 35.36 um | 162 um2 |
 | shared deep n-well | MFA, MFC, MNK, MNK1, MNK2, MNK3, MNR2, MNB1, MNB2 | deep n-well | 2 rows of holes | 103.68 um by 41.52 um | 4305 um2 |
-| sum |  |  |  |  | 25412 um2 |
+| sum |  |  |  |  | 25402 um2 |
 
 A cell of several devices takes one of a few shapes. The substrate nfets and the bias pfets stand in one or more rows of their ring, and a shape is kept only where the shorter side of its clear box is at most 28.36 um, within the latch-up reach of the ring's tap. The followers, NK, its stack and NR2 each take a p-well hole, and the holes share one deep n-well in rows at 3.95 um from hole to hole. Each pfet of the start-up stack but the first has its body on its own source, so each takes an n-well ring of its own, and the rings stand in rows 2 um apart. The resistor is folded into the fewest fingers that stand beside the tallest cell, or into up to twice as many, 0.48 um apart as Magic's generator draws them. The bottom plate of each MIM capacitor reaches 0.2 um past it with a 1.46 um contact strip on one side.
 
@@ -398,9 +398,9 @@ The cells stand in rows. A row holds stacks side by side, and a stack holds up t
 | --- | --- | --- | --- | --- | --- | --- |
 | 1 | output array | 277.12 um | 35.19 um | 9750 um2 | 0 um2 | 2.00 um |
 | 2 | substrate nfets; start-up stack; C1; C2 | 259.32 um | 20.40 um | 4404 um2 | 1249 um2 | 4.10 um |
-| 3 | bias pfets over C3; R2; quad (mirrored); R1; shared deep n-well | 275.86 um | 42.41 um | 11257 um2 | 495 um2 | none |
+| 3 | bias pfets over C3; R2; quad (mirrored); R1; shared deep n-well | 275.86 um | 42.41 um | 11247 um2 | 506 um2 | none |
 
-The predicted outline is 277.12 um by 104.09 um, and the cells cover 88 % of it. The gaps between rows take 1690 um2 and the empty corners of the rows 1744 um2. Against the area row and the design's own target (architecture, Section 1.3) it gives the figures below.
+The predicted outline is 277.12 um by 104.09 um, and the cells cover 88 % of it. The gaps between rows take 1690 um2 and the empty corners of the rows 1755 um2. Against the area row and the design's own target (architecture, Section 1.3) it gives the figures below.
 
 | corner | figure | limit | margin | verdict | where |
 | --- | --- | --- | --- | --- | --- |
@@ -452,7 +452,7 @@ The schematic runs that set the loop devices, the base leg and the followers are
 
 The block is laid out once, so its sizes were set against the design's own targets of Architecture Section 1.3 on the schematic with the drawn wiring lumped in. The wiring of the quad and of the output array comes from the extraction of their drawn cells (params/wiring.toml, written by `python3 -m ensemble_loops.muldiv.wiring`), and each pair of nets becomes a capacitor in the cell's schematic. An OTA follower now drives the gate line g from the diode node m. Its nfet pair stands in p-well holes of the shared deep n-well with the body on the common source, so the diode node and the gate line sit at one voltage and the input cascode PIC keeps its room. The follower's offset moves m against g only, inside the mirror's loop, so it does not reach the gain. A lead network of a MIM capacitor and an xhigh_po resistor on m sets the loop's zero near the follower's pole.
 
-Each step of the study is listed below with its settling and the gate-line loop's margin at 500 nA.
+Each step of the study is listed below with its settling and the gate-line loop's margin at 500 nA, broken by driving the buffer's input gate.
 
 | step | change | settling | gate-line margin | supply | outcome |
 | --- | --- | --- | --- | --- | --- |
@@ -462,13 +462,35 @@ Each step of the study is listed below with its settling and the gate-line loop'
 | lead network | 1.3 pF and 160 kOhm on m, pins of 20 um, gate line only | 4.77 us (ss_hot) | 70.5 degrees | not run | margin kept, settling target missed |
 | lead network | 0.8 pF and 250 kOhm on m, pins of 20 um, gate line only | 4.48 us (ss_hot) | 42.4 degrees | not run | margin target missed |
 | unit of 1 um | W of the unit 1 um, 0.8 pF and 450 kOhm, gate line only | 4.85 us (ss_hot) | 24.9 degrees | not run | the larger gate line slows the buffer |
-| scratch choice | A, B, C, OUT of 8, 9, 12, 6 fingers, followers of 300 um, tail of 10 units, 1.0 pF and 80 squares, gate line only | 4.64 us (ss_hot) | 52.0 degrees | 8.85 uA | every target but settling met |
+| scratch choice | A, B, C, OUT of 8, 9, 12, 6 fingers, followers of 300 um, tail of 10 units, 1.0 pF and 80 squares, gate line only | 4.64 us (ss_hot) | 52.0 degrees | 8.85 uA | settling, sigma and area targets missed |
 | unit of 0.7 um | as above with W of 0.7 um and a base leg of 140 units, all wiring | 5.05 us (ss_hot) | 19.1 degrees | not run | settling row missed |
-| block | as the scratch choice, all wiring | 4.94 us (ss_hot) | 27.6 degrees | 8.86 uA | binding rows met, settling and margin targets missed |
-| larger lead capacitor | as the block with 1.57 pF on m | 5.38 us (ss_hot) | 47.1 degrees | not run | settling row missed |
+| separate tracks | as the scratch choice, all wiring | 4.94 us (ss_hot) | 27.6 degrees | 8.86 uA | binding rows met, settling and margin targets missed |
+| larger lead capacitor | as above with 1.57 pF on m | 5.38 us (ss_hot) | 47.1 degrees | not run | settling row missed |
+| shared tracks | PI and Q tracks shared by two rows, PI 234 fF, 80 squares | 4.99 us (ss_hot) | 35.2 degrees | not run | margin target missed |
+| lead of 1.2 pF | as above with a capacitor of 24 um and 74 squares | 5.08 us (ss_hot) | 40.5 degrees | not run | settling row missed |
+| block | shared tracks, 1.0 pF and 57 squares | 4.96 us (ss_hot) | 34.0 degrees | 8.86 uA | binding rows met, settling and margin targets missed |
 | no buffer | as the block without the buffer, all wiring | 6.52 us (ff_hot) | none | not run | settling row missed |
 
-The input cascode's source PI carries 517 fF of drawn wiring, 348 fF of it to the output's drain track Q beside it. Its pole moves with the loop current just as the loop's crossover does, so the margin at 500 nA asks for a lead capacitor near three times that node's capacitance, and the same capacitor sets the gate line's speed at the step's 150 nA. With the wiring lumped the block meets the settling row at 4.94 us and leaves the gate-line loop 27.6 degrees at 500 nA. A capacitor that keeps 45 degrees misses the settling row. The settling target of 4.5 us and the margin target of 45 degrees therefore stay open, with the three attempts of each in the tables above (the lead networks of 0.8 pF, 1.0 pF and 1.57 pF).
+The input cascode's source PI carried 517 fF of drawn wiring, 348 fF of it to the output's drain track Q beside it in every row. Its pole moves with the loop current just as the loop's crossover does, so the margin at 500 nA asks for a lead capacitor several times that node's capacitance, and the same capacitor sets the gate line's speed at the step's 150 nA. The output array now shares each drain track between two rows (trim_dac datasheet), which took PI to 234 fF. The block then meets the settling row at 4.96 us and leaves the gate-line loop 28.7 degrees at 500 nA at ff_cold in the loops bench (34.0 degrees by the driven break). A driven break takes the gate's load off m and reads 4 to 7 degrees above a double injection at the same gate, which the loops bench matches within 0.6 degrees, so the study's margins are high by about that. A larger lead capacitor buys margin only with settling: 1.2 pF gave 40.5 degrees and 5.08 us. Node b limits the rest. With no wiring on PI and a small lead capacitor the step still took 4.65 us, because node b settles through MB at the signal current, and a smaller OUT (4 fingers) gained 0.26 us while the loop of the I_C pin fell to 21 to 33 degrees. The settling target of 4.5 us and the margin target of 45 degrees therefore stay open, with their attempts in the table above.
+
+The buffer stands at the operating points below (VDD = 3.0 V, every input at the current given, the pair's and the output load's V_DS over V_DS,sat).
+
+| corner | inputs | m | g | tail | pair MNB1 | load MPL2 |
+| --- | --- | --- | --- | --- | --- | --- |
+| ff_hot | 20 nA | 2.406 V | 2.400 V | 1.54 uA | 0.119 / 0.052 V | 0.600 / 0.212 V |
+| ff_hot | 500 nA | 2.204 V | 2.203 V | 1.54 uA | 0.317 / 0.051 V | 0.797 / 0.211 V |
+| ss_cold | 20 nA | 2.065 V | 2.064 V | 0.74 uA | 0.482 / 0.031 V | 0.936 / 0.116 V |
+| ss_cold | 500 nA | 1.917 V | 1.917 V | 0.74 uA | 0.630 / 0.031 V | 1.083 / 0.116 V |
+
+The follower loops read the margins below in degrees, from the loops bench on the schematic and, for the gate line, from the loop broken at the buffer's input by a driven gate at 500 nA.
+
+| corner | I_A pin | I_C pin | gate line | gate line broken |
+| --- | --- | --- | --- | --- |
+| tt | 60.41 | 54.57 | 35.33 | 40.3 |
+| ss_cold | 55.39 | 50.37 | 38.53 | not run |
+| ss_hot | 64.13 | 60.91 | 41.31 | 46.1 |
+| ff_cold | 55.05 | 46.99 | 28.72 | 34.0 |
+| ff_hot | 64.47 | 58.47 | 30.56 | not run |
 
 The mismatch model gives the figures below for the signal path (sigma at 27 C, scaled by the spread ratio of 1.13 that the Monte Carlo measured, and the level that one sample in 80 exceeds at ss_cold).
 
@@ -480,7 +502,7 @@ The mismatch model gives the figures below for the signal path (sigma at 27 C, s
 | larger A, B and C | 10, 12, 20, 6 | 0.5 um | 120 | 1.96 % | 2.21 % | 1.38 % |
 | block | 8, 9, 12, 6 | 0.5 um | 120 | 2.07 % | 2.34 % | 1.42 % |
 
-The target of 1.6 % scaled stays out of reach. It asks for about half the variance, that is twice the gate area of every device in the path, which would add about 5400 um2 to the quad and 9700 um2 to the output array and pass the area limit. The level at ss_cold hardly moves with the sizes tried, because the loop's mismatch that returns at -40 C and the half step of the trim make most of it, and the smaller OUT that settling needs adds to the loop's share. The gain row is met on the schematic's draw (1.401 % at ss_cold).
+The target of 1.6 % scaled stays out of reach. It asks for about half the variance, that is twice the gate area of every device in the path, which would add about 5400 um2 to the quad and 9700 um2 to the output array and pass the area limit. The level at ss_cold hardly moves with the sizes tried, because the loop's mismatch that returns at -40 C and the half step of the trim make most of it, and the smaller OUT that settling needs adds to the loop's share. The gain row is met on the schematic's draw (1.402 % at ss_cold).
 
 The floorplan of Section 13 gives the outlines below.
 
