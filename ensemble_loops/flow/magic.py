@@ -47,15 +47,33 @@ def tcl_script(device, cell, params, gds):
     return SCRIPT.format(tech=kit.pdk_name(), device=device, cell=cell, params=text, gds=gds)
 
 
-def draw_device(device, cell, params, run_dir, magic="magic", timeout=300):
-    """Run Magic in batch mode in run_dir and return the device GDS path."""
+def run_batch(script, log, magic="magic", timeout=300):
+    """Run a Tcl script through Magic in batch mode in its own folder; the finished process."""
     executable = shutil.which(magic)
     if executable is None:
         raise MagicError(f"Magic not found: '{magic}' is not on PATH")
-
     startup = kit.magicrc()
     if not startup.is_file():
         raise MagicError(f"Magic start-up file not found: {startup}")
+
+    # sky130A.magicrc falls back to a folder under HOME without PDK_ROOT
+    environment = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK=kit.pdk_name())
+    command = [executable, "-dnull", "-noconsole", "-rcfile", str(startup), script.name]
+    try:
+        done = subprocess.run(command, cwd=script.parent, capture_output=True, text=True,
+                              timeout=timeout, env=environment)
+    except subprocess.TimeoutExpired:
+        raise MagicError(f"Magic timed out after {timeout} s on {script}")
+    log.write_text(done.stdout + done.stderr)
+    return done
+
+
+def draw_device(device, cell, params, run_dir, magic="magic", timeout=300):
+    """Run Magic in batch mode in run_dir and return the device GDS path."""
+    if shutil.which(magic) is None:
+        raise MagicError(f"Magic not found: '{magic}' is not on PATH")
+    if not kit.magicrc().is_file():
+        raise MagicError(f"Magic start-up file not found: {kit.magicrc()}")
 
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -64,16 +82,7 @@ def draw_device(device, cell, params, run_dir, magic="magic", timeout=300):
         gds.unlink()
     script = run_dir / f"{cell}.tcl"
     script.write_text(tcl_script(device, cell, params, gds.name))
-
-    # sky130A.magicrc falls back to a folder under HOME without PDK_ROOT
-    environment = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK=kit.pdk_name())
-    command = [executable, "-dnull", "-noconsole", "-rcfile", str(startup), script.name]
-    try:
-        done = subprocess.run(command, cwd=run_dir, capture_output=True, text=True,
-                              timeout=timeout, env=environment)
-    except subprocess.TimeoutExpired:
-        raise MagicError(f"Magic timed out after {timeout} s on {script}")
-    (run_dir / f"{cell}.magic.log").write_text(done.stdout + done.stderr)
+    done = run_batch(script, run_dir / f"{cell}.magic.log", magic, timeout)
 
     # the generator clamps a bad size with a message and goes on
     complaints = [line for line in done.stderr.splitlines()

@@ -4,16 +4,14 @@
 
 import argparse
 import datetime
-import os
 import re
 import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 from ..flow import kit
-from ..flow.magic import gds_has_shapes
+from ..flow.magic import MagicError, gds_has_shapes, run_batch
 
 THRESHOLD = 1.0      # fF, pairs below are folded into a larger one
 OTHER     = "other"  # every extracted net without a schematic name
@@ -239,8 +237,7 @@ def extract(gds, cell, run_dir, magic="magic", timeout=600):
         raise WiringError(f"{cell}: GDS not found: {gds}")
     if not gds_has_shapes(gds):
         raise WiringError(f"{cell}: GDS cannot be read or holds no shapes: {gds}")
-    executable = shutil.which(magic)
-    if executable is None:
+    if shutil.which(magic) is None:
         raise WiringError(f"{cell}: Magic not found: '{magic}' is not on PATH")
 
     run_dir = Path(run_dir)
@@ -253,14 +250,10 @@ def extract(gds, cell, run_dir, magic="magic", timeout=600):
     script.write_text(SCRIPT.format(tech=kit.pdk_name(), gds=gds, cell=cell,
                                     flat=f"{cell}_wiring_flat", spice=spice.name))
 
-    environment = dict(os.environ, PDK_ROOT=str(kit.pdk_root()), PDK=kit.pdk_name())
-    command = [executable, "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), script.name]
     try:
-        done = subprocess.run(command, cwd=run_dir, capture_output=True, text=True,
-                              timeout=timeout, env=environment)
-    except subprocess.TimeoutExpired:
-        raise WiringError(f"{cell}: Magic timed out after {timeout} s on {script}")
-    (run_dir / f"{cell}.wiring.log").write_text(done.stdout + done.stderr)
+        done = run_batch(script, run_dir / f"{cell}.wiring.log", magic, timeout)
+    except MagicError as error:
+        raise WiringError(f"{cell}: {error}") from None
     if done.returncode != 0:
         reason = [line for line in done.stderr.splitlines() if "wiring error" in line]
         reason = "; ".join(reason) or done.stderr.strip()[-400:] or f"exit {done.returncode}"
