@@ -437,58 +437,59 @@ the entry says otherwise.
        residual case was a listed miss (xfail) until the prediction of G1
        held it. Open: muldiv:spec:gain_error*
    * - G1. The gain target sat below its floor. With the span fitted to
-       sigma(ln G) at 27 C, the level that one sample in 80 exceeds at
-       ss_cold is about 0.68 sigma_27, and a fresh draw met 1.5 % with a
-       probability near one half (1.49 %, 1.67 %, 1.488 %). The model's
-       residual missed 0.3 % on some draws for the same reason
+       sigma(ln G) at 27 C, the level that one sample in 80 exceeds at ss_cold
+       is about 0.68 sigma_27, and a fresh draw met 1.5 % with a probability
+       near one half (1.49 %, 1.67 %, 1.488 %). The model's residual missed 0.3
+       % on some draws for the same reason
      - high
-     - the margin study of the hand sizing (Section 14.1) tried a unit of
-       0.7 um and 1 um, base legs of 140 and 150 units and larger A, B and
-       C. The scaled sigma stays at 2.06 % to 2.34 %, past the target of
-       1.6 %, which asks for twice the gate area and passes the area limit,
-       and the ss_cold level hardly moves (1.37 % to 1.42 %). The
-       residual's prediction now lets the segments that the kept code
-       exchanges return by the unit's n U_T ratio, which left only the
-       split between loop and mirror (expected worst 0.23 % at ss_cold)
-     - gain row 1.402 % at ss_cold (sample 5) and worst residual 0.213 %
-       in the ``signoff run signoff/muldiv.toml --only spec`` of 2026-12-23 on the schematic with the wiring lumped; tests/test_agreement.py. Open: muldiv:spec:gain_error*,
-       whose reason names the target out of reach
+     - the margin study of the hand sizing (Section 14.1) tried a unit of 0.7
+       um and 1 um, base legs of 140 and 150 units and larger A, B and C. The
+       scaled sigma stays at 2.06 % to 2.34 %, past the target of 1.6 %, which
+       asks for twice the gate area and passes the area limit, and the ss_cold
+       level hardly moves (1.37 % to 1.42 %). The residual's prediction now
+       lets the segments that the kept code exchanges return by the unit's n
+       U_T ratio, which left only the split between loop and mirror (expected
+       worst 0.23 % at ss_cold)
+     - gain row 1.402 % at ss_cold (sample 5) and worst residual 0.213 % in the
+       CI run of commit 762d6c9 on the schematic with the wiring lumped;
+       tests/test_agreement.py. Open: muldiv:spec:gain_error*, whose reason
+       names the target out of reach
    * - G2. Settling would miss once wiring was added, and the listed buffer
        broke headroom. The drawn DAC added 617 fF to the gate line
      - high
-     - params/wiring.toml holds the extracted wiring of the quad and the
-       output array, written by ``python3 -m ensemble_loops.muldiv.wiring``,
-       and the schematic carries it as capacitors. An OTA follower with an
-       nfet pair in p-well holes drives the gate line g from the diode node
-       m, so PIC keeps its room, with a lead network on m. trim_dac brings
-       the input cascode's drain out as port M (key buffered). Without the
-       buffer the step bench read 6.52 us with the wiring lumped
-     - settling 4.96 us at ss_hot, supply 8.86 uA at ff_hot, in the
-       ``signoff run signoff/muldiv.toml --only spec`` of 2026-12-23 on the
-       schematic with the wiring lumped. The output array shares each drain
-       track between two rows, which took PI's wiring from 517 fF to 234 fF.
-       The targets of 4.5 us and of 45 degrees for the gate-line loop at
-       500 nA (28.7 degrees at ff_cold in the loops bench) stay
-       open with their attempts (Hand sizing of the multiplier/divider,
+     - params/wiring.toml holds the extracted wiring of the quad and the output
+       array, written by ``python3 -m ensemble_loops.muldiv.wiring``, and the
+       schematic carries it as capacitors. An OTA follower with an nfet pair in
+       p-well holes drives the gate line g from the diode node m, so PIC keeps
+       its room, with a lead network on m. trim_dac brings the input cascode's
+       drain out as port M (key buffered). Without the buffer the step bench
+       read 6.52 us with the wiring lumped
+     - settling 4.96 us at ss_hot, supply 8.86 uA at ff_hot, in the CI run of
+       commit 762d6c9 on the schematic with the wiring lumped. The output array
+       shares each drain track between two rows, which took PI's wiring from
+       517 fF to 234 fF. The targets of 4.5 us and of 45 degrees for the
+       gate-line loop at 500 nA (28.7 degrees at ff_cold in the loops bench)
+       stay open with their attempts (Hand sizing of the multiplier/divider,
        Section 14.1). Open: muldiv:spec:settling*
    * - G3. A follower on node b breaks the pin limit. It puts the I_B pin a
        gate-source voltage above b, about 2.3 V at ss_cold with VDD = 3.0 V
      - high
-     - dropped from the levers. The block speeds node b by a smaller MO
-       (6 fingers a unit) instead
-     - highest pin 1.534 V at ss_cold in the transfer bench of the ``signoff run signoff/muldiv.toml --only spec`` of 2026-12-23 on the schematic with the wiring lumped
-   * - G4. A fitted span lets dac_bits escape at every corner. With TRIM[4]
-       and TRIM[0] swapped the search can land on a code that the swap does
-       not touch
+     - dropped from the levers. The block speeds node b by a smaller MO (6
+       fingers a unit) instead
+     - highest pin 1.534 V at ss_cold in the transfer bench of the CI run of
+       commit 762d6c9 on the schematic with the wiring lumped
+   * - G4. A fitted span lets dac_bits escape at every corner. With TRIM[4] and
+       TRIM[0] swapped the search can land on a code that the swap does not
+       touch
      - high
-     - the project row trim_step sweeps every code at tt and 27 C and
-       prints the worst error of G(code)/G(16) against k(code)/k(16), limit
-       4 %, twice the segments' mismatch that one part in 1000 exceeds.
-       dac_bits is judged on it
-     - trim_step 0.098 % clean in the ``signoff run signoff/muldiv.toml --only spec`` of 2026-12-23 on the schematic with the wiring lumped, 23.28 % with the fault in a
-       patched copy of the design before this study; tests/test_trim_step.py holds the swap past the limit
-       for every base leg from 100 to 200 units. Open:
-       muldiv:spec:trim_step (the row's item on the extracted block)
+     - the project row trim_step sweeps every code at tt and 27 C and prints
+       the worst error of G(code)/G(16) against k(code)/k(16), limit 4 %, twice
+       the segments' mismatch that one part in 1000 exceeds. dac_bits is judged
+       on it
+     - trim_step 0.098 % clean and 23.28 % with the fault, in the spec and
+       faults checks of the CI run of commit 762d6c9; tests/test_trim_step.py
+       holds the swap past the limit for every base leg from 100 to 200 units.
+       Open: muldiv:spec:trim_step (the row's item on the extracted block)
    * - G5. The area row was at risk. The drawn mirror and DAC took 10465
        um2 where the estimate allowed 5862 um2, and every loop device,
        follower, the nfet cascode and its stack sat in a deep n-well of its
