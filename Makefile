@@ -26,7 +26,7 @@ all: views pictures sizing schematics netlists benches
 # Layout and netlist of each primitive
 # -----------------------------------------------------------------------------
 
-views: $(VIEWS)
+views: $(VIEWS) $(BUILD)/gds/muldiv.gds
 
 $(BUILD)/gds/%.gds $(BUILD)/spice/%.spice: params/%.toml $(SOURCES)
 	$(PYTHON) -m ensemble_loops $* params/$*.toml --out $(BUILD)
@@ -63,11 +63,19 @@ $(BUILD)/gds/trim_dac_buffered.gds $(BUILD)/spice/trim_dac_buffered.spice &: tes
 	$(PYTHON) -m ensemble_loops trim_dac $< --name trim_dac_buffered --out $(BUILD)
 
 # -----------------------------------------------------------------------------
+# Whole block, from the design that writes its schematic
+# -----------------------------------------------------------------------------
+
+$(BUILD)/gds/muldiv.gds: $(SOURCES)
+	$(PYTHON) -m ensemble_loops.muldiv.layout.block --out $(BUILD)
+
+# -----------------------------------------------------------------------------
 # Rings of every built primitive
 # -----------------------------------------------------------------------------
 
-rings: views
-	$(PYTHON) -m ensemble_loops.flow.ring_check $(foreach cell,$(PRIMITIVES) $(EXTRA_CELLS),$(BUILD)/gds/$(cell).gds)
+rings: views $(BUILD)/gds/muldiv.gds
+	$(PYTHON) -m ensemble_loops.flow.ring_check $(foreach cell,$(PRIMITIVES) $(EXTRA_CELLS),$(BUILD)/gds/$(cell).gds) \
+	    $(BUILD)/gds/muldiv.gds
 
 # -----------------------------------------------------------------------------
 # Centroids of the unit arrays, from the drawing
@@ -107,9 +115,10 @@ doc/sizing.md: $(SOURCES) signoff/muldiv.limits.toml
 schematics: $(foreach cell,$(CELLS_SCH),schematics/$(cell).sch)
 
 # The sizing writes the layout parameters of the quad and the output array
-# beside the schematics, so both views take one set of sizes.
+# beside the schematics, so both views take one set of sizes. The schematics
+# carry no lumped wiring, because they are the block's LVS reference.
 $(foreach cell,$(CELLS_SCH),schematics/$(cell).sch) params/translinear_quad.toml params/trim_dac.toml &: $(SOURCES)
-	$(PYTHON) -m ensemble_loops.muldiv.schematic --out schematics --params params --wiring params/wiring.toml
+	$(PYTHON) -m ensemble_loops.muldiv.schematic --out schematics --params params
 
 netlists: $(BUILD)/spice/muldiv.spice
 
@@ -127,8 +136,8 @@ $(BUILD)/spice/muldiv.spice: $(foreach cell,$(CELLS_SCH),schematics/$(cell).sch)
 
 .PHONY: wiring
 
-# params/wiring.toml is committed and left out of all: the schematics take it
-# in, and the cells it is extracted from are sized by the schematic writer.
+# params/wiring.toml is committed and left out of all. The margin study ran
+# the schematic with it (--wiring), before the block was drawn and extracted.
 wiring: views
 	$(PYTHON) -m ensemble_loops.muldiv.wiring --out params/wiring.toml --build $(BUILD)
 

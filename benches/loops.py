@@ -126,35 +126,35 @@ def follower_loop(path, node):
     return frequencies, closed
 
 
-def gate_loop(line_path, trim_path):
+def gate_loop(line_path, drive_path):
     """T of the gate line's loop, from its drive at m and its drive at g.
 
     The I_A pin drives m alone, so v(g) / v(m) in its sweep is the buffer
-    with its load. A trim pin drives g alone, so v(m) / v(g) in its sweep is
-    the way back through the array. L is minus their product and T is
-    L / (1 + L). Unlike a break, neither sweep takes a load off m or g.
-    Without a net g the loop is the diode's.
+    with its load. The bench's current source on g drives g alone, so
+    v(m) / v(g) in its sweep is the way back through the array. L is minus
+    their product and T is L / (1 + L). Unlike a break, neither sweep takes a
+    load off m or g. Without a net g the loop is the diode's.
     """
     dc, frequencies, sweep = read_sweep(line_path)
     if NODE_G not in sweep:
         return diode_loop(line_path, dc, frequencies, sweep)
-    _, driven, trim = read_sweep(trim_path, dc_row=False)
+    _, driven, drive = read_sweep(drive_path, dc_row=False)
     if not np.array_equal(driven, frequencies):
-        raise LoopError(f"{trim_path}: frequencies differ from those of {line_path}")
+        raise LoopError(f"{drive_path}: frequencies differ from those of {line_path}")
 
     m_line, g_line = column(sweep, NODE_M, line_path), column(sweep, NODE_G, line_path)
-    m_trim, g_trim = column(trim, NODE_M, trim_path), column(trim, NODE_G, trim_path)
+    m_drive, g_drive = column(drive, NODE_M, drive_path), column(drive, NODE_G, drive_path)
     if np.any(m_line == 0):
         raise LoopError(f"{line_path}: the I_A pin does not move m")
-    if np.any(g_trim == 0):
-        raise LoopError(f"{trim_path}: the trim pin does not move g")
-    gain = -(g_line / m_line) * (m_trim / g_trim)
+    if np.any(g_drive == 0):
+        raise LoopError(f"{drive_path}: the drive at g does not move g")
+    gain = -(g_line / m_line) * (m_drive / g_drive)
     with np.errstate(divide="ignore", invalid="ignore"):
         closed = gain / (1 + gain)
     if not np.all(np.isfinite(closed)):
-        raise LoopError(f"{trim_path}, gate line: T is not finite")
+        raise LoopError(f"{drive_path}, gate line: T is not finite")
     if not abs(closed[0] - 1) <= DC_TOLERANCE:
-        raise LoopError(f"{trim_path}, gate line: T at the lowest frequency lies "
+        raise LoopError(f"{drive_path}, gate line: T at the lowest frequency lies "
                         f"{abs(closed[0] - 1):.3g} from 1, more than {DC_TOLERANCE:g}")
     return frequencies, closed
 
@@ -226,7 +226,7 @@ def margins(folder):
     """Least margin of each loop over the sweeps: {loop: (degrees, hertz, currents)}.
 
     A sweep from the I_A pin gives loop A, and the gate line with the sweep
-    from a trim pin that follows it at the same currents. A sweep from the
+    of the drive at g that follows it at the same currents. A sweep from the
     I_C pin gives loop C.
     """
     folder = Path(folder)

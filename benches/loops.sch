@@ -61,6 +61,9 @@ C {lab_pin.sym} 400 270 0 0 {name=l28 lab=t4_dc}
 C {vsource.sym} 400 180 0 0 {name=vtrim4 value=0 savecurrent=false}
 C {lab_pin.sym} 400 150 0 0 {name=l40 lab=t4}
 C {lab_pin.sym} 400 210 0 0 {name=l41 lab=t4_dc}
+C {isource.sym} 500 180 0 0 {name=igate value=0}
+C {lab_pin.sym} 500 150 0 0 {name=l42 lab=0}
+C {lab_pin.sym} 500 210 0 0 {name=l43 lab=xdut.g}
 C {lab_pin.sym} 400 330 0 0 {name=l29 lab=0}
 C {code_shown.sym} -400 420 0 0 {name=bench only_toplevel=false value="
 .param ia=100n ib=100n ic=100n trim0=0 trim1=0 trim2=0 trim3=0 trim4=1
@@ -81,26 +84,10 @@ set wr_vecnames
 set n = 0
 
 * The gate line takes two sweeps at one point. The I_A pin drives m alone,
-* through NK, and a trim pin drives g alone, through its pass. The pin is
-* that of the lowest bit the calibration set, because a higher bit's segment
-* carries more of the pin's signal into the output leg, from where it reaches
-* m through the array's cascode nodes and reads the margin low. A code of 0
-* sets no bit, so the gate line is then not swept and the post-processing
-* fails.
-set trim_bit = -1
-let word = $kept_code
-let bit = 0
-while bit < 5
-  if word - 2 * floor(word / 2) > 0.5
-    set trim_bit = \\"$&bit\\"
-    break
-  end
-  let word = floor(word / 2)
-  let bit = bit + 1
-end
-if $trim_bit < 0
-  echo loops: code $kept_code sets no trim bit and no pin drives the gate line
-end
+* through NK, and igate drives the inner net g alone, with no DC current and
+* no load. A trim pin is no such drive: on the extracted block every trim
+* line couples about 1 fF into the input cascode's source PI, whose current
+* reaches m directly, and T at 10 Hz then read about 0.3 in place of 1.
 
 foreach a 20n 50n 100n 200n 500n
   foreach b 20n 50n 100n 200n 500n
@@ -128,16 +115,14 @@ foreach a 20n 50n 100n 200n 500n
 
             * the gate line's drive at g, on the same frequencies
             if $a * $b / $c >= 500n * 0.999
-              if $trim_bit >= 0
-                let next = $n + 1
-                set n = \\"$&next\\"
-                echo loops sweep $n g $a $b $c
-                alter ia ac = 0
-                alter vtrim$trim_bit ac = 1
-                ac dec 10 10 1g
-                wrdata loops_\{$n\}.dat v(xdut.m) v($gate)
-                alter vtrim$trim_bit ac = 0
-              end
+              let next = $n + 1
+              set n = \\"$&next\\"
+              echo loops sweep $n g $a $b $c
+              alter ia ac = 0
+              alter igate ac = 1
+              ac dec 10 10 1g
+              wrdata loops_\{$n\}.dat v(xdut.m) v($gate)
+              alter igate ac = 0
             end
           end
 

@@ -20,7 +20,7 @@ C {lab_pin.sym} 100 40 0 1 {name=l11 lab=0}
 C {vsource.sym} -400 300 0 0 {name=vdd value="dc \{vdd\} pwl(0 0 5u \{vdd\})" savecurrent=false}
 C {lab_pin.sym} -400 270 0 0 {name=l12 lab=vdd}
 C {lab_pin.sym} -400 330 0 0 {name=l13 lab=0}
-C {isource.sym} -300 300 0 0 {name=ia value="dc \{ia\} pwl(0 100n 40u 100n 40.001u 200n)"}
+C {isource.sym} -300 300 0 0 {name=ia value="dc \{ia\} pwl(0 100n 100u 100n 100.001u 200n)"}
 C {lab_pin.sym} -300 270 0 0 {name=l14 lab=0}
 C {lab_pin.sym} -300 330 0 0 {name=l15 lab=in_a}
 C {isource.sym} -200 300 0 0 {name=ib value=\{ib\}}
@@ -59,14 +59,16 @@ C {code_shown.sym} -400 420 0 0 {name=bench only_toplevel=false value="
 .param ia=100n ib=100n ic=100n trim0=0 trim1=0 trim2=0 trim3=0 trim4=1
 .include $ROOT/benches/calibration.spice
 
-* The mirror gate line slews down from VDD on the loop current alone, about
-* 22 us at ss_cold, so the step waits until 40 us.
+* The block starts slowest at the cold corners, where the mirror gate line
+* slews down from VDD on the buffer's bias alone. The extracted block reaches
+* 98 % of its output 80 us after power-up at ss_cold, so the step waits until
+* 100 us.
 .control
 alter ib dc = 100n
 alter ic dc = 100n
-tran 10n 60u 0 10n uic
-meas tran before find i(vout) at=39.9u
-meas tran after find i(vout) at=59.9u
+tran 10n 120u 0 10n uic
+meas tran before find i(vout) at=99.9u
+meas tran after find i(vout) at=119.9u
 
 * settle_us only when the output starts and follows the step
 if abs(before / 100n - 1) > 0.05
@@ -77,8 +79,8 @@ if abs(after / 200n - 1) > 0.05
   echo the load current after the step lies outside 5 % of 200 nA
   quit 1
 end
-let outside = (abs(i(vout) / after - 1) gt 0.01) * (time gt 40u) * time
-let settle_us = (vecmax(outside) - 40u) * 1e6
+let outside = (abs(i(vout) / after - 1) gt 0.01) * (time gt 100u) * time
+let settle_us = (vecmax(outside) - 100u) * 1e6
 if settle_us < 0
   let settle_us = 0
 end

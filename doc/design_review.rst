@@ -88,8 +88,8 @@ the entry says otherwise.
        finds the trim's operating point at 27 C each time, and every bench
        includes it. The whole ``signoff run`` on the schematic trims each
        Monte Carlo sample at 27 C, and the gain row holds on all 120 samples
-       (1.49 % at ss_cold, Section 3). Open: muldiv:spec:gain_error* until
-       the layout
+       (1.49 % at ss_cold, Section 3). Met on the extracted block, 1.173 %
+       (Multiplier/divider datasheet, Section 4)
    * - R6. At W/L = 25 the ideal loop reads 3.5 % to 4.2 % high at
        I_OUT = 500 nA (I_A = I_B = 100 nA, I_C = 20 nA)
      - medium
@@ -101,7 +101,8 @@ the entry says otherwise.
        the sizing's loop, and tests/test_budgets.py compares the loop from
        the curves with an ngspice loop closed by ideal sources. The transfer
        bench on the schematic reads at most 2.07 % (ss_cold, Section 3).
-       Open: muldiv:spec:transfer_error* until the layout
+       Met on the extracted block, 2.08 % at ss_cold (Multiplier/divider
+       datasheet, Section 4)
    * - R7. A wildcard pending row lets a met row break again while another
        row under it still fails
      - high
@@ -149,8 +150,8 @@ the entry says otherwise.
        gate buffer is placed
      - tests/test_budgets.py checks the settling of the load node against an
        ngspice transient, and the step bench on the schematic reads at most
-       4.92 us (ss_hot, Section 3). Open: muldiv:spec:settling* until the
-       layout, and the wiring of the drawn DAC (F4)
+       4.92 us (ss_hot, Section 3). Open: muldiv:spec:settling*, missed on
+       the extracted block (5.35 us at ss_hot)
    * - R12. A trim span set from the quad alone clamps a sample in one of six
        Monte Carlo sets or worse, because each pfet mirror in the path adds
        about 3.8 % of sigma at ss_cold
@@ -159,8 +160,9 @@ the entry says otherwise.
        27 C), the span is centred in log with its shorter side at least
        4.5 sigma plus the corner shift, and k stays inside 0.68 to 1.47
        (0.88 to 1.11 with the base leg of 120 units)
-     - Hand sizing of the multiplier/divider, Sections 5 and 7. Open:
-       muldiv:spec:gain_error* until the layout
+     - Hand sizing of the multiplier/divider, Sections 5 and 7. The gain row
+       is met on the extracted block's draw (Multiplier/divider datasheet,
+       Section 4)
    * - R13. A loop drain that follows VDD moves a quad-size nfet by 0.7 % to
        0.9 % over the 0.6 V supply step, most of the 1 % line row. The block
        layout with extraction and two faults was also too large for one
@@ -172,10 +174,10 @@ the entry says otherwise.
        on the schematic reads 0.12 % at most. The layout work is
        split into layout with DRC and LVS, then extraction with every row and
        the faults
-     - Hand sizing of the multiplier/divider, Section 9. Open:
-       muldiv:spec:line_change*. The
-       split stands in the separate rows unbuilt:muldiv:layout and
-       unbuilt:muldiv:fault_ring. The ring check is built
+     - Hand sizing of the multiplier/divider, Section 9. The line row reads
+       0.118 % on the extracted block (Multiplier/divider datasheet, Section
+       4), and the fault ring_deleted is judged on the block's GDS. The ring
+       check is built
    * - S1. A bias stuck in a low state holds I_OUT at 5 nA, the output never
        moves, and the settling time to its own final value reads 0 us
      - high
@@ -215,8 +217,8 @@ the entry says otherwise.
        narrow for the cascode headroom of D1, and the legs fall to 0.96 %
        of sigma each at 27 C
      - Hand sizing of the multiplier/divider, Sections 4 and 6, and the
-       calibration bench on the schematic (Section 3). Open:
-       muldiv:spec:gain_error* until the layout
+       calibration bench on the schematic (Section 3), and on the extracted
+       block (Multiplier/divider datasheet, Section 4)
    * - T2. The step bench's load grew with the quad, so the sizing charged a
        larger quad for the bench's own pole (7.50 us at ss_hot for a 300 um
        by 3 um quad)
@@ -297,8 +299,9 @@ the entry says otherwise.
      - medium
      - none found inside the area and supply rows. Section 14 of the hand
        sizing records the runs that were tried
-     - the whole ``signoff run`` in CI. Open: muldiv:spec:gain_error* and
-       muldiv:spec:settling* until the layout
+     - the whole ``signoff run`` in CI. On the extracted block the gain row
+       is met on its draw and the settling row missed (Multiplier/divider
+       datasheet, Section 4). Open: muldiv:spec:settling*
    * - E1. The I_A pin rises above 1.6 V on mismatch samples and at a
        crossing. With 20 sink units under followers of 60 um, 12 of 40
        samples at ss_cold and 3.0 V read above 1.6 V (sigma 5.6 mV), and the
@@ -342,14 +345,14 @@ the entry says otherwise.
      - medium
      - part of D6. The block now reads 4.92 us at ss_hot and 4.84 us at
        ff_hot
-     - the step bench at every corner. Open: muldiv:spec:settling* until the
-       layout, unbuilt:muldiv:crossings
+     - the step bench at every corner. Open: muldiv:spec:settling*, missed
+       on the extracted block, unbuilt:muldiv:crossings
    * - E5. The gain row holds by 0.046 % at ss_cold (1.4543 % at sample 5)
      - medium
      - part of D6. The block now reads 1.49 % at ss_cold, where the next
        seed set can miss
-     - the calibration bench with 40 samples at three corners. Open:
-       muldiv:spec:gain_error* until the layout
+     - the calibration bench with 40 samples at three corners, on the
+       extracted block in every sign-off run
    * - E6. With the sign of the search flipped, the search moves away twice
        and then keeps code 16, so the error falls back to the untrimmed one
        instead of doubling. A nominal part then reads 1.16 % and passes
@@ -386,11 +389,11 @@ the entry says otherwise.
        pending list has no row for it, so ``signoff lock`` refuses to hold it
        open
      - medium
-     - the pending row muldiv:spec:trim_recovery* gives a reason that starts
-       with 'tool:'. The item trim_recovery/schematic stands in, and it reads
-       0.26 % at tt against 1.5 %
-     - the spec check of every sign-off run. Open:
-       muldiv:spec:trim_recovery* until the layout
+     - the pending row gave a reason that started with 'tool:' while the
+       item trim_recovery/schematic stood in (0.26 % at tt against 1.5 %).
+       The row now reads 0.33 % on the extracted block
+     - the spec check of every sign-off run (Multiplier/divider datasheet,
+       Section 4)
    * - F2. With TRIM[4] and TRIM[0] swapped the search escapes at ff_cold and
        ff_hot. The untrimmed gain there is 0.1 % higher than at tt, the
        second pass rounds to code 14 instead of 15, and code 14 drives the
@@ -413,7 +416,8 @@ the entry says otherwise.
        now takes 4887 um2 and the DAC 5578 um2 for 153 units, together
        10465 um2 against the sizing's 5862 um2 for the array
      - cascode_mirror.area_um2 and trim_dac.area_um2 in every sign-off run.
-       Open: muldiv:spec:area* until the block layout
+       The drawn block meets the area row, 28847 um2 (Multiplier/divider
+       datasheet, Section 4)
    * - F4. The drawn trim DAC puts 617 fF of wiring on the gate line G, 353 fF
        of it to VDD, beside the 1.24 pF of gates that the settling budget
        counts, while the step bench holds 4.92 us against 5 us
@@ -421,7 +425,7 @@ the entry says otherwise.
      - none in this change. The block layout must measure the settling with
        this wiring and the mirror's
      - the extracted netlist of trim_dac in every sign-off run (Trim DAC
-       datasheet). Open: muldiv:spec:settling* until the block layout
+       datasheet). Open: muldiv:spec:settling*, missed on the extracted block
    * - F5. The Monte Carlo draw of the sign-off follows the device list, so a
        change that only adds dummies on VDD moves every sample. With 2, 10
        and 18 dummies in the mirror the gain row read 1.49 %, 1.67 % and
@@ -435,7 +439,7 @@ the entry says otherwise.
        hand sizing
      - the gain row in every sign-off run, and tests/test_agreement.py, whose
        residual case was a listed miss (xfail) until the prediction of G1
-       held it. Open: muldiv:spec:gain_error*
+       held it. The gain row is met on the extracted block's draw
    * - G1. The gain target sat below its floor. With the span fitted to
        sigma(ln G) at 27 C, the level that one sample in 80 exceeds at ss_cold
        is about 0.68 sigma_27, and a fresh draw met 1.5 % with a probability
@@ -452,8 +456,11 @@ the entry says otherwise.
        worst 0.23 % at ss_cold)
      - gain row 1.402 % at ss_cold (sample 5) and worst residual 0.213 % in the
        CI run of commit 762d6c9 on the schematic with the wiring lumped;
-       tests/test_agreement.py. Open: muldiv:spec:gain_error*, whose reason
-       names the target out of reach
+       tests/test_agreement.py. On the extracted block 1.173 % at ff_hot
+       (sample 31) in the sign-off run of the Multiplier/divider datasheet
+       (Section 3), and 1.97 % at ss_cold on the draw of an earlier
+       placement, so the row holds on its draw only and the target stays
+       out of reach
    * - G2. Settling would miss once wiring was added, and the listed buffer
        broke headroom. The drawn DAC added 617 fF to the gate line
      - high
@@ -470,7 +477,9 @@ the entry says otherwise.
        517 fF to 234 fF. The targets of 4.5 us and of 45 degrees for the
        gate-line loop at 500 nA (28.7 degrees at ff_cold in the loops bench)
        stay open with their attempts (Hand sizing of the multiplier/divider,
-       Section 14.1). Open: muldiv:spec:settling*
+       Section 14.1). The extracted block misses the row, 5.35 us at ss_hot,
+       in the sign-off run of the Multiplier/divider datasheet (Section 3).
+       Open: muldiv:spec:settling*
    * - G3. A follower on node b breaks the pin limit. It puts the I_B pin a
        gate-source voltage above b, about 2.3 V at ss_cold with VDD = 3.0 V
      - high
@@ -489,7 +498,8 @@ the entry says otherwise.
      - trim_step 0.098 % clean and 23.28 % with the fault, in the spec and
        faults checks of the CI run of commit 762d6c9; tests/test_trim_step.py
        holds the swap past the limit for every base leg from 100 to 200 units.
-       Open: muldiv:spec:trim_step (the row's item on the extracted block)
+       On the extracted block trim_step reads 0.098 % clean and 23.28 % with
+       the fault (sign-off run of the Multiplier/divider datasheet, Section 3)
    * - G5. The area row was at risk. The drawn mirror and DAC took 10465
        um2 where the estimate allowed 5862 um2, and every loop device,
        follower, the nfet cascode and its stack sat in a deep n-well of its
@@ -510,8 +520,9 @@ the entry says otherwise.
        device outside its own p-well's tap ring. The sample cell
        guard_ring_shared is signed off in every run. The predicted block
        outline is 276.32 um by 87.91 um, 24291 um2, 5709 um2 under the area
-       row (Hand sizing of the multiplier/divider, Section 13). The row
-       stays open in muldiv:spec:area* until the block is drawn
+       row (Hand sizing of the multiplier/divider, Section 13). The drawn
+       block is 277.12 um by 104.09 um, 28847 um2, in the sign-off run of
+       the Multiplier/divider datasheet (Section 3)
    * - G6. The ring check merged the tap layer with KLayout's default, which
        joins shapes that touch only at a point, so a substrate nfet inside
        four p+ tap strips meeting corner to corner read "1 p+ tap ring" and

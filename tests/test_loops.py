@@ -106,7 +106,7 @@ def run_folder(path):
 
 
 def stand_in_run(bench, folder, gate="xdut.g", a=EASY, c=EASY, line=EASY, nk_pole=3e5,
-                 driven_pin=4, unity_code=16):
+                 driven_pin=4, unity_code=16, extra=""):
     body = bench.read_text().split("\n", 1)[1]
     assert body.count("set gate = xdut.g") == 1
     body = body.replace("set gate = xdut.g", f"set gate = {gate}")
@@ -114,6 +114,8 @@ def stand_in_run(bench, folder, gate="xdut.g", a=EASY, c=EASY, line=EASY, nk_pol
         a_unity=a["unity"], a_pole=a["pole"], c_unity=c["unity"], c_pole=c["pole"],
         gate_unity=line["unity"], gate_pole=line["pole"], nk_pole=nk_pole,
         driven_pin=driven_pin, unity_code=unity_code)
+    head, ends = stand_in.rsplit(".ends", 1)
+    stand_in = f"{head}{extra}.ends{ends}"
     deck = ("* loop bench on a stand-in block\n.temp 27\n.param vdd=3.3\n"
             f"{stand_in}\n" + body.replace("$ROOT", str(ROOT)))
     run_ngspice(deck, folder, "ngspice.log")
@@ -214,27 +216,24 @@ def test_a_sweep_that_starts_too_near_the_crossing_fails(bench, tmp_path, capsys
 
 @pytest.mark.xschem
 @pytest.mark.ngspice
-@pytest.mark.parametrize("code, pin, passes", [(15, 0, True), (15, 4, False),
-                                               (16, 4, True), (16, 0, False)])
-def test_the_gate_line_is_driven_from_the_lowest_set_bit(bench, tmp_path, capsys, code, pin,
-                                                          passes):
-    # only the given pin reaches g in the stand-in
-    status, found = printed(capsys, stand_in_run(bench, tmp_path, line=two_pole(60),
-                                                 driven_pin=pin, unity_code=code))
-    assert (status == 0) == passes, found
-    if passes:
-        assert found["margin_gate_deg"] == pytest.approx(60.0, abs=0.2)
-    else:
-        assert "the trim pin does not move g" in found
+@pytest.mark.parametrize("code", [0, 15, 16])
+def test_the_gate_line_is_read_at_any_code(bench, tmp_path, capsys, code):
+    # code 0 sets no trim bit, and the gate line is swept all the same
+    folder = stand_in_run(bench, tmp_path, line=two_pole(60), unity_code=code)
+    assert calibrated_code(folder) == code
+    status, found = printed(capsys, folder)
+    assert status == 0, found
+    assert found["margin_gate_deg"] == pytest.approx(60.0, abs=0.2)
 
 
 @pytest.mark.xschem
 @pytest.mark.ngspice
-def test_a_code_without_a_set_bit_fails(bench, tmp_path, capsys):
-    folder = stand_in_run(bench, tmp_path, unity_code=0, driven_pin=0)
-    assert "code 0 sets no trim bit" in (folder / "run.log").read_text()
-    status, error = printed(capsys, folder)
-    assert status == 1 and "no sweep of gate line" in error
+def test_trim_lines_that_reach_m_leave_the_gate_line_alone(bench, tmp_path, capsys):
+    leak = (CASES / "loops_trim_leak.spice").read_text()
+    status, found = printed(capsys, stand_in_run(bench, tmp_path, line=two_pole(60),
+                                                 unity_code=14, extra=leak))
+    assert status == 0, found
+    assert found["margin_gate_deg"] == pytest.approx(60.0, abs=0.2)
 
 
 @pytest.mark.xschem
@@ -322,13 +321,10 @@ CORNER    = ("ff", -40)
 # off by a factor of 2 moves a loop of 45 degrees by about 18 degrees.
 TOLERANCE = 5.0           # degrees
 
-# The bench read the gate line 0.1 to 0.6 degrees below a double injection at
-# MNB1's gate, at 500 nA out on the five corners of the specification and on
-# this one, all at code 14, whose lowest set bit is TRIM[1]. The bit's segment
-# carries some of the pin's drive into the output leg and on to m, so a code
-# whose lowest set bit is higher reads lower, by up to 1.2 degrees with
-# TRIM[2], 2.9 with TRIM[3] and 4.9 with TRIM[4] alone.
-GATE_TOLERANCE = (1.0, 1.0, 2.0, 4.0, 6.0)     # degrees, by the lowest set bit
+# The bench read the gate line 0.1 to 0.7 degrees above a double injection at
+# MNB1's gate, at 500, 20 and 20 nA on the five corners of the specification,
+# on the schematic with the drawn wiring lumped and on the extracted block.
+GATE_TOLERANCE = 1.0       # degrees
 
 
 @pytest.fixture(scope="module")
@@ -430,8 +426,7 @@ def gate_references(block_folder, muldiv_netlist, tmp_path_factory):
 def test_gate_line_of_the_block_against_a_double_injection(block_folder, gate_references):
     degrees, _ = loops.margin(*loops.gate_loop(block_folder / "loops_1.dat",
                                                block_folder / "loops_2.dat"))
-    lowest = bits(calibrated_code(block_folder)).index(1)
-    assert degrees == pytest.approx(gate_references[0], abs=GATE_TOLERANCE[lowest])
+    assert degrees == pytest.approx(gate_references[0], abs=GATE_TOLERANCE)
 
 
 # A gate driven from an ideal source leaves MNB1's gate admittance off m. At
@@ -446,3 +441,25 @@ def test_gate_line_of_the_block_against_a_broken_loop(block_folder, gate_referen
     degrees, _ = loops.margin(*loops.gate_loop(block_folder / "loops_1.dat",
                                                block_folder / "loops_2.dat"))
     assert degrees == pytest.approx(gate_references[1], abs=TOLERANCE)
+
+
+# -----------------------------------------------------------------------------
+# Gate line of the extracted block
+# -----------------------------------------------------------------------------
+
+# Sweeps of the block extracted by Magic, at tt, at 500, 20 and 20 nA and code
+# 14. The drive at m is shared, and g was driven once from TRIM[1] and once
+# from the bench's current source. A double injection at MNB1's gate in the
+# same netlist read 35.99 degrees there.
+EXTRACTED_GATE = 35.99    # degrees
+
+
+def test_a_drive_at_g_that_reaches_m_fails_on_the_extracted_block():
+    with pytest.raises(loops.LoopError, match=r"lowest frequency lies 0\.6\d* from 1"):
+        loops.gate_loop(CASES / "loops_extracted_line.dat", CASES / "loops_extracted_trim.dat")
+
+
+def test_the_current_drive_at_g_reads_the_extracted_block():
+    degrees, _ = loops.margin(*loops.gate_loop(CASES / "loops_extracted_line.dat",
+                                               CASES / "loops_extracted_gate.dat"))
+    assert degrees == pytest.approx(EXTRACTED_GATE, abs=GATE_TOLERANCE)

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from ensemble_loops.flow import kit
-from ensemble_loops.flow.netlist import widths_by_terminals
+from ensemble_loops.flow.netlist import shorted_widths, widths_by_terminals
 from ensemble_loops.flow.params import load
 from ensemble_loops.primitives import translinear_quad
 from ensemble_loops.primitives.guard_ring import GuardRing
@@ -16,6 +16,9 @@ from ensemble_loops.primitives.translinear_quad import DEVICES, TranslinearQuad
 ROOT      = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "build" / "signoff" / "muldiv" / "netlists" / "translinear_quad.spice"
 WRITTEN   = ROOT / "build" / "spice" / "translinear_quad.spice"
+
+BLOCK_EXTRACTED = ROOT / "build" / "signoff" / "muldiv" / "netlists" / "muldiv.spice"
+BLOCK_WRITTEN   = ROOT / "build" / "spice" / "muldiv.spice"
 
 UNEQUAL = {"fingers_a": 12, "fingers_b": 12, "fingers_c": 16, "fingers_out": 9}
 ORDERS = [
@@ -136,3 +139,84 @@ def test_terminal_totals_ignore_case_and_refuse_a_garbled_line():
         widths_by_terminals("XM1 D G S B model L=1 nf=1\n")
     with pytest.raises(ValueError, match="without four nets"):
         widths_by_terminals("XM1 D G\n")
+
+
+# -----------------------------------------------------------------------------
+# Shorted dummies of the block
+# -----------------------------------------------------------------------------
+
+NFET, PFET = kit.NFET_5V.upper(), kit.PFET_5V.upper()
+
+CASE_DUMMIES = {
+    ("VSS", NFET, 2.0): 20.0,
+    ("C", NFET, 2.0): 20.0,
+    ("X1_N", NFET, 2.0): 20.0,
+    ("VDD", PFET, 8.0): 1.5,
+    ("VDD", PFET, 4.0): 0.5,
+}
+
+
+def dummies_of(path, top="muldiv"):
+    assert path.is_file() and path.stat().st_size, f"{path} missing or empty: run signoff first"
+    return shorted_widths(path.read_text(), top)
+
+
+def test_block_dummies_of_both_netlists(cases):
+    assert dummies_of(cases / "muldiv_dummies.spice") == CASE_DUMMIES
+    assert dummies_of(cases / "muldiv_dummies_extracted.spice") == CASE_DUMMIES
+
+
+@pytest.mark.parametrize("case, old, new", [
+    ("muldiv_dummies.spice", "XMDUMMY1 S_A S_A S_A S_A", "XMDUMMY1 S_OUT S_OUT S_OUT S_OUT"),
+    ("muldiv_dummies.spice", "x1 I_A a VSS c VDD VSS quad", "x1 I_A a VSS VSS VDD VSS quad"),
+    ("muldiv_dummies.spice", "XMDUMMY3 n n n n", "XMDUMMY3 VSS VSS VSS VSS"),
+    ("muldiv_dummies.spice", "L=8 W=0.5 nf=1 m=2", "L=4 W=0.5 nf=1 m=2"),
+    ("muldiv_dummies_extracted.spice", "X3 c c c c", "X3 VSS VSS VSS VSS"),
+    ("muldiv_dummies_extracted.spice", "X1 VSS VSS VSS VSS", "X1 a VSS VSS VSS"),
+    ("muldiv_dummies_extracted.spice", "X6 VDD a c c", "X6 c c c c"),
+], ids=["to_s_out", "port_net", "internal", "length", "extracted_net", "unshorted", "shorted"])
+def test_block_dummy_totals_see_a_moved_dummy(cases, case, old, new):
+    text = (cases / case).read_text()
+    assert text.count(old) == 1
+    assert shorted_widths(text.replace(old, new), "muldiv") != CASE_DUMMIES
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XMDUMMY1 S_A S_A S_A S_A sky130_fd_pr__nfet_g5v0d10v5 L=2 W=20",
+     "XMDUMMY1 S_A S_A S_A S_A sky130_fd_pr__nfet_g5v0d10v5 L=2", "without four nets, W and L"),
+    ("XMDUMMY2 S_OUT S_OUT S_OUT S_OUT", "XMDUMMY2 S_OUT S_OUT S_OUT", "without four nets"),
+    (".subckt dac VDD", ".subckt trim VDD", "no known subcircuit"),
+    ("x2 VDD VSS I_OUT dac", "x2 VDD VSS dac", "2 nets for 3 ports"),
+    ("CW1 VDD VSS 539.3f m=1\n.ends", "CW1 VDD VSS 539.3f m=1", ".subckt inside another"),
+    ("XMPDUMMY[2] VDD VDD VDD VDD\n", "XMPDUMMY[2] VDD VDD VDD VDD\n@@ ", "no known element"),
+    ("XMPB[1] OUT VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 L=8 W=0.5 nf=1 m=1",
+     "x9 VDD VSS OUT dac", "nested more than"),
+], ids=["no_w", "three_nets", "unknown_cell", "short_instance", "no_ends", "garbled", "recursive"])
+def test_garbled_block_netlist_fails(cases, old, new, message):
+    text = (cases / "muldiv_dummies.spice").read_text()
+    assert text.count(old) == 1
+    with pytest.raises(ValueError, match="(?i)" + message):
+        shorted_widths(text.replace(old, new), "muldiv")
+
+
+def test_truncated_or_missing_block_netlist_fails(tmp_path, cases):
+    text = (cases / "muldiv_dummies_extracted.spice").read_text()
+    with pytest.raises(ValueError, match="(?i)subcircuit muldiv has no .ends"):
+        shorted_widths(text[:len(text) // 2], "muldiv")
+    with pytest.raises(ValueError, match="(?i)no subcircuit muldiv"):
+        shorted_widths(text, "muldiv_top")
+    with pytest.raises(ValueError, match="(?i)no subcircuit muldiv"):
+        shorted_widths("", "muldiv")
+    (tmp_path / "empty.spice").write_text("")
+    for path in (tmp_path / "empty.spice", tmp_path / "no_such.spice"):
+        with pytest.raises(AssertionError, match="missing or empty"):
+            dummies_of(path)
+
+
+# The sign-off's LVS drops the shorted dummies of the quad and the output array,
+# so their nets and sizes are compared here, the schematic flattened to match.
+@pytest.mark.after_signoff
+def test_block_dummies_match_the_schematic():
+    extracted = dummies_of(BLOCK_EXTRACTED)
+    assert extracted, f"{BLOCK_EXTRACTED} holds no shorted dummy"
+    assert extracted == dummies_of(BLOCK_WRITTEN)

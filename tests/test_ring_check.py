@@ -624,17 +624,113 @@ def test_command_line_exit_status(tmp_path):
 
 
 # -----------------------------------------------------------------------------
+# Cells placed in a block
+# -----------------------------------------------------------------------------
+
+# layers of the passives alone
+POLY_RES = (66, 13)
+RPM      = (86, 20)
+CAPM     = (89, 44)
+MET4     = (71, 20)
+
+
+def passives(cell):
+    """A poly resistor with its implants and a MIM capacitor, neither a MOS device."""
+    rect(cell, kit.POLY, 0.0, 0.0, 0.35, 10.0)
+    rect(cell, POLY_RES, 0.0, 2.0, 0.35, 8.0)
+    for pair in (kit.PSDM, RPM):
+        rect(cell, pair, -0.2, -0.2, 0.55, 10.2)
+    for y in (0.5, 9.33):
+        rect(cell, kit.LICON, 0.09, y, 0.26, y + 0.17)
+    rect(cell, kit.MET3, 3.0, 0.0, 13.0, 10.0)
+    rect(cell, CAPM, 3.5, 0.5, 12.5, 9.5)
+    rect(cell, MET4, 3.5, 0.5, 12.5, 9.5)
+
+
+def block(folder, bad=None):
+    """Devices in subcells placed mirrored, rotated and moved, one ring in the top cell.
+
+    The quad's deep n-well nfet is mirrored about x to (30.5, 39.0), the array's
+    pfet turned by 90 degrees to (59.0, 10.5), and the substrate nfet moved to
+    (0.5, 61.0) inside a ring drawn in the top cell. bad opens one of the rings.
+    """
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell("block")
+    cells = {name: layout.create_cell(name) for name in ("quad", "array", "substrate", "passives")}
+    deep_nfet(cells["quad"], n_gap=GRID if bad == "quad" else 0.0)
+    pfet(cells["array"], gap=GRID if bad == "array" else 0.0)
+    fake_device(cells["substrate"], 0.0, 0.0)
+    tap_ring(top, kit.PSDM, *around(0.0, 60.0, PTAP_IN), gap=GRID if bad == "substrate" else 0.0)
+    passives(cells["passives"])
+
+    places = {
+        "quad":      db.Trans(db.Trans.M0, db.Vector(um(30.0), um(40.0))),
+        "array":     db.Trans(db.Trans.R90, db.Vector(um(60.0), um(10.0))),
+        "substrate": db.Trans(db.Vector(0, um(60.0))),
+        "passives":  db.Trans(db.Trans.M0, db.Vector(um(90.0), um(20.0))),
+    }
+    for name, trans in places.items():
+        top.insert(db.CellInstArray(cells[name].cell_index(), trans))
+    path = Path(folder) / "block.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_block_of_placed_cells_passes(tmp_path, capsys):
+    status, out, err = run(capsys, block(tmp_path))
+    assert status == PASSED, out + err
+    assert out == "ring_check: block: 3 devices, 2 p+ tap rings, 2 n+ tap rings\n"
+
+
+@pytest.mark.parametrize("bad, line", [
+    ("quad", "nfet at (30.500, 39.000) um has no closed n+ tap ring around its p+ tap ring"),
+    ("array", "pfet at (59.000, 10.500) um is not inside a closed n+ tap ring"),
+    ("substrate", "nfet at (0.500, 61.000) um is not inside a closed p+ tap ring"),
+])
+def test_open_ring_in_a_placed_cell_is_named(tmp_path, capsys, bad, line):
+    status, out, _ = run(capsys, block(tmp_path, bad))
+    assert status == FAILED
+    assert failures(out, "block") == [f"ring_check: block: {line}"]
+
+
+@pytest.mark.magic
+def test_generated_passives_are_no_devices(tmp_path, capsys):
+    from ensemble_loops.flow import layout as lay
+    from ensemble_loops.flow.magic import draw_device
+
+    layout = lay.new_layout()
+    top = layout.create_cell("passives")
+    substrate_nfet(top, x=-10.0)
+    generators = [
+        ("sky130_fd_pr__res_xhigh_po_0p35", "resistor",
+         {"w": 0.35, "l": 20.0, "m": 1, "nx": 2, "snake": 0, "guard": 0, "full_metal": 1}),
+        ("sky130_fd_pr__cap_mim_m3_1", "capacitor", {"w": 10.0, "l": 10.0, "nx": 1}),
+    ]
+    for offset, (device, name, params) in enumerate(generators):
+        gds = draw_device(device, name, params, tmp_path / name)
+        cell = lay.import_gds(layout, gds, name)
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(um(30.0 * offset), 0))))
+    path = tmp_path / "passives.gds"
+    layout.write(str(path))
+    status, out, err = run(capsys, path)
+    assert status == PASSED, out + err
+    assert out == "ring_check: passives: 1 device, 1 p+ tap ring, 0 n+ tap rings\n"
+
+
+# -----------------------------------------------------------------------------
 # The ring_deleted fault
 # -----------------------------------------------------------------------------
 
-def delete_rings(path):
-    return subprocess.run([sys.executable, str(FAULT), str(path)], capture_output=True, text=True)
+def delete_rings(path, cell):
+    return subprocess.run([sys.executable, str(FAULT), str(path), cell], capture_output=True,
+                          text=True)
 
 
 def test_fault_on_a_drawn_layout(tmp_path, capsys):
     path = write(tmp_path, "drawn", (deep_nfet, {}), (pfet, {"x": 20.0}))
     assert run(capsys, path)[0] == PASSED
-    done = delete_rings(path)
+    done = delete_rings(path, "drawn")
     assert done.returncode == 0, done.stderr
     status, out, _ = run(capsys, path)
     assert status == FAILED
@@ -643,11 +739,58 @@ def test_fault_on_a_drawn_layout(tmp_path, capsys):
         "ring_check: drawn: pfet at (20.500, 1.000) um is not inside a closed n+ tap ring"]
 
 
-def test_fault_without_rings_to_delete_fails(tmp_path):
-    path = write(tmp_path, "bare", (fake_device, {"x": 0.0, "y": 0.0}))
-    done = delete_rings(path)
+def test_fault_only_in_the_named_cell(tmp_path, capsys):
+    path = block(tmp_path)
+    assert run(capsys, path)[0] == PASSED
+    done = delete_rings(path, "quad")
+    assert done.returncode == 0, done.stderr
+    status, out, _ = run(capsys, path)
+    assert status == FAILED
+    assert failures(out, "block") == [
+        "ring_check: block: nfet at (30.500, 39.000) um is not inside a closed p+ tap ring"]
+
+
+def shared_tapped_cell(folder):
+    """A ringed device placed both in quad and, outside it, in top."""
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell("top")
+    quad = layout.create_cell("quad")
+    ringed = layout.create_cell("ringed")
+    substrate_nfet(ringed)
+    quad.insert(db.CellInstArray(ringed.cell_index(), db.Trans()))
+    top.insert(db.CellInstArray(quad.cell_index(), db.Trans()))
+    top.insert(db.CellInstArray(ringed.cell_index(), db.Trans(db.Vector(um(20.0), 0))))
+    layout.write(str(Path(folder) / "block.gds"))
+
+
+def untapped(folder):
+    write(folder, "block", (fake_device, {"x": 0.0, "y": 0.0}))
+
+
+@pytest.mark.parametrize("draw, cell, says", [
+    (block, "rows", "{path} holds no cell rows"),
+    (untapped, "block", "cell block in {path} holds no tap shapes"),
+    (block, "passives", "cell passives in {path} holds no tap shapes"),
+    (shared_tapped_cell, "quad", "cell ringed under quad is also placed in top"),
+    (None, "quad", "{path}: no such file"),
+], ids=["absent", "untapped", "passives", "shared", "missing"])
+def test_fault_refused(tmp_path, draw, cell, says):
+    path = tmp_path / "block.gds"
+    if draw:
+        draw(tmp_path)
+    before = path.read_bytes() if path.exists() else None
+    done = delete_rings(path, cell)
     assert done.returncode != 0
-    assert "has no tap" in done.stderr
+    assert done.stderr.strip() == "ring_deleted: " + says.format(path=path)
+    assert (path.read_bytes() if path.exists() else None) == before
+
+
+def test_fault_without_its_cell_argument(tmp_path):
+    path = write(tmp_path, "drawn", (pfet, {}))
+    done = subprocess.run([sys.executable, str(FAULT), str(path)], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert done.stderr.startswith("ring_deleted: usage: ")
 
 
 # -----------------------------------------------------------------------------
@@ -676,7 +819,7 @@ def test_built_quad_and_ring_pass(built, capsys):
 def test_fault_on_the_built_quad(built, tmp_path, capsys):
     copy = tmp_path / "translinear_quad.gds"
     shutil.copy(built[0], copy)
-    assert delete_rings(copy).returncode == 0
+    assert delete_rings(copy, "translinear_quad").returncode == 0
     status, out, _ = run(capsys, copy)
     assert status == FAILED
     lines = failures(out, "translinear_quad")

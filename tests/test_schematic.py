@@ -63,7 +63,7 @@ def test_sizes_follow_the_design():
 
 
 def test_committed_schematics_are_current(tmp_path):
-    written = schematic.write(tmp_path, block_design(), ROOT / "params" / "wiring.toml")
+    written = schematic.write(tmp_path, block_design())
     assert len(written) == 6
     for path in written:
         assert path.read_text() == (COMMITTED / path.name).read_text(), path.name

@@ -54,7 +54,7 @@ def flattened(layout, top):
         index = layout.find_layer(*pair)
         if index is not None:
             target.insert(db.Region(top.begin_shapes_rec(index)).merged())
-    for pair in kit.LABEL.values():
+    for pair in (kit.LABEL[metal] for metal in METALS):
         target = cell.shapes(flat.layer(*pair))
         index = layout.find_layer(*pair)
         if index is None:
@@ -71,8 +71,8 @@ def extract(flat, cell):
     names = CONDUCTORS + tuple(IMPLANTS.values())
     layers = {name: l2n.make_layer(flat.layer(*getattr(kit, name)), name.lower())
               for name in names}
-    labels = {metal: l2n.make_text_layer(flat.layer(*pair), f"{METALS[metal].lower()}_label")
-              for metal, pair in kit.LABEL.items()}
+    labels = {metal: l2n.make_text_layer(flat.layer(*kit.LABEL[metal]), f"{name.lower()}_label")
+              for metal, name in METALS.items()}
 
     # one device a gate shape, none combined
     gates = layers["DIFF"] & layers["POLY"]

@@ -45,10 +45,16 @@ VIA1   = (68, 44)
 MET2   = (69, 20)
 VIA2   = (69, 44)
 MET3   = (70, 20)
+VIA3   = (70, 44)
+MET4   = (71, 20)
+VIA4   = (71, 44)
+MET5   = (72, 20)
+CAPM   = (89, 44)
+POLY_RES = (66, 13)    # poly resistor marker
 
 # label and pin purposes of each routing layer
-LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
-PIN   = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16)}
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5)}
+PIN   = {MET1: (68, 16), MET2: (69, 16), MET3: (70, 16), MET4: (71, 16), MET5: (72, 16)}
 
 # -----------------------------------------------------------------------------
 # Loop device

@@ -17,7 +17,7 @@ class MagicError(RuntimeError):
 # Every key is written, so a device never depends on the generator's defaults
 # beyond those listed here.
 GENERATOR_KEYS = ("w", "l", "nf", "m", "guard", "topc", "botc", "full_metal",
-                  "viasrc", "viadrn", "viagate", "diffcov", "polycov")
+                  "viasrc", "viadrn", "viagate", "diffcov", "polycov", "nx", "snake")
 
 SCRIPT = """\
 if {{[tech name] ne "{tech}"}} {{

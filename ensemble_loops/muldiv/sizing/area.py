@@ -189,6 +189,8 @@ def spacing_rows():
              f"nwell.7, {floorplan.DNWELL_TO_NWELL:g} um from the deep n-well"),
             ("n-well and n-well", ("nwell", "nwell"), "nwell.8, n-wells of different nets"),
             ("MIM bottom plate and any", ("mim", "ptap"), "capm.2b, bottom plate to other metal 3"),
+            ("resistor and resistor", ("poly", "poly"),
+             f"urpm.2, {floorplan.URPM_SPACE:g} um between resistor implants"),
             ("any other pair", ("ptap", "poly"), "hvi.2a")]
     return [(name, um(floorplan.gap(*pair)), text) for name, pair, text in rows]
 

@@ -20,6 +20,7 @@ WELLS = ("deep_nwell", "nwell", "ptap", "poly", "mim")
 DNWELL_TO_NWELL = 4.5    # nwell.7, deep n-well to an n-well outside it
 NWELL_SPACE     = 2.0    # nwell.8, 5 V n-wells of different nets
 HVI_SPACE       = 0.7    # hvi.2a
+URPM_SPACE      = 0.84   # urpm.2, resistor implants of two resistors
 PLATE_SPACE     = 1.2    # capm.2b, MIM bottom plate to other metal 3
 TRACK_PITCH     = 0.8    # via stacks beside a cell's metal 2 pins
 
@@ -29,6 +30,7 @@ GAPS = {
     ("deep_nwell", "deep_nwell"): round(kit.DNWELL_SPACE - 2 * kit.NWELL_OVER_DNWELL, 6),
     ("deep_nwell", "nwell"):      round(DNWELL_TO_NWELL - kit.NWELL_OVER_DNWELL, 6),
     ("nwell", "nwell"):           NWELL_SPACE,
+    ("poly", "poly"):             URPM_SPACE,
 }
 
 

@@ -11,7 +11,7 @@ Four primitives are drawn and signed off so far.
 | trim_dac | the block's output array: the mirror's input leg of 135 units, a base leg of 120 units and binary segments of 1 to 16 units switched by TRIM0 to TRIM4, in eleven rows around one centre in one n-well ring with a dummy at every row end, and the two cascodes in n-well rings on their own sources | doc/trim_dac.md |
 | guard_ring | deep n-well ring for nfets in an isolated p-well, or one deep n-well with several p-well holes, each with its own p+ tap ring; p+ tap ring for nfets on the substrate; n-well ring with n+ tap for pfets; chosen by type | doc/guard_ring.md |
 
-The block muldiv is drawn as an xschem schematic from its hand sizing (doc/sizing.md) and measured by five benches on that schematic at every corner; its layout is not drawn yet.
+The block muldiv is drawn as an xschem schematic from its hand sizing (doc/sizing.md). Its layout is generated from the same design object: the primitives and the cells of several devices are placed as the predicted floorplan places them, and the block is wired over the cells in metal 4 and metal 5. The benches run on the extracted block at every corner (doc/muldiv.md).
 
 Each primitive is a Python class that reads a TOML parameter set (params/), checks every key against its range, every length against the 5 nm grid and every device against the latch-up reach of its p+ tap, draws its devices with Magic's sky130 generator, and places, wires and labels them with klayout.db. The same parameter set writes the SPICE subcircuit that is the cell's LVS reference.
 
@@ -37,8 +37,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 
 | command | does |
 | --- | --- |
-| `make` | builds every view from source: GDS and SPICE of each primitive into build/, the datasheet pictures (`make pictures` alone), the sizing datasheet doc/sizing.md (`make sizing` alone), the xschem schematics of the block and the quad's parameter set (`make schematics`), its netlist build/spice/muldiv.spice (`make netlists`) and the testbench decks build/benches/*.spice (`make benches`), all netlisted by xschem |
-| `make rings` | runs the ring check (doc/ring_check.md) on the GDS of every built primitive |
+| `make` | builds every view from source: GDS and SPICE of each primitive into build/, the block's GDS build/gds/muldiv.gds, the datasheet pictures (`make pictures` alone), the sizing datasheet doc/sizing.md (`make sizing` alone), the xschem schematics of the block and the quad's parameter set (`make schematics`), its netlist build/spice/muldiv.spice (`make netlists`) and the testbench decks build/benches/*.spice (`make benches`), all netlisted by xschem |
+| `make rings` | runs the ring check (doc/ring_check.md) on the GDS of every built primitive and of the block |
 | `make centroids` | runs the centroid check (doc/centroid_check.md) on the drawn unit arrays of trim_dac and cascode_mirror, each in its block set and the other sets that are signed off |
 | `make test` | the whole check: unit tests, the build, the ring and centroid checks, `signoff run signoff/muldiv.toml`, the tests that compare that run's Monte Carlo with the mismatch model (`make agreement`), then a print of signoff/pending |
 
@@ -52,7 +52,7 @@ The folders are listed in the table below.
 | --- | --- |
 | ensemble_loops/ | the library, in the three folders below. `python3 -m ensemble_loops CELL PARAMS` builds a primitive's views |
 | ensemble_loops/primitives/ | one module per primitive (translinear_quad, cascode_mirror with its row order in mirror_rows, trim_dac with its drawing in trim_dac_layout, unit_rows for the unit pfet rows and the cascodes that both draw, guard_ring). A new primitive goes here |
-| ensemble_loops/muldiv/ | the multiplier/divider: its sizes and operating conditions, the hand operating point, the trim code relation, the mismatch model and its agreement with the calibration's Monte Carlo, the schematic writer, and the hand sizing in muldiv/sizing/ (corners and curves, a module for each group of budgets, and the datasheet writer). A new block gets a folder of its own beside it |
+| ensemble_loops/muldiv/ | the multiplier/divider: its sizes and operating conditions, the hand operating point, the trim code relation, the mismatch model and its agreement with the calibration's Monte Carlo, the schematic writer, the hand sizing in muldiv/sizing/ (corners and curves, a module for each group of budgets, and the datasheet writer), and the block layout in muldiv/layout/ (the cells of several devices, the capacitors and resistors, the over-the-cell router and the assembly). A new block gets a folder of its own beside it |
 | ensemble_loops/flow/ | the helpers that every cell and block share (kit layers and rules, the Magic driver, placement, the layout and SPICE writers, parameter checks, the ngspice and xschem runners, device curves from the kit's models, pictures, the ring and centroid checks). None of them imports a primitive or a block |
 | params/ | parameter sets of the library's cells. translinear_quad.toml and trim_dac.toml are written with the schematics, so the layout and the schematic of the quad and of the output array take one set of sizes. cascode_mirror.toml is the mirror that the block used before the one output array |
 | schematics/ | xschem schematics and symbols of translinear_quad, trim_dac and muldiv, written by `python3 -m ensemble_loops.muldiv.schematic --out schematics --params params` from the hand sizing |

@@ -85,7 +85,7 @@ The block's set, the 1:2 set and the one-row set were signed off with trim_dac o
 | pex, wiring capacitance | 1016 fF | 262.9 fF | 1527 fF |
 | area | 4887.4 um2 | 2142.1 um2 | 22739 um2 |
 
-The ring check of the project (Ring check datasheet) passes on the block's set and the 1:2 set with `python3 -m ensemble_loops.flow.ring_check`, with 3 n+ tap rings each. The fault ring_deleted, which removes the tap rings from the block's set, belongs to the whole sign-off and has not been run on the nine-row set.
+The ring check of the project (Ring check datasheet) passes on the block's set and the 1:2 set with `python3 -m ensemble_loops.flow.ring_check`, with 3 n+ tap rings each. The fault ring_deleted now deletes the rings of the quad inside the block's GDS and has not been run on the mirror's sets.
 
 The centroid check of the project (Centroid check datasheet) reads every leg finger, its drain net and its gate position from the drawn layout. In `make centroids` on an export of commit b424d03 with that check added, the leg of the block's set (135 units, 18 dummies) and both legs of the 1:2 set (4 and 8 units, 4 dummies) lay 0.000 um from the centre of the unit gates in x and in y. The dummy gates of both sets are centred 0.100 um left of the legs, because every row leaves 0.5 um after its first dummy for the gate via and 0.3 um before its last. The check takes its centre from the unit gates alone (Centroid check datasheet, Section 4).
 

@@ -152,6 +152,8 @@ The figures below come from the work tree at commit 1bacb7c with the holes of Gu
 
 A device here is one diffusion crossed by poly, so a generated device of many fingers counts once. The n+ taps of each row of the quad merge into one polygon, with a hole around the p+ tap ring of every ring in that row. The n-well ring of translinear_quad lies exactly on both overlap limits. On copies of its GDS whose deep n-well was grown or shrunk by 5 nm, all 12 devices failed with "has no n-well ring on the edge of its deep n-well".
 
-The planted fault ring_deleted is the script tests/faults/ring_deleted.py, which rewrites a built GDS in place without its tap, the implant, licon and mcon shapes that overlap the tap in the same cell. Local interconnect and metal 1 of the rings are left. On a copy of translinear_quad.gds from the same build it deleted 7254 shapes, and the check then exited with status 1, named all 12 devices as not inside a closed p+ tap ring and printed `ring_check: translinear_quad fails: 12 of 12 devices outside a ring of their kind`. Earlier, on the quad of separate rings, a scratch configuration with this fault on the quad, run as `signoff run signoff/scratch.toml --only faults -v` (signoff 1.6c), passed the fault item. In signoff/muldiv.toml the fault deletes the rings of cascode_mirror. In the whole `signoff run signoff/muldiv.toml` of `.ci/run` on a clean clone of commit 6940a7f, with the ring check of that commit, the check then exited with status 1 and printed 'ring_check: cascode_mirror fails', which passed the fault item.
+The planted fault ring_deleted is the script tests/faults/ring_deleted.py, run as `python3 tests/faults/ring_deleted.py GDS CELL`. It rewrites a built GDS in place without the tap, and the implant, licon and mcon shapes that overlap the tap, in the named cell and the cells under it. Local interconnect and metal 1 of the rings are left. It refuses, and leaves the file as it was, when the file cannot be read, the cell is absent, the cell holds no tap, or a subcell with taps is also placed outside the cell. In signoff/muldiv.toml it deletes the rings of translinear_quad inside build/gds/muldiv.gds. In the sign-off run of the Multiplier/divider datasheet (Section 3) the check then exited with status 1 and printed 'ring_check: muldiv fails', which passed the fault item; run by hand on a copy of the block it named the 12 quad nfets and printed `ring_check: muldiv fails: 12 of 76 devices outside a ring of their kind`.
+
+On the unpatched block (build/gds/muldiv.gds, `make rings`) the check reads 76 devices, 18 p+ tap rings and 14 n+ tap rings and exits with status 0, with the quad mirrored about x, the other cells moved, and the MIM capacitors and resistors, which hold no diffusion, left out.
 
 `python3 -m pytest -q -p no:cacheprovider tests/test_ring_check.py` passed 98 tests, 5 of them with Magic, in the same work tree.

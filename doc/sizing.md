@@ -370,12 +370,12 @@ The cells are listed below in the shape that the floorplan takes, with the eleme
 | start-up stack | MPS1_2, MPS1_3, MPS1_4, MPS1_5, MPS1_6, MPS1_7, MPS1_8 | n-well | 3 rows of rings | 78.91 um by 16.64 um | 1313 um2 |
 | C1 | C1 | MIM bottom plate | fixed | 21.86 um by 20.40 um | 446 um2 |
 | C2 | C2 | MIM bottom plate | fixed | 21.86 um by 20.40 um | 446 um2 |
-| bias pfets | MPK, MPR1, MPR2, MPD, MPL1, MPL2, MPS1_1 | n-well | 3 rows | 24.97 um by 15.04 um | 376 um2 |
-| C3 | C3 | MIM bottom plate | fixed | 24.36 um by 22.90 um | 558 um2 |
-| R2 | R2 | resistor implant | 1 fingers of 19.95 um | 1.27 um by 24.51 um | 31 um2 |
 | quad | x1 | deep n-well | fixed | 137.12 um by 42.41 um | 5815 um2 |
 | R1 | R1 | resistor implant | 5 fingers of 30.8 um | 4.59 um by 35.36 um | 162 um2 |
 | shared deep n-well | MFA, MFC, MNK, MNK1, MNK2, MNK3, MNR2, MNB1, MNB2 | deep n-well | 2 rows of holes | 103.68 um by 41.52 um | 4305 um2 |
+| R2 | R2 | resistor implant | 1 fingers of 19.95 um | 1.27 um by 24.51 um | 31 um2 |
+| bias pfets | MPK, MPR1, MPR2, MPD, MPL1, MPL2, MPS1_1 | n-well | 3 rows | 24.97 um by 15.04 um | 376 um2 |
+| C3 | C3 | MIM bottom plate | fixed | 24.36 um by 22.90 um | 558 um2 |
 | sum |  |  |  |  | 25402 um2 |
 
 A cell of several devices takes one of a few shapes. The substrate nfets and the bias pfets stand in one or more rows of their ring, and a shape is kept only where the shorter side of its clear box is at most 28.36 um, within the latch-up reach of the ring's tap. The followers, NK, its stack and NR2 each take a p-well hole, and the holes share one deep n-well in rows at 3.95 um from hole to hole. Each pfet of the start-up stack but the first has its body on its own source, so each takes an n-well ring of its own, and the rings stand in rows 2 um apart. The resistor is folded into the fewest fingers that stand beside the tallest cell, or into up to twice as many, 0.48 um apart as Magic's generator draws them. The bottom plate of each MIM capacitor reaches 0.2 um past it with a 1.46 um contact strip on one side.
@@ -390,6 +390,7 @@ Neighbours stand apart by the spacing of their outer wells below, from outline t
 | deep n-well and n-well | 4.10 um | nwell.7, 4.5 um from the deep n-well |
 | n-well and n-well | 2.00 um | nwell.8, n-wells of different nets |
 | MIM bottom plate and any | 1.20 um | capm.2b, bottom plate to other metal 3 |
+| resistor and resistor | 0.84 um | urpm.2, 0.84 um between resistor implants |
 | any other pair | 0.70 um | hvi.2a |
 
 The cells stand in rows. A row holds stacks side by side, and a stack holds up to 3 cells one above another. Each cell keeps the spacing of its well from every cell below it in its stack, each stack from every well of the stacks before it in its row, and each row from every well of the rows below it. The search weighs every shape and mirror image of each cell, every order of the cells in a stack, and every sequence of stacks in a row no wider than the widest cell and of rows, spacing each from its neighbour, and its best plans are then placed in full and the least outline kept. The rows are listed below, bottom first, each stack from its lowest cell, with the area of the cells and the rest of the row's band of the outline.
@@ -398,7 +399,7 @@ The cells stand in rows. A row holds stacks side by side, and a stack holds up t
 | --- | --- | --- | --- | --- | --- | --- |
 | 1 | output array | 277.12 um | 35.19 um | 9750 um2 | 0 um2 | 2.00 um |
 | 2 | substrate nfets; start-up stack; C1; C2 | 259.32 um | 20.40 um | 4404 um2 | 1249 um2 | 4.10 um |
-| 3 | bias pfets over C3; R2; quad (mirrored); R1; shared deep n-well | 275.86 um | 42.41 um | 11247 um2 | 506 um2 | none |
+| 3 | quad (mirrored); R1; shared deep n-well; R2; bias pfets over C3 | 275.86 um | 42.41 um | 11247 um2 | 506 um2 | none |
 
 The predicted outline is 277.12 um by 104.09 um, and the cells cover 88 % of it. The gaps between rows take 1690 um2 and the empty corners of the rows 1755 um2. Against the area row and the design's own target (architecture, Section 1.3) it gives the figures below.
 
