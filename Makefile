@@ -92,7 +92,7 @@ centroids: views
 # Datasheet pictures
 # -----------------------------------------------------------------------------
 
-pictures: doc/translinear_quad.png doc/guard_ring.png doc/guard_ring_ptap.png doc/guard_ring_nwell.png \
+pictures: doc/muldiv.png doc/translinear_quad.png doc/guard_ring.png doc/guard_ring_ptap.png doc/guard_ring_nwell.png \
           doc/guard_ring_shared.png \
           doc/cascode_mirror.png doc/cascode_mirror_one_to_two.png doc/trim_dac.png
 

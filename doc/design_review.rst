@@ -88,7 +88,7 @@ the entry says otherwise.
        finds the trim's operating point at 27 C each time, and every bench
        includes it. The whole ``signoff run`` on the schematic trims each
        Monte Carlo sample at 27 C, and the gain row holds on all 120 samples
-       (1.49 % at ss_cold, Section 3). Met on the extracted block, 1.173 %
+       (1.49 % at ss_cold, Section 3). Met on the extracted block, 1.176 %
        (Multiplier/divider datasheet, Section 4)
    * - R6. At W/L = 25 the ideal loop reads 3.5 % to 4.2 % high at
        I_OUT = 500 nA (I_A = I_B = 100 nA, I_C = 20 nA)
@@ -101,7 +101,7 @@ the entry says otherwise.
        the sizing's loop, and tests/test_budgets.py compares the loop from
        the curves with an ngspice loop closed by ideal sources. The transfer
        bench on the schematic reads at most 2.07 % (ss_cold, Section 3).
-       Met on the extracted block, 2.08 % at ss_cold (Multiplier/divider
+       Met on the extracted block, 3.70 % at ss_cold (Multiplier/divider
        datasheet, Section 4)
    * - R7. A wildcard pending row lets a met row break again while another
        row under it still fails
@@ -150,8 +150,8 @@ the entry says otherwise.
        gate buffer is placed
      - tests/test_budgets.py checks the settling of the load node against an
        ngspice transient, and the step bench on the schematic reads at most
-       4.92 us (ss_hot, Section 3). Open: muldiv:spec:settling*, missed on
-       the extracted block (5.35 us at ss_hot)
+       4.92 us (ss_hot, Section 3). The extracted block meets it, 4.72 us at
+       ss_hot (Multiplier/divider datasheet, Section 4)
    * - R12. A trim span set from the quad alone clamps a sample in one of six
        Monte Carlo sets or worse, because each pfet mirror in the path adds
        about 3.8 % of sigma at ss_cold
@@ -300,8 +300,9 @@ the entry says otherwise.
      - none found inside the area and supply rows. Section 14 of the hand
        sizing records the runs that were tried
      - the whole ``signoff run`` in CI. On the extracted block the gain row
-       is met on its draw and the settling row missed (Multiplier/divider
-       datasheet, Section 4). Open: muldiv:spec:settling*
+       is met on its draw and the settling row met after the loop's OUT was
+       cut to 4 fingers and C grown to 18 (Multiplier/divider datasheet,
+       Section 4, and Hand sizing of the multiplier/divider, Section 14.2)
    * - E1. The I_A pin rises above 1.6 V on mismatch samples and at a
        crossing. With 20 sink units under followers of 60 um, 12 of 40
        samples at ss_cold and 3.0 V read above 1.6 V (sigma 5.6 mV), and the
@@ -345,8 +346,8 @@ the entry says otherwise.
      - medium
      - part of D6. The block now reads 4.92 us at ss_hot and 4.84 us at
        ff_hot
-     - the step bench at every corner. Open: muldiv:spec:settling*, missed
-       on the extracted block, unbuilt:muldiv:crossings
+     - the step bench at every corner, on the extracted block 4.72 us at
+       ss_hot. Open: unbuilt:muldiv:crossings
    * - E5. The gain row holds by 0.046 % at ss_cold (1.4543 % at sample 5)
      - medium
      - part of D6. The block now reads 1.49 % at ss_cold, where the next
@@ -391,7 +392,7 @@ the entry says otherwise.
      - medium
      - the pending row gave a reason that started with 'tool:' while the
        item trim_recovery/schematic stood in (0.26 % at tt against 1.5 %).
-       The row now reads 0.33 % on the extracted block
+       The row now reads 0.17 % on the extracted block
      - the spec check of every sign-off run (Multiplier/divider datasheet,
        Section 4)
    * - F2. With TRIM[4] and TRIM[0] swapped the search escapes at ff_cold and
@@ -416,7 +417,7 @@ the entry says otherwise.
        now takes 4887 um2 and the DAC 5578 um2 for 153 units, together
        10465 um2 against the sizing's 5862 um2 for the array
      - cascode_mirror.area_um2 and trim_dac.area_um2 in every sign-off run.
-       The drawn block meets the area row, 28847 um2 (Multiplier/divider
+       The drawn block meets the area row, 29540 um2 (Multiplier/divider
        datasheet, Section 4)
    * - F4. The drawn trim DAC puts 617 fF of wiring on the gate line G, 353 fF
        of it to VDD, beside the 1.24 pF of gates that the settling budget
@@ -425,7 +426,8 @@ the entry says otherwise.
      - none in this change. The block layout must measure the settling with
        this wiring and the mirror's
      - the extracted netlist of trim_dac in every sign-off run (Trim DAC
-       datasheet). Open: muldiv:spec:settling*, missed on the extracted block
+       datasheet). The extracted block meets the settling row, 4.72 us at
+       ss_hot (Multiplier/divider datasheet, Section 4)
    * - F5. The Monte Carlo draw of the sign-off follows the device list, so a
        change that only adds dummies on VDD moves every sample. With 2, 10
        and 18 dummies in the mirror the gain row read 1.49 %, 1.67 % and
@@ -456,8 +458,8 @@ the entry says otherwise.
        worst 0.23 % at ss_cold)
      - gain row 1.402 % at ss_cold (sample 5) and worst residual 0.213 % in the
        CI run of commit 762d6c9 on the schematic with the wiring lumped;
-       tests/test_agreement.py. On the extracted block 1.173 % at ff_hot
-       (sample 31) in the sign-off run of the Multiplier/divider datasheet
+       tests/test_agreement.py. On the extracted block 1.176 % at ss_cold
+       (sample 20) in the sign-off run of the Multiplier/divider datasheet
        (Section 3), and 1.97 % at ss_cold on the draw of an earlier
        placement, so the row holds on its draw only and the target stays
        out of reach
@@ -477,9 +479,11 @@ the entry says otherwise.
        517 fF to 234 fF. The targets of 4.5 us and of 45 degrees for the
        gate-line loop at 500 nA (28.7 degrees at ff_cold in the loops bench)
        stay open with their attempts (Hand sizing of the multiplier/divider,
-       Section 14.1). The extracted block misses the row, 5.35 us at ss_hot,
-       in the sign-off run of the Multiplier/divider datasheet (Section 3).
-       Open: muldiv:spec:settling*
+       Section 14.1). The first layout missed the row once extracted (5.35 us
+       at ss_hot). With OUT of 4 fingers and C of 18 the extracted block
+       reads 4.72 us in the sign-off run of the Multiplier/divider datasheet
+       (Section 3), after three recorded attempts (Hand sizing of the
+       multiplier/divider, Section 14.2)
    * - G3. A follower on node b breaks the pin limit. It puts the I_B pin a
        gate-source voltage above b, about 2.3 V at ss_cold with VDD = 3.0 V
      - high
@@ -521,7 +525,7 @@ the entry says otherwise.
        guard_ring_shared is signed off in every run. The predicted block
        outline is 276.32 um by 87.91 um, 24291 um2, 5709 um2 under the area
        row (Hand sizing of the multiplier/divider, Section 13). The drawn
-       block is 277.12 um by 104.09 um, 28847 um2, in the sign-off run of
+       block is 277.12 um by 106.59 um, 29540 um2, in the sign-off run of
        the Multiplier/divider datasheet (Section 3)
    * - G6. The ring check merged the tap layer with KLayout's default, which
        joins shapes that touch only at a point, so a substrate nfet inside

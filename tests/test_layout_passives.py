@@ -151,21 +151,21 @@ def test_resistor_fingers_in_series(built, design, plan, name):
 
 
 def test_fold_of_the_floorplan(design, plan):
-    assert passives.fold(design, "R1", plan) == (5, 30.8)
-    assert passives.fold(design, "R2", plan) == (1, 19.95)
+    assert passives.fold(design, "R1", plan) == (9, 17.12)
+    assert passives.fold(design, "R2", plan) == (2, 9.98)
 
 
 def fake_plan(shape):
     return SimpleNamespace(cells=[SimpleNamespace(members=("R1",), shape=shape)])
 
 
-@pytest.mark.parametrize("shape", ["5 fingers of 30.805 um", "4 fingers of 38.5 um"])
+@pytest.mark.parametrize("shape", ["5 fingers of 30.81 um", "4 fingers of 38.5 um"])
 def test_fold_within_the_grid(design, shape):
     passives.fold(design, "R1", fake_plan(shape))
 
 
 @pytest.mark.parametrize("shape, says", [
-    ("5 fingers of 30.81 um", "do not make L = 154"),
+    ("5 fingers of 30.815 um", "do not make L = 154"),
     ("0 fingers of 30.8 um", "do not make"),
     ("5 rows", "is not 'N fingers of L um'"),
     ("", "is not 'N fingers of L um'"),
@@ -255,13 +255,14 @@ def test_capacitor_strip_too_narrow(design, tmp_path):
 
 
 def test_garbled_resistor(design, plan, tmp_path):
+    fingers, body = passives.fold(design, "R1", plan)
     layout = lay.new_layout()
-    device = layout.create_cell("xhigh_l30p8_nx5")
-    for index in range(5):
+    device = layout.create_cell(f"xhigh_l{passives.text(body)}_nx{fingers}")
+    for index in range(fingers):
         x = index * 0.83
-        lay.rect(device, kit.POLY, x, 0, x + 0.35, 34.96)
+        lay.rect(device, kit.POLY, x, 0, x + 0.35, body + 4.16)
         lay.rect(device, kit.MET1, x + 0.05, 0.03, x + 0.3, 2.135)
-    with pytest.raises(lay.LayoutError, match="5 poly fingers and 10 metal 1 heads"):
+    with pytest.raises(lay.LayoutError, match=f"{fingers} poly fingers and {2 * fingers} metal 1 heads"):
         passives.resistor_cell(layout, design, "R1", tmp_path, plan)
 
 

@@ -86,3 +86,26 @@ def test_closing_fills_a_same_net_gap_only():
     assert merged.count() == 1
     apart = router.closed([(0.0, 0.0, 1.0, 0.3), (1.4, 0.0, 2.0, 0.3)])
     assert apart.count() == 2
+
+
+def test_a_bus_stretches_only_clear_of_its_track_neighbour():
+    left = router.Route("a", 10.0, 5.0, 20.0)
+    right = router.Route("b", 10.0, 30.0, 40.0)
+    above = router.Route("c", 13.2, 30.0, 40.0)
+    buses = {"a": left, "b": right, "c": above}
+    assert router.stretched(buses, left, 29.0, OUTLINE) is None
+    assert router.stretched(buses, left, 25.0, OUTLINE) == (5.0, 26.3)
+    assert router.stretched({"a": left, "c": above}, left, 35.0, OUTLINE) == (5.0, 36.3)
+
+
+def test_buses_and_columns_keep_inside_the_outline():
+    assert router.bus_span([0.9], OUTLINE)[0] >= OUTLINE[0]
+    assert router.bus_span([59.5], OUTLINE)[1] <= OUTLINE[2]
+    buses, _ = router.route([("a", 0.3, 5.0, 1), ("a", 59.8, 30.0, 1)], OUTLINE)
+    assert all(router.inside(column, OUTLINE) for column in buses["a"].columns)
+    assert OUTLINE[0] <= buses["a"].x1 and buses["a"].x2 <= OUTLINE[2]
+
+
+def test_a_gap_to_a_wide_plate_of_the_net_is_filled():
+    assert router.closed([(0.0, 0.0, 5.0, 5.0), (5.35, 0.0, 6.0, 0.3)], router.WIDE_SPACE).count() == 1
+    assert router.closed([(0.0, 0.0, 5.0, 5.0), (5.45, 0.0, 6.0, 0.3)], router.WIDE_SPACE).count() == 2

@@ -43,7 +43,7 @@ QUAD_DUMMY  = 2        # fingers of each row-end dummy
 @dataclass(frozen=True)
 class Design:
     # loop, as fingers of one width and length, and the devices that close it
-    fingers:   tuple    = (8, 9, 12, 6)        # per unit of A, B, C and OUT
+    fingers:   tuple    = (8, 9, 18, 4)        # per unit of A, B, C and OUT
     finger_w:  float    = FINGER_W
     quad_l:    float    = 2.0                  # um
     follower:  Geometry = Geometry("follower", "nfet", 300.0, 1.0, 30, 800e-9)

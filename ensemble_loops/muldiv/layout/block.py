@@ -254,7 +254,7 @@ def build(design, out_dir, only=None):
     edges = pin_edges(ports, placed_plan.width)
     plates = plate_starts(metal4, ports)
     buses, fans = router.route(ports, outline, metal4, edges, plates)
-    router.draw(top, ports, buses, fans)
+    router.draw(top, ports, buses, fans, metal4)
 
     # inner nets that the benches probe carry their names, which an extraction keeps
     for net in PROBED:

@@ -1,10 +1,12 @@
 # -----------------------------------------------------------------------------
-# boxes.py   Boxes of the block's wiring, in um
+# boxes.py   Boxes of the block's wiring and the metal 4 drawn
 # -----------------------------------------------------------------------------
 
 from ...flow import layout as lay
+from . import maze
 
-WIRE = 0.30    # metal 4 line
+WIRE   = 0.30    # metal 4 line
+SPACE4 = 0.30    # met4.2
 
 
 def grown(box, margin):
@@ -25,3 +27,46 @@ def segment(x1, y1, x2, y2, width=WIRE):
     half = width / 2
     return (lay.snap(min(x1, x2) - half), lay.snap(min(y1, y2) - half),
             lay.snap(max(x1, x2) + half), lay.snap(max(y1, y2) + half))
+
+
+class Metal4:
+    """Metal 4 already drawn, by net, with a coarse bucket index."""
+
+    BUCKET = 10.0
+
+    def __init__(self):
+        self.buckets = {}
+        self.shapes = []
+        self.nodes = None
+
+    def grid(self, outline, waiting=()):
+        """The search grid of every shape so far, kept up to date from then on; the
+        points waiting are ports whose paths are still to come."""
+        if self.nodes is None:
+            self.nodes = maze.Grid(outline)
+            for box, net in self.shapes:
+                self.nodes.mark(box, net)
+            for x, y in waiting:
+                self.nodes.keep_clear(x, y)
+        return self.nodes
+
+    def keys(self, box):
+        for i in range(int(box[0] // self.BUCKET), int(box[2] // self.BUCKET) + 1):
+            for j in range(int(box[1] // self.BUCKET), int(box[3] // self.BUCKET) + 1):
+                yield i, j
+
+    def add(self, box, net):
+        for key in self.keys(box):
+            self.buckets.setdefault(key, []).append((box, net))
+        self.shapes.append((box, net))
+        if self.nodes is not None:
+            self.nodes.mark(box, net)
+
+    def clear(self, box, net):
+        """True if box keeps the metal 4 spacing from every shape of another net."""
+        wide = grown(box, SPACE4 - 1e-6)
+        for key in self.keys(wide):
+            for other, owner in self.buckets.get(key, ()):
+                if owner != net and overlaps(wide, other):
+                    return False
+        return True

@@ -12,6 +12,7 @@ from ...flow import layout as lay
 from ...flow import netlist
 from ...flow.magic import MagicError, draw_device
 from ..sizing import area
+from ..sizing.shapes import RES_GRID
 from .built import PORT_SPACE, Built, Port
 
 MIM   = "sky130_fd_pr__cap_mim_m3_1"
@@ -190,7 +191,7 @@ def fold(design, name, plan=None):
         raise lay.LayoutError(f"{name}: shape '{chosen.shape}' is not 'N fingers of L um'")
     fingers, body = int(match[1]), float(match[2])
     length = float(element.attrs["L"])
-    if fingers < 1 or abs(fingers * body - length) > fingers * kit.GRID + 1e-9:
+    if fingers < 1 or abs(fingers * body - length) > fingers * RES_GRID + 1e-9:
         raise lay.LayoutError(f"{name}: {fingers} fingers of {body:g} um do not make "
                               f"L = {length:g} um")
     return fingers, body

@@ -9,7 +9,7 @@ import klayout.db as db
 from ...flow import kit
 from ...flow import layout as lay
 from . import maze
-from .boxes import WIRE, centred, grown, overlaps, segment  # noqa: F401
+from .boxes import SPACE4, WIRE, Metal4, centred, grown, overlaps, segment  # noqa: F401
 from .fans import fan_out
 
 # -----------------------------------------------------------------------------
@@ -18,7 +18,6 @@ from .fans import fan_out
 
 PAD         = 0.40    # metal 2 to metal 4 pads of a port's via stack
 PAD_LONG    = 0.62    # and their length, for 0.24 um2 (met3.6, met4.4a)
-SPACE4      = 0.30    # met4.2
 WIDE        = 3.00    # met4.5b, metal 4 this wide
 WIDE_SPACE  = 0.40    # keeps this from other nets
 VIA4_SIZE   = 0.80
@@ -50,49 +49,6 @@ class Route:
     reached: list = field(default_factory=list)   # bridged to a near column
 
 
-class Metal4:
-    """Metal 4 already drawn, by net, with a coarse bucket index."""
-
-    BUCKET = 10.0
-
-    def __init__(self):
-        self.buckets = {}
-        self.shapes = []
-        self.nodes = None
-
-    def grid(self, outline, waiting=()):
-        """The search grid of every shape so far, kept up to date from then on; the
-        points waiting are ports whose paths are still to come."""
-        if self.nodes is None:
-            self.nodes = maze.Grid(outline)
-            for box, net in self.shapes:
-                self.nodes.mark(box, net)
-            for x, y in waiting:
-                self.nodes.keep_clear(x, y)
-        return self.nodes
-
-    def keys(self, box):
-        for i in range(int(box[0] // self.BUCKET), int(box[2] // self.BUCKET) + 1):
-            for j in range(int(box[1] // self.BUCKET), int(box[3] // self.BUCKET) + 1):
-                yield i, j
-
-    def add(self, box, net):
-        for key in self.keys(box):
-            self.buckets.setdefault(key, []).append((box, net))
-        self.shapes.append((box, net))
-        if self.nodes is not None:
-            self.nodes.mark(box, net)
-
-    def clear(self, box, net):
-        """True if box keeps the metal 4 spacing from every shape of another net."""
-        wide = grown(box, SPACE4 - 1e-6)
-        for key in self.keys(wide):
-            for other, owner in self.buckets.get(key, ()):
-                if owner != net and overlaps(wide, other):
-                    return False
-        return True
-
-
 # -----------------------------------------------------------------------------
 # Buses
 # -----------------------------------------------------------------------------
@@ -107,7 +63,26 @@ def bus_span(xs, outline, edge=None):
     if x2 - x1 < BUS_LEAST:
         middle = (x1 + x2) / 2
         x1, x2 = middle - BUS_LEAST / 2, middle + BUS_LEAST / 2
+    shift = max(outline[0] - x1, 0.0) - max(x2 - outline[2], 0.0)
+    x1, x2 = max(x1 + shift, outline[0]), min(x2 + shift, outline[2])
     return lay.snap(x1), lay.snap(x2)
+
+
+def inside(column, outline):
+    """True where a via4 on the column keeps its metal 5 inside the outline."""
+    return outline[0] + VIA4_SIZE <= column <= outline[2] - VIA4_SIZE
+
+
+def stretched(buses, bus, column, outline):
+    """The bus's span once it reaches column, or None where that takes it within
+    SPACE5 of another bus on its track."""
+    x1, x2 = bus_span([column], outline)
+    x1, x2 = min(x1, bus.x1), max(x2, bus.x2)
+    for other in buses.values():
+        if other is not bus and other.y == bus.y and not (
+                x2 + SPACE5 <= other.x1 + 1e-6 or other.x2 + SPACE5 <= x1 + 1e-6):
+            return None
+    return x1, x2
 
 
 def place_buses(nets, outline, edges=None, blocked=()):
@@ -157,7 +132,7 @@ def candidates(x, y, bus_y, outline):
     for k in range(1, REACH + 1):
         for sign in (1, -1):
             column = lay.snap(x + sign * k * STEP)
-            if not outline[0] + VIA4_PAD4 / 2 <= column <= outline[2] - VIA4_PAD4 / 2:
+            if not inside(column, outline):
                 continue
             levels = [(level, rise + k * STEP + 0.001 * level) for level in range(0, ahead + 1)]
             levels += [(-level, rise + k * STEP + 2 * level * STEP) for level in range(1, REACH // 2 + 1)]
@@ -185,7 +160,8 @@ def joined(bus, column):
     return [segment(column, bus.y, near[0], bus.y, VIA4_PAD4)], False
 
 
-def add(metal4, bus, boxes, column, cut):
+def add(metal4, bus, boxes, column, cut, span):
+    bus.x1, bus.x2 = span
     for box in boxes:
         metal4.add(box, bus.net)
     bus.paths.append(boxes)
@@ -203,26 +179,32 @@ def crowds(boxes, waiting, net):
     return False
 
 
-def route_port(metal4, bus, x, y, outline, waiting=()):
+def route_port(metal4, buses, bus, x, y, outline, waiting=()):
     for points in candidates(x, y, bus.y, outline):
+        if not inside(points[-1][0], outline):
+            continue
+        span = stretched(buses, bus, points[-1][0], outline)
+        if span is None:
+            continue
         landing, cut = joined(bus, points[-1][0])
         boxes = path_boxes(points) + landing
         if crowds(boxes, waiting, bus.net):
             continue
         if all(metal4.clear(box, bus.net) for box in boxes):
-            add(metal4, bus, boxes, points[-1][0], cut)
+            add(metal4, bus, boxes, points[-1][0], cut, span)
             return points
-    points = maze_path(metal4, bus, x, y, outline)
+    points = maze_path(metal4, buses, bus, x, y, outline)
     if points is not None:
+        span = stretched(buses, bus, points[-1][0], outline)
         boxes = path_boxes(points) + [centred(points[-1][0], bus.y, VIA4_PAD4)]
-        if all(metal4.clear(box, bus.net) for box in boxes):
-            add(metal4, bus, boxes, points[-1][0], True)
+        if span is not None and all(metal4.clear(box, bus.net) for box in boxes):
+            add(metal4, bus, boxes, points[-1][0], True, span)
             return points
     raise RouteError(f"no metal 4 path from the {bus.net} port at ({x:.3f}, {y:.3f}) um to its "
                      f"bus at y = {bus.y:.3f} um")
 
 
-def maze_path(metal4, bus, x, y, outline):
+def maze_path(metal4, buses, bus, x, y, outline):
     """A path over the search grid, where no jog reaches the bus."""
     grid = metal4.grid(outline)
     row = int(round((bus.y - grid.y0) / maze.GRID))
@@ -245,7 +227,9 @@ def maze_path(metal4, bus, x, y, outline):
         column = grid.point(i, row)[0]
         if any(abs(column - other) < 2 * VIA4_SIZE for other in bus.columns + bus.reached):
             continue
-        if not outline[0] + VIA4_PAD4 / 2 <= column <= outline[2] - VIA4_PAD4 / 2:
+        if not inside(column, outline):
+            continue
+        if stretched(buses, bus, column, outline) is None:
             continue
         if metal4.clear(centred(column, bus.y, VIA4_PAD4), bus.net):
             targets.add((i, row))
@@ -315,10 +299,11 @@ def attempt(ports, outline, obstacles, edges, plates, nets, first):
     later = []
     for net, x, y in sorted(starts, key=rank):
         bus = buses[net]
+        span = stretched(buses, bus, x, outline) if inside(x, outline) else None
         landing, cut = joined(bus, x)
         boxes = path_boxes([(x, y), (x, bus.y)]) + landing
-        if all(metal4.clear(box, net) for box in boxes):
-            add(metal4, bus, boxes, x, cut)
+        if span is not None and all(metal4.clear(box, net) for box in boxes):
+            add(metal4, bus, boxes, x, cut, span)
         else:
             later.append((net, x, y))
     later.sort(key=rank)
@@ -326,14 +311,10 @@ def attempt(ports, outline, obstacles, edges, plates, nets, first):
     for index, (net, x, y) in enumerate(later):
         metal4.nodes.keep_clear(x, y, cost=-maze.CLEAR_COST)
         try:
-            route_port(metal4, buses[net], x, y, outline, later[index + 1:])
+            route_port(metal4, buses, buses[net], x, y, outline, later[index + 1:])
         except RouteError as error:
             raise Stuck((net, x, y), str(error))
 
-    for bus in buses.values():
-        columns = bus.columns + bus.reached + ([bus.x1] if (edges or {}).get(bus.net) == "left" else []) \
-            + ([bus.x2] if (edges or {}).get(bus.net) == "right" else [])
-        bus.x1, bus.x2 = bus_span(columns, outline, (edges or {}).get(bus.net))
     return buses, fans
 
 
@@ -348,15 +329,20 @@ def pad(x, y, outward):
     return (lay.snap(x - PAD / 2), lay.snap(y - low), lay.snap(x + PAD / 2), lay.snap(y + high))
 
 
-def closed(boxes):
-    """Merged boxes with gaps and notches under the metal 4 spacing filled."""
+def closed(boxes, gap=SPACE4):
+    """Merged boxes with gaps and notches narrower than gap filled."""
     merged = db.Region([lay.um_box(*box) for box in boxes]).merged()
-    grow = lay.to_dbu(SPACE4 / 2)
+    grow = lay.to_dbu(gap / 2)
     return merged.sized(grow).sized(-grow).merged()
 
 
-def draw(cell, ports, buses, fans=()):
-    """Via stacks on the ports, then each net's metal 4 and its metal 5 bus."""
+def draw(cell, ports, buses, fans=(), plates=()):
+    """Via stacks on the ports, then each net's metal 4 and its metal 5 bus.
+
+    plates are the cells' own metal 4 as (x1, y1, x2, y2, net). A path that
+    ends near a plate of its net is joined to it, because the gap would break
+    the spacing of wide metal 4 (met4.5b).
+    """
     layout = cell.layout()
     metal4 = {}
     for net, x, y, outward in ports:
@@ -373,5 +359,7 @@ def draw(cell, ports, buses, fans=()):
             metal4.setdefault(bus.net, []).extend(boxes)
         for column in bus.columns:
             lay.rect(cell, kit.VIA4, *centred(column, bus.y, VIA4_SIZE))
-    for boxes in metal4.values():
-        cell.shapes(lay.layer(layout, kit.MET4)).insert(closed(boxes))
+    for net, boxes in metal4.items():
+        own = [box[:4] for box in plates if box[4] == net]
+        drawn = closed(boxes + own, WIDE_SPACE) - db.Region([lay.um_box(*box) for box in own])
+        cell.shapes(lay.layer(layout, kit.MET4)).insert(drawn)

@@ -10,7 +10,7 @@ from ...flow import curves
 from ...flow.curves import Geometry
 from ...flow.spice_run import SizingError
 from ..calibration import MID_CODE
-from ..design import TRIM_TEMP, UNIT_POINT, VDD, block_design, code_for
+from ..design import TRIM_TEMP, UNIT_POINT, VDD, array_params, block_design, code_for
 from ..operating_point import CornerCurves, solve
 
 # -----------------------------------------------------------------------------
@@ -109,9 +109,21 @@ def sized(run_dir=None, ngspice="ngspice", extra=()):
 
 
 def centred(library, design):
-    """Input leg whose untrimmed gain at tt sits in the middle of the span in log."""
+    """Input leg whose untrimmed gain at tt sits nearest the middle of the span in log,
+    among the counts that the output array arranges."""
     tt = library.corner("tt", TRIM_TEMP)
     gain = solve(design, tt, VDD, UNIT_POINT, MID_CODE).gain
     middle = -(math.log(design.k(0)) + math.log(design.k(31))) / 2
-    inputs = round(design.inputs * gain / math.exp(middle))
-    return replace(design, inputs=inputs)
+    return replace(design, inputs=arranged(design, design.inputs * gain / math.exp(middle)))
+
+
+def arranged(design, target, reach=3):
+    """The input leg count nearest target that the output array arranges."""
+    for inputs in sorted(range(math.floor(target) - reach, math.ceil(target) + reach + 1),
+                         key=lambda count: (abs(count - target), count)):
+        try:
+            array_params(replace(design, inputs=inputs))
+        except SizingError:
+            continue
+        return inputs
+    raise SizingError(f"no input leg near {target:.1f} units arranges the output array")

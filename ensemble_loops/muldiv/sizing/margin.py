@@ -47,7 +47,8 @@ SIGMA = (
     ("unit of 0.7 um", "8, 9, 12, 6", "0.7 um", 140, "1.94 %", "2.19 %", "1.37 %"),
     ("unit of 1 um", "8, 9, 12, 6", "1 um", 150, "1.82 %", "2.06 %", "1.38 %"),
     ("larger A, B and C", "10, 12, 20, 6", "0.5 um", 120, "1.96 %", "2.21 %", "1.38 %"),
-    ("block", "8, 9, 12, 6", "0.5 um", 120, "2.07 %", "2.34 %", "1.42 %"),
+    ("first layout", "8, 9, 12, 6", "0.5 um", 120, "2.07 %", "2.34 %", "1.42 %"),
+    ("block, Section 14.2", "8, 9, 18, 4", "0.5 um", 120, "2.14 %", "2.42 %", "1.50 %"),
 )
 
 # operating point of the buffer at VDD = 3.0 V with every input at the current
@@ -71,7 +72,7 @@ LOOPS = (
 
 # block_plan of the floorplan of Section 13, 2026-12-23
 AREA = (
-    ("block", "28847 um2"),
+    ("first layout", "28847 um2"),
     ("followers of 200 um", "28725 um2"),
     ("pin capacitors of 16 um", "27809 um2"),
     ("both", "27664 um2"),
@@ -134,8 +135,8 @@ def margin_text():
         "that returns at -40 C and the half step of the trim make most of it, and the "
         "smaller OUT that settling needs adds to the loop's share. The gain row is met on "
         "the schematic's draw (1.402 % at ss_cold).\n")
-    add(table("The floorplan of Section 13 gives the outlines below.", ("design", "outline"),
-              AREA))
+    add(table("The floorplan of Section 13 gave the outlines below for the first layout and "
+              "its variants.", ("design", "outline"), AREA))
     add("The buffer, the wider followers and the larger pin capacitors of the margin study "
         "take the outline past the target of 27000 um2, while the area row of 30000 um2 "
         "holds.\n")

@@ -10,6 +10,7 @@ from .budgets import by_budget, missed
 from .corners import CORNERS, SHAPE_PROBE
 from .study import GAIN_CORNERS
 from .figure import worst
+from .extraction import extraction_text
 from .margin import margin_text
 from .tables import FIGURE_HEADER, figure_rows, fixed, number, table, verdict
 from .transfer import describe
@@ -354,6 +355,7 @@ def report_text(library, design, budgets):
               ("fingers", "base leg", "pins and followers", "settling, worst",
                "gain error, worst", "least margin at ff_cold", "verdict"), SCHEMATIC_RUNS))
     add(margin_text())
+    add(extraction_text())
 
     add("## 15. Summary\n")
     rows = []

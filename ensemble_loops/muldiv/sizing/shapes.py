@@ -22,6 +22,7 @@ RES_HEAD     = 2.08    # contact head beyond the body, at each end
 RES_SPACE    = 0.48    # between fingers (poly.9; poly.2 alone allows 0.21)
 RES_IMPLANT  = 0.46    # resistor implant beyond the outer fingers
 RES_END      = 0.20    # and beyond the heads
+RES_GRID     = 0.01    # the generator rounds a finger's length to this
 
 # cap_mim_m3_1 as Magic's generator draws it
 MIM_SURROUND = 0.20    # bottom plate beyond the capacitor (capm.3 asks 0.14)
@@ -53,8 +54,8 @@ def nets_of(parts):
     return frozenset().union(*(part.nets for part in parts))
 
 
-def snap_up(value):
-    return lay.snap(math.ceil(value / kit.GRID - 1e-6) * kit.GRID)
+def snap_up(value, grid=kit.GRID):
+    return lay.snap(math.ceil(value / grid - 1e-6) * grid)
 
 
 # -----------------------------------------------------------------------------
@@ -166,7 +167,7 @@ def resistor_fold(design, height, squares=None):
     if room <= 0:
         raise SizingError(f"a resistor finger does not fit in {height:g} um")
     fingers = math.ceil(length / room - 1e-9)
-    return fingers, snap_up(length / fingers)
+    return fingers, snap_up(length / fingers, RES_GRID)
 
 
 def finger_size(design, fingers, body):
@@ -186,7 +187,7 @@ def resistor_cells(design, height, nets, name="R1", squares=None):
     length = squares * design.res_width
     shapes = []
     for fingers in range(least, 2 * least + 1):
-        body = snap_up(length / fingers)
+        body = snap_up(length / fingers, RES_GRID)
         shapes.append(Cell(name, *finger_size(design, fingers, body), "poly", nets, (name,),
                            shape=f"{fingers} fingers of {body:g} um"))
     return tuple(shapes)

@@ -2,7 +2,7 @@
 
 ## 1. Description
 
-translinear_quad holds the four loop devices of the multiplier/divider (A, B, C and OUT). Each is an nfet_g5v0d10v5 split into units, and every finger of every device has the same width and length, so a device's width is W_X = units of X × fingers per unit of X × finger width. The block's set gives A, B, C and OUT W = 160, 180, 240 and 120 um, all at L = 2 um, each in two units of 8, 9, 12 and 6 fingers of 10 um. The devices may differ in width, because the loop obeys I_A I_B = I_C I_OUT whenever W_A W_B = W_C W_OUT at one length (Eq. 17 of The translinear principle: a general framework for implementing chaotic oscillators, Section 2.3). The generator does not enforce that product but writes each W into the header of the netlist.
+translinear_quad holds the four loop devices of the multiplier/divider (A, B, C and OUT). Each is an nfet_g5v0d10v5 split into units, and every finger of every device has the same width and length, so a device's width is W_X = units of X × fingers per unit of X × finger width. The block's set gives A, B, C and OUT W = 160, 180, 360 and 80 um, all at L = 2 um, each in two units of 8, 9, 18 and 4 fingers of 10 um. The devices may differ in width, because the loop obeys I_A I_B = I_C I_OUT whenever W_A W_B = W_C W_OUT at one length (Eq. 17 of The translinear principle: a general framework for implementing chaotic oscillators, Section 2.3). The generator does not enforce that product but writes each W into the header of the netlist.
 
 The units are drawn in rows, in the order that the parameter set gives. Units of one device that sit side by side in a row share one ring, and a dummy device at each row end shares the ring of the unit beside it. Every ring is a p-well hole with a p+ tap ring of its own, and all holes lie in one deep n-well. The body of every unit (the isolated p-well of its ring) is tied to its source in the layout, so no device sees body effect. Each dummy has drain, gate, source and body on the source net of its neighbour, so it is off.
 
@@ -34,7 +34,7 @@ A parameter set is one TOML table, [translinear_quad]. Every key is required, an
 | --- | --- | --- | --- | --- |
 | l | float | 0.5 um to 20 um, on the 10 nm grid | 2.0 | gate length of every loop device and dummy (um) |
 | finger_w | float | 1.5 um to 100 um, on the 10 nm grid | 10.0 | width of every finger (um) |
-| fingers_a, fingers_b, fingers_c, fingers_out | int | 1 to 64 | 8, 10, 10 and 8 | fingers of each unit of A, B, C and OUT |
+| fingers_a, fingers_b, fingers_c, fingers_out | int | 1 to 64 | 8, 9, 18 and 4 | fingers of each unit of A, B, C and OUT |
 | order | list of strings | 1 to 16 rows, with the rules below | ["A C C A", "OUT B B OUT"] | device names of each row, from the top, separated by spaces |
 | dummy_fingers | int | 1 to 64 | 2 | fingers of each dummy |
 
@@ -52,7 +52,7 @@ The kit's A_VT of 8.2 mV um gives sigma(V_T) = 0.41 mV for W L = 400 um2.
 
 ## 5. Layout
 
-The block's layout is 137.12 um by 42.41 um, an area of 5815 um2, since the margin study of the hand sizing (Section 14.1) set the fingers to 8, 9, 12 and 6. Its set before that study, of 8, 10, 10 and 8 fingers, took 127.96 um by 42.41 um, or 5427 um2, where separate deep n-well rings took 142.42 um by 48.375 um, or 6890 um2. With four equal devices of 200 um (tests/cases/quad_base.toml) the quad takes 137.12 um by 42.41 um, or 5815 um2, where separate rings took 151.58 um by 48.375 um, or 7333 um2. The run that checked these sizes is given in Section 6. The layout is shown below with implant and high-voltage marker layers hidden (picture made by `make pictures`).
+The block's layout is 164.6 um by 42.41 um, an area of 6981 um2 (translinear_quad.area_um2 in the sign-off run of the Multiplier/divider datasheet, Section 3), since the block's extraction (Hand sizing of the multiplier/divider, Section 14.2) set the fingers to 8, 9, 18 and 4. The margin study's set of 8, 9, 12 and 6 fingers took 137.12 um by 42.41 um, or 5815 um2. Its set before that study, of 8, 10, 10 and 8 fingers, took 127.96 um by 42.41 um, or 5427 um2, where separate deep n-well rings took 142.42 um by 48.375 um, or 6890 um2. With four equal devices of 200 um (tests/cases/quad_base.toml) the quad takes 137.12 um by 42.41 um, or 5815 um2, where separate rings took 151.58 um by 48.375 um, or 7333 um2. The run that checked these sizes is given in Section 6. The layout is shown below with implant and high-voltage marker layers hidden (picture made by `make pictures`).
 
 ![translinear_quad layout](translinear_quad.png)
 
