@@ -459,8 +459,8 @@ the entry says otherwise.
      - gain row 1.402 % at ss_cold (sample 5) and worst residual 0.213 % in the
        CI run of commit 762d6c9 on the schematic with the wiring lumped;
        tests/test_agreement.py. On the extracted block 1.176 % at ss_cold
-       (sample 20) in the sign-off run of the Multiplier/divider datasheet
-       (Section 3), and 1.97 % at ss_cold on the draw of an earlier
+       (sample 20) and worst residual 0.276 % in the sign-off run of the
+       Multiplier/divider datasheet (Section 3), and 1.97 % at ss_cold on the draw of an earlier
        placement, so the row holds on its draw only and the target stays
        out of reach
    * - G2. Settling would miss once wiring was added, and the listed buffer

@@ -44,7 +44,7 @@ The long high-impedance lines are listed below with what each carries.
 
 ## 3. Sign-off
 
-`signoff run signoff/muldiv.toml` on the work tree that holds this datasheet (signoff 1.6c) gave drc 13 of 13 (the kit's KLayout deck and Magic's full rules, no error on the block), lvs 13 of 13 (the block against the xschem netlist with pins and sizes, no black box), pex 13 of 13, and faults 8 of 8. Every row below was simulated on the extracted block, the gain row on its 120 samples. The ring check (`make rings`) reads 76 devices, 18 p+ tap rings and 14 n+ tap rings in the block and passes.
+The whole `signoff run signoff/muldiv.toml` of `.ci/run` on a clean clone of commit d94d665, on two cores (signoff 1.6c), ended in SIGNOFF PASS for muldiv. It gave drc 13 of 13 (the kit's KLayout deck and Magic's full rules, no error on the block), lvs 13 of 13 (the block against the xschem netlist with pins and sizes, no black box), pex 13 of 13, and faults 8 of 8. Every row below was simulated on the extracted block, the gain row on its 120 samples. The ring check (`make rings`) reads 76 devices, 18 p+ tap rings and 14 n+ tap rings in the block and passes.
 
 The faults are judged on the extracted block, their patched layouts and schematics built again and matched by LVS. In the same run quad_wide read 26.53 % on transfer_error, dac_bits 23.28 % on trim_step, trim_sign 6.85 % on trim_recovery, and ring_deleted, which deletes the tap rings of the quad inside the block's GDS, made the ring check print `ring_check: muldiv fails`.
 
@@ -76,6 +76,8 @@ The follower loops read the margins below in degrees on the extracted block, lea
 | ss_hot | 64.51 | 55.43 | 40.13 |
 | ff_cold | 55.93 | 40.32 | 29.40 |
 | ff_hot | 65.34 | 53.34 | 30.89 |
+
+The tests after that sign-off compared its Monte Carlo with the mismatch model: sigma(ln G) read 1.978 % at ss_cold against the model's 2.136 %, a spread ratio of 0.93, and the worst sample's error at the corner agreed with the model's prediction within 0.276 % (limit 0.3 %), with no code missed.
 
 The Monte Carlo draw moves with the device list. The extraction of the first layout read 1.173 % at worst on its draw, and that of an earlier placement of the same cells 1.97 % at ss_cold on sample 24, 2 of 120 samples past the limit. The model puts the level that one sample in 80 exceeds at ss_cold at 1.50 % for these sizes (Hand sizing of the multiplier/divider, Section 7), so the gain row holds on this draw and the margin target of sigma(ln G) at most 1.6 % scaled stays out of reach (2.42 %, Section 14.1).
 
