@@ -68,10 +68,10 @@ def imported(layout, gds, name, element, design):
         ports.append(Port(net, x, end))
 
     # the block labels its own pins, so the primitive's labels go
-    for layer in (layout.layer(*kit.LABEL[kit.MET2]),):
-        for inner in cell.each_child_cell():
-            layout.cell(inner).shapes(layer).clear()
-        cell.shapes(layer).clear()
+    layer = layout.layer(*kit.LABEL[kit.MET2])
+    for inner in cell.each_child_cell():
+        layout.cell(inner).shapes(layer).clear()
+    cell.shapes(layer).clear()
     return Built(cell, lay.snap(x2 - x1), lay.snap(y2 - y1), ports, [], (element,))
 
 

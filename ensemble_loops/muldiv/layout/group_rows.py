@@ -6,6 +6,8 @@ from ...flow import device as dev
 from ...flow import kit
 from ...flow import layout as lay
 from ...primitives.translinear_quad import LEFT_ROOM
+from ..sizing.shapes import packed, row_length
+from .boxes import grown
 from .built import PORT_SPACE, Port
 
 WIRE        = 0.40     # metal 2 bars, joins and via pads
@@ -32,14 +34,8 @@ def rows_of(items, space, count, keep_order=False):
     With keep_order set and every item of one size, the rows take the items in
     the order given, which the floorplan cannot tell apart.
     """
-    rows = [[] for _ in range(count)]
-
-    def length(row):
-        return sum(width for _, width, _ in row) + space * max(len(row) - 1, 0)
-
-    for item in sorted(items, key=lambda item: (-item[1], -item[2])):
-        min(rows, key=length).append(item)
-    if not all(rows):
+    rows = packed(items, space, count)
+    if rows is None:
         raise lay.LayoutError(f"{len(items)} devices fill no {count} rows")
     if keep_order and len({(width, height) for _, width, height in items}) == 1:
         queue = list(items)
@@ -52,16 +48,12 @@ def rows_of(items, space, count, keep_order=False):
             placed.append((key, x, y))
             x = lay.snap(x + width + space)
         y = lay.snap(y + max(height for _, _, height in row) + space)
-    return placed, lay.snap(max(length(row) for row in rows)), lay.snap(y - space)
+    return placed, lay.snap(max(row_length(row, space) for row in rows)), lay.snap(y - space)
 
 
 # -----------------------------------------------------------------------------
 # Metal 2 ledger
 # -----------------------------------------------------------------------------
-
-def grown(box, by):
-    return (box[0] - by, box[1] - by, box[2] + by, box[3] + by)
-
 
 def overlap(first, second):
     """Boxes that share area or an edge."""

@@ -62,20 +62,27 @@ def snap_up(value, grid=kit.GRID):
 # Rings and wells
 # -----------------------------------------------------------------------------
 
-def grid(sizes, space, count):
-    """Boxes (width, height) in count rows at space, widest first, each into the shortest
-    row; the size of the whole, or None where a row stays empty."""
+def packed(items, space, count):
+    """Items (key, width, height) in count rows at space, widest first, each into the
+    shortest row; the rows, or None where a row stays empty."""
     rows = [[] for _ in range(count)]
+    for item in sorted(items, key=lambda item: (-item[1], -item[2])):
+        min(rows, key=lambda row: row_length(row, space)).append(item)
+    return rows if all(rows) else None
 
-    def length(row):
-        return sum(width for width, _ in row) + space * max(len(row) - 1, 0)
 
-    for size in sorted(sizes, key=lambda size: (-size[0], -size[1])):
-        min(rows, key=length).append(size)
-    if not all(rows):
+def row_length(row, space):
+    return sum(width for _, width, _ in row) + space * max(len(row) - 1, 0)
+
+
+def grid(sizes, space, count):
+    """Boxes (width, height) packed into count rows; the size of the whole, or None
+    where a row stays empty."""
+    rows = packed([(None, width, height) for width, height in sizes], space, count)
+    if rows is None:
         return None
-    return (lay.snap(max(length(row) for row in rows)),
-            lay.snap(sum(max(h for _, h in row) for row in rows) + space * (count - 1)))
+    return (lay.snap(max(row_length(row, space) for row in rows)),
+            lay.snap(sum(max(h for _, _, h in row) for row in rows) + space * (count - 1)))
 
 
 def rows_text(count, of=""):
