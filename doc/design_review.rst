@@ -7,8 +7,9 @@ after the schematic (T1 to T3). The study of matching against speed found D1
 to D6 by second simulations and schematic runs, and one reader of that change,
 given only the plan, the specification and the change, found E1 to E9. The
 planted faults of the trim and the drawn mirror and DAC arrays found F1 to F5.
-The fourth review of the plan, before the block layout, found G1 to G9, and a
-random draw of parameter sets found H1. Each
+The fourth review of the plan, before the block layout, found G1 to G9, a
+random draw of parameter sets found H1, and a reading of the datasheet against
+the specification found I1. Each
 is listed below with its severity, its fix, and what shows it handled or the
 signoff/pending row that keeps it open. An unbuilt row is open until the part
 that it names lands.
@@ -617,6 +618,12 @@ the entry says otherwise.
        holds four outlines to a hand sum. mirror_narrow_unit.toml and
        dac_narrow_switch.toml in tests/cases, one grid below the floors, are
        refused naming the key, and the sets at the floors build
+   * - I1. The datasheet gave settling and gain without conditions; read
+       otherwise, each misses
+     - low
+     - Multiplier/divider datasheet, Section 4, names the step bench's
+       conditions, what lengthens settling, and the gain row's corners
+     - none; a document change
 
 3. Runs behind the table
 ------------------------
