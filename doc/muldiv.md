@@ -65,7 +65,7 @@ The block's loop devices are A, B, C and OUT of 8, 9, 18 and 4 fingers a unit, a
 | wide_error (stretch) | at most 10 % | 174 % (ff_hot) | 175 % (ff_hot) | missed |
 | follower_margin (stretch) | at least 45 degrees | 28.7 degrees (gate line, ff_cold) | 29.4 degrees (gate line, ff_cold) | missed |
 
-The gain row binds tt, ss_cold and ff_hot at 3.3 V and is not claimed at the other corners; at ff_cold a sample was seen past 1.5 %.
+The gain row is not claimed at the other corners or supplies; at ff_cold a sample was seen past 1.5 %.
 
 Settling is measured with ideal input current sources, I_A stepping from 100 nA to 200 nA with a 1 ns edge and I_OUT driving 1 pF beside a quad-size diode to VSS (two nfet_g5v0d10v5 of W = 100 um, 10 fingers and L = 2 um), as the time until the diode's current stays within 1 % of its final value. Capacitance that a source adds to the input pins lengthens the settling past 5 us at ss_hot, and so does reading the diode's current to 1 % of the step. The settling of the extracted block at the other corners is 3.74 us at tt, 3.25 us at ss_cold, 2.81 us at ff_cold and 4.51 us at ff_hot. The step bench waits 100 us before its step, because the extracted first layout reached 98 % of its output only 80 us after power-up at ss_cold, where the gate line slews down from VDD on the buffer's bias (a run of the step deck at ss_cold with a longer transient).
 
