@@ -17,7 +17,7 @@ PDK         ?= sky130A
 CELLS_SCH   := translinear_quad trim_dac muldiv
 BENCHES     := calibration transfer supply step wide loops
 
-.PHONY: all views pictures sizing schematics netlists benches test unit rings centroids signoff \
+.PHONY: all views pictures sizing schematics netlists benches test unit rings hvi centroids signoff \
         agreement pending clean
 
 all: views pictures sizing schematics netlists benches
@@ -75,6 +75,14 @@ $(BUILD)/gds/muldiv.gds: $(SOURCES)
 
 rings: views $(BUILD)/gds/muldiv.gds
 	$(PYTHON) -m ensemble_loops.flow.ring_check $(foreach cell,$(PRIMITIVES) $(EXTRA_CELLS),$(BUILD)/gds/$(cell).gds) \
+	    $(BUILD)/gds/muldiv.gds
+
+# -----------------------------------------------------------------------------
+# HVI over the diffusion and taps of every built primitive
+# -----------------------------------------------------------------------------
+
+hvi: views $(BUILD)/gds/muldiv.gds
+	$(PYTHON) -m ensemble_loops.flow.hvi_check $(foreach cell,$(PRIMITIVES) $(EXTRA_CELLS),$(BUILD)/gds/$(cell).gds) \
 	    $(BUILD)/gds/muldiv.gds
 
 # -----------------------------------------------------------------------------
@@ -160,7 +168,7 @@ $(BUILD)/benches/%.spice: benches/%.sch schematics/muldiv.sym
 	rm -rf $(BUILD)/benches/$*.d
 
 # -----------------------------------------------------------------------------
-# Whole check: unit tests, build, ring and centroid checks, sign-off, tests of its output, pending list
+# Whole check: unit tests, build, ring, HVI and centroid checks, sign-off, tests of its output, pending list
 # -----------------------------------------------------------------------------
 
 # Each step waits for the one before, so the tests after the sign-off read
@@ -169,6 +177,7 @@ test:
 	$(MAKE) unit
 	$(MAKE) views netlists benches
 	$(MAKE) rings
+	$(MAKE) hvi
 	$(MAKE) centroids
 	$(MAKE) signoff
 	$(MAKE) agreement

@@ -8,8 +8,9 @@ to D6 by second simulations and schematic runs, and one reader of that change,
 given only the plan, the specification and the change, found E1 to E9. The
 planted faults of the trim and the drawn mirror and DAC arrays found F1 to F5.
 The fourth review of the plan, before the block layout, found G1 to G9, a
-random draw of parameter sets found H1, and a reading of the datasheet against
-the specification found I1. Each
+random draw of parameter sets found H1, a reading of the datasheet against
+the specification found I1, and a run of the kit's rules beyond those that the
+sign-off's DRC reports found J1. Each
 is listed below with its severity, its fix, and what shows it handled or the
 signoff/pending row that keeps it open. An unbuilt row is open until the part
 that it names lands.
@@ -624,6 +625,16 @@ the entry says otherwise.
      - Multiplier/divider datasheet, Section 4, names the step bench's
        conditions, what lengthens settling, and the gain row's corners
      - none; a document change
+   * - J1. HVI ended 0.125 um beyond the p+ tap ring of substrate nfets,
+       short of the 0.18 um of diff/tap.22, in guard_ring_ptap and in the
+       block's ring of substrate nfets; the sign-off's DRC passed both
+     - high
+     - the ptap ring's HVI reaches 0.18 um beyond its tap (Guard ring
+       datasheet, Section 2), and the HVI check measures the rule on every
+       built GDS
+     - tests/test_hvi_check.py; ``make hvi`` in ``make test``; fault hvi_tap.
+       The moved cells of row 3 give a new Monte Carlo draw, on which the
+       gain row misses (muldiv:spec:gain_error)
 
 3. Runs behind the table
 ------------------------

@@ -15,7 +15,8 @@ REVIEW   = ROOT / "doc" / "design_review.rst"
 PENDING  = ROOT / "signoff" / "pending"
 FINDINGS = ([f"R{index}" for index in range(1, 14)] + ["S1", "S2", "S3", "T1", "T2", "T3"]
             + [f"D{index}" for index in range(1, 7)] + [f"E{index}" for index in range(1, 10)]
-            + ["F1", "F2", "F3", "F4", "F5", "G1", "G2", "G3", "G4", "G5", "G6", "G7", "G8", "G9", "H1", "I1"])
+            + ["F1", "F2", "F3", "F4", "F5"] + [f"G{index}" for index in range(1, 10)]
+            + ["H1", "I1", "J1"])
 SEVERITY = {"high", "medium", "low"}
 COLUMNS  = 4
 ROW_NAME = re.compile(r"\b(?:unbuilt|muldiv):[A-Za-z0-9_:*]+")

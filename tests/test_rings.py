@@ -40,7 +40,7 @@ def write_set(path, table):
 # Predicted size
 # -----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("kind, outer", [("deep_nwell", 2.84), ("ptap", 1.135), ("nwell", 1.34)])
+@pytest.mark.parametrize("kind, outer", [("deep_nwell", 2.84), ("ptap", 1.19), ("nwell", 1.34)])
 def test_size_from_the_stack(monkeypatch, kind, outer):
     from ensemble_loops.flow import device
     monkeypatch.setattr(device, "generate", lambda *args, **kwargs: pytest.fail("drew a device"))

@@ -740,7 +740,7 @@ def test_ring_shape_just_past_the_reach(side, shapes):
     # two or three rows of four squares make a clear box 2 x side + 0.3 um wide or more
     found = ring_cells("ring", [Square(name, side) for name in "abcd"], "ptap")
     assert len(found) == shapes
-    assert all(min(cell.width, cell.height) - 2 * 1.135 <= 28.36 + 1e-9 for cell in found)
+    assert all(min(cell.width, cell.height) - 2 * 1.19 <= 28.36 + 1e-9 for cell in found)
 
 
 def test_ring_beyond_the_reach_fails():

@@ -1065,7 +1065,7 @@ def test_input_cascode_drawn(built, name, drain):
 def test_size_from_the_rules(dac_params, monkeypatch):
     from ensemble_loops.flow import device
     monkeypatch.setattr(device, "generate", lambda *args, **kwargs: pytest.fail("drew a device"))
-    ring, ptap = OUTERS["nwell"], OUTERS["ptap"]
+    ring, ptap = OUTERS["nwell"], 1.135     # p+ ring to its implant edge, inside the array's HVI
 
     # two devices of 14 units, eleven column lines, then the two cascode rings
     device_w = 14 * 8.0 + 15 * 0.29 + 2 * 0.185

@@ -116,6 +116,7 @@ DNWELL_SPACE       = 6.3    # dnwell.2
 NWELL_OVER_DNWELL  = 0.4    # nwell.5a, outside the deep n-well edge
 NWELL_INTO_DNWELL  = 1.03   # nwell.6, inside the deep n-well edge
 IMPLANT_OVER_TAP   = 0.125
+HVI_OVER_TAP       = 0.18   # diff/tap.22, HVI beyond a 5 V diffusion or tap
 NWELL_OVER_HV_TAP  = 0.33   # n-well beyond a 5 V n+ tap
 
 # LU.2.1 asks for less than 15 um from n-diffusion in deep n-well to a p+ tap.

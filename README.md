@@ -39,8 +39,9 @@ Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OP
 | --- | --- |
 | `make` | builds every view from source: GDS and SPICE of each primitive into build/, the block's GDS build/gds/muldiv.gds, the datasheet pictures (`make pictures` alone), the sizing datasheet doc/sizing.md (`make sizing` alone), the xschem schematics of the block and the quad's parameter set (`make schematics`), its netlist build/spice/muldiv.spice (`make netlists`) and the testbench decks build/benches/*.spice (`make benches`), all netlisted by xschem |
 | `make rings` | runs the ring check (doc/ring_check.md) on the GDS of every built primitive and of the block |
+| `make hvi` | runs the HVI check (doc/hvi_check.md) on the GDS of every built primitive and of the block |
 | `make centroids` | runs the centroid check (doc/centroid_check.md) on the drawn unit arrays of trim_dac and cascode_mirror, each in its block set and the other sets that are signed off |
-| `make test` | the whole check: unit tests, the build, the ring and centroid checks, `signoff run signoff/muldiv.toml`, the tests that compare that run's Monte Carlo with the mismatch model (`make agreement`), then a print of signoff/pending |
+| `make test` | the whole check: unit tests, the build, the ring, HVI and centroid checks, `signoff run signoff/muldiv.toml`, the tests that compare that run's Monte Carlo with the mismatch model (`make agreement`), then a print of signoff/pending |
 
 `python3 -m ensemble_loops.muldiv.sizing --doc doc/sizing.md` sweeps every device of the multiplier/divider with the kit's models at the five corners, computes each sizing budget from the curves, runs the study of matching against speed and writes the sizing datasheet (about three minutes). `make` runs it whenever a source changes, and a unit test regenerates the datasheet and requires it to equal the committed one. `.ci/run` installs the package with pip and runs `make test`.
 
@@ -53,7 +54,7 @@ The folders are listed in the table below.
 | ensemble_loops/ | the library, in the three folders below. `python3 -m ensemble_loops CELL PARAMS` builds a primitive's views |
 | ensemble_loops/primitives/ | one module per primitive (translinear_quad, cascode_mirror with its row order in mirror_rows, trim_dac with its drawing in trim_dac_layout, unit_rows for the unit pfet rows and the cascodes that both draw, guard_ring). A new primitive goes here |
 | ensemble_loops/muldiv/ | the multiplier/divider: its sizes and operating conditions, the hand operating point, the trim code relation, the mismatch model and its agreement with the calibration's Monte Carlo, the schematic writer, the hand sizing in muldiv/sizing/ (corners and curves, a module for each group of budgets, and the datasheet writer), and the block layout in muldiv/layout/ (the cells of several devices, the capacitors and resistors, the over-the-cell router and the assembly). A new block gets a folder of its own beside it |
-| ensemble_loops/flow/ | the helpers that every cell and block share (kit layers and rules, the Magic driver, placement, the layout and SPICE writers, parameter checks, the ngspice and xschem runners, device curves from the kit's models, pictures, the ring and centroid checks). None of them imports a primitive or a block |
+| ensemble_loops/flow/ | the helpers that every cell and block share (kit layers and rules, the Magic driver, placement, the layout and SPICE writers, parameter checks, the ngspice and xschem runners, device curves from the kit's models, pictures, the ring, HVI and centroid checks). None of them imports a primitive or a block |
 | params/ | parameter sets of the library's cells. translinear_quad.toml and trim_dac.toml are written with the schematics, so the layout and the schematic of the quad and of the output array take one set of sizes. cascode_mirror.toml is the mirror that the block used before the one output array |
 | schematics/ | xschem schematics and symbols of translinear_quad, trim_dac and muldiv, written by `python3 -m ensemble_loops.muldiv.schematic --out schematics --params params` from the hand sizing |
 | benches/ | xschem testbenches of the calibration, transfer, supply, step and wide benches, the calibration control script that each of them includes, and the grid loop that transfer and wide share |

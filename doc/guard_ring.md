@@ -27,9 +27,9 @@ Each ring is drawn with the offsets below, measured outward from the clear box (
 | n+ tap of the n-well ring | 1.92 to 2.33 | | |
 | deep n-well edge | 2.44 | | |
 | n-well, outer edge | 2.84 | | 1.34 |
-| HVI edge and cell outline | 2.84 | 1.135 | 1.34 |
+| HVI edge and cell outline | 2.84 | 1.19 | 1.34 |
 
-In the deep_nwell type the n-well overlaps the deep n-well by 1.03 um inside and 0.40 um outside, and encloses the n+ tap by 0.51 um. In the nwell type the n-well covers the whole clear box and encloses the n+ tap by 0.33 um. The pfet generator draws an n-well of its own around each device, which merges with the ring's.
+HVI must reach 0.18 um beyond every 5 V diffusion and tap (diff/tap.22). In the ptap type it therefore ends 0.055 um beyond the implant of the tap ring, and in the other types it lies 0.33 um or more beyond the tap. The kit's DRC decks do not check this rule, so the HVI check (doc/hvi_check.md) does. In the deep_nwell type the n-well overlaps the deep n-well by 1.03 um inside and 0.40 um outside, and encloses the n+ tap by 0.51 um. In the nwell type the n-well covers the whole clear box and encloses the n+ tap by 0.33 um. The pfet generator draws an n-well of its own around each device, which merges with the ring's.
 
 ### 2.1 Holes in one deep n-well
 
@@ -130,7 +130,7 @@ The block's floorplan places holes with two helpers that draw nothing. hole_row(
 
 ## 5. Layout and area
 
-The cell is the clear box grown on every side by the outer edge of Section 2, so a ptap ring of 4 um by 4 um measures (4 + 2 × 1.135) um on each side. A ring with holes is their bounding box grown by 2.84 um, so guard_ring_shared measures (20.9 + 5.68) um by (5.5 + 5.68) um, or 26.58 um by 11.18 um. GuardRing.size() predicts both from the parameters without running Magic (through shared_size for holes), and the unit tests require the built GDS to match it within 5 nm.
+The cell is the clear box grown on every side by the outer edge of Section 2, so a ptap ring of 4 um by 4 um measures (4 + 2 × 1.19) um on each side. A ring with holes is their bounding box grown by 2.84 um, so guard_ring_shared measures (20.9 + 5.68) um by (5.5 + 5.68) um, or 26.58 um by 11.18 um. GuardRing.size() predicts both from the parameters without running Magic (through shared_size for holes), and the unit tests require the built GDS to match it within 5 nm.
 
 The three types are shown below, each around a clear box of 4 um by 4 um, with the implant and high-voltage marker layers hidden (pictures made by `python3 -m ensemble_loops.flow.render build/gds/NAME.gds doc/NAME.png` at commit 215f277).
 
@@ -140,29 +140,31 @@ The three types are shown below, each around a clear box of 4 um by 4 um, with t
 
 ![nwell ring (guard_ring_nwell)](guard_ring_nwell.png)
 
-The six sets below were checked by `signoff run signoff/scratch.toml --only drc,lvs,pex -v` (signoff 1.6c) on 2026-12-23 at commit 215f277, after `make views` and `python3 -m ensemble_loops guard_ring tests/cases/ring_NAME.toml --name guard_ring_NAME --out build` for the other four. The scratch configuration included the block's limits and listed these six cells. Only DRC, LVS and extraction were run, so the verdict was SIGNOFF PARTIAL. Every check of every cell passed, and DRC found no violation in the kit's KLayout deck or in Magic's full rules.
+The six sets below were checked by `signoff run signoff/scratch.toml --only drc,lvs,pex -v` (signoff 1.6c) on 2026-12-23 at commit 215f277, the two ptap sets again after their HVI edge moved (paragraph after the table), after `make views` and `python3 -m ensemble_loops guard_ring tests/cases/ring_NAME.toml --name guard_ring_NAME --out build` for the other four. The scratch configuration included the block's limits and listed these six cells. Only DRC, LVS and extraction were run, so the verdict was SIGNOFF PARTIAL. Every check of every cell passed, and DRC found no violation in the kit's KLayout deck or in Magic's full rules.
 
 | cell | parameter set | type | clear box | lvs | wiring capacitance | area |
 | --- | --- | --- | --- | --- | --- | --- |
 | guard_ring | params/guard_ring.toml | deep_nwell | 4 um × 4 um | 1 device and 5 ports match | 22.33 fF | 93.70 um2 |
 | guard_ring_wide | tests/cases/ring_wide.toml | deep_nwell | 37.205 um × 21.125 um | 1 device and 5 ports match | 276.7 fF | 1149.5 um2 |
-| guard_ring_ptap | tests/cases/ring_ptap.toml | ptap | 4 um × 4 um | 1 device and 4 ports match | 0.627 fF | 39.31 um2 |
+| guard_ring_ptap | tests/cases/ring_ptap.toml | ptap | 4 um × 4 um | 1 device and 4 ports match | 0.627 fF | 40.70 um2 |
 | guard_ring_nwell | tests/cases/ring_nwell.toml | nwell | 4 um × 4 um | 1 device and 4 ports match | 7.736 fF | 44.62 um2 |
-| guard_ring_ptap_wide | tests/cases/ring_ptap_wide.toml | ptap | 40.005 um × 28.36 um | 1 device and 4 ports match | 0.634 fF | 1294.9 um2 |
+| guard_ring_ptap_wide | tests/cases/ring_ptap_wide.toml | ptap | 40.005 um × 28.36 um | 1 device and 4 ports match | 0.634 fF | 1302.9 um2 |
 | guard_ring_nwell_wide | tests/cases/ring_nwell_wide.toml | nwell | 28.36 um × 40.005 um | 1 device and 4 ports match | 171.4 fF | 1324.9 um2 |
 
 The two wide sets put the shorter side at the latch-up limit of Section 4, and Magic's LU.2 and LU.3 checks passed on them. Both sides of guard_ring_wide are odd multiples of the grid, so its centred occupant falls between grid points and is snapped. At that commit the project's sign-off configuration listed guard_ring and guard_ring_wide only.
 
+The ptap rows were measured again after the HVI edge of the ptap type moved from 1.135 um to 1.19 um, by `signoff run signoff/scratch.toml --only drc,lvs,pex -v` (signoff 1.6c) on 2026-12-25 on the work tree of that change, with guard_ring_ptap from `make views` and guard_ring_ptap_wide built from its set into a scratch folder. Both passed DRC with no violation and LVS with 1 device and 4 ports, and extraction gave the wiring capacitance above and the areas of 40.70 um2 and 1302.9 um2 listed in the table.
+
 ## 6. Spacing between rings
 
-The gaps below were measured between the outer edges of two rings (the cell outlines of Section 2). The gaps were found with pairs of rings around 4 um clear boxes, drawn by GuardRing.draw at gaps in steps of 50 nm from 0.05 um to 3 um and in steps of 5 nm near each limit, and checked by `signoff run` with `--only drc` on 2026-12-23 at commit 215f277. The script that drew the pairs is not part of the library.
+The gaps below were measured between the outer edges of two rings (the cell outlines of Section 2). The gaps were found with pairs of rings around 4 um clear boxes, drawn by GuardRing.draw at gaps in steps of 50 nm from 0.05 um to 3 um and in steps of 5 nm near each limit, and checked by `signoff run` with `--only drc` on 2026-12-23 at commit 215f277. After the HVI edge of the ptap type moved to 1.19 um, the nwell and ptap pairs were drawn again at 0.25 um and 0.245 um under one HVI shape and at 0.7 um and 0.695 um with separate HVI, and checked in the same way on 2026-12-25. The pairs at 0.25 um and 0.7 um passed, and those at 0.245 um and 0.695 um failed on the rules named below. The scripts that drew the pairs are not part of the library.
 
 | pair | HVI | least gap that passed | largest gap that failed | rule at the limit |
 | --- | --- | --- | --- | --- |
 | nwell and nwell | separate | 2.000 um | 1.950 um | nwell.8, 2.0 um between HV n-wells |
 | nwell and nwell | one shape over both | 2.000 um | 1.995 um | nwell.8 |
 | nwell and ptap | separate | 0.700 um | 0.695 um | hvi.2a, 0.7 um between HVI shapes |
-| nwell and ptap | one shape over both | 0.305 um | 0.300 um | diff/tap.20, 0.76 um from the n+ tap in the n-well to the p+ tap |
+| nwell and ptap | one shape over both | 0.250 um | 0.245 um | diff/tap.20, 0.76 um from the n+ tap in the n-well to the p+ tap |
 
 Magic's deck applies nwell.8 to any two n-wells that do not touch, whatever their nets. Two nwell rings on the same net can share one n-well instead.
 

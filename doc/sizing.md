@@ -368,15 +368,15 @@ The cells are listed below in the shape that the floorplan takes, with the eleme
 | quad | x1 | deep n-well | fixed | 164.60 um by 42.41 um | 6981 um2 |
 | shared deep n-well | MFA, MFC, MNK, MNK1, MNK2, MNK3, MNR2, MNB1, MNB2 | deep n-well | 2 rows of holes | 103.68 um by 41.52 um | 4305 um2 |
 | output array | x2 | n-well | 11 rows | 277.12 um by 35.19 um | 9750 um2 |
-| substrate nfets | MNA, MNC, MNR1, MNP, MNS2, MNS3, MNT | p+ tap | 3 rows | 89.23 um by 21.70 um | 1937 um2 |
-| start-up stack | MPS1_2, MPS1_3, MPS1_4, MPS1_5, MPS1_6, MPS1_7, MPS1_8 | n-well | 4 rows of rings | 51.94 um by 22.86 um | 1187 um2 |
-| R1 | R1 | resistor implant | 9 fingers of 17.12 um | 7.91 um by 21.68 um | 171 um2 |
+| substrate nfets | MNA, MNC, MNR1, MNP, MNS2, MNS3, MNT | p+ tap | 3 rows | 89.34 um by 21.82 um | 1949 um2 |
 | bias pfets | MPK, MPR1, MPR2, MPD, MPL1, MPL2, MPS1_1 | n-well | 3 rows | 24.97 um by 15.04 um | 376 um2 |
+| R1 | R1 | resistor implant | 9 fingers of 17.12 um | 7.91 um by 21.68 um | 171 um2 |
+| start-up stack | MPS1_2, MPS1_3, MPS1_4, MPS1_5, MPS1_6, MPS1_7, MPS1_8 | n-well | 4 rows of rings | 51.94 um by 22.86 um | 1187 um2 |
 | R2 | R2 | resistor implant | 2 fingers of 9.98 um | 2.10 um by 14.54 um | 31 um2 |
 | C1 | C1 | MIM bottom plate | fixed | 21.86 um by 20.40 um | 446 um2 |
 | C2 | C2 | MIM bottom plate | fixed | 21.86 um by 20.40 um | 446 um2 |
 | C3 | C3 | MIM bottom plate | fixed | 24.36 um by 22.90 um | 558 um2 |
-| sum |  |  |  |  | 26187 um2 |
+| sum |  |  |  |  | 26200 um2 |
 
 A cell of several devices takes one of a few shapes. The substrate nfets and the bias pfets stand in one or more rows of their ring, and a shape is kept only where the shorter side of its clear box is at most 28.36 um, within the latch-up reach of the ring's tap. The followers, NK, its stack and NR2 each take a p-well hole, and the holes share one deep n-well in rows at 3.95 um from hole to hole. Each pfet of the start-up stack but the first has its body on its own source, so each takes an n-well ring of its own, and the rings stand in rows 2 um apart. The resistor is folded into the fewest fingers that stand beside the tallest cell, or into up to twice as many, 0.48 um apart as Magic's generator draws them. The bottom plate of each MIM capacitor reaches 0.2 um past it with a 1.46 um contact strip on one side.
 
@@ -399,9 +399,9 @@ The cells stand in rows. A row holds stacks side by side, and a stack holds up t
 | --- | --- | --- | --- | --- | --- | --- |
 | 1 | quad; shared deep n-well | 273.78 um | 42.41 um | 11285 um2 | 467 um2 | 4.10 um |
 | 2 | output array | 277.12 um | 35.19 um | 9750 um2 | 0 um2 | 2.00 um |
-| 3 | substrate nfets; start-up stack; R1; bias pfets; R2; C1; C2; C3 | 250.63 um | 22.90 um | 5152 um2 | 1195 um2 | none |
+| 3 | substrate nfets; bias pfets; R1; start-up stack; R2; C1; C2; C3 | 250.74 um | 22.90 um | 5164 um2 | 1182 um2 | none |
 
-The predicted outline is 277.12 um by 106.59 um, and the cells cover 89 % of it. The gaps between rows take 1690 um2 and the empty corners of the rows 1662 um2. Against the area row and the design's own target (architecture, Section 1.3) it gives the figures below.
+The predicted outline is 277.12 um by 106.59 um, and the cells cover 89 % of it. The gaps between rows take 1690 um2 and the empty corners of the rows 1649 um2. Against the area row and the design's own target (architecture, Section 1.3) it gives the figures below.
 
 | corner | figure | limit | margin | verdict | where |
 | --- | --- | --- | --- | --- | --- |
@@ -419,16 +419,16 @@ The levers give the worst figures below (gain at tt, ss_cold and ff_hot, phase m
 | landed | as landed | 1.44 / 2.10 / 2.30 % | 4.93 us (ss_hot) | 7.01 uA | 1.578 V | 26.3 | 21257 um2 |
 | search | second pass of the trim search | 0.75 / 1.72 / 2.13 % | 4.93 us (ss_hot) | 7.01 uA | 1.578 V | 26.3 | 21257 um2 |
 | span | base leg of 140 units | 1.09 / 1.80 / 2.33 % | 5.06 us (ss_hot) | 6.99 uA | 1.578 V | 26.3 | 23030 um2 |
-| node by node | A and B of 14 fingers a unit, C of 28, OUT of 7 | 1.48 / 2.03 / 2.26 % | 4.72 us (ss_hot) | 6.97 uA | 1.563 V | 16.3 | 26407 um2 |
+| node by node | A and B of 14 fingers a unit, C of 28, OUT of 7 | 1.48 / 2.03 / 2.26 % | 4.72 us (ss_hot) | 6.97 uA | 1.563 V | 16.3 | 26433 um2 |
 | smaller OUT | A and OUT of 8 fingers a unit | 1.41 / 2.14 / 2.37 % | 4.73 us (ss_hot) | 7.01 uA | 1.587 V | 28.6 | 21257 um2 |
 | cascode bias | cascode bias diode of 0.5 um by 8 um | 1.43 / 2.11 / 1.57 % | 4.93 us (ss_hot) | 7.01 uA | 1.578 V | 26.3 | 21257 um2 |
 | unit shape | unit of 0.5 um by 8 um | 1.28 / 1.79 / 1.45 % | 5.12 us (ss_hot) | 7.01 uA | 1.578 V | 26.3 | 26935 um2 |
 | unit area | unit of 3 um by 3 um | 1.05 / 1.60 / 1.66 % | 5.67 us (ss_hot) | 7.01 uA | 1.578 V | 26.3 | 23641 um2 |
 | buffer | unit of 3 um by 3 um, gate line buffered | 1.05 / 1.60 / 1.66 % | 5.06 us (ss_hot) | 9.01 uA | 1.578 V | 26.3 | 25197 um2 |
-| followers | 20 sink units under each follower, followers of 300 um | 1.44 / 2.10 / 2.30 % | 5.85 us (ss_hot) | 8.80 uA | 1.524 V | 55.1 | 23230 um2 |
+| followers | 20 sink units under each follower, followers of 300 um | 1.44 / 2.10 / 2.30 % | 5.85 us (ss_hot) | 8.80 uA | 1.524 V | 55.1 | 23247 um2 |
 | chosen | the block's design | 0.61 / 1.50 / 1.06 % | 6.74 us (ss_hot) | 8.78 uA | 1.533 V | 59.7 | 29540 um2 |
-| one output array | the input leg, base leg and segments in one array, not the mirror and DAC cells (32568 um2 with neither) | 0.61 / 1.50 / 1.06 % | 6.74 us (ss_hot) | 8.78 uA | 1.533 V | 59.7 | 33514 um2 |
-| shared deep n-well | the followers, NK, its stack and NR2 in one deep n-well, not a ring each (32568 um2 with neither) | 0.61 / 1.50 / 1.06 % | 6.74 us (ss_hot) | 8.78 uA | 1.533 V | 59.7 | 31161 um2 |
+| one output array | the input leg, base leg and segments in one array, not the mirror and DAC cells (32588 um2 with neither) | 0.61 / 1.50 / 1.06 % | 6.74 us (ss_hot) | 8.78 uA | 1.533 V | 59.7 | 33544 um2 |
+| shared deep n-well | the followers, NK, its stack and NR2 in one deep n-well, not a ring each (32588 um2 with neither) | 0.61 / 1.50 / 1.06 % | 6.74 us (ss_hot) | 8.78 uA | 1.533 V | 59.7 | 31181 um2 |
 
 The second pass of the search measures the gain at the first code and moves by what it finds, then keeps the measured code nearest unity, which removes most of the error of the segments that code 15 exchanges against code 16. A longer base leg shrinks the step but loads the gate line. Larger units or loop devices lower the mismatch and slow the nodes that they load, and a larger MC also slows the pole of its follower, so the margin of that loop falls. The cascode bias and the unit shape together keep the input cascode in saturation at the hot corners, which takes away the drift of the nominal gain at ff_hot. The pin capacitors and follower sinks trade supply current and pin voltage for the speed of the pin nodes.
 
