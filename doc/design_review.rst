@@ -632,9 +632,9 @@ the entry says otherwise.
      - the ptap ring's HVI reaches 0.18 um beyond its tap (Guard ring
        datasheet, Section 2), and the HVI check measures the rule on every
        built GDS
-     - tests/test_hvi_check.py; ``make hvi`` in ``make test``; fault hvi_tap.
-       The moved cells of row 3 give a new Monte Carlo draw, on which the
-       gain row misses (muldiv:spec:gain_error)
+     - tests/test_hvi_check.py; ``make hvi`` and fault hvi_tap, both passed
+       in the run of f59460b. The moved cells of row 3 give a new Monte Carlo
+       draw, on which the gain row misses (muldiv:spec:gain_error)
 
 3. Runs behind the table
 ------------------------

@@ -9,7 +9,8 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from . import kit
-from .ring_check import FAILED, PASSED, UNUSABLE, UnusableLayout, count, merged, read_top
+from .ring_check import FAILED, PASSED, UNUSABLE, UnusableLayout, check_files, count, merged
+from .ring_check import read_top
 
 # Every device of the library is a 5 V device, so every diffusion and tap lies
 # inside HVI, with HVI_OVER_TAP beyond it on every side (diff/tap.22).
@@ -81,21 +82,7 @@ def main(argv=None):
                                                  f"{kit.HVI_OVER_TAP:g} um beyond it ({RULE}).")
     parser.add_argument("gds", nargs="+", help="GDS file with one top cell")
     args = parser.parse_args(argv)
-
-    status = PASSED
-    for path in args.gds:
-        try:
-            result = check_file(path)
-        except UnusableLayout as error:
-            print(f"hvi_check: {error}", file=sys.stderr)
-            status = UNUSABLE
-            continue
-        for _, _, _, line in result.failures:
-            print(f"hvi_check: {result.cell}: {line}")
-        print(result.summary())
-        if result.failures:
-            status = max(status, FAILED)
-    return status
+    return check_files("hvi_check", check_file, args.gds)
 
 
 if __name__ == "__main__":

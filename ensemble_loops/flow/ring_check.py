@@ -290,17 +290,21 @@ def main(argv=None):
                                                  "guard ring of its kind.")
     parser.add_argument("gds", nargs="+", help="GDS file with one top cell")
     args = parser.parse_args(argv)
+    return check_files("ring_check", check_file, args.gds)
 
+
+def check_files(prefix, check, paths):
+    """Print each file's failures and summary; return the worst status."""
     status = PASSED
-    for path in args.gds:
+    for path in paths:
         try:
-            result = check_file(path)
+            result = check(path)
         except UnusableLayout as error:
-            print(f"ring_check: {error}", file=sys.stderr)
+            print(f"{prefix}: {error}", file=sys.stderr)
             status = UNUSABLE
             continue
-        for _, _, line in result.failures:
-            print(f"ring_check: {result.cell}: {line}")
+        for failure in result.failures:
+            print(f"{prefix}: {result.cell}: {failure[-1]}")
         print(result.summary())
         if result.failures:
             status = max(status, FAILED)

@@ -132,7 +132,7 @@ The block's floorplan places holes with two helpers that draw nothing. hole_row(
 
 The cell is the clear box grown on every side by the outer edge of Section 2, so a ptap ring of 4 um by 4 um measures (4 + 2 × 1.19) um on each side. A ring with holes is their bounding box grown by 2.84 um, so guard_ring_shared measures (20.9 + 5.68) um by (5.5 + 5.68) um, or 26.58 um by 11.18 um. GuardRing.size() predicts both from the parameters without running Magic (through shared_size for holes), and the unit tests require the built GDS to match it within 5 nm.
 
-The three types are shown below, each around a clear box of 4 um by 4 um, with the implant and high-voltage marker layers hidden (pictures made by `python3 -m ensemble_loops.flow.render build/gds/NAME.gds doc/NAME.png` at commit 215f277).
+The three types are shown below, each around a clear box of 4 um by 4 um, with the implant and high-voltage marker layers hidden (pictures made by `python3 -m ensemble_loops.flow.render build/gds/NAME.gds doc/NAME.png` at commit 215f277, and guard_ring_ptap.png again by `make pictures` at commit f59460b).
 
 ![deep_nwell ring (guard_ring)](guard_ring.png)
 

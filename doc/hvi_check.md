@@ -6,7 +6,7 @@ The HVI check is a layout check of the project, written with klayout.db. Every d
 
     python3 -m ensemble_loops.flow.hvi_check build/gds/guard_ring_ptap.gds build/gds/muldiv.gds
 
-`make hvi` runs it on the GDS of every primitive and of the block, and `make test` runs it after the ring check. The sign-off's DRC does not report this rule. At commit a391776 it passed on guard_ring_ptap and muldiv, whose p+ tap rings of substrate nfets had HVI only 0.125 um beyond the tap.
+`make hvi` runs it on the GDS of every primitive and of the block, and `make test` runs it after the ring check. The sign-off's DRC does not report this rule, because the kit's KLayout deck has no check of it and Magic's deck uses diff/tap.22 only in the spacing of 1.8 V to 5 V diffusion.
 
 ## 2. Method
 

@@ -25,7 +25,7 @@ The cells stand in three rows, listed below from the bottom. The stacks of a row
 | --- | --- | --- |
 | 1 | quad (pins up); shared deep n-well | 42.41 um |
 | 2 | output array | 35.19 um |
-| 3 | substrate nfets; start-up stack; R1; bias pfets; R2; C1; C2; C3 | 22.90 um |
+| 3 | substrate nfets; bias pfets; R1; start-up stack; R2; C1; C2; C3 | 22.90 um |
 
 The layout is shown below with implant and high-voltage marker layers hidden (picture made by `make pictures`).
 
@@ -44,9 +44,9 @@ The long high-impedance lines are listed below with what each carries.
 
 ## 3. Sign-off
 
-The whole `signoff run signoff/muldiv.toml` of `.ci/run` on a clean clone of commit d94d665, on two cores (signoff 1.6c), ended in SIGNOFF PASS for muldiv. It gave drc 13 of 13 (the kit's KLayout deck and Magic's full rules, no error on the block), lvs 13 of 13 (the block against the xschem netlist with pins and sizes, no black box), pex 13 of 13, and faults 8 of 8. Every row below was simulated on the extracted block, the gain row on its 120 samples. The ring check (`make rings`) reads 76 devices, 18 p+ tap rings and 14 n+ tap rings in the block and passes.
+The whole `signoff run signoff/muldiv.toml` of `.ci/run` on a clean clone of commit f59460b, on two cores (signoff 1.6c), ended in SIGNOFF OPEN for muldiv, because the gain row misses and stands in signoff/pending. It gave drc 13 of 13 (the kit's KLayout deck and Magic's full rules, no error on the block), lvs 13 of 13 (the block against the xschem netlist with pins and sizes, no black box), pex 13 of 13, and faults 9 of 9. Every row below was simulated on the extracted block, the gain row on its 120 samples. The ring check (`make rings`) reads 76 devices, 18 p+ tap rings and 14 n+ tap rings in the block and passes. The HVI check (`make hvi`) finds every diffusion and tap of the block inside HVI by 0.18 um or more (diff/tap.22), a rule that the sign-off's DRC does not report.
 
-The faults are judged on the extracted block, their patched layouts and schematics built again and matched by LVS. In the same run quad_wide read 26.53 % on transfer_error, dac_bits 23.28 % on trim_step, trim_sign 6.85 % on trim_recovery, and ring_deleted, which deletes the tap rings of the quad inside the block's GDS, made the ring check print `ring_check: muldiv fails`.
+The faults are judged on the extracted block, their patched layouts and schematics built again and matched by LVS. In the same run quad_wide read 26.53 % on transfer_error, dac_bits 23.28 % on trim_step, trim_sign 6.85 % on trim_recovery, ring_deleted, which deletes the tap rings of the quad inside the block's GDS, made the ring check print `ring_check: muldiv fails`, and hvi_tap, which ends the HVI of the p+ tap ring at its implant, made the HVI check print `hvi_check: guard_ring_ptap fails`.
 
 ## 4. Rows
 
@@ -55,56 +55,56 @@ The block's loop devices are A, B, C and OUT of 8, 9, 18 and 4 fingers a unit, a
 | row | limit | schematic, first sizes | extracted block | verdict |
 | --- | --- | --- | --- | --- |
 | transfer_error | at most 5 % | 2.00 % (ss_cold) | 3.70 % (ss_cold) | met |
-| gain_error, 40 samples at each of tt, ss_cold and ff_hot, 3.3 V | at most 1.5 % | 1.402 % (ss_cold, sample 5) | 1.176 % (ss_cold, sample 20) | met on this draw |
+| gain_error, 40 samples at each of tt, ss_cold and ff_hot, 3.3 V | at most 1.5 % | 1.402 % (ss_cold, sample 5) | 1.562 % (ss_cold, sample 23) | missed |
 | supply_current | at most 10 uA | 8.86 uA (ff_hot) | 8.86 uA (ff_hot) | met |
-| settling | at most 5 us | 4.96 us (ss_hot) | 4.72 us (ss_hot) | met |
+| settling | at most 5 us | 4.96 us (ss_hot) | 4.69 us (ss_hot) | met |
 | line_change | at most 1 % | 0.118 % (ss_cold) | 0.117 % (ss_cold) | met |
 | area | at most 30000 um2 | 28847 um2 predicted | 29540 um2 | met |
 | trim_recovery | at most 1.5 % | 0.32 % | 0.17 % | met |
 | trim_step | at most 4 % | 0.098 % | 0.098 % | met |
 | wide_error (stretch) | at most 10 % | 174 % (ff_hot) | 175 % (ff_hot) | missed |
-| follower_margin (stretch) | at least 45 degrees | 28.7 degrees (gate line, ff_cold) | 29.4 degrees (gate line, ff_cold) | missed |
+| follower_margin (stretch) | at least 45 degrees | 28.7 degrees (gate line, ff_cold) | 29.2 degrees (gate line, ff_cold) | missed |
 
-The gain row is not claimed at the other corners or supplies; at ff_cold a sample was seen past 1.5 %.
+One sample of 120 misses the gain row. The row is not claimed at the other corners or supplies either, and at ff_cold a sample was seen past 1.5 %.
 
-Settling is measured with ideal input current sources, I_A stepping from 100 nA to 200 nA with a 1 ns edge and I_OUT driving 1 pF beside a quad-size diode to VSS (two nfet_g5v0d10v5 of W = 100 um, 10 fingers and L = 2 um), as the time until the diode's current stays within 1 % of its final value. Capacitance that a source adds to the input pins lengthens the settling past 5 us at ss_hot, and so does reading the diode's current to 1 % of the step. The settling of the extracted block at the other corners is 3.74 us at tt, 3.25 us at ss_cold, 2.81 us at ff_cold and 4.51 us at ff_hot. The step bench waits 100 us before its step, because the extracted first layout reached 98 % of its output only 80 us after power-up at ss_cold, where the gate line slews down from VDD on the buffer's bias (a run of the step deck at ss_cold with a longer transient).
+Settling is measured with ideal input current sources, I_A stepping from 100 nA to 200 nA with a 1 ns edge and I_OUT driving 1 pF beside a quad-size diode to VSS (two nfet_g5v0d10v5 of W = 100 um, 10 fingers and L = 2 um), as the time until the diode's current stays within 1 % of its final value. Capacitance that a source adds to the input pins lengthens the settling past 5 us at ss_hot, and so does reading the diode's current to 1 % of the step. The settling of the extracted block at the other corners is 3.73 us at tt, 3.24 us at ss_cold, 2.80 us at ff_cold and 4.49 us at ff_hot. The step bench waits 100 us before its step, because the extracted first layout reached 98 % of its output only 80 us after power-up at ss_cold, where the gate line slews down from VDD on the buffer's bias (a run of the step deck at ss_cold with a longer transient).
 
 The follower loops read the margins below in degrees on the extracted block, least over the points where MA or MC carries 500 nA. The gate line is driven by a current into g, because on the extracted block every trim line couples about 1 fF into the input cascode's source, which reaches m and spoils a drive through a trim pin.
 
 | corner | I_A pin | I_C pin | gate line |
 | --- | --- | --- | --- |
-| tt | 60.76 | 48.43 | 35.02 |
-| ss_cold | 54.83 | 43.66 | 38.06 |
-| ss_hot | 64.51 | 55.43 | 40.13 |
-| ff_cold | 55.93 | 40.32 | 29.40 |
-| ff_hot | 65.34 | 53.34 | 30.89 |
+| tt | 61.10 | 47.73 | 34.76 |
+| ss_cold | 55.21 | 43.10 | 37.94 |
+| ss_hot | 64.75 | 54.81 | 39.90 |
+| ff_cold | 56.39 | 39.60 | 29.19 |
+| ff_hot | 65.65 | 52.54 | 30.61 |
 
-The tests after that sign-off compared its Monte Carlo with the mismatch model: sigma(ln G) read 1.978 % at ss_cold against the model's 2.136 %, a spread ratio of 0.93, and the worst sample's error at the corner agreed with the model's prediction within 0.276 % (limit 0.3 %), with no code missed.
+The tests after that sign-off compared its Monte Carlo with the mismatch model. sigma(ln G) read 2.033 % at ss_cold against the model's 2.136 %, a spread ratio of 0.95, and the worst sample's error at the corner agreed with the model's prediction within 0.215 % (limit 0.3 %), with no code missed.
 
-The Monte Carlo draw moves with the device list. The extraction of the first layout read 1.173 % at worst on its draw, and that of an earlier placement of the same cells 1.97 % at ss_cold on sample 24, 2 of 120 samples past the limit. The model puts the level that one sample in 80 exceeds at ss_cold at 1.50 % for these sizes (Hand sizing of the multiplier/divider, Section 7), so the gain row holds on this draw and the margin target of sigma(ln G) at most 1.6 % scaled stays out of reach (2.42 %, Section 14.1).
+The Monte Carlo draw moves with the device list. The same sizes read 1.176 % at worst in the CI run of commit a391776, whose row 3 stood in another order, the extraction of the first layout 1.173 %, and that of an earlier placement of the same cells 1.97 % at ss_cold on sample 24, 2 of 120 samples past the limit. The model puts the level that one sample in 80 exceeds at ss_cold at 1.50 % for these sizes (Hand sizing of the multiplier/divider, Section 7). The row therefore holds on some draws and misses on others, and the margin target of sigma(ln G) at most 1.6 % scaled stays out of reach (2.42 %, Section 14.1).
 
 ## 5. Wiring capacitance
 
-The extracted capacitance of the long lines (`signoff extract signoff/muldiv.toml muldiv`, summed over every capacitor of the net) is listed below beside the lumped wiring that the schematic of the margin study carried (params/wiring.toml, pairs of the first sizes' quad and output array mapped to the block's nets).
+The extracted capacitance of the long lines (the netlist that the pex check of the sign-off run of Section 3 wrote, summed over every capacitor of the net) is listed below beside the lumped wiring that the schematic of the margin study carried (params/wiring.toml, pairs of the first sizes' quad and output array mapped to the block's nets).
 
 | net | lumped in the schematic | extracted block | largest parts |
 | --- | --- | --- | --- |
-| g | 894 fF | 954 fF | 679 fF to VDD inside the array |
-| I_B (node b) | 131 fF | 159 fF | 60 fF to a, 32 fF to c, 31 fF to d_o (the quad's fingers and tracks) |
-| I_A | 48 fF | 190 fF | 59 fF to a, 59 fF to VSS |
-| I_C | 64 fF | 240 fF | 88 fF to VSS, 78 fF to c |
-| I_OUT | 14 fF | 19 fF | 6 fF to vcp, 5 fF to q |
-| a | 232 fF | 419 fF | 204 fF to VDD, with the p-well hole of MFA |
-| c | 246 fF | 445 fF | 211 fF to VDD, with the p-well hole of MFC |
+| g | 894 fF | 964 fF | 681 fF to VDD inside the array |
+| I_B (node b) | 131 fF | 156 fF | 60 fF to a, 33 fF to c, 31 fF to d_o (the quad's fingers and tracks) |
+| I_A | 48 fF | 188 fF | 59 fF to a, 59 fF to VSS |
+| I_C | 64 fF | 222 fF | 82 fF to VSS, 77 fF to c |
+| I_OUT | 14 fF | 22 fF | 7 fF to vcp, 5 fF to q |
+| a | 232 fF | 420 fF | 204 fF to VDD, with the p-well hole of MFA |
+| c | 246 fF | 448 fF | 211 fF to VDD, with the p-well hole of MFC |
 
 The lumped file held the quad and the array alone, so the pins, a and c gain their buses and the followers' p-well holes in the block. On copies of the first layout's extracted deck at ss_hot, removing every capacitor of I_B gave 4.89 us, of a and c 5.02 us, and of every wire 4.76 us, against 5.27 us, while moving I_B's coupling to a, c and d_o onto VSS gave 5.29 us. Node b's total capacitance set the miss, and most of it is the coupling along the fingers of MB and MO, which the smaller OUT of the block cuts.
 
-The pin TRIM0 is compared with a hand calculation. Its bus runs 29.745 um by 1.6 um in metal 5 from the left edge, over the top of the output array where less than a tenth of its area lies over lower metal, with the buses of TRIM1 and TRIM2 1.6 um away on both sides along its whole length. The extraction style of Magic's kit file gives 6.32 aF/um2 of area and 38.85 aF/um of fringe to the substrate, and 155 aF/um / (1.6 um + 0.5 um) of sidewall coupling between metal 5 lines. The hand calculation is listed below against the extraction, where the top-level wiring is TRIM0's capacitance in the block less that in the output array extracted alone (20.30 fF less 12.41 fF). The via stack and the metal 4 path up from the pin are left out of the hand figure.
+The pin TRIM0 is compared with a hand calculation. Its bus runs 29.745 um by 1.6 um in metal 5 from the left edge, over the top of the output array where less than a tenth of its area lies over lower metal, with the buses of TRIM1 and TRIM2 1.6 um away on both sides along its whole length. The extraction style of Magic's kit file gives 6.32 aF/um2 of area and 38.85 aF/um of fringe to the substrate, and 155 aF/um / (1.6 um + 0.5 um) of sidewall coupling between metal 5 lines. The hand calculation is listed below against the extraction, where the top-level wiring is TRIM0's capacitance in the block less that in the output array extracted alone (19.97 fF less 12.41 fF). The via stack and the metal 4 path up from the pin are left out of the hand figure.
 
 | part | hand calculation | extracted |
 | --- | --- | --- |
 | area, 47.59 um2 | 0.30 fF | |
 | fringe, 62.69 um of edge | 2.44 fF | |
 | coupling to TRIM1 | 2.20 fF | 2.22 fF |
-| coupling to TRIM2 | 2.20 fF | 2.26 fF |
-| sum | 7.13 fF | 7.89 fF |
+| coupling to TRIM2 | 2.20 fF | 2.39 fF |
+| sum | 7.13 fF | 7.56 fF |
