@@ -10,8 +10,7 @@ import klayout.db as db
 import pytest
 
 from ensemble_loops.flow import hvi_check, kit
-from ensemble_loops.flow.hvi_check import FAILED, PASSED, UNUSABLE
-from ensemble_loops.flow.ring_check import UnusableLayout
+from ensemble_loops.flow.ring_check import FAILED, PASSED, UNUSABLE, UnusableLayout
 from ensemble_loops.primitives.guard_ring import KINDS, GuardRing
 
 ROOT = Path(__file__).resolve().parent.parent

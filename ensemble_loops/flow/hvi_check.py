@@ -9,8 +9,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from . import kit
-from .ring_check import FAILED, PASSED, UNUSABLE, UnusableLayout, check_files, count, merged
-from .ring_check import read_top
+from .ring_check import UnusableLayout, check_files, count, merged, read_top
 
 # Every device of the library is a 5 V device, so every diffusion and tap lies
 # inside HVI, with HVI_OVER_TAP beyond it on every side (diff/tap.22).

@@ -48,7 +48,8 @@ OUTER       = NWELL_OUT                             # the ring's extent
 CUT_IN      = PTAP_IN + (TAP_WIDTH - kit.CONTACT) / 2  # p+ tap contacts
 
 # p+ tap ring of nfets on the substrate, its HVI beyond its implant
-PTAP_OUTER  = PTAP_OUT + kit.HVI_OVER_TAP
+PTAP_IMPLANT = PTAP_OUT + kit.IMPLANT_OVER_TAP
+PTAP_OUTER   = PTAP_OUT + kit.HVI_OVER_TAP
 
 # n-well over pfets, closed by its n+ tap ring
 NBODY_IN    = INNER_GAP

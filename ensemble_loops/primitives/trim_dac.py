@@ -11,7 +11,7 @@ from ..flow import netlist
 from ..flow.params import Field, ParameterError, load
 from .array_order import BASE, DUMMY, INPUT, check_centroids, drain_net, gate_net, parse
 from .array_order import strip_nets
-from .guard_ring import NBODY_IN, OUTERS, PTAP_IN, PTAP_OUT, TAP_WIDTH
+from .guard_ring import NBODY_IN, OUTERS, PTAP_IMPLANT, PTAP_IN, TAP_WIDTH
 from .trim_dac_layout import BAR_DROP, SWITCH_FINGERS, WIRE, band_nets, column_nets, draw
 from .trim_dac_layout import drain_levels, drain_nets, switch_nets
 from .unit_rows import CASCODE_LEFT, CASCODE_TOP
@@ -76,10 +76,6 @@ EDGE_GAP    = 1.00     # ring to the first column line
 RING_GAP    = 2.00     # n-well to n-well of another net
 TOP_MARGIN  = 0.30     # p+ ring to the pins at the top edge
 SIDE_MARGIN = 0.50     # last column or ring to the cell edge
-
-# The array's HVI covers the whole cell, so the nfets' p+ ring is spaced from
-# its implant edge and not from the edge of its own HVI.
-PTAP_EDGE   = PTAP_OUT + kit.IMPLANT_OVER_TAP
 
 REACH_RULE = {"nwell": "LU.3, p-diffusion to n+ tap", "ptap": "LU.2, n-diffusion to p+ tap"}
 
@@ -307,13 +303,15 @@ class TrimDac:
         nwell_box = (0.0, 0.0, width, lay.snap(switch_y + height + TOP_ROOM))
         # The nfet ring sits over the upper tracks, which only its own stubs
         # cross, so the channel above the switch row costs no height of its own.
-        nfet_y = lay.snap(nwell_box[3] + OUTERS["nwell"] + NWELL_GAP + PTAP_EDGE)
+        # The array's HVI covers the whole cell, so the ring is spaced from its
+        # implant edge and not from the edge of its own HVI.
+        nfet_y = lay.snap(nwell_box[3] + OUTERS["nwell"] + NWELL_GAP + PTAP_IMPLANT)
         ptap_box = (nfet_x[0], nfet_y, lay.snap(nfet_x[-1] + nfet_w),
                     lay.snap(nfet_y + nfet_h + TOP_ROOM))
 
         # column lines at the right, VDD nearest the ring
         nets = column_nets(self)
-        start = max(width + OUTERS["nwell"], ptap_box[2] + PTAP_EDGE) + EDGE_GAP
+        start = max(width + OUTERS["nwell"], ptap_box[2] + PTAP_IMPLANT) + EDGE_GAP
         columns = {net: lay.snap(start + WIRE / 2 + k * TRACK_PITCH) for k, net in enumerate(nets)}
         right = columns[nets[-1]] + WIRE / 2
 
@@ -329,7 +327,7 @@ class TrimDac:
             right = cascode_boxes[-1][2] + OUTERS["nwell"]
             bottom = min(bottom, -OUTERS["nwell"])
 
-        top = lay.snap(max(ptap_box[3] + PTAP_EDGE, max(switch_tracks.values()) + WIRE / 2)
+        top = lay.snap(max(ptap_box[3] + PTAP_IMPLANT, max(switch_tracks.values()) + WIRE / 2)
                        + TOP_MARGIN)
         bottom = lay.snap(min(bottom, -OUTERS["nwell"]))
         bbox = (-OUTERS["nwell"], bottom, lay.snap(right + SIDE_MARGIN), top)
