@@ -22,7 +22,7 @@ from ensemble_loops.muldiv.sizing.corners import LOAD, Library, centred
 from ensemble_loops.muldiv.sizing.figure import Figure, spec_limits, worst
 from ensemble_loops.muldiv.sizing.line import headroom_budget, line_budget
 from ensemble_loops.muldiv.sizing.mismatch import (SPAN_SIGMAS, gain_budget, mismatch_budget,
-                                                   steps, tail, trim_budget)
+                                                   model_budget, steps, tail, trim_budget)
 from ensemble_loops.muldiv.sizing.report import report_text
 from ensemble_loops.muldiv.sizing.settling import (SETTLE_TO, STEP, follower_loops,
                                                    margin_budget, node_taus, settle_time,
@@ -259,6 +259,14 @@ def test_gain_just_past(block):
     library, design = block
     _, rows = mismatch_budget(library, design)
     just_past(lambda limit: gain_budget(library, design, limit, rows), lambda out: out[0])
+
+
+@pytest.mark.ngspice
+def test_model_gain_just_past(block):
+    library, design = block
+    _, rows = mismatch_budget(library, design)
+    _, gain_rows = gain_budget(library, design, 1.5, rows)
+    just_past(lambda limit: model_budget(library, design, gain_rows, limit), lambda out: out[0])
 
 
 @pytest.mark.ngspice

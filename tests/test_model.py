@@ -10,8 +10,9 @@ import pytest
 
 from ensemble_loops.flow.spice_run import SizingError
 from ensemble_loops.muldiv import calibration, model
-from ensemble_loops.muldiv.sizing.corners import CORNERS
-from ensemble_loops.muldiv.sizing.mismatch import gain_budget, mismatch_budget, model_rows
+from ensemble_loops.muldiv.sizing.corners import CORNERS, GAIN_CORNERS
+from ensemble_loops.muldiv.sizing.mismatch import (gain_budget, mismatch_budget, model_budget,
+                                                   tail_level)
 
 # a tt-like setting, without the kit's curves
 TT = model.Setting("tt", quad_areas=(400.0,) * 4, unit_area=6.25, inputs=calibration.BASE + 16,
@@ -184,8 +185,51 @@ def test_gain_budget_against_the_model(block):
     library, design = block
     _, mismatch_rows = mismatch_budget(library, design)
     _, gain_rows = gain_budget(library, design, 1.5, mismatch_rows)
-    for name, _, _, _, level, hand in model_rows(library, design, gain_rows):
+    _, rows = model_budget(library, design, gain_rows, ROW)
+    for name, _, _, _, level, _, hand in rows:
         assert level * 0.95 <= hand <= 2 * level, name
+
+
+# -----------------------------------------------------------------------------
+# Tail level of the gain row
+# -----------------------------------------------------------------------------
+
+def test_tail_level_of_a_uniform_draw():
+    # 4000 evenly spread errors in 0 to 1: the level sits at 1 - 1/80, and the
+    # bound 1.645 binomial sigmas (11.56 samples) further out
+    errors = (np.arange(4000) + 0.5) / 4000
+    level, bound = tail_level(errors)
+    assert level == pytest.approx(1 - 1 / 80, abs=1e-3)
+    assert bound == pytest.approx((3962 - 0.5) / 4000)
+
+
+def test_tail_level_reads_magnitudes_in_any_order():
+    errors = np.linspace(-2.0, 1.0, 801)
+    forward = tail_level(errors)
+    assert tail_level(errors[::-1]) == forward
+    assert tail_level(-errors)[0] == pytest.approx(tail_level(-errors[::-1])[0])
+    assert forward[0] > 1.9 and forward[1] > forward[0]
+
+
+@pytest.mark.parametrize("errors", [[], [0.1, float("nan")], [[0.1, 0.2]], [0.2] * 10])
+def test_tail_level_of_garbled_or_too_few_errors_fails(errors):
+    with pytest.raises(SizingError):
+        tail_level(errors)
+
+
+# Listed miss: at ss_cold the model's level sits on the row (1.50 %), so its
+# bound lies past it and a fresh draw of 40 samples misses about two times in five.
+@pytest.mark.ngspice
+@pytest.mark.parametrize("corner", [pytest.param(name, marks=[pytest.mark.xfail(
+    reason="listed miss: the model's tail at ss_cold sits on the gain row", strict=True)]
+    if name == "ss_cold" else []) for name in GAIN_CORNERS])
+def test_model_tail_meets_the_gain_row(block, corner):
+    library, design = block
+    _, mismatch_rows = mismatch_budget(library, design)
+    _, gain_rows = gain_budget(library, design, ROW, mismatch_rows)
+    figures, _ = model_budget(library, design, gain_rows, ROW)
+    found = next(figure for figure in figures if figure.corner == corner)
+    assert found.met, f"{found.value:.3f} % against {ROW} %"
 
 
 # -----------------------------------------------------------------------------

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 from .area import area_budget
 from .line import headroom_budget, line_budget
-from .mismatch import dac_budget, gain_budget, mismatch_budget, model_rows, trim_budget
+from .mismatch import dac_budget, gain_budget, mismatch_budget, model_budget, trim_budget
 from .settling import margin_budget, settling_budget
 from .study import study
 from .supply import startup_budget, supply_budget
@@ -34,8 +34,9 @@ def run_budgets(library, design, limits):
     area, area_rows, subtotal = area_budget(design, limits["area"])
     margin = margin_budget(library, design)
     options = study(library, design, limits)
-    predicted = model_rows(library, design, gain_rows)
-    figures = {"weak inversion": weak, "transfer": transfer, "mismatch": mismatch, "gain": gain, "trim": trim,
+    model_gain, predicted = model_budget(library, design, gain_rows, limits["gain_error"])
+    figures = {"weak inversion": weak, "transfer": transfer, "mismatch": mismatch, "gain": gain,
+               "model gain": model_gain, "trim": trim,
                "dac": dac, "settling": settling, "line": line, "headroom": headroom,
                "margin": margin, "supply": supply, "start-up": start, "area": area}
     details = {"shape": shape, "mismatch": mismatch_rows, "gain": gain_rows,

@@ -33,6 +33,9 @@ CORNERS = (
     Corner("ff_hot",  "ff",  85.0),
 )
 
+# corners where the gain row binds
+GAIN_CORNERS = ("tt", "ss_cold", "ff_hot")
+
 # a 5 um x 5 um pfet beside the unit, for the shape budget, and the
 # step bench's load, which keeps its size whatever the quad becomes
 SHAPE_PROBE = Geometry("shape", "pfet", 5.0, 5.0, 1, 1e-9)

@@ -11,12 +11,13 @@ from .. import model
 from ..calibration import BITS, MID_CODE
 from ..design import UNIT_POINT, VDD, sigma_vt
 from ..operating_point import slope_at, solve
-from .corners import CORNERS, SHAPE_PROBE, trim_code
+from .corners import CORNERS, GAIN_CORNERS, SHAPE_PROBE, trim_code
 from .figure import Figure
 
 # sample count of the gain row, and the share of one sample's tail
 SAMPLES   = 40
 TAIL      = 1 / (2 * SAMPLES)
+BOUND_Z   = 1.645     # one-sided 95 %, on the model's tail level
 
 SIGMA_TARGET = 1.4        # %, sigma(ln G) of the signal path at 27 C
 SPAN_SIGMAS  = 4.5
@@ -63,16 +64,40 @@ def mismatch_budget(library, design):
     return figures, rows
 
 
-def model_rows(library, design, gain_rows):
-    """The mismatch model's trimmed gain error beside the hand figure, at each corner."""
+def tail_level(errors, share=TAIL, z=BOUND_Z):
+    """Level that a share of the errors exceed in magnitude, and its upper bound.
+
+    The bound is the order statistic that the count of errors above the level
+    reaches at z standard deviations of its binomial spread, so a level that
+    lies within the draw's own scatter of a limit is not taken as met.
+    """
+    values = np.asarray(errors, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise SizingError("the tail level needs a list of finite errors")
+    ordered = np.sort(np.abs(values))
+    rank = math.ceil(len(ordered) * (1 - share) + z * math.sqrt(len(ordered) * share * (1 - share)))
+    if rank > len(ordered):
+        raise SizingError(f"{len(ordered)} errors are too few to bound the tail")
+    return float(np.quantile(ordered, 1 - share)), float(ordered[rank - 1])
+
+
+def model_budget(library, design, gain_rows, limit):
+    """The mismatch model's trimmed gain error at each corner, beside the hand figure.
+
+    Where the gain row binds, the upper bound of the model's tail level is held
+    against the row.
+    """
     hand = {row[0]: row[-1] for row in gain_rows}
-    rows = []
+    figures, rows = [], []
     for block_corner in CORNERS:
         found = model.predict(model.corner_setting(library, design, block_corner))
-        level = float(np.quantile(np.abs(found.residual), 1 - TAIL)) * 100
+        level, bound = tail_level(found.residual * 100)
         rows.append((block_corner.name, found.sigma_trim * 100, int(found.codes.min()),
-                     int(found.codes.max()), level, hand[block_corner.name]))
-    return rows
+                     int(found.codes.max()), level, bound, hand[block_corner.name]))
+        if block_corner.name in GAIN_CORNERS:
+            figures.append(Figure("model gain", block_corner.name, bound, limit, "%",
+                                  where=f"level {level:.2f} %"))
+    return figures, rows
 
 
 # -----------------------------------------------------------------------------

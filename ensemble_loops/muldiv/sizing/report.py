@@ -7,8 +7,7 @@ from .. import model
 from ..calibration import MID_CODE
 from .area import area_text, quad_area
 from .budgets import by_budget, missed
-from .corners import CORNERS, SHAPE_PROBE
-from .study import GAIN_CORNERS
+from .corners import CORNERS, GAIN_CORNERS, SHAPE_PROBE
 from .figure import worst
 from .extraction import extraction_text
 from .margin import margin_text
@@ -234,12 +233,16 @@ def report_text(library, design, budgets):
               f"(seed {model.SEED}) from the same A_VT, areas and n U_T, trims each at 27 C "
               "with the calibration's search and reads it at the corner, with the "
               "drift of the nominal gain. The level that one sample in 80 exceeds is compared "
-              "below with the hand figure of the table above, which adds the drift in full.",
-              ("corner", "model sigma(ln G) at 27 C", "codes", "model level",
+              "below with the hand figure of the table above, which adds the drift in full. "
+              "The bound is the level's upper end at 95 % confidence over the model's samples.",
+              ("corner", "model sigma(ln G) at 27 C", "codes", "model level", "bound",
                "hand figure"),
               [(name, fixed(sigma) + " %", f"{low} to {high}", fixed(level) + " %",
-                fixed(hand) + " %") for name, sigma, low, high, level, hand
-               in details["model"]]))
+                fixed(bound) + " %", fixed(hand) + " %")
+               for name, sigma, low, high, level, bound, hand in details["model"]]))
+    add(table("Where the row binds, the bound is held against it, so a level that lies within "
+              "the model's own scatter of the limit is not met.", FIGURE_HEADER,
+              figure_rows(figures["model gain"])))
 
     add("## 8. Settling\n")
     add("Each node is a first-order section with its gate capacitance from the curves and "

@@ -12,15 +12,13 @@ from .. import model
 from ..design import VDD, Design, block_design, equal_loop, pick_size
 from ..operating_point import slope_at, solve
 from .area import area_budget, block_plan
-from .corners import CORNERS, centred, trim_code
+from .corners import CORNERS, GAIN_CORNERS, centred, trim_code
 from .figure import worst
 from .line import headroom_budget
 from .mismatch import TAIL
 from .settling import STEP, margin_budget, node_taus, settle_time, settling_budget
 from .shapes import geometry_part
 from .supply import supply_budget
-
-GAIN_CORNERS = ("tt", "ss_cold", "ff_hot")
 
 # the landed design: four equal loop devices, 2 um by 2 um units, one pass
 SQUARE_UNIT = Geometry("unit_square", "pfet", 2.0, 2.0, 1, 1e-9)

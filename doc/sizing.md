@@ -192,15 +192,23 @@ The figures at each corner are listed below. The row binds at tt, ss_cold and ff
 | ff_cold | 1.68 % | at most 1.50 % | -0.18 % | **missed** | half step 0.41 %, sigma 0.61 %, drift 0.06 % |
 | ff_hot | 1.30 % | at most 1.50 % | 0.20 % | met | half step 0.41 %, sigma 0.41 %, drift 0.13 % |
 
-The mismatch model of ensemble_loops/muldiv/model.py draws 4000 samples (seed 1) from the same A_VT, areas and n U_T, trims each at 27 C with the calibration's search and reads it at the corner, with the drift of the nominal gain. The level that one sample in 80 exceeds is compared below with the hand figure of the table above, which adds the drift in full.
+The mismatch model of ensemble_loops/muldiv/model.py draws 4000 samples (seed 1) from the same A_VT, areas and n U_T, trims each at 27 C with the calibration's search and reads it at the corner, with the drift of the nominal gain. The level that one sample in 80 exceeds is compared below with the hand figure of the table above, which adds the drift in full. The bound is the level's upper end at 95 % confidence over the model's samples.
 
-| corner | model sigma(ln G) at 27 C | codes | model level | hand figure |
-| --- | --- | --- | --- | --- |
-| tt | 2.15 % | 2 to 25 | 0.61 % | 0.79 % |
-| ss_cold | 2.14 % | 2 to 25 | 1.50 % | 1.65 % |
-| ss_hot | 2.14 % | 2 to 25 | 1.03 % | 1.18 % |
-| ff_cold | 2.16 % | 2 to 25 | 1.53 % | 1.68 % |
-| ff_hot | 2.16 % | 2 to 25 | 1.06 % | 1.30 % |
+| corner | model sigma(ln G) at 27 C | codes | model level | bound | hand figure |
+| --- | --- | --- | --- | --- | --- |
+| tt | 2.15 % | 2 to 25 | 0.61 % | 0.66 % | 0.79 % |
+| ss_cold | 2.14 % | 2 to 25 | 1.50 % | 1.55 % | 1.65 % |
+| ss_hot | 2.14 % | 2 to 25 | 1.03 % | 1.09 % | 1.18 % |
+| ff_cold | 2.16 % | 2 to 25 | 1.53 % | 1.61 % | 1.68 % |
+| ff_hot | 2.16 % | 2 to 25 | 1.06 % | 1.10 % | 1.30 % |
+
+Where the row binds, the bound is held against it, so a level that lies within the model's own scatter of the limit is not met.
+
+| corner | figure | limit | margin | verdict | where |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.66 % | at most 1.50 % | 0.84 % | met | level 0.61 % |
+| ss_cold | 1.55 % | at most 1.50 % | -0.05 % | **missed** | level 1.50 % |
+| ff_hot | 1.10 % | at most 1.50 % | 0.40 % | met | level 1.06 % |
 
 ## 8. Settling
 
@@ -546,6 +554,7 @@ Each budget's worst corner and margin are listed below.
 | transfer | ff_cold | 3.411 % | 5.000 % | 1.589 % | met |
 | mismatch | ff_cold | 2.170 % | 1.400 % | -0.770 % | **missed** |
 | gain | ff_cold | 1.682 % | 1.500 % | -0.182 % | **missed** |
+| model gain | ss_cold | 1.548 % | 1.500 % | -0.048 % | **missed** |
 | LSB | every code | 0.830 % | 1.000 % | 0.170 % | met |
 | k(0) | every code | 0.882 | 0.680 | 0.202 | met |
 | k(31) | every code | 1.110 | 1.470 | 0.360 | met |
@@ -580,6 +589,7 @@ The figures that the sizing misses are listed below. The hand gain figure errs h
 | mismatch | ff_hot | 2.170 % | 1.400 % |
 | gain | ss_cold | 1.650 % | 1.500 % |
 | gain | ff_cold | 1.682 % | 1.500 % |
+| model gain | ss_cold | 1.548 % | 1.500 % |
 | DAC exchange | ss_cold | 0.457 % | 0.000 % |
 | DAC exchange | ss_hot | 0.457 % | 0.429 % |
 | DAC exchange | ff_cold | 0.468 % | 0.000 % |
