@@ -12,9 +12,10 @@
 .control
 set corner_temp = $temp
 
-* base leg units and the passes of the search, as sized
+* base leg units, passes of the relation and the weight of its aim, as sized
 set base = 120
-set passes = 2
+set passes = 1
+set weight = 1.05
 
 * Each op opens a new plot and drops the vectors of the last one, so
 * whatever the search carries from pass to pass is kept as a variable.
@@ -43,21 +44,42 @@ set gain_now = "$&gain"
 set kept_code = 16
 set kept_gain = "$&gain"
 set pass = 1
+let steps = $passes + 1
+set steps = "$&steps"
 
-repeat $passes
-* nearest code for ln k(code) = ln k(code_now) - ln G, with
+* The trim aims at ln G = -(weight - 1) ln G(16), past unity: the mismatch
+* grows as 1 / (n U_T) on cooling while k(code) is a ratio of unit counts,
+* so this splits what returns at -40 C against what falls away at 85 C.
+* The aim is worked out from the printed gain at each use.
+repeat $steps
+  if $pass <= $passes
+* nearest code for ln k(code) = ln k(code_now) - ln G + aim, with
 * k(code) = (base + code) / (base + 16); a tie keeps the lower code
-  let target = ln(($base + $code_now) / ($base + 16)) - ln($gain_now)
-  let code = 0
-  let best = 1e9
-  let candidate = 0
-  while candidate < 32
-    let miss = abs(ln(($base + candidate) / ($base + 16)) - target)
-    if miss < best
-      let code = candidate
-      let best = miss
+    let target = ln(($base + $code_now) / ($base + 16)) - ln($gain_now) - ($weight - 1) * ln($gain_untrimmed)
+    let code = 0
+    let best = 1e9
+    let candidate = 0
+    while candidate < 32
+      let miss = abs(ln(($base + candidate) / ($base + 16)) - target)
+      if miss < best
+        let code = candidate
+        let best = miss
+      end
+      let candidate = candidate + 1
     end
-    let candidate = candidate + 1
+  else
+* last, the kept code's neighbour on the side of the aim, so segments that
+* open a gap wider than a step are settled by measurement
+    let code = $kept_code + 1
+    if ln($kept_gain) > -($weight - 1) * ln($gain_untrimmed)
+      let code = $kept_code - 1
+    end
+    if code < 0
+      let code = 0
+    end
+    if code > 31
+      let code = 31
+    end
   end
   set code_now = "$&code"
 
@@ -83,9 +105,9 @@ repeat $passes
   echo code_$pass = $code_now
   echo gain_$pass = $gain_now
 
-* keep the measured code nearest unity; the first one wins a tie
-  let miss = abs(ln($gain_now))
-  let kept_miss = abs(ln($kept_gain))
+* keep the measured code nearest the aim; the first one wins a tie
+  let miss = abs(ln($gain_now) + ($weight - 1) * ln($gain_untrimmed))
+  let kept_miss = abs(ln($kept_gain) + ($weight - 1) * ln($gain_untrimmed))
   if miss < kept_miss
     set kept_code = $code_now
     set kept_gain = $gain_now

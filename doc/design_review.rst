@@ -9,10 +9,10 @@ given only the plan, the specification and the change, found E1 to E9. The
 planted faults of the trim and the drawn mirror and DAC arrays found F1 to F5.
 The fourth review of the plan, before the block layout, found G1 to G9, a
 random draw of parameter sets found H1, a reading of the datasheet against
-the specification found I1, and a run of the kit's rules beyond those that the
-sign-off's DRC reports found J1. Each
-is listed below with its severity, its fix, and what shows it handled or the
-signoff/pending row that keeps it open. An unbuilt row is open until the part
+the specification found I1, a run of the kit's rules beyond those that the
+sign-off's DRC reports found J1, and the gain row's tail in the mismatch model
+found K1. Each is listed below with its severity, its fix, and what shows it
+handled or the signoff/pending row that keeps it open. An unbuilt row is open until the part
 that it names lands.
 
 1. Severity
@@ -633,8 +633,14 @@ the entry says otherwise.
        datasheet, Section 2), and the HVI check measures the rule on every
        built GDS
      - tests/test_hvi_check.py; ``make hvi`` and fault hvi_tap, both passed
-       in the run of f59460b. The moved cells of row 3 give a new Monte Carlo
-       draw, on which the gain row misses (muldiv:spec:gain_error)
+       in the run of f59460b. The moved cells of row 3 gave a new Monte Carlo
+       draw (K1)
+   * - K1. The mismatch model put the gain row's tail at ss_cold on 1.5 %,
+       so the verdict followed the draw
+     - high
+     - the trim aims past unity, at ln k = -1.05 ln G, and measures a
+       neighbour code
+     - tests/test_model.py; model tail 1.30 %
 
 3. Runs behind the table
 ------------------------

@@ -41,7 +41,7 @@ def printed(value):
 
 
 def searched(gain):
-    """Kept code and the passes of the search on a block of exact segments."""
+    """Kept code and the steps of the search on a block of exact segments."""
     return calibration.search(lambda code: printed(gain * calibration.k(code)))
 
 
@@ -81,7 +81,7 @@ def test_reads_every_sample(tmp_path):
     assert [sample.seed for sample in found["ss_cold"]] == [1, 2, 3]
     assert found["tt"][1].gain_untrimmed == pytest.approx(fake_gain("tt", 2), rel=1e-5)
     assert found["tt"][1].code == searched(fake_gain("tt", 2))[0]
-    assert len(found["tt"][1].steps) == calibration.PASSES
+    assert len(found["tt"][1].steps) == calibration.SEARCH.steps
 
 
 def test_missing_table_fails(tmp_path):
@@ -262,12 +262,12 @@ def test_a_pass_the_search_would_not_take_is_a_miss():
 
 
 def test_two_gains_for_one_code_are_a_miss():
-    # with exact segments the second pass stays on the first code, so a log
-    # that prints another gain for it cannot come from one block
-    honest = sample(1, 1.02)
-    code, gain = honest.steps[-1]
-    assert code == honest.steps[0][0]
-    doubled = dataclasses.replace(honest, seed=2, steps=honest.steps[:-1] + ((code, gain * 1.01),))
+    # at unit gain the first pass stays on code 16, so a log that prints
+    # another gain for it than the untrimmed one cannot come from one block
+    honest = sample(1, 1.0)
+    code, gain = honest.steps[0]
+    assert code == calibration.MID_CODE
+    doubled = dataclasses.replace(honest, seed=2, steps=((code, gain * 1.01),) + honest.steps[1:])
     found = agreement.agree([honest, doubled], FLAT, 1.0)
     assert [miss[0] for miss in found.code_misses] == [2]
 

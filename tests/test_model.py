@@ -11,8 +11,8 @@ import pytest
 from ensemble_loops.flow.spice_run import SizingError
 from ensemble_loops.muldiv import calibration, model
 from ensemble_loops.muldiv.sizing.corners import CORNERS, GAIN_CORNERS
-from ensemble_loops.muldiv.sizing.mismatch import (gain_budget, mismatch_budget, model_budget,
-                                                   tail_level)
+from ensemble_loops.muldiv.sizing.mismatch import (balanced_weight, gain_budget, mismatch_budget,
+                                                   model_budget, tail_level)
 
 # a tt-like setting, without the kit's curves
 TT = model.Setting("tt", quad_areas=(400.0,) * 4, unit_area=6.25, inputs=calibration.BASE + 16,
@@ -33,7 +33,7 @@ SWAP_LOW = (1, 0, 2, 3, 4)      # TRIM[1] and TRIM[0] swapped
 @pytest.mark.parametrize("change", [{"quad_areas": (400.0, 400.0, 0.0, 400.0)},
                                     {"quad_areas": (400.0,) * 3}, {"quad_areas": 400.0},
                                     {"slope_unit": -0.05}, {"gain": float("nan")},
-                                    {"inputs": 0}, {"base": 1.5}, {"passes": 0}])
+                                    {"inputs": 0}, {"base": 1.5}, {"search": 1}])
 def test_garbled_setting_fails(change):
     with pytest.raises(SizingError):
         dataclasses.replace(TT, **change)
@@ -92,12 +92,27 @@ def test_unequal_loop_devices_by_hand():
         by_hand, rel=0.05)
 
 
-def test_second_pass_beats_the_first():
+def test_neighbour_step_beats_one_pass_alone():
     # the exchange between codes 15 and 16 is measured and, where it misses, undone
-    one = model.predict(dataclasses.replace(TT, passes=1), count=2000, seed=6)
+    one = model.predict(dataclasses.replace(TT, search=calibration.Search(neighbour=False)),
+                        count=2000, seed=6)
     two = model.predict(TT, count=2000, seed=6)
     assert np.quantile(np.abs(two.residual), 1 - 1 / 80) < np.quantile(np.abs(one.residual),
                                                                         1 - 1 / 80)
+
+
+def test_aim_past_unity_trades_cold_against_hot():
+    # COLD's n U_T falls by 1.30 from 27 C and HOT's rises by 1.17, so an aim
+    # of 1.05 leaves less at the cold corner and more at the hot one
+    hot = dataclasses.replace(TT, name="hot", slope_quad=0.0672, slope_unit=0.055)
+    unity = calibration.Search(weight=1.0)
+    tails = {}
+    for name, setting in (("cold", COLD), ("hot", hot)):
+        for label, how in (("aimed", calibration.SEARCH), ("unity", unity)):
+            found = model.predict(dataclasses.replace(setting, search=how), count=2000, seed=6)
+            tails[name, label] = np.quantile(np.abs(found.residual), 1 - 1 / 80)
+    assert tails["cold", "aimed"] < tails["cold", "unity"]
+    assert tails["hot", "aimed"] > tails["hot", "unity"]
 
 
 def test_kept_code_has_the_least_error_at_27_c():
@@ -127,19 +142,24 @@ def test_worst_residual_in_both_orders():
 # Swapped trim lines
 # -----------------------------------------------------------------------------
 
+# Listed miss: code 16 drives the 1-unit segment, so the first pass clamps at
+# code 31, and the neighbour step then measures code 30, whose swapped lines
+# drive 15 units as code 15 would, 0.74 % from the aim. dac_bits is caught by
+# trim_step instead.
+@pytest.mark.xfail(reason="listed miss: the neighbour step lands the swapped MSB pair on "
+                          "code 30 at 0.74 %", strict=True)
 def test_swapped_msb_pair_fails_the_nominal_part():
-    # code 16 drives the 1-unit segment, so the search clamps at 31 and keeps it
     nominal = dataclasses.replace(TT, a_vt_n=1e-12, a_vt_p=1e-12)
     found = model.predict(nominal, count=10, seed=4, wiring=SWAP_MSB)
     assert set(found.codes) == {31}
     assert np.min(np.abs(found.residual)) * 100 > 10
 
 
-# Listed miss: the second pass measures the codes it moves to, and a code with
+# Listed miss: the search measures the codes it moves to, and a code with
 # both or neither of TRIM[0] and TRIM[4] set drives the right segments, so the
 # search often lands on one of them and the swap goes unseen.
-@pytest.mark.xfail(reason="listed miss: the two-pass search recovers from the swapped MSB "
-                          "pair in about half the samples", strict=False)
+@pytest.mark.xfail(reason="listed miss: the search recovers from the swapped MSB pair in "
+                          "about two samples in five", strict=False)
 def test_swapped_msb_pair_fails_nearly_every_sample():
     # a sample whose loop reads several sigma high can land near the right gain
     found = model.predict(TT, count=400, seed=4, wiring=SWAP_MSB)
@@ -147,11 +167,9 @@ def test_swapped_msb_pair_fails_nearly_every_sample():
     assert failing.mean() > 0.9
 
 
-# Listed miss: an untrimmed gain of 1.013, near the fast corners' 1.012, leads
-# the search from code 31 to code 14, which the swap does not touch.
-@pytest.mark.xfail(reason="listed miss: a gain of 1.013 recovers from the swapped MSB pair",
-                   strict=False)
 def test_swapped_msb_pair_fails_at_the_nominal_gain():
+    # a gain of 1.013, near the fast corners' 1.012, reads 10 % low at code 16
+    # and 12 % high at the clamped code 31, so the search keeps code 17, 2 % high
     nominal = dataclasses.replace(TT, a_vt_n=1e-12, a_vt_p=1e-12, gain_trim=1.013, gain=1.013)
     found = model.predict(nominal, count=10, seed=4, wiring=SWAP_MSB)
     assert np.min(np.abs(found.residual)) * 100 > ROW
@@ -173,7 +191,7 @@ def test_predicted_spread_against_the_sizing(block):
     corner = next(corner for corner in CORNERS if corner.name == "tt")
     setting = model.corner_setting(library, design, corner)
     _, rows = mismatch_budget(library, design)
-    hand = next(total for name, total, _, _ in rows if name == "tt")
+    hand = next(total for name, total, *_ in rows if name == "tt")
     assert model.predict(setting, count=4000, seed=1).sigma_trim * 100 == pytest.approx(
         hand, rel=0.05)
 
@@ -188,6 +206,33 @@ def test_gain_budget_against_the_model(block):
     _, rows = model_budget(library, design, gain_rows, ROW)
     for name, _, _, _, level, _, hand in rows:
         assert level * 0.95 <= hand <= 2 * level, name
+
+
+# -----------------------------------------------------------------------------
+# Weight of the search
+# -----------------------------------------------------------------------------
+
+RATIO_ROWS = [("tt", 2.0, 0.1, [], 1.0), ("ss_cold", 2.0, 0.5, [], 1.25),
+              ("ss_hot", 2.0, 0.3, [], 0.70), ("ff_hot", 2.0, 0.3, [], 0.85)]
+
+
+def test_balanced_weight_is_the_mean_of_the_extreme_ratios_in_either_order():
+    # ss_hot lies outside the gain row, so its lower ratio is not counted
+    assert balanced_weight(RATIO_ROWS) == pytest.approx(1.05)
+    assert balanced_weight(RATIO_ROWS[::-1]) == pytest.approx(1.05)
+
+
+def test_balanced_weight_needs_every_corner_of_the_gain_row():
+    with pytest.raises(SizingError):
+        balanced_weight(RATIO_ROWS[:3])
+
+
+@pytest.mark.ngspice
+def test_search_weight_against_the_hand_sizing(block):
+    library, design = block
+    _, rows = mismatch_budget(library, design)
+    assert design.search == calibration.SEARCH
+    assert balanced_weight(rows) == pytest.approx(calibration.SEARCH.weight, abs=0.005)
 
 
 # -----------------------------------------------------------------------------
@@ -217,12 +262,8 @@ def test_tail_level_of_garbled_or_too_few_errors_fails(errors):
         tail_level(errors)
 
 
-# Listed miss: at ss_cold the model's level sits on the row (1.50 %), so its
-# bound lies past it and a fresh draw of 40 samples misses about two times in five.
 @pytest.mark.ngspice
-@pytest.mark.parametrize("corner", [pytest.param(name, marks=[pytest.mark.xfail(
-    reason="listed miss: the model's tail at ss_cold sits on the gain row", strict=True)]
-    if name == "ss_cold" else []) for name in GAIN_CORNERS])
+@pytest.mark.parametrize("corner", GAIN_CORNERS)
 def test_model_tail_meets_the_gain_row(block, corner):
     library, design = block
     _, mismatch_rows = mismatch_budget(library, design)
@@ -251,25 +292,23 @@ def nominal_residuals(block, wiring):
     return found
 
 
-# Listed miss: with the loop of the margin study the second pass lands on a
-# code that the swap does not touch at some of these corners too, as design
-# review G4 foresaw, so dac_bits is judged on trim_step.
+# Listed miss: the search moves from code 16, which drives one unit, to the
+# clamped code 31 and then keeps code 17 beside code 16, about 2 % high, inside
+# the transfer row, as design review G4 foresaw, so dac_bits is judged on trim_step.
 @pytest.mark.ngspice
-@pytest.mark.xfail(reason="listed miss: the swapped MSB pair escapes the transfer row at a slow "
-                          "or typical corner with the loop of the margin study", strict=False)
+@pytest.mark.xfail(reason="listed miss: the swapped MSB pair escapes the transfer row at "
+                          "every corner, code 17 reads about 2 % high", strict=False)
 def test_swapped_msb_pair_fails_the_slow_and_typical_corners(block):
-    # the search keeps code 16, which drives one unit: about 10.6 % low
     found = nominal_residuals(block, SWAP_MSB)
     for name in ("tt", "ss_cold", "ss_hot"):
         assert found[name] > 2 * TRANSFER_ROW, name
 
 
-# Listed miss: at the fast corners the nominal gain sits about 0.1 % higher,
-# the second pass rounds to code 14 instead of 15, and code 14 drives the
-# right segments, so the swap reads under 0.5 % there.
+# Listed miss: the search keeps code 17 at every corner, which reads 2.0 % to
+# 2.4 % high, inside the transfer row.
 @pytest.mark.ngspice
-@pytest.mark.xfail(reason="listed miss: the swapped MSB pair escapes at ff_cold and ff_hot",
-                   strict=False)
+@pytest.mark.xfail(reason="listed miss: the swapped MSB pair escapes the transfer row at "
+                          "every corner", strict=False)
 def test_swapped_msb_pair_fails_at_every_corner(block):
     found = nominal_residuals(block, SWAP_MSB)
     assert min(found.values()) > TRANSFER_ROW

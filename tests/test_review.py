@@ -16,7 +16,7 @@ PENDING  = ROOT / "signoff" / "pending"
 FINDINGS = ([f"R{index}" for index in range(1, 14)] + ["S1", "S2", "S3", "T1", "T2", "T3"]
             + [f"D{index}" for index in range(1, 7)] + [f"E{index}" for index in range(1, 10)]
             + ["F1", "F2", "F3", "F4", "F5"] + [f"G{index}" for index in range(1, 10)]
-            + ["H1", "I1", "J1"])
+            + ["H1", "I1", "J1", "K1"])
 SEVERITY = {"high", "medium", "low"}
 COLUMNS  = 4
 ROW_NAME = re.compile(r"\b(?:unbuilt|muldiv):[A-Za-z0-9_:*]+")

@@ -22,7 +22,7 @@ SPREAD_FACTOR = 1.3       # measured sigma(ln G) over the model's, either way
 RESIDUAL_PCT  = 0.3       # per sample, measured error against the predicted one
 
 FIGURES = (("gain_untrimmed", "code", "gain_trimmed", "gain_error_pct")
-           + tuple(f"{kind}_{index}" for index in range(1, calibration.PASSES + 1)
+           + tuple(f"{kind}_{index}" for index in range(1, calibration.SEARCH.steps + 1)
                    for kind in ("code", "gain")))
 
 
@@ -37,10 +37,10 @@ class Sample:
     gain_untrimmed: float     # unit-point gain at 27 C, code 16
     code: int                 # code the search kept
     error_pct: float          # trimmed gain error at the corner, a magnitude
-    steps: tuple = ()         # (code, gain at 27 C) of every pass after code 16
+    steps: tuple = ()         # (code, gain at 27 C) of every step after code 16
     gain_trimmed: float = 0.0     # measured gain at 27 C with the kept code
 
-    def searched(self, base):
+    def searched(self, base, how=calibration.SEARCH):
         """Code that the Python search keeps on this sample's measured gains, or None.
 
         The search may ask only for codes that the bench measured, and each code
@@ -52,7 +52,7 @@ class Sample:
                 return None
         try:
             code, steps = calibration.search(lambda code: measured.get(code, float("nan")),
-                                             base, len(self.steps))
+                                             base, how)
         except SizingError:
             return None
         if [step[0] for step in steps[1:]] != [step[0] for step in self.steps]:
@@ -135,17 +135,17 @@ def read_run(spec_dir, corners=CORNERS, count=SAMPLES):
                 raise AgreementError(f"{folder}: gain_error_pct {figures['gain_error_pct']} "
                                      f"differs from values.csv ({table[(corner, seed)]})")
             codes = [figures["code"]] + [figures[f"code_{index}"]
-                                          for index in range(1, calibration.PASSES + 1)]
+                                          for index in range(1, calibration.SEARCH.steps + 1)]
             for code in codes:
                 if code != int(code) or int(code) not in calibration.CODES:
                     raise AgreementError(f"{folder}: code {code} is not a code of 0 to 31")
             gains = ["gain_untrimmed", "gain_trimmed"] + [f"gain_{index}" for index
-                                                          in range(1, calibration.PASSES + 1)]
+                                                          in range(1, calibration.SEARCH.steps + 1)]
             for name in gains:
                 if figures[name] <= 0:
                     raise AgreementError(f"{folder}: {name} {figures[name]} is not positive")
             steps = tuple((int(figures[f"code_{index}"]), figures[f"gain_{index}"])
-                          for index in range(1, calibration.PASSES + 1))
+                          for index in range(1, calibration.SEARCH.steps + 1))
             samples[corner].append(Sample(corner, seed, figures["gain_untrimmed"],
                                           int(figures["code"]), figures["gain_error_pct"],
                                           steps, figures["gain_trimmed"]))
@@ -269,7 +269,7 @@ def agree(samples, setting, model_sigma):
         raise AgreementError(f"{setting.name}: {len(samples)} samples give no spread")
     if not (model_sigma > 0 and math.isfinite(model_sigma)):
         raise AgreementError(f"{setting.name}: model sigma {model_sigma!r} is not positive")
-    searched = [(sample, sample.searched(setting.base)) for sample in samples]
+    searched = [(sample, sample.searched(setting.base, setting.search)) for sample in samples]
     misses = [(sample.seed, sample.code, code) for sample, code in searched
               if code != sample.code]
     logs = np.log([sample.gain_untrimmed for sample in samples])

@@ -68,7 +68,7 @@ class Design:
     pstart:    Geometry = Geometry("pstart",   "pfet",   0.42, 20.0, 1, 1e-9)
 
     base:        int   = calibration.BASE   # base leg, units
-    passes:      int   = calibration.PASSES  # of the trim search
+    search:      calibration.Search = calibration.SEARCH   # of the trim code
     inputs:      int   = 135      # input leg, units; centred by the sizing
     array_rows:  int   = 11       # rows of the output array, each with a dummy at both ends
     stack_count: int   = 3        # diodes under the nfet cascode gate
@@ -118,7 +118,7 @@ class Design:
 
 
 def code_for(gain, design):
-    return calibration.code_for(gain, design.base)
+    return calibration.code_for(gain, design.base, design.search.weight)
 
 
 # -----------------------------------------------------------------------------

@@ -41,7 +41,7 @@ class Setting:
     slope_unit: float         # V, at the corner
     gain_trim: float = 1.0    # nominal untrimmed gain at 27 C
     gain: float = 1.0         # nominal gain at the corner, code 16
-    passes: int = calibration.PASSES
+    search: calibration.Search = calibration.SEARCH
 
     def __post_init__(self):
         if not (isinstance(self.quad_areas, tuple) and len(self.quad_areas) == len(LOOP)
@@ -55,9 +55,11 @@ class Setting:
             if not (isinstance(value, (int, float)) and value > 0 and math.isfinite(value)):
                 raise SizingError(f"model setting {self.name}: {name} = {value!r} "
                                   "is not a positive number")
-        for name in ("inputs", "base", "passes"):
+        for name in ("inputs", "base"):
             if not (isinstance(getattr(self, name), int) and getattr(self, name) > 0):
                 raise SizingError(f"model setting {self.name}: {name} must be a positive count")
+        if not isinstance(self.search, calibration.Search):
+            raise SizingError(f"model setting {self.name}: search {self.search!r} is not a Search")
 
 
 def corner_setting(library, design, block_corner):
@@ -75,7 +77,7 @@ def corner_setting(library, design, block_corner):
     return Setting(block_corner.name, tuple(geometry.area for geometry in design.loop()),
                    design.unit.area, design.inputs,
                    design.base, A_VT["nfet"], A_VT["pfet"], quad_trim, quad, unit_trim,
-                   unit, cold.gain, warm.gain, design.passes)
+                   unit, cold.gain, warm.gain, design.search)
 
 
 # -----------------------------------------------------------------------------
@@ -160,7 +162,7 @@ def predict(setting, count=SAMPLES, seed=SEED, wiring=None):
     at_corner = np.array([log_gain(samples, setting, code, wiring)
                           for code in calibration.CODES])
     codes = np.array([calibration.search(lambda code: math.exp(at_trim[code, index]),
-                                         setting.base, setting.passes)[0]
+                                         setting.base, setting.search)[0]
                       for index in range(count)])
     every = np.arange(count)
     return Prediction(setting.name, float(np.std(at_trim[MID_CODE])), codes,

@@ -47,20 +47,28 @@ def path_sigmas(design, corner, point):
 
 
 def mismatch_budget(library, design):
-    """sigma(ln G) at 27 C and the part that returns at each corner, in %."""
+    """sigma(ln G) at 27 C and the part that the trim leaves at each corner, in %.
+
+    The trim takes out the search's weight times the error at 27 C, so the
+    part left at the corner is sigma(V_T) (1 / n U_T at the corner - weight / n U_T at 27 C).
+    """
+    weight = design.search.weight
     rows = []
     for block_corner in CORNERS:
         trim, there = library.trimmed(block_corner), library.of(block_corner)
         at_trim = path_sigmas(design, trim, solve(design, trim, VDD, UNIT_POINT, MID_CODE))
         at_corner = path_sigmas(design, there, solve(design, there, VDD, UNIT_POINT, MID_CODE))
         entries = []
-        for (name, sigma, slope_trim, weight), (_, _, slope_corner, _) in zip(at_trim, at_corner):
-            entries.append((name, sigma * weight / slope_trim * 100,
-                            sigma * weight * (1 / slope_corner - 1 / slope_trim) * 100))
+        for (name, sigma, slope_trim, share), (_, _, slope_corner, _) in zip(at_trim, at_corner):
+            entries.append((name, sigma * share / slope_trim * 100,
+                            sigma * share * (1 / slope_corner - weight / slope_trim) * 100))
         total = math.sqrt(sum(entry[1] ** 2 for entry in entries))
         back = math.sqrt(sum(entry[2] ** 2 for entry in entries))
-        rows.append((block_corner.name, total, back, entries))
-    figures = [Figure("mismatch", name, total, SIGMA_TARGET, "%") for name, total, _, _ in rows]
+        ratio = sum(entry[1] ** 2 * slope_trim / slope_corner for entry, (_, _, slope_trim, _),
+                    (_, _, slope_corner, _) in zip(entries, at_trim, at_corner))
+        ratio /= total ** 2
+        rows.append((block_corner.name, total, back, entries, ratio))
+    figures = [Figure("mismatch", name, total, SIGMA_TARGET, "%") for name, total, *_ in rows]
     return figures, rows
 
 
@@ -79,6 +87,15 @@ def tail_level(errors, share=TAIL, z=BOUND_Z):
     if rank > len(ordered):
         raise SizingError(f"{len(ordered)} errors are too few to bound the tail")
     return float(np.quantile(ordered, 1 - share)), float(ordered[rank - 1])
+
+
+def balanced_weight(mismatch_rows):
+    """Search weight that leaves equal shares of the error at the coldest and hottest gain
+    corners: the mean of their n U_T ratios, 27 C over the corner."""
+    ratios = [row[4] for row in mismatch_rows if row[0] in GAIN_CORNERS]
+    if len(ratios) != len(GAIN_CORNERS):
+        raise SizingError("the mismatch rows lack a corner of the gain row")
+    return (max(ratios) + min(ratios)) / 2
 
 
 def model_budget(library, design, gain_rows, limit):
@@ -154,11 +171,12 @@ def gain_budget(library, design, limit, mismatch_rows):
 
     After the trim a sample keeps its quantisation residual, uniform within
     half the largest step, the error of the segments that its code exchanges
-    against code 16, and at the corner the returned mismatch and the drift.
-    A search of two passes or more measures the exchanged segments and keeps
-    the better of the two codes around them, so half of their error is left.
+    against code 16, and at the corner the mismatch that the trim leaves and
+    the drift. A search that measures two codes or more after code 16 keeps
+    the better of the two codes around the exchanged segments, so half of
+    their error is left.
     """
-    back = {name: value for name, _, value, _ in mismatch_rows}
+    back = {name: value for name, _, value, *_ in mismatch_rows}
     figures, rows = [], []
     for block_corner in CORNERS:
         trim = library.trimmed(block_corner)
@@ -167,7 +185,7 @@ def gain_budget(library, design, limit, mismatch_rows):
         drift = abs(math.log(there.gain / gain_trim)) * 100
         half = max(steps(design)) / 2
         exchange = exchange_sigma(design, trim)
-        left = exchange / 2 if design.passes >= 2 else exchange
+        left = exchange / 2 if design.search.steps >= 2 else exchange
         sigma = math.hypot(back[block_corner.name], left)
         value = tail(half, sigma) + drift
         figures.append(Figure("gain", block_corner.name, value, limit, "%",
@@ -183,7 +201,7 @@ def gain_budget(library, design, limit, mismatch_rows):
 
 def trim_budget(library, design, mismatch_rows):
     """LSB, span and its centre, k range, and the quad_wide fault outside the span."""
-    sigma = {name: total for name, total, _, _ in mismatch_rows}
+    sigma = {name: total for name, total, *_ in mismatch_rows}
     low_side = -math.log(design.k(0)) * 100
     high_side = math.log(design.k(31)) * 100
     figures = [Figure("LSB", "every code", max(steps(design)), LSB_MAX, "%"),

@@ -9,6 +9,7 @@ import numpy as np
 
 from ...flow.curves import Geometry
 from .. import model
+from ..calibration import SEARCH, Search
 from ..design import VDD, Design, block_design, equal_loop, pick_size
 from ..operating_point import slope_at, solve
 from .area import area_budget, block_plan
@@ -25,7 +26,8 @@ SQUARE_UNIT = Geometry("unit_square", "pfet", 2.0, 2.0, 1, 1e-9)
 LANDED_BIAS = Geometry("pdiode_landed", "pfet", 0.5, 14.0, 1, 100e-9)
 LANDED_FOLLOWER = Geometry("follower_landed", "nfet", 60.0, 1.0, 6, 800e-9)
 LANDED = replace(equal_loop(Design(), *pick_size()), unit=SQUARE_UNIT, pdiode=LANDED_BIAS,
-                 follower=LANDED_FOLLOWER, base=100, inputs=115, passes=1, pin_cap=16.0,
+                 follower=LANDED_FOLLOWER, base=100, inputs=115, pin_cap=16.0,
+                 search=Search(passes=1, weight=1.0, neighbour=False),
                  tail_units=14)
 
 # larger unit of the buffer lever, and the follower that would drive the gate line
@@ -48,7 +50,10 @@ def levers(chosen):
     """Each lever alone on the landed design, then the chosen combination."""
     return [
         Lever("landed", "as landed", LANDED),
-        Lever("search", "second pass of the trim search", replace(LANDED, passes=2)),
+        Lever("search", "second pass of the trim search",
+              replace(LANDED, search=replace(LANDED.search, passes=2))),
+        Lever("aimed search", f"search aimed at ln k = -{SEARCH.weight:g} ln G, one pass and "
+                              "a neighbour step", replace(LANDED, search=SEARCH)),
         Lever("span", "base leg of 140 units", replace(LANDED, base=140)),
         Lever("node by node", "A and B of 14 fingers a unit, C of 28, OUT of 7",
               replace(LANDED, fingers=(14, 14, 28, 7))),

@@ -4,6 +4,8 @@
 
 muldiv is the trimmed multiplier/divider, I_OUT = k(code) I_A I_B / I_C. Four subthreshold nfet_g5v0d10v5 loop devices (translinear_quad), each in a p-well of its own with its body on its source, obey I_A I_B = I_C I_OUT. Followers drive the gates of MA and MC from the I_A and I_C pins, and the output array (trim_dac) mirrors the loop's output current to I_OUT through 120 + c of its units, where c is the code on TRIM[4:0]. An OTA follower drives the array's gate line g from the diode node m. The hand sizing (Hand sizing of the multiplier/divider) sets every size, and the schematic (schematics/muldiv.sch) is the LVS reference.
 
+The calibration (benches/calibration.spice, included by every bench) trims the block at 27 C. It measures the unit-point gain G with code 16 and aims at ln k(code) = -1.05 ln G, past unity, because the loop's mismatch grows as 1 / (n U_T) on cooling while k(code) is a ratio of unit counts. The error left at -40 C and at 85 C is then about equal (Hand sizing of the multiplier/divider, Section 4). The search measures the code of that relation, then the neighbour of the better code on the side of the aim, and keeps the measured code nearest the aim.
+
 The block has the ports listed below. Input currents flow into their pins, and the output current flows out of I_OUT into its load.
 
 | port | direction | meaning |
@@ -44,9 +46,9 @@ The long high-impedance lines are listed below with what each carries.
 
 ## 3. Sign-off
 
-The whole `signoff run signoff/muldiv.toml` of `.ci/run` on a clean clone of commit f59460b, on two cores (signoff 1.6c), ended in SIGNOFF OPEN for muldiv, because the gain row misses and stands in signoff/pending. It gave drc 13 of 13 (the kit's KLayout deck and Magic's full rules, no error on the block), lvs 13 of 13 (the block against the xschem netlist with pins and sizes, no black box), pex 13 of 13, and faults 9 of 9. Every row below was simulated on the extracted block, the gain row on its 120 samples. The ring check (`make rings`) reads 76 devices, 18 p+ tap rings and 14 n+ tap rings in the block and passes. The HVI check (`make hvi`) finds every diffusion and tap of the block inside HVI by 0.18 um or more (diff/tap.22), a rule that the sign-off's DRC does not report.
+A whole `signoff run signoff/muldiv.toml` of 2026-12-25 (signoff 1.6c), on the sources that brought the aimed trim search, ended in SIGNOFF PASS for muldiv. It gave drc 13 of 13 (the kit's KLayout deck and Magic's full rules, no error on the block), lvs 13 of 13 (the block against the xschem netlist with pins and sizes, no black box), pex 13 of 13, spec 9 of 9 and faults 9 of 9. Every row below was simulated on the extracted block, the gain row on its 120 samples. In the CI run of commit f59460b the ring check (`make rings`) read 76 devices, 18 p+ tap rings and 14 n+ tap rings in the block and passed, and the HVI check (`make hvi`) found every diffusion and tap of the block inside HVI by 0.18 um or more (diff/tap.22), a rule that the sign-off's DRC does not report.
 
-The faults are judged on the extracted block, their patched layouts and schematics built again and matched by LVS. In the same run quad_wide read 26.53 % on transfer_error, dac_bits 23.28 % on trim_step, trim_sign 6.85 % on trim_recovery, ring_deleted, which deletes the tap rings of the quad inside the block's GDS, made the ring check print `ring_check: muldiv fails`, and hvi_tap, which ends the HVI of the p+ tap ring at its implant, made the HVI check print `hvi_check: guard_ring_ptap fails`.
+The faults are judged on the extracted block, their patched layouts and schematics built again and matched by LVS. In the same run quad_wide read 26.53 % on transfer_error, dac_bits 23.28 % on trim_step, trim_sign 6.07 % on trim_recovery, ring_deleted, which deletes the tap rings of the quad inside the block's GDS, made the ring check print `ring_check: muldiv fails`, and hvi_tap, which ends the HVI of the p+ tap ring at its implant, made the HVI check print `hvi_check: guard_ring_ptap fails`.
 
 ## 4. Rows
 
@@ -55,7 +57,7 @@ The block's loop devices are A, B, C and OUT of 8, 9, 18 and 4 fingers a unit, a
 | row | limit | schematic, first sizes | extracted block | verdict |
 | --- | --- | --- | --- | --- |
 | transfer_error | at most 5 % | 2.00 % (ss_cold) | 3.70 % (ss_cold) | met |
-| gain_error, 40 samples at each of tt, ss_cold and ff_hot, 3.3 V | at most 1.5 % | 1.402 % (ss_cold, sample 5) | 1.562 % (ss_cold, sample 23) | missed |
+| gain_error, 40 samples at each of tt, ss_cold and ff_hot, 3.3 V | at most 1.5 % | 1.402 % (ss_cold, sample 5) | 1.324 % (ff_hot, sample 23) | met |
 | supply_current | at most 10 uA | 8.86 uA (ff_hot) | 8.86 uA (ff_hot) | met |
 | settling | at most 5 us | 4.96 us (ss_hot) | 4.69 us (ss_hot) | met |
 | line_change | at most 1 % | 0.118 % (ss_cold) | 0.117 % (ss_cold) | met |
@@ -65,7 +67,7 @@ The block's loop devices are A, B, C and OUT of 8, 9, 18 and 4 fingers a unit, a
 | wide_error (stretch) | at most 10 % | 174 % (ff_hot) | 175 % (ff_hot) | missed |
 | follower_margin (stretch) | at least 45 degrees | 28.7 degrees (gate line, ff_cold) | 29.2 degrees (gate line, ff_cold) | missed |
 
-One sample of 120 misses the gain row. The row is not claimed at the other corners or supplies either, and at ff_cold a sample was seen past 1.5 %.
+The worst sample of the gain row reads 0.688 % at tt (sample 12), 1.227 % at ss_cold (sample 4) and 1.324 % at ff_hot (sample 23). The schematic column ran the search of that time, two passes aimed at unity. The row is not claimed at the other corners or supplies, where no Monte Carlo runs.
 
 Settling is measured with ideal input current sources, I_A stepping from 100 nA to 200 nA with a 1 ns edge and I_OUT driving 1 pF beside a quad-size diode to VSS (two nfet_g5v0d10v5 of W = 100 um, 10 fingers and L = 2 um), as the time until the diode's current stays within 1 % of its final value. Capacitance that a source adds to the input pins lengthens the settling past 5 us at ss_hot, and so does reading the diode's current to 1 % of the step. The settling of the extracted block at the other corners is 3.73 us at tt, 3.24 us at ss_cold, 2.80 us at ff_cold and 4.49 us at ff_hot. The step bench waits 100 us before its step, because the extracted first layout reached 98 % of its output only 80 us after power-up at ss_cold, where the gate line slews down from VDD on the buffer's bias (a run of the step deck at ss_cold with a longer transient).
 
@@ -81,11 +83,11 @@ The follower loops read the margins below in degrees on the extracted block, lea
 
 The tests after that sign-off compared its Monte Carlo with the mismatch model. sigma(ln G) read 2.033 % at ss_cold against the model's 2.136 %, a spread ratio of 0.95, and the worst sample's error at the corner agreed with the model's prediction within 0.215 % (limit 0.3 %), with no code missed.
 
-The Monte Carlo draw moves with the device list. The same sizes read 1.176 % at worst in the CI run of commit a391776, whose row 3 stood in another order, the extraction of the first layout 1.173 %, and that of an earlier placement of the same cells 1.97 % at ss_cold on sample 24, 2 of 120 samples past the limit. The model puts the level that one sample in 80 exceeds at ss_cold at 1.50 % for these sizes (Hand sizing of the multiplier/divider, Section 7). The row therefore holds on some draws and misses on others, and the margin target of sigma(ln G) at most 1.6 % scaled stays out of reach (2.42 %, Section 14.1).
+The Monte Carlo draw moves with the device list, so the gain row is also judged on the mismatch model (Hand sizing of the multiplier/divider, Section 7). The model puts the level that one sample in 80 exceeds at 0.69 % at tt, 1.30 % at ss_cold and 1.24 % at ff_hot, with upper bounds of 0.73 %, 1.36 % and 1.29 %. The margin target of sigma(ln G) at most 1.6 % scaled stays out of reach (2.42 %, Section 14.1).
 
 ## 5. Wiring capacitance
 
-The extracted capacitance of the long lines (the netlist that the pex check of the sign-off run of Section 3 wrote, summed over every capacitor of the net) is listed below beside the lumped wiring that the schematic of the margin study carried (params/wiring.toml, pairs of the first sizes' quad and output array mapped to the block's nets).
+The extracted capacitance of the long lines (the netlist that the pex check of the CI run of commit f59460b wrote, summed over every capacitor of the net) is listed below beside the lumped wiring that the schematic of the margin study carried (params/wiring.toml, pairs of the first sizes' quad and output array mapped to the block's nets).
 
 | net | lumped in the schematic | extracted block | largest parts |
 | --- | --- | --- | --- |

@@ -99,17 +99,19 @@ The four loop devices alone, all at V_DS = 1 V and without trim, give the errors
 
 ## 4. Mismatch
 
-Each signal-path device contributes sigma(V_T) / (n U_T) to sigma(ln G), with A_VT = 8.2 mV um for the nfet and 12 mV um for the pfet, and n U_T taken from the curves at its own current. The trim at 27 C removes it, and sigma(V_T) (1 / n U_T at the corner - 1 / n U_T at 27 C) returns.
+Each signal-path device contributes sigma(V_T) / (n U_T) to sigma(ln G), with A_VT = 8.2 mV um for the nfet and 12 mV um for the pfet, and n U_T taken from the curves at its own current. The trim at 27 C takes out 1.05 times the error that it measures (Section 6), so sigma(V_T) (1 / n U_T at the corner - 1.05 / n U_T at 27 C) is left at the corner.
 
-The sum at 27 C on the corner's process, and the part that returns, are listed below.
+The sum at 27 C on the corner's process, the ratio of n U_T at 27 C to n U_T at the corner (averaged over the entries by their variance) and the part that the trim leaves are listed below.
 
-| corner | sigma(ln G) at 27 C | returned at the corner |
-| --- | --- | --- |
-| tt | 2.16 % | 0.00 % |
-| ss_cold | 2.15 % | 0.55 % |
-| ss_hot | 2.15 % | 0.33 % |
-| ff_cold | 2.17 % | 0.56 % |
-| ff_hot | 2.17 % | 0.33 % |
+| corner | sigma(ln G) at 27 C | ratio | left at the corner |
+| --- | --- | --- | --- |
+| tt | 2.16 % | 1.000 | 0.11 % |
+| ss_cold | 2.15 % | 1.250 | 0.44 % |
+| ss_hot | 2.15 % | 0.849 | 0.43 % |
+| ff_cold | 2.17 % | 1.254 | 0.45 % |
+| ff_hot | 2.17 % | 0.848 | 0.44 % |
+
+The mismatch grows as 1 / (n U_T) on cooling, while k(code) is a ratio of unit counts. The search's weight is therefore the mean of the ratios at the coldest and the hottest corner where the gain row binds (1.250 at ss_cold and 0.848 at ff_hot), 1.049, taken as 1.05, so the trim leaves equal shares of the error on the cold and the hot side.
 
 Against the target of the plan they give the figures below.
 
@@ -123,14 +125,14 @@ Against the target of the plan they give the figures below.
 
 At ss_cold each entry contributes as below (PI and PB stand for the whole input leg and the output legs at code 16).
 
-| entry | sigma at 27 C | returned at -40 C |
+| entry | sigma at 27 C | left at -40 C |
 | --- | --- | --- |
-| MA | 0.799 % | 0.230 % |
-| MB | 0.755 % | 0.216 % |
-| MC | 0.532 % | 0.153 % |
-| MO | 1.136 % | 0.328 % |
-| PI | 0.961 % | 0.186 % |
-| PB | 0.957 % | 0.185 % |
+| MA | 0.799 % | 0.190 % |
+| MB | 0.755 % | 0.179 % |
+| MC | 0.532 % | 0.126 % |
+| MO | 1.136 % | 0.271 % |
+| PI | 0.961 % | 0.138 % |
+| PB | 0.957 % | 0.138 % |
 
 ## 5. Trim span and LSB
 
@@ -156,17 +158,17 @@ The figures of the trim are listed below. The span figure is the shorter side le
 
 ## 6. DAC unit
 
-The first pass of the calibration chooses its code from the nominal k(code), so a sample keeps the mismatch of the segments that its code exchanges against code 16. Code 15 exchanges the 16-unit segment for the 15 units below it, 31 units in all, so its sigma is sqrt(31) unit sigmas over the output's units, the most of any code. The search takes 2 passes: each measures the gain at the code it moved to and moves again by what it found, and the measured code nearest unity is kept. Where the exchanged segments open a gap wider than a step between two codes, the better of the two is kept, so about half of the exchange error is left.
+The first pass of the calibration chooses its code from the nominal k(code), so a sample keeps the mismatch of the segments that its code exchanges against code 16. Code 15 exchanges the 16-unit segment for the 15 units below it, 31 units in all, so its sigma is sqrt(31) unit sigmas over the output's units, the most of any code. The search aims at ln k = -1.05 ln G (Section 4). It applies that relation once, measuring the gain at the code that it moved to, then measures the neighbour of the better code on the side of the aim, and keeps the measured code nearest the aim. Where the exchanged segments open a gap wider than a step between two codes, the better of the two is kept, so about half of the exchange error is left.
 
 Against the most that the gain row allows at each corner it gives the figures below.
 
 | corner | figure | limit | margin | verdict | where |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0.463 % | at most 0.554 % | 0.091 % | met | unit of 4 um2, at least 2.8 um2 needed |
-| ss_cold | 0.457 % | at most 0.000 % | -0.457 % | **missed** | no unit area meets the row |
-| ss_hot | 0.457 % | at most 0.429 % | -0.028 % | **missed** | unit of 4 um2, at least 4.5 um2 needed |
-| ff_cold | 0.468 % | at most 0.000 % | -0.468 % | **missed** | no unit area meets the row |
-| ff_hot | 0.468 % | at most 0.369 % | -0.099 % | **missed** | unit of 4 um2, at least 6.4 um2 needed |
+| tt | 0.463 % | at most 0.543 % | 0.080 % | met | unit of 4 um2, at least 2.9 um2 needed |
+| ss_cold | 0.457 % | at most 0.290 % | -0.167 % | **missed** | unit of 4 um2, at least 9.9 um2 needed |
+| ss_hot | 0.457 % | at most 0.321 % | -0.136 % | **missed** | unit of 4 um2, at least 8.1 um2 needed |
+| ff_cold | 0.468 % | at most 0.272 % | -0.195 % | **missed** | unit of 4 um2, at least 11.8 um2 needed |
+| ff_hot | 0.468 % | at most 0.229 % | -0.238 % | **missed** | unit of 4 um2, at least 16.6 um2 needed |
 
 A segment unit of 5 um by 5 um beside base and input legs of 0.5 um by 8 um units was also swept. Its current over the leg unit's, at the same V_SG and V_SD, moves with temperature as below, and the last column gives the gain drift that the 16-unit segment would add at code 16. Every leg therefore uses the one unit.
 
@@ -180,35 +182,35 @@ A segment unit of 5 um by 5 um beside base and input legs of 0.5 um by 8 um unit
 
 ## 7. Gain error after trim
 
-A sample trimmed at 27 C keeps a quantisation residual, uniform within half the largest code step, and what the search leaves of the error of the segments exchanged by its code (Section 6). At the corner the returned mismatch of Section 4 adds to it. The figure is the level that one sample in 80 exceeds, the tail of a 40-sample run, plus the drift of the nominal gain from 27 C to the corner. The drift is added in full and the exchange of code 15 is taken for every sample, so the figure errs high.
+A sample trimmed at 27 C keeps a quantisation residual, uniform within half the largest code step, and what the search leaves of the error of the segments exchanged by its code (Section 6). At the corner the mismatch that the trim leaves (Section 4) adds to it. The figure is the level that one sample in 80 exceeds, the tail of a 40-sample run, plus the drift of the nominal gain from 27 C to the corner. The drift is added in full and the exchange of code 15 is taken for every sample, so the figure errs high.
 
 The figures at each corner are listed below. The row binds at tt, ss_cold and ff_hot.
 
 | corner | figure | limit | margin | verdict | where |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0.79 % | at most 1.50 % | 0.71 % | met | half step 0.41 %, sigma 0.23 %, drift 0.00 % |
-| ss_cold | 1.65 % | at most 1.50 % | -0.15 % | **missed** | half step 0.41 %, sigma 0.59 %, drift 0.06 % |
-| ss_hot | 1.18 % | at most 1.50 % | 0.32 % | met | half step 0.41 %, sigma 0.40 %, drift 0.03 % |
-| ff_cold | 1.68 % | at most 1.50 % | -0.18 % | **missed** | half step 0.41 %, sigma 0.61 %, drift 0.06 % |
-| ff_hot | 1.30 % | at most 1.50 % | 0.20 % | met | half step 0.41 %, sigma 0.41 %, drift 0.13 % |
+| tt | 0.84 % | at most 1.50 % | 0.66 % | met | half step 0.41 %, sigma 0.26 %, drift 0.00 % |
+| ss_cold | 1.43 % | at most 1.50 % | 0.07 % | met | half step 0.41 %, sigma 0.50 %, drift 0.06 % |
+| ss_hot | 1.39 % | at most 1.50 % | 0.11 % | met | half step 0.41 %, sigma 0.49 %, drift 0.03 % |
+| ff_cold | 1.46 % | at most 1.50 % | 0.04 % | met | half step 0.41 %, sigma 0.51 %, drift 0.06 % |
+| ff_hot | 1.50 % | at most 1.50 % | -0.00 % | **missed** | half step 0.41 %, sigma 0.50 %, drift 0.13 % |
 
 The mismatch model of ensemble_loops/muldiv/model.py draws 4000 samples (seed 1) from the same A_VT, areas and n U_T, trims each at 27 C with the calibration's search and reads it at the corner, with the drift of the nominal gain. The level that one sample in 80 exceeds is compared below with the hand figure of the table above, which adds the drift in full. The bound is the level's upper end at 95 % confidence over the model's samples.
 
 | corner | model sigma(ln G) at 27 C | codes | model level | bound | hand figure |
 | --- | --- | --- | --- | --- | --- |
-| tt | 2.15 % | 2 to 25 | 0.61 % | 0.66 % | 0.79 % |
-| ss_cold | 2.14 % | 2 to 25 | 1.50 % | 1.55 % | 1.65 % |
-| ss_hot | 2.14 % | 2 to 25 | 1.03 % | 1.09 % | 1.18 % |
-| ff_cold | 2.16 % | 2 to 25 | 1.53 % | 1.61 % | 1.68 % |
-| ff_hot | 2.16 % | 2 to 25 | 1.06 % | 1.10 % | 1.30 % |
+| tt | 2.15 % | 2 to 25 | 0.69 % | 0.73 % | 0.84 % |
+| ss_cold | 2.14 % | 2 to 25 | 1.30 % | 1.36 % | 1.43 % |
+| ss_hot | 2.14 % | 2 to 25 | 1.19 % | 1.25 % | 1.39 % |
+| ff_cold | 2.16 % | 1 to 25 | 1.34 % | 1.39 % | 1.46 % |
+| ff_hot | 2.16 % | 1 to 25 | 1.24 % | 1.29 % | 1.50 % |
 
 Where the row binds, the bound is held against it, so a level that lies within the model's own scatter of the limit is not met.
 
 | corner | figure | limit | margin | verdict | where |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0.66 % | at most 1.50 % | 0.84 % | met | level 0.61 % |
-| ss_cold | 1.55 % | at most 1.50 % | -0.05 % | **missed** | level 1.50 % |
-| ff_hot | 1.10 % | at most 1.50 % | 0.40 % | met | level 1.06 % |
+| tt | 0.73 % | at most 1.50 % | 0.77 % | met | level 0.69 % |
+| ss_cold | 1.36 % | at most 1.50 % | 0.14 % | met | level 1.30 % |
+| ff_hot | 1.29 % | at most 1.50 % | 0.21 % | met | level 1.24 % |
 
 ## 8. Settling
 
@@ -426,6 +428,7 @@ The levers give the worst figures below (gain at tt, ss_cold and ff_hot, phase m
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | landed | as landed | 1.44 / 2.10 / 2.30 % | 4.93 us (ss_hot) | 7.01 uA | 1.578 V | 26.3 | 21257 um2 |
 | search | second pass of the trim search | 0.75 / 1.72 / 2.13 % | 4.93 us (ss_hot) | 7.01 uA | 1.578 V | 26.3 | 21257 um2 |
+| aimed search | search aimed at ln k = -1.05 ln G, one pass and a neighbour step | 0.89 / 1.48 / 2.24 % | 4.93 us (ss_hot) | 7.01 uA | 1.578 V | 26.3 | 21257 um2 |
 | span | base leg of 140 units | 1.09 / 1.80 / 2.33 % | 5.06 us (ss_hot) | 6.99 uA | 1.578 V | 26.3 | 23030 um2 |
 | node by node | A and B of 14 fingers a unit, C of 28, OUT of 7 | 1.48 / 2.03 / 2.26 % | 4.72 us (ss_hot) | 6.97 uA | 1.563 V | 16.3 | 26433 um2 |
 | smaller OUT | A and OUT of 8 fingers a unit | 1.41 / 2.14 / 2.37 % | 4.73 us (ss_hot) | 7.01 uA | 1.587 V | 28.6 | 21257 um2 |
@@ -434,15 +437,15 @@ The levers give the worst figures below (gain at tt, ss_cold and ff_hot, phase m
 | unit area | unit of 3 um by 3 um | 1.05 / 1.60 / 1.66 % | 5.67 us (ss_hot) | 7.01 uA | 1.578 V | 26.3 | 23641 um2 |
 | buffer | unit of 3 um by 3 um, gate line buffered | 1.05 / 1.60 / 1.66 % | 5.06 us (ss_hot) | 9.01 uA | 1.578 V | 26.3 | 25197 um2 |
 | followers | 20 sink units under each follower, followers of 300 um | 1.44 / 2.10 / 2.30 % | 5.85 us (ss_hot) | 8.80 uA | 1.524 V | 55.1 | 23247 um2 |
-| chosen | the block's design | 0.61 / 1.50 / 1.06 % | 6.74 us (ss_hot) | 8.78 uA | 1.533 V | 59.7 | 29540 um2 |
-| one output array | the input leg, base leg and segments in one array, not the mirror and DAC cells (32588 um2 with neither) | 0.61 / 1.50 / 1.06 % | 6.74 us (ss_hot) | 8.78 uA | 1.533 V | 59.7 | 33544 um2 |
-| shared deep n-well | the followers, NK, its stack and NR2 in one deep n-well, not a ring each (32588 um2 with neither) | 0.61 / 1.50 / 1.06 % | 6.74 us (ss_hot) | 8.78 uA | 1.533 V | 59.7 | 31181 um2 |
+| chosen | the block's design | 0.69 / 1.30 / 1.24 % | 6.74 us (ss_hot) | 8.78 uA | 1.533 V | 59.7 | 29540 um2 |
+| one output array | the input leg, base leg and segments in one array, not the mirror and DAC cells (32588 um2 with neither) | 0.69 / 1.30 / 1.24 % | 6.74 us (ss_hot) | 8.78 uA | 1.533 V | 59.7 | 33544 um2 |
+| shared deep n-well | the followers, NK, its stack and NR2 in one deep n-well, not a ring each (32588 um2 with neither) | 0.69 / 1.30 / 1.24 % | 6.74 us (ss_hot) | 8.78 uA | 1.533 V | 59.7 | 31181 um2 |
 
-The second pass of the search measures the gain at the first code and moves by what it finds, then keeps the measured code nearest unity, which removes most of the error of the segments that code 15 exchanges against code 16. A longer base leg shrinks the step but loads the gate line. Larger units or loop devices lower the mismatch and slow the nodes that they load, and a larger MC also slows the pole of its follower, so the margin of that loop falls. The cascode bias and the unit shape together keep the input cascode in saturation at the hot corners, which takes away the drift of the nominal gain at ff_hot. The pin capacitors and follower sinks trade supply current and pin voltage for the speed of the pin nodes.
+The second pass of the search measures the gain at the first code and moves by what it finds, then keeps the measured code nearest unity, which removes most of the error of the segments that code 15 exchanges against code 16. The aimed search trades the cold corner against the hot one (Section 4), and its neighbour step does the second pass's work with the same count of measurements. A longer base leg shrinks the step but loads the gate line. Larger units or loop devices lower the mismatch and slow the nodes that they load, and a larger MC also slows the pole of its follower, so the margin of that loop falls. The cascode bias and the unit shape together keep the input cascode in saturation at the hot corners, which takes away the drift of the nominal gain at ff_hot. The pin capacitors and follower sinks trade supply current and pin voltage for the speed of the pin nodes.
 
 Every area above is the least outline of the floorplan of Section 13 for the lever's own cells. The quad's units stand in p-well holes of one deep n-well, so the block's quad takes 6981 um2 (translinear_quad datasheet, Section 5).
 
-The hand figures of settling lie below the step bench on the schematic, which puts more weight on node b than the chain does. The choice was therefore made on the schematic, with signoff sim of the step bench at every corner and of the calibration bench with 40 samples, on 2026-12-23. Every run below uses the cascode bias and the unit shape of the block and the search of two passes. The margins come from an AC loop gain of each follower loop, broken at the follower's gate, over the transfer grid. The hand margin of Section 8 reads about 18 degrees above it at tt (67 against 50 degrees for the loop at I_A with 500, 20 and 20 nA), which a unit test holds, so the loop gain and not the hand figure decided. Smaller pin capacitors sped the pin nodes but took the margin at ff_cold to 10 degrees, so the block before the margin study kept 16 um and bought the speed with a smaller OUT and wider followers.
+The hand figures of settling lie below the step bench on the schematic, which puts more weight on node b than the chain does. The choice was therefore made on the schematic, with signoff sim of the step bench at every corner and of the calibration bench with 40 samples, on 2026-12-23. Every run below uses the cascode bias and the unit shape of the block and the search of that time, two passes aimed at unity. The margins come from an AC loop gain of each follower loop, broken at the follower's gate, over the transfer grid. The hand margin of Section 8 reads about 18 degrees above it at tt (67 against 50 degrees for the loop at I_A with 500, 20 and 20 nA), which a unit test holds, so the loop gain and not the hand figure decided. Smaller pin capacitors sped the pin nodes but took the margin at ff_cold to 10 degrees, so the block before the margin study kept 16 um and bought the speed with a smaller OUT and wider followers.
 
 The schematic runs that set the loop devices, the base leg and the followers are listed below (fingers of A, B, C and OUT per unit, each unit being half a device, then the pin capacitor's side, the sink units under each follower and the follower's width).
 
@@ -553,14 +556,14 @@ Each budget's worst corner and margin are listed below.
 | loop W L | OUT | 160.000 um2 | 400.000 um2 | -240.000 um2 | **missed** |
 | transfer | ff_cold | 3.411 % | 5.000 % | 1.589 % | met |
 | mismatch | ff_cold | 2.170 % | 1.400 % | -0.770 % | **missed** |
-| gain | ff_cold | 1.682 % | 1.500 % | -0.182 % | **missed** |
-| model gain | ss_cold | 1.548 % | 1.500 % | -0.048 % | **missed** |
+| gain | ff_hot | 1.505 % | 1.500 % | -0.005 % | **missed** |
+| model gain | ss_cold | 1.356 % | 1.500 % | 0.144 % | met |
 | LSB | every code | 0.830 % | 1.000 % | 0.170 % | met |
 | k(0) | every code | 0.882 | 0.680 | 0.202 | met |
 | k(31) | every code | 1.110 | 1.470 | 0.360 | met |
 | span | ff_cold | 10.960 % | 9.764 % | 1.195 % | met |
 | quad_wide | ff_cold | 28.527 % | 0.000 % | 28.527 % | met |
-| DAC exchange | ff_cold | 0.468 % | 0.000 % | -0.468 % | **missed** |
+| DAC exchange | ff_hot | 0.468 % | 0.229 % | -0.238 % | **missed** |
 | settling | ss_hot | 6.739 us | 5.000 us | -1.739 us | **missed** |
 | line | ff_cold | 0.117 % | 1.000 % | 0.883 % | met |
 | saturation | ss_cold | 0.041 V | 0.000 V | 0.041 V | met |
@@ -587,13 +590,11 @@ The figures that the sizing misses are listed below. The hand gain figure errs h
 | mismatch | ss_hot | 2.150 % | 1.400 % |
 | mismatch | ff_cold | 2.170 % | 1.400 % |
 | mismatch | ff_hot | 2.170 % | 1.400 % |
-| gain | ss_cold | 1.650 % | 1.500 % |
-| gain | ff_cold | 1.682 % | 1.500 % |
-| model gain | ss_cold | 1.548 % | 1.500 % |
-| DAC exchange | ss_cold | 0.457 % | 0.000 % |
-| DAC exchange | ss_hot | 0.457 % | 0.429 % |
-| DAC exchange | ff_cold | 0.468 % | 0.000 % |
-| DAC exchange | ff_hot | 0.468 % | 0.369 % |
+| gain | ff_hot | 1.505 % | 1.500 % |
+| DAC exchange | ss_cold | 0.457 % | 0.290 % |
+| DAC exchange | ss_hot | 0.457 % | 0.321 % |
+| DAC exchange | ff_cold | 0.468 % | 0.272 % |
+| DAC exchange | ff_hot | 0.468 % | 0.229 % |
 | settling | tt | 5.506 us | 5.000 us |
 | settling | ss_hot | 6.739 us | 5.000 us |
 | settling | ff_hot | 6.023 us | 5.000 us |
