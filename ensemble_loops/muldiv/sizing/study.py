@@ -5,8 +5,6 @@
 import math
 from dataclasses import dataclass, replace
 
-import numpy as np
-
 from ...flow.curves import Geometry
 from .. import model
 from ..calibration import SEARCH, Search
@@ -16,7 +14,7 @@ from .area import area_budget, block_plan
 from .corners import CORNERS, GAIN_CORNERS, centred, trim_code
 from .figure import worst
 from .line import headroom_budget
-from .mismatch import TAIL
+from .mismatch import tail_level
 from .settling import STEP, margin_budget, node_taus, settle_time, settling_budget
 from .shapes import geometry_part
 from .supply import supply_budget
@@ -143,7 +141,7 @@ def predicted_levels(library, design):
         if block_corner.name not in GAIN_CORNERS:
             continue
         found = model.predict(model.corner_setting(library, design, block_corner))
-        levels[block_corner.name] = float(np.quantile(np.abs(found.residual), 1 - TAIL)) * 100
+        levels[block_corner.name] = tail_level(found.residual * 100)[0]
     return levels
 
 
