@@ -12,8 +12,8 @@ random draw of parameter sets found H1, a reading of the datasheet against
 the specification found I1, a run of the kit's rules beyond those that the
 sign-off's DRC reports found J1, and the gain row's tail in the mismatch model
 found K1. Each is listed below with its severity, its fix, and what shows it
-handled or the signoff/pending row that keeps it open. An unbuilt row is open until the part
-that it names lands.
+handled or the signoff/pending row that keeps it open. An unbuilt row is open
+until the part that it names lands.
 
 1. Severity
 -----------
@@ -638,9 +638,8 @@ the entry says otherwise.
    * - K1. The mismatch model put the gain row's tail at ss_cold on 1.5 %,
        so the verdict followed the draw
      - high
-     - the trim aims past unity, at ln k = -1.05 ln G, and measures a
-       neighbour code
-     - tests/test_model.py; model tail 1.30 %
+     - the trim aims at ln k = -1.05 ln G and measures a neighbour code
+     - tests/test_model.py; CI run of ae31a13
 
 3. Runs behind the table
 ------------------------

@@ -46,7 +46,7 @@ The long high-impedance lines are listed below with what each carries.
 
 ## 3. Sign-off
 
-A whole `signoff run signoff/muldiv.toml` of 2026-12-25 (signoff 1.6c), on the sources that brought the aimed trim search, ended in SIGNOFF PASS for muldiv. It gave drc 13 of 13 (the kit's KLayout deck and Magic's full rules, no error on the block), lvs 13 of 13 (the block against the xschem netlist with pins and sizes, no black box), pex 13 of 13, spec 9 of 9 and faults 9 of 9. Every row below was simulated on the extracted block, the gain row on its 120 samples. In the CI run of commit f59460b the ring check (`make rings`) read 76 devices, 18 p+ tap rings and 14 n+ tap rings in the block and passed, and the HVI check (`make hvi`) found every diffusion and tap of the block inside HVI by 0.18 um or more (diff/tap.22), a rule that the sign-off's DRC does not report.
+The whole `signoff run signoff/muldiv.toml` of `.ci/run` on a clean clone of commit ae31a13, on two cores (signoff 1.6c), ended in SIGNOFF PASS for muldiv. It gave drc 13 of 13 (the kit's KLayout deck and Magic's full rules, no error on the block), lvs 13 of 13 (the block against the xschem netlist with pins and sizes, no black box), pex 13 of 13, spec 9 of 9 and faults 9 of 9. Every row below was simulated on the extracted block, the gain row on its 120 samples. In the same CI run the ring check (`make rings`) read 76 devices, 18 p+ tap rings and 14 n+ tap rings in the block and passed, and the HVI check (`make hvi`) found every diffusion and tap of the block inside HVI by 0.18 um or more (diff/tap.22), a rule that the sign-off's DRC does not report.
 
 The faults are judged on the extracted block, their patched layouts and schematics built again and matched by LVS. In the same run quad_wide read 26.53 % on transfer_error, dac_bits 23.28 % on trim_step, trim_sign 6.07 % on trim_recovery, ring_deleted, which deletes the tap rings of the quad inside the block's GDS, made the ring check print `ring_check: muldiv fails`, and hvi_tap, which ends the HVI of the p+ tap ring at its implant, made the HVI check print `hvi_check: guard_ring_ptap fails`.
 
