@@ -20,7 +20,6 @@ TEMPLATE = ROOT / "tests" / "cases" / "calibration_relation.spice"
 
 LOW_END  = 1 / k(31)        # smallest gain that code 31 trims
 HIGH_END = 1 / k(0)         # largest gain that code 0 trims
-UNITY    = Search(weight=1.0)   # the relation aimed at unity
 
 
 def halfway(code, weight=1.0):

@@ -58,16 +58,15 @@ def mismatch_budget(library, design):
         trim, there = library.trimmed(block_corner), library.of(block_corner)
         at_trim = path_sigmas(design, trim, solve(design, trim, VDD, UNIT_POINT, MID_CODE))
         at_corner = path_sigmas(design, there, solve(design, there, VDD, UNIT_POINT, MID_CODE))
-        entries = []
+        entries, weighted = [], 0.0
         for (name, sigma, slope_trim, share), (_, _, slope_corner, _) in zip(at_trim, at_corner):
-            entries.append((name, sigma * share / slope_trim * 100,
+            part = sigma * share / slope_trim * 100
+            entries.append((name, part,
                             sigma * share * (1 / slope_corner - weight / slope_trim) * 100))
+            weighted += part ** 2 * slope_trim / slope_corner
         total = math.sqrt(sum(entry[1] ** 2 for entry in entries))
         back = math.sqrt(sum(entry[2] ** 2 for entry in entries))
-        ratio = sum(entry[1] ** 2 * slope_trim / slope_corner for entry, (_, _, slope_trim, _),
-                    (_, _, slope_corner, _) in zip(entries, at_trim, at_corner))
-        ratio /= total ** 2
-        rows.append((block_corner.name, total, back, entries, ratio))
+        rows.append((block_corner.name, total, back, entries, weighted / total ** 2))
     figures = [Figure("mismatch", name, total, SIGMA_TARGET, "%") for name, total, *_ in rows]
     return figures, rows
 
