@@ -65,7 +65,10 @@ def aim(gain, weight=WEIGHT):
 
 
 def next_code(code, gain, base=BASE, target=0.0):
-    """Nearest code for ln k(next) = ln k(code) - ln G + target, clamped; a tie takes the lower code."""
+    """Nearest code for ln k(next) = ln k(code) - ln G + target, clamped.
+
+    A tie takes the lower code.
+    """
     goal = math.log(k(code, base)) - math.log(checked_gain(gain)) + target
     return min(CODES, key=lambda candidate: (abs(math.log(k(candidate, base)) - goal),
                                              candidate))

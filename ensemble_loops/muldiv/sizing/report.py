@@ -208,14 +208,15 @@ def report_text(library, design, budgets):
               "The quad_wide figure is how far a device 1.5 times wider lands outside the "
               "span.", FIGURE_HEADER, figure_rows(figures["trim"], 3)))
 
+    repeats = "once" if design.search.passes == 1 else f"{design.search.passes} times"
     add("## 6. DAC unit\n")
     add("The first pass of the calibration chooses its code from the nominal k(code), so "
         "a sample keeps the mismatch of the segments that its code exchanges against code "
         "16. Code 15 exchanges the 16-unit segment for the 15 units below it, 31 units in "
         "all, so its sigma is sqrt(31) unit sigmas over the output's units, the most of any "
         f"code. The search aims at ln k = -{number(weight)} ln G (Section 4). It applies "
-        f"that relation {'once' if design.search.passes == 1 else f'{design.search.passes} times'}, "
-        "measuring the gain at the code that it moved to, then measures the neighbour of the better code on the side of the aim, "
+        f"that relation {repeats}, measuring the gain at the code that it moved to, then "
+        "measures the neighbour of the better code on the side of the aim, "
         "and keeps the measured code nearest the aim. Where the exchanged segments open a "
         "gap wider than a step between two codes, the better of the two is kept, so about "
         "half of the exchange error is left.\n")
@@ -235,7 +236,8 @@ def report_text(library, design, budgets):
     add("A sample trimmed at 27 C keeps a quantisation residual, uniform within half the "
         "largest code step, and what the search leaves of the error of the segments "
         "exchanged by its code (Section 6). At the corner the mismatch that the trim leaves "
-        "(Section 4) adds to it. The figure is the level that one sample in 80 exceeds, the tail of a "
+        "(Section 4) adds to it. The figure is the level that one sample in 80 exceeds, "
+        "the tail of a "
         "40-sample run, plus the drift of the nominal gain from 27 C to the corner. The "
         "drift is added in full and the exchange of code 15 is taken for every sample, so "
         "the figure errs high.\n")
