@@ -216,10 +216,10 @@ def report_text(library, design, budgets):
         "all, so its sigma is sqrt(31) unit sigmas over the output's units, the most of any "
         f"code. The search aims at ln k = -{number(weight)} ln G (Section 4). It applies "
         f"that relation {repeats}, measuring the gain at the code that it moved to, then "
-        "measures the neighbour of the better code on the side of the aim, "
-        "and keeps the measured code nearest the aim. Where the exchanged segments open a "
-        "gap wider than a step between two codes, the better of the two is kept, so about "
-        "half of the exchange error is left.\n")
+        "measures the neighbour of the better code on the side of the aim, and keeps the "
+        "measured code nearest the aim. Where the exchanged segments open a gap wider than a "
+        "step between two codes, the better of the two is kept, so about half of the "
+        "exchange error is left.\n")
     add(table("Against the most that the gain row allows at each corner it gives the "
               "figures below.", FIGURE_HEADER, figure_rows(figures["dac"], 3)))
     add(table(f"A segment unit of {number(SHAPE_PROBE.w)} um by {number(SHAPE_PROBE.l)} um "
@@ -237,10 +237,9 @@ def report_text(library, design, budgets):
         "largest code step, and what the search leaves of the error of the segments "
         "exchanged by its code (Section 6). At the corner the mismatch that the trim leaves "
         "(Section 4) adds to it. The figure is the level that one sample in 80 exceeds, "
-        "the tail of a "
-        "40-sample run, plus the drift of the nominal gain from 27 C to the corner. The "
-        "drift is added in full and the exchange of code 15 is taken for every sample, so "
-        "the figure errs high.\n")
+        "the tail of a 40-sample run, plus the drift of the nominal gain from 27 C to the "
+        "corner. The drift is added in full and the exchange of code 15 is taken for every "
+        "sample, so the figure errs high.\n")
     add(table("The figures at each corner are listed below. The row binds at tt, ss_cold and "
               "ff_hot.", FIGURE_HEADER, figure_rows(figures["gain"])))
 
